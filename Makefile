@@ -1,0 +1,56 @@
+# ----------------------------------------------------------------------------
+# Makefile    build, benches and sign-off of Fretick
+# ----------------------------------------------------------------------------
+SHELL   := /bin/bash
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export PDK  := ihp-sg13g2
+export TMPDIR ?= /tmp
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all setup test unit lint tune loop dco duty signoff clean
+
+all: test
+
+# ---- set-up -----------------------------------------------------------------
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ---- tests ------------------------------------------------------------------
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+lint:
+	verilator --lint-only -Wall -Irtl rtl/*.sv --top-module fretick_logic
+
+tune:
+	python3 model/tune/run_tune.py
+
+# ---- benches at typ ---------------------------------------------------------
+loop: setup
+	signoff sim signoff/fretick.toml loop --corner typ
+	LOOP_PLOT=doc/plots/lock_transient.png $(PYTHON) benches/loop_plot.py \
+	    build/signoff/fretick.sim.loop/spec/loop/typ
+
+dco: setup
+	DCO_PLOT=doc/plots/dco_tuning.png signoff sim signoff/fretick.toml dco --corner typ
+
+duty: setup
+	signoff sim signoff/fretick.toml duty --corner typ
+
+# ---- sign-off ---------------------------------------------------------------
+signoff: setup
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+test: unit signoff
+
+clean:
+	rm -rf build

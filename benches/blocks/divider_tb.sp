@@ -1,0 +1,111 @@
+* ----------------------------------------------------------------------------
+* divider_tb.sp    divider restart, ratio, delay, duty and power bench
+* ----------------------------------------------------------------------------
+
+* Corner
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.temp 27
+.param vdd=1.2
+
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../../blocks/divider.sp
+
+* ----------------------------------------------------------------------------
+* Stimuli
+* ----------------------------------------------------------------------------
+* The ring is held with osc low until tstart, and run rises 12.5 ns before,
+* as the dco and the logic do. Case a runs at 800 MHz with N = 20, cases b and
+* c at 1.2 GHz with N = 16 and 24.
+.param tstart    = 20n
+.param trun      = {tstart-12.5n}
+.param period_a  = 1.25n
+.param period_bc = 0.8333n
+.param edge      = 60p
+
+* ----------------------------------------------------------------------------
+* One case: ring output, code drivers, divider, detector load
+* ----------------------------------------------------------------------------
+.subckt div_case vdd_div vdd vss period=1.25n code=4
+vsrc      src     vss     pulse({vdd} 0 {tstart-period/2} {edge} {edge} {period/2-edge} {period})
+Xsource   src     drive   vss       rppd     w=0.5u   l=1.3u      $ 1 kohm
+XMdp      osc     drive   vdd   vdd sg13_lv_pmos w=3u   l=0.26u  $ ring stage size
+XMdn      osc     drive   vss   vss sg13_lv_nmos w=1.5u l=0.26u  $ ring stage size
+vrun      run_gen vss     pwl(0 0 {trun} 0 {trun+50p} {vdd})
+Xrun      run     run_gen vdd   vss sg13g2_buf_2
+vp0       pg0     vss     {vdd*(floor(code/1)-2*floor(code/2))}
+vp1       pg1     vss     {vdd*(floor(code/2)-2*floor(code/4))}
+vp2       pg2     vss     {vdd*(floor(code/4)-2*floor(code/8))}
+vp3       pg3     vss     {vdd*floor(code/8)}
+Xp0       p0      pg0     vdd   vss sg13g2_buf_2
+Xp1       p1      pg1     vdd   vss sg13g2_buf_2
+Xp2       p2      pg2     vdd   vss sg13g2_buf_2
+Xp3       p3      pg3     vdd   vss sg13g2_buf_2
+Xdut      osc p0 p1 p2 p3 run div_clk vdd_div vss divider
+* detector input, about 5 fF
+XMln      sense   div_clk vss   vss sg13_lv_nmos w=1.5u l=0.13u
+XMlp      sense   div_clk vdd   vdd sg13_lv_pmos w=3u   l=0.13u
+Cw1       div_clk vss     3f        $ wire estimate
+.ends div_case
+
+vdd   vdd   0 {vdd}
+vda   vda   0 {vdd}
+vdb   vdb   0 {vdd}
+vdc   vdc   0 {vdd}
+
+Xa vda vdd 0 div_case period={period_a}  code=4
+Xb vdb vdd 0 div_case period={period_bc} code=0
+Xc vdc vdd 0 div_case period={period_bc} code=8
+
+* ----------------------------------------------------------------------------
+* Measurements
+* ----------------------------------------------------------------------------
+* restart_cycles counts the osc rises up to and including the one that
+* launches the first div_clk rise. ratio is the div_clk period in osc periods.
+.control
+option method=trap
+tran 5p 100n 0 5p
+
+let level = 0.5 * v(vdd)[0]
+set mid = "$&level"
+compose periods values 1.25e-9 0.8333e-9 0.8333e-9
+compose ratios  values 20 16 24
+let index = 0
+
+foreach case xa xb xc
+  let per = periods[index]
+  let n = ratios[index]
+  let t_osc = -1
+  let t_rise1 = -1
+  let t_rise2 = -1
+  let t_rise3 = -1
+  let t_fall3 = -1
+  meas tran t_osc when v({$case}.osc)=$mid rise=1
+  meas tran t_rise1 when v({$case}.div_clk)=$mid rise=1
+  meas tran t_rise2 when v({$case}.div_clk)=$mid rise=2
+  meas tran t_rise3 when v({$case}.div_clk)=$mid rise=3
+  meas tran t_fall3 when v({$case}.div_clk)=$mid fall=3
+  echo "case $case, N = $&n, period $&per"
+  if t_osc > 0 and t_rise1 > t_osc and t_rise3 > t_rise2 and t_fall3 > t_rise2
+    let restart_cycles = floor((t_rise1 - t_osc) / per) + 1
+    let delay_ps = 1e12 * (t_rise2 - t_osc - (2 * n - 1) * per)
+    let ratio = (t_rise3 - t_rise2) / per
+    let duty = (t_fall3 - t_rise2) / (t_rise3 - t_rise2)
+    print restart_cycles delay_ps ratio duty
+  else
+    echo "no div_clk edges"
+  end
+  let index = index + 1
+end
+
+* power at 800 MHz over the second divided period of case a
+let current = 1
+let t_from = 20e-9 + 20 * 1.25e-9
+let t_to = t_from + 20 * 1.25e-9
+meas tran current avg i(vda) from=$&t_from to=$&t_to
+let power_mw = -1000 * v(vdd)[0] * current
+print power_mw
+.endc
+
+.end

@@ -1,0 +1,366 @@
+# ----------------------------------------------------------------------------
+# dco.py    DCO tuning table with its next stages
+# ----------------------------------------------------------------------------
+"""DCO period table, range, overlap, fine step and restart at one corner."""
+
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from benches import spice                                   # noqa: E402
+from measure import edges, power, table, waves              # noqa: E402
+
+# ---- bench settings ---------------------------------------------------------
+F_TARGET     = 800e6        # loop frequency, N = 20
+FIXED_CODE   = (8, 32)      # corner-spread code
+RUN_RISE     = 0.3e-9       # run rises before the first reference edge
+REF_RISE     = 1.0e-9       # first reference rise, releases the ring
+REF_PERIOD   = 25e-9
+REF_EDGE     = 100e-12      # source edge ahead of the kit buffer
+CODE_EDGE    = 50e-12       # fine code source edge ahead of the kit buffer
+FIRST_SKIP   = 8            # periods left out after the restart
+SWEEP_SKIP   = 20           # the same ahead of the fine sweep, settled to 0.05 %
+NEXT_SKIP    = 1            # periods left out after a fine code change
+COUNT        = 2            # periods averaged in each slot
+STEPS        = 50           # time steps a period, at most
+GUESS_MARGIN = 1.03         # slot length over the longest expected period
+LATENCY_ROOM = 2.5e-9       # restart latency allowed for
+TOP_GUESS    = 1.0e-9       # slow end of band 15 at 1.2 V
+STEP_ROOM    = 1.12         # next band's slow end over this band's
+DIVIDE_P     = (0, 0, 1, 0) # p[3:0] = 4, N = 20
+PLOT_CODES   = (0, 16, 32, 48, 63)
+CODE_SOURCE_OHMS = 1000     # static pins, about a kit buf_2 output
+
+# Periods are read on the ring, ahead of the output stage, whose delay moves
+# by a picosecond or two with the state of the divider input it drives.
+RING_NODE    = "xdco.ring2"
+
+# Kit gates that stand in for a next stage not yet in blocks/, by input load
+STAND_IN = {
+    "dither_gate": "Xdith_load dith_load_out osc vdd_next 0 sg13g2_inv_4",
+    "clk_buf":     "Xbuf_load  clk_out       osc vdd_next 0 sg13g2_inv_2",
+}
+
+NEXT_STAGES = {
+    "divider":     "Xdiv      osc p0 p1 p2 p3 run div_clk vdd_next 0 divider\n"
+                   "Xdiv_load div_load div_clk vdd_next 0 sg13g2_inv_1",
+    "dither_gate": "Xdith     osc frac0 frac1 frac2 frac3 run dith_gate vdd_next 0 dither_gate\n"
+                   "Xdith_pin dith_pin dith_gate vdd_next 0 sg13g2_inv_1",
+    "clk_buf":     "Xbuf      osc clk_out vdd_next 0 clk_buf\n"
+                   "Cphy      clk_out 0 200f",
+}
+
+FINE_PINS = [f"f{b}" for b in range(6)] + ["dith"]
+
+
+# ---- deck -------------------------------------------------------------------
+DECK = """\
+* dco tuning table, {corner}
+{header}
+{cells}
+.include {stdcells}
+
+* ---- supplies ---------------------------------------------------------------
+Vdco      vdd_dco   0  {vdd}
+Vlogic    vdd_logic 0  {vdd}
+Vnext     vdd_next  0  {vdd}
+
+* ---- static pins through a buffer's resistance -------------------------------
+{static}
+
+* ---- fine code and dither, then run and reference through kit buffers -------
+{stepped}
+Vrun      run_src     0  PWL(0 0 {run_rise:.4e} 0 {run_end:.4e} {vdd})
+Vref      ref_clk_src 0  PULSE(0 {vdd} {ref_start:.4e} {edge:.3e} {edge:.3e} {ref_high:.4e} {ref_period:.4e})
+{buffers}
+
+* ---- device under test and its next stages ----------------------------------
+Xdco      c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run ref_clk osc vdd_dco 0 dco
+{next_stages}
+
+.control
+set wr_vecnames
+set wr_singlescale
+tran {tmax:.4e} {tstop:.4e} 0 {tmax:.4e}
+wrdata {name}.txt v(osc) v({ring}) v(ref_clk) v(run) i(vdco)
+.endc
+.end
+"""
+
+
+def blocks_present(netlist):
+    return {name for name in NEXT_STAGES
+            if re.search(rf"^\s*\.subckt\s+{name}\s", netlist, re.IGNORECASE | re.MULTILINE)}
+
+
+def next_stage_lines(netlist):
+    lines = []
+    present = blocks_present(netlist)
+    for name, text in NEXT_STAGES.items():
+        if name in present:
+            lines.append(text)
+        elif name in STAND_IN:
+            lines.append(STAND_IN[name])
+        else:
+            raise spice.SpiceError(f"next stage {name} missing from the netlist")
+    return "\n".join(lines)
+
+
+def stand_ins():
+    """Next stages that a kit gate stands in for, in the netlist signoff passes."""
+    return sorted(set(STAND_IN) - blocks_present(spice.netlist_lines()))
+
+
+def slot_times(guess, slots, first_skip):
+    """Start of each slot and the end of the run; guess is the longest period."""
+    first = REF_RISE + LATENCY_ROOM + (first_skip + COUNT + 1) * guess
+    length = (NEXT_SKIP + COUNT + 1.5) * guess
+    starts = [REF_RISE] + [first + k * length for k in range(slots - 1)]
+    return starts, first + (slots - 1) * length
+
+
+def pwl(levels, starts):
+    points = [(0.0, levels[0])]
+    for start, level, before in zip(starts[1:], levels[1:], levels[:-1]):
+        points += [(start - CODE_EDGE, before), (start, level)]
+    return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
+
+
+def build_deck(corner, name, coarse, slots, guess, first_skip):
+    """One restart at a coarse code, then one slot for each (fine, dith)."""
+    vdd = corner["vdd"]
+    starts, tstop = slot_times(guess, len(slots), first_skip)
+
+    static = {f"c{b}": (coarse >> b) & 1 for b in range(4)}
+    static.update({f"p{b}": DIVIDE_P[b] for b in range(4)})
+    static.update({f"frac{b}": 0 for b in range(4)})
+    static_lines = []
+    for pin, bit in static.items():
+        static_lines += [f"V{pin:<8} {pin}_src {'0':<4} {bit * vdd:.4g}",
+                         f"R{pin:<8} {pin}_src {pin:<8} {CODE_SOURCE_OHMS:g}"]
+
+    stepped = []
+    for pin in FINE_PINS:
+        if pin == "dith":
+            levels = [dith * vdd for _, dith in slots]
+        else:
+            bit = int(pin[1:])
+            levels = [((fine >> bit) & 1) * vdd for fine, _ in slots]
+        stepped += [f"V{pin:<8} {pin}_src {'0':<4} PWL({pwl(levels, starts)})",
+                    f"R{pin:<8} {pin}_src {pin:<8} {CODE_SOURCE_OHMS:g}"]
+    buffered = ["run", "ref_clk"]
+    buffers = [f"Xb_{net:<8} {net:<8} {net}_src vdd_logic 0 sg13g2_buf_2" for net in buffered]
+
+    netlist = spice.netlist_lines()
+    deck = DECK.format(
+        corner=corner["name"], header=spice.header_lines(), cells=netlist,
+        stdcells=spice.stdcell_netlist(), vdd=vdd, static="\n".join(static_lines),
+        stepped="\n".join(stepped), buffers="\n".join(buffers),
+        run_rise=RUN_RISE, run_end=RUN_RISE + REF_EDGE,
+        ref_start=REF_RISE - REF_EDGE / 2, edge=REF_EDGE,
+        ref_high=REF_PERIOD / 2 - REF_EDGE, ref_period=REF_PERIOD,
+        next_stages=next_stage_lines(netlist), tmax=guess / STEPS, tstop=tstop, name=name,
+        ring=RING_NODE)
+    return deck, starts, tstop
+
+
+# ---- one run ----------------------------------------------------------------
+class ShortSlot(spice.SpiceError):
+    """A slot ended before it held the osc rises that it needs."""
+
+
+
+def measure_slots(path, vdd, starts, tstop, first_skip):
+    """Period and dco power of each slot, and the restart latency."""
+    data = waves.read_wrdata(path)
+    t = data["time"]
+    osc = edges.crossings(t, data["v(osc)"], vdd / 2, rising=True)
+    ring = edges.crossings(t, data[f"v({RING_NODE})"], vdd / 2, rising=True)
+    ref = edges.crossings(t, data["v(ref_clk)"], vdd / 2, rising=True)
+    run = edges.crossings(t, data["v(run)"], vdd / 2, rising=True)
+    if run.size == 0:
+        raise spice.SpiceError(f"{path.name}: run never rose")
+    released = ref[ref > run[0]]
+    if released.size == 0:
+        raise spice.SpiceError(f"{path.name}: no reference rise after run rose")
+    release = released[0]
+    started = osc[osc > release]
+    if started.size == 0:
+        raise spice.SpiceError(f"{path.name}: no osc rise after the release")
+    cycles = ring[ring > release]
+
+    results = []
+    ends = list(starts[1:]) + [tstop]
+    for index, (start, end) in enumerate(zip(starts, ends)):
+        inside = cycles[(cycles > start) & (cycles < end)]
+        skip = first_skip if index == 0 else NEXT_SKIP
+        span = inside[skip:skip + COUNT + 1]
+        if span.size < COUNT + 1:
+            raise ShortSlot(f"{path.name}: slot {index} holds {inside.size} ring rises, "
+                                   f"{skip + COUNT + 1} needed")
+        results.append({
+            "period": (span[-1] - span[0]) / COUNT,
+            "power": power.mean_power(t, data["i(vdco)"], vdd, span[0], span[-1]),
+        })
+    return results, started[0] - release
+
+
+def simulate(corner, folder, name, coarse, slots, guess, first_skip=FIRST_SKIP):
+    """Restart at one coarse code and step through (fine, dith) slots.
+
+    guess is the longest period expected in the run, in seconds. Returns the
+    slot figures and the restart latency."""
+    deck, starts, tstop = build_deck(corner, name, coarse, slots, guess * GUESS_MARGIN,
+                                     first_skip)
+    spice.run(deck, folder, name, timeout=3600)
+    return measure_slots(pathlib.Path(folder) / f"{name}.txt", corner["vdd"], starts, tstop,
+                         first_skip)
+
+
+# ---- searches ---------------------------------------------------------------
+def band_run(corner, folder, coarse, guess, extra=()):
+    """Both ends of one band and any extra fine codes: dict fine -> figures."""
+    fines = [0, 63] + [f for f in extra if f not in (0, 63)]
+    slots, _ = simulate(corner, folder, f"band{coarse}", coarse, [(f, 0) for f in fines], guess)
+    return dict(zip(fines, slots))
+
+
+def band_ends(corner, folder, codes=range(15, -1, -1), extra=None):
+    """Dict (coarse, fine) -> figures for both ends of the given bands.
+
+    The bands run from the top down, and each slow end is guessed from the
+    band above it. A run whose slot holds too few osc rises runs once more
+    with a longer guess."""
+    folder = pathlib.Path(folder)
+    measured = {}
+    guess = TOP_GUESS * 1.2 / corner["vdd"]
+    for coarse in codes:
+        more = (extra or {}).get(coarse, ())
+        try:
+            band = band_run(corner, folder, coarse, guess * STEP_ROOM, more)
+        except ShortSlot:
+            band = band_run(corner, folder, coarse, guess * STEP_ROOM ** 2, more)
+        measured.update({(coarse, f): r for f, r in band.items()})
+        guess = band[63]["period"]
+    return measured
+
+
+def target_band(rows, period):
+    """Band whose middle frequency lies nearest 1 / period."""
+    edges_hz = table.band_edges(rows)
+    inside = {c: e for c, e in edges_hz.items() if e[0] <= 1 / period <= e[1]}
+    if not inside:
+        raise spice.SpiceError(f"{1e-6 / period:.1f} MHz lies in no band")
+    return min(inside, key=lambda c: abs((inside[c][0] + inside[c][1]) / 2 - 1 / period))
+
+
+def lock_code(corner, folder, period):
+    """Coarse band and integral code (fine * 16 + fraction) for one period.
+
+    The band is the one whose middle lies nearest the target, and the
+    fraction is read off the step between the two fine codes either side."""
+    folder = pathlib.Path(folder)
+    measured = band_ends(corner, folder)
+    rows = [(c, f, r["period"]) for (c, f), r in measured.items()]
+    coarse = target_band(rows, period)
+    low, high = measured[(coarse, 63)]["period"], measured[(coarse, 0)]["period"]
+    fine = int(np.clip(np.floor(63 * (period - high) / (low - high)), 0, 62))
+
+    for attempt in range(4):
+        codes = [f for f in range(fine - 2, fine + 4) if 0 <= f <= 63]
+        slots, _ = simulate(corner, folder, f"lock{attempt}", coarse, [(f, 0) for f in codes],
+                            low)
+        times = np.array([s["period"] for s in slots])
+        below = [f for f, p in zip(codes, times) if p <= period]
+        above = [f for f, p in zip(codes, times) if p > period]
+        if below and above and max(below) + 1 == min(above):
+            k = max(below)
+            t0, t1 = times[codes.index(k)], times[codes.index(k + 1)]
+            frac = int(np.clip(np.round(16 * (period - t0) / (t1 - t0)), 0, 15))
+            return coarse, 16 * k + frac
+        fine = int(np.clip(fine + (3 if not above else -3), 0, 62))
+    raise spice.SpiceError(f"no fine code brackets {period * 1e12:.1f} ps in band {coarse}")
+
+
+# ---- figures ----------------------------------------------------------------
+def plot(path, rows, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(6, 4), dpi=90)
+    data = np.asarray(rows)
+    for coarse in range(16):
+        band = data[data[:, 0] == coarse]
+        band = band[np.argsort(band[:, 1])]
+        axes.plot(band[:, 1], 1e-6 / band[:, 2], marker=".", linewidth=1, markersize=3)
+    axes.axhline(F_TARGET * 1e-6, color="gray", linewidth=0.6, linestyle="--")
+    axes.set_xlabel("fine code")
+    axes.set_ylabel("frequency (MHz)")
+    axes.set_title(f"DCO tuning, 16 coarse bands, {corner['name']} corner, schematic",
+                   fontsize=9)
+    axes.grid(linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main():
+    corner = spice.corner()
+    folder = spice.run_dir()
+    plotting = os.environ.get("DCO_PLOT")
+    for name in stand_ins():
+        print(f"note: {name} is not in blocks/, a kit gate stands in for its osc load")
+
+    # both ends of every band, and the fixed code
+    extra = {FIXED_CODE[0]: (FIXED_CODE[1],)}
+    if plotting:
+        extra = {c: PLOT_CODES + extra.get(c, ()) for c in range(16)}
+    measured = band_ends(corner, folder, extra=extra)
+    rows = [(c, f, r["period"]) for (c, f), r in measured.items()]
+
+    # every fine code of the band holding 800 MHz in one run
+    coarse = target_band(rows, 1 / F_TARGET)
+    slots, _ = simulate(corner, folder, "fine", coarse, [(f, 0) for f in range(64)],
+                        measured[(coarse, 63)]["period"], SWEEP_SKIP)
+    band = np.array([s["period"] for s in slots])
+    measured.update({(coarse, f): s for f, s in enumerate(slots)})
+    rows = [(c, f, r["period"]) for (c, f), r in measured.items()]
+
+    # dither cell, restart and power at the code nearest 800 MHz
+    nearest = int(np.argmin(np.abs(band - 1 / F_TARGET)))
+    (plain, dithered), latency = simulate(corner, folder, "dither", coarse,
+                                          [(nearest, 0), (nearest, 1)], band[nearest],
+                                          SWEEP_SKIP)
+    below, above = max(nearest - 1, 0), min(nearest + 1, 63)
+    local_lsb = (band[above] - band[below]) / (above - below)
+
+    np.savetxt(folder / "period_table.csv",
+               [(c, f, p * 1e12) for c, f, p in sorted(rows)],
+               fmt=["%d", "%d", "%.4f"], delimiter=",", header="c,f,period_ps", comments="")
+    if plotting:
+        plot(plotting, rows, corner)
+
+    print(f"coarse_800 = {coarse}")
+    print(f"fine_800 = {nearest}")
+    print(f"fmin_mhz = {table.fmin_hz(rows) * 1e-6:.2f}")
+    print(f"fmax_mhz = {table.fmax_hz(rows) * 1e-6:.2f}")
+    print(f"overlap_min_pct = {table.overlap_min_pct(rows):.2f}")
+    print(f"f_fixed_mhz = {1e-6 / measured[FIXED_CODE]['period']:.2f}")
+    print(f"fine_step_ps = {table.fine_step_s(rows, F_TARGET) * 1e12:.3f}")
+    print(f"fine_dnl_lsb = {table.fine_dnl_lsb(rows, coarse):.3f}")
+    print(f"dither_step_lsb = {(dithered['period'] - plain['period']) / local_lsb:.3f}")
+    print(f"restart_latency_ps = {latency * 1e12:.1f}")
+    print(f"power_mw = {plain['power'] * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, ValueError, KeyError, OSError) as exc:
+        print(f"dco bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

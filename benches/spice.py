@@ -1,0 +1,103 @@
+# ----------------------------------------------------------------------------
+# spice.py    ngspice runs for the command benches
+# ----------------------------------------------------------------------------
+"""Corner, header and netlist from signoff's environment, and one ngspice run."""
+
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+SPICEINIT = """\
+set num_threads=1
+osdi '{pdk}/libs.tech/ngspice/osdi/psp103.osdi'
+osdi '{pdk}/libs.tech/ngspice/osdi/psp103_nqs.osdi'
+osdi '{pdk}/libs.tech/ngspice/osdi/r3_cmc.osdi'
+osdi '{pdk}/libs.tech/ngspice/osdi/mosvar.osdi'
+"""
+
+ERRORS = re.compile(r"^\s*(error|.*fatal|.*aborted|.*singular matrix|.*timestep too small)",
+                    re.IGNORECASE | re.MULTILINE)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def need(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SpiceError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def corner():
+    return {
+        "name": need("SIGNOFF_CORNER"),
+        "process": os.environ.get("SIGNOFF_PROCESS", ""),
+        "vdd": float(need("SIGNOFF_VDD")),
+        "temp": float(need("SIGNOFF_TEMP")),
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
+    }
+
+
+def run_dir():
+    path = pathlib.Path(need("SIGNOFF_DIR"))
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def header_lines():
+    return pathlib.Path(need("SIGNOFF_HEADER")).read_text()
+
+
+def netlist_lines():
+    return pathlib.Path(need("SIGNOFF_NETLIST")).read_text()
+
+
+def stdcell_netlist():
+    pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    path = pdk / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise SpiceError(f"kit standard cells missing: {path}")
+    return path
+
+
+def write_spiceinit(folder):
+    pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    for model in ("psp103.osdi", "psp103_nqs.osdi"):
+        if not (pdk / "libs.tech/ngspice/osdi" / model).is_file():
+            raise SpiceError(f"kit model missing: {model}")
+    (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
+
+
+def run(deck_text, folder, name, timeout=3600):
+    """Write NAME.sp in FOLDER, run ngspice in batch, return the log text.
+
+    A run that errors, times out or exits non-zero raises SpiceError."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SpiceError(f"{name}: ngspice timed out after {timeout} s") from exc
+    log = proc.stdout + proc.stderr
+    (folder / f"{name}.log").write_text(log)
+    if proc.returncode != 0 or ERRORS.search(log):
+        raise SpiceError(f"{name}: ngspice failed, see {folder / (name + '.log')}")
+    return log
+
+
+def values(log):
+    """Every 'name = number' line of a log, as a dict."""
+    found = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE):
+        found[match.group(1)] = float(match.group(2))
+    return found

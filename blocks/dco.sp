@@ -1,0 +1,195 @@
+* ----------------------------------------------------------------------------
+* dco.sp    three-stage ring DCO with coarse and fine banks
+* ----------------------------------------------------------------------------
+
+.include dco_bias.sp
+
+.subckt dco c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run ref_clk osc vdd vss
+
+* ----------------------------------------------------------------------------
+* Bias and coarse enables
+* ----------------------------------------------------------------------------
+
+Xbias     vbn        vbp        vdd        vss   dco_bias
+
+* Enable lines
+* One switch pair per coarse bit drives the enable gates of that bit in all
+* three stages. Both passes are nmos, because vbn and vbp sit near vdd/2.
+* Bit 0
+XMci0p    cbar0      c0         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ code inverter, gate load only
+XMci0n    cbar0      c0         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ code inverter
+XMen0     vbn        c0         enable_n0  vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ pass vbn
+XMzn0     enable_n0  cbar0      vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ leg off, gate to vss
+XMep0     vbp        c0         enable_p0  vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ pass vbp
+XMzp0     enable_p0  c0         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ leg off, gate to vdd
+
+* Bit 1
+XMci1p    cbar1      c1         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ code inverter, gate load only
+XMci1n    cbar1      c1         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ code inverter
+XMen1     vbn        c1         enable_n1  vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ pass vbn
+XMzn1     enable_n1  cbar1      vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ leg off, gate to vss
+XMep1     vbp        c1         enable_p1  vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ pass vbp
+XMzp1     enable_p1  c1         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ leg off, gate to vdd
+
+* Bit 2
+XMci2p    cbar2      c2         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ code inverter, gate load only
+XMci2n    cbar2      c2         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ code inverter
+XMen2     vbn        c2         enable_n2  vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ pass vbn
+XMzn2     enable_n2  cbar2      vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ leg off, gate to vss
+XMep2     vbp        c2         enable_p2  vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ pass vbp
+XMzp2     enable_p2  c2         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ leg off, gate to vdd
+
+* Bit 3
+XMci3p    cbar3      c3         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ code inverter, gate load only
+XMci3n    cbar3      c3         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ code inverter
+XMen3     vbn        c3         enable_n3  vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ pass vbn
+XMzn3     enable_n3  cbar3      vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ leg off, gate to vss
+XMep3     vbp        c3         enable_p3  vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ pass vbp
+XMzp3     enable_p3  c3         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ leg off, gate to vdd
+
+* ----------------------------------------------------------------------------
+* Ring
+* ----------------------------------------------------------------------------
+* Each stage is a base leg and four binary tri-state legs. The enable devices
+* sit at the bias, so each leg carries a mirrored current that tracks
+* process and temperature. Stage 1 pulls down through the restart switch.
+
+* Stage 1
+XMa1b     up1_base   vbp        vdd        vdd   sg13_lv_pmos  w=78u     l=0.26u  ng=13  $ base leg, 13 units, p enable
+XMb1b     ring1      ring3      up1_base   vdd   sg13_lv_pmos  w=7.8u    l=0.26u  ng=13  $ p input, twice minimum length
+XMc1b     ring1_pull ring3      down1_base vss   sg13_lv_nmos  w=3.9u    l=0.26u  ng=13  $ n input, twice minimum length
+XMd1b     down1_base vbn        vss        vss   sg13_lv_nmos  w=39u     l=0.26u  ng=13  $ n enable
+XMa1b0    up1_bit0   enable_p0  vdd        vdd   sg13_lv_pmos  w=6u      l=0.26u         $ coarse bit 0, 1 unit, p enable
+XMb1b0    ring1      ring3      up1_bit0   vdd   sg13_lv_pmos  w=0.6u    l=0.26u         $ p input, twice minimum length
+XMc1b0    ring1_pull ring3      down1_bit0 vss   sg13_lv_nmos  w=0.3u    l=0.26u         $ n input, twice minimum length
+XMd1b0    down1_bit0 enable_n0  vss        vss   sg13_lv_nmos  w=3u      l=0.26u         $ n enable
+XMa1b1    up1_bit1   enable_p1  vdd        vdd   sg13_lv_pmos  w=12u     l=0.26u  ng=2   $ coarse bit 1, 2 units, p enable
+XMb1b1    ring1      ring3      up1_bit1   vdd   sg13_lv_pmos  w=1.2u    l=0.26u  ng=2   $ p input, twice minimum length
+XMc1b1    ring1_pull ring3      down1_bit1 vss   sg13_lv_nmos  w=0.6u    l=0.26u  ng=2   $ n input, twice minimum length
+XMd1b1    down1_bit1 enable_n1  vss        vss   sg13_lv_nmos  w=6u      l=0.26u  ng=2   $ n enable
+XMa1b2    up1_bit2   enable_p2  vdd        vdd   sg13_lv_pmos  w=24u     l=0.26u  ng=4   $ coarse bit 2, 4 units, p enable
+XMb1b2    ring1      ring3      up1_bit2   vdd   sg13_lv_pmos  w=2.4u    l=0.26u  ng=4   $ p input, twice minimum length
+XMc1b2    ring1_pull ring3      down1_bit2 vss   sg13_lv_nmos  w=1.2u    l=0.26u  ng=4   $ n input, twice minimum length
+XMd1b2    down1_bit2 enable_n2  vss        vss   sg13_lv_nmos  w=12u     l=0.26u  ng=4   $ n enable
+XMa1b3    up1_bit3   enable_p3  vdd        vdd   sg13_lv_pmos  w=48u     l=0.26u  ng=8   $ coarse bit 3, 8 units, p enable
+XMb1b3    ring1      ring3      up1_bit3   vdd   sg13_lv_pmos  w=4.8u    l=0.26u  ng=8   $ p input, twice minimum length
+XMc1b3    ring1_pull ring3      down1_bit3 vss   sg13_lv_nmos  w=2.4u    l=0.26u  ng=8   $ n input, twice minimum length
+XMd1b3    down1_bit3 enable_n3  vss        vss   sg13_lv_nmos  w=24u     l=0.26u  ng=8   $ n enable
+
+* Stage 2
+XMa2b     up2_base   vbp        vdd        vdd   sg13_lv_pmos  w=78u     l=0.26u  ng=13  $ base leg, 13 units, p enable
+XMb2b     ring2      ring1      up2_base   vdd   sg13_lv_pmos  w=7.8u    l=0.26u  ng=13  $ p input, twice minimum length
+XMc2b     ring2      ring1      down2_base vss   sg13_lv_nmos  w=3.9u    l=0.26u  ng=13  $ n input, twice minimum length
+XMd2b     down2_base vbn        vss        vss   sg13_lv_nmos  w=39u     l=0.26u  ng=13  $ n enable
+XMa2b0    up2_bit0   enable_p0  vdd        vdd   sg13_lv_pmos  w=6u      l=0.26u         $ coarse bit 0, 1 unit, p enable
+XMb2b0    ring2      ring1      up2_bit0   vdd   sg13_lv_pmos  w=0.6u    l=0.26u         $ p input, twice minimum length
+XMc2b0    ring2      ring1      down2_bit0 vss   sg13_lv_nmos  w=0.3u    l=0.26u         $ n input, twice minimum length
+XMd2b0    down2_bit0 enable_n0  vss        vss   sg13_lv_nmos  w=3u      l=0.26u         $ n enable
+XMa2b1    up2_bit1   enable_p1  vdd        vdd   sg13_lv_pmos  w=12u     l=0.26u  ng=2   $ coarse bit 1, 2 units, p enable
+XMb2b1    ring2      ring1      up2_bit1   vdd   sg13_lv_pmos  w=1.2u    l=0.26u  ng=2   $ p input, twice minimum length
+XMc2b1    ring2      ring1      down2_bit1 vss   sg13_lv_nmos  w=0.6u    l=0.26u  ng=2   $ n input, twice minimum length
+XMd2b1    down2_bit1 enable_n1  vss        vss   sg13_lv_nmos  w=6u      l=0.26u  ng=2   $ n enable
+XMa2b2    up2_bit2   enable_p2  vdd        vdd   sg13_lv_pmos  w=24u     l=0.26u  ng=4   $ coarse bit 2, 4 units, p enable
+XMb2b2    ring2      ring1      up2_bit2   vdd   sg13_lv_pmos  w=2.4u    l=0.26u  ng=4   $ p input, twice minimum length
+XMc2b2    ring2      ring1      down2_bit2 vss   sg13_lv_nmos  w=1.2u    l=0.26u  ng=4   $ n input, twice minimum length
+XMd2b2    down2_bit2 enable_n2  vss        vss   sg13_lv_nmos  w=12u     l=0.26u  ng=4   $ n enable
+XMa2b3    up2_bit3   enable_p3  vdd        vdd   sg13_lv_pmos  w=48u     l=0.26u  ng=8   $ coarse bit 3, 8 units, p enable
+XMb2b3    ring2      ring1      up2_bit3   vdd   sg13_lv_pmos  w=4.8u    l=0.26u  ng=8   $ p input, twice minimum length
+XMc2b3    ring2      ring1      down2_bit3 vss   sg13_lv_nmos  w=2.4u    l=0.26u  ng=8   $ n input, twice minimum length
+XMd2b3    down2_bit3 enable_n3  vss        vss   sg13_lv_nmos  w=24u     l=0.26u  ng=8   $ n enable
+
+* Stage 3
+XMa3b     up3_base   vbp        vdd        vdd   sg13_lv_pmos  w=78u     l=0.26u  ng=13  $ base leg, 13 units, p enable
+XMb3b     ring3      ring2      up3_base   vdd   sg13_lv_pmos  w=7.8u    l=0.26u  ng=13  $ p input, twice minimum length
+XMc3b     ring3      ring2      down3_base vss   sg13_lv_nmos  w=3.9u    l=0.26u  ng=13  $ n input, twice minimum length
+XMd3b     down3_base vbn        vss        vss   sg13_lv_nmos  w=39u     l=0.26u  ng=13  $ n enable
+XMa3b0    up3_bit0   enable_p0  vdd        vdd   sg13_lv_pmos  w=6u      l=0.26u         $ coarse bit 0, 1 unit, p enable
+XMb3b0    ring3      ring2      up3_bit0   vdd   sg13_lv_pmos  w=0.6u    l=0.26u         $ p input, twice minimum length
+XMc3b0    ring3      ring2      down3_bit0 vss   sg13_lv_nmos  w=0.3u    l=0.26u         $ n input, twice minimum length
+XMd3b0    down3_bit0 enable_n0  vss        vss   sg13_lv_nmos  w=3u      l=0.26u         $ n enable
+XMa3b1    up3_bit1   enable_p1  vdd        vdd   sg13_lv_pmos  w=12u     l=0.26u  ng=2   $ coarse bit 1, 2 units, p enable
+XMb3b1    ring3      ring2      up3_bit1   vdd   sg13_lv_pmos  w=1.2u    l=0.26u  ng=2   $ p input, twice minimum length
+XMc3b1    ring3      ring2      down3_bit1 vss   sg13_lv_nmos  w=0.6u    l=0.26u  ng=2   $ n input, twice minimum length
+XMd3b1    down3_bit1 enable_n1  vss        vss   sg13_lv_nmos  w=6u      l=0.26u  ng=2   $ n enable
+XMa3b2    up3_bit2   enable_p2  vdd        vdd   sg13_lv_pmos  w=24u     l=0.26u  ng=4   $ coarse bit 2, 4 units, p enable
+XMb3b2    ring3      ring2      up3_bit2   vdd   sg13_lv_pmos  w=2.4u    l=0.26u  ng=4   $ p input, twice minimum length
+XMc3b2    ring3      ring2      down3_bit2 vss   sg13_lv_nmos  w=1.2u    l=0.26u  ng=4   $ n input, twice minimum length
+XMd3b2    down3_bit2 enable_n2  vss        vss   sg13_lv_nmos  w=12u     l=0.26u  ng=4   $ n enable
+XMa3b3    up3_bit3   enable_p3  vdd        vdd   sg13_lv_pmos  w=48u     l=0.26u  ng=8   $ coarse bit 3, 8 units, p enable
+XMb3b3    ring3      ring2      up3_bit3   vdd   sg13_lv_pmos  w=4.8u    l=0.26u  ng=8   $ p input, twice minimum length
+XMc3b3    ring3      ring2      down3_bit3 vss   sg13_lv_nmos  w=2.4u    l=0.26u  ng=8   $ n input, twice minimum length
+XMd3b3    down3_bit3 enable_n3  vss        vss   sg13_lv_nmos  w=24u     l=0.26u  ng=8   $ n enable
+
+* Fixed loads
+* At least a quarter of each node's capacitance, to be shrunk by the wiring
+* of the drawn ring.
+XMx1      vss        ring1      vss        vss   sg13_lv_nmos  w=5.6u    l=1u            $ fixed load
+XMx2      vss        ring2      vss        vss   sg13_lv_nmos  w=5.6u    l=1u            $ fixed load
+XMx3      vss        ring3      vss        vss   sg13_lv_nmos  w=5.6u    l=1u            $ fixed load
+
+* ----------------------------------------------------------------------------
+* Fine bank and dither cell
+* ----------------------------------------------------------------------------
+* Each bit is an nmos capacitor on ring2 whose channel a switch ties to vss.
+* The code pins then see only the switch gates, and the ring does not move them.
+XMf0      bank0      ring2      bank0      vss   sg13_lv_nmos  w=0.32u   l=0.3u          $ 1 unit, one finger a unit
+XMs0      bank0      f0         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ switch, RC under 5 ps
+XMf1      bank1      ring2      bank1      vss   sg13_lv_nmos  w=0.64u   l=0.3u   ng=2   $ 2 units, one finger a unit
+XMs1      bank1      f1         vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u  ng=2   $ switch, RC under 5 ps
+XMf2      bank2      ring2      bank2      vss   sg13_lv_nmos  w=1.28u   l=0.3u   ng=4   $ 4 units, one finger a unit
+XMs2      bank2      f2         vss        vss   sg13_lv_nmos  w=0.6u    l=0.13u  ng=4   $ switch, RC under 5 ps
+XMf3      bank3      ring2      bank3      vss   sg13_lv_nmos  w=2.56u   l=0.3u   ng=8   $ 8 units, one finger a unit
+XMs3      bank3      f3         vss        vss   sg13_lv_nmos  w=1.2u    l=0.13u  ng=8   $ switch, RC under 5 ps
+XMf4      bank4      ring2      bank4      vss   sg13_lv_nmos  w=5.12u   l=0.3u   ng=16  $ 16 units, one finger a unit
+XMs4      bank4      f4         vss        vss   sg13_lv_nmos  w=2.4u    l=0.13u  ng=16  $ switch, RC under 5 ps
+XMf5      bank5      ring2      bank5      vss   sg13_lv_nmos  w=10.24u  l=0.3u   ng=32  $ 32 units, one finger a unit
+XMs5      bank5      f5         vss        vss   sg13_lv_nmos  w=4.8u    l=0.13u  ng=32  $ switch, RC under 5 ps
+XMdith    bank_dith  ring2      bank_dith  vss   sg13_lv_nmos  w=0.32u   l=0.3u          $ one fine unit
+XMsdith   bank_dith  dith       vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ switch as for f0
+
+* ----------------------------------------------------------------------------
+* Restart
+* ----------------------------------------------------------------------------
+* While run is low, hold is high, the switch is open and ring1 is held high.
+* Hold falls while ref_clk and run are both high. The logic moves run just
+* after a fall of ref_clk, so the ring starts at the next rise; run must
+* never rise while ref_clk is high.
+XMr1      hold       run        vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ set hold while run low
+XMr2      hold       ref_clk    hold_low   vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ drop hold on ref_clk rise
+XMr3      hold_low   run        vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ when run is high
+XMgo1     go         hold       vdd        vdd   sg13_lv_pmos  w=1.2u    l=0.13u         $ static drive of the switch
+XMgo2     go         hold       vss        vss   sg13_lv_nmos  w=0.6u    l=0.13u         $ static drive of the switch
+XMcut     ring1      go         ring1_pull vss   sg13_lv_nmos  w=12u     l=0.13u  ng=6   $ stage 1 pull-down switch
+XMstop    ring1      go         vdd        vdd   sg13_lv_pmos  w=0.6u    l=0.13u         $ holds ring1 high, no fight
+
+* ----------------------------------------------------------------------------
+* Output
+* ----------------------------------------------------------------------------
+* Two stages, so that ring2 sees a constant load. The divider input changes
+* with its state, so the last stage is strong to keep its delay steady.
+XMo1      tap        ring2      vdd        vdd   sg13_lv_pmos  w=2u      l=0.13u         $ constant load on ring2
+XMo2      tap        ring2      vss        vss   sg13_lv_nmos  w=1u      l=0.13u         $ threshold near vdd/2
+XMo3      osc        tap        vdd        vdd   sg13_lv_pmos  w=6u      l=0.13u         $ 40 fF of next stages, edge
+XMo4      osc        tap        vss        vss   sg13_lv_nmos  w=3u      l=0.13u         $ delay nearly load-blind
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+Cw1       ring1      vss        5f              $ wire estimate
+Cw2       ring2      vss        5f              $ wire estimate
+Cw3       ring3      vss        5f              $ wire estimate
+Cw4       ring1_pull vss        2f              $ wire estimate
+Cw5       tap        vss        1f              $ wire estimate
+Cw6       osc        vss        3f              $ wire estimate
+Cw7       hold       vss        0.5f            $ wire estimate
+Cw8       go         vss        2f              $ wire estimate
+Cw10      enable_n0  vss        2f              $ wire estimate
+Cw11      enable_p0  vss        2f              $ wire estimate
+Cw12      enable_n1  vss        2f              $ wire estimate
+Cw13      enable_p1  vss        2f              $ wire estimate
+Cw14      enable_n2  vss        2f              $ wire estimate
+Cw15      enable_p2  vss        2f              $ wire estimate
+Cw16      enable_n3  vss        2f              $ wire estimate
+Cw17      enable_p3  vss        2f              $ wire estimate
+
+.ends dco

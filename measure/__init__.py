@@ -1,0 +1,28 @@
+# ----------------------------------------------------------------------------
+# __init__.py    measurements of simulated waveforms
+# ----------------------------------------------------------------------------
+"""Waveform measurements that the benches print as sign-off figures."""
+
+from .edges import crossings, periods
+from .jitter import cc_jitter_pp
+from .phase import LockError, lock_cycle, phase_errors
+from .power import mean_power
+from .table import band_edges, fine_dnl_lsb, fine_step_s, fmax_hz, fmin_hz, overlap_min_pct
+from .waves import read_wrdata
+
+__all__ = [
+    "LockError",
+    "band_edges",
+    "cc_jitter_pp",
+    "crossings",
+    "fine_dnl_lsb",
+    "fine_step_s",
+    "fmax_hz",
+    "fmin_hz",
+    "lock_cycle",
+    "mean_power",
+    "overlap_min_pct",
+    "periods",
+    "phase_errors",
+    "read_wrdata",
+]

@@ -1,0 +1,50 @@
+# ----------------------------------------------------------------------------
+# edges.py    threshold crossings and periods of a waveform
+# ----------------------------------------------------------------------------
+"""Edge times by linear interpolation between samples, and periods from them."""
+
+import numpy as np
+
+
+def _increasing(values, what):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1:
+        raise ValueError(f"{what} must be one-dimensional")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{what} has a value that is not finite")
+    if np.any(np.diff(values) <= 0):
+        raise ValueError(f"{what} must be strictly increasing")
+    return values
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level, rising or falling.
+
+    A sample exactly at level counts as above it. An empty array means the
+    signal never crosses."""
+    t = _increasing(t, "time")
+    v = np.asarray(v, dtype=float)
+    if v.shape != t.shape:
+        raise ValueError(f"time has {t.size} samples and the signal {v.size}")
+    if t.size < 2:
+        raise ValueError("fewer than 2 samples")
+    if not np.all(np.isfinite(v)):
+        raise ValueError("signal has a value that is not finite")
+
+    high = v >= level
+    if rising:
+        index = np.flatnonzero(~high[:-1] & high[1:])
+    else:
+        index = np.flatnonzero(high[:-1] & ~high[1:])
+
+    t0, t1 = t[index], t[index + 1]
+    v0, v1 = v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def periods(edges):
+    """Successive differences of edge times."""
+    edges = _increasing(edges, "edge times")
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} edges give no period")
+    return np.diff(edges)

@@ -1,0 +1,142 @@
+// ----------------------------------------------------------------------------
+// fretick_gears.sv    acquisition, intermediate and tracking gears
+// ----------------------------------------------------------------------------
+`timescale 1ns/1ps
+
+module fretick_gears (
+    input  logic       ref_clk,
+    input  logic       rst_n,
+    input  logic       restart,
+    input  logic       active,
+    input  logic       late,
+    input  logic [5:0] acquire_kp,
+    input  logic [1:0] acquire_ki,
+    input  logic [3:0] leave_run,
+    input  logic [3:0] leave_window,
+    input  logic [2:0] leave_changes,
+    input  logic [5:0] intermediate_kp,
+    input  logic [1:0] intermediate_ki,
+    input  logic [4:0] intermediate_length,
+    input  logic [5:0] track_kp,
+    input  logic [1:0] track_ki,
+    input  logic [1:0] track_m_log2,
+    output logic [1:0] gear,
+    output logic [5:0] kp,
+    output logic [1:0] ki,
+    output logic [1:0] m_log2
+);
+
+    localparam logic [1:0] GEAR_ACQUIRE      = 2'd0;
+    localparam logic [1:0] GEAR_INTERMEDIATE = 2'd1;
+    localparam logic [1:0] GEAR_TRACK        = 2'd2;
+
+    // ------------------------------------------------------------------------
+    // Decision history
+    // ------------------------------------------------------------------------
+    logic [6:0] history;
+    logic [3:0] depth;
+    logic [3:0] run;
+    logic [7:0] history_next;
+    logic [3:0] depth_next;
+    logic       sign_change;
+    logic       second_of_run;
+    logic [2:0] changes;
+
+    assign history_next  = {history, late};
+    assign depth_next    = (depth == 4'd8) ? depth : depth + 4'd1;
+    assign sign_change   = (depth != 4'd0) && (late != history[0]);
+    assign second_of_run = (depth >= 4'd2) && (late == history[0]) && (history[0] != history[1]);
+
+    // Sign changes among the last leave_window decisions
+    always_comb begin
+        changes = 3'd0;
+        for (int i = 0; i < 7; i++)
+            if (i + 1 < int'(leave_window) && i + 1 < int'(depth_next)
+                    && (history_next[i] != history_next[i + 1]))
+                changes = changes + 3'd1;
+    end
+
+    // ------------------------------------------------------------------------
+    // Gear change
+    // ------------------------------------------------------------------------
+    // Acquisition ends at a sign change that closes a run of leave_run equal
+    // decisions, or on leave_changes sign changes among leave_window
+    // decisions. It is not left at the first crossing after a start, which
+    // can come while I still runs away from the lock code. A long run ends
+    // only once the integral has turned the phase back, so the drift left is
+    // below the intermediate kick. The intermediate gear ends at the second
+    // decision of a run after intermediate_length windows, where I is near the
+    // middle of its limit cycle. No change waits for a lock flag.
+    logic [4:0] windows;
+    logic [1:0] gear_next;
+    logic [4:0] windows_next;
+    logic       long_run;
+
+    assign long_run = (leave_run != 4'd0) && (run >= leave_run);
+
+    always_comb begin
+        gear_next    = gear;
+        windows_next = windows;
+        case (gear)
+            GEAR_ACQUIRE:
+                if ((sign_change && long_run) || (changes >= leave_changes)) begin
+                    gear_next    = GEAR_INTERMEDIATE;
+                    windows_next = 5'd1;
+                end
+            GEAR_INTERMEDIATE:
+                if (windows >= intermediate_length && second_of_run)
+                    gear_next = GEAR_TRACK;
+                else if (windows != 5'd31)
+                    windows_next = windows + 5'd1;
+            default: ;
+        endcase
+    end
+
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gear    <= GEAR_ACQUIRE;
+            windows <= 5'd0;
+            history <= 7'd0;
+            depth   <= 4'd0;
+            run     <= 4'd0;
+        end else if (restart || !active) begin
+            gear    <= GEAR_ACQUIRE;
+            windows <= 5'd0;
+            history <= 7'd0;
+            depth   <= 4'd0;
+            run     <= 4'd0;
+        end else begin
+            gear    <= gear_next;
+            windows <= windows_next;
+            history <= history_next[6:0];
+            depth   <= depth_next;
+            run     <= sign_change ? 4'd1 : (run == 4'd15) ? run : run + 4'd1;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Gear values
+    // ------------------------------------------------------------------------
+    // A new gear applies from the window after the decision that selects it.
+    // The last acquisition kick then brakes the phase as it crosses zero.
+    always_comb begin
+        case (gear)
+            GEAR_ACQUIRE: begin
+                kp     = acquire_kp;
+                ki     = acquire_ki;
+                m_log2 = 2'd0;
+            end
+            GEAR_INTERMEDIATE: begin
+                kp     = intermediate_kp;
+                ki     = intermediate_ki;
+                m_log2 = 2'd0;
+            end
+            default: begin
+                kp     = track_kp;
+                ki     = track_ki;
+                m_log2 = track_m_log2;
+            end
+        endcase
+    end
+
+endmodule

@@ -1,0 +1,267 @@
+# ----------------------------------------------------------------------------
+# test_behavioural.py    tests of the behavioural DCO, dither gate and divider
+# ----------------------------------------------------------------------------
+import pathlib
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+ROOT    = pathlib.Path(__file__).resolve().parent.parent
+SOURCES = [ROOT / "behavioural" / name for name in ("dco.sv", "dither_gate.sv", "divider.sv")]
+
+FS         = 1e-15
+T_REF      = 25e-9
+RUN_RISE   = 30e-9      # the ring is released at the reference rise at 37.5 ns
+RELEASE    = 37.5e-9
+LATENCY    = 200e-12    # defaults of the models
+DELAY      = 150e-12
+
+pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog missing")
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+# dith is taken from the dither gate, or forced high for the one cycle that
+# begins at osc rise number DITH_AT. RESTART drops run for 20 ns at 120 ns.
+BENCH = """\
+`timescale 1fs/1fs
+module bench;
+    parameter int COARSE  = 7;
+    parameter int FINE    = 32;
+    parameter int FRAC    = 0;
+    parameter int P       = 4;
+    parameter int DITH_AT = -1;
+    parameter int RESTART = 0;
+    parameter     TABLE   = "";
+
+    logic       ref_clk = 1'b0;
+    logic       run     = 1'b0;
+    logic       forced  = 1'b0;
+    logic [3:0] coarse  = 4'(COARSE);
+    logic [5:0] fine    = 6'(FINE);
+    logic [3:0] frac    = 4'(FRAC);
+    logic [3:0] p       = 4'(P);
+    wire        gated;
+    wire        dith = (DITH_AT >= 0) ? forced : gated;
+    wire        osc;
+    wire        div_clk;
+
+    behavioural_dither_gate gate (.osc(osc), .frac(frac), .run(run), .dith(gated));
+    behavioural_dco #(.TABLE(TABLE)) dco (.coarse(coarse), .fine(fine), .dith(dith),
+                                          .run(run), .ref_clk(ref_clk), .osc(osc));
+    behavioural_divider divider (.osc(osc), .p(p), .run(run), .div_clk(div_clk));
+
+    always #12500000 ref_clk = !ref_clk;
+
+    int rises = 0;
+    always @(posedge osc) begin
+        $display("osc %0d", $time);
+        forced <= #50000 (rises == DITH_AT);
+        rises = rises + 1;
+    end
+    always @(posedge div_clk) $display("div_rise %0d", $time);
+    always @(negedge div_clk) if ($time > 0) $display("div_fall %0d", $time);
+
+    initial begin
+        #30000000 run = 1'b1;
+        if (RESTART) begin
+            #90000000 run = 1'b0;
+            #20000000 run = 1'b1;
+        end
+        #240000000 $finish;
+    end
+endmodule
+"""
+
+
+def simulate(folder, **parameters):
+    """Edge times in seconds by kind, from one Icarus run of the bench."""
+    bench = folder / "bench.sv"
+    bench.write_text(BENCH)
+    vvp = folder / "bench.vvp"
+    overrides = []
+    for name, value in parameters.items():
+        text = f'"{value}"' if isinstance(value, (str, pathlib.Path)) else str(value)
+        overrides.append(f"-Pbench.{name}={text}")
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "bench", *overrides, str(bench),
+                    *map(str, SOURCES)], check=True, capture_output=True, text=True)
+    proc = subprocess.run(["vvp", "-n", str(vvp)], cwd=folder, capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise RuntimeError(proc.stdout + proc.stderr)
+    found = {"osc": [], "div_rise": [], "div_fall": []}
+    for line in proc.stdout.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0] in found:
+            found[fields[0]].append(int(fields[1]) * FS)
+    return {kind: np.array(times) for kind, times in found.items()}
+
+
+def synthetic(c, f):
+    return 1777e-12 / (1 + 0.07 * c) * (1 + 0.0015 * f)
+
+
+# ----------------------------------------------------------------------------
+# DCO
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("c, f", [(7, 32), (3, 10), (12, 60)])
+def test_synthetic_period_at_code(tmp_path, c, f):
+    edges = simulate(tmp_path, COARSE=c, FINE=f)
+    np.testing.assert_allclose(np.diff(edges["osc"]), synthetic(c, f), atol=2 * FS)
+
+
+def test_higher_coarse_is_faster_and_higher_fine_slower(tmp_path):
+    base = np.diff(simulate(tmp_path, COARSE=7, FINE=32)["osc"]).mean()
+    faster = np.diff(simulate(tmp_path, COARSE=8, FINE=32)["osc"]).mean()
+    slower = np.diff(simulate(tmp_path, COARSE=7, FINE=33)["osc"]).mean()
+    assert faster < base < slower
+
+
+def test_restart_latency_after_first_reference_rise(tmp_path):
+    edges = simulate(tmp_path)
+    assert edges["osc"][0] == pytest.approx(RELEASE + LATENCY, abs=2 * FS)
+
+
+def test_osc_is_held_while_run_is_low(tmp_path):
+    edges = simulate(tmp_path, RESTART=1)
+    osc = edges["osc"]
+    assert not np.any((osc > 120e-9) & (osc < 162.5e-9))
+    second = osc[osc > 150e-9][0]
+    assert second == pytest.approx(162.5e-9 + LATENCY, abs=2 * FS)
+
+
+def write_table(path, rows):
+    path.write_text("c,f,period_ps\n" + "".join(f"{c},{f},{p:.4f}\n" for c, f, p in rows))
+    return path
+
+
+def test_table_codes_and_interpolation(tmp_path):
+    rows = [(c, f, 1000.0 + 10 * c + 2 * f) for c in range(16) for f in (0, 63)]
+    rows.append((5, 20, 1200.0))
+    table = write_table(tmp_path / "period_table.csv", rows)
+
+    measured = np.diff(simulate(tmp_path, TABLE=table, COARSE=5, FINE=20)["osc"]).mean()
+    assert measured == pytest.approx(1200e-12, abs=2 * FS)
+
+    between = 1050.0 + (1200.0 - 1050.0) * 10 / 20
+    measured = np.diff(simulate(tmp_path, TABLE=table, COARSE=5, FINE=10)["osc"]).mean()
+    assert measured == pytest.approx(between * 1e-12, abs=2 * FS)
+
+    ends = 1000.0 + 90 + 2 * 40
+    measured = np.diff(simulate(tmp_path, TABLE=table, COARSE=9, FINE=40)["osc"]).mean()
+    assert measured == pytest.approx(ends * 1e-12, abs=2 * FS)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "c,f,period_ps\n",
+    "code,fine,period\n7,32,1250.0\n",
+    "c,f,period_ps\n7,32,abc\n",
+    "c,f,period_ps\n16,0,1250.0\n",
+])
+def test_missing_or_garbled_table_fails(tmp_path, text):
+    table = tmp_path / "period_table.csv"
+    table.write_text(text)
+    with pytest.raises(RuntimeError):
+        simulate(tmp_path, TABLE=table)
+
+
+def test_absent_table_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="cannot open"):
+        simulate(tmp_path, TABLE=tmp_path / "none.csv")
+
+
+# ----------------------------------------------------------------------------
+# Dither
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("f", [32, 63])
+def test_dither_adds_one_local_fine_step_for_one_cycle(tmp_path, f):
+    periods = np.diff(simulate(tmp_path, COARSE=7, FINE=f, DITH_AT=5)["osc"])
+    step = synthetic(7, f + 1) - synthetic(7, f) if f < 63 else synthetic(7, 63) - synthetic(7, 62)
+    expected = np.full(periods.size, synthetic(7, f))
+    expected[5] += step
+    np.testing.assert_allclose(periods, expected, atol=2 * FS)
+
+
+@pytest.mark.parametrize("frac", [0, 1, 5, 15])
+def test_dither_gate_carries_frac_of_16_cycles(tmp_path, frac):
+    periods = np.diff(simulate(tmp_path, COARSE=7, FINE=32, FRAC=frac)["osc"])
+    long = periods > synthetic(7, 32) + 0.5 * (synthetic(7, 33) - synthetic(7, 32))
+    for start in range(0, periods.size - 16, 16):
+        assert np.count_nonzero(long[start:start + 16]) == frac
+
+
+# ----------------------------------------------------------------------------
+# Divider
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("p", [0, 1, 4, 8])
+def test_divider_counts_n(tmp_path, p):
+    n = 16 + p
+    edges = simulate(tmp_path, COARSE=7, FINE=32, P=p)
+    osc, rise, fall = edges["osc"], edges["div_rise"], edges["div_fall"]
+    assert rise.size >= 5
+    np.testing.assert_allclose(rise, osc[n::n][:rise.size] + DELAY, atol=2 * FS)
+    np.testing.assert_allclose(np.diff(rise), n * synthetic(7, 32), atol=4 * FS)
+    high = fall[fall > rise[0]][:rise.size - 1] - rise[:-1]
+    np.testing.assert_allclose(high / np.diff(rise), 0.5, atol=1e-6)
+
+
+def test_divider_restarts_from_its_held_count(tmp_path):
+    edges = simulate(tmp_path, RESTART=1, P=4)
+    osc, rise = edges["osc"], edges["div_rise"]
+    start = osc[osc > 150e-9][0]
+    first = rise[rise > 150e-9][0]
+    assert first == pytest.approx(start + 20 * synthetic(7, 32) + DELAY, abs=4 * FS)
+    assert not np.any((rise > 120e-9 + DELAY) & (rise < start))
+
+
+# ----------------------------------------------------------------------------
+# Table and lock code of the loop bench
+# ----------------------------------------------------------------------------
+def test_bench_table_fills_as_the_model(tmp_path):
+    from benches import loop_behav
+    rows = [(c, f, 1000.0 + 10 * c + 2 * f) for c in range(16) for f in (0, 63)]
+    rows.append((5, 20, 1200.0))
+    table = loop_behav.read_table(write_table(tmp_path / "period_table.csv", rows))
+    assert table[5, 20] == pytest.approx(1200.0)
+    assert table[5, 10] == pytest.approx(1125.0)
+    assert table[5, 40] == pytest.approx(1200.0 + (1176.0 - 1200.0) * 20 / 43)
+    assert table[9, 40] == pytest.approx(1170.0)
+
+
+@pytest.mark.parametrize("text", ["", "c,f,period_ps\n", "c,f\n7,32\n",
+                                  "c,f,period_ps\n7,32,abc\n", "c,f,period_ps\n16,0,1250\n"])
+def test_bench_table_missing_or_garbled_fails(tmp_path, text):
+    from benches import loop_behav
+    path = tmp_path / "period_table.csv"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        loop_behav.read_table(path)
+
+
+def test_bench_lock_code_of_the_synthetic_table(tmp_path):
+    from benches import loop_behav
+    path = tmp_path / "period_table.csv"
+    loop_behav.write_table(path, loop_behav.synthetic_rows())
+    table = loop_behav.read_table(path)
+
+    # T(7, 32) = 1249.863 ps and the step there is 1.789 ps, so 1250 ps needs
+    # 0.137 / 1.789 * 16 = 1.2 sixteenths: integral code 32 * 16 + 1
+    coarse, icode, period = loop_behav.lock_code(table, 1250.0, 1.0)
+    assert (coarse, icode) == (7, 513)
+    step = synthetic(7, 33) - synthetic(7, 32)
+    assert period == pytest.approx((synthetic(7, 32) + step / 16) * 1e12)
+
+    # 1000 ps lies near fine 24 of band 12 and fine 50 of band 13, and the
+    # code nearer mid-band is taken
+    coarse, icode, _ = loop_behav.lock_code(table, 1000.0, 1.0)
+    assert (coarse, icode // 16) == (12, 23)
+
+
+def test_bench_lock_code_outside_every_band_fails(tmp_path):
+    from benches import loop_behav, spice
+    path = tmp_path / "period_table.csv"
+    loop_behav.write_table(path, loop_behav.synthetic_rows())
+    with pytest.raises(spice.SpiceError):
+        loop_behav.lock_code(loop_behav.read_table(path), 2000.0, 1.0)

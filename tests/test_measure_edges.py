@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------------
+# test_measure_edges.py    tests of crossings and periods
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from measure import crossings, periods
+
+# pulse train, 0 to 1.2 V: rise 100 ps from 0.2 ns, fall 300 ps from 0.5 ns, period 1 ns
+T_PULSE = np.array([0.0, 0.2, 0.3, 0.5, 0.8, 1.2, 1.3, 1.5, 1.8, 2.0]) * 1e-9
+V_PULSE = np.array([0.0, 0.0, 1.2, 1.2, 0.0, 0.0, 1.2, 1.2, 0.0, 0.0])
+
+
+def test_rising_edges_interpolated():
+    np.testing.assert_allclose(crossings(T_PULSE, V_PULSE, 0.6), [0.25e-9, 1.25e-9], rtol=1e-12)
+
+
+def test_falling_edges_interpolated():
+    np.testing.assert_allclose(crossings(T_PULSE, V_PULSE, 0.6, rising=False),
+                               [0.65e-9, 1.65e-9], rtol=1e-12)
+
+
+def test_level_moves_edge():
+    np.testing.assert_allclose(crossings(T_PULSE, V_PULSE, 0.3), [0.225e-9, 1.225e-9], rtol=1e-12)
+    np.testing.assert_allclose(crossings(T_PULSE, V_PULSE, 0.3, rising=False),
+                               [0.725e-9, 1.725e-9], rtol=1e-12)
+
+
+def test_sample_on_level_counts_once():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 0.6, 1.2, 0.6, 0.0])
+    np.testing.assert_allclose(crossings(t, v, 0.6), [1.0])
+    np.testing.assert_allclose(crossings(t, v, 0.6, rising=False), [3.0])
+
+
+def test_never_crosses_is_empty():
+    t = np.linspace(0.0, 1e-9, 11)
+    assert crossings(t, np.full(11, 0.2), 0.6).size == 0
+    assert crossings(t, np.full(11, 1.0), 0.6, rising=False).size == 0
+
+
+def test_periods():
+    np.testing.assert_allclose(periods([1.0, 2.5, 3.5, 6.0]), [1.5, 1.0, 2.5])
+
+
+# ----------------------------------------------------------------------------
+# Garbled input
+# ----------------------------------------------------------------------------
+def test_time_not_increasing():
+    with pytest.raises(ValueError):
+        crossings([0.0, 2.0, 1.0, 3.0], [0.0, 1.0, 0.0, 1.0], 0.5)
+    with pytest.raises(ValueError):
+        crossings([0.0, 1.0, 1.0, 3.0], [0.0, 1.0, 0.0, 1.0], 0.5)
+
+
+def test_lengths_differ():
+    with pytest.raises(ValueError):
+        crossings([0.0, 1.0, 2.0], [0.0, 1.0], 0.5)
+
+
+def test_too_few_samples_or_not_finite():
+    with pytest.raises(ValueError):
+        crossings([], [], 0.5)
+    with pytest.raises(ValueError):
+        crossings([0.0, 1.0, 2.0], [0.0, np.nan, 1.0], 0.5)
+
+
+def test_periods_garbled():
+    with pytest.raises(ValueError):
+        periods([1.0])
+    with pytest.raises(ValueError):
+        periods([1.0, 3.0, 2.0])

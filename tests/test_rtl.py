@@ -1,0 +1,335 @@
+# ----------------------------------------------------------------------------
+# test_rtl.py    lint, compile and stand-in runs of the logic
+# ----------------------------------------------------------------------------
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT    = pathlib.Path(__file__).resolve().parent.parent
+RTL     = sorted((ROOT / "rtl").glob("fretick_*.sv"))
+WRAPPER = ROOT / "benches/loop_cosim.sv"
+STANDIN = ROOT / "tests/cases/rtl_cosim_tb.sv"
+REGS_TB = ROOT / "tests/cases/rtl_regs_tb.sv"
+
+sys.path.insert(0, str(ROOT / "model/tune"))
+import run_tune                                              # noqa: E402
+
+# tuned reset values: (kp, ki), (run, window, changes), (kp, ki, length), (kp, ki, m_log2)
+ACQUIRE      = (25, 2)
+LEAVE        = (8, 8, 3)
+INTERMEDIATE = (8, 2, 8)
+TRACK        = (2, 1, 0)
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog missing")
+needs_verilator = pytest.mark.skipif(shutil.which("verilator") is None,
+                                     reason="verilator missing")
+
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+def compile_icarus(folder, sources, tops, parameters=None):
+    vvp = folder / "sim.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-o", str(vvp)]
+    for top in tops:
+        command += ["-s", top]
+    for name, value in (parameters or {}).items():
+        command.append(f"-Pfretick_cosim.{name}={value}")
+    proc = subprocess.run(command + [str(path) for path in sources], capture_output=True,
+                          text=True)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    assert proc.stderr.strip() == "", proc.stderr
+    return vvp
+
+
+def run_standin(tmp_path, pattern, falls, unknown=False, **parameters):
+    """Falls of the stand-in as dicts, and the wrapper's trace lines."""
+    vvp = compile_icarus(tmp_path, RTL + [WRAPPER, STANDIN], ["rtl_cosim_tb", "fretick_cosim"],
+                         parameters)
+    command = ["vvp", "-n", str(vvp), f"+pattern={pattern}", f"+falls={falls}"]
+    proc = subprocess.run(command + (["+unknown"] if unknown else []), capture_output=True,
+                          text=True, cwd=tmp_path, timeout=60)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    rows = []
+    for line in proc.stdout.splitlines():
+        words = line.split()
+        if words[:1] != ["fall"]:
+            continue
+        bits = words[2:7]
+        assert all(set(b) <= {"0", "1"} for b in bits), f"unknown output: {line}"
+        run, p, coarse, fine, frac = (int(b, 2) for b in bits)
+        rows.append(dict(time=float(words[1]), run=run, p=p, coarse=coarse, fine=fine,
+                         frac=frac, out=16 * fine + frac, window=int(words[7])))
+    assert len(rows) == falls
+    trace = (tmp_path / "logic_trace.txt").read_text().splitlines()
+    return rows, trace
+
+
+def clamp(value):
+    return min(1023, max(0, value))
+
+
+def reference(icode, pattern):
+    """(I, P, out, gear after the window) for each decision, from the documented rules."""
+    values = {0: (*ACQUIRE, 0), 1: INTERMEDIATE[:2] + (0,), 2: TRACK}
+    run_limit, window, changes_needed = LEAVE
+    integral, gear, windows, run, count, total = icode, 0, 0, 0, 0, 0
+    history, rows = [], []
+    for decision in pattern:
+        late = decision == "L"
+        kp, ki, m_log2 = values[gear]
+        sign = -1 if late else 1
+
+        # integral every 2**m_log2 windows, ties move nothing
+        total += sign
+        count += 1
+        step = 0
+        if count >= 1 << m_log2:
+            step = ki * ((total > 0) - (total < 0))
+            count, total = 0, 0
+        integral = clamp(integral + step)
+        kick = kp * sign
+        out = clamp(integral + kick)
+
+        # gear for the next window
+        turned = bool(history) and late != history[0]
+        latest = [late] + history
+        changes = sum(1 for i in range(min(window, len(latest)) - 1) if latest[i] != latest[i + 1])
+        repeated = len(history) >= 2 and late == history[0] and history[0] != history[1]
+        if gear == 0 and ((turned and run_limit and run >= run_limit)
+                          or changes >= changes_needed):
+            gear, windows = 1, 1
+        elif gear == 1:
+            if windows >= INTERMEDIATE[2] and repeated:
+                gear = 2
+            else:
+                windows += 1
+        run = 1 if turned else min(run + 1, 15)
+        history = latest[:7]
+        rows.append((integral, kick, out, gear))
+    return rows
+
+
+def loop_rows(rows):
+    """Falls from the first real comparison on."""
+    return [row for row in rows if row["window"] >= 1]
+
+
+# ----------------------------------------------------------------------------
+# Lint and compile
+# ----------------------------------------------------------------------------
+@needs_verilator
+def test_verilator_lint_is_clean():
+    proc = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "fretick_logic"]
+                          + [str(path) for path in RTL], capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stderr
+    assert "%Warning" not in proc.stderr and "%Error" not in proc.stderr
+
+
+@needs_icarus
+def test_icarus_compiles_logic_and_wrapper(tmp_path):
+    assert len(RTL) == 4
+    compile_icarus(tmp_path, RTL + [WRAPPER], ["fretick_cosim"],
+                   dict(COARSE=7, ICODE=544, NDIV=24))
+
+
+@needs_icarus
+def test_missing_source_fails(tmp_path):
+    with pytest.raises(AssertionError):
+        compile_icarus(tmp_path, RTL + [tmp_path / "absent.sv"], ["fretick_logic"])
+
+
+# ----------------------------------------------------------------------------
+# Wrapper writes and release
+# ----------------------------------------------------------------------------
+@needs_icarus
+def test_two_writes_at_reset_divider(tmp_path):
+    rows, _ = run_standin(tmp_path, "", 5, COARSE=5, ICODE=700, NDIV=20)
+    first, second, third = rows[:3]
+    assert (first["coarse"], first["out"], first["run"], first["p"]) == (5, 700, 0, 4)
+    assert (second["run"], second["window"]) == (1, -1)
+    assert third["window"] == 0 and third["out"] == 700
+
+
+@needs_icarus
+def test_three_writes_with_divider(tmp_path):
+    rows, _ = run_standin(tmp_path, "", 6, COARSE=3, ICODE=200, NDIV=23)
+    assert (rows[0]["p"], rows[0]["coarse"], rows[0]["run"]) == (7, 8, 0)
+    assert (rows[1]["coarse"], rows[1]["out"], rows[1]["run"]) == (3, 200, 0)
+    assert rows[2]["run"] == 1 and rows[3]["window"] == 0
+
+
+@needs_icarus
+def test_release_decision_is_ignored(tmp_path):
+    # the stand-in reads late at the release; an early first decision follows
+    rows, _ = run_standin(tmp_path, "E", 5, COARSE=8, ICODE=512, NDIV=20)
+    release = [row for row in rows if row["window"] == 0][0]
+    first = loop_rows(rows)[0]
+    assert release["out"] == 512
+    assert first["out"] == 512 + 2 + 25
+
+
+# ----------------------------------------------------------------------------
+# Codes
+# ----------------------------------------------------------------------------
+@needs_icarus
+def test_known_answer_late_moves_codes_down(tmp_path):
+    rows, _ = run_standin(tmp_path, "LLLE", 7, COARSE=8, ICODE=512, NDIV=20)
+    outs = [row["out"] for row in loop_rows(rows)[:4]]
+    assert outs == [485, 483, 481, 533]
+    assert (loop_rows(rows)[0]["fine"], loop_rows(rows)[0]["frac"]) == (30, 5)
+
+
+@needs_icarus
+def test_gears_follow_reference(tmp_path):
+    pattern = "L" * 9 + "E" + "LLEE" * 3 + "LE" * 4 + "EELL" * 3 + "LLLE" * 2
+    rows, trace = run_standin(tmp_path, pattern, len(pattern) + 4, COARSE=8, ICODE=600,
+                              NDIV=20)
+    expected = reference(600, pattern)
+    got = loop_rows(rows)[:len(pattern)]
+    assert [row["out"] for row in got] == [e[2] for e in expected]
+
+    gears = [int(line.split()[7]) for line in trace[1:]]
+    first = len(rows) - len(loop_rows(rows))
+    assert gears[first:first + len(pattern)] == [e[3] for e in expected]
+    # the E that ends the run of nine lates leaves acquisition
+    assert [e[3] for e in expected[8:11]] == [0, 1, 1]
+    assert 2 in gears
+
+
+@needs_icarus
+@pytest.mark.parametrize("icode, decision, limit", [(1020, "E", 1023), (3, "L", 0)])
+def test_integral_saturates_without_wrapping(tmp_path, icode, decision, limit):
+    pattern = decision * 10
+    rows, trace = run_standin(tmp_path, pattern, 14, COARSE=8, ICODE=icode, NDIV=20)
+    first = len(rows) - len(loop_rows(rows))
+    outs = [row["out"] for row in loop_rows(rows)[:len(pattern)]]
+    integrals = [int(line.split()[2]) for line in trace[1 + first:1 + first + len(pattern)]]
+    assert outs[-1] == limit and integrals[-4:] == [limit] * 4
+    assert all(min(icode, limit) <= value <= max(icode, limit) for value in integrals)
+
+
+@needs_icarus
+def test_trace_has_one_line_per_fall(tmp_path):
+    rows, trace = run_standin(tmp_path, "LELE", 8, COARSE=8, ICODE=512, NDIV=20)
+    assert trace[0].split() == ["time_ns", "late", "I", "P", "out", "fine", "frac", "gear",
+                                "run"]
+    assert len(trace) == 1 + len(rows)
+    for line, row in zip(trace[1:], rows):
+        words = line.split()
+        assert float(words[0]) == pytest.approx(row["time"], abs=1e-3)
+        assert int(words[4]) == row["out"] == 16 * int(words[5]) + int(words[6])
+        assert int(words[8]) == row["run"]
+
+
+@needs_icarus
+def test_unknown_between_thresholds_clocks_once(tmp_path):
+    pattern = "LLEELE"
+    clean, _ = run_standin(tmp_path, pattern, 10, COARSE=8, ICODE=512, NDIV=22)
+    banded, trace = run_standin(tmp_path, pattern, 10, unknown=True, COARSE=8, ICODE=512,
+                                NDIV=22)
+    assert len(trace) == 1 + len(banded)
+    assert [row["out"] for row in banded] == [row["out"] for row in clean]
+    assert [row["p"] for row in banded] == [row["p"] for row in clean]
+
+
+# ----------------------------------------------------------------------------
+# Registers
+# ----------------------------------------------------------------------------
+@needs_icarus
+def test_registers(tmp_path):
+    vvp = compile_icarus(tmp_path, RTL + [REGS_TB], ["rtl_regs_tb"])
+    proc = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=60)
+    assert proc.returncode == 0, proc.stderr
+    reads, outputs = {}, {}
+    for line in proc.stdout.splitlines():
+        words = line.split()
+        if words[0] == "read":
+            reads[words[1]] = int(words[2], 16)
+        elif words[0] == "outputs":
+            outputs[words[1]] = dict(zip(words[2::2], (int(w) for w in words[3::2])))
+
+    # reset values are the tuned ones
+    assert reads["reset_0"] == 0x0000
+    assert reads["reset_1"] == 20
+    assert reads["reset_2"] == (8 << 10) | 512
+    assert reads["reset_3"] == (ACQUIRE[1] << 6) | ACQUIRE[0]
+    assert reads["reset_4"] == (LEAVE[2] << 8) | (LEAVE[1] << 4) | LEAVE[0]
+    assert reads["reset_5"] == (INTERMEDIATE[2] << 8) | (INTERMEDIATE[1] << 6) | INTERMEDIATE[0]
+    assert reads["reset_6"] == (TRACK[2] << 8) | (TRACK[1] << 6) | TRACK[0]
+    assert reads["reset_8"] & 0x7 == 0
+    assert outputs["reset"] == dict(run=0, p=4, coarse=8, fine=32, frac=0)
+
+    # N outside 16 to 24 is refused, flagged and the old value kept
+    assert reads["n_25"] == 20 and reads["status_after_25"] & 0x4
+    assert reads["status_cleared"] & 0x4 == 0
+    assert reads["n_16"] == 16 and outputs["n_16"]["p"] == 0
+    assert reads["n_24"] == 24 and outputs["n_24"]["p"] == 8
+    assert reads["n_15"] == 24 and reads["status_after_15"] & 0x4
+
+    # gear fields
+    assert reads["acquire_ki_3"] == reads["reset_3"]
+    assert reads["acquire_valid"] == 0x005E
+    assert reads["leave_window_9"] == reads["reset_4"]
+    assert reads["leave_changes_3_of_3"] == reads["reset_4"]
+    assert reads["leave_valid"] == 0x0265
+    assert reads["intermediate_ki_3"] == reads["reset_5"]
+    assert reads["intermediate_valid"] == 0x0A86
+    assert reads["track_m_8"] == reads["reset_6"]
+    assert reads["track_valid"] == 0x0241
+    assert reads["status_after_gears"] & 0x4
+
+    # one write presets coarse and the integral, a second runs and closes
+    assert reads["codes"] == (11 << 10) | 300 == reads["out"]
+    assert outputs["codes"] == dict(run=0, p=8, coarse=11, fine=300 >> 4, frac=300 & 15)
+    assert reads["out_after_write"] == reads["out"]
+    assert reads["control"] == 0x3
+    assert reads["status_running"] & 0x58 == 0x58
+    assert outputs["running"]["run"] == 1
+
+
+# ----------------------------------------------------------------------------
+# Gear tuning sweep
+# ----------------------------------------------------------------------------
+def tuning_text(rows):
+    lines = [" ".join(run_tune.COLUMNS)]
+    lines += [" ".join(str(value) for value in row) for row in rows]
+    return "\n".join(lines) + "\n"
+
+
+def test_tuning_parse_and_worst_in_both_orders():
+    rows = [(0, 1.5, "fast", 312, 0, 22, 3.0, 6.0, 5.0),
+            (1, 1.5, "fast", 312, 1, 31, 1.5, 3.0, 9.0),
+            (2, 1.5, "slow", -312, 0, 57, 1.5, 3.0, 600.0)]
+    for order in (rows, rows[::-1]):
+        table = run_tune.worst_by_pairing(run_tune.parse(tuning_text(order)))
+        assert table["fast late"]["lock"]["lock_cycle"] == 31
+        assert table["fast late"]["c2c_max_ps"] == 3.0
+        assert table["fast late"]["tail_mean_ps"] == 9.0
+        assert table["slow early"]["missed"] == 1
+    text, worst = run_tune.report(run_tune.parse(tuning_text(rows)))
+    assert worst == 57 and "worst_lock_cycle = none" in text
+
+
+def test_tuning_garbled_or_missing_output_fails():
+    with pytest.raises(run_tune.TuneError):
+        run_tune.parse("no header here\n1 2 3\n")
+    with pytest.raises(run_tune.TuneError):
+        run_tune.parse(" ".join(run_tune.COLUMNS) + "\n0 1.5 fast 312\n")
+    with pytest.raises(run_tune.TuneError):
+        run_tune.parse(" ".join(run_tune.COLUMNS) + "\n")
+
+
+@needs_icarus
+def test_tuned_gears_lock_within_30_cycles():
+    assert run_tune.main([]) == 0
+
+
+@needs_icarus
+def test_leaving_acquisition_at_first_sign_change_misses_lock(capsys):
+    # run rule off, one sign change in two decisions
+    assert run_tune.main(["--leave", "120"]) == 1
+    assert "worst_lock_cycle = none" in capsys.readouterr().out

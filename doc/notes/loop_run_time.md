@@ -1,0 +1,38 @@
+<!-- ---------------------------------------------------------------------------
+loop_run_time.md    timed transistor loop run and the two-run form
+---------------------------------------------------------------------------- -->
+# Run time of the transistor loop
+
+## 1. Timed run
+
+Before the 56-cycle loop run was built, a two-cycle transistor loop run was timed at the slow
+corner (ss, 1.14 V, 105 °C). The run was the loop bench's transistor run with two compared
+reference cycles (`LOOP_LOCKED_CYCLES=2 signoff sim signoff/fretick.toml loop --corner slow`),
+on one thread while five other ngspice runs shared the machine. The deck held the six blocks
+(442 kit devices) and the 19 kit buffers of the logic's outputs (76 devices), 518 PSP devices in
+all, with the logic in d_cosim and a maximum step of 6.25 ps (200 steps a DCO cycle).
+
+The table gives what the run took.
+
+| Quantity | Value |
+|---|---|
+| Simulated time | 63.4 ns, of which 53 ns with the ring running |
+| Time points, Newton iterations | 10,268 and 31,792 |
+| CPU time | 170 s, 5.3 ms an iteration |
+| Ring running, per reference cycle | about 80 s |
+
+A 56-cycle run at this step would take about 75 minutes a corner, and about 22 minutes at the 50
+steps a cycle that frequency alone needs, which leaves no room for the 200 steps that the
+cycle-to-cycle figure needs over its last 16 cycles. The step cannot be changed within one ngspice
+transient. A source with breakpoints every 6.25 ps over the jitter span was tried first and made
+ngspice cut each step tenfold after every breakpoint (884 points a DCO cycle in place of 200).
+
+## 2. Consequence
+
+The 56-cycle run exceeds 30 minutes a corner, so the loop bench runs the specification's two-run
+form. The settling run closes the loop on the behavioural DCO, dither gate and divider, fitted
+at the corner to the transistor DCO's measured periods, fine step, dither step and restart
+latency, with the transistor receiver and detector and the logic in d_cosim. The transistor run
+holds all six blocks on transistors for ten reference cycles, started at the lock code with no
+phase error, and shows the divider's count and the sign of every correction. Each figure that the
+bench prints names its run.
