@@ -87,7 +87,7 @@ Xdco      c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run ref_clk osc vdd_dco 0 dco
 set wr_vecnames
 set wr_singlescale
 tran {tmax:.4e} {tstop:.4e} 0 {tmax:.4e}
-wrdata {name}.txt v(osc) v({ring}) v(ref_clk) v(run) i(vdco)
+wrdata {name}.txt v(osc) v({ring}) v(ref_clk) v(run) v(div_clk) i(vdco)
 .endc
 .end
 """
@@ -208,6 +208,17 @@ def measure_slots(path, vdd, starts, tstop, first_skip):
             "power": power.mean_power(t, data["i(vdco)"], vdd, span[0], span[-1]),
         })
     return results, started[0] - release
+
+
+def divider_delay(path, vdd):
+    """Median time from the osc rise that launches a div_clk rise to that rise."""
+    data = waves.read_wrdata(path)
+    t = data["time"]
+    osc = edges.crossings(t, data["v(osc)"], vdd / 2, rising=True)
+    div = edges.crossings(t, data["v(div_clk)"], vdd / 2, rising=True)
+    if div.size < 2:
+        raise spice.SpiceError(f"{pathlib.Path(path).name}: {div.size} div_clk rises, 2 needed")
+    return float(np.median(edges.lags(osc, div)))
 
 
 def simulate(corner, folder, name, coarse, slots, guess, first_skip=FIRST_SKIP):

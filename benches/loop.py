@@ -6,7 +6,9 @@
 The 56-cycle transistor loop takes longer than 30 minutes a corner on one
 thread (timed run in the design notes), so the bench runs the specification's
 two-run form. The settling run closes the loop on the behavioural DCO and
-divider, fitted at this corner, with the transistor receiver and detector.
+divider, fitted at this corner, with the transistor receiver and detector,
+once from codes two fine steps slow and once from codes two fine steps fast,
+both with the divided edge 312 ps late (the second is review case C1).
 The transistor run holds every block on transistors for ten reference cycles
 started in lock. Every printed figure names its run by its prefix or comment.
 """
@@ -34,6 +36,7 @@ SETTLE_CYCLES  = 56         # compared cycles of the settling run
 LOCKED_CYCLES  = int(os.environ.get("LOOP_LOCKED_CYCLES", "10"))
 PHASE_START    = 312e-12    # divided edge late at the first comparison
 CODE_OFFSET    = 32         # two fine steps slow, in integral LSB
+WORST_OFFSET   = -32        # two fine steps fast, the worst pairing with a late edge (review C1)
 REF_EDGE       = 200e-12    # source 10-90 % edge
 SETUP_PERIOD   = 5e-9       # reference period while the ring is stopped
 SETTLE_RELEASE = 2          # settling run: run rises at the second fall
@@ -42,7 +45,7 @@ STEPS          = 200        # time steps a DCO cycle, as for jitter
 FINE_SEARCH    = 56         # fine code of the coarse search (design review R3)
 LOCAL_CODES    = 4          # fine codes measured either side of the lock code
 RESTART_WINDOWS = 2         # windows left out of the transistor run's jitter span
-TRACK_GEAR     = 0x42       # Kp 2, Ki 1, no intermediate length
+TRACK_GEAR     = 0x44       # Kp 4, Ki 1, no intermediate length
 
 COSIM_TOP = "fretick_cosim"
 RTL = ["rtl/fretick_loop_filter.sv", "rtl/fretick_gears.sv", "rtl/fretick_regs.sv",
@@ -64,8 +67,8 @@ def lock_code(corner, folder):
     """Fastest band still slower than PERIOD at fine 56, then the local table.
 
     Returns the coarse code, the integral code of PERIOD, the local rows
-    (coarse, fine, period_s), the dither step as a share of the fine step and
-    the restart latency."""
+    (coarse, fine, period_s), the dither step as a share of the fine step, the
+    restart latency and the divider's delay from osc to div_clk."""
     guess = 2.6e-9 * corner["vdd"] / 1.2
     low, high = 0, 15
     while low < high:
@@ -84,9 +87,16 @@ def lock_code(corner, folder):
                                f"not {PERIOD * 1e12:.1f} ps")
     estimate = int(round(63 * (PERIOD - fast) / (slow - fast)))
     fines = [f for f in range(estimate - LOCAL_CODES, estimate + LOCAL_CODES + 3) if 0 <= f <= 63]
-    slots = [(f, 0) for f in fines] + [(fines[len(fines) // 2], 1)]
-    local, _ = dco_bench.simulate(corner, folder, f"local_{coarse}", coarse, slots, slow)
-    periods = np.array([s["period"] for s in local[:len(fines)]])
+    # the dither slot follows the plain slot of the same code, so that the
+    # code it starts from is settled
+    middle = len(fines) // 2
+    slots = ([(f, 0) for f in fines[:middle + 1]] + [(fines[middle], 1)]
+             + [(f, 0) for f in fines[middle + 1:]])
+    local, _ = dco_bench.simulate(corner, folder, f"local_{coarse}", coarse, slots, slow,
+                                  dco_bench.SWEEP_SKIP)
+    delay = dco_bench.divider_delay(pathlib.Path(folder) / f"local_{coarse}.txt", corner["vdd"])
+    dithered = local.pop(middle + 1)["period"]
+    periods = np.array([s["period"] for s in local])
 
     below = [k for k, p in enumerate(periods) if p <= PERIOD]
     if not below or below[-1] + 1 >= len(fines):
@@ -96,11 +106,10 @@ def lock_code(corner, folder):
     fraction = (PERIOD - periods[k]) / (periods[k + 1] - periods[k])
     icode = 16 * fines[k] + int(round(16 * fraction))
 
-    middle = len(fines) // 2
-    step = periods[middle + 1] - periods[middle]
-    dither = (local[-1]["period"] - periods[middle]) / step
+    step = np.polyfit(fines, periods, 1)[0]
+    dither = (dithered - periods[middle]) / step
     rows = [(coarse, 0, fast), (coarse, 63, slow)] + [(coarse, f, p) for f, p in zip(fines, periods)]
-    return coarse, icode, sorted(set(rows)), dither, latency
+    return coarse, icode, sorted(set(rows)), dither, latency, delay
 
 
 # ---- reference --------------------------------------------------------------
@@ -250,13 +259,16 @@ def locked_run(corner, folder, coarse, icode):
 
 
 # ---- settling run -----------------------------------------------------------
-def settling_run(corner, folder, coarse, icode, rows, dither, latency, divider_delay):
-    """Behavioural DCO and divider fitted at this corner, 56 cycles from the start error."""
+def settling_run(corner, folder, coarse, icode, rows, dither, latency, divider_delay,
+                 offset=CODE_OFFSET):
+    """Behavioural DCO and divider fitted at this corner, 56 cycles from the start error.
+
+    offset is the start code less the lock code, in integral LSB."""
     vdd = corner["vdd"]
     folder.mkdir(parents=True, exist_ok=True)
     table_path = folder / "period_table.csv"
     loop_behav.write_table(table_path, [(c, f, p * 1e12) for c, f, p in rows])
-    vvp = loop_behav.compile_cosim(folder, coarse, icode + CODE_OFFSET, table_path, dither,
+    vvp = loop_behav.compile_cosim(folder, coarse, icode + offset, table_path, dither,
                                    latency * 1e12, divider_delay * 1e12)
     header, cells = spice.header_lines(), spice.netlist_lines()
 
@@ -286,14 +298,15 @@ def main():
     corner = spice.corner()
     folder = spice.run_dir()
 
-    coarse, icode, rows, dither, latency = lock_code(corner, folder / "codes")
+    coarse, icode, rows, dither, latency, delay = lock_code(corner, folder / "codes")
     print(f"coarse_code = {coarse}")
     print(f"lock_icode = {icode}")
     print(f"dither_step_lsb = {dither:.3f}")
     print(f"restart_latency_ps = {latency * 1e12:.1f}")
+    print(f"divider_delay_ps = {delay * 1e12:.1f}")
 
     errors, wall = settling_run(corner, folder / "settling", coarse, icode, rows, dither,
-                                latency, loop_behav.DIVIDER_DELAY_PS * 1e-12)
+                                latency, delay)
     print(f"settling_initial_error_ps = {errors[0] * 1e12:.2f}")
     print(f"settling_final_mean4_ps = {np.mean(errors[-4:]) * 1e12:.2f}")
     print(f"settling_wall_s = {wall:.0f}")
@@ -301,6 +314,14 @@ def main():
         print(f"lock_cycles = {phase.lock_cycle(errors)}")
     except phase.LockError as exc:
         print(f"settling run: no lock within {SETTLE_CYCLES} cycles ({exc})")
+
+    # second settling run: codes two fine steps fast with the same late edge
+    errors, _ = settling_run(corner, folder / "worst", coarse, icode, rows, dither, latency,
+                             delay, WORST_OFFSET)
+    try:
+        print(f"fast_late_lock_cycles = {phase.lock_cycle(errors)}")
+    except phase.LockError as exc:
+        print(f"settling run, fast codes: no lock within {SETTLE_CYCLES} cycles ({exc})")
 
     locked = locked_run(corner, folder / "locked", coarse, icode)
     for name, value in locked.items():

@@ -15,37 +15,40 @@ Xbias     vbn        vbp        vdd        vss   dco_bias
 * Enable lines
 * One switch pair per coarse bit drives the enable gates of that bit in all
 * three stages. Both passes are nmos, because vbn and vbp sit near vdd/2.
+* The n line is grounded from the inverted code, never from the p line,
+* because a pull-down gated at vbp conducts at fast and cold and draws the
+* bias current away from the diode of dco_bias.
 * Bit 0
+XMep0     vbp        c0         enable_p0  vss   sg13_lv_nmos  w=1u      l=0.13u         $ pass vbp, little overdrive cold
+XMzp0     enable_p0  c0         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ leg off, gate to vdd
+XMen0     vbn        c0         enable_n0  vss   sg13_lv_nmos  w=1u      l=0.13u         $ pass vbn, low drop
+XMzn0     enable_n0  cbar0      vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ leg off, gate to vss
 XMci0p    cbar0      c0         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ code inverter, gate load only
 XMci0n    cbar0      c0         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ code inverter
-XMen0     vbn        c0         enable_n0  vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ pass vbn
-XMzn0     enable_n0  cbar0      vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ leg off, gate to vss
-XMep0     vbp        c0         enable_p0  vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ pass vbp
-XMzp0     enable_p0  c0         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ leg off, gate to vdd
 
 * Bit 1
+XMep1     vbp        c1         enable_p1  vss   sg13_lv_nmos  w=1u      l=0.13u         $ pass vbp, little overdrive cold
+XMzp1     enable_p1  c1         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ leg off, gate to vdd
+XMen1     vbn        c1         enable_n1  vss   sg13_lv_nmos  w=1u      l=0.13u         $ pass vbn, low drop
+XMzn1     enable_n1  cbar1      vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ leg off, gate to vss
 XMci1p    cbar1      c1         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ code inverter, gate load only
 XMci1n    cbar1      c1         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ code inverter
-XMen1     vbn        c1         enable_n1  vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ pass vbn
-XMzn1     enable_n1  cbar1      vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ leg off, gate to vss
-XMep1     vbp        c1         enable_p1  vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ pass vbp
-XMzp1     enable_p1  c1         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ leg off, gate to vdd
 
 * Bit 2
+XMep2     vbp        c2         enable_p2  vss   sg13_lv_nmos  w=1u      l=0.13u         $ pass vbp, little overdrive cold
+XMzp2     enable_p2  c2         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ leg off, gate to vdd
+XMen2     vbn        c2         enable_n2  vss   sg13_lv_nmos  w=1u      l=0.13u         $ pass vbn, low drop
+XMzn2     enable_n2  cbar2      vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ leg off, gate to vss
 XMci2p    cbar2      c2         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ code inverter, gate load only
 XMci2n    cbar2      c2         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ code inverter
-XMen2     vbn        c2         enable_n2  vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ pass vbn
-XMzn2     enable_n2  cbar2      vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ leg off, gate to vss
-XMep2     vbp        c2         enable_p2  vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ pass vbp
-XMzp2     enable_p2  c2         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ leg off, gate to vdd
 
 * Bit 3
+XMep3     vbp        c3         enable_p3  vss   sg13_lv_nmos  w=1u      l=0.13u         $ pass vbp, little overdrive cold
+XMzp3     enable_p3  c3         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ leg off, gate to vdd
+XMen3     vbn        c3         enable_n3  vss   sg13_lv_nmos  w=1u      l=0.13u         $ pass vbn, low drop
+XMzn3     enable_n3  cbar3      vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ leg off, gate to vss
 XMci3p    cbar3      c3         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ code inverter, gate load only
 XMci3n    cbar3      c3         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ code inverter
-XMen3     vbn        c3         enable_n3  vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ pass vbn
-XMzn3     enable_n3  cbar3      vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ leg off, gate to vss
-XMep3     vbp        c3         enable_p3  vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ pass vbp
-XMzp3     enable_p3  c3         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ leg off, gate to vdd
 
 * ----------------------------------------------------------------------------
 * Ring
@@ -130,35 +133,64 @@ XMx3      vss        ring3      vss        vss   sg13_lv_nmos  w=5.6u    l=1u   
 * ----------------------------------------------------------------------------
 * Fine bank and dither cell
 * ----------------------------------------------------------------------------
-* Each bit is an nmos capacitor on ring2 whose channel a switch ties to vss.
-* The code pins then see only the switch gates, and the ring does not move them.
-XMf0      bank0      ring2      bank0      vss   sg13_lv_nmos  w=0.32u   l=0.3u          $ 1 unit, one finger a unit
-XMs0      bank0      f0         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ switch, RC under 5 ps
-XMf1      bank1      ring2      bank1      vss   sg13_lv_nmos  w=0.64u   l=0.3u   ng=2   $ 2 units, one finger a unit
-XMs1      bank1      f1         vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u  ng=2   $ switch, RC under 5 ps
-XMf2      bank2      ring2      bank2      vss   sg13_lv_nmos  w=1.28u   l=0.3u   ng=4   $ 4 units, one finger a unit
-XMs2      bank2      f2         vss        vss   sg13_lv_nmos  w=0.6u    l=0.13u  ng=4   $ switch, RC under 5 ps
-XMf3      bank3      ring2      bank3      vss   sg13_lv_nmos  w=2.56u   l=0.3u   ng=8   $ 8 units, one finger a unit
-XMs3      bank3      f3         vss        vss   sg13_lv_nmos  w=1.2u    l=0.13u  ng=8   $ switch, RC under 5 ps
-XMf4      bank4      ring2      bank4      vss   sg13_lv_nmos  w=5.12u   l=0.3u   ng=16  $ 16 units, one finger a unit
-XMs4      bank4      f4         vss        vss   sg13_lv_nmos  w=2.4u    l=0.13u  ng=16  $ switch, RC under 5 ps
-XMf5      bank5      ring2      bank5      vss   sg13_lv_nmos  w=10.24u  l=0.3u   ng=32  $ 32 units, one finger a unit
-XMs5      bank5      f5         vss        vss   sg13_lv_nmos  w=4.8u    l=0.13u  ng=32  $ switch, RC under 5 ps
-XMdith    bank_dith  ring2      bank_dith  vss   sg13_lv_nmos  w=0.32u   l=0.3u          $ one fine unit
-XMsdith   bank_dith  dith       vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ switch as for f0
+* Each bit is a p-type MOS capacitor on ring2 whose channel two inverters
+* drive from the code. A high code lifts the channel to vdd, so the device
+* inverts over the lower part of the swing; a low code grounds it, where it
+* never inverts. The code pins see only the first inverter's gates.
+* The step of a p-type bank moves by about 6 % between the fast and slow
+* corners, where that of an n-type bank moved by 32 %.
+* Both inverters scale with the bit, so every bit switches with the same delay.
+XMf0      bankp0     ring2      bankp0     vdd   sg13_lv_pmos  w=0.46u   l=0.3u          $ 1 unit, one finger a unit
+XMs0      bank0      f0         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ code inverter
+XMu0      bank0      f0         vdd        vdd   sg13_lv_pmos  w=0.15u   l=0.13u         $ code inverter
+XMg0      bankp0     bank0      vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ grounds the channel
+XMh0      bankp0     bank0      vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ lifts the channel, supplies its charge
+XMf1      bankp1     ring2      bankp1     vdd   sg13_lv_pmos  w=0.92u   l=0.3u   ng=2   $ 2 units, one finger a unit
+XMs1      bank1      f1         vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u  ng=2   $ code inverter
+XMu1      bank1      f1         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u  ng=2   $ code inverter
+XMg1      bankp1     bank1      vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u  ng=2   $ grounds the channel
+XMh1      bankp1     bank1      vdd        vdd   sg13_lv_pmos  w=0.6u    l=0.13u  ng=2   $ lifts the channel, supplies its charge
+XMf2      bankp2     ring2      bankp2     vdd   sg13_lv_pmos  w=1.84u   l=0.3u   ng=4   $ 4 units, one finger a unit
+XMs2      bank2      f2         vss        vss   sg13_lv_nmos  w=0.6u    l=0.13u  ng=4   $ code inverter
+XMu2      bank2      f2         vdd        vdd   sg13_lv_pmos  w=0.6u    l=0.13u  ng=4   $ code inverter
+XMg2      bankp2     bank2      vss        vss   sg13_lv_nmos  w=0.6u    l=0.13u  ng=4   $ grounds the channel
+XMh2      bankp2     bank2      vdd        vdd   sg13_lv_pmos  w=1.2u    l=0.13u  ng=4   $ lifts the channel, supplies its charge
+XMf3      bankp3     ring2      bankp3     vdd   sg13_lv_pmos  w=3.68u   l=0.3u   ng=8   $ 8 units, one finger a unit
+XMs3      bank3      f3         vss        vss   sg13_lv_nmos  w=1.2u    l=0.13u  ng=8   $ code inverter
+XMu3      bank3      f3         vdd        vdd   sg13_lv_pmos  w=1.2u    l=0.13u  ng=8   $ code inverter
+XMg3      bankp3     bank3      vss        vss   sg13_lv_nmos  w=1.2u    l=0.13u  ng=8   $ grounds the channel
+XMh3      bankp3     bank3      vdd        vdd   sg13_lv_pmos  w=2.4u    l=0.13u  ng=8   $ lifts the channel, supplies its charge
+XMf4      bankp4     ring2      bankp4     vdd   sg13_lv_pmos  w=7.36u   l=0.3u   ng=16  $ 16 units, one finger a unit
+XMs4      bank4      f4         vss        vss   sg13_lv_nmos  w=2.4u    l=0.13u  ng=16  $ code inverter
+XMu4      bank4      f4         vdd        vdd   sg13_lv_pmos  w=2.4u    l=0.13u  ng=16  $ code inverter
+XMg4      bankp4     bank4      vss        vss   sg13_lv_nmos  w=2.4u    l=0.13u  ng=16  $ grounds the channel
+XMh4      bankp4     bank4      vdd        vdd   sg13_lv_pmos  w=4.8u    l=0.13u  ng=16  $ lifts the channel, supplies its charge
+XMf5      bankp5     ring2      bankp5     vdd   sg13_lv_pmos  w=14.72u  l=0.3u   ng=32  $ 32 units, one finger a unit
+XMs5      bank5      f5         vss        vss   sg13_lv_nmos  w=4.8u    l=0.13u  ng=32  $ code inverter
+XMu5      bank5      f5         vdd        vdd   sg13_lv_pmos  w=4.8u    l=0.13u  ng=32  $ code inverter
+XMg5      bankp5     bank5      vss        vss   sg13_lv_nmos  w=4.8u    l=0.13u  ng=32  $ grounds the channel
+XMh5      bankp5     bank5      vdd        vdd   sg13_lv_pmos  w=9.6u    l=0.13u  ng=32  $ lifts the channel, supplies its charge
+XMdith    bankp_dith ring2      bankp_dith vdd   sg13_lv_pmos  w=0.46u   l=0.3u          $ one fine unit
+XMsdith   bank_dith  dith       vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ as for f0
+XMudith   bank_dith  dith       vdd        vdd   sg13_lv_pmos  w=0.15u   l=0.13u         $ as for f0
+XMgdith   bankp_dith bank_dith  vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ as for f0
+XMhdith   bankp_dith bank_dith  vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ as for f0
 
 * ----------------------------------------------------------------------------
 * Restart
 * ----------------------------------------------------------------------------
 * While run is low, hold is high, the switch is open and ring1 is held high.
-* Hold falls while ref_clk and run are both high. The logic moves run just
+* Hold falls at a rise of ref_clk once run is high. The logic moves run just
 * after a fall of ref_clk, so the ring starts at the next rise; run must
-* never rise while ref_clk is high.
-XMr1      hold       run        vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ set hold while run low
-XMr2      hold       ref_clk    hold_low   vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ drop hold on ref_clk rise
-XMr3      hold_low   run        vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ when run is high
-XMgo1     go         hold       vdd        vdd   sg13_lv_pmos  w=1.2u    l=0.13u         $ static drive of the switch
-XMgo2     go         hold       vss        vss   sg13_lv_nmos  w=0.6u    l=0.13u         $ static drive of the switch
+* never rise while ref_clk is high. While run is low, XMr1 overrides XMr2
+* with about 10 uA flowing in the high half of ref_clk.
+* XMkeep holds hold low between reference edges. Left floating, hold took
+* each fall of ref_clk through XMr2 into the gate of XMcut and the period.
+XMr1      hold       run        vdd        vdd   sg13_lv_pmos  w=1u      l=0.13u         $ set hold, beats XMr2
+XMr2      hold       ref_clk    vss        vss   sg13_lv_nmos  w=0.15u   l=0.5u          $ drop hold on ref_clk rise
+XMkeep    hold       go         vss        vss   sg13_lv_nmos  w=0.15u   l=1u            $ keeps hold low between edges
+XMgo1     go         hold       vdd        vdd   sg13_lv_pmos  w=4.8u    l=0.13u  ng=4   $ stiff, XMcut's gate rides on ring1
+XMgo2     go         hold       vss        vss   sg13_lv_nmos  w=2.4u    l=0.13u  ng=4   $ static drive of the switch
 XMcut     ring1      go         ring1_pull vss   sg13_lv_nmos  w=12u     l=0.13u  ng=6   $ stage 1 pull-down switch
 XMstop    ring1      go         vdd        vdd   sg13_lv_pmos  w=0.6u    l=0.13u         $ holds ring1 high, no fight
 
@@ -167,8 +199,8 @@ XMstop    ring1      go         vdd        vdd   sg13_lv_pmos  w=0.6u    l=0.13u
 * ----------------------------------------------------------------------------
 * Two stages, so that ring2 sees a constant load. The divider input changes
 * with its state, so the last stage is strong to keep its delay steady.
-XMo1      tap        ring2      vdd        vdd   sg13_lv_pmos  w=2u      l=0.13u         $ constant load on ring2
-XMo2      tap        ring2      vss        vss   sg13_lv_nmos  w=1u      l=0.13u         $ threshold near vdd/2
+XMo1      tap        ring2      vdd        vdd   sg13_lv_pmos  w=1.65u   l=0.13u         $ threshold below vdd/2, ring2 duty
+XMo2      tap        ring2      vss        vss   sg13_lv_nmos  w=1.2u    l=0.13u         $ sets osc duty near 50 %
 XMo3      osc        tap        vdd        vdd   sg13_lv_pmos  w=6u      l=0.13u         $ 40 fF of next stages, edge
 XMo4      osc        tap        vss        vss   sg13_lv_nmos  w=3u      l=0.13u         $ delay nearly load-blind
 

@@ -40,59 +40,71 @@ XM11  state4_in   stop        vss   vss sg13_lv_nmos w=0.3u l=0.13u  $ keeps sta
 XM12  mod4_eval   stop        vss   vss sg13_lv_nmos w=0.3u l=0.13u  $ mod4 held high
 
 * ----------------------------------------------------------------------------
-* Cell 1 and the retime flop, clocked by osc
+* Clock input
+* ----------------------------------------------------------------------------
+* The clocked gates below load their clock by an amount that follows the
+* state of cell 1 and the retime flop. Fed straight from osc, that moved the
+* osc edge, and the clk_out edge taken from it, with the count. Two inverters
+* give osc one small gate whose load is the same in every cycle.
+XMc1  clock_bar   osc         vdd   vdd sg13_lv_pmos w=2u   l=0.13u  $ a quarter of the old osc load
+XMc2  clock_bar   osc         vss   vss sg13_lv_nmos w=1u   l=0.13u  $ a quarter of the old osc load
+XMc3  clock       clock_bar   vdd   vdd sg13_lv_pmos w=6u   l=0.13u  $ 12 um of clocked gates
+XMc4  clock       clock_bar   vss   vss sg13_lv_nmos w=3u   l=0.13u  $ 12 um of clocked gates
+
+* ----------------------------------------------------------------------------
+* Cell 1 and the retime flop, clocked by clock from osc
 * ----------------------------------------------------------------------------
 * The clocked pmos of each first stage sits next to its output. Placed at the
 * supply end, or shared, it lets charge from the pull-up stack lift the output
-* while osc is high, and the second stage then evaluates twice.
+* while clock is high, and the second stage then evaluates twice.
 
 * state: ~(state1 + p0 mod1)
 XM13  s1a         state1      vdd   vdd sg13_lv_pmos w=2u   l=0.13u  $ three pmos in series
 XM14  s1b         p0          s1a   vdd sg13_lv_pmos w=2u   l=0.13u  $ three pmos in series
 XM15  s1b         mod1        s1a   vdd sg13_lv_pmos w=2u   l=0.13u  $ three pmos in series
-XM16  state1_in   osc         s1b   vdd sg13_lv_pmos w=2u   l=0.13u  $ three pmos in series
+XM16  state1_in   clock       s1b   vdd sg13_lv_pmos w=2u   l=0.13u  $ three pmos in series
 XM17  state1_in   state1      vss   vss sg13_lv_nmos w=0.5u l=0.13u  $ single pull-down
 XM18  state1_in   p0          s1c   vss sg13_lv_nmos w=0.8u l=0.13u  $ two in series
 XM19  s1c         mod1        vss   vss sg13_lv_nmos w=0.8u l=0.13u  $ two in series
 
 * mod: request of cell 2 while state1 is high
 XM20  m1a         mod2_eval   vdd   vdd sg13_lv_pmos w=1.5u l=0.13u  $ two pmos in series
-XM21  mod1_in     osc         m1a   vdd sg13_lv_pmos w=1.5u l=0.13u  $ two pmos in series
+XM21  mod1_in     clock       m1a   vdd sg13_lv_pmos w=1.5u l=0.13u  $ two pmos in series
 XM22  mod1_in     mod2_eval   vss   vss sg13_lv_nmos w=0.3u l=0.13u  $ light load on a dynamic node
 
 * retime: ~(mod3 + state4_bar (state2 + state3))
 * div_clk is this function one osc cycle late, high for 8 to 14 cycles of N.
-* The function settles about 650 ps after the osc rise at the slow corner.
+* The function settles about 650 ps after the clock rise at the slow corner.
 * At N = 28 to 31 it gives two pulses per period, so those codes are unused.
 XM23  r1a         mod3        vdd   vdd sg13_lv_pmos w=2u   l=0.13u  $ four pmos in series
 XM24  r1b         state4_bar  r1a   vdd sg13_lv_pmos w=2u   l=0.13u  $ four pmos in series
 XM25  r1c         state2      r1a   vdd sg13_lv_pmos w=2u   l=0.13u  $ four pmos in series
 XM26  r1b         state3      r1c   vdd sg13_lv_pmos w=2u   l=0.13u  $ four pmos in series
-XM27  retime_in   osc         r1b   vdd sg13_lv_pmos w=2u   l=0.13u  $ four pmos in series
+XM27  retime_in   clock       r1b   vdd sg13_lv_pmos w=2u   l=0.13u  $ four pmos in series
 XM28  retime_in   mod3        vss   vss sg13_lv_nmos w=0.5u l=0.13u  $ single pull-down
 XM29  retime_in   state4_bar  r1d   vss sg13_lv_nmos w=0.8u l=0.13u  $ two in series
 XM30  r1d         state2      vss   vss sg13_lv_nmos w=0.8u l=0.13u  $ two in series
 XM31  r1d         state3      vss   vss sg13_lv_nmos w=0.8u l=0.13u  $ two in series
 
 * second stage, precharged, one shared foot
-XM32  state1_eval osc         vdd   vdd sg13_lv_pmos w=0.6u l=0.13u  $ precharge
-XM33  mod1_eval   osc         vdd   vdd sg13_lv_pmos w=0.6u l=0.13u  $ precharge
-XM34  retime_eval osc         vdd   vdd sg13_lv_pmos w=0.6u l=0.13u  $ precharge
+XM32  state1_eval clock       vdd   vdd sg13_lv_pmos w=0.6u l=0.13u  $ precharge
+XM33  mod1_eval   clock       vdd   vdd sg13_lv_pmos w=0.6u l=0.13u  $ precharge
+XM34  retime_eval clock       vdd   vdd sg13_lv_pmos w=0.6u l=0.13u  $ precharge
 XM35  state1_eval state1_in   foot1 vss sg13_lv_nmos w=1u   l=0.13u  $ evaluates in a quarter period
 XM36  mod1_eval   mod1_in     foot1 vss sg13_lv_nmos w=1u   l=0.13u  $ evaluates in a quarter period
 XM37  retime_eval retime_in   foot1 vss sg13_lv_nmos w=1u   l=0.13u  $ evaluates in a quarter period
-XM38  foot1       osc         vss   vss sg13_lv_nmos w=2u   l=0.13u  $ shared by three branches
+XM38  foot1       clock       vss   vss sg13_lv_nmos w=2u   l=0.13u  $ shared by three branches
 
 * output stage
 XM39  state1      state1_eval vdd   vdd sg13_lv_pmos w=2u   l=0.13u  $ drives the cell 2 clock
 XM40  state1      state1_eval s1d   vss sg13_lv_nmos w=1.5u l=0.13u  $ drives the cell 2 clock
-XM41  s1d         osc         vss   vss sg13_lv_nmos w=1.5u l=0.13u  $ drives the cell 2 clock
+XM41  s1d         clock       vss   vss sg13_lv_nmos w=1.5u l=0.13u  $ drives the cell 2 clock
 XM42  mod1        mod1_eval   vdd   vdd sg13_lv_pmos w=0.6u l=0.13u  $ two gate loads
 XM43  mod1        mod1_eval   m1b   vss sg13_lv_nmos w=0.5u l=0.13u  $ two gate loads
-XM44  m1b         osc         vss   vss sg13_lv_nmos w=0.5u l=0.13u  $ two gate loads
+XM44  m1b         clock       vss   vss sg13_lv_nmos w=0.5u l=0.13u  $ two gate loads
 XM45  retime      retime_eval vdd   vdd sg13_lv_pmos w=0.8u l=0.13u  $ output inverter
 XM46  retime      retime_eval r1e   vss sg13_lv_nmos w=0.6u l=0.13u  $ output inverter
-XM47  r1e         osc         vss   vss sg13_lv_nmos w=0.6u l=0.13u  $ output inverter
+XM47  r1e         clock       vss   vss sg13_lv_nmos w=0.6u l=0.13u  $ output inverter
 
 * div_clk driver
 XM48  div_clk     retime      vdd   vdd sg13_lv_pmos w=1.2u l=0.13u  $ detector input and wire
@@ -178,7 +190,9 @@ XM114 state4_bar  state4      vss   vss sg13_lv_nmos w=0.6u l=0.13u  $ three gat
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
-Cw1   osc        vss  2f    $ wire estimate
+Cw1   osc        vss  0.5f  $ wire estimate
+Cw19  clock_bar  vss  0.5f  $ wire estimate
+Cw20  clock      vss  2f    $ wire estimate
 Cw2   state1     vss  2f    $ wire estimate
 Cw3   state2     vss  3f    $ wire estimate
 Cw4   state3     vss  2f    $ wire estimate

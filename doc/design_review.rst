@@ -27,8 +27,8 @@ of the plan.
      - With one reference cycle of loop latency at N = 20, a 2 ps fine step and a tracking kick of
        Kp 8, the limit cycle swings from about -44 to +49 ps and a 4-cycle mean reaches 31 ps.
      - breaks lock and bandwidth
-     - Logic clocked on the fall of ref_clk, tracking kick of Kp 1 or 2, integral update every M
-       windows.
+     - Logic clocked on the fall of ref_clk, tracking kick of half the failing one (Kp 4, one
+       fine step in four), integral update every M windows (M = 1 at reset).
      - Loop bench (transistors, typ): the logic trace shows the codes moving at the fall, half a
        window after the decision. The bandwidth row is not yet covered (model).
    * - R2
@@ -57,7 +57,8 @@ of the plan.
      - breaks lock time
      - Acquisition Kp 25 with Ki 2, left at a sign change that ends a run of at least 8 equal
        decisions or on 3 sign changes within 8 decisions, never waiting for the lock flag; an
-       intermediate gear of Kp 8 for at least 8 windows; tracking at Kp 2, Ki 1.
+       intermediate gear of Kp 8 for at least 8 windows; tracking at Kp 4, Ki 1 (Kp 2 let
+       the phase run away after the handover at fast; design note on the tracking kick).
      - Gear-tuning sweep around the RTL (model, model/tune/run_tune.py) over the four sign
        pairings, 16 fraction positions and fine steps of 1.5 to 1.9 ps, run by tests/test_rtl.py;
        lock rows on transistors.
@@ -108,8 +109,10 @@ part exists. The table gives each case that held for the plan and where it stand
        changes within 8 decisions, which shows that the drift is below the intermediate gear's
        kick.
      - Gear-tuning sweep (model) over all four sign pairings: the plain rule fails all 48
-       fast-and-late runs, the new rule locks every run by cycle 29. The worst pairing has not
-       yet been run on transistors.
+       fast-and-late runs, the new rule locks every run by cycle 29. The loop bench's second
+       settling run starts from this pairing at every corner and prints
+       fast_late_lock_cycles, held by the project's row lock_fast_late. The 56-cycle run of
+       this pairing with every block on transistors waits for a run time that allows it.
    * - C2
      - A write of N while locked changes the modulus without a new band search, and the loop
        balances at the old frequency with lock still set.

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 """Waveform measurements that the benches print as sign-off figures."""
 
-from .edges import crossings, periods
+from .edges import crossings, lags, periods
 from .jitter import cc_jitter_pp
 from .phase import LockError, lock_cycle, phase_errors
 from .power import mean_power
@@ -19,6 +19,7 @@ __all__ = [
     "fine_step_s",
     "fmax_hz",
     "fmin_hz",
+    "lags",
     "lock_cycle",
     "mean_power",
     "overlap_min_pct",

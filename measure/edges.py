@@ -48,3 +48,20 @@ def periods(edges):
     if edges.size < 2:
         raise ValueError(f"{edges.size} edges give no period")
     return np.diff(edges)
+
+
+def lags(clocks, edges):
+    """Time from the latest clock edge before each edge to that edge.
+
+    Edges that come before the first clock edge are left out; none left is an
+    error. Example: clocks at 0, 1, 2 ns and edges at 1.2 and 2.3 ns give lags
+    of 0.2 and 0.3 ns."""
+    clocks = _increasing(clocks, "clock edges")
+    edges = _increasing(edges, "edges")
+    if clocks.size == 0:
+        raise ValueError("no clock edge")
+    index = np.searchsorted(clocks, edges, side="right") - 1
+    keep = index >= 0
+    if not np.any(keep):
+        raise ValueError("no edge comes after a clock edge")
+    return edges[keep] - clocks[index[keep]]

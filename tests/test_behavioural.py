@@ -2,7 +2,6 @@
 # test_behavioural.py    tests of the behavioural DCO, dither gate and divider
 # ----------------------------------------------------------------------------
 import pathlib
-import shutil
 import subprocess
 
 import numpy as np
@@ -18,7 +17,7 @@ RELEASE    = 37.5e-9
 LATENCY    = 200e-12    # defaults of the models
 DELAY      = 150e-12
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog missing")
+pytestmark = pytest.mark.usefixtures("icarus")
 
 # ----------------------------------------------------------------------------
 # Bench

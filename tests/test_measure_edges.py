@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from measure import crossings, periods
+from measure import crossings, lags, periods
 
 # pulse train, 0 to 1.2 V: rise 100 ps from 0.2 ns, fall 300 ps from 0.5 ns, period 1 ns
 T_PULSE = np.array([0.0, 0.2, 0.3, 0.5, 0.8, 1.2, 1.3, 1.5, 1.8, 2.0]) * 1e-9
@@ -70,3 +70,30 @@ def test_periods_garbled():
         periods([1.0])
     with pytest.raises(ValueError):
         periods([1.0, 3.0, 2.0])
+
+
+# ---- lags -------------------------------------------------------------------
+def test_lags_known_answer():
+    # divider edges 208 ps after the osc rise that launches them, osc at 1.25 ns
+    osc = np.arange(0, 30) * 1.25e-9
+    div = osc[[19, 39 - 20 + 10]] + 208e-12
+    np.testing.assert_allclose(lags(osc, div), [208e-12, 208e-12], rtol=1e-9)
+
+
+def test_lags_unequal_values_keep_their_order():
+    clocks = np.array([0.0, 1.0, 2.0, 3.0])
+    np.testing.assert_allclose(lags(clocks, [1.3, 2.1]), [0.3, 0.1])
+    np.testing.assert_allclose(lags(clocks, [1.1, 2.3]), [0.1, 0.3])
+
+
+def test_lags_edge_on_clock_is_zero_and_early_edges_dropped():
+    np.testing.assert_allclose(lags([1.0, 2.0], [0.5, 2.0, 2.4]), [0.0, 0.4])
+
+
+def test_lags_missing_or_garbled_input_fails():
+    with pytest.raises(ValueError):
+        lags([], [1.0])
+    with pytest.raises(ValueError):
+        lags([1.0, 2.0], [0.2, 0.5])
+    with pytest.raises(ValueError):
+        lags([2.0, 1.0], [2.5])

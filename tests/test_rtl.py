@@ -2,7 +2,6 @@
 # test_rtl.py    lint, compile and stand-in runs of the logic
 # ----------------------------------------------------------------------------
 import pathlib
-import shutil
 import subprocess
 import sys
 
@@ -21,11 +20,10 @@ import run_tune                                              # noqa: E402
 ACQUIRE      = (25, 2)
 LEAVE        = (8, 8, 3)
 INTERMEDIATE = (8, 2, 8)
-TRACK        = (2, 1, 0)
+TRACK        = (4, 1, 0)
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog missing")
-needs_verilator = pytest.mark.skipif(shutil.which("verilator") is None,
-                                     reason="verilator missing")
+needs_icarus = pytest.mark.usefixtures("icarus")
+needs_verilator = pytest.mark.usefixtures("verilator")
 
 
 # ----------------------------------------------------------------------------

@@ -29,7 +29,61 @@ The diagram shows the signal path. Every analog block is a hand-written SPICE su
 
 ## 2. Results
 
-RESULTS_TABLE
+All figures below come from one sign-off run, `signoff run signoff/fretick.toml` started on
+2026-12-22 at 02:05 (called the sign-off run below), on the blocks' schematics: hand-written
+transistor netlists with estimated wire loads, no layout extracted. That run ended SIGNOFF FAIL only
+because of two pending rows that had become met, which were then removed from `signoff/pending`;
+nothing else failed outside the list. The DCO has not been drawn, so no figure comes from an
+extracted layout, and the real-number model is not built, so no row of the model is measured.
+
+The loop bench runs the specification's two-run form, because the 56-cycle transistor loop would
+take about 75 minutes a corner (design note on the loop's run time). Its settling run closes the
+loop with the logic in co-simulation around the transistor receiver and detector and the
+behavioural DCO, dither gate and divider, fitted at the corner to the transistor DCO's periods,
+dither step, restart latency and divider delay. Its transistor run holds all six blocks on
+transistors for ten reference cycles, started at the lock code with no phase error.
+
+| Row (specification) | Limit | typ | slow | fast | Run, source |
+|---|---|---|---|---|---|
+| range_low, lowest frequency | ≤ 640 MHz | 601.4 | 496.3 | 592.2 | DCO bench, schematic |
+| range_high, highest frequency | ≥ 960 MHz | 1240.7 | 1018.6 | 1268.7 | DCO bench, schematic |
+| band_overlap, least overlap of adjacent bands | ≥ 20 % | 32.7 | 28.0 | 28.5 | DCO bench, schematic |
+| lock_typical and lock, lock time | ≤ 40 cycles | 22 | 20 | 23 | loop bench, settling run |
+| lock_fast_late (project row, review case C1) | ≤ 40 cycles | 29 | 21 | 27 | loop bench, second settling run |
+| cc_jitter, cycle-to-cycle, peak to peak | ≤ 8 ps | 5.85 | 5.55 | 5.28 | loop bench, transistor run, cycles 3 to 10 |
+| power, analog at 800 MHz | ≤ 14 mW | 3.10 | (2.96) | (3.35) | loop bench, transistor run; the row holds at typ only |
+| duty_corners, loaded output duty | 46 to 54 % | 49.01 | 48.62 | 50.94 | duty bench, schematic |
+| duty_mismatch, 20 fixed-seed samples | 46 to 54 % | 47.94 to 49.72 | | | duty bench, schematic, at typ |
+| model_agreement, cold_start, relock, bandwidth, random_jitter | | not measured | | | the model is not built (pending) |
+| logic_bench, logic_reset, setup_slack, hold_slack, route_violations | | not measured | | | the logic bench and flow are not built (pending) |
+
+The DCO and loop benches print further figures, which no row holds. The table gives them from the
+same run.
+
+| Figure | Plan | typ | slow | fast | Run, source |
+|---|---|---|---|---|---|
+| Frequency at coarse 8, fine 32 (corner spread) | fast over slow ≤ 1.35 | 949.1 MHz | 781.4 MHz | 952.4 MHz | DCO bench, schematic |
+| Fine step at 800 MHz | 1.5 to 1.9 ps | 1.816 ps | 1.665 ps | 1.894 ps | DCO bench, schematic |
+| Worst fine DNL in the band of 800 MHz | ≤ 0.3 LSB | 0.099 | 0.111 | 0.155 | DCO bench, schematic |
+| Dither step | 1 ± 0.1 LSB | 0.941 | 0.996 | 0.959 | DCO bench, schematic |
+| Restart latency, reference edge to first osc rise | | 876 ps | 1114 ps | 717 ps | DCO bench, schematic |
+| DCO power at the code nearest 800 MHz | ring and bias ≤ 4 mW | 2.21 mW | 2.20 mW | 2.34 mW | DCO bench, schematic |
+| Divided count in each window, least and most | 20 | 20, 20 | 20, 20 | 20, 20 | loop bench, transistor run |
+| Corrections of the wrong sign | 0 | 0 | 0 | 0 | loop bench, transistor run |
+| Dither pulses in cycles 3 to 10 | more than 0 | 52 | 19 | 30 | loop bench, transistor run |
+| Largest 4-cycle mean phase error | | 228 ps | 184 ps | 172 ps | loop bench, transistor run (pending: its start code) |
+| Wall time of the transistor run | | 436 s | 431 s | 467 s | loop bench, one thread |
+
+The fine step at fast lies just inside the plan's 1.9 ps, and it moves by about 0.15 ps with the
+code at which it is read. The transistor run, though started at the lock code of the DCO bench,
+drifts by up to 257 ps over its ten cycles at typ, because its ring runs about 2 ps a cycle fast;
+that offset is on the pending list, with its cause not yet found.
+
+The plots are small PNGs in `doc/plots/`: `dco_tuning.png` (tuning curves at typ, from a
+run of the `make dco` command on 2026-12-22 at 01:24, on the schematic, before the last change to
+the output inverter's ratio, which moved fmin, fmax and the fixed-code frequency at typ by less
+than 0.1 %) and `lock_transient.png` (phase error of
+the settling and transistor runs at typ, drawn by `benches/loop_plot.py` from the sign-off run).
 
 ## 3. Use
 

@@ -39,7 +39,7 @@ the tuned values of section 5. The table gives the map.
 | 0x3 | ACQUIRE | read, write | 0x0099 | [5:0] Kp, [7:6] Ki |
 | 0x4 | LEAVE | read, write | 0x0388 | [3:0] run, [7:4] window, [10:8] changes |
 | 0x5 | INTERMEDIATE | read, write | 0x0888 | [5:0] Kp, [7:6] Ki, [12:8] length |
-| 0x6 | TRACK | read, write | 0x0042 | [5:0] Kp, [7:6] Ki, [9:8] log2 M |
+| 0x6 | TRACK | read, write | 0x0044 | [5:0] Kp, [7:6] Ki, [9:8] log2 M |
 | 0x8 | STATUS | read, write one to clear | 0x0000 | [1:0] gear, [2] err_cfg, [3] run, [4] close, [5] late, [6] active |
 | 0x9 | OUT | read | 0x2200 | [13:10] coarse, [9:0] out |
 | 0xA | KICK | read | 0x0000 | [15:0] proportional term P, signed |
@@ -112,7 +112,7 @@ tuning, section 2), are given below.
 |---|---|---|---|---|
 | acquisition | 25 | 2 | 1 | run 8, or 3 changes in 8 decisions |
 | intermediate | 8 | 2 | 1 | at least 8 windows |
-| tracking | 2 | 1 | 1 | none |
+| tracking | 4 | 1 | 1 | none |
 
 ## 6. Start-up writes
 

@@ -32,8 +32,9 @@ before each run, and --offset and --phase set the start error.
 
 The tuned values are acquisition Kp 25 and Ki 2, left at the sign change that closes a run of 8
 equal decisions or on 3 sign changes in 8 decisions; the intermediate gear Kp 8 and Ki 2 for at
-least 8 windows, ended at the second decision of a run; tracking Kp 2, Ki 1 and M = 1. They are the
-reset values of the registers. The table gives the worst case of each pairing.
+least 8 windows, ended at the second decision of a run; tracking Kp 2, Ki 1 and M = 1. They were the
+reset values of the registers until the tracking kick became Kp 4 (design note on the tracking
+kick). The table gives the worst case of each pairing with tracking Kp 2.
 
 | Codes, edge | Worst lock (cycle) | First worst at Δ, fraction | Mean lock (cycle) | Worst period step (ps) | Step range (ps) | Tail 4-cycle mean (ps) |
 |---|---|---|---|---|---|---|
