@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# conftest.py    puts the project root on the test import path
+# conftest.py    test import path and the tools that tests need
 # ----------------------------------------------------------------------------
 
 import shutil

@@ -294,6 +294,14 @@ def settling_run(corner, folder, coarse, icode, rows, dither, latency, divider_d
 
 
 # ---- main -------------------------------------------------------------------
+def print_lock(name, errors, run):
+    """Lock cycle as a figure, or a line saying that the run did not lock."""
+    try:
+        print(f"{name} = {phase.lock_cycle(errors)}")
+    except phase.LockError as exc:
+        print(f"{run}: no lock within {SETTLE_CYCLES} cycles ({exc})")
+
+
 def main():
     corner = spice.corner()
     folder = spice.run_dir()
@@ -310,18 +318,12 @@ def main():
     print(f"settling_initial_error_ps = {errors[0] * 1e12:.2f}")
     print(f"settling_final_mean4_ps = {np.mean(errors[-4:]) * 1e12:.2f}")
     print(f"settling_wall_s = {wall:.0f}")
-    try:
-        print(f"lock_cycles = {phase.lock_cycle(errors)}")
-    except phase.LockError as exc:
-        print(f"settling run: no lock within {SETTLE_CYCLES} cycles ({exc})")
+    print_lock("lock_cycles", errors, "settling run")
 
     # second settling run: codes two fine steps fast with the same late edge
     errors, _ = settling_run(corner, folder / "worst", coarse, icode, rows, dither, latency,
                              delay, WORST_OFFSET)
-    try:
-        print(f"fast_late_lock_cycles = {phase.lock_cycle(errors)}")
-    except phase.LockError as exc:
-        print(f"settling run, fast codes: no lock within {SETTLE_CYCLES} cycles ({exc})")
+    print_lock("fast_late_lock_cycles", errors, "settling run, fast codes")
 
     locked = locked_run(corner, folder / "locked", coarse, icode)
     for name, value in locked.items():

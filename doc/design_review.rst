@@ -140,6 +140,7 @@ part exists. The table gives each case that held for the plan and where it stand
        load for a fraction of a period, giving a period error of several picoseconds.
      - breaks cycle-to-cycle jitter
      - Fine bits retimed in matched flops at the DCO, with a skew limit.
-     - Shown on the DCO at typ (band 4, DCO bench deck with fine 31 and 32 in turn): with bit 5
-       100 ps late the period across the carry is 13 ps shorter than with all bits together.
-       Still open and listed, because the loop bench changes all bits at one instant.
+     - Shown on the DCO with its earlier n-type fine bank, at typ (band 4, DCO bench deck with
+       fine 31 and 32 in turn, schematic): with bit 5 100 ps late the period across the carry is
+       13 ps shorter than with all bits together. Not rerun on the present p-type bank. Still
+       open and listed, because the loop bench changes all bits at one instant.

@@ -76,7 +76,8 @@ same run.
 
 The fine step at fast lies just inside the plan's 1.9 ps, and it moves by about 0.15 ps with the
 code at which it is read. The transistor run, though started at the lock code of the DCO bench,
-drifts by up to 257 ps over its ten cycles at typ, because its ring runs about 2 ps a cycle fast;
+drifts by up to 257 ps over its ten cycles at typ, because its ring runs about 2 ps a cycle fast
+(read from the clk_out periods of the earlier sign-off run of 2026-12-22 01:27, schematic);
 that offset is on the pending list, with its cause not yet found.
 
 The plots are small PNGs in `doc/plots/`: `dco_tuning.png` (tuning curves at typ, from a
