@@ -130,15 +130,19 @@ module fretick_cosim #(
         .ref_clk      (ref_clk),
         .rst_n        (rst_n),
         .late         (late),
+        .div_clk      (1'b0),
         .write_enable (write_enable),
-        .address      (address),
+        .address      ({1'b0, address}),
         .write_data   (write_data),
         .read_data    (read_data),
         .coarse       (coarse),
         .fine         (fine),
         .frac         (frac),
         .p            (p),
-        .run          (run)
+        .run          (run),
+        .pd           (),
+        .load         (),
+        .lock         ()
     );
 
     // ------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// fretick_gears.sv    acquisition, intermediate and tracking gears
+// fretick_gears.sv    loop gears from acquisition to narrow
 // ----------------------------------------------------------------------------
 `timescale 1ns/1ps
 
@@ -8,6 +8,8 @@ module fretick_gears (
     input  logic       rst_n,
     input  logic       restart,
     input  logic       active,
+    input  logic       relock,
+    input  logic       lock,
     input  logic       late,
     input  logic [5:0] acquire_kp,
     input  logic [1:0] acquire_ki,
@@ -20,15 +22,22 @@ module fretick_gears (
     input  logic [5:0] track_kp,
     input  logic [1:0] track_ki,
     input  logic [1:0] track_m_log2,
-    output logic [1:0] gear,
+    input  logic [5:0] narrow_kp,
+    input  logic [1:0] narrow_ki,
+    input  logic [1:0] narrow_m_log2,
+    input  logic [5:0] relock_kp,
+    input  logic [1:0] relock_ki,
+    output logic [2:0] gear,
     output logic [5:0] kp,
     output logic [1:0] ki,
     output logic [1:0] m_log2
 );
 
-    localparam logic [1:0] GEAR_ACQUIRE      = 2'd0;
-    localparam logic [1:0] GEAR_INTERMEDIATE = 2'd1;
-    localparam logic [1:0] GEAR_TRACK        = 2'd2;
+    localparam logic [2:0] GEAR_ACQUIRE      = 3'd0;
+    localparam logic [2:0] GEAR_INTERMEDIATE = 3'd1;
+    localparam logic [2:0] GEAR_TRACK        = 3'd2;
+    localparam logic [2:0] GEAR_NARROW       = 3'd3;
+    localparam logic [2:0] GEAR_RELOCK       = 3'd4;
 
     // ------------------------------------------------------------------------
     // Decision history
@@ -66,9 +75,10 @@ module fretick_gears (
     // only once the integral has turned the phase back, so the drift left is
     // below the intermediate kick. The intermediate gear ends at the second
     // decision of a run after intermediate_length windows, where I is near the
-    // middle of its limit cycle. No change waits for a lock flag.
+    // middle of its limit cycle. No change waits for a lock flag, except the
+    // narrow gear, which sets the bandwidth once locked.
     logic [4:0] windows;
-    logic [1:0] gear_next;
+    logic [2:0] gear_next;
     logic [4:0] windows_next;
     logic       long_run;
 
@@ -84,10 +94,18 @@ module fretick_gears (
                     windows_next = 5'd1;
                 end
             GEAR_INTERMEDIATE:
-                if (windows >= intermediate_length && second_of_run)
+                if (lock)
+                    gear_next = GEAR_NARROW;
+                else if (windows >= intermediate_length && second_of_run)
                     gear_next = GEAR_TRACK;
                 else if (windows != 5'd31)
                     windows_next = windows + 5'd1;
+            GEAR_TRACK:
+                if (lock)
+                    gear_next = GEAR_NARROW;
+            GEAR_RELOCK:
+                if (sign_change)
+                    gear_next = lock ? GEAR_NARROW : GEAR_TRACK;
             default: ;
         endcase
     end
@@ -100,7 +118,7 @@ module fretick_gears (
             depth   <= 4'd0;
             run     <= 4'd0;
         end else if (restart || !active) begin
-            gear    <= GEAR_ACQUIRE;
+            gear    <= relock ? GEAR_RELOCK : GEAR_ACQUIRE;
             windows <= 5'd0;
             history <= 7'd0;
             depth   <= 4'd0;
@@ -129,6 +147,16 @@ module fretick_gears (
             GEAR_INTERMEDIATE: begin
                 kp     = intermediate_kp;
                 ki     = intermediate_ki;
+                m_log2 = 2'd0;
+            end
+            GEAR_NARROW: begin
+                kp     = narrow_kp;
+                ki     = narrow_ki;
+                m_log2 = narrow_m_log2;
+            end
+            GEAR_RELOCK: begin
+                kp     = relock_kp;
+                ki     = relock_ki;
                 m_log2 = 2'd0;
             end
             default: begin

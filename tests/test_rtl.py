@@ -129,7 +129,9 @@ def test_verilator_lint_is_clean():
 
 @needs_icarus
 def test_icarus_compiles_logic_and_wrapper(tmp_path):
-    assert len(RTL) == 4
+    assert {path.stem for path in RTL} >= {"fretick_logic", "fretick_regs", "fretick_gears",
+                                            "fretick_loop_filter", "fretick_lock_detect",
+                                            "fretick_div_counter"}
     compile_icarus(tmp_path, RTL + [WRAPPER], ["fretick_cosim"],
                    dict(COARSE=7, ICODE=544, NDIV=24))
 
@@ -258,34 +260,34 @@ def test_registers(tmp_path):
     assert reads["reset_4"] == (LEAVE[2] << 8) | (LEAVE[1] << 4) | LEAVE[0]
     assert reads["reset_5"] == (INTERMEDIATE[2] << 8) | (INTERMEDIATE[1] << 6) | INTERMEDIATE[0]
     assert reads["reset_6"] == (TRACK[2] << 8) | (TRACK[1] << 6) | TRACK[0]
-    assert reads["reset_8"] & 0x7 == 0
+    assert reads["reset_8"] & 0x3FF == 0
     assert outputs["reset"] == dict(run=0, p=4, coarse=8, fine=32, frac=0)
 
     # N outside 16 to 24 is refused, flagged and the old value kept
-    assert reads["n_25"] == 20 and reads["status_after_25"] & 0x4
-    assert reads["status_cleared"] & 0x4 == 0
+    assert reads["n_25"] == 20 and reads["status_after_25"] & 0x8
+    assert reads["status_cleared"] & 0x8 == 0
     assert reads["n_16"] == 16 and outputs["n_16"]["p"] == 0
     assert reads["n_24"] == 24 and outputs["n_24"]["p"] == 8
-    assert reads["n_15"] == 24 and reads["status_after_15"] & 0x4
+    assert reads["n_15"] == 24 and reads["status_after_15"] & 0x8
 
     # gear fields
-    assert reads["acquire_ki_3"] == reads["reset_3"]
+    assert reads["acquire_ki_3"] == 0x00DE
     assert reads["acquire_valid"] == 0x005E
     assert reads["leave_window_9"] == reads["reset_4"]
     assert reads["leave_changes_3_of_3"] == reads["reset_4"]
     assert reads["leave_valid"] == 0x0265
-    assert reads["intermediate_ki_3"] == reads["reset_5"]
+    assert reads["intermediate_ki_3"] == 0x0AC6
     assert reads["intermediate_valid"] == 0x0A86
     assert reads["track_m_8"] == reads["reset_6"]
     assert reads["track_valid"] == 0x0241
-    assert reads["status_after_gears"] & 0x4
+    assert reads["status_after_gears"] & 0x8
 
     # one write presets coarse and the integral, a second runs and closes
     assert reads["codes"] == (11 << 10) | 300 == reads["out"]
     assert outputs["codes"] == dict(run=0, p=8, coarse=11, fine=300 >> 4, frac=300 & 15)
     assert reads["out_after_write"] == reads["out"]
     assert reads["control"] == 0x3
-    assert reads["status_running"] & 0x58 == 0x58
+    assert reads["status_running"] & 0x280 == 0x280
     assert outputs["running"]["run"] == 1
 
 

@@ -35,8 +35,9 @@ module tune_bench;
     logic        ref_clk      = 1'b0;
     logic        rst_n        = 1'b1;
     logic        late         = 1'b1;
+    logic        div_clk      = 1'b0;
     logic        write_enable = 1'b0;
-    logic [3:0]  address      = 4'h0;
+    logic [4:0]  address      = 5'h00;
     logic [15:0] write_data   = 16'h0000;
     wire  [15:0] read_data;
     wire  [3:0]  coarse;
@@ -44,11 +45,15 @@ module tune_bench;
     wire  [3:0]  frac;
     wire  [3:0]  p;
     wire         run;
+    wire         pd;
+    wire         load;
+    wire         lock_flag;
 
     fretick_logic logic_core (
         .ref_clk      (ref_clk),
         .rst_n        (rst_n),
         .late         (late),
+        .div_clk      (div_clk),
         .write_enable (write_enable),
         .address      (address),
         .write_data   (write_data),
@@ -57,7 +62,10 @@ module tune_bench;
         .fine         (fine),
         .frac         (frac),
         .p            (p),
-        .run          (run)
+        .run          (run),
+        .pd           (pd),
+        .load         (load),
+        .lock         (lock_flag)
     );
 
     // ------------------------------------------------------------------------
@@ -86,8 +94,6 @@ module tune_bench;
     // ------------------------------------------------------------------------
     // Detector
     // ------------------------------------------------------------------------
-    logic div_clk = 1'b0;
-
     always @(posedge ref_clk)
         late <= #(DETECT) !div_clk;
 
@@ -173,7 +179,7 @@ module tune_bench;
     // ------------------------------------------------------------------------
     // Register port
     // ------------------------------------------------------------------------
-    task automatic write_register(input logic [3:0] where, input logic [15:0] value);
+    task automatic write_register(input logic [4:0] where, input logic [15:0] value);
         @(posedge ref_clk);
         write_enable <= 1'b1;
         address      <= where;

@@ -13,7 +13,7 @@ module rtl_regs_tb;
     logic        ref_clk      = 1'b0;
     logic        rst_n        = 1'b1;
     logic        write_enable = 1'b0;
-    logic [3:0]  address      = 4'h0;
+    logic [4:0]  address      = 5'h00;
     logic [15:0] write_data   = 16'h0000;
     wire  [15:0] read_data;
     wire  [3:0]  coarse;
@@ -21,11 +21,15 @@ module rtl_regs_tb;
     wire  [3:0]  frac;
     wire  [3:0]  p;
     wire         run;
+    wire         pd;
+    wire         load;
+    wire         lock;
 
     fretick_logic logic_core (
         .ref_clk      (ref_clk),
         .rst_n        (rst_n),
         .late         (1'b1),
+        .div_clk      (1'b0),
         .write_enable (write_enable),
         .address      (address),
         .write_data   (write_data),
@@ -34,7 +38,10 @@ module rtl_regs_tb;
         .fine         (fine),
         .frac         (frac),
         .p            (p),
-        .run          (run)
+        .run          (run),
+        .pd           (pd),
+        .load         (load),
+        .lock         (lock)
     );
 
     always #(T_REF / 2.0) ref_clk = !ref_clk;
@@ -42,7 +49,7 @@ module rtl_regs_tb;
     // ------------------------------------------------------------------------
     // Port
     // ------------------------------------------------------------------------
-    task automatic write_register(input logic [3:0] where, input logic [15:0] value);
+    task automatic write_register(input logic [4:0] where, input logic [15:0] value);
         @(posedge ref_clk);
         write_enable <= 1'b1;
         address      <= where;
@@ -51,7 +58,7 @@ module rtl_regs_tb;
         write_enable <= 1'b0;
     endtask
 
-    task automatic read_register(input string label, input logic [3:0] where);
+    task automatic read_register(input string label, input logic [4:0] where);
         @(posedge ref_clk);
         address <= where;
         #1;
@@ -80,7 +87,7 @@ module rtl_regs_tb;
         write_register(4'h1, 16'd25);
         read_register("n_25", 4'h1);
         read_register("status_after_25", 4'h8);
-        write_register(4'h8, 16'h0004);
+        write_register(5'h08, 16'h0008);
         read_register("status_cleared", 4'h8);
         write_register(4'h1, 16'd16);
         read_register("n_16", 4'h1);
@@ -91,7 +98,7 @@ module rtl_regs_tb;
         write_register(4'h1, 16'd15);
         read_register("n_15", 4'h1);
         read_register("status_after_15", 4'h8);
-        write_register(4'h8, 16'h0004);
+        write_register(5'h08, 16'h0008);
 
         // gear fields
         write_register(4'h3, 16'h00DE);
@@ -113,7 +120,7 @@ module rtl_regs_tb;
         write_register(4'h6, 16'h0241);
         read_register("track_valid", 4'h6);
         read_register("status_after_gears", 4'h8);
-        write_register(4'h8, 16'h0004);
+        write_register(5'h08, 16'h0008);
 
         // codes and mode
         write_register(4'h2, {2'b00, 4'd11, 10'd300});

@@ -16,8 +16,9 @@ decision that moves them. The table lists the ports.
 | ref_clk | 1 | in | reference clock from the receiver |
 | rst_n | 1 | in | asynchronous reset, active low |
 | late | 1 | in | detector decision, valid from 3 ns after the rise of ref_clk |
+| div_clk | 1 | in | divided clock, counted for the band search and the lock detector |
 | write_enable | 1 | in | write at this fall |
-| address | 4 | in | register address |
+| address | 5 | in | register address |
 | write_data | 16 | in | value written |
 | read_data | 16 | out | value of the addressed register |
 | coarse | 4 | out | coarse band code |
@@ -25,6 +26,9 @@ decision that moves them. The table lists the ports.
 | frac | 4 | out | dither fraction, out[3:0] |
 | p | 4 | out | divider setting, N − 16 |
 | run | 1 | out | ring, dither gate and divider run while high |
+| pd | 1 | out | DCO bias off while high (standby) |
+| load | 1 | out | toggles at every fall, at which the codes may move |
+| lock | 1 | out | lock flag |
 
 ## 2. Register map
 
