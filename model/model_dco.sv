@@ -148,7 +148,8 @@ module model_dco
     // Bias
     // ------------------------------------------------------------------------
     // A restart sooner than bias_wake after pd falls is an assertion failure,
-    // and so is pd rising while the ring runs.
+    // and so is pd high with the ring running. The second is judged 1 fs
+    // after pd rises, because standby lowers run at the same fall.
     real bias_on;
     bit  running = 1'b0;
 
@@ -157,8 +158,11 @@ module model_dco
     always @(pd)
         if (pd === 1'b0)
             bias_on = $realtime;
-        else if (running)
-            $error("model_dco: pd rose at %0t with the ring running", $time);
+        else begin
+            #1;
+            if (running)
+                $error("model_dco: pd rose at %0t with the ring running", $time);
+        end
 
     // ------------------------------------------------------------------------
     // Restart

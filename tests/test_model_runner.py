@@ -1,0 +1,144 @@
+# ----------------------------------------------------------------------------
+# test_model_runner.py    parameter files, placement and runs of the model
+# ----------------------------------------------------------------------------
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from model import run_model
+
+ROOT  = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases"
+PS    = 1e-12
+
+sys.path.insert(0, str(CASES))
+import model_synthetic                                       # noqa: E402
+
+needs_icarus = pytest.mark.usefixtures("icarus")
+
+
+@pytest.fixture(scope="module")
+def synthetic(tmp_path_factory):
+    return model_synthetic.write(tmp_path_factory.mktemp("synthetic"))
+
+
+# ----------------------------------------------------------------------------
+# Parameter files
+# ----------------------------------------------------------------------------
+def test_params_read(synthetic):
+    params = run_model.read_params(synthetic[1])
+    assert params["restart_latency_ps"] == 876.0
+    assert params["code_latency_cycles"] == 3
+    assert sorted(params) == sorted(run_model.PARAMETER_KEYS)
+
+
+@pytest.mark.parametrize("name", ["model_params_garbled.txt", "model_params_no_equals.txt",
+                                  "model_params_missing_key.txt", "model_params_twice.txt",
+                                  "absent.txt"])
+def test_bad_params_raise(name):
+    with pytest.raises(run_model.ModelError):
+        run_model.read_params(CASES / name)
+
+
+def test_table_read_and_interpolated(tmp_path):
+    table, _ = model_synthetic.write(tmp_path, codes=(0, 63))
+    periods = run_model.read_table(table)
+    assert periods[7, 0] == pytest.approx(model_synthetic.period_ps(7, 0) * PS, rel=1e-6)
+    expected = model_synthetic.period_ps(7, 0) + 32 / 63 * (
+        model_synthetic.period_ps(7, 63) - model_synthetic.period_ps(7, 0))
+    assert periods[7, 32] == pytest.approx(expected * PS, rel=1e-6)
+
+
+def test_table_extended_beyond_end_codes(tmp_path):
+    table, _ = model_synthetic.write(tmp_path, codes=(8, 16))
+    periods = run_model.read_table(table)
+    step = model_synthetic.period_ps(3, 16) - model_synthetic.period_ps(3, 8)
+    assert periods[3, 0] == pytest.approx((model_synthetic.period_ps(3, 8) - step) * PS,
+                                          rel=1e-6)
+    assert periods[3, 24] == pytest.approx((model_synthetic.period_ps(3, 16) + step) * PS,
+                                           rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["model_table_garbled.csv", "model_table_no_header.csv",
+                                  "model_table_one_code.csv", "absent.csv"])
+def test_bad_table_raises(name):
+    with pytest.raises(run_model.ModelError):
+        run_model.read_table(CASES / name)
+
+
+# ----------------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------------
+def test_period_with_fraction_and_dither_step(synthetic):
+    table = run_model.read_table(synthetic[0])
+    step = (model_synthetic.period_ps(7, 33) - model_synthetic.period_ps(7, 32)) * PS
+    params = {"dither_lsb": 0.9}
+    assert run_model.period(table, params, 7, 32 * 16 + 8) == pytest.approx(
+        model_synthetic.period_ps(7, 32) * PS + 0.5 * 0.9 * step, rel=1e-9)
+
+
+def test_code_for_800_mhz(synthetic):
+    table = run_model.read_table(synthetic[0])
+    params = run_model.read_params(synthetic[1])
+    coarse, integral = run_model.code_for(table, params, 1250 * PS)
+    assert (coarse, integral // 16) == (7, 32)
+    assert run_model.period(table, params, coarse, integral) == pytest.approx(1250 * PS,
+                                                                              abs=0.06 * PS)
+    with pytest.raises(run_model.ModelError):
+        run_model.code_for(table, params, 3000 * PS)
+
+
+def test_between_mid_codes(synthetic):
+    table = run_model.read_table(synthetic[0])
+    period = run_model.between_mid_codes(table, 20) / 20
+    middle = [model_synthetic.period_ps(c, 32) * PS for c in (7, 8)]
+    assert period == pytest.approx(sum(middle) / 2, rel=1e-9)
+
+
+def test_record_garbled():
+    with pytest.raises(run_model.ModelError):
+        run_model.Record("12 100 200 - 0 1 1")
+    with pytest.raises(run_model.ModelError):
+        run_model.Record("12 100 200 x 0 1 1 0 7 32 0 02c3")
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+@needs_icarus
+def test_step_response_sign_and_size(synthetic, tmp_path):
+    table = run_model.read_table(synthetic[0])
+    params = run_model.read_params(synthetic[1])
+    model = run_model.Model(*synthetic, tmp_path)
+    coarse, integral = run_model.code_for(table, params, 1250 * PS)
+    response = dict(run_model.step_response(model, table, params, coarse, integral,
+                                            after=24))
+    # a late reference makes the divided edge early by the step at once
+    assert -35 < response[1] < -15
+    assert -105 < response[4] < -70
+    # the loop turns the phase back through zero within 20 cycles
+    assert min(abs(response[cycle]) for cycle in range(5, 21)) < 20
+    assert model.failures == []
+
+
+@needs_icarus
+def test_runner_spur_case(synthetic, tmp_path):
+    command = [sys.executable, str(ROOT / "model/run_model.py"), "--table", str(synthetic[0]),
+               "--params", str(synthetic[1]), "--out", str(tmp_path), "--cases", "spur"]
+    proc = subprocess.run(command, capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    figures = [line for line in proc.stdout.splitlines() if line.startswith("ref_spur_dbc = ")]
+    assert len(figures) == 1
+    assert -120 < float(figures[0].split("=")[1]) < -35
+
+
+def test_runner_fails_on_missing_table(synthetic, tmp_path):
+    command = [sys.executable, str(ROOT / "model/run_model.py"), "--table",
+               str(tmp_path / "absent.csv"), "--params", str(synthetic[1]), "--out",
+               str(tmp_path)]
+    proc = subprocess.run(command, capture_output=True, text=True)
+    assert proc.returncode != 0
+    assert "missing" in proc.stdout + proc.stderr
