@@ -81,6 +81,8 @@ module fretick_lock_detect (
             lock        <= 1'b0;
             loss        <= 1'b0;
         end else if (clear || !active) begin
+            // An open loop keeps the flag and starts a new block when it
+            // closes again, so a wake finds lock still set.
             block       <= 4'd0;
             changes     <= 3'd0;
             low         <= integral;
@@ -88,8 +90,9 @@ module fretick_lock_detect (
             block_start <= divided_count;
             started     <= 1'b0;
             run         <= 4'd0;
-            lock        <= 1'b0;
             loss        <= 1'b0;
+            if (clear)
+                lock <= 1'b0;
         end else begin
             previous <= late;
             started  <= 1'b1;

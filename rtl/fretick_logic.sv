@@ -19,14 +19,12 @@ module fretick_logic (
     output logic        run,
     output logic        pd,
     output logic        load,
-    output logic        lock
+    output logic        lock,
+    output logic        realign
 );
 
-    logic              run_request;
-    logic              close;
-    logic              start;
+    logic              control_write;
     logic              auto_recal;
-    logic [1:0]        mode;
     logic              divider_change;
     logic              preset;
     logic [13:0]       write_value;
@@ -59,15 +57,30 @@ module fretick_logic (
     logic signed [6:0] proportional;
     logic [9:0]        out;
     logic [7:0]        divided_count;
+    logic              closed;
+    logic              relock;
+    logic              load_code;
+    logic [9:0]        code;
+    logic              offset_on;
+    logic [6:0]        offset;
+    logic              clear_lock;
+    logic              mask_loss;
+    logic              range_error;
+    logic [3:0]        state;
     logic              lock_found;
     logic              loss;
 
-    localparam logic [1:0] MODE_RUN     = 2'd0;
-    localparam logic [1:0] MODE_STANDBY = 2'd2;
+    localparam logic [2:0] GEAR_ACQUIRE = 3'd0;
+    localparam logic [2:0] GEAR_NARROW  = 3'd3;
+    localparam logic [2:0] GEAR_RELOCK  = 3'd4;
 
     // ------------------------------------------------------------------------
     // Reset synchroniser
     // ------------------------------------------------------------------------
+    // The register port, sequencer, gears and loop filter hold their state
+    // until written, so a release of rst_n close to a fall cannot upset them.
+    // They take rst_n directly, which keeps a write at the first fall after
+    // reset. The flops that move on their own take the synchronised reset.
     logic reset_meta;
     logic reset_n;
 
@@ -92,17 +105,12 @@ module fretick_logic (
             load <= !load;
 
     // ------------------------------------------------------------------------
-    // Modes
-    // ------------------------------------------------------------------------
-    assign run = run_request && (mode != MODE_STANDBY);
-    assign pd  = (mode == MODE_STANDBY);
-
-    // ------------------------------------------------------------------------
     // Restart
     // ------------------------------------------------------------------------
-    // The rise after run goes high releases the ring from a held divider, so
-    // the decision taken there compares nothing. It is skipped, and the loop
-    // acts from the decision one window after the release.
+    // The rise after run goes high releases the ring from a held divider, and
+    // the rise within a realign pulse restarts the divider alone. The
+    // decision taken there compares nothing, so the fall after it is
+    // skipped, and the loop acts from the decision one window later.
     logic released;
     logic active;
 
@@ -112,16 +120,7 @@ module fretick_logic (
         else
             released <= run;
 
-    assign active = run && released && close && (mode == MODE_RUN);
-
-    // ------------------------------------------------------------------------
-    // Coarse code
-    // ------------------------------------------------------------------------
-    always_ff @(negedge ref_clk or negedge rst_n)
-        if (!rst_n)
-            coarse <= 4'd8;
-        else if (preset)
-            coarse <= write_value[13:10];
+    assign active = run && released && closed && !realign;
 
     // ------------------------------------------------------------------------
     // Blocks
@@ -138,20 +137,17 @@ module fretick_logic (
         .out                 (out),
         .coarse              (coarse),
         .proportional        (proportional),
-        .trim_offset         (8'd0),
-        .state               (4'd0),
+        .trim_offset         (offset),
+        .state               (state),
         .late                (late),
         .active              (active),
         .run                 (run),
         .pd                  (pd),
         .lock                (lock),
         .loss                (loss),
-        .range_error         (1'b0),
-        .run_request         (run_request),
-        .close               (close),
-        .start               (start),
+        .range_error         (range_error),
+        .control_write       (control_write),
         .auto_recal          (auto_recal),
-        .mode                (mode),
         .p                   (p),
         .divider_change      (divider_change),
         .preset              (preset),
@@ -179,12 +175,49 @@ module fretick_logic (
         .narrow_loss_run     (narrow_loss_run)
     );
 
+    fretick_sequencer sequencer (
+        .ref_clk             (ref_clk),
+        .rst_n               (rst_n),
+        .control_write       (control_write),
+        .write_run           (write_value[0]),
+        .write_close         (write_value[1]),
+        .write_start         (write_value[2]),
+        .write_mode          (write_value[5:4]),
+        .divider_change      (divider_change),
+        .preset              (preset),
+        .preset_coarse       (write_value[13:10]),
+        .trim_write          (trim_write),
+        .trim_value          (write_value[6:0]),
+        .late                (late),
+        .divided_count       (divided_count),
+        .active              (active),
+        .relock_gear         (gear == GEAR_RELOCK),
+        .lock_found          (lock_found),
+        .loss                (loss),
+        .auto_recal          (auto_recal),
+        .run                 (run),
+        .pd                  (pd),
+        .realign             (realign),
+        .coarse              (coarse),
+        .closed              (closed),
+        .relock              (relock),
+        .load_code           (load_code),
+        .code                (code),
+        .offset_on           (offset_on),
+        .offset              (offset),
+        .clear_lock          (clear_lock),
+        .mask_loss           (mask_loss),
+        .lock                (lock),
+        .range_error         (range_error),
+        .state               (state)
+    );
+
     fretick_gears gears (
         .ref_clk             (ref_clk),
         .rst_n               (rst_n),
-        .restart             (preset),
+        .restart             (preset || load_code),
         .active              (active),
-        .relock              (1'b0),
+        .relock              (relock),
         .lock                (lock_found),
         .late                (late),
         .acquire_kp          (acquire_kp),
@@ -214,6 +247,10 @@ module fretick_logic (
         .rst_n               (rst_n),
         .preset              (preset),
         .preset_value        (write_value[9:0]),
+        .load_code           (load_code),
+        .code                (code),
+        .offset_on           (offset_on),
+        .offset              (offset),
         .active              (active),
         .late                (late),
         .kp                  (kp),
@@ -234,11 +271,11 @@ module fretick_logic (
     fretick_lock_detect lock_detect (
         .ref_clk             (ref_clk),
         .reset_n             (reset_n),
-        .clear               (preset || divider_change),
+        .clear               (clear_lock || preset || divider_change),
         .active              (active),
         .late                (late),
-        .mask                (gear == 3'd0 || gear == 3'd4),
-        .narrow              (gear == 3'd3),
+        .mask                (gear == GEAR_ACQUIRE || gear == GEAR_RELOCK || mask_loss),
+        .narrow              (gear == GEAR_NARROW),
         .integral            (integral),
         .divided_count       (divided_count),
         .lock_changes        (lock_changes),
@@ -248,12 +285,6 @@ module fretick_logic (
         .lock                (lock_found),
         .loss                (loss)
     );
-
-    assign lock = lock_found;
-
-    // Sequencer inputs, not yet in use
-    logic unused;
-    assign unused = ^{start, auto_recal, trim_write};
 
     // ------------------------------------------------------------------------
     // Codes

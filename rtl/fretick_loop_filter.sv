@@ -8,6 +8,10 @@ module fretick_loop_filter (
     input  logic              rst_n,
     input  logic              preset,
     input  logic [9:0]        preset_value,
+    input  logic              load_code,
+    input  logic [9:0]        code,
+    input  logic              offset_on,
+    input  logic [6:0]        offset,
     input  logic              active,
     input  logic              late,
     input  logic [5:0]        kp,
@@ -65,10 +69,16 @@ module fretick_loop_filter (
 
     logic [9:0] integral_next;
     logic [9:0] out_next;
+    logic [9:0] out_held;
 
     // I saturates on its own so that it never wraps
     assign integral_next = saturate($signed({2'b00, integral}) + step);
     assign out_next      = saturate($signed({2'b00, integral_next}) + $signed({{5{kick[6]}}, kick}));
+
+    // Restart offset on the codes of the first window
+    assign out_held      = offset_on ? saturate($signed({2'b00, integral})
+                                                + $signed({{5{offset[6]}}, offset}))
+                                     : integral;
 
     // ------------------------------------------------------------------------
     // State
@@ -86,9 +96,15 @@ module fretick_loop_filter (
             out          <= preset_value;
             window_count <= 2'd0;
             window_sum   <= 4'sd0;
+        end else if (load_code) begin
+            integral     <= code;
+            proportional <= 7'sd0;
+            out          <= code;
+            window_count <= 2'd0;
+            window_sum   <= 4'sd0;
         end else if (!active) begin
             proportional <= 7'sd0;
-            out          <= integral;
+            out          <= out_held;
             window_count <= 2'd0;
             window_sum   <= 4'sd0;
         end else begin

@@ -15,7 +15,7 @@ module fretick_regs (
     input  logic [9:0]  out,
     input  logic [3:0]  coarse,
     input  logic [6:0]  proportional,
-    input  logic [7:0]  trim_offset,
+    input  logic [6:0]  trim_offset,
     input  logic [3:0]  state,
     input  logic        late,
     input  logic        active,
@@ -24,11 +24,8 @@ module fretick_regs (
     input  logic        lock,
     input  logic        loss,
     input  logic        range_error,
-    output logic        run_request,
-    output logic        close,
-    output logic        start,
+    output logic        control_write,
     output logic        auto_recal,
-    output logic [1:0]  mode,
     output logic [3:0]  p,
     output logic        divider_change,
     output logic        preset,
@@ -156,8 +153,7 @@ module fretick_regs (
     assign preset         = write_enable && (address == ADDRESS_CODES);
     assign write_value    = write_data[13:0];
     assign trim_write     = write_enable && (address == ADDRESS_TRIM);
-    assign start          = write_enable && (address == ADDRESS_CONTROL) && control_valid
-                            && write_data[2];
+    assign control_write  = write_enable && (address == ADDRESS_CONTROL) && control_valid;
     assign divider_change = write_enable && (address == ADDRESS_DIVIDER) && divider_valid
                             && (write_data[3:0] != p);
 
@@ -167,9 +163,12 @@ module fretick_regs (
     // These flops move only when written, so a release of rst_n close to a
     // fall cannot upset them. They take rst_n directly, which keeps a write
     // at the first fall after reset.
-    logic err_cfg;
-    logic err_range;
-    logic lost;
+    logic       run_request;
+    logic       close;
+    logic [1:0] mode;
+    logic       err_cfg;
+    logic       err_range;
+    logic       lost;
 
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -287,7 +286,7 @@ module fretick_regs (
     logic [15:0] trim_extended;
 
     assign kick_extended = {{9{proportional[6]}}, proportional};
-    assign trim_extended = {{8{trim_offset[7]}}, trim_offset};
+    assign trim_extended = {{9{trim_offset[6]}}, trim_offset};
 
     always_comb begin
         case (address)

@@ -65,7 +65,8 @@ module tune_bench;
         .run          (run),
         .pd           (pd),
         .load         (load),
-        .lock         (lock_flag)
+        .lock         (lock_flag),
+        .realign      ()
     );
 
     // ------------------------------------------------------------------------

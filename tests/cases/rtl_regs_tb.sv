@@ -41,7 +41,8 @@ module rtl_regs_tb;
         .run          (run),
         .pd           (pd),
         .load         (load),
-        .lock         (lock)
+        .lock         (lock),
+        .realign      ()
     );
 
     always #(T_REF / 2.0) ref_clk = !ref_clk;
