@@ -34,6 +34,7 @@ module model_bench;
     wire         pd;
     wire         load;
     wire         lock;
+    wire         realign;
     wire  [5:0]  f;
     wire         dith;
     wire         osc;
@@ -58,7 +59,8 @@ module model_bench;
         .run          (run),
         .pd           (pd),
         .load         (load),
-        .lock         (lock)
+        .lock         (lock),
+        .realign      (realign)
     );
 
     // ------------------------------------------------------------------------
@@ -100,6 +102,8 @@ module model_bench;
         .osc     (osc),
         .p       (p),
         .run     (run),
+        .ref_clk (ref_clk),
+        .realign (realign),
         .div_clk (div_clk)
     );
 
@@ -231,7 +235,7 @@ module model_bench;
             $error("model_bench: lock at cycle %0d with the ring stopped", cycle);
 
         // no unknown output after reset
-        if (checking && (^{read_data, coarse, fine, frac, p, run, pd, load, lock}) === 1'bx
+        if (checking && (^{read_data, coarse, fine, frac, p, run, pd, load, lock, realign}) === 1'bx
                 && logged < LOG_LIMIT) begin
             $error("model_bench: unknown logic output at cycle %0d", cycle);
             logged = logged + 1;
@@ -292,6 +296,7 @@ module model_bench;
     //   mark NAME             NAME on the record line of the next fall
     //   drift STEPS           DCO period moved by STEPS local fine steps
     //   step PS               reference phase moved by PS from the next rise
+    //   period FS             reference period from the next rise
     //   modulate PS HZ        reference phase modulation, 0 0 ends it
     //   align PS              reference placed at the next restart
     //   edges 1|0             osc rises to the edge file, marked edges_on
@@ -386,6 +391,11 @@ module model_bench;
                     $fatal(1, "model_bench: %s line %0d garbled: %s", path, line_number, line);
                 @(posedge ref_clk);
                 phase = phase + number * FS_PER_PS;
+            end else if (word == "period") begin
+                if ($sscanf(line, "%s %f", word, number) != 2 || !(number > 0.0))
+                    $fatal(1, "model_bench: %s line %0d garbled: %s", path, line_number, line);
+                @(posedge ref_clk);
+                period = number;
             end else if (word == "modulate") begin
                 if ($sscanf(line, "%s %f %f", word, number, other) != 3)
                     $fatal(1, "model_bench: %s line %0d garbled: %s", path, line_number, line);

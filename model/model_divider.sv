@@ -11,6 +11,8 @@ module model_divider
     input  logic       osc,
     input  logic [3:0] p,
     input  logic       run,
+    input  logic       ref_clk,
+    input  logic       realign,
     output logic       div_clk
 );
 
@@ -33,16 +35,31 @@ module model_divider
     // divided rise comes N = 16 + p cycles after it.
     int edges   = -1;
     int modulus = 16;
+    bit waiting = 1'b0;
 
     initial div_clk = 1'b0;
 
     always @(negedge run) begin
-        edges = -1;
+        edges   = -1;
+        waiting = 1'b0;
         div_clk <= #(delay) 1'b0;
     end
 
+    // The rise of ref_clk within a realign pulse restarts the count alone,
+    // with the ring running: the next osc rise opens a window, as after a
+    // restart.
+    always @(posedge ref_clk)
+        if (realign === 1'b1 && run === 1'b1) begin
+            waiting = 1'b1;
+            div_clk <= #(delay) 1'b0;
+        end
+
     always @(posedge osc or negedge osc)
-        if (run === 1'b1) begin
+        if (run === 1'b1 && !(waiting && osc !== 1'b1)) begin
+            if (waiting) begin
+                waiting = 1'b0;
+                edges   = -1;
+            end
             edges = edges + 1;
             if (edges == 2 * modulus) begin
                 edges = 0;

@@ -32,7 +32,7 @@ FS         = 1e-15
 PS         = 1e-12
 DIVIDERS   = (16, 20, 24)
 NOMINAL_N  = 20
-FINE_ENDS  = (2, 61)        # relock lock codes near both ends of the fine range
+POSITIONS  = ("search", "fine2", "fine61")   # relock lock codes: the search's, both fine ends
 DRIFTS     = (0.5, -0.5)    # DCO drift in standby, local fine steps
 PARAMETER_KEYS = ("dither_lsb", "restart_latency_ps", "bias_wake_ns", "divider_delay_ps",
                   "code_latency_cycles", "detector_offset_ps", "detector_aperture_ps",
@@ -320,24 +320,36 @@ def cold_start(model, table, divider, placement):
     return (records[index].rise - records[start].fall) * 1e6, name
 
 
-def relock(model, table, params, divider, end, drift):
-    """Reference cycles from the wake request to lock, and its case name."""
-    coarse, _ = code_for(table, params, T_REF / divider)
-    integral = 16 * end + 8
-    ref_period = divider * period(table, params, coarse, integral)
-    name = f"relock_n{divider}_fine{end}_drift{drift:+.1f}"
-    commands = preset_commands(divider, coarse, integral) + [
-        f"wait_lock {LOCK_CYCLES}",
-        f"wait {CONFIRM}",
-        f"write {CONTROL:02x} {RUN | CLOSE | STANDBY:04x} standby",
-        f"drift {drift}",
-        f"wait {STANDBY_CYCLES}",
-        f"write {CONTROL:02x} {RUN | CLOSE:04x} wake",
-        f"wait {RELOCK_CYCLES}"]
-    records, _ = model.run(name, commands, ref_period)
+def relock(model, table, params, divider, position, drift):
+    """Reference cycles from the wake request to lock, its case name, and
+    whether the logic entered its relock gear.
+
+    The loop starts cold, so that the logic searches and learns its restart
+    trim. For a fine end, the reference then moves so that the lock code lies
+    at that fine code of the band that holds the nominal target, the codes are
+    preset there and the loop locks again, with the learned trim kept. The
+    DCO drifts by drift fine steps in standby."""
+    name = f"relock_n{divider}_{position}_drift{drift:+.1f}"
+    ref_period = T_REF
+    commands = [f"write {DIVIDER:02x} {divider:04x}",
+                f"write {CONTROL:02x} {RUN | CLOSE | START:04x} start",
+                f"wait_lock {COLD_CYCLES}", f"wait {CONFIRM}"]
+    if position != "search":
+        coarse, _ = code_for(table, params, T_REF / divider)
+        integral = 16 * int(position.removeprefix("fine")) + 8
+        ref_period = divider * period(table, params, coarse, integral)
+        commands += [f"period {ref_period / FS:.0f}",
+                     f"write {CODES:02x} {(coarse << 10) | integral:04x}",
+                     f"wait_lock {LOCK_CYCLES}", f"wait {CONFIRM}"]
+    commands += [f"write {CONTROL:02x} {RUN | CLOSE | STANDBY:04x} standby",
+                 f"drift {drift}",
+                 f"wait {STANDBY_CYCLES}",
+                 f"write {CONTROL:02x} {RUN | CLOSE:04x} wake",
+                 f"wait {RELOCK_CYCLES}"]
+    records, _ = model.run(name, commands, T_REF)
     standby = marked(records, "standby")
     if not records[standby - 1].lock:
-        raise ModelError(f"{name}: no lock flag within {LOCK_CYCLES} cycles before standby")
+        raise ModelError(f"{name}: no lock flag before standby")
     wake = marked(records, "wake")
     index = lock_after(records, wake, name)
     relock_gear = any(record.gear == GEARS["relock"] for record in records[wake:])
@@ -483,16 +495,16 @@ def run_cases(model, table, params, chosen):
     if "relock" in chosen:
         results = []
         for divider in DIVIDERS:
-            for end in FINE_ENDS:
+            for position in POSITIONS:
                 for drift in DRIFTS:
                     result, ok = attempt(
-                        f"relock N = {divider}, fine {end}, drift {drift:+.1f}",
-                        lambda: relock(model, table, params, divider, end, drift))
+                        f"relock N = {divider}, {position} code, drift {drift:+.1f}",
+                        lambda: relock(model, table, params, divider, position, drift))
                     if result:
                         note = "" if result[2] else ", the logic never entered a relock gear"
                         print(f"model: relock {result[1]}: {result[0]:.2f} cycles{note}")
                         results.append((result, ok))
-        worst = row("relock_cycles", results, len(DIVIDERS) * len(FINE_ENDS) * len(DRIFTS),
+        worst = row("relock_cycles", results, len(DIVIDERS) * len(POSITIONS) * len(DRIFTS),
                     "relock")
         if worst:
             print(f"model: relock counted from the wake request, worst case {worst[1]}")

@@ -121,6 +121,13 @@ def test_divider_count_and_delay(synthetic):
 
 
 @needs_icarus
+def test_divider_realign_restarts_the_count(synthetic):
+    # the first osc rise after the realigning ref_clk rise opens a window
+    values = results(synthetic, "+test=realign")
+    assert values["realign_edges"] == pytest.approx(20 * period(7, 32) + 150.0, abs=1e-2)
+
+
+@needs_icarus
 def test_receiver_delay(synthetic):
     assert results(synthetic, "+test=receiver")["receiver_ps"] == pytest.approx(250.0, abs=1e-3)
 

@@ -24,6 +24,7 @@ module model_blocks_tb;
     logic       run     = 1'b0;
     logic       pd      = 1'b0;
     logic       div_drive = 1'b0;
+    logic       realign = 1'b0;
     real        drift   = 0.0;
     wire        ref_clk;
     wire  [5:0] f;
@@ -41,7 +42,9 @@ module model_blocks_tb;
         .coarse(coarse), .f(f), .dith(dith), .run(run), .pd(pd), .ref_clk(ref_clk_drive),
         .drift(drift), .osc(osc));
 
-    model_divider #(.PARAMS(PARAMS)) divider (.osc(osc), .p(p), .run(run), .div_clk(div_clk));
+    model_divider #(.PARAMS(PARAMS)) divider (
+        .osc(osc), .p(p), .run(run), .ref_clk(ref_clk_drive), .realign(realign),
+        .div_clk(div_clk));
 
     model_detector #(.PARAMS(PARAMS), .SEED(7)) detector (
         .ref_clk(ref_clk_drive), .div_clk(div_drive), .late(late));
@@ -126,6 +129,24 @@ module model_blocks_tb;
             $display("result divided_ps %0.4f", (div_rises[2] - div_rises[1]) / PS);
             $display("result osc_ps %0.4f", (osc_rises[41] - osc_rises[21]) / 20.0 / PS);
             $display("result delay_ps %0.4f", (div_rises[1] - osc_rises[40]) / PS);
+        end else if (test == "realign") begin
+            // a ref_clk rise within realign, 7.3 periods into a window
+            real released;
+            start_ring(100 * NS);
+            wait (div_count == 2);
+            #(7.3 * 1250 * PS);
+            realign       = 1'b1;
+            ref_clk_drive = 1'b1;
+            released      = $realtime;
+            count         = div_count;
+            #(12.5 * NS);
+            ref_clk_drive = 1'b0;
+            realign       = 1'b0;
+            wait (div_count == count + 1);
+            for (int i = 0; i < 256; i++)
+                if (osc_rises[i] > released && osc_rises[i - 1] <= released)
+                    $display("result realign_edges %0.4f",
+                             (div_rises[count] - osc_rises[i]) / PS);
         end else if (test == "receiver") begin
             ref_in = 1'b1;
             #(1);
