@@ -66,8 +66,12 @@ module fretick_sequencer (
     // ------------------------------------------------------------------------
     // Steps 0 to 3 set the coarse bits 3 to 0 at fine 56, steps 4 to 7 the
     // fine bits 5 to 2, and step 8 checks an end of the range. A step stops
-    // the ring for one fall, raises run at the next, takes the count at the
-    // fall after the release and decides window + 1 falls later.
+    // the ring for one fall and raises run at the next. The ring restarts at
+    // the rise that follows, and the window ends at the rise window reference
+    // cycles later. The synchronised count lags by two falls, so the count
+    // at the window's end is read two falls after it, and the count at the
+    // start is the one of the fall before the restart, when the ring has
+    // stopped for sure.
     logic [3:0] step;
     logic [7:0] timer;
     logic [7:0] window;
@@ -92,7 +96,7 @@ module fretick_sequencer (
     // edge came early.
     assign divided = divided_count - count_start;
     assign fast    = (divided > window) || ((divided == window) && !late_end);
-    assign decide  = (timer == window + 8'd3);
+    assign decide  = (timer == window + 8'd4);
 
     // ------------------------------------------------------------------------
     // Trial codes
@@ -272,12 +276,16 @@ module fretick_sequencer (
                     run    <= 1'b1;
                 end
             end else if (event_standby) begin
+                // The held codes take the learned offset, so that the ring
+                // restarts on them at the wake
                 resume    <= searching ? STATE_OFF : (state == STATE_FREEZE) ? resume : state;
                 state     <= STATE_STANDBY;
                 run       <= 1'b0;
                 pd        <= 1'b1;
                 closed    <= 1'b0;
-                offset_on <= 1'b0;
+                offset_on <= trimmed && !searching
+                             && (state == STATE_CLOSED
+                                 || (state == STATE_FREEZE && resume == STATE_CLOSED));
                 if (searching)
                     search_pending <= 1'b1;
             end else if (event_freeze) begin
@@ -296,7 +304,6 @@ module fretick_sequencer (
                 if (resume == STATE_CLOSED) begin
                     closed      <= 1'b1;
                     relock      <= 1'b1;
-                    offset_on   <= trimmed;
                     relock_gate <= 1'b1;
                 end
             end else if (event_thaw) begin
@@ -327,7 +334,7 @@ module fretick_sequencer (
                 timer <= timer + 8'd1;
                 if (timer == 8'd1)
                     run <= 1'b1;
-                if (timer == 8'd2)
+                if (timer == 8'd3)
                     count_start <= divided_count;
                 if (timer == window + 8'd2)
                     late_end <= late;
@@ -402,6 +409,7 @@ module fretick_sequencer (
                 state          <= STATE_SEARCH;
                 search_pending <= 1'b0;
                 trim_pending   <= 1'b1;
+                clear_lock     <= 1'b1;
                 step           <= 4'd0;
                 timer          <= 8'd1;
                 all_fast       <= 1'b1;

@@ -333,3 +333,250 @@ def test_leaving_acquisition_at_first_sign_change_misses_lock(capsys):
     # run rule off, one sign change in two decisions
     assert run_tune.main(["--leave", "120"]) == 1
     assert "worst_lock_cycle = none" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Sequences in the real-number loop
+# ----------------------------------------------------------------------------
+LOOP_TB = ROOT / "tests/cases/rtl_loop_tb.sv"
+CASES   = ROOT / "tests/cases"
+FIELDS  = ("state", "run", "pd", "realign", "coarse", "fine", "frac", "lock", "gear", "load",
+           "phase", "status", "trim", "integral")
+
+STATE_SEARCH, STATE_TRIM, STATE_CLOSED, STATE_FREEZE, STATE_STANDBY, STATE_ERROR = 2, 3, 4, 5, 6, 7
+GEAR_RELOCK = 4
+STATUS_ERR_CFG, STATUS_ERR_RANGE, STATUS_LOST = 0x8, 0x10, 0x20
+
+
+@pytest.fixture(scope="module")
+def loop_vvp(tmp_path_factory):
+    return compile_icarus(tmp_path_factory.mktemp("loop"), RTL + [LOOP_TB], ["rtl_loop_tb"])
+
+
+def run_loop(vvp, script, falls, **options):
+    """Rows of the loop's trace, one a fall, from a script in tests/cases."""
+    command = ["vvp", "-n", str(vvp), f"+script={CASES / script}", f"+falls={falls}"]
+    command += [f"+{name}={value}" for name, value in options.items()]
+    proc = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    assert proc.returncode == 0 and "FATAL" not in proc.stdout, proc.stdout + proc.stderr
+    rows = []
+    for line in proc.stdout.splitlines():
+        words = line.split()
+        if words[:1] != ["fall"]:
+            continue
+        row = {"fall": int(words[1])}
+        for name, value in zip(words[2::2], words[3::2]):
+            if name == "phase":
+                row[name] = float(value)
+            elif name == "status":
+                row[name] = int(value, 16)
+            elif name in ("run", "pd", "realign", "lock", "load"):
+                row[name] = int(value, 2)
+            else:
+                row[name] = int(value)
+        assert tuple(row)[1:] == FIELDS, line
+        rows.append(row)
+    assert len(rows) == falls
+    return rows
+
+
+def first(rows, test, after=0):
+    return next(row for row in rows if row["fall"] > after and test(row))
+
+
+def band_solution(f0_mhz, ndiv):
+    """Coarse code of the search at fine 56 and the exact fine code of the target."""
+    target = 40.0 * ndiv
+    frequency = lambda c, f: f0_mhz * (14 + c) / 14 / (1 + 0.0014 * f)
+    coarse = max((c for c in range(16) if frequency(c, 56) <= target), default=0)
+    fine = (f0_mhz * (14 + coarse) / 14 / target - 1) / 0.0014
+    return coarse, fine
+
+
+def relock_cycle(rows, wake):
+    """Falls from the wake to the first of the 4-cycle means that all stay within 25 ps."""
+    phases = [row["phase"] for row in rows if row["fall"] > wake + 1]
+    settled = None
+    for k in range(3, len(phases)):
+        mean = sum(phases[k - 3:k + 1]) / 4
+        if abs(mean) > 25:
+            settled = None
+        elif settled is None:
+            settled = k
+    assert settled is not None, "no relock"
+    return settled + 2
+
+
+@needs_icarus
+@pytest.mark.parametrize("script, f0_mhz, ndiv", [("rtl_script_cold.txt", 700, 20),
+                                                  ("rtl_script_cold_n16.txt", 560, 16),
+                                                  ("rtl_script_cold_n24.txt", 760, 24)])
+def test_cold_start_finds_band_and_locks(loop_vvp, script, f0_mhz, ndiv):
+    rows = run_loop(loop_vvp, script, 900, f0_mhz=f0_mhz)
+    coarse, fine = band_solution(f0_mhz, ndiv)
+    closed = first(rows, lambda r: r["state"] == STATE_CLOSED)
+    assert closed["coarse"] == coarse
+    assert abs(closed["integral"] / 16 - fine) <= 2.5
+
+    # lock output only after the trim and relock, within the plan's 490 cycles
+    lock = first(rows, lambda r: r["lock"])
+    start = first(rows, lambda r: r["state"] == STATE_SEARCH)["fall"]
+    assert lock["fall"] - start <= 490
+    assert any(r["state"] == STATE_TRIM for r in rows if r["fall"] < lock["fall"])
+    assert not any(r["lock"] for r in rows if r["state"] != STATE_CLOSED)
+    assert all(abs(r["phase"]) < 25 for r in rows if r["fall"] >= lock["fall"])
+
+
+@needs_icarus
+@pytest.mark.parametrize("mismatch", [40, -40, 0])
+def test_restart_trim_learns_mismatch(loop_vvp, mismatch):
+    rows = run_loop(loop_vvp, "rtl_script_cold.txt", 600, mismatch_ps=mismatch)
+    trim = [r for r in rows if r["state"] == STATE_TRIM]
+    assert len(trim) == 7 * 3
+    done = first(rows, lambda r: r["state"] == STATE_CLOSED, after=trim[-1]["fall"])
+    # a late start wants a lower code, 40 ps is about 18 LSB at N = 20
+    learned = done["trim"]
+    assert (learned < -8) if mismatch > 0 else (learned > 8) if mismatch < 0 else abs(learned) <= 3
+    restart_error = first(rows, lambda r: r["phase"] != 99999.0, after=done["fall"])["phase"]
+    assert abs(restart_error) <= 10
+
+
+@needs_icarus
+@pytest.mark.parametrize("f0_mhz, coarse, fine", [(1010, 0, 63), (392 * 14 / 29 * 0.99, 15, 0)])
+def test_range_error_leaves_loop_open(loop_vvp, f0_mhz, coarse, fine):
+    rows = run_loop(loop_vvp, "rtl_script_cold.txt", 520, f0_mhz=f0_mhz)
+    end = rows[-1]
+    assert end["state"] == STATE_ERROR and end["status"] & STATUS_ERR_RANGE
+    assert (end["coarse"], end["fine"], end["run"], end["lock"]) == (coarse, fine, 1, 0)
+    assert not any(r["gear"] != 0 or r["lock"] for r in rows)
+
+
+@needs_icarus
+def test_band_edges_inside_range_lock(loop_vvp):
+    # band 15 near fine 0 and band 0 near fine 63 still lock
+    for f0_mhz in (395, 870):
+        rows = run_loop(loop_vvp, "rtl_script_cold.txt", 700, f0_mhz=f0_mhz)
+        assert rows[-1]["state"] == STATE_CLOSED and rows[-1]["lock"]
+        assert not rows[-1]["status"] & STATUS_ERR_RANGE
+
+
+@needs_icarus
+@pytest.mark.parametrize("script, wake", [("rtl_script_standby_coarse.txt", 60),
+                                          ("rtl_script_standby_fine.txt", 260),
+                                          ("rtl_script_standby_trim.txt", 400),
+                                          ("rtl_script_freeze_search.txt", 170)])
+def test_mode_change_in_search_searches_again(loop_vvp, script, wake):
+    rows = run_loop(loop_vvp, script, wake + 520)
+    held = [r for r in rows if r["fall"] > wake - 5 and r["fall"] < wake]
+    standby = "standby" in script
+    assert all(r["state"] == (STATE_STANDBY if standby else STATE_FREEZE) for r in held)
+    assert all((r["run"], r["pd"]) == ((0, 1) if standby else (1, 0)) for r in held)
+
+    # the search starts again from its first window: band 8 at fine 56
+    again = [r for r in rows if r["fall"] >= wake]
+    assert again[0]["state"] == STATE_SEARCH
+    assert (again[1]["coarse"], again[1]["fine"]) == (8, 56)
+    assert again[-1]["lock"] and again[-1]["coarse"] == band_solution(700, 20)[0]
+
+
+@needs_icarus
+def test_start_twice_searches_from_first_window(loop_vvp):
+    rows = run_loop(loop_vvp, "rtl_script_start_twice.txt", 560)
+    second = [r for r in rows if r["fall"] >= 50]
+    assert second[0]["state"] == STATE_SEARCH and (second[1]["coarse"], second[1]["fine"]) == (8, 56)
+    lock = first(rows, lambda r: r["lock"])
+    assert lock["fall"] - 50 <= 490
+
+
+@needs_icarus
+def test_search_stopped_by_run_low(loop_vvp):
+    rows = run_loop(loop_vvp, "rtl_script_off_in_search.txt", 300)
+    assert all(r["state"] == 0 and r["run"] == 0 for r in rows if r["fall"] >= 150)
+
+
+@needs_icarus
+def test_standby_and_wake_relock(loop_vvp):
+    rows = run_loop(loop_vvp, "rtl_script_wake.txt", 600, mismatch_ps=40)
+    standby = [r for r in rows if 500 <= r["fall"] < 540]
+    assert all((r["run"], r["pd"], r["state"], r["lock"]) == (0, 1, STATE_STANDBY, 0)
+               for r in standby)
+    # the kick leaves the codes at the first fall, then they hold
+    assert len({(r["coarse"], r["fine"], r["frac"]) for r in standby[1:]}) == 1
+
+    # pd released and run raised at the same fall, relock gear, learned offset
+    wake = first(rows, lambda r: r["fall"] == 540)
+    assert (wake["run"], wake["pd"], wake["state"]) == (1, 0, STATE_CLOSED)
+    gears = [r["gear"] for r in rows if 541 <= r["fall"] <= 545]
+    assert gears[0] == GEAR_RELOCK
+    restart = first(rows, lambda r: r["phase"] != 99999.0, after=540)
+    assert abs(restart["phase"]) <= 10
+    relock_gear_end = first(rows, lambda r: r["gear"] != GEAR_RELOCK, after=541)["fall"]
+    assert not any(r["lock"] for r in rows if 540 <= r["fall"] < relock_gear_end)
+    assert rows[-1]["lock"]
+    assert relock_cycle(rows, 540) <= 8
+
+
+@needs_icarus
+@pytest.mark.xfail(strict=True, reason="listed miss: relock gear Kp 8, Ki 3 needs 9 to 15 cycles")
+@pytest.mark.parametrize("script", ["rtl_script_wake_slow.txt", "rtl_script_wake_fast.txt"])
+def test_wake_with_half_step_drift(loop_vvp, script):
+    rows = run_loop(loop_vvp, script, 600, mismatch_ps=40)
+    assert rows[-1]["lock"]
+    assert relock_cycle(rows, 540) <= 8
+
+
+@needs_icarus
+@pytest.mark.parametrize("script, back", [("rtl_script_freeze_1.txt", 501),
+                                          ("rtl_script_freeze_100.txt", 600),
+                                          ("rtl_script_freeze_10000.txt", 10500)])
+def test_freeze_return_realigns_divider_only(loop_vvp, script, back):
+    rows = run_loop(loop_vvp, script, back + 200, mismatch_ps=40)
+    frozen = [r for r in rows if 500 <= r["fall"] < back]
+    assert all(r["state"] == STATE_FREEZE and r["lock"] == 0 for r in frozen)
+    assert len({(r["coarse"], r["fine"], r["frac"]) for r in frozen[1:]}) <= 1
+
+    # ring never stopped, one realign pulse, acquisition gear, no offset, no search
+    after = [r for r in rows if r["fall"] >= 500]
+    assert all(r["run"] == 1 for r in after)
+    assert [r["fall"] for r in after if r["realign"]] == [back]
+    assert first(rows, lambda r: r["fall"] == back + 1)["gear"] == 0
+    assert not any(r["state"] in (STATE_SEARCH, STATE_TRIM) for r in after)
+    assert not any(r["status"] & STATUS_LOST for r in after)
+    assert rows[-1]["lock"] and rows[-1]["state"] == STATE_CLOSED
+
+
+@needs_icarus
+def test_divider_change_repeats_search_and_trim(loop_vvp):
+    rows = run_loop(loop_vvp, "rtl_script_divider_change.txt", 1000)
+    change = first(rows, lambda r: r["fall"] == 500)
+    assert change["state"] == STATE_SEARCH and change["lock"] == 0
+    after = [r for r in rows if r["fall"] > 500]
+    assert any(r["state"] == STATE_TRIM for r in after)
+    assert rows[-1]["lock"] and rows[-1]["coarse"] == band_solution(700, 17)[0]
+
+
+@needs_icarus
+def test_divider_refused_keeps_loop(loop_vvp):
+    rows = run_loop(loop_vvp, "rtl_script_divider_refused.txt", 600)
+    after = [r for r in rows if r["fall"] > 500]
+    assert all(r["status"] & STATUS_ERR_CFG for r in after)
+    assert all(r["state"] == STATE_CLOSED and r["lock"] for r in after)
+
+
+@needs_icarus
+@pytest.mark.parametrize("script, recal", [("rtl_script_loss.txt", False),
+                                           ("rtl_script_loss_recal.txt", True)])
+def test_loss_of_lock_sets_flag_and_recalibrates(loop_vvp, script, recal):
+    rows = run_loop(loop_vvp, script, 620)
+    loss = first(rows, lambda r: r["status"] & STATUS_LOST)
+    assert 500 < loss["fall"] < 540 and loss["lock"] == 0
+    assert all(r["status"] & STATUS_LOST for r in rows if r["fall"] >= loss["fall"])
+    searched = any(r["state"] == STATE_SEARCH for r in rows if r["fall"] >= loss["fall"])
+    assert searched == recal
+
+
+@needs_icarus
+def test_load_toggles_at_every_fall(loop_vvp):
+    rows = run_loop(loop_vvp, "rtl_script_cold.txt", 40)
+    loads = [r["load"] for r in rows[2:]]
+    assert all(a != b for a, b in zip(loads, loads[1:]))
