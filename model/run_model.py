@@ -338,9 +338,10 @@ def relock(model, table, params, divider, position, drift):
         coarse, _ = code_for(table, params, T_REF / divider)
         integral = 16 * int(position.removeprefix("fine")) + 8
         ref_period = divider * period(table, params, coarse, integral)
-        commands += [f"period {ref_period / FS:.0f}",
+        # the reference's own jump is no fault of the lock flag
+        commands += ["check_lock 0", f"period {ref_period / FS:.0f}",
                      f"write {CODES:02x} {(coarse << 10) | integral:04x}",
-                     f"wait_lock {LOCK_CYCLES}", f"wait {CONFIRM}"]
+                     "wait 2", "check_lock 1", f"wait_lock {LOCK_CYCLES}", f"wait {CONFIRM}"]
     commands += [f"write {CONTROL:02x} {RUN | CLOSE | STANDBY:04x} standby",
                  f"drift {drift}",
                  f"wait {STANDBY_CYCLES}",
