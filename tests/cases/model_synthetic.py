@@ -50,6 +50,14 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder")
     parser.add_argument("--t0", type=float, default=T0_PS, help="period at coarse 0, fine 0 (ps)")
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
+                        help="replace one parameter")
     args = parser.parse_args()
-    for path in write(args.folder, args.t0):
+    changes = {}
+    for item in args.set:
+        name, _, value = item.partition("=")
+        if name not in PARAMS or not value:
+            parser.error(f"unknown or empty parameter: {item}")
+        changes[name] = float(value)
+    for path in write(args.folder, args.t0, **changes):
         print(path)

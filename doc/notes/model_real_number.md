@@ -1,0 +1,100 @@
+<!-- ---------------------------------------------------------------------------
+model_real_number.md    real-number model of the loop around the RTL
+---------------------------------------------------------------------------- -->
+# Real-number model of the loop
+
+## 1. Blocks
+
+The model is a set of real-number SystemVerilog blocks in `model/` around the very RTL of `rtl/`,
+run in Icarus Verilog with a 1 fs time step. Each block reads its own parameters from the two files
+that the model bench writes at a corner, given by path: `period_table.csv` and `model_params.txt`.
+A missing file or key, a key given twice or a garbled line stops the run with an error. The table
+lists the blocks.
+
+| Block | Equation or behaviour | Parameters |
+|---|---|---|
+| model_receiver | ref_clk is ref_in delayed | receiver_delay_ps |
+| model_detector | late = 1 when the divided rise comes more than offset + n after the reference rise, n normal with sigma aperture from a fixed seed, valid 3 ns after the rise | detector_offset_ps, detector_aperture_ps |
+| model_dither_gate | fine_in and frac captured at the latency-th osc rise after a load toggle, f following fine_in while run = 0; a 4-bit accumulator whose carry is dith for the next DCO cycle | code_latency_cycles (rounded to whole cycles) |
+| model_dco | T = T(c, f) + (dith · dither_lsb + drift) · (T(c, f + 1) − T(c, f)); ring held while run = 0, first rise restart_latency_ps after the first rise of ref_clk that finds run high | period table, dither_lsb, restart_latency_ps, bias_wake_ns |
+| model_divider | divided rise every N = 16 + p osc rises, delayed; count held while run = 0; the ref_clk rise within a realign pulse restarts the count with the ring running | divider_delay_ps |
+
+Codes missing from the table are linear between the nearest given codes of their band, or extended
+from its two end codes. The drift input moves the period by a share of the local fine step and
+stands for temperature drift in standby. The DCO treats a restart less than bias_wake_ns after pd
+falls as an assertion failure, as it does pd high with the ring running. The divider's realign input
+and ref_clk come from the logic's realign output, which the interface of the analog blocks does not
+yet have.
+
+## 2. Bench and assertions
+
+`model/model_bench.sv` joins the blocks and fretick_logic and reads a command file (register writes,
+waits, reference phase steps, sinusoidal phase modulation, a new reference period, DCO drift, a
+placement of the reference at the next restart). It writes one line per reference cycle: the fall,
+the reference rise, the phase error (divided rise less reference rise at the detector's inputs, the
+nearest divided rise within half a period), the reference's own phase offset, lock, run, pd, the
+codes and the STATUS register. The reset is given a falling edge, because flops clocked by div_clk
+see no clock during a reset held from time zero and would stay unknown.
+
+Three assertions run in every case. No logic output is unknown after reset. Lock implies a
+4-cycle mean within ±25 ps once the ring has run for four rises, and the flag may outlast a stop
+of the ring by one rise only. The DCO's bias wake rules of section 1 hold. The lock assertion is
+switched off where a case moves the reference itself: the tones of the bandwidth run, the phase
+step, and the period jump of a relock case until the codes are preset again.
+
+## 3. Runner
+
+`python3 model/run_model.py --table T --params P --out DIR` compiles the model with the RTL once,
+runs the cases below in DIR and prints each figure as `name = value`, each preceded by a line
+starting `model:` that names the case. Lock in every case is the specification's: the first cycle
+from which every 4-cycle mean stays within ±25 ps, found by `measure.phase.lock_cycle` after the
+last unpaired cycle and followed by at least 64 locked cycles. The runner exits non-zero and names
+the case when a case does not lock, fails an assertion or cannot run, and then prints no figure for
+that row. All counts are in reference cycles and the detector's seed is fixed (1).
+
+| Figure | Case |
+|---|---|
+| cold_start_us | start write (run, close, start) to lock, N = 16, 20 and 24, each at 40 MHz and with the reference moved so that N times it lies midway between the mid-code periods of two adjacent bands; 1200 cycles a run; the worst |
+| relock_cycles | cold start, lock, 64 cycles, standby, drift of ±0.5 fine step, 16 cycles, wake; counted from the fall that takes the wake write; at the search's own code and, after a new reference period and a preset, at fine 2 and fine 61 of the band of the nominal target, with the learned trim kept; N = 16, 20, 24; the worst of 18 |
+| bandwidth_mhz | preset codes, lock flag and narrow gear, then 13 tones of 10 ps from 0.31 to 10 MHz, 128 cycles to settle and 512 measured each; the gain is the divided edge's phase tone over the reference's; the −3 dB point is interpolated in dB against log frequency |
+| ref_spur_dbc | preset codes, narrow gear, osc rises over 2048 locked cycles; the phase less a fitted line, as a tone at 40 MHz, gives sidebands of half its peak |
+
+The function `step_response` (and `--step COARSE INTEGRAL`) starts the loop from given codes with
+the first comparison at a given phase, lets the logic reach a given gear by its own schedule (the
+narrow gear by the lock flag), delays the reference by the step and returns the 4-cycle mean phase
+error by cycle, cycle 1 being the first rise that carries the step. The loop bench can compare it
+with a transistor run from the same codes.
+
+## 4. Figures
+
+Every figure below comes from the model, on the synthetic table T(c, f) = 1777 ps / (1 + 0.07c) ·
+(1 + 0.0015f) at fine codes 0, 8 to 56 by 8 and 63, written by `tests/cases/model_synthetic.py`,
+with the RTL of branch rtl at commit f0e5584. No corner's table has been run, because the model
+bench that writes them is not yet merged. The first set has the synthetic parameters of that
+script (restart latency 876 ps, divider delay 150 ps, detector offset 2 ps and aperture 0.5 ps).
+The second sets the restart latency to 5 ps and the divider delay to 0, which stands for a
+detector whose reference passes through a replica of the restart and divider path, with 5 ps of
+mismatch left. Each set was run on 2026-12-22 with `python3 model/run_model.py --table
+DIR/period_table.csv --params DIR/model_params.txt --out DIR/out`, at 05:16 and 05:17, in 33 s and
+32 s on one core.
+
+| Figure | Synthetic parameters | Restart error 5 ps |
+|---|---|---|
+| cold_start_us | no lock in any of the 6 cases | 10.495 (N = 16, between bands) |
+| relock_cycles | no lock in any of the 18 cases | not printed, 3 of 18 cases failed; 4.5 to 5.5 in the other 15 |
+| bandwidth_mhz | 3.204, with 7.0 dB of peaking at 1.48 MHz | 3.189, with 3.9 dB of peaking at 2.03 MHz |
+| ref_spur_dbc | −69.57 | −95.88 |
+
+The failures of both sets are design failures with notes of their own: the restart error beyond
+the trim, and the lock flag back at the end of the relock gear. The largest 4-cycle mean under the
+bandwidth tones was 56.1 ps and 39.0 ps, which the lock assertion does not judge there.
+
+## 5. Limits of the model
+
+The detector's decision noise is the only noise in the model, and the ring has no supply or
+temperature dependence beyond the drift input. The receiver is a fixed delay and the divider's
+delay does not depend on N. The code latency is a whole number of osc cycles. A replica delay in
+the detector's reference has no key of its own in `model_params.txt`: were it folded into
+detector_offset_ps, the phase error at the detector's inputs would settle at that delay and no case
+would lock by the ±25 ps rule, so the key and a phase error taken after the replica are needed
+first.

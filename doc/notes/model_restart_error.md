@@ -1,0 +1,32 @@
+<!-- ---------------------------------------------------------------------------
+model_restart_error.md    restart error beyond the trim in the model
+---------------------------------------------------------------------------- -->
+# Restart error beyond the trim
+
+## 1. Failure
+
+With the synthetic table and parameters (restart latency 876 ps, divider delay 150 ps, the DCO
+bench's latency at typ), no cold start case and no relock case of the model locked
+(`python3 model/run_model.py`, run on 2026-12-22 at 05:16, model, synthetic table). At N = 20 the
+band search found coarse 7 and fine 32, the loop locked near cycle 500, and each trial restart of
+the trim then began with the divided edge 886 to 1029 ps late. The trim offset ran to its limit of
+−64 LSB without removing that error, and the loop closed after it with 884 ps of error. The last
+4-cycle means of the six cold starts lay between −2404 and 2340 ps after 1200 cycles.
+
+## 2. Cause
+
+A restart at a reference rise puts the first divided rise one window plus the restart latency
+plus the divider's delay after that rise, about 1.03 ns late for a ring at the right frequency.
+The trim's one-window offset of at most 64 LSB moves the first window by about 4 fine steps for N
+cycles, near 144 ps at N = 20 and a 1.8 ps fine step, so it covers only mismatch. The design review
+(case C3) puts the detector's reference through a replica of the restart and divider path, which
+the analog blocks do not have yet. The logic's own sequence bench assumes that replica.
+
+## 3. Fix
+
+The replica belongs in the analog path, and the model then needs its delay as a key of its own, so
+that the phase error is taken after it. With the restart error at 5 ps (restart latency 5 ps,
+divider delay 0, the same table), the model's cold start locks in 9.85 to 10.50 µs in all six
+cases, and 15 of the 18 relock cases lock 4.5 to 5.5 cycles after the wake request (run on
+2026-12-22 at 05:17, model, synthetic table). Until the replica exists, the model's cold start and
+relock rows fail.
