@@ -197,8 +197,8 @@ module model_bench;
     // One line at each fall of ref_clk, 1 fs after it so that the logic's new
     // outputs are in: cycle, fall, reference rise, phase error (or -), the
     // reference's phase offset at that rise, lock, run, pd, coarse, fine,
-    // frac, the STATUS register (the port rests on it between writes) and
-    // the names of the marks and writes at that fall.
+    // frac, p, the STATUS register (the port rests on it between writes) and
+    // the names of the marks, writes and reads at that fall.
     integer record;
     integer edges;
     int     cycle    = 0;
@@ -244,13 +244,13 @@ module model_bench;
         if (write_enable && write_name != "")
             marks = {marks, " ", write_name};
         if (found)
-            $fdisplay(record, "%0d %0.0f %0.0f %0.0f %0.0f %b %b %b %0d %0d %0d %h%s", cycle,
+            $fdisplay(record, "%0d %0.0f %0.0f %0.0f %0.0f %b %b %b %0d %0d %0d %0d %h%s", cycle,
                       $realtime - 1.0, ref_rise, error, ref_offset, lock, run, pd, coarse, fine,
-                      frac, read_data, marks);
+                      frac, p, read_data, marks);
         else
-            $fdisplay(record, "%0d %0.0f %0.0f - %0.0f %b %b %b %0d %0d %0d %h%s", cycle,
+            $fdisplay(record, "%0d %0.0f %0.0f - %0.0f %b %b %b %0d %0d %0d %0d %h%s", cycle,
                       $realtime - 1.0, ref_rise, ref_offset, lock, run, pd, coarse, fine, frac,
-                      read_data, marks);
+                      p, read_data, marks);
         marks = "";
         cycle = cycle + 1;
     end
@@ -289,6 +289,8 @@ module model_bench;
     // is taken by the logic at the fall that follows:
     //   write ADDRESS VALUE [NAME]
     //                         register write, both hexadecimal
+    //   read ADDRESS          register read at the next rise, marked
+    //                         read_ADDRESS=VALUE
     //   wait CYCLES           let CYCLES falls pass
     //   wait_lock CYCLES      until the lock output is high, at most CYCLES
     //   wait_status MASK VALUE CYCLES
@@ -362,6 +364,16 @@ module model_bench;
                 if (count != 3 && count != 4)
                     $fatal(1, "model_bench: %s line %0d garbled: %s", path, line_number, line);
                 write_register(first, second, name);
+            end else if (word == "read") begin
+                // The read port is combinational and the logic moves at falls,
+                // so a look in the high half of ref_clk disturbs nothing.
+                if ($sscanf(line, "%s %h", word, first) != 2)
+                    $fatal(1, "model_bench: %s line %0d garbled: %s", path, line_number, line);
+                @(posedge ref_clk);
+                address = first[4:0];
+                #1;
+                marks   = {marks, $sformatf(" read_%02h=%04h", first[4:0], read_data)};
+                address = STATUS;
             end else if (word == "wait") begin
                 if ($sscanf(line, "%s %d", word, first) != 2)
                     $fatal(1, "model_bench: %s line %0d garbled: %s", path, line_number, line);

@@ -174,7 +174,7 @@ class Record:
     """One reference cycle of a run: the bench's line at its fall."""
 
     FIELDS = ("cycle", "fall", "rise", "error", "offset", "lock", "run", "pd", "coarse",
-              "fine", "frac", "status")
+              "fine", "frac", "p", "status")
 
     def __init__(self, line):
         words = line.split()
@@ -189,11 +189,11 @@ class Record:
             self.lock = words[5] == "1"
             self.run = words[6] == "1"
             self.pd = words[7] == "1"
-            self.coarse, self.fine, self.frac = (int(word) for word in words[8:11])
-            self.status = int(words[11], 16)
+            self.coarse, self.fine, self.frac, self.p = (int(word) for word in words[8:12])
+            self.status = int(words[12], 16)
         except ValueError:
             raise ModelError(f"garbled record line: {line}") from None
-        self.marks = words[12:]
+        self.marks = words[13:]
 
     @property
     def gear(self):

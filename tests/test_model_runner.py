@@ -98,11 +98,18 @@ def test_between_mid_codes(synthetic):
     assert period == pytest.approx(sum(middle) / 2, rel=1e-9)
 
 
+def test_record_read():
+    record = run_model.Record("12 100 200 -1500 0 1 1 0 7 32 5 4 42c3 wake")
+    assert (record.error, record.lock, record.coarse, record.fine, record.frac, record.p) \
+        == (-1.5e-12, True, 7, 32, 5, 4)
+    assert (record.status, record.gear, record.marks) == (0x42c3, 3, ["wake"])
+
+
 def test_record_garbled():
     with pytest.raises(run_model.ModelError):
         run_model.Record("12 100 200 - 0 1 1")
     with pytest.raises(run_model.ModelError):
-        run_model.Record("12 100 200 x 0 1 1 0 7 32 0 02c3")
+        run_model.Record("12 100 200 x 0 1 1 0 7 32 0 4 02c3")
 
 
 # ----------------------------------------------------------------------------
