@@ -580,3 +580,37 @@ def test_load_toggles_at_every_fall(loop_vvp):
     rows = run_loop(loop_vvp, "rtl_script_cold.txt", 40)
     loads = [r["load"] for r in rows[2:]]
     assert all(a != b for a, b in zip(loads, loads[1:]))
+
+
+# ----------------------------------------------------------------------------
+# Reset test of the logic bench
+# ----------------------------------------------------------------------------
+sys.path.insert(0, str(ROOT))
+from benches import logic as logic_bench                     # noqa: E402
+
+
+@needs_icarus
+def test_reset_test_counts_no_unknown_on_the_logic(tmp_path):
+    text = logic_bench.run_bench(logic_bench.compile_bench(tmp_path, logic_bench.rtl_sources()))
+    assert logic_bench.parse(text) == {"reset_unknowns": 0}
+
+
+@needs_icarus
+def test_reset_test_counts_each_unknown_bit_once(tmp_path):
+    vvp = logic_bench.compile_bench(tmp_path, [ROOT / "tests/cases/rtl_reset_stub.sv"])
+    assert logic_bench.parse(logic_bench.run_bench(vvp)) == {"reset_unknowns": 7}
+
+
+@pytest.mark.parametrize("text", ["", "reset_unknowns = x\n", "reset_unknowns = -1\n",
+                                  "reset_unknowns = 0\nreset_unknowns = 0\n",
+                                  "reset_unknown = 0\n"])
+def test_reset_test_garbled_or_missing_output_fails(text):
+    with pytest.raises(logic_bench.LogicError):
+        logic_bench.parse(text)
+
+
+def test_reset_test_missing_rtl_fails(tmp_path):
+    with pytest.raises(logic_bench.LogicError):
+        logic_bench.rtl_sources(tmp_path)
+    with pytest.raises(logic_bench.LogicError):
+        logic_bench.compile_bench(tmp_path, [tmp_path / "absent.sv"])
