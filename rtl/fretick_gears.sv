@@ -9,7 +9,7 @@ module fretick_gears (
     input  logic       restart,
     input  logic       active,
     input  logic       relock,
-    input  logic       lock,
+    input  logic       lock_confirmed,
     input  logic       late,
     input  logic [5:0] acquire_kp,
     input  logic [1:0] acquire_ki,
@@ -76,7 +76,9 @@ module fretick_gears (
     // below the intermediate kick. The intermediate gear ends at the second
     // decision of a run after intermediate_length windows, where I is near the
     // middle of its limit cycle. No change waits for a lock flag, except the
-    // narrow gear, which sets the bandwidth once locked.
+    // narrow gear, which sets the bandwidth once a block of windows has
+    // found lock. The relock gear hands over to tracking at its first sign
+    // change.
     logic [4:0] windows;
     logic [2:0] gear_next;
     logic [4:0] windows_next;
@@ -94,18 +96,18 @@ module fretick_gears (
                     windows_next = 5'd1;
                 end
             GEAR_INTERMEDIATE:
-                if (lock)
+                if (lock_confirmed)
                     gear_next = GEAR_NARROW;
                 else if (windows >= intermediate_length && second_of_run)
                     gear_next = GEAR_TRACK;
                 else if (windows != 5'd31)
                     windows_next = windows + 5'd1;
             GEAR_TRACK:
-                if (lock)
+                if (lock_confirmed)
                     gear_next = GEAR_NARROW;
             GEAR_RELOCK:
                 if (sign_change)
-                    gear_next = lock ? GEAR_NARROW : GEAR_TRACK;
+                    gear_next = GEAR_TRACK;
             default: ;
         endcase
     end

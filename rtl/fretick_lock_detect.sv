@@ -18,6 +18,7 @@ module fretick_lock_detect (
     input  logic [3:0] loss_run,
     input  logic [3:0] narrow_loss_run,
     output logic       lock,
+    output logic       confirmed,
     output logic       loss
 );
 
@@ -25,7 +26,9 @@ module fretick_lock_detect (
     // Block of 16 windows
     // ------------------------------------------------------------------------
     // Lock is judged at the end of each block of 16 windows, over that block,
-    // which needs no history of the integral.
+    // which needs no history of the integral. confirmed marks a block that
+    // found lock, for the narrow gear, because the flag itself holds through
+    // standby.
     logic [3:0] block;
     logic [2:0] changes;
     logic [9:0] low;
@@ -79,6 +82,7 @@ module fretick_lock_detect (
             started     <= 1'b0;
             run         <= 4'd0;
             lock        <= 1'b0;
+            confirmed   <= 1'b0;
             loss        <= 1'b0;
         end else if (clear || !active) begin
             // An open loop keeps the flag and starts a new block when it
@@ -91,13 +95,15 @@ module fretick_lock_detect (
             started     <= 1'b0;
             run         <= 4'd0;
             loss        <= 1'b0;
+            confirmed   <= 1'b0;
             if (clear)
                 lock <= 1'b0;
         end else begin
             previous <= late;
             started  <= 1'b1;
             run      <= mask ? 4'd0 : run_next;
-            loss     <= lost;
+            loss      <= lost;
+            confirmed <= !lost && block_end && lock_found;
             if (lost)
                 lock <= 1'b0;
             else if (block_end && lock_found)

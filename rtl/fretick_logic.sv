@@ -62,12 +62,13 @@ module fretick_logic (
     logic              load_code;
     logic [9:0]        code;
     logic              offset_on;
-    logic [6:0]        offset;
+    logic [7:0]        offset;
     logic              clear_lock;
     logic              mask_loss;
     logic              range_error;
     logic [3:0]        state;
     logic              lock_found;
+    logic              lock_confirmed;
     logic              loss;
 
     localparam logic [2:0] GEAR_ACQUIRE = 3'd0;
@@ -187,7 +188,7 @@ module fretick_logic (
         .preset              (preset),
         .preset_coarse       (write_value[13:10]),
         .trim_write          (trim_write),
-        .trim_value          (write_value[6:0]),
+        .trim_value          (write_value[7:0]),
         .late                (late),
         .divided_count       (divided_count),
         .active              (active),
@@ -218,7 +219,7 @@ module fretick_logic (
         .restart             (preset || load_code),
         .active              (active),
         .relock              (relock),
-        .lock                (lock_found),
+        .lock_confirmed      (lock_confirmed),
         .late                (late),
         .acquire_kp          (acquire_kp),
         .acquire_ki          (acquire_ki),
@@ -283,6 +284,7 @@ module fretick_logic (
         .loss_run            (loss_run),
         .narrow_loss_run     (narrow_loss_run),
         .lock                (lock_found),
+        .confirmed           (lock_confirmed),
         .loss                (loss)
     );
 

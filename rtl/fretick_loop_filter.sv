@@ -11,7 +11,7 @@ module fretick_loop_filter (
     input  logic              load_code,
     input  logic [9:0]        code,
     input  logic              offset_on,
-    input  logic [6:0]        offset,
+    input  logic [7:0]        offset,
     input  logic              active,
     input  logic              late,
     input  logic [5:0]        kp,
@@ -77,7 +77,7 @@ module fretick_loop_filter (
 
     // Restart offset on the codes of the first window
     assign out_held      = offset_on ? saturate($signed({2'b00, integral})
-                                                + $signed({{5{offset[6]}}, offset}))
+                                                + $signed({{4{offset[7]}}, offset}))
                                      : integral;
 
     // ------------------------------------------------------------------------

@@ -15,7 +15,7 @@ module fretick_regs (
     input  logic [9:0]  out,
     input  logic [3:0]  coarse,
     input  logic [6:0]  proportional,
-    input  logic [6:0]  trim_offset,
+    input  logic [7:0]  trim_offset,
     input  logic [3:0]  state,
     input  logic        late,
     input  logic        active,
@@ -286,7 +286,7 @@ module fretick_regs (
     logic [15:0] trim_extended;
 
     assign kick_extended = {{9{proportional[6]}}, proportional};
-    assign trim_extended = {{9{trim_offset[6]}}, trim_offset};
+    assign trim_extended = {{8{trim_offset[7]}}, trim_offset};
 
     always_comb begin
         case (address)

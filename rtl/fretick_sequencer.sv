@@ -15,7 +15,7 @@ module fretick_sequencer (
     input  logic       preset,
     input  logic [3:0] preset_coarse,
     input  logic       trim_write,
-    input  logic [6:0] trim_value,
+    input  logic [7:0] trim_value,
     input  logic       late,
     input  logic [7:0] divided_count,
     input  logic       active,
@@ -32,7 +32,7 @@ module fretick_sequencer (
     output logic       load_code,
     output logic [9:0] code,
     output logic       offset_on,
-    output logic [6:0] offset,
+    output logic [7:0] offset,
     output logic       clear_lock,
     output logic       mask_loss,
     output logic       lock,
@@ -59,7 +59,7 @@ module fretick_sequencer (
     localparam logic [5:0] FINE_COARSE_SEARCH = 6'd56;
     localparam logic [3:0] STEP_LAST_FINE     = 4'd7;
     localparam logic [3:0] STEP_CHECK         = 4'd8;
-    localparam logic [2:0] TRIAL_LAST         = 3'd6;
+    localparam logic [2:0] TRIAL_LAST         = 3'd7;
 
     // ------------------------------------------------------------------------
     // Search windows
@@ -139,24 +139,26 @@ module fretick_sequencer (
     // ------------------------------------------------------------------------
     // Restart trim
     // ------------------------------------------------------------------------
-    // Each trial restarts the ring with the offset on the code of its first
-    // window and reads the first decision. A late edge means a slow start,
-    // and a lower code speeds the ring. The step halves from 32 to 1 LSB, and
-    // the last trial moves by 1 LSB again.
+    // Each trial restarts the ring with the offset on the codes of the half
+    // window up to the first fall, and reads the first decision. The offset
+    // leaves the codes at that fall, so that it never reaches the second
+    // comparison. A late edge means a slow start, and a lower code speeds the
+    // ring. The step halves from 64 to 1 LSB, and the last trial moves by
+    // 1 LSB again.
     logic [2:0]        trial;
     logic [1:0]        trial_timer;
-    logic signed [6:0] trim_step;
-    logic signed [7:0] offset_wide;
-    logic signed [7:0] offset_moved;
-    logic [6:0]        offset_next;
+    logic signed [7:0] trim_step;
+    logic signed [8:0] offset_wide;
+    logic signed [8:0] offset_moved;
+    logic [7:0]        offset_next;
     logic              trimmed;
 
-    assign trim_step    = (trial == TRIAL_LAST) ? 7'sd1 : (7'sd32 >>> trial);
-    assign offset_wide  = {offset[6], offset};
-    assign offset_moved = late ? offset_wide - {trim_step[6], trim_step}
-                               : offset_wide + {trim_step[6], trim_step};
-    assign offset_next  = (offset_moved > 8'sd63) ? 7'sd63
-                          : (offset_moved < -8'sd64) ? -7'sd64 : offset_moved[6:0];
+    assign trim_step    = (trial == TRIAL_LAST) ? 8'sd1 : (8'sd64 >>> trial);
+    assign offset_wide  = {offset[7], offset};
+    assign offset_moved = late ? offset_wide - {trim_step[7], trim_step}
+                               : offset_wide + {trim_step[7], trim_step};
+    assign offset_next  = (offset_moved > 9'sd127) ? 8'sd127
+                          : (offset_moved < -9'sd128) ? -8'sd128 : offset_moved[7:0];
 
     // ------------------------------------------------------------------------
     // Events at this fall
@@ -213,7 +215,7 @@ module fretick_sequencer (
             load_code      <= 1'b0;
             code           <= 10'd512;
             offset_on      <= 1'b0;
-            offset         <= 7'sd0;
+            offset         <= 8'sd0;
             clear_lock     <= 1'b0;
             mask_loss      <= 1'b0;
             range_error    <= 1'b0;
@@ -298,8 +300,9 @@ module fretick_sequencer (
                     search_pending <= 1'b1;
             end else if (event_wake) begin
                 // pd falls and run rises at this same fall
-                pd    <= 1'b0;
-                state <= resume;
+                pd        <= 1'b0;
+                state     <= resume;
+                offset_on <= 1'b0;
                 run   <= (resume != STATE_OFF);
                 if (resume == STATE_CLOSED) begin
                     closed      <= 1'b1;
@@ -371,8 +374,10 @@ module fretick_sequencer (
             end
 
             // ---- closing, with the ring stopped for one fall ----------------
-            else if (state == STATE_CLOSED && !run)
-                run <= 1'b1;
+            else if (state == STATE_CLOSED && !run) begin
+                run       <= 1'b1;
+                offset_on <= 1'b0;
+            end
 
             // ---- restart trim after the first lock --------------------------
             else if (state == STATE_CLOSED && trim_pending && lock_found) begin
@@ -380,19 +385,22 @@ module fretick_sequencer (
                 trim_pending <= 1'b0;
                 trial        <= 3'd0;
                 trial_timer  <= 2'd1;
-                offset       <= 7'sd0;
+                offset       <= 8'sd0;
                 run          <= 1'b0;
                 closed       <= 1'b0;
                 offset_on    <= 1'b1;
             end else if (state == STATE_TRIM) begin
                 trial_timer <= trial_timer + 2'd1;
-                if (trial_timer == 2'd1)
-                    run <= 1'b1;
+                if (trial_timer == 2'd1) begin
+                    run       <= 1'b1;
+                    offset_on <= 1'b0;
+                end
                 if (trial_timer == 2'd3) begin
                     offset      <= offset_next;
                     trial_timer <= 2'd1;
                     trial       <= trial + 3'd1;
                     run         <= 1'b0;
+                    offset_on   <= 1'b1;
                     if (trial == TRIAL_LAST) begin
                         // Close as after a wake, with the learned offset
                         state       <= STATE_CLOSED;

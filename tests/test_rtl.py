@@ -432,7 +432,7 @@ def test_cold_start_finds_band_and_locks(loop_vvp, script, f0_mhz, ndiv):
 def test_restart_trim_learns_mismatch(loop_vvp, mismatch):
     rows = run_loop(loop_vvp, "rtl_script_cold.txt", 600, mismatch_ps=mismatch)
     trim = [r for r in rows if r["state"] == STATE_TRIM]
-    assert len(trim) == 7 * 3
+    assert len(trim) == 8 * 3
     done = first(rows, lambda r: r["state"] == STATE_CLOSED, after=trim[-1]["fall"])
     # a late start wants a lower code, 40 ps is about 18 LSB at N = 20
     learned = done["trim"]
@@ -517,7 +517,6 @@ def test_standby_and_wake_relock(loop_vvp):
 
 
 @needs_icarus
-@pytest.mark.xfail(strict=True, reason="listed miss: relock gear Kp 8, Ki 3 needs 9 to 15 cycles")
 @pytest.mark.parametrize("script", ["rtl_script_wake_slow.txt", "rtl_script_wake_fast.txt"])
 def test_wake_with_half_step_drift(loop_vvp, script):
     rows = run_loop(loop_vvp, script, 600, mismatch_ps=40)

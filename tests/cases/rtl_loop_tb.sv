@@ -244,7 +244,7 @@ module rtl_loop_tb;
     // ------------------------------------------------------------------------
     // Trace
     // ------------------------------------------------------------------------
-    wire signed [6:0] trim   = logic_core.offset;
+    wire signed [7:0] trim   = logic_core.offset;
     wire        [3:0] state  = logic_core.state;
     wire        [2:0] gear   = logic_core.gear;
     wire        [9:0] integral = logic_core.integral;
