@@ -16,7 +16,7 @@ decision that moves them. The table lists the ports.
 | ref_clk | 1 | in | reference clock from the receiver |
 | rst_n | 1 | in | asynchronous reset, active low |
 | late | 1 | in | detector decision, valid from 3 ns after the rise of ref_clk |
-| div_clk | 1 | in | divided clock, counted for the band search and the lock detector |
+| div_clk | 1 | in | divided clock, counted by the band search and the lock detector |
 | write_enable | 1 | in | write at this fall |
 | address | 5 | in | register address |
 | write_data | 16 | in | value written |
@@ -27,8 +27,15 @@ decision that moves them. The table lists the ports.
 | p | 4 | out | divider setting, N − 16 |
 | run | 1 | out | ring, dither gate and divider run while high |
 | pd | 1 | out | DCO bias off while high (standby) |
-| load | 1 | out | toggles at every fall, at which the codes may move |
+| load | 1 | out | toggles at every fall, the falls at which the codes may move |
 | lock | 1 | out | lock flag |
+| realign | 1 | out | divider realign pulse at a return from freeze (section 9) |
+
+The divided clock is counted by an 8-bit Gray counter clocked by div_clk and read through a two-flop
+synchroniser on the fall of ref_clk, the only crossing of clock domains. The reset is released
+through a two-flop synchroniser to the load toggle, the counter's synchroniser and the lock
+detector. The register port, sequencer, gears and loop filter hold their state until written, so
+they take rst_n directly, and a write at the first fall after reset is kept.
 
 ## 2. Register map
 
@@ -37,18 +44,22 @@ the tuned values of section 5. The table gives the map.
 
 | Address | Name | Access | Reset | Fields |
 |---|---|---|---|---|
-| 0x0 | CONTROL | read, write | 0x0000 | [0] run, [1] close |
-| 0x1 | DIVIDER | read, write | 0x0014 | [4:0] N |
-| 0x2 | CODES | read, write | 0x2200 | [13:10] coarse, [9:0] integral |
-| 0x3 | ACQUIRE | read, write | 0x0099 | [5:0] Kp, [7:6] Ki |
-| 0x4 | LEAVE | read, write | 0x0388 | [3:0] run, [7:4] window, [10:8] changes |
-| 0x5 | INTERMEDIATE | read, write | 0x0888 | [5:0] Kp, [7:6] Ki, [12:8] length |
-| 0x6 | TRACK | read, write | 0x0044 | [5:0] Kp, [7:6] Ki, [9:8] log2 M |
-| 0x8 | STATUS | read, write one to clear | 0x0000 | [1:0] gear, [2] err_cfg, [3] run, [4] close, [5] late, [6] active |
-| 0x9 | OUT | read | 0x2200 | [13:10] coarse, [9:0] out |
-| 0xA | KICK | read | 0x0000 | [15:0] proportional term P, signed |
+| 0x00 | CONTROL | read, write | 0x0000 | [0] run, [1] close, [2] start (reads 0), [3] auto_recal, [5:4] mode |
+| 0x01 | DIVIDER | read, write | 0x0014 | [4:0] N |
+| 0x02 | CODES | read, write | 0x2200 | [13:10] coarse, [9:0] integral |
+| 0x03 | ACQUIRE | read, write | 0x0099 | [5:0] Kp, [7:6] Ki |
+| 0x04 | LEAVE | read, write | 0x0388 | [3:0] run, [7:4] window, [10:8] changes |
+| 0x05 | INTERMEDIATE | read, write | 0x0888 | [5:0] Kp, [7:6] Ki, [12:8] length |
+| 0x06 | TRACK | read, write | 0x0044 | [5:0] Kp, [7:6] Ki, [9:8] log2 M |
+| 0x07 | NARROW | read, write | 0x0141 | [5:0] Kp, [7:6] Ki, [9:8] log2 M |
+| 0x08 | STATUS | read, write one to clear | 0x0000 | [2:0] gear, [3] err_cfg, [4] err_range, [5] lost, [6] lock, [7] run, [8] pd, [9] active, [10] late, [15:12] state |
+| 0x09 | OUT | read | 0x2200 | [13:10] coarse, [9:0] out |
+| 0x0A | KICK | read | 0x0000 | [15:0] proportional term P, signed |
+| 0x0B | RELOCK | read, write | 0x00C8 | [5:0] Kp, [7:6] Ki |
+| 0x0C | LOCK | read, write | 0xC884 | [2:0] changes, [7:4] span, [11:8] loss run, [15:12] narrow loss run |
+| 0x0D | TRIM | read, write | 0x0000 | [7:0] restart offset, signed, read sign-extended |
 
-STATUS bit 5 shows the late input as it is, so the reset value above assumes late low.
+STATUS bit 10 shows the late input as it is, so the reset value above assumes late low.
 
 ## 3. Fields
 
@@ -56,72 +67,179 @@ The table gives each field's meaning and the values that are accepted.
 
 | Register | Field | Accepted values | Function |
 |---|---|---|---|
-| CONTROL | run | 0, 1 | 1 releases the ring at the next rise of ref_clk, 0 stops it |
-| CONTROL | close | 0, 1 | 1 lets the decisions act on the codes |
+| CONTROL | run | 0, 1 | 0 stops the ring and opens the loop, whatever else is written |
+| CONTROL | close | 0, 1 | with run and without start, 1 closes the loop on the preset codes and 0 runs the ring open |
+| CONTROL | start | 0, 1 | 1 starts the band search from its first window (section 6) |
+| CONTROL | auto_recal | 0, 1 | 1 starts the band search again on a loss of lock |
+| CONTROL | mode | 0, 1, 2 | 0 run, 1 freeze, 2 standby (section 9) |
 | DIVIDER | N | 16 to 24 | divide ratio, sent to the divider as p = N − 16 |
 | CODES | coarse | 0 to 15 | coarse band code |
 | CODES | integral | 0 to 1023 | preset of the integral I; a read returns I |
-| ACQUIRE, INTERMEDIATE, TRACK | Kp | 0 to 63 | proportional kick in fraction LSB |
-| ACQUIRE, INTERMEDIATE, TRACK | Ki | 1, 2 | integral step in fraction LSB |
+| all gears | Kp | 0 to 63 | proportional kick in fraction LSB |
+| all gears | Ki | 1 to 3 | integral step in fraction LSB |
 | LEAVE | run | 0 to 15 | run length that ends acquisition at its sign change, 0 turns the rule off |
 | LEAVE | window | 2 to 8 | decisions over which sign changes are counted |
 | LEAVE | changes | 1 to 7, below window | sign changes that end acquisition |
 | INTERMEDIATE | length | 0 to 31 | least number of windows in the intermediate gear |
-| TRACK | log2 M | 0, 1, 2 | the integral moves once every M = 1, 2 or 4 windows |
-| STATUS | gear | read only | 0 acquisition, 1 intermediate, 2 tracking |
-| STATUS | err_cfg | write 1 to clear | set by a refused write |
+| TRACK, NARROW | log2 M | 0, 1, 2 | the integral moves once every M = 1, 2 or 4 windows |
+| LOCK | changes | 1 to 7 | least sign changes in a block of 16 windows for lock |
+| LOCK | span | 0 to 15 | largest movement of I in LSB over the block for lock |
+| LOCK | loss run | 2 to 15 | equal decisions in a row that lose lock |
+| LOCK | narrow loss run | 2 to 15 | the same in the narrow gear |
+| TRIM | offset | −128 to 127 | restart offset in integral LSB; the trim writes it, and a write presets it |
+| STATUS | gear | read only | 0 acquisition, 1 intermediate, 2 tracking, 3 narrow, 4 relock |
+| STATUS | err_cfg, err_range, lost | write 1 to clear | set by a refused write, by a search out of range and by a loss of lock |
 | STATUS | active | read only | the decisions act on the codes in this window |
+| STATUS | state | read only | 0 off, 1 open, 2 search, 3 trim, 4 closed, 5 freeze, 6 standby, 7 range error |
 
 A write with any field outside its accepted values is refused as a whole, and a DIVIDER write is
 refused unless its whole value is 16 to 24. Bits outside the fields of the other registers are
-ignored. The register keeps its
-old value and err_cfg is set. The flag stays set until a write to STATUS with bit 2 high. Writing
-CODES presets I, clears P, sets out = I and returns the loop to acquisition, whatever the state of
-the loop.
+ignored. The register keeps its old value and err_cfg is set. The flags stay set until a write to
+STATUS with their bit high. Writing CODES presets I, clears P, sets out = I, sets the coarse code
+and returns the loop to acquisition, whatever the state of the loop. An accepted change of N
+clears lock and, unless the loop is off, repeats the band search and the restart trim.
 
 ## 4. Loop filter
 
 At each fall with active set, the decision d is +1 for early and −1 for late, because a higher
-code slows the ring. The kick of the window is P = Kp·d, and it stays on the codes for exactly
+fine code slows the ring. The kick of the window is P = Kp·d, and it stays on the codes for exactly
 one window. The integral collects d over M windows and then moves by Ki in the direction of the
-sum, or not at all if the sum is zero. In acquisition and the intermediate gear M is 1. I
-saturates at 0 and 1023 and never wraps. The codes are out = sat(I + P) in 0 to 1023, with fine =
-out[9:4] and frac = out[3:0].
+sum, or not at all if the sum is zero. In acquisition, the intermediate gear and the relock gear M
+is 1. I saturates at 0 and 1023 on its own and never wraps. The codes are out = sat(I + P) in 0 to
+1023, with fine = out[9:4] and frac = out[3:0], so the kick crosses into the next fine code where it
+must.
 
-While active is low, P is zero and out follows I. active is high when run and close are set and
-the ring has run for one window. The rise of ref_clk after run goes high releases the ring from a
-held divider, so the decision taken there compares nothing and the fall after it is skipped. The
-loop acts from the decision of the next rise, one window after the release.
+While active is low, P is zero and out follows I, or I plus the restart offset where section 7
+applies it. active is high when the loop is closed, the ring runs and has run for one window, and
+no realign pulse is on. The rise of ref_clk after run goes high releases the ring from a held
+divider, so the decision taken there compares nothing and the fall after it is skipped. The loop
+acts from the decision of the next rise, one window after the release.
 
 ## 5. Gears
 
-The loop starts in acquisition whenever active rises or CODES is written. A gear selected by a
+The loop closes in acquisition, or in the relock gear after a wake or a trim. A gear selected by a
 decision applies from the next window on, so the last acquisition kick brakes the phase as it
-crosses zero. No gear change waits for a lock flag. The rules are listed below.
+crosses zero. No gear change waits for the lock flag, except the entry to the narrow gear. The
+rules are listed below.
 
 - Acquisition ends at a sign change that closes a run of at least run equal decisions, or when the
   last window decisions hold at least changes sign changes.
 - The intermediate gear ends at the second decision of a run, once it has lasted length windows.
-- Tracking holds until the loop is opened or CODES is written.
+- Tracking and the intermediate gear give way to the narrow gear at the end of a block of 16
+  windows in which the lock detector finds lock.
+- The relock gear ends at its first sign change and hands over to tracking.
+- The narrow gear holds until the loop opens or CODES is written.
 
 Acquisition is not left at the first sign change. After a start with codes two fine steps fast and
 the edge late (or slow and early), the phase crosses zero within about four windows while the
 integral still moves away from the lock code, and the weaker gears can then no longer stop the
-drift. A long run ends only once the integral has turned the phase back, so the drift left is
-below the intermediate kick. The intermediate gear ends in mid swing of its integral, where I is
-close to the lock code. The reset values of the gears, tuned in the real-number model (Gear
-tuning, section 2), are given below.
+drift. The reset values of the gears, tuned in the real-number model (Gear tuning, section 2), are
+given below.
 
 | Gear | Kp | Ki | M | Change |
 |---|---|---|---|---|
 | acquisition | 25 | 2 | 1 | run 8, or 3 changes in 8 decisions |
 | intermediate | 8 | 2 | 1 | at least 8 windows |
-| tracking | 4 | 1 | 1 | none |
+| tracking | 4 | 1 | 1 | to narrow on a block found in lock |
+| narrow | 1 | 1 | 2 | none |
+| relock | 8 | 3 | 1 | first sign change, to tracking |
 
-## 6. Start-up writes
+## 6. Band search
 
-After reset a loop closes in at most three writes, one at each fall, in the order below. The
-DIVIDER write can be left out for N = 20, which is its reset value.
+A write of CONTROL with run and start set begins the search. Each step stops the ring for one
+fall with the step's trial codes, raises run at the next fall, and counts the divided edges from
+the restart at the following rise over a window of reference cycles. The count is read two falls
+after the window's last rise, because the synchroniser lags by two falls. A count above the window
+is fast, a count below is slow, and an equal count is fast only if the detector found the last
+divided edge early at that rise. A step takes its window plus 4 reference cycles. The table lists
+the steps.
+
+| Step | Codes tried | Window (cycles) | A fast trial |
+|---|---|---|---|
+| 0 to 3 | coarse bit 3 to 0 set on the bits found, fine 56 | 16 | clears its coarse bit |
+| 4 to 7 | fine bit 5 to 2 set on the bits found | 16, 32, 64, 128 | keeps its fine bit |
+| 8 | band 0 at fine 63, or band 15 at fine 0 | 128 | ends in err_range if band 0 |
+
+Higher coarse codes speed the ring and higher fine codes slow it. The coarse search at fine 56, on
+the slow side of each band, leaves the target at least five codes inside the band that it finds.
+Step 8 runs only in band 0 when every fine trial was fast, or in band 15 when every fine trial was
+slow. If band 0 at fine 63 is still fast, or band 15 at fine 0 still slow, the search ends in state
+7 with err_range set, the loop open and the ring running at that code. Otherwise the loop closes
+in acquisition from the middle of the last step, fine bits 1 and 0 at 2 and the fraction at 8,
+after one more stop and restart.
+
+A search takes 336 reference cycles without step 8. In the sequence bench of the unit tests
+(tests/cases/rtl_loop_tb.sv, a linear DCO of 9 % fine range with f0 of 560, 700 and 760 MHz at
+N = 16, 20 and 24, restart mismatch 0 and ±40 ps, run with `vvp` on its cold-start scripts on
+2026-12-22 at 05:18, model) the lock output rose 401 to 417 reference cycles after the start
+write, 10.4 µs at most, including the trim.
+
+## 7. Restart trim
+
+After the first lock of a search, the trim learns an offset of the codes for the start of a
+restart. Each of its 8 trials stops the ring for one fall, restarts it with the offset on the codes
+from the stop to the fall after the restart, and reads the first decision after the restart. A late
+first edge moves the offset down (faster) and an early one up, by 64, 32, 16, 8, 4, 2, 1 and 1 LSB.
+A trial takes 3 reference cycles. The loop then restarts on the learned offset and closes in the
+relock gear. The offset leaves the codes at the fall after each restart, so that it acts on half a
+window and never on the second comparison.
+
+The trim covers only the mismatch between the ring's restart and the detector's view of the
+reference, about ±140 ps at N = 20 and Δ = 1.75 ps. The nominal restart latency and divider delay
+must be matched on the analog side by a replica of the restart and divider path in the reference's
+path to the detector, because a 0.9 ns latency would need about 800 LSB of offset. The offset is
+applied at every wake from standby and never at a return from freeze. In the sequence bench with
+0, ±40 and ±100 ps of mismatch at N = 20 (the same runs, model), the first phase error after the
+trim was within ±1.4 ps.
+
+## 8. Lock detector
+
+The detector judges blocks of 16 windows while the loop is closed. A block finds lock when its
+decisions change sign at least changes times, I moves by at most span LSB within it, and the
+divided count over it equals 16. Lock is lost on loss run equal decisions in a row (narrow loss run
+in the narrow gear) or with I at 0 or 1023. Loss of lock is masked in the acquisition and relock
+gears and after a return from freeze until lock returns. A loss clears lock, sets the sticky flag
+lost, and with auto_recal set starts the band search again.
+
+The lock flag holds while the loop is open, so that a wake finds it set, and it is cleared by a
+search, a CODES write, a change of N, a return from freeze and run written low. The lock output is
+the flag gated low from a restart until the trim and, after a wake or the trim, the relock gear
+have ended.
+
+## 9. Modes
+
+The modes are run, freeze and standby, written in CONTROL with run set. The table gives what each
+does.
+
+| Mode | Ring | Loop | Codes |
+|---|---|---|---|
+| run | running | closed after a search or by close | moved by the loop |
+| freeze | running | open, decisions ignored | out = I, held |
+| standby | stopped, pd = 1 | open | I plus the restart offset, held |
+
+Standby sets pd and clears run at the fall of the write. A wake (mode written back to run) clears
+pd and sets run at the same fall, so the ring restarts at the next rise on the held codes with the
+learned offset, and the loop closes in the relock gear. Relock is counted from that wake write. In
+the sequence bench with 40 ps of mismatch and half a fine step of drift at N = 20, the 4-cycle mean
+phase error stayed within ±25 ps from at most 5 cycles after the wake write.
+
+A return from freeze leaves the ring running and realigns only the divider. The logic raises
+realign for one reference cycle, from the fall of the write to the next fall. The divider must hold
+its count from the rise of realign and restart from that count at the rise of ref_clk within the
+pulse, exactly as it does when run rises, while the ring and dither gate keep running. The decision
+of that rise is skipped, and the loop closes in acquisition with loss of lock masked until lock
+returns, with no restart offset. The analog divider does not have this input yet, so the port
+stays unconnected in the loop decks until it does.
+
+A standby or freeze written during the search or the trim aborts it, and the wake or return then
+starts the search again from its first window. A start written during the search starts it again
+from its first window. Run written low stops everything and leaves pd as the mode gives it.
+
+## 10. Start-up writes
+
+After reset a loop is started by one write of CONTROL = 0x0005 (run and start), with DIVIDER
+written first where N is not 20. For a loop closed by hand on preset codes, as the loop bench does,
+the writes below are made at successive falls.
 
 | Write | Address | Value |
 |---|---|---|
