@@ -306,7 +306,7 @@ def cold_start(model, table, divider, placement):
     ref_period = T_REF if placement == "nominal" else between_mid_codes(table, divider)
     name = f"cold_n{divider}_{placement}"
     commands = [f"write {DIVIDER:02x} {divider:04x}",
-                f"write {CONTROL:02x} {RUN | CLOSE | START:04x} start",
+                f"write {CONTROL:02x} {RUN | START:04x} start",
                 f"wait {COLD_CYCLES}"]
     records, _ = model.run(name, commands, ref_period)
     start = marked(records, "start")
@@ -332,7 +332,7 @@ def relock(model, table, params, divider, position, drift):
     name = f"relock_n{divider}_{position}_drift{drift:+.1f}"
     ref_period = T_REF
     commands = [f"write {DIVIDER:02x} {divider:04x}",
-                f"write {CONTROL:02x} {RUN | CLOSE | START:04x} start",
+                f"write {CONTROL:02x} {RUN | START:04x} start",
                 f"wait_lock {COLD_CYCLES}", f"wait {CONFIRM}"]
     if position != "search":
         coarse, _ = code_for(table, params, T_REF / divider)

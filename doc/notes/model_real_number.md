@@ -69,24 +69,24 @@ with a transistor run from the same codes.
 
 Every figure below comes from the model, on the synthetic table T(c, f) = 1777 ps / (1 + 0.07c) ·
 (1 + 0.0015f) at fine codes 0, 8 to 56 by 8 and 63, written by `tests/cases/model_synthetic.py`,
-with the RTL of branch rtl at commit f0e5584. No corner's table has been run, because the model
+with the RTL of branch rtl at commit d9322d2. No corner's table has been run, because the model
 bench that writes them is not yet merged. The first set has the synthetic parameters of that
 script (restart latency 876 ps, divider delay 150 ps, detector offset 2 ps and aperture 0.5 ps).
-The second sets the restart latency to 5 ps and the divider delay to 0, which stands for a
-detector whose reference passes through a replica of the restart and divider path, with 5 ps of
-mismatch left. Each set was run on 2026-12-22 with `python3 model/run_model.py --table
-DIR/period_table.csv --params DIR/model_params.txt --out DIR/out`, at 05:16 and 05:17, in 33 s and
-32 s on one core.
+The second sets the restart latency to 5 ps and the divider delay to 0 (`--set
+restart_latency_ps=5 --set divider_delay_ps=0`), which stands for a detector whose reference passes
+through a replica of the restart and divider path, with 5 ps of mismatch left. Both sets were run
+on 2026-12-22 at 05:20 with `python3 model/run_model.py --table DIR/period_table.csv --params
+DIR/model_params.txt --out DIR/out`, in 24 s and 26 s on one core.
 
 | Figure | Synthetic parameters | Restart error 5 ps |
 |---|---|---|
-| cold_start_us | no lock in any of the 6 cases | 10.495 (N = 16, between bands) |
-| relock_cycles | no lock in any of the 18 cases | not printed, 3 of 18 cases failed; 4.5 to 5.5 in the other 15 |
+| cold_start_us | not printed: 18.1 to 22.4 µs, with lock assertion failures in all 6 cases | 10.571 (N = 16, between bands) |
+| relock_cycles | not printed: no lock flag before standby or no lock after the wake in all 18 cases | 4.50 in all 18 cases |
 | bandwidth_mhz | 3.204, with 7.0 dB of peaking at 1.48 MHz | 3.189, with 3.9 dB of peaking at 2.03 MHz |
 | ref_spur_dbc | −69.57 | −95.88 |
 
-The failures of both sets are design failures with notes of their own: the restart error beyond
-the trim, and the lock flag back at the end of the relock gear. The largest 4-cycle mean under the
+The failures of the first set are design failures with notes of their own: the restart error
+beyond the trim, and the lock flag back before relock. The largest 4-cycle mean under the
 bandwidth tones was 56.1 ps and 39.0 ps, which the lock assertion does not judge there.
 
 ## 5. Limits of the model

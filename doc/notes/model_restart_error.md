@@ -7,7 +7,8 @@ model_restart_error.md    restart error beyond the trim in the model
 
 With the synthetic table and parameters (restart latency 876 ps, divider delay 150 ps, the DCO
 bench's latency at typ), no cold start case and no relock case of the model locked
-(`python3 model/run_model.py`, run on 2026-12-22 at 05:16, model, synthetic table). At N = 20 the
+(`python3 model/run_model.py`, run on 2026-12-22 at 05:16, model, synthetic table, RTL at commit
+f0e5584). At N = 20 the
 band search found coarse 7 and fine 32, the loop locked near cycle 500, and each trial restart of
 the trim then began with the divided edge 886 to 1029 ps late. The trim offset ran to its limit of
 −64 LSB without removing that error, and the loop closed after it with 884 ps of error. The last
@@ -24,9 +25,11 @@ the analog blocks do not have yet. The logic's own sequence bench assumes that r
 
 ## 3. Fix
 
-The replica belongs in the analog path, and the model then needs its delay as a key of its own, so
-that the phase error is taken after it. With the restart error at 5 ps (restart latency 5 ps,
-divider delay 0, the same table), the model's cold start locks in 9.85 to 10.50 µs in all six
-cases, and 15 of the 18 relock cases lock 4.5 to 5.5 cycles after the wake request (run on
-2026-12-22 at 05:17, model, synthetic table). Until the replica exists, the model's cold start and
-relock rows fail.
+The replica belongs in the analog path (Fretick registers, section 7, says the same), and the model
+then needs its delay as a key of its own, so that the phase error is taken after it. With the
+restart error at 5 ps (restart latency 5 ps, divider delay 0, the same table), the model's cold
+start locks in 9.9 to 10.6 µs in all six cases, and all 18 relock cases lock 4.5 cycles after the
+wake request (run on 2026-12-22 at 05:20, model, synthetic table, RTL at commit d9322d2). With the
+same RTL and the 876 ps latency, the cold starts reach lock only after 18.1 to 22.4 µs with the
+lock flag up far from lock, and no relock case passes. Until the replica exists, the model's cold
+start and relock rows fail.
