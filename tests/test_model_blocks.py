@@ -3,9 +3,10 @@
 # ----------------------------------------------------------------------------
 import pathlib
 import subprocess
-import sys
 
 import pytest
+
+from model import synthetic as synthetic_files
 
 ROOT   = pathlib.Path(__file__).resolve().parent.parent
 CASES  = ROOT / "tests/cases"
@@ -14,8 +15,6 @@ BLOCKS = [ROOT / "model" / name for name in ("model_files.sv", "model_dco.sv",
                                              "model_receiver.sv", "model_detector.sv")]
 BENCH  = CASES / "model_blocks_tb.sv"
 
-sys.path.insert(0, str(CASES))
-import model_synthetic                                       # noqa: E402
 
 needs_icarus = pytest.mark.usefixtures("icarus")
 
@@ -54,12 +53,12 @@ def results(vvp, *arguments):
 @pytest.fixture(scope="module")
 def synthetic(tmp_path_factory):
     folder = tmp_path_factory.mktemp("synthetic")
-    table, params = model_synthetic.write(folder)
+    table, params = synthetic_files.write(folder)
     return build(folder, table, params)
 
 
 def period(coarse, fine):
-    return model_synthetic.period_ps(coarse, fine)
+    return synthetic_files.period_ps(coarse, fine)
 
 
 # ----------------------------------------------------------------------------
@@ -92,7 +91,7 @@ def test_restart_before_bias_wake_is_an_assertion_failure(synthetic):
 
 @needs_icarus
 def test_interpolated_codes(tmp_path):
-    table, params = model_synthetic.write(tmp_path, codes=(0, 63))
+    table, params = synthetic_files.write(tmp_path, codes=(0, 63))
     vvp = build(tmp_path, table, params)
     # fine 32 lies between the two given codes, on the line through them
     expected = period(7, 0) + 32 / 63 * (period(7, 63) - period(7, 0))
@@ -153,7 +152,7 @@ def test_detector_offset_and_aperture(synthetic, skew, low, high):
     ("absent.txt", "cannot open"),
 ])
 def test_bad_parameter_file_stops_the_run(tmp_path, name, message):
-    table, _ = model_synthetic.write(tmp_path)
+    table, _ = synthetic_files.write(tmp_path)
     vvp = build(tmp_path, table, CASES / name)
     code, text = run(vvp, "+test=period")
     assert code != 0
@@ -168,7 +167,7 @@ def test_bad_parameter_file_stops_the_run(tmp_path, name, message):
     ("absent.csv", "cannot open"),
 ])
 def test_bad_table_stops_the_run(tmp_path, name, message):
-    _, params = model_synthetic.write(tmp_path)
+    _, params = synthetic_files.write(tmp_path)
     vvp = build(tmp_path, CASES / name, params)
     code, text = run(vvp, "+test=period")
     assert code != 0

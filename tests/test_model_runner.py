@@ -9,20 +9,19 @@ import numpy as np
 import pytest
 
 from model import run_model
+from model import synthetic as synthetic_files
 
 ROOT  = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
 PS    = 1e-12
 
-sys.path.insert(0, str(CASES))
-import model_synthetic                                       # noqa: E402
 
 needs_icarus = pytest.mark.usefixtures("icarus")
 
 
 @pytest.fixture(scope="module")
 def synthetic(tmp_path_factory):
-    return model_synthetic.write(tmp_path_factory.mktemp("synthetic"))
+    return synthetic_files.write(tmp_path_factory.mktemp("synthetic"))
 
 
 # ----------------------------------------------------------------------------
@@ -44,21 +43,21 @@ def test_bad_params_raise(name):
 
 
 def test_table_read_and_interpolated(tmp_path):
-    table, _ = model_synthetic.write(tmp_path, codes=(0, 63))
+    table, _ = synthetic_files.write(tmp_path, codes=(0, 63))
     periods = run_model.read_table(table)
-    assert periods[7, 0] == pytest.approx(model_synthetic.period_ps(7, 0) * PS, rel=1e-6)
-    expected = model_synthetic.period_ps(7, 0) + 32 / 63 * (
-        model_synthetic.period_ps(7, 63) - model_synthetic.period_ps(7, 0))
+    assert periods[7, 0] == pytest.approx(synthetic_files.period_ps(7, 0) * PS, rel=1e-6)
+    expected = synthetic_files.period_ps(7, 0) + 32 / 63 * (
+        synthetic_files.period_ps(7, 63) - synthetic_files.period_ps(7, 0))
     assert periods[7, 32] == pytest.approx(expected * PS, rel=1e-6)
 
 
 def test_table_extended_beyond_end_codes(tmp_path):
-    table, _ = model_synthetic.write(tmp_path, codes=(8, 16))
+    table, _ = synthetic_files.write(tmp_path, codes=(8, 16))
     periods = run_model.read_table(table)
-    step = model_synthetic.period_ps(3, 16) - model_synthetic.period_ps(3, 8)
-    assert periods[3, 0] == pytest.approx((model_synthetic.period_ps(3, 8) - step) * PS,
+    step = synthetic_files.period_ps(3, 16) - synthetic_files.period_ps(3, 8)
+    assert periods[3, 0] == pytest.approx((synthetic_files.period_ps(3, 8) - step) * PS,
                                           rel=1e-6)
-    assert periods[3, 24] == pytest.approx((model_synthetic.period_ps(3, 16) + step) * PS,
+    assert periods[3, 24] == pytest.approx((synthetic_files.period_ps(3, 16) + step) * PS,
                                            rel=1e-6)
 
 
@@ -74,10 +73,10 @@ def test_bad_table_raises(name):
 # ----------------------------------------------------------------------------
 def test_period_with_fraction_and_dither_step(synthetic):
     table = run_model.read_table(synthetic[0])
-    step = (model_synthetic.period_ps(7, 33) - model_synthetic.period_ps(7, 32)) * PS
+    step = (synthetic_files.period_ps(7, 33) - synthetic_files.period_ps(7, 32)) * PS
     params = {"dither_lsb": 0.9}
     assert run_model.period(table, params, 7, 32 * 16 + 8) == pytest.approx(
-        model_synthetic.period_ps(7, 32) * PS + 0.5 * 0.9 * step, rel=1e-9)
+        synthetic_files.period_ps(7, 32) * PS + 0.5 * 0.9 * step, rel=1e-9)
 
 
 def test_code_for_800_mhz(synthetic):
@@ -94,7 +93,7 @@ def test_code_for_800_mhz(synthetic):
 def test_between_mid_codes(synthetic):
     table = run_model.read_table(synthetic[0])
     period = run_model.between_mid_codes(table, 20) / 20
-    middle = [model_synthetic.period_ps(c, 32) * PS for c in (7, 8)]
+    middle = [synthetic_files.period_ps(c, 32) * PS for c in (7, 8)]
     assert period == pytest.approx(sum(middle) / 2, rel=1e-9)
 
 

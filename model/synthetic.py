@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# model_synthetic.py    synthetic parameter files for the model's tests
+# synthetic.py    synthetic parameter files for the model
 # ----------------------------------------------------------------------------
 """Write a synthetic period_table.csv and model_params.txt into a folder.
 
 The table is T(c, f) = T0 / (1 + 0.07 c) * (1 + 0.0015 f), about 800 MHz at
-coarse 7, fine 32, the synthetic default of the behavioural DCO."""
+coarse 7, fine 32, the synthetic default of the behavioural DCO. The files
+serve the model's tests and the logic bench, which has no corner."""
 
 import argparse
 import pathlib
@@ -40,7 +41,7 @@ def write(folder, t0=T0_PS, codes=FINE_CODES, **changes):
     rows = [f"{c},{f},{period_ps(c, f, t0):.4f}" for c in range(16) for f in codes]
     table.write_text("c,f,period_ps\n" + "\n".join(rows) + "\n")
     values = dict(PARAMS, **changes)
-    lines = ["# synthetic parameters, written by tests/cases/model_synthetic.py"]
+    lines = ["# synthetic parameters, written by model/synthetic.py"]
     lines += [f"{name} = {value}" for name, value in values.items()]
     params.write_text("\n".join(lines) + "\n")
     return table, params

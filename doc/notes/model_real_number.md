@@ -68,7 +68,7 @@ with a transistor run from the same codes.
 ## 4. Figures
 
 Every figure below comes from the model, on the synthetic table T(c, f) = 1777 ps / (1 + 0.07c) ·
-(1 + 0.0015f) at fine codes 0, 8 to 56 by 8 and 63, written by `tests/cases/model_synthetic.py`,
+(1 + 0.0015f) at fine codes 0, 8 to 56 by 8 and 63, written by `model/synthetic.py`,
 with the RTL of branch rtl at commit d9322d2. No corner's table has been run, because the model
 bench that writes them is not yet merged. The first set has the synthetic parameters of that
 script (restart latency 876 ps, divider delay 150 ps, detector offset 2 ps and aperture 0.5 ps).

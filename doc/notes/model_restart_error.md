@@ -8,9 +8,8 @@ model_restart_error.md    restart error beyond the trim in the model
 With the synthetic table and parameters (restart latency 876 ps, divider delay 150 ps, the DCO
 bench's latency at typ), no cold start case and no relock case of the model locked
 (`python3 model/run_model.py`, run on 2026-12-22 at 05:16, model, synthetic table, RTL at commit
-f0e5584). At N = 20 the
-band search found coarse 7 and fine 32, the loop locked near cycle 500, and each trial restart of
-the trim then began with the divided edge 886 to 1029 ps late. The trim offset ran to its limit of
+f0e5584). At N = 20 the band search found coarse 7 and fine 32, the loop locked near cycle 500, and
+each trial restart of the trim then began with the divided edge 886 to 1029 ps late. The trim offset ran to its limit of
 −64 LSB without removing that error, and the loop closed after it with 884 ps of error. The last
 4-cycle means of the six cold starts lay between −2404 and 2340 ps after 1200 cycles.
 
