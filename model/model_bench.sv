@@ -213,6 +213,13 @@ module model_bench;
         real mean;
         bit  found;
         #1;
+
+        // A write holds the port on its own address, so STATUS is read back
+        // here; the logic takes nothing until the next fall.
+        if (address != STATUS) begin
+            address = STATUS;
+            #1;
+        end
         pair(found, error);
         for (int i = 3; i > 0; i--) begin
             errors[i] = errors[i - 1];
