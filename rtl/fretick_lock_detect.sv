@@ -50,9 +50,16 @@ module fretick_lock_detect (
     assign high_next    = (integral > high) ? integral : high;
     assign divided      = divided_count - block_start;
     assign block_end    = (block == 4'd15);
+    // A divided clock a few percent off slips by less than a period in one
+    // block, and one block in four then still counts 16. Two blocks in a row
+    // slip by more than a period for any other N from 16 to 24.
+    logic counted;
+    logic counted_before;
+
+    assign counted      = (divided == 8'd16);
     assign lock_found   = (changes_next >= lock_changes)
                           && ((high_next - low_next) <= {6'd0, lock_span})
-                          && (divided == 8'd16);
+                          && counted && counted_before;
 
     // ------------------------------------------------------------------------
     // Loss of lock
@@ -84,6 +91,7 @@ module fretick_lock_detect (
             lock        <= 1'b0;
             confirmed   <= 1'b0;
             loss        <= 1'b0;
+            counted_before <= 1'b0;
         end else if (clear || !active) begin
             // An open loop keeps the flag and starts a new block when it
             // closes again, so a wake finds lock still set.
@@ -96,6 +104,7 @@ module fretick_lock_detect (
             run         <= 4'd0;
             loss        <= 1'b0;
             confirmed   <= 1'b0;
+            counted_before <= 1'b0;
             if (clear)
                 lock <= 1'b0;
         end else begin
@@ -109,6 +118,7 @@ module fretick_lock_detect (
             else if (block_end && lock_found)
                 lock <= 1'b1;
             if (block_end) begin
+                counted_before <= counted;
                 block       <= 4'd0;
                 changes     <= 3'd0;
                 low         <= integral;

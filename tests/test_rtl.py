@@ -613,3 +613,38 @@ def test_reset_test_missing_rtl_fails(tmp_path):
         logic_bench.rtl_sources(tmp_path)
     with pytest.raises(logic_bench.LogicError):
         logic_bench.compile_bench(tmp_path, [tmp_path / "absent.sv"])
+
+
+# ----------------------------------------------------------------------------
+# Lock detector on set decisions
+# ----------------------------------------------------------------------------
+@needs_icarus
+@pytest.mark.parametrize("pattern, divided_ps, locks", [
+    ("LE", 25000, True),
+    ("LLEE", 25000, True),
+    # slow overshoot: 12 late and 4 early, I moves 16 LSB a block
+    ("LLLLLLLLLLLLEEEE", 25000, False),
+    # a loop balanced on another N: the divided count is off in two blocks in a row
+    ("LE", 25000 * 21 / 20, False),
+    ("LE", 25000 * 16 / 17, False),
+])
+def test_lock_detector_on_set_decisions(loop_vvp, pattern, divided_ps, locks):
+    rows = run_loop(loop_vvp, "rtl_script_closed.txt", 600, pattern=pattern,
+                    divided_ps=divided_ps)
+    assert any(r["lock"] for r in rows) == locks
+    if locks:
+        lock = first(rows, lambda r: r["lock"])["fall"]
+        assert lock <= 3 + 3 * 16 + 2
+        assert first(rows, lambda r: r["gear"] == 3)["fall"] <= lock + 1
+
+
+@needs_icarus
+@pytest.mark.parametrize("pattern, run_start", [("LE" * 20 + "L" * 40, 40),
+                                                ("LE" * 20 + "E" * 40, 39)])
+def test_loss_on_twelve_equal_decisions_in_narrow_gear(loop_vvp, pattern, run_start):
+    rows = run_loop(loop_vvp, "rtl_script_closed.txt", 120, pattern=pattern)
+    assert first(rows, lambda r: r["gear"] == 3)["fall"] < 4 + run_start
+    # decision k is taken at fall 4 + k; the flag shows one fall after the twelfth
+    lost = first(rows, lambda r: r["status"] & STATUS_LOST)["fall"]
+    assert lost == 4 + run_start + 12
+    assert not any(r["lock"] for r in rows if r["fall"] >= lost)

@@ -84,9 +84,30 @@ module rtl_loop_tb;
         #(T_REF / 2.0) ref_clk = 1'b0;
     end
 
-    always @(posedge ref_clk) begin
-        #(latency + DIV_DELAY - mismatch);
-        late <= #(DETECT - latency - DIV_DELAY + mismatch) !div_clk;
+    // With +pattern the decisions come from the pattern, repeated, and
+    // div_clk is a clean clock of +divided_ps, so that the lock detector
+    // can be driven alone.
+    string pattern = "";
+    int    decision = 0;
+    real   divided_period;
+
+    always @(posedge ref_clk)
+        if (pattern.len() > 0) begin
+            if (run) begin
+                late <= #(DETECT) (pattern[decision % pattern.len()] == "L");
+                decision = decision + 1;
+            end
+        end else begin
+            #(latency + DIV_DELAY - mismatch);
+            late <= #(DETECT - latency - DIV_DELAY + mismatch) !div_clk;
+        end
+
+    initial begin
+        void'($value$plusargs("pattern=%s", pattern));
+        if (!$value$plusargs("divided_ps=%f", divided_period))
+            divided_period = T_REF / 1.0e3;
+        if (pattern.len() > 0)
+            forever #(divided_period * 1.0e3 / 2.0) div_clk = !div_clk;
     end
 
     // ------------------------------------------------------------------------
@@ -114,7 +135,8 @@ module rtl_loop_tb;
 
     always @(negedge run) begin
         running = 1'b0;
-        div_clk = 1'b0;
+        if (pattern.len() == 0)
+            div_clk = 1'b0;
     end
 
     task automatic ring(input int id, input real first);
@@ -128,7 +150,9 @@ module rtl_loop_tb;
 
             // divider, held at zero while run is low
             count = count + 1;
-            if (count == 16 + int'(p)) begin
+            if (pattern.len() > 0)
+                ;
+            else if (count == 16 + int'(p)) begin
                 count = 0;
                 fork
                     begin
@@ -139,6 +163,8 @@ module rtl_loop_tb;
                 join_none
             end else if (count == (16 + int'(p)) / 2)
                 div_clk = 1'b0;
+            if (pattern.len() > 0 && count == 16 + int'(p))
+                count = 0;
 
             // dither gate
             accumulator = accumulator + int'(frac);
