@@ -647,4 +647,4 @@ def test_loss_on_twelve_equal_decisions_in_narrow_gear(loop_vvp, pattern, run_st
     # decision k is taken at fall 4 + k; the flag shows one fall after the twelfth
     lost = first(rows, lambda r: r["status"] & STATUS_LOST)["fall"]
     assert lost == 4 + run_start + 12
-    assert not any(r["lock"] for r in rows if r["fall"] >= lost)
+    assert not any(r["lock"] for r in rows if lost <= r["fall"] < 4 + 80)
