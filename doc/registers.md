@@ -196,7 +196,10 @@ trim was within ±1.4 ps.
 
 The detector judges blocks of 16 windows while the loop is closed. A block finds lock when its
 decisions change sign at least changes times, I moves by at most span LSB within it, and the
-divided count over it equals 16. Lock is lost on loss run equal decisions in a row (narrow loss run
+divided count equals 16 over it and over the block before it. A divided clock a few percent off, as
+from a loop balanced on another N, slips by less than a period in one block, so one block in four
+could still count 16. Two blocks in a row slip by more than a period for any N from 16 to 24.
+Lock is therefore found 32 to 47 windows after the loop closes. Lock is lost on loss run equal decisions in a row (narrow loss run
 in the narrow gear) or with I at 0 or 1023. Loss of lock is masked in the acquisition and relock
 gears and after a return from freeze until lock returns. A loss clears lock, sets the sticky flag
 lost, and with auto_recal set starts the band search again.
