@@ -68,28 +68,50 @@ with a transistor run from the same codes.
 ## 4. Figures
 
 Every figure below comes from the model, on the synthetic table T(c, f) = 1777 ps / (1 + 0.07c) ·
-(1 + 0.0015f) at fine codes 0, 8 to 56 by 8 and 63, written by `model/synthetic.py`,
-with the RTL of branch rtl at commit d9322d2. No corner's table has been run, because the model
-bench that writes them is not yet merged. The first set has the synthetic parameters of that
-script (restart latency 876 ps, divider delay 150 ps, detector offset 2 ps and aperture 0.5 ps).
-The second sets the restart latency to 5 ps and the divider delay to 0 (`--set
-restart_latency_ps=5 --set divider_delay_ps=0`), which stands for a detector whose reference passes
-through a replica of the restart and divider path, with 5 ps of mismatch left. Both sets were run
-on 2026-12-22 at 05:20 with `python3 model/run_model.py --table DIR/period_table.csv --params
-DIR/model_params.txt --out DIR/out`, in 24 s and 26 s on one core.
+(1 + 0.0015f) at fine codes 0, 8 to 56 by 8 and 63, written by `model/synthetic.py`, with the RTL
+of branch rtl at commit 153705d. No corner's table has been run, because the model bench that
+writes them is not yet merged. The first set has the synthetic parameters of that script (restart
+latency 876 ps, divider delay 150 ps, detector offset 2 ps and aperture 0.5 ps). The second sets
+the restart latency to 5 ps and the divider delay to 0 (`--set restart_latency_ps=5 --set
+divider_delay_ps=0`), which stands for a detector whose reference passes through a replica of the
+restart and divider path, with 5 ps of mismatch left. Both sets were run on 2026-12-22 at 05:26
+with `python3 model/run_model.py --table DIR/period_table.csv --params DIR/model_params.txt --out
+DIR/out`, in 26 s and 23 s on one core.
 
 | Figure | Synthetic parameters | Restart error 5 ps |
 |---|---|---|
 | cold_start_us | not printed: 18.1 to 22.4 µs, with lock assertion failures in all 6 cases | 10.571 (N = 16, between bands) |
-| relock_cycles | not printed: no lock flag before standby or no lock after the wake in all 18 cases | 4.50 in all 18 cases |
-| bandwidth_mhz | 3.204, with 7.0 dB of peaking at 1.48 MHz | 3.189, with 3.9 dB of peaking at 2.03 MHz |
-| ref_spur_dbc | −69.57 | −95.88 |
+| relock_cycles | not printed: no lock flag before standby or no lock after the wake in all 18 cases | not printed: 4.5 to 5.5 in 17 cases, 9.5 with a lock assertion failure at N = 20, the search's code and −0.5 fine step of drift |
+| bandwidth_mhz | 3.220, with 3.7 dB of peaking at 2.03 MHz | 3.194, with 3.8 dB of peaking at 2.03 MHz |
+| ref_spur_dbc | −69.50 | −92.04 |
 
-The failures of the first set are design failures with notes of their own: the restart error
-beyond the trim, and the lock flag back before relock. The largest 4-cycle mean under the
-bandwidth tones was 56.1 ps and 39.0 ps, which the lock assertion does not judge there.
+The failures are design failures with notes of their own: the restart error beyond the trim, and
+the lock flag back before relock. The largest 4-cycle mean under the bandwidth tones was 40.7 ps
+and 39.7 ps, which the lock assertion does not judge there.
 
-## 5. Limits of the model
+The self-checking logic bench (`python3 model/logic_bench.py --out DIR`, section 5) ran its 19
+cases on the second set with the same RTL on 2026-12-22 at 05:25 and printed `failures = 0`, in
+28 s on one core.
+
+## 5. Logic bench
+
+`model/logic_bench.py` closes the logic's loops around the model on the second set of section 4
+and checks each case. It prints one line a case and `failures = N`, the number of failed checks,
+assertion failures among them, and exits non-zero only when the model cannot run. The table lists
+its cases.
+
+| Case | Checks |
+|---|---|
+| cold start at N = 16, 20, 24 | lock within 800 cycles of the start write, lock output high, state closed, no flag, p right |
+| target beyond band 15 at fine 0, and beyond band 0 at fine 63 (10 %) | err_range and state 7, lock output never high, ring running |
+| standby and freeze in the coarse, fine and trim phases | run, pd and state held as the mode gives, a new search from its first window (coarse 8, fine 56) after the return, then lock |
+| freeze of 1, 100 and 10 000 cycles when locked | ring running and codes held in freeze, no search or trim after it, lock regained |
+| change of N from 20 to 24 when locked | lock output low at once, a new search, p = 8, lock regained |
+| integral driven to 0 and to 1023 (target 1 % beyond band 7's ends) | I read at its limit, and never beyond 256 codes of it |
+| slow overshoot (acquisition Kp 12, codes two fine steps slow, 312 ps late) | the 4-cycle mean passes −25 ps, no lock assertion, lock reached |
+| refused writes (N of 15 and 25, Ki 0, mode 3, lock changes 0) | err_cfg set by each, the register unchanged, a valid N then taken |
+
+## 6. Limits of the model
 
 The detector's decision noise is the only noise in the model, and the ring has no supply or
 temperature dependence beyond the drift input. The receiver is a fixed delay and the divider's

@@ -29,7 +29,11 @@ register, whose kick of 1 LSB could not remove what was left of half a fine step
 
 In the logic, the relock gear now hands over to the tracking gear and the narrow gear waits for a
 confirmed lock block (commit f56e501). With it, all 18 relock cases with the 5 ps restart error
-relock in 4.5 cycles and raise no assertion (run on 2026-12-22 at 05:20, model). The flag itself
-still returns at the end of the relock gear without a fresh judgement, which the cold starts with a
-restart error of about 1 ns show. It needs a lock block judged after each restart before the output
-rises, in the logic. The model's cases stay as they are and will show the change.
+relocked in 4.5 cycles and raised no assertion (run on 2026-12-22 at 05:20, model, RTL at commit
+d9322d2). The flag itself still returns at the end of the relock gear without a fresh judgement,
+which the cold starts with a restart error of about 1 ns show, and so does one relock case with
+the RTL at commit 153705d (run at 05:26): at N = 20, the search's code and −0.5 fine step of drift,
+the relock gear swung the phase from −29 to +37 ps, the flag rose with it, the 4-cycle mean reached
+26.1 ps, and lock came 9.5 cycles after the wake request. The flag needs a lock block judged after
+each restart before the output rises, in the logic. The model's cases stay as they are and will
+show the change.
