@@ -49,6 +49,23 @@ def worst(cases, key):
     return best
 
 
+def step_agreement(model, transistors, step):
+    """Largest difference of two step responses, as a share of the step.
+
+    model and transistors map cycle numbers to 4-cycle mean phase errors,
+    cycle 1 being the first reference rise that carries the step; the
+    cycles from 1 that both hold are compared. Returns a percentage."""
+    if not step:
+        raise ValueError("the step is zero")
+    cycles = sorted(cycle for cycle in set(model) & set(transistors) if cycle >= 1)
+    if not cycles:
+        raise ValueError("the responses share no cycle after the step")
+    values = [(model[cycle], transistors[cycle]) for cycle in cycles]
+    if not all(math.isfinite(a) and math.isfinite(b) for a, b in values):
+        raise ValueError("a response holds a value that is not finite")
+    return 100 * max(abs(a - b) for a, b in values) / abs(step)
+
+
 # ----------------------------------------------------------------------------
 # Jitter transfer
 # ----------------------------------------------------------------------------

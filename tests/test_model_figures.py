@@ -50,6 +50,24 @@ def test_worst_in_both_orders():
         figures.worst([], key=lambda case: case)
 
 
+def test_step_agreement_counted_by_hand():
+    model = {0: 5.0, 1: -25.0, 2: -50.0, 3: -70.0}
+    transistors = {1: -20.0, 2: -58.0, 3: -69.0, 4: -60.0}
+    # differences 5, 8 and 1 ps over cycles 1 to 3 of a 100 ps step
+    assert figures.step_agreement(model, transistors, 100.0) == pytest.approx(8.0)
+    assert figures.step_agreement(transistors, model, -100.0) == pytest.approx(8.0)
+    assert figures.step_agreement(model, transistors, 50.0) == pytest.approx(16.0)
+
+
+def test_step_agreement_garbled():
+    with pytest.raises(ValueError):
+        figures.step_agreement({1: 1.0}, {2: 1.0}, 100.0)
+    with pytest.raises(ValueError):
+        figures.step_agreement({1: 1.0}, {1: 1.0}, 0.0)
+    with pytest.raises(ValueError):
+        figures.step_agreement({1: float("nan")}, {1: 1.0}, 100.0)
+
+
 # ----------------------------------------------------------------------------
 # Jitter transfer
 # ----------------------------------------------------------------------------

@@ -63,7 +63,8 @@ The function `step_response` (and `--step COARSE INTEGRAL`) starts the loop from
 the first comparison at a given phase, lets the logic reach a given gear by its own schedule (the
 narrow gear by the lock flag), delays the reference by the step and returns the 4-cycle mean phase
 error by cycle, cycle 1 being the first rise that carries the step. The loop bench can compare it
-with a transistor run from the same codes.
+with a transistor run from the same codes, and `figures.step_agreement` gives the largest
+difference of the two over the cycles after the step as a percentage of the step.
 
 ## 4. Figures
 
