@@ -117,7 +117,7 @@ The repository is laid out by kind of source.
 | `behavioural/` | Real-number DCO, dither gate and divider, fitted to the transistor benches |
 | `benches/` | Sign-off benches (dco, duty, loop), block benches, the co-simulation wrapper |
 | `measure/` | Measurement functions used by the benches |
-| `model/` | Gear tuning in a real-number model around the RTL |
+| `model/` | Real-number model around the RTL, its runner and logic bench, and the gear tuning |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review, register map, design notes, plots |
 | `tests/` | Unit tests, with their inputs in `tests/cases/` |
