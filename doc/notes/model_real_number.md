@@ -15,9 +15,9 @@ lists the blocks.
 |---|---|---|
 | model_receiver | ref_clk is ref_in delayed | receiver_delay_ps |
 | model_detector | late = 1 when the divided rise comes more than offset + n after the reference rise, n normal with sigma aperture from a fixed seed, valid 3 ns after the rise | detector_offset_ps, detector_aperture_ps |
-| model_dither_gate | fine_in and frac captured at the latency-th osc rise after a load toggle, f following fine_in while run = 0; a 4-bit accumulator whose carry is dith for the next DCO cycle | code_latency_cycles (rounded to whole cycles) |
-| model_dco | T = T(c, f) + (dith · dither_lsb + drift) · (T(c, f + 1) − T(c, f)); ring held while run = 0, first rise restart_latency_ps after the first rise of ref_clk that finds run high | period table, dither_lsb, restart_latency_ps, bias_wake_ns |
-| model_divider | divided rise every N = 16 + p osc rises, delayed; count held while run = 0; the ref_clk rise within a realign pulse restarts the count with the ring running | divider_delay_ps |
+| model_dither_gate | fine_in and frac captured at the latency-th osc rise after a load toggle, and followed by f while run = 0, with a 4-bit accumulator whose carry is dith for the next DCO cycle | code_latency_cycles (rounded to whole cycles) |
+| model_dco | T = T(c, f) + (dith · dither_lsb + drift) · (T(c, f + 1) − T(c, f)), with the ring held while run = 0 and its first rise restart_latency_ps after the first rise of ref_clk that finds run high | period table, dither_lsb, restart_latency_ps, bias_wake_ns |
+| model_divider | divided rise every N = 16 + p osc rises, delayed, with the count held while run = 0 and restarted by the ref_clk rise within a realign pulse while the ring runs | divider_delay_ps |
 
 Codes missing from the table are linear between the nearest given codes of their band, or extended
 from its two end codes. The drift input moves the period by a share of the local fine step and
@@ -54,10 +54,10 @@ that row. All counts are in reference cycles and the detector's seed is fixed (1
 
 | Figure | Case |
 |---|---|
-| cold_start_us | start write (run, close, start) to lock, N = 16, 20 and 24, each at 40 MHz and with the reference moved so that N times it lies midway between the mid-code periods of two adjacent bands; 1200 cycles a run; the worst |
-| relock_cycles | cold start, lock, 64 cycles, standby, drift of ±0.5 fine step, 16 cycles, wake; counted from the fall that takes the wake write; at the search's own code and, after a new reference period and a preset, at fine 2 and fine 61 of the band of the nominal target, with the learned trim kept; N = 16, 20, 24; the worst of 18 |
-| bandwidth_mhz | preset codes, lock flag and narrow gear, then 13 tones of 10 ps from 0.31 to 10 MHz, 128 cycles to settle and 512 measured each; the gain is the divided edge's phase tone over the reference's; the −3 dB point is interpolated in dB against log frequency |
-| ref_spur_dbc | preset codes, narrow gear, osc rises over 2048 locked cycles; the phase less a fitted line, as a tone at 40 MHz, gives sidebands of half its peak |
+| cold_start_us | From the start write (run and start) to lock at N = 16, 20 and 24, each at 40 MHz and with the reference moved so that N times it lies midway between the mid-code periods of two adjacent bands. Each run lasts 1200 cycles, and the figure is the worst. |
+| relock_cycles | Cold start, lock, 64 cycles, standby, a drift of ±0.5 fine step, 16 cycles and wake, counted from the fall that takes the wake write. The lock code is the search's own, or fine 2 or fine 61 of the band of the nominal target after a new reference period and a preset, with the learned trim kept. The figure is the worst of 18 cases at N = 16, 20 and 24. |
+| bandwidth_mhz | Preset codes, lock flag and narrow gear, then 13 tones of 10 ps from 0.31 to 10 MHz, each settled for 128 cycles and measured over 512. The gain is the divided edge's phase tone over the reference's, and the −3 dB point is interpolated in dB against log frequency. |
+| ref_spur_dbc | Preset codes and narrow gear, then the osc rises over 2048 locked cycles. Their phase less a fitted line, taken as a tone at 40 MHz, gives sidebands of half its peak. |
 
 The function `step_response` (and `--step COARSE INTEGRAL`) starts the loop from given codes with
 the first comparison at a given phase, lets the logic reach a given gear by its own schedule (the

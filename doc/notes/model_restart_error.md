@@ -28,8 +28,8 @@ The replica belongs in the analog path (Fretick registers, section 7, says the s
 then needs its delay as a key of its own, so that the phase error is taken after it. With the
 restart error at 5 ps (restart latency 5 ps, divider delay 0, the same table), the model's cold
 start locks in 9.9 to 10.6 µs in all six cases, and all 18 relock cases lock 4.5 cycles after the
-wake request (run on 2026-12-22 at 05:20, model, synthetic table, RTL at commit d9322d2; at 05:26
-with the RTL at commit 153705d, 17 of them in 4.5 to 5.5 cycles and one in 9.5, as the design note
-on the lock flag back before relock gives). With the RTL at d9322d2 and the 876 ps latency, the cold starts reach lock only after 18.1 to 22.4 µs with the
+wake request (run on 2026-12-22 at 05:20, model, synthetic table, RTL at commit d9322d2). With the
+RTL at commit 153705d (run at 05:26), 17 of them lock in 4.5 to 5.5 cycles and one in 9.5, as the
+design note on the lock flag back before relock gives. With the RTL at d9322d2 and the 876 ps latency, the cold starts reach lock only after 18.1 to 22.4 µs with the
 lock flag up far from lock, and no relock case passes. Until the replica exists, the model's cold
 start and relock rows fail.
