@@ -211,7 +211,9 @@ module model_bench;
     always @(negedge ref_clk) begin : fall
         real error;
         real mean;
+        real fell;
         bit  found;
+        fell = $realtime;
         #1;
 
         // A write holds the port on its own address, so STATUS is read back
@@ -252,12 +254,12 @@ module model_bench;
             marks = {marks, " ", write_name};
         if (found)
             $fdisplay(record, "%0d %0.0f %0.0f %0.0f %0.0f %b %b %b %0d %0d %0d %0d %h%s", cycle,
-                      $realtime - 1.0, ref_rise, error, ref_offset, lock, run, pd, coarse, fine,
-                      frac, p, read_data, marks);
+                      fell, ref_rise, error, ref_offset, lock, run, pd, coarse, fine, frac, p,
+                      read_data, marks);
         else
             $fdisplay(record, "%0d %0.0f %0.0f - %0.0f %b %b %b %0d %0d %0d %0d %h%s", cycle,
-                      $realtime - 1.0, ref_rise, ref_offset, lock, run, pd, coarse, fine, frac,
-                      p, read_data, marks);
+                      fell, ref_rise, ref_offset, lock, run, pd, coarse, fine, frac, p,
+                      read_data, marks);
         marks = "";
         cycle = cycle + 1;
     end

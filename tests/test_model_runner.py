@@ -148,3 +148,17 @@ def test_runner_fails_on_missing_table(synthetic, tmp_path):
     proc = subprocess.run(command, capture_output=True, text=True)
     assert proc.returncode != 0
     assert "missing" in proc.stdout + proc.stderr
+
+
+@needs_icarus
+def test_cold_start_and_relock_units(tmp_path):
+    # restart error 5 ps: the search locks in about 10 us, relock in a few cycles
+    files = synthetic_files.write(tmp_path, restart_latency_ps=5.0, divider_delay_ps=0.0)
+    table = run_model.read_table(files[0])
+    params = run_model.read_params(files[1])
+    model = run_model.Model(*files, tmp_path)
+    microseconds, _ = run_model.cold_start(model, table, 20, "nominal")
+    assert 8.0 < microseconds < 15.0
+    cycles, _, relock_gear = run_model.relock(model, table, params, 20, "search", 0.5)
+    assert 4.5 <= cycles < 12.0
+    assert relock_gear
