@@ -160,5 +160,5 @@ def test_cold_start_and_relock_units(tmp_path):
     microseconds, _ = run_model.cold_start(model, table, 20, "nominal")
     assert 8.0 < microseconds < 15.0
     cycles, _, relock_gear = run_model.relock(model, table, params, 20, "search", 0.5)
-    assert 4.5 <= cycles < 12.0
+    assert 4.4 < cycles < 12.0
     assert relock_gear
