@@ -49,12 +49,16 @@ module fretick_gears (
     logic [3:0] depth_next;
     logic       sign_change;
     logic       second_of_run;
+    logic       alternating;
+    logic       mid_swing;
     logic [2:0] changes;
 
     assign history_next  = {history, late};
     assign depth_next    = (depth == 4'd8) ? depth : depth + 4'd1;
     assign sign_change   = (depth != 4'd0) && (late != history[0]);
     assign second_of_run = (depth >= 4'd2) && (late == history[0]) && (history[0] != history[1]);
+    assign alternating   = (depth >= 4'd2) && (late != history[0]) && (history[0] != history[1]);
+    assign mid_swing     = second_of_run || alternating;
 
     // Sign changes among the last leave_window decisions
     always_comb begin
@@ -77,9 +81,12 @@ module fretick_gears (
     // decision of a run after intermediate_length windows, where I is near the
     // middle of its limit cycle. No change waits for a lock flag, except the
     // narrow gear, which sets the bandwidth once a block of windows has
-    // found lock. The relock gear hands over to tracking at its first sign
-    // change.
+    // found lock. It is entered, as tracking is, at the second decision of a
+    // run, or within an alternation of decisions, where I is near the middle
+    // of its limit cycle. The relock gear
+    // hands over to tracking at its first sign change.
     logic [4:0] windows;
+    logic       narrow_due;
     logic [2:0] gear_next;
     logic [4:0] windows_next;
     logic       long_run;
@@ -96,14 +103,14 @@ module fretick_gears (
                     windows_next = 5'd1;
                 end
             GEAR_INTERMEDIATE:
-                if (lock_confirmed)
+                if (windows >= intermediate_length && second_of_run)
+                    gear_next = (narrow_due || lock_confirmed) ? GEAR_NARROW : GEAR_TRACK;
+                else if ((narrow_due || lock_confirmed) && alternating)
                     gear_next = GEAR_NARROW;
-                else if (windows >= intermediate_length && second_of_run)
-                    gear_next = GEAR_TRACK;
                 else if (windows != 5'd31)
                     windows_next = windows + 5'd1;
             GEAR_TRACK:
-                if (lock_confirmed)
+                if ((narrow_due || lock_confirmed) && mid_swing)
                     gear_next = GEAR_NARROW;
             GEAR_RELOCK:
                 if (sign_change)
@@ -114,20 +121,23 @@ module fretick_gears (
 
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            gear    <= GEAR_ACQUIRE;
-            windows <= 5'd0;
-            history <= 7'd0;
-            depth   <= 4'd0;
-            run     <= 4'd0;
+            gear       <= GEAR_ACQUIRE;
+            windows    <= 5'd0;
+            narrow_due <= 1'b0;
+            history    <= 7'd0;
+            depth      <= 4'd0;
+            run        <= 4'd0;
         end else if (restart || !active) begin
-            gear    <= relock ? GEAR_RELOCK : GEAR_ACQUIRE;
-            windows <= 5'd0;
+            gear       <= relock ? GEAR_RELOCK : GEAR_ACQUIRE;
+            windows    <= 5'd0;
+            narrow_due <= 1'b0;
             history <= 7'd0;
             depth   <= 4'd0;
             run     <= 4'd0;
         end else begin
-            gear    <= gear_next;
-            windows <= windows_next;
+            gear       <= gear_next;
+            windows    <= windows_next;
+            narrow_due <= (narrow_due || lock_confirmed) && (gear_next != GEAR_NARROW);
             history <= history_next[6:0];
             depth   <= depth_next;
             run     <= sign_change ? 4'd1 : (run == 4'd15) ? run : run + 4'd1;

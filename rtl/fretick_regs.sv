@@ -83,7 +83,7 @@ module fretick_regs (
     localparam logic [5:0] RESET_INTERMEDIATE_KP     = 6'd8;
     localparam logic [1:0] RESET_INTERMEDIATE_KI     = 2'd2;
     localparam logic [4:0] RESET_INTERMEDIATE_LENGTH = 5'd8;
-    localparam logic [5:0] RESET_TRACK_KP            = 6'd4;
+    localparam logic [5:0] RESET_TRACK_KP            = 6'd3;
     localparam logic [1:0] RESET_TRACK_KI            = 2'd1;
     localparam logic [1:0] RESET_TRACK_M_LOG2        = 2'd0;
     localparam logic [5:0] RESET_NARROW_KP           = 6'd1;

@@ -20,7 +20,7 @@ import run_tune                                              # noqa: E402
 ACQUIRE      = (25, 2)
 LEAVE        = (8, 8, 3)
 INTERMEDIATE = (8, 2, 8)
-TRACK        = (4, 1, 0)
+TRACK        = (3, 1, 0)
 
 needs_icarus = pytest.mark.usefixtures("icarus")
 needs_verilator = pytest.mark.usefixtures("verilator")
@@ -301,24 +301,26 @@ def tuning_text(rows):
 
 
 def test_tuning_parse_and_worst_in_both_orders():
-    rows = [(0, 1.5, "fast", 312, 0, 22, 3.0, 6.0, 5.0),
-            (1, 1.5, "fast", 312, 1, 31, 1.5, 3.0, 9.0),
-            (2, 1.5, "slow", -312, 0, 57, 1.5, 3.0, 600.0)]
+    rows = [(0, 20, 1.5, "fast", 32, 312, 0, 22, 3.0, 6.0, 5.0),
+            (1, 24, 1.5, "fast", 31, 312, 1, 31, 1.5, 3.0, 9.0),
+            (2, 16, 1.5, "slow", 32, -312, 0, 57, 1.5, 3.0, 600.0)]
     for order in (rows, rows[::-1]):
         table = run_tune.worst_by_pairing(run_tune.parse(tuning_text(order)))
         assert table["fast late"]["lock"]["lock_cycle"] == 31
         assert table["fast late"]["c2c_max_ps"] == 3.0
         assert table["fast late"]["tail_mean_ps"] == 9.0
         assert table["slow early"]["missed"] == 1
-    text, worst = run_tune.report(run_tune.parse(tuning_text(rows)))
+    text, worst, mean = run_tune.report(run_tune.parse(tuning_text(rows)))
     assert worst == 57 and "worst_lock_cycle = none" in text
+    # the locked mean leaves out the run without lock
+    assert "worst_locked_mean_ps = 9.00" in text and mean == 9.0
 
 
 def test_tuning_garbled_or_missing_output_fails():
     with pytest.raises(run_tune.TuneError):
         run_tune.parse("no header here\n1 2 3\n")
     with pytest.raises(run_tune.TuneError):
-        run_tune.parse(" ".join(run_tune.COLUMNS) + "\n0 1.5 fast 312\n")
+        run_tune.parse(" ".join(run_tune.COLUMNS) + "\n0 20 1.5 fast 32 312\n")
     with pytest.raises(run_tune.TuneError):
         run_tune.parse(" ".join(run_tune.COLUMNS) + "\n")
 
@@ -331,7 +333,7 @@ def test_tuned_gears_lock_within_30_cycles():
 @needs_icarus
 def test_leaving_acquisition_at_first_sign_change_misses_lock(capsys):
     # run rule off, one sign change in two decisions
-    assert run_tune.main(["--leave", "120"]) == 1
+    assert run_tune.main(["--leave", "120", "--ndiv", "20", "--parities", "1"]) == 1
     assert "worst_lock_cycle = none" in capsys.readouterr().out
 
 

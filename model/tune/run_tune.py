@@ -15,9 +15,10 @@ BENCH = ROOT / "model/tune/tune_bench.sv"
 RTL = sorted((ROOT / "rtl").glob("fretick_*.sv"))
 CYCLES = 56
 LIMIT = 30
-COLUMNS = ("case", "delta_ps", "codes", "phase_ps", "fraction", "lock_cycle", "c2c_max_ps",
-           "c2c_pp_ps", "tail_mean_ps")
-SETTINGS = ("acquire", "leave", "intermediate", "track")
+MEAN_LIMIT = 12.0
+COLUMNS = ("case", "ndiv", "delta_ps", "codes", "offset_lsb", "phase_ps", "fraction", "lock_cycle",
+           "c2c_max_ps", "c2c_pp_ps", "tail_mean_ps")
+SETTINGS = ("acquire", "leave", "intermediate", "track", "narrow")
 
 
 class TuneError(RuntimeError):
@@ -57,7 +58,7 @@ def parse(text):
         if len(words) != len(COLUMNS):
             raise TuneError(f"garbled row: {' '.join(words)}")
         row = dict(zip(COLUMNS, words))
-        for key in ("case", "fraction", "lock_cycle"):
+        for key in ("case", "ndiv", "offset_lsb", "fraction", "lock_cycle"):
             row[key] = int(row[key])
         for key in ("delta_ps", "phase_ps", "c2c_max_ps", "c2c_pp_ps", "tail_mean_ps"):
             row[key] = float(row[key])
@@ -105,12 +106,23 @@ def report(rows):
                      f"{worst['fraction']} | {entry['mean_lock']:.1f} | {entry['missed']} | "
                      f"{entry['c2c_max_ps']:.2f} | {entry['c2c_pp_ps']:.2f} | "
                      f"{entry['tail_mean_ps']:.1f} |")
+    lines.append("")
+    lines.append("| N | Offset (LSB) | Worst lock (cycle) | Worst locked 4-cycle mean (ps) |")
+    lines.append("|---|---|---|---|")
+    for ndiv, offset in sorted({(r["ndiv"], r["offset_lsb"]) for r in rows}):
+        group = [r for r in rows if (r["ndiv"], r["offset_lsb"]) == (ndiv, offset)]
+        locked = [r["tail_mean_ps"] for r in group if r["lock_cycle"] <= CYCLES]
+        lines.append(f"| {ndiv} | {offset} | {lock_text(max(r['lock_cycle'] for r in group))} | "
+                     + (f"{max(locked):.1f} |" if locked else "none |"))
     worst = max(row["lock_cycle"] for row in rows)
     lines.append("")
     lines.append(f"cases = {len(rows)}")
     lines.append(f"worst_lock_cycle = {lock_text(worst)}")
     lines.append(f"worst_c2c_step_ps = {max(r['c2c_max_ps'] for r in rows):.3f}")
-    return "\n".join(lines), worst
+    locked = [r["tail_mean_ps"] for r in rows if r["lock_cycle"] <= CYCLES]
+    mean = max(locked) if locked else float("inf")
+    lines.append(f"worst_locked_mean_ps = {mean:.2f}" if locked else "worst_locked_mean_ps = none")
+    return "\n".join(lines), worst, mean
 
 
 # ---- command ----------------------------------------------------------------
@@ -122,21 +134,26 @@ def main(argv=None):
     parser.add_argument("--offset", type=int, metavar="LSB",
                         help="start codes this many integral LSB off the lock code (32)")
     parser.add_argument("--phase", type=int, metavar="PS", help="start phase error in ps (312)")
+    parser.add_argument("--ndiv", type=int, metavar="N", help="run this N alone (16, 20 or 24)")
+    parser.add_argument("--parities", type=int, metavar="MASK",
+                        help="offsets run: 1 the even offset, 2 the odd one below it, 3 both")
     parser.add_argument("--trace", type=int, metavar="CASE", help="print the windows of one case")
     parser.add_argument("--limit", type=int, default=LIMIT, help="worst lock cycle allowed")
+    parser.add_argument("--mean-limit", type=float, default=MEAN_LIMIT,
+                        help="worst locked 4-cycle mean allowed, ps (cycles 41 to 56)")
     args = parser.parse_args(argv)
 
     overrides = {name: getattr(args, name) for name in SETTINGS if getattr(args, name)}
-    for name in ("offset", "phase", "trace"):
+    for name in ("offset", "phase", "trace", "ndiv", "parities"):
         if getattr(args, name) is not None:
             overrides[name] = getattr(args, name)
     with tempfile.TemporaryDirectory() as folder:
         output = run_bench(compile_bench(folder), overrides)
     if args.trace is not None:
         print("\n".join(line for line in output.splitlines() if line.startswith("trace")))
-    text, worst = report(parse(output))
+    text, worst, mean = report(parse(output))
     print(text)
-    return 0 if worst <= args.limit else 1
+    return 0 if worst <= args.limit and mean <= args.mean_limit else 1
 
 
 if __name__ == "__main__":

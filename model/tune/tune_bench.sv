@@ -9,8 +9,6 @@ module tune_bench;
     // Loop constants (fs)
     // ------------------------------------------------------------------------
     localparam real T_REF     = 25.0e6;
-    localparam int  NDIV      = 20;
-    localparam real T_LOCK    = T_REF / NDIV;
     localparam real LATENCY   = 1.0e6;
     localparam real DETECT    = 3.0e6;
     localparam int  CYCLES    = 56;
@@ -22,6 +20,8 @@ module tune_bench;
     // ------------------------------------------------------------------------
     // Case
     // ------------------------------------------------------------------------
+    int  ndiv;
+    real t_lock;
     real delta;
     real lock_code;
     real phase_start;
@@ -101,7 +101,7 @@ module tune_bench;
     // ------------------------------------------------------------------------
     // DCO, dither gate and divider
     // ------------------------------------------------------------------------
-    // T = T_LOCK + (fine + dith - lock_code) * delta. The dither carry of an
+    // T = t_lock + (fine + dith - lock_code) * delta. The dither carry of an
     // edge sets the period that starts there.
     bit  running = 1'b0;
     real edges [0:MAX_EDGES - 1];
@@ -110,7 +110,7 @@ module tune_bench;
     int  divided_count;
 
     function automatic real period(input int fine_code, input bit dith);
-        period = T_LOCK + (real'(fine_code) + real'(dith) - lock_code) * delta;
+        period = t_lock + (real'(fine_code) + real'(dith) - lock_code) * delta;
     endfunction
 
     // First window at the preset codes, for placing the reference
@@ -120,7 +120,7 @@ module tune_bench;
         real total;
         accumulator = 0;
         total       = 0.0;
-        for (int i = 0; i < NDIV; i++) begin
+        for (int i = 0; i < ndiv; i++) begin
             accumulator = accumulator + (code % 16);
             carry       = (accumulator >= 16);
             accumulator = accumulator % 16;
@@ -158,13 +158,13 @@ module tune_bench;
             // divider
             if (edge_count > 1) begin
                 count = count + 1;
-                if (count == NDIV) begin
+                if (count == ndiv) begin
                     count   = 0;
                     div_clk = 1'b1;
                     if (divided_count <= CYCLES + 1)
                         divided[divided_count] = $realtime;
                     divided_count = divided_count + 1;
-                end else if (count == NDIV / 2)
+                end else if (count == ndiv / 2)
                     div_clk = 1'b0;
             end
 
@@ -257,6 +257,7 @@ module tune_bench;
     logic [15:0] leave_setting;
     logic [15:0] intermediate_setting;
     logic [15:0] track_setting;
+    logic [15:0] narrow_setting;
     int          trace_case;
 
     task automatic run_case;
@@ -271,15 +272,18 @@ module tune_bench;
         reference_on = 1'b1;
 
         if (overrides & 1)
-            write_register(4'h3, acquire_setting);
+            write_register(5'h03, acquire_setting);
         if (overrides & 2)
-            write_register(4'h4, leave_setting);
+            write_register(5'h04, leave_setting);
         if (overrides & 4)
-            write_register(4'h5, intermediate_setting);
+            write_register(5'h05, intermediate_setting);
         if (overrides & 8)
-            write_register(4'h6, track_setting);
-        write_register(4'h2, {2'b00, 4'd8, 10'(start_code)});
-        write_register(4'h0, 16'h0003);
+            write_register(5'h06, track_setting);
+        if (overrides & 16)
+            write_register(5'h07, narrow_setting);
+        write_register(5'h01, 16'(ndiv));
+        write_register(5'h02, {2'b00, 4'd8, 10'(start_code)});
+        write_register(5'h00, 16'h0003);
 
         wait (compared == CYCLES + 2);
         reference_on = 1'b0;
@@ -310,6 +314,10 @@ module tune_bench;
     // Sweep
     // ------------------------------------------------------------------------
     real deltas [0:2] = '{1.5e3, 1.7e3, 1.9e3};
+    int  ndivs  [0:2] = '{16, 20, 24};
+    int  only_ndiv;
+    int  parities;
+    int  size;
 
     initial begin
         int value;
@@ -331,29 +339,45 @@ module tune_bench;
             track_setting = value[15:0];
             overrides     = overrides | 8;
         end
+        if ($value$plusargs("narrow=%h", value)) begin
+            narrow_setting = value[15:0];
+            overrides      = overrides | 16;
+        end
         void'($value$plusargs("trace=%d", trace_case));
         if (!$value$plusargs("offset=%d", offset))
             offset = 32;
         if (!$value$plusargs("phase=%d", phase_ps))
             phase_ps = 312;
+        if (!$value$plusargs("ndiv=%d", only_ndiv))
+            only_ndiv = 0;
+        if (!$value$plusargs("parities=%d", parities))
+            parities = 3;
 
-        $display("case delta_ps codes phase_ps fraction lock_cycle c2c_max_ps c2c_pp_ps tail_mean_ps");
+        $display("case ndiv delta_ps codes offset_lsb phase_ps fraction lock_cycle c2c_max_ps c2c_pp_ps tail_mean_ps");
         number = 0;
-        for (int d = 0; d < 3; d++)
-            for (int s = 0; s < 2; s++)
-                for (int h = 0; h < 2; h++)
-                    for (int j = 0; j < 16; j++) begin
-                        delta       = deltas[d];
-                        lock_code   = real'(LOCK_FINE) + real'(j) / 16.0;
-                        start_code  = 16 * LOCK_FINE + j + (s == 0 ? -offset : offset);
-                        phase_start = 1.0e3 * real'((h == 0) ? phase_ps : -phase_ps);
-                        run_case();
-                        $display("%0d %0.1f %s %0.0f %0d %0d %0.3f %0.3f %0.2f", number,
-                                 delta / 1.0e3, (s == 0) ? "fast" : "slow",
-                                 phase_start / 1.0e3, j, lock, c2c_max / 1.0e3,
-                                 c2c_pp / 1.0e3, tail_mean / 1.0e3);
-                        number = number + 1;
-                    end
+        for (int n = 0; n < 3; n++)
+            for (int d = 0; d < 3; d++)
+                for (int parity = 0; parity < 2; parity++)
+                    for (int s = 0; s < 2; s++)
+                        for (int h = 0; h < 2; h++)
+                            for (int j = 0; j < 16; j++)
+                                if ((only_ndiv == 0 || only_ndiv == ndivs[n])
+                                        && (parities >> parity) & 1) begin
+                                    ndiv        = ndivs[n];
+                                    t_lock      = T_REF / real'(ndiv);
+                                    delta       = deltas[d];
+                                    size        = offset - parity;
+                                    lock_code   = real'(LOCK_FINE) + real'(j) / 16.0;
+                                    start_code  = 16 * LOCK_FINE + j + (s == 0 ? -size : size);
+                                    phase_start = 1.0e3 * real'((h == 0) ? phase_ps : -phase_ps);
+                                    run_case();
+                                    $display("%0d %0d %0.1f %s %0d %0.0f %0d %0d %0.3f %0.3f %0.2f",
+                                             number, ndiv, delta / 1.0e3,
+                                             (s == 0) ? "fast" : "slow", size,
+                                             phase_start / 1.0e3, j, lock, c2c_max / 1.0e3,
+                                             c2c_pp / 1.0e3, tail_mean / 1.0e3);
+                                    number = number + 1;
+                                end
         $finish(0);
     end
 
