@@ -11,12 +11,15 @@ module fretick_div_counter (
 );
 
     // ------------------------------------------------------------------------
-    // Gray counter on div_clk
+    // Gray counter on the fall of div_clk
     // ------------------------------------------------------------------------
+    // The fall is counted, so that a fall read at a fall of ref_clk tells on
+    // which side of the reference rise before it the divided rise came,
+    // within the divider's duty error. div_clk must be low while run = 0.
     logic [7:0] binary;
     logic [7:0] gray;
 
-    always_ff @(posedge div_clk or negedge rst_n)
+    always_ff @(negedge div_clk or negedge rst_n)
         if (!rst_n) begin
             binary <= 8'd0;
             gray   <= 8'd0;

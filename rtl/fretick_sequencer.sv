@@ -76,7 +76,6 @@ module fretick_sequencer (
     logic [7:0] timer;
     logic [7:0] window;
     logic [7:0] count_start;
-    logic       late_end;
     logic [7:0] divided;
     logic       fast;
     logic       decide;
@@ -90,12 +89,14 @@ module fretick_sequencer (
             default: window = 8'd16;
         endcase
 
-    // The count alone resolves one divided period. The detector's decision
-    // at the window's last rise tells on which side of that rise the last
-    // counted edge fell, so a count equal to the window is fast only if that
-    // edge came early.
+    // Divided falls are counted up to half a reference cycle after the
+    // window's last rise, so the last divided rise came before that rise if
+    // its fall, half a divided period later, is in the count. The decision
+    // errs by the divider's duty error alone (2.5 ns at 40 %, 0.6 % of a
+    // 16-cycle window). A count of rises read with the detector's decision
+    // instead misread a trial about half a period fast as slow.
     assign divided = divided_count - count_start;
-    assign fast    = (divided > window) || ((divided == window) && !late_end);
+    assign fast    = (divided >= window);
     assign decide  = (timer == window + 8'd4);
 
     // ------------------------------------------------------------------------
@@ -222,7 +223,6 @@ module fretick_sequencer (
             step           <= 4'd0;
             timer          <= 8'd0;
             count_start    <= 8'd0;
-            late_end       <= 1'b0;
             fine_found     <= 6'd0;
             all_fast       <= 1'b1;
             all_slow       <= 1'b1;
@@ -339,8 +339,6 @@ module fretick_sequencer (
                     run <= 1'b1;
                 if (timer == 8'd3)
                     count_start <= divided_count;
-                if (timer == window + 8'd2)
-                    late_end <= late;
                 if (decide) begin
                     timer        <= 8'd1;
                     run          <= 1'b0;

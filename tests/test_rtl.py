@@ -650,3 +650,34 @@ def test_loss_on_twelve_equal_decisions_in_narrow_gear(loop_vvp, pattern, run_st
     lost = first(rows, lambda r: r["status"] & STATUS_LOST)["fall"]
     assert lost == 4 + run_start + 12
     assert not any(r["lock"] for r in rows if lost <= r["fall"] < 4 + 80)
+
+
+# ----------------------------------------------------------------------------
+# Relock and cold-start sweep
+# ----------------------------------------------------------------------------
+import run_relock                                            # noqa: E402
+
+
+def trace_line(fall, state, lock, phase):
+    return f"fall {fall} state {state} run 1 lock {lock} gear 0 phase {phase}"
+
+
+def test_relock_cycle_known_answers():
+    # first comparison 1.5 cycles after the wake: a mean inside from the fourth on
+    assert run_relock.relock_cycle([40, 30, 20, 10, 0, 0, 0, 0]) == 5
+    assert run_relock.relock_cycle([-40, -30, -20, -10, 0, 0, 0, 0]) == 5
+    # a mean that leaves the band again moves the answer later
+    assert run_relock.relock_cycle([0, 0, 0, 0, 200, 0, 0, 0, 0, 0, 0, 0]) == 10
+    assert run_relock.relock_cycle([100] * 10) is None
+
+
+def test_cold_start_known_answer_and_garbled_trace():
+    text = "\n".join([trace_line(3, 2, 0, 99999.0), trace_line(300, 3, 0, 5.0),
+                      trace_line(301, 4, 0, 99999.0), trace_line(302, 4, 0, -1.5),
+                      trace_line(330, 4, 1, 0.5)])
+    assert run_relock.cold_start(run_relock.rows(text)) == (328, -1.5)
+    assert run_relock.cold_start(run_relock.rows(trace_line(3, 2, 0, 99999.0))) == (None, None)
+    with pytest.raises(run_relock.RelockError):
+        run_relock.rows("fall 3 state x lock 0 phase 1.0")
+    with pytest.raises(run_relock.RelockError):
+        run_relock.phases(trace_line(600, 4, 1, 0.0))

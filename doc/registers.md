@@ -31,8 +31,8 @@ decision that moves them. The table lists the ports.
 | lock | 1 | out | lock flag |
 | realign | 1 | out | divider realign pulse at a return from freeze (section 9) |
 
-The divided clock is counted by an 8-bit Gray counter clocked by div_clk and read through a two-flop
-synchroniser on the fall of ref_clk, the only crossing of clock domains. The reset is released
+The divided clock is counted by an 8-bit Gray counter clocked by the fall of div_clk and read
+through a two-flop synchroniser on the fall of ref_clk, the only crossing of clock domains. The reset is released
 through a two-flop synchroniser to the load toggle, the counter's synchroniser and the lock
 detector. The register port, sequencer, gears and loop filter hold their state until written, so
 they take rst_n directly, and a write at the first fall after reset is kept.
@@ -147,12 +147,13 @@ given below.
 ## 6. Band search
 
 A write of CONTROL with run and start set begins the search. Each step stops the ring for one
-fall with the step's trial codes, raises run at the next fall, and counts the divided edges from
-the restart at the following rise over a window of reference cycles. The count is read two falls
-after the window's last rise, because the synchroniser lags by two falls. A count above the window
-is fast, a count below is slow, and an equal count is fast only if the detector found the last
-divided edge early at that rise. A step takes its window plus 4 reference cycles. The table lists
-the steps.
+fall with the step's trial codes, raises run at the next fall, and counts the falls of div_clk from
+the restart at the following rise up to the fall after the window's last rise. The count is read
+two falls after that, because the synchroniser lags by two falls. A count of at least the window
+is fast, because the fall of the window's last divided rise is in it only if that rise came about
+half a divided period before the instant. The decision errs by the divider's duty error alone, so
+div_clk must be low while run is low and its duty within 40 to 60 %. A step takes its window plus
+4 reference cycles. The table lists the steps.
 
 | Step | Codes tried | Window (cycles) | A fast trial |
 |---|---|---|---|
@@ -168,11 +169,11 @@ slow. If band 0 at fine 63 is still fast, or band 15 at fine 0 still slow, the s
 in acquisition from the middle of the last step, fine bits 1 and 0 at 2 and the fraction at 8,
 after one more stop and restart.
 
-A search takes 336 reference cycles without step 8. In the sequence bench of the unit tests
-(tests/cases/rtl_loop_tb.sv, a linear DCO of 9 % fine range with f0 of 560, 700 and 760 MHz at
-N = 16, 20 and 24, restart mismatch 0 and ±40 ps, run with `vvp` on its cold-start scripts on
-2026-12-22 at 05:18, model) the lock output rose 401 to 417 reference cycles after the start
-write, 10.4 µs at most, including the trim.
+A search takes 336 reference cycles without step 8. Over N of 16, 20 and 24, lock codes at fine
+15, 35 and 55 and restart mismatch of 0 and ±40 ps, the lock output rose at most 417 reference
+cycles (10.4 µs) after the start write, trim included (`python3 model/tune/run_relock.py`,
+2026-12-22 05:40, sequence bench tests/cases/rtl_loop_tb.sv with a linear DCO of 9 % fine range,
+model).
 
 ## 7. Restart trim
 
@@ -188,9 +189,8 @@ The trim covers only the mismatch between the ring's restart and the detector's 
 reference, about ±140 ps at N = 20 and Δ = 1.75 ps. The nominal restart latency and divider delay
 must be matched on the analog side by a replica of the restart and divider path in the reference's
 path to the detector, because a 0.9 ns latency would need about 800 LSB of offset. The offset is
-applied at every wake from standby and never at a return from freeze. In the sequence bench with
-0, ±40 and ±100 ps of mismatch at N = 20 (the same runs, model), the first phase error after the
-trim was within ±1.4 ps.
+applied at every wake from standby and never at a return from freeze. In the same sweep the first
+phase error after the trim was within ±2.1 ps.
 
 ## 8. Lock detector
 
@@ -222,9 +222,11 @@ does.
 
 Standby sets pd and clears run at the fall of the write. A wake (mode written back to run) clears
 pd and sets run at the same fall, so the ring restarts at the next rise on the held codes with the
-learned offset, and the loop closes in the relock gear. Relock is counted from that wake write. In
-the sequence bench with 40 ps of mismatch and half a fine step of drift at N = 20, the 4-cycle mean
-phase error stayed within ±25 ps from at most 5 cycles after the wake write.
+learned offset, and the loop closes in the relock gear. Relock is counted from that wake write.
+Over N of 16, 20 and 24, lock codes at fine 15, 35 and 55, drift of 0, ±360 and ±720 ppm (half a
+fine step is about 650 ppm) and restart mismatch of 0 and ±40 ps, the 4-cycle mean phase error
+stayed within ±25 ps from at most 5 cycles after the wake write (`python3 model/tune/run_relock.py`,
+2026-12-22 05:40, sequence bench, model).
 
 A return from freeze leaves the ring running and realigns only the divider. The logic raises
 realign for one reference cycle, from the fall of the write to the next fall. The divider must hold
