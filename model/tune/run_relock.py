@@ -88,17 +88,7 @@ def cold_start(trace):
 
 def phases(text):
     """Phase errors (ps) of the comparisons after the wake, from the bench's trace."""
-    values = []
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] != ["fall"]:
-            continue
-        try:
-            fall, phase = int(words[1]), float(words[words.index("phase") + 1])
-        except (ValueError, IndexError) as exc:
-            raise RelockError(f"garbled trace line: {line}") from exc
-        if fall > WAKE + 1:
-            values.append(phase)
+    values = [phase for fall, _, _, phase in rows(text) if fall > WAKE + 1]
     if len(values) < 8:
         raise RelockError("trace ends before the wake")
     return values
