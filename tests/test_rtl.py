@@ -290,6 +290,26 @@ def test_registers(tmp_path):
     assert reads["status_running"] & 0x280 == 0x280
     assert outputs["running"]["run"] == 1
 
+    # further registers: reset values, refusals and sign extension
+    assert all(reads[f"unused_{a:02x}"] == 0 for a in range(16, 32))
+    assert reads["reset_7"] == (1 << 8) | (1 << 6) | 1
+    assert reads["reset_b"] == (3 << 6) | 8
+    assert reads["reset_c"] == (12 << 12) | (8 << 8) | (8 << 4) | 4
+    assert reads["reset_d"] == 0
+    assert reads["narrow_ki_0"] == reads["reset_7"]
+    assert reads["narrow_m_8"] == reads["reset_7"]
+    assert reads["narrow_valid"] == 0x0282
+    assert reads["relock_valid"] == 0x00D0 == reads["relock_ki_0"]
+    assert reads["lock_changes_0"] == reads["reset_c"] == reads["lock_loss_1"]
+    assert reads["lock_valid"] == 0xF2F7
+    assert reads["status_after_fields"] & 0x8
+    assert reads["trim_negative"] == 0xFFF0 and reads["trim_positive"] == 0x007F
+    assert reads["control_mode_3"] == 0x0003 and reads["status_mode_3"] & 0x8
+    assert reads["status_cleared_again"] & 0x8 == 0
+    assert reads["control_standby"] == 0x002B
+    assert reads["status_standby"] & 0x180 == 0x100
+    assert outputs["standby"]["run"] == 0
+
 
 # ----------------------------------------------------------------------------
 # Gear tuning sweep

@@ -82,6 +82,8 @@ module rtl_regs_tb;
         // reset values
         for (int a = 0; a < 16; a++)
             read_register($sformatf("reset_%h", a[3:0]), a[3:0]);
+        for (int a = 16; a < 32; a++)
+            read_register($sformatf("unused_%h", a[4:0]), a[4:0]);
         show_outputs("reset");
 
         // divider range
@@ -134,6 +136,42 @@ module rtl_regs_tb;
         read_register("control", 4'h0);
         read_register("status_running", 4'h8);
         show_outputs("running");
+
+        // narrow, relock, lock and trim fields
+        write_register(5'h08, 16'h0008);
+        write_register(5'h07, 16'h0001);
+        read_register("narrow_ki_0", 5'h07);
+        write_register(5'h07, 16'h0342);
+        read_register("narrow_m_8", 5'h07);
+        write_register(5'h07, 16'h0282);
+        read_register("narrow_valid", 5'h07);
+        write_register(5'h0B, 16'h00D0);
+        read_register("relock_valid", 5'h0B);
+        write_register(5'h0B, 16'h0010);
+        read_register("relock_ki_0", 5'h0B);
+        write_register(5'h0C, 16'hC880);
+        read_register("lock_changes_0", 5'h0C);
+        write_register(5'h0C, 16'h1883);
+        read_register("lock_loss_1", 5'h0C);
+        write_register(5'h0C, 16'hF2F7);
+        read_register("lock_valid", 5'h0C);
+        read_register("status_after_fields", 5'h08);
+        write_register(5'h08, 16'h0008);
+        write_register(5'h0D, 16'h00F0);
+        read_register("trim_negative", 5'h0D);
+        write_register(5'h0D, 16'h007F);
+        read_register("trim_positive", 5'h0D);
+
+        // mode 3 is refused and the loop keeps running
+        write_register(5'h00, 16'h0033);
+        read_register("control_mode_3", 5'h00);
+        read_register("status_mode_3", 5'h08);
+        write_register(5'h08, 16'h0008);
+        read_register("status_cleared_again", 5'h08);
+        write_register(5'h00, 16'h002B);
+        read_register("control_standby", 5'h00);
+        read_register("status_standby", 5'h08);
+        show_outputs("standby");
         $finish(0);
     end
 
