@@ -20,7 +20,7 @@ import run_tune                                              # noqa: E402
 ACQUIRE      = (25, 2)
 LEAVE        = (8, 8, 3)
 INTERMEDIATE = (8, 2, 8)
-TRACK        = (4, 1, 0)
+TRACK        = (3, 1, 0)
 
 needs_icarus = pytest.mark.usefixtures("icarus")
 needs_verilator = pytest.mark.usefixtures("verilator")
@@ -290,6 +290,26 @@ def test_registers(tmp_path):
     assert reads["status_running"] & 0x280 == 0x280
     assert outputs["running"]["run"] == 1
 
+    # further registers: reset values, refusals and sign extension
+    assert all(reads[f"unused_{a:02x}"] == 0 for a in range(16, 32))
+    assert reads["reset_7"] == (1 << 8) | (1 << 6) | 1
+    assert reads["reset_b"] == (3 << 6) | 8
+    assert reads["reset_c"] == (12 << 12) | (8 << 8) | (8 << 4) | 4
+    assert reads["reset_d"] == 0
+    assert reads["narrow_ki_0"] == reads["reset_7"]
+    assert reads["narrow_m_8"] == reads["reset_7"]
+    assert reads["narrow_valid"] == 0x0282
+    assert reads["relock_valid"] == 0x00D0 == reads["relock_ki_0"]
+    assert reads["lock_changes_0"] == reads["reset_c"] == reads["lock_loss_1"]
+    assert reads["lock_valid"] == 0xF2F7
+    assert reads["status_after_fields"] & 0x8
+    assert reads["trim_negative"] == 0xFFF0 and reads["trim_positive"] == 0x007F
+    assert reads["control_mode_3"] == 0x0003 and reads["status_mode_3"] & 0x8
+    assert reads["status_cleared_again"] & 0x8 == 0
+    assert reads["control_standby"] == 0x002B
+    assert reads["status_standby"] & 0x180 == 0x100
+    assert outputs["standby"]["run"] == 0
+
 
 # ----------------------------------------------------------------------------
 # Gear tuning sweep
@@ -301,24 +321,26 @@ def tuning_text(rows):
 
 
 def test_tuning_parse_and_worst_in_both_orders():
-    rows = [(0, 1.5, "fast", 312, 0, 22, 3.0, 6.0, 5.0),
-            (1, 1.5, "fast", 312, 1, 31, 1.5, 3.0, 9.0),
-            (2, 1.5, "slow", -312, 0, 57, 1.5, 3.0, 600.0)]
+    rows = [(0, 20, 1.5, "fast", 32, 312, 0, 22, 3.0, 6.0, 5.0),
+            (1, 24, 1.5, "fast", 31, 312, 1, 31, 1.5, 3.0, 9.0),
+            (2, 16, 1.5, "slow", 32, -312, 0, 57, 1.5, 3.0, 600.0)]
     for order in (rows, rows[::-1]):
         table = run_tune.worst_by_pairing(run_tune.parse(tuning_text(order)))
         assert table["fast late"]["lock"]["lock_cycle"] == 31
         assert table["fast late"]["c2c_max_ps"] == 3.0
         assert table["fast late"]["tail_mean_ps"] == 9.0
         assert table["slow early"]["missed"] == 1
-    text, worst = run_tune.report(run_tune.parse(tuning_text(rows)))
+    text, worst, mean = run_tune.report(run_tune.parse(tuning_text(rows)))
     assert worst == 57 and "worst_lock_cycle = none" in text
+    # the locked mean leaves out the run without lock
+    assert "worst_locked_mean_ps = 9.00" in text and mean == 9.0
 
 
 def test_tuning_garbled_or_missing_output_fails():
     with pytest.raises(run_tune.TuneError):
         run_tune.parse("no header here\n1 2 3\n")
     with pytest.raises(run_tune.TuneError):
-        run_tune.parse(" ".join(run_tune.COLUMNS) + "\n0 1.5 fast 312\n")
+        run_tune.parse(" ".join(run_tune.COLUMNS) + "\n0 20 1.5 fast 32 312\n")
     with pytest.raises(run_tune.TuneError):
         run_tune.parse(" ".join(run_tune.COLUMNS) + "\n")
 
@@ -331,7 +353,7 @@ def test_tuned_gears_lock_within_30_cycles():
 @needs_icarus
 def test_leaving_acquisition_at_first_sign_change_misses_lock(capsys):
     # run rule off, one sign change in two decisions
-    assert run_tune.main(["--leave", "120"]) == 1
+    assert run_tune.main(["--leave", "120", "--ndiv", "20", "--parities", "1"]) == 1
     assert "worst_lock_cycle = none" in capsys.readouterr().out
 
 
@@ -648,3 +670,34 @@ def test_loss_on_twelve_equal_decisions_in_narrow_gear(loop_vvp, pattern, run_st
     lost = first(rows, lambda r: r["status"] & STATUS_LOST)["fall"]
     assert lost == 4 + run_start + 12
     assert not any(r["lock"] for r in rows if lost <= r["fall"] < 4 + 80)
+
+
+# ----------------------------------------------------------------------------
+# Relock and cold-start sweep
+# ----------------------------------------------------------------------------
+import run_relock                                            # noqa: E402
+
+
+def trace_line(fall, state, lock, phase):
+    return f"fall {fall} state {state} run 1 lock {lock} gear 0 phase {phase}"
+
+
+def test_relock_cycle_known_answers():
+    # first comparison 1.5 cycles after the wake: a mean inside from the fourth on
+    assert run_relock.relock_cycle([40, 30, 20, 10, 0, 0, 0, 0]) == 5
+    assert run_relock.relock_cycle([-40, -30, -20, -10, 0, 0, 0, 0]) == 5
+    # a mean that leaves the band again moves the answer later
+    assert run_relock.relock_cycle([0, 0, 0, 0, 200, 0, 0, 0, 0, 0, 0, 0]) == 10
+    assert run_relock.relock_cycle([100] * 10) is None
+
+
+def test_cold_start_known_answer_and_garbled_trace():
+    text = "\n".join([trace_line(3, 2, 0, 99999.0), trace_line(300, 3, 0, 5.0),
+                      trace_line(301, 4, 0, 99999.0), trace_line(302, 4, 0, -1.5),
+                      trace_line(330, 4, 1, 0.5)])
+    assert run_relock.cold_start(run_relock.rows(text)) == (328, -1.5)
+    assert run_relock.cold_start(run_relock.rows(trace_line(3, 2, 0, 99999.0))) == (None, None)
+    with pytest.raises(run_relock.RelockError):
+        run_relock.rows("fall 3 state x lock 0 phase 1.0")
+    with pytest.raises(run_relock.RelockError):
+        run_relock.phases(trace_line(600, 4, 1, 0.0))
