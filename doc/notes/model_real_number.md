@@ -68,38 +68,43 @@ difference of the two over the cycles after the step as a percentage of the step
 
 ## 4. Figures
 
-Every figure below comes from the model, on the synthetic table T(c, f) = 1777 ps / (1 + 0.07c) ·
-(1 + 0.0015f) at fine codes 0, 8 to 56 by 8 and 63, written by `model/synthetic.py`, with the RTL
-of branch rtl at commit 153705d. No corner's table has been run, because the model bench that
-writes them is not yet merged. The first set has the synthetic parameters of that script (restart
-latency 876 ps, divider delay 150 ps, detector offset 2 ps and aperture 0.5 ps). The second sets
-the restart latency to 5 ps and the divider delay to 0 (`--set restart_latency_ps=5 --set
-divider_delay_ps=0`), which stands for a detector whose reference passes through a replica of the
-restart and divider path, with 5 ps of mismatch left. Both sets were run on 2026-12-22 at 05:26
-with `python3 model/run_model.py --table DIR/period_table.csv --params DIR/model_params.txt --out
-DIR/out`, in 26 s and 23 s on one core.
+Every figure below comes from the model, with the RTL of branch rtl at commit a4f922c, on two
+tables. The synthetic table is T(c, f) = 1777 ps / (1 + 0.07c) · (1 + 0.0015f) at fine codes 0, 8
+to 56 by 8 and 63, written by `model/synthetic.py`. The typ table is the `period_table.csv` of the
+DCO bench at typ (`signoff sim signoff/fretick.toml dco --corner typ`, 2026-12-22 05:29 to 05:44,
+schematic, 50 steps a period, both ends of every band and every code of band 4), with the dither
+step of that run (0.941). The model bench, which measures every block at 200 steps a period, is not
+yet merged, so no corner has its own full parameter set. The other parameters are the synthetic
+ones of `model/synthetic.py` (restart latency 876 ps, divider delay 150 ps, detector offset 2 ps
+and aperture 0.5 ps), or those with the restart latency at 5 ps and the divider delay at 0 (`--set
+restart_latency_ps=5 --set divider_delay_ps=0`), which stand for a detector whose reference passes
+through a replica of the restart and divider path with 5 ps of mismatch left. Each set was run on
+2026-12-22 at 05:54 or 05:55 with `python3 model/run_model.py --table DIR/period_table.csv --params
+DIR/model_params.txt --out DIR/out`, in 23 to 31 s on one core.
 
-| Figure | Synthetic parameters | Restart error 5 ps |
-|---|---|---|
-| cold_start_us | not printed: 18.1 to 22.4 µs, with lock assertion failures in all 6 cases | 10.571 (N = 16, between bands) |
-| relock_cycles | not printed: no lock flag before standby or no lock after the wake in all 18 cases | not printed: 4.5 to 5.5 in 17 cases, 9.5 with a lock assertion failure at N = 20, the search's code and −0.5 fine step of drift |
-| bandwidth_mhz | 3.220, with 3.7 dB of peaking at 2.03 MHz | 3.194, with 3.8 dB of peaking at 2.03 MHz |
-| ref_spur_dbc | −69.50 | −92.04 |
+| Figure | Synthetic table | Synthetic table, 5 ps restart error | Typ table | Typ table, 5 ps restart error |
+|---|---|---|---|---|
+| cold_start_us | not printed: 13.9 to 27.3 µs, lock assertion failures in 5 of 6 cases | 19.212 (N = 16, 40 MHz) | not printed: 19.3 to 23.7 µs, lock assertion failures in all 6 cases | 14.013 (N = 16, 40 MHz) |
+| relock_cycles | not printed: no case relocks | 4.50 | not printed: no case relocks | 4.50 |
+| bandwidth_mhz | 3.197 | 3.210 | 3.796 | 3.753 |
+| Largest jitter peaking | 3.5 dB at 1.48 MHz | 4.0 dB at 2.03 MHz | 4.5 dB at 2.03 MHz | 4.5 dB at 2.03 MHz |
+| ref_spur_dbc | −79.85 | −87.11 | −84.11 | −81.09 |
 
-The failures are design failures with notes of their own: the restart error beyond the trim, and
-the lock flag back before relock. The largest 4-cycle mean under the bandwidth tones was 40.7 ps
-and 39.7 ps, which the lock assertion does not judge there.
+The failures are design failures with notes of their own: the restart error beyond the trim, the
+lock flag back before relock, and the divided falls counted at the reference's falls, which makes
+the 19.2 µs cold start. The largest 4-cycle mean under the bandwidth tones was 40 to 53 ps, which
+the lock assertion does not judge there.
 
 The self-checking logic bench (`python3 model/logic_bench.py --out DIR`, section 5) ran its 19
-cases on the second set with the same RTL on 2026-12-22 at 05:25 and printed `failures = 0`, in
-28 s on one core.
+cases on the synthetic table with the 5 ps restart error and the same RTL on 2026-12-22 at 05:55
+and printed `failures = 0`, in 24 s on one core.
 
 ## 5. Logic bench
 
-`model/logic_bench.py` closes the logic's loops around the model on the second set of section 4
-and checks each case. It prints one line a case and `failures = N`, the number of failed checks,
-assertion failures among them, and exits non-zero only when the model cannot run. The table lists
-its cases.
+`model/logic_bench.py` closes the logic's loops around the model on the synthetic table with the
+5 ps restart error of section 4 and checks each case. It prints one line a case and
+`failures = N`, the number of failed checks, assertion failures among them, and exits non-zero only
+when the model cannot run. The table lists its cases.
 
 | Case | Checks |
 |---|---|
@@ -115,8 +120,9 @@ its cases.
 ## 6. Limits of the model
 
 The detector's decision noise is the only noise in the model, and the ring has no supply or
-temperature dependence beyond the drift input. The receiver is a fixed delay and the divider's
-delay does not depend on N. The code latency is a whole number of osc cycles. A replica delay in
+temperature dependence beyond the drift input. The receiver is a fixed delay, the divider's delay
+does not depend on N, and its duty is exactly 50 %. The code latency is a whole number of osc
+cycles. A replica delay in
 the detector's reference has no key of its own in `model_params.txt`: were it folded into
 detector_offset_ps, the phase error at the detector's inputs would settle at that delay and no case
 would lock by the ±25 ps rule, so the key and a phase error taken after the replica are needed

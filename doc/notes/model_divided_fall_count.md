@@ -1,0 +1,28 @@
+<!-- ---------------------------------------------------------------------------
+model_divided_fall_count.md    divided falls counted at the reference's falls
+---------------------------------------------------------------------------- -->
+# Divided falls counted at the reference's falls
+
+## 1. Failure
+
+With the RTL at commit a4f922c, the model's worst cold start on the synthetic table with a 5 ps
+restart error rose from 10.6 to 19.2 µs, at N = 16 and 40 MHz (`python3 model/run_model.py`, run
+on 2026-12-22 at 05:55, model). The loop was within a few picoseconds of lock in the tracking gear
+from cycle 375, yet the lock detector found lock only at cycle 743, so the trim began 368 cycles
+late. Its blocks of 16 windows read divided counts of 15, 16 and 17 in turn.
+
+## 2. Cause
+
+The divided-edge counter now counts falls of div_clk, and its synchroniser samples the count at
+falls of ref_clk. In lock a divided rise meets a reference rise, so with a divided clock of 50 %
+duty its fall meets the reference's fall, and each sample may or may not hold the latest fall. A
+block then counts 16 only where the two samples that bound it fall on the same side, and the
+detector needs two such blocks in a row. The model's divider has a duty of exactly 50 %. The
+transistor divider is specified at 40 to 60 %, which leaves the same hazard anywhere near the
+middle.
+
+## 3. Fix
+
+The fix lies in the logic: a count for the lock detector that is sampled half a period away from
+the edges it counts, for example divided rises counted as before the search's change, with the
+search keeping its count of falls. The model's cases stay as they are and will show the change.
