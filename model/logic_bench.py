@@ -167,6 +167,19 @@ class Bench:
         failures += self.locked_at(records, back)
         return failures
 
+    # ---- standby when locked --------------------------------------------------
+    def standby(self, drift):
+        records, failures = self.run(f"logic_standby_{drift:+.1f}", [
+            f"write {CONTROL:02x} {RUN | START:04x} start", f"wait_lock {RUN_CYCLES}",
+            "wait 64", f"write {CONTROL:02x} {RUN | STANDBY:04x} standby", f"drift {drift}",
+            "wait 16", f"write {CONTROL:02x} {RUN:04x} wake", f"wait {AFTER_CYCLES}"])
+        wake = run_model.marked(records, "wake")
+        if any(state(record) in (STATES["search"], STATES["trim"]) for record in records[wake:]):
+            failures.append("a search or trim after the wake")
+        # relock within the specification's 8 cycles of the wake write
+        failures += self.locked_at(records, wake, 8)
+        return failures
+
     # ---- change of N ----------------------------------------------------------
     def divider_change(self):
         records, failures = self.run("logic_divider_change", [
@@ -253,6 +266,8 @@ class Bench:
                         for phase in PHASES)
         yield from ((f"freeze of {cycles} cycles when locked",
                      lambda cycles=cycles: self.freeze(cycles)) for cycles in FREEZES)
+        yield from ((f"standby when locked, drift {drift:+.1f} fine step",
+                     lambda drift=drift: self.standby(drift)) for drift in (0.5, -0.5))
         yield "change of N when locked", self.divider_change
         yield from ((f"integral at its {side} limit", lambda side=side: self.limit(side))
                     for side in ("low", "high"))

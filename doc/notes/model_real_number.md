@@ -95,9 +95,11 @@ lock flag back before relock, and the divided falls counted at the reference's f
 the 19.2 µs cold start. The largest 4-cycle mean under the bandwidth tones was 40 to 53 ps, which
 the lock assertion does not judge there.
 
-The self-checking logic bench (`python3 model/logic_bench.py --out DIR`, section 5) ran its 19
-cases on the synthetic table with the 5 ps restart error and the same RTL on 2026-12-22 at 05:55
-and printed `failures = 0`, in 24 s on one core.
+The self-checking logic bench (`python3 model/logic_bench.py --out DIR`, section 5) ran its 21
+cases on the synthetic table with the 5 ps restart error and the same RTL on 2026-12-22 at 05:59
+and printed `failures = 0`, in 26 s on one core. Run on the RTL of commit c1ffe97 in a copy of the
+project, whose band search read a ring on target as slow, it printed `failures = 20` (before its
+two standby cases were added).
 
 ## 5. Logic bench
 
@@ -112,6 +114,7 @@ when the model cannot run. The table lists its cases.
 | target beyond band 15 at fine 0, and beyond band 0 at fine 63 (10 %) | err_range and state 7, lock output never high, ring running |
 | standby and freeze in the coarse, fine and trim phases | run, pd and state held as the mode gives, a new search from its first window (coarse 8, fine 56) after the return, then lock |
 | freeze of 1, 100 and 10 000 cycles when locked | ring running and codes held in freeze, no search or trim after it, lock regained |
+| standby when locked, with ±0.5 fine step of drift | no search or trim after the wake, lock within 8 cycles of the wake write |
 | change of N from 20 to 24 when locked | lock output low at once, a new search, p = 8, lock regained |
 | integral driven to 0 and to 1023 (target 1 % beyond band 7's ends) | I read at its limit, and never beyond 256 codes of it |
 | slow overshoot (acquisition Kp 12, codes two fine steps slow, 312 ps late) | the 4-cycle mean passes −25 ps, no lock assertion, lock reached |
