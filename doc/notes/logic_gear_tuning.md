@@ -7,105 +7,108 @@ logic_gear_tuning.md    gear values tuned in the real-number model
 
 The gear values were tuned in a real-number testbench around the RTL itself (model/tune), run in
 Icarus with a 1 fs time step. The DCO period is T = T_lock + (fine + dith − O_lock)·Δ, with
-T_lock = 1.25 ns and the lock code O_lock = 32 + j/16 fine steps for fraction position j. The
+T_lock = 25 ns / N and the lock code O_lock = 32 + j/16 fine steps for fraction position j. The
 dither gate is a 4-bit accumulator clocked by the DCO whose carry switches one fine step into the
-next period. The divider counts N = 20 DCO edges, and its output stays high for N/2 of them. The
+next period. The divider counts N DCO edges, and its output stays high for N/2 of them. The
 detector samples the divided clock at the rise of the reference and holds late from 3 ns after
-it, and the logic takes it at the fall. The ring starts 1 ns after the first rise that
-follows run, and the reference after the release is placed so that the first comparison sees the
-start phase exactly.
+it, and the logic takes it at the fall. The ring starts 1 ns after the first rise that follows run,
+and the reference after the release is placed so that the first comparison sees the start phase
+exactly.
 
 The phase error is the divided edge less the reference edge, with cycles counted from 1 at the
 first comparison. Lock is the first cycle from which the mean of that cycle and the three before
 it stays within ±25 ps to the end of the 56-cycle run, so the first mean falls at cycle 4. A run
-whose last mean is outside has no lock. The cycle-to-cycle figures are taken over the DCO periods
-of the last 16 reference cycles: the largest step between successive periods, and the largest less
-the smallest step. The tail figure is the largest 4-cycle mean over the last 16 cycles.
+whose last mean is outside has no lock. The locked 4-cycle mean is the largest 4-cycle mean over
+cycles 41 to 56, after the specification's 40 cycles. The cycle-to-cycle figures are taken over the
+DCO periods of the last 16 reference cycles.
 
-The sweep covers Δ of 1.5, 1.7 and 1.9 ps, start codes 32 integral LSB (two fine steps) fast and
-slow, a start phase of 312 ps late and early, and all 16 fraction positions, 192 runs in all. It is
-run by `python3 model/tune/run_tune.py` in about 5 s, and every figure below comes from that
-command (model). Its options --acquire, --leave, --intermediate and --track write a register
-before each run, and --offset and --phase set the start error.
+The sweep covers N of 16, 20 and 24, Δ of 1.5, 1.7 and 1.9 ps, start codes 32 and 31 integral LSB
+(an even and an odd offset of about two fine steps) fast and slow, a start phase of 312 ps late and
+early, and all 16 fraction positions, 1152 runs in all. Fraction positions 14, 15, 0, 1 and 2 put
+the target within 2 LSB of a fine boundary. It is run by `python3 model/tune/run_tune.py` in about
+40 s, and every figure below comes from that command (model). Its options --acquire, --leave,
+--intermediate, --track and --narrow write a register before each run, --offset and --phase set
+the start error, and --ndiv and --parities restrict the sweep.
 
 ## 2. Result with the reset values
 
-The tuned values are acquisition Kp 25 and Ki 2, left at the sign change that closes a run of 8
+The reset values are acquisition Kp 25 and Ki 2, left at the sign change that closes a run of 8
 equal decisions or on 3 sign changes in 8 decisions; the intermediate gear Kp 8 and Ki 2 for at
-least 8 windows, ended at the second decision of a run; tracking Kp 2, Ki 1 and M = 1. They were the
-reset values of the registers until the tracking kick became Kp 4 (design note on the tracking
-kick). The table gives the worst case of each pairing with tracking Kp 2.
+least 8 windows, ended at the second decision of a run; tracking Kp 3, Ki 1 and M = 1; and the
+narrow gear Kp 1, Ki 1 and M = 2, entered in mid swing once a block of 16 windows has found lock.
+The first table gives the worst case of each pairing (run of 2026-12-22 05:40).
 
-| Codes, edge | Worst lock (cycle) | First worst at Δ, fraction | Mean lock (cycle) | Worst period step (ps) | Step range (ps) | Tail 4-cycle mean (ps) |
+| Codes, edge | Worst lock (cycle) | First worst at Δ, fraction | Mean lock (cycle) | Worst period step (ps) | Step range (ps) | Locked 4-cycle mean (ps) |
 |---|---|---|---|---|---|---|
-| fast, early | 22 | 1.9 ps, 0 | 20.3 | 3.80 | 6.80 | 8.6 |
-| fast, late | 28 | 1.5 ps, 0 | 26.2 | 3.80 | 7.60 | 6.8 |
-| slow, early | 29 | 1.9 ps, 0 | 25.3 | 3.80 | 6.80 | 16.1 |
-| slow, late | 26 | 1.9 ps, 2 | 21.2 | 3.80 | 7.60 | 10.7 |
+| fast, early | 25 | 1.7 ps, 0 | 20.8 | 3.80 | 7.60 | 10.1 |
+| fast, late | 30 | 1.5 ps, 0 | 26.7 | 3.80 | 7.60 | 10.1 |
+| slow, early | 30 | 1.5 ps, 0 | 26.8 | 3.80 | 7.60 | 10.1 |
+| slow, late | 27 | 1.7 ps, 0 | 20.8 | 3.80 | 7.60 | 9.0 |
 
-The worst lock is cycle 29 against the target of 30, so the margin is one cycle. The worst period
-step is 2Δ at Δ = 1.9 ps, and the step range reaches 7.6 ps in an ideal DCO, close to the 8 ps of
-the specification's cycle-to-cycle row. The tail mean of 16.1 ps exceeds the 12 ps that the
-architecture budgets for tracking. It comes from the slowest runs, which are still settling in
-the last 16 cycles, and it is not the tracking limit cycle.
+The second table gives the same run by N and offset.
 
-## 3. Plain schedule
+| N | Offset (LSB) | Worst lock (cycle) | Locked 4-cycle mean (ps) |
+|---|---|---|---|
+| 16 | 31 | 30 | 7.1 |
+| 16 | 32 | 30 | 9.8 |
+| 20 | 31 | 30 | 9.7 |
+| 20 | 32 | 29 | 8.8 |
+| 24 | 31 | 29 | 10.1 |
+| 24 | 32 | 30 | 9.9 |
 
-Leaving acquisition at the first sign change (LEAVE = 0x120, run rule off, one change in two
-decisions) was run with all other values at reset. The table shows the result.
+The worst lock is cycle 30, the target, against the specification's 40, and the worst locked
+4-cycle mean is 10.05 ps against the 12 ps budget. The worst period step is 2Δ at Δ = 1.9 ps in an
+ideal DCO. With tracking at Kp 4 the worst lock is unchanged and the locked mean rises to 16.2 ps
+at N = 24, so tracking runs at Kp 3, which the lock margin allows in this model.
 
-| Codes, edge | Worst lock (cycle) | Runs without lock |
-|---|---|---|
-| fast, early | 22 | 0 of 48 |
-| fast, late | none | 48 of 48 |
-| slow, early | none | 48 of 48 |
-| slow, late | 26 | 0 of 48 |
+## 3. Relock gear and cold start
 
-In both pairings where the start phase and the frequency error point the same way, the first
-crossing comes after three or four windows with the integral moved the wrong way, and the phase
-runs away by more than 600 ps (tail mean).
+The relock gear and the band search were run in the sequence bench of the unit tests
+(tests/cases/rtl_loop_tb.sv, a linear DCO with 9 % of fine range, a divider that counts from the
+ring's first edge, and a detector that sees the reference through a replica of the restart path
+with a set mismatch) by `python3 model/tune/run_relock.py` on 2026-12-22 at 05:40 (model). It
+covers N of 16, 20 and 24, lock codes at fine 15, 35 and 55, drift after standby of 0, ±360 and
+±720 ppm (half a fine step is about 650 ppm) and restart mismatch of 0 and ±40 ps, 135 runs. With
+the relock gear at Kp 8 and Ki 3, the worst relock counted from the wake write is 5 cycles, the
+worst cold start to the lock output is 417 cycles, and the worst phase error at the first
+comparison after the trim is 2.1 ps. An earlier sweep of the same bench, at N = 20 alone, with the
+offset still on the codes up to the fall after the first decision, gave 11 to 23 cycles for every
+relock gear from Kp 4 to 12 and Ki 1 to 3 (design note on the restart offset).
 
 ## 4. Sensitivity
 
 Each row below changes one register from its reset value, with the sweep of section 2.
 
-| Change | Register value | Worst lock (cycle) |
-|---|---|---|
-| none | | 29 |
-| acquisition Kp 24 | ACQUIRE 0x098 | 29 |
-| acquisition Kp 26 | ACQUIRE 0x09A | 30 |
-| acquisition Kp 28 | ACQUIRE 0x09C | 31 |
-| acquisition Kp 32 | ACQUIRE 0x0A0 | 44 |
-| leave run 5 | LEAVE 0x385 | 29 |
-| leave run 12 | LEAVE 0x38C | 29 |
-| run rule off | LEAVE 0x380 | 32 |
-| intermediate length 6 | INTERMEDIATE 0x688 | 29 |
-| intermediate length 10 | INTERMEDIATE 0xA88 | 29 |
-| intermediate Kp 6 | INTERMEDIATE 0x886 | 29 |
-| tracking M = 2 | TRACK 0x142 | 35 |
-| tracking Kp 1 | TRACK 0x041 | 52 |
+| Change | Register value | Worst lock (cycle) | Locked 4-cycle mean (ps) |
+|---|---|---|---|
+| none | | 30 | 10.1 |
+| acquisition Kp 24 | ACQUIRE 0x098 | 30 | 12.8 |
+| acquisition Kp 26 | ACQUIRE 0x09A | 35 | 15.3 |
+| acquisition Kp 28 | ACQUIRE 0x09C | 38 | 9.6 |
+| acquisition Kp 32 | ACQUIRE 0x0A0 | 52 | 47.9 |
+| leave run 5 | LEAVE 0x385 | 30 | 10.1 |
+| leave run 12 | LEAVE 0x38C | 30 | 10.1 |
+| run rule off | LEAVE 0x380 | 37 | 18.5 |
+| plain schedule, first sign change | LEAVE 0x120 | none | 10.1 |
+| intermediate length 6 | INTERMEDIATE 0x688 | 34 | 10.1 |
+| intermediate length 10 | INTERMEDIATE 0xA88 | 37 | 14.1 |
+| intermediate Kp 6 | INTERMEDIATE 0x886 | 36 | 10.1 |
+| tracking Kp 4 | TRACK 0x044 | 30 | 16.2 |
+| tracking Kp 2 | TRACK 0x042 | 32 | 16.1 |
+| tracking Kp 3, M = 2 | TRACK 0x143 | 32 | 7.2 |
+| narrow M = 4 | NARROW 0x241 | 30 | 12.9 |
+| narrow M = 1 | NARROW 0x041 | 30 | 10.1 |
 
-The result is flat in the run length and the intermediate gear, and it rises quickly with a
-larger acquisition kick, which leaves a larger drift to the intermediate gear at the end of the
-long run. Tracking at M = 2 settles more slowly but holds a tail mean of at most 12.2 ps.
+The rows were run one after another from 2026-12-22 05:43 to 05:58. The plain schedule, which leaves
+acquisition at the first sign change, has no lock within 56 cycles in the pairings where the start
+phase and the frequency error point the same way (design note on the first crossing); its locked
+mean covers only the runs that locked. The result is flat in the run length, and it rises quickly
+with a larger acquisition kick or a changed intermediate gear. The narrow gear is entered late in
+most runs, so its values move the locked mean little within 56 cycles, and M = 4 moves it past the
+budget.
 
-## 5. Starts outside the sweep
-
-The same reset values were run from other start errors. The table gives the worst lock.
-
-| Start | Worst lock (cycle) |
-|---|---|
-| codes 16 LSB off, 312 ps | 26 |
-| codes 24 LSB off, 312 ps | 29 |
-| codes 40 LSB off, 312 ps | 40 |
-| codes 32 LSB off, 150 ps | 27 |
-| codes 32 LSB off, 0 ps | 23 |
-
-The integral moves at most 2 LSB a window in acquisition, so a start further off than two fine
-steps locks later in proportion.
-
-## 6. Limits of the model
+## 5. Limits of the model
 
 The DCO is linear in its code with one Δ, the dither cell is exactly one fine step, and nothing in
-the loop is noisy. The detector has no offset or aperture, the divider no delay, and N is 20 only.
-These figures come from the model and do not replace the lock rows on transistors.
+the loop is noisy. The detector has no offset or aperture and the divider no delay. These figures
+come from the model and do not replace the lock rows on transistors.

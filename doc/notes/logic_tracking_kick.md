@@ -27,3 +27,13 @@ bench at fast, settling run, schematic). With Kp 4 the loop bench on the schemat
 fast_late_lock_cycles 29, 21 and 29, and cc_jitter_pp_ps 5.56 at fast. The model sweep
 (`python3 model/tune/run_tune.py`) still gives its worst lock at cycle 29 over its 192 runs. The
 tracking limit cycle is larger: at fast the 4-cycle mean stays within ±22.6 ps after lock.
+
+## 4. Later change
+
+The gear-tuning sweep over N of 16, 20 and 24 (Gear tuning, section 2) gave a locked 4-cycle mean of
+16.2 ps at N = 24 with Kp 4, against the 12 ps budget, and 10.1 ps with Kp 3, so tracking now runs
+at Kp 3 (TRACK reset 0x0043), with the narrow gear entered in mid swing. The loop bench was rerun
+at fast only, in a scratch copy of the logic's branch whose loop bench lists the new RTL files
+(`signoff sim signoff/fretick.toml loop --corner fast`, 2026-12-22 05:24 to 05:53, settling runs
+on the behavioural DCO fitted at fast, schematic): the settling run locked at cycle 23 and the
+fast-and-late run at cycle 27. Typ and slow were not rerun with Kp 3.
