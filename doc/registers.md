@@ -50,7 +50,7 @@ the tuned values of section 5. The table gives the map.
 | 0x03 | ACQUIRE | read, write | 0x0099 | [5:0] Kp, [7:6] Ki |
 | 0x04 | LEAVE | read, write | 0x0388 | [3:0] run, [7:4] window, [10:8] changes |
 | 0x05 | INTERMEDIATE | read, write | 0x0888 | [5:0] Kp, [7:6] Ki, [12:8] length |
-| 0x06 | TRACK | read, write | 0x0044 | [5:0] Kp, [7:6] Ki, [9:8] log2 M |
+| 0x06 | TRACK | read, write | 0x0043 | [5:0] Kp, [7:6] Ki, [9:8] log2 M |
 | 0x07 | NARROW | read, write | 0x0141 | [5:0] Kp, [7:6] Ki, [9:8] log2 M |
 | 0x08 | STATUS | read, write one to clear | 0x0000 | [2:0] gear, [3] err_cfg, [4] err_range, [5] lost, [6] lock, [7] run, [8] pd, [9] active, [10] late, [15:12] state |
 | 0x09 | OUT | read | 0x2200 | [13:10] coarse, [9:0] out |
@@ -125,22 +125,23 @@ rules are listed below.
 - Acquisition ends at a sign change that closes a run of at least run equal decisions, or when the
   last window decisions hold at least changes sign changes.
 - The intermediate gear ends at the second decision of a run, once it has lasted length windows.
-- Tracking and the intermediate gear give way to the narrow gear at the end of a block of 16
-  windows in which the lock detector finds lock.
+- Once a block of 16 windows has found lock, tracking gives way to the narrow gear at the second
+  decision of a run or within an alternation of decisions, where I is near the middle of its limit
+  cycle, and the intermediate gear hands over to the narrow gear in place of tracking.
 - The relock gear ends at its first sign change and hands over to tracking.
 - The narrow gear holds until the loop opens or CODES is written.
 
 Acquisition is not left at the first sign change. After a start with codes two fine steps fast and
 the edge late (or slow and early), the phase crosses zero within about four windows while the
 integral still moves away from the lock code, and the weaker gears can then no longer stop the
-drift. The reset values of the gears, tuned in the real-number model (Gear tuning, section 2), are
-given below.
+drift. The reset values of the gears, tuned in the real-number model (Gear tuning, sections 2 and
+3), are given below.
 
 | Gear | Kp | Ki | M | Change |
 |---|---|---|---|---|
 | acquisition | 25 | 2 | 1 | run 8, or 3 changes in 8 decisions |
 | intermediate | 8 | 2 | 1 | at least 8 windows |
-| tracking | 4 | 1 | 1 | to narrow on a block found in lock |
+| tracking | 3 | 1 | 1 | to narrow on a block found in lock, in mid swing |
 | narrow | 1 | 1 | 2 | none |
 | relock | 8 | 3 | 1 | first sign change, to tracking |
 
