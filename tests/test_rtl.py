@@ -701,3 +701,14 @@ def test_cold_start_known_answer_and_garbled_trace():
         run_relock.rows("fall 3 state x lock 0 phase 1.0")
     with pytest.raises(run_relock.RelockError):
         run_relock.phases(trace_line(600, 4, 1, 0.0))
+
+
+@needs_icarus
+def test_loss_on_integral_at_limit(loop_vvp):
+    # I preset at 3 with the narrow loss run at 15: lates from decision 60 on
+    # drive I to 0 at fall 73, before any run of equal decisions ends
+    rows = run_loop(loop_vvp, "rtl_script_closed_low.txt", 110, pattern="LE" * 30 + "L" * 30)
+    assert first(rows, lambda r: r["gear"] == 3)["fall"] < 64
+    assert first(rows, lambda r: r["integral"] == 0)["fall"] == 73
+    assert first(rows, lambda r: r["status"] & STATUS_LOST)["fall"] == 75
+    assert first(rows, lambda r: r["lock"] == 0, after=64)["fall"] == 74
