@@ -80,7 +80,8 @@ and aperture 0.5 ps), or those with the restart latency at 5 ps and the divider 
 restart_latency_ps=5 --set divider_delay_ps=0`), which stand for a detector whose reference passes
 through a replica of the restart and divider path with 5 ps of mismatch left. Each set was run on
 2026-12-22 at 05:54 or 05:55 with `python3 model/run_model.py --table DIR/period_table.csv --params
-DIR/model_params.txt --out DIR/out`, in 23 to 31 s on one core.
+DIR/model_params.txt --out DIR/out`, in 23 to 31 s on one core. A rerun of all four at 06:00 with
+the RTL at commit c98e3e3 gave the same figures, in 25 to 35 s.
 
 | Figure | Synthetic table | Synthetic table, 5 ps restart error | Typ table | Typ table, 5 ps restart error |
 |---|---|---|---|---|
