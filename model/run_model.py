@@ -438,12 +438,15 @@ def step_response(model, table, params, coarse, integral, divider=NOMINAL_N, ste
     if records[first - 1].gear != GEARS[gear]:
         raise ModelError(f"{name}: the loop was in gear {records[first - 1].gear}, "
                          f"not {gear}, at the step")
+    # before cycles ahead of the step, where their four cycles were compared
     response = []
-    for index in range(first - before + 3, len(records)):
+    for index in range(max(first - before, 3), len(records)):
+        cycle = index - first + 1
         window = [record.error for record in records[index - 3:index + 1]]
-        if None in window:
-            raise ModelError(f"{name}: cycle {index - first + 1} has no divided edge")
-        response.append((index - first + 1, sum(window) / 4 / PS))
+        if None in window and cycle >= 1:
+            raise ModelError(f"{name}: cycle {cycle} after the step has no divided edge")
+        if None not in window:
+            response.append((cycle, sum(window) / 4 / PS))
     return response
 
 
@@ -544,6 +547,9 @@ def main(argv=None):
                         help="print the phase-step response from these codes instead")
     parser.add_argument("--step-ps", type=float, default=100.0, help="reference step (100)")
     parser.add_argument("--gear", default="narrow", help="gear at the step (narrow)")
+    parser.add_argument("--before", type=int, default=8,
+                        help="cycles in that gear before the step (8)")
+    parser.add_argument("--after", type=int, default=56, help="cycles after the step (56)")
     args = parser.parse_args(argv)
 
     chosen = set(args.cases.split(","))
@@ -558,7 +564,7 @@ def main(argv=None):
 
     if args.step:
         response = step_response(model, table, params, *args.step, step_ps=args.step_ps,
-                                 gear=args.gear)
+                                 gear=args.gear, before=args.before, after=args.after)
         print("model: cycle after the step, 4-cycle mean phase error (ps)")
         for cycle, mean in response:
             print(f"model: step {cycle} {mean:.2f}")
