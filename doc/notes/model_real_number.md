@@ -91,6 +91,19 @@ the RTL at commit c98e3e3 gave the same figures, in 25 to 35 s.
 | Largest jitter peaking | 3.5 dB at 1.48 MHz | 4.0 dB at 2.03 MHz | 4.5 dB at 2.03 MHz | 4.5 dB at 2.03 MHz |
 | ref_spur_dbc | −79.85 | −87.11 | −84.11 | −81.09 |
 
+The phase-step response of the typ table with the 5 ps restart error, from coarse 4 and integral
+432 with a 100 ps step (`python3 model/run_model.py ... --step 4 432 --gear G`, run on 2026-12-22
+at 06:03, model, RTL at commit c98e3e3), is given below as the 4-cycle mean in ps by cycle after
+the step.
+
+| Gear | 0 | 1 | 4 | 8 | 12 | 16 | 24 | 32 | 40 | 48 | 56 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tracking | 4.2 | −22.0 | −105.2 | −62.8 | 7.1 | 33.5 | −2.2 | 4.0 | 2.5 | 5.6 | 6.7 |
+| narrow | 5.8 | −19.1 | −96.7 | −78.1 | −41.7 | 9.1 | 68.2 | 45.8 | −35.8 | −60.5 | −4.3 |
+
+The narrow gear slews at about 5 ps a cycle and overshoots by two thirds of the step, so a 100 ps
+step takes it far beyond the small-signal loop that sets the bandwidth.
+
 The failures are design failures with notes of their own: the restart error beyond the trim, the
 lock flag back before relock, and the divided falls counted at the reference's falls, which makes
 the 19.2 µs cold start. The largest 4-cycle mean under the bandwidth tones was 40 to 53 ps, which
