@@ -101,7 +101,7 @@ the step.
 | tracking | 4.2 | −22.0 | −105.2 | −62.8 | 7.1 | 33.5 | −2.2 | 4.0 | 2.5 | 5.6 | 6.7 |
 | narrow | 5.8 | −19.1 | −96.7 | −78.1 | −41.7 | 9.1 | 68.2 | 45.8 | −35.8 | −60.5 | −4.3 |
 
-The narrow gear slews at about 5 ps a cycle and overshoots by two thirds of the step, so a 100 ps
+The narrow gear recovers at 7 to 11 ps a cycle and overshoots by two thirds of the step, so a 100 ps
 step takes it far beyond the small-signal loop that sets the bandwidth.
 
 The failures are design failures with notes of their own: the restart error beyond the trim, the
