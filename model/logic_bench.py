@@ -28,7 +28,6 @@ LOCK       = 0x0C
 STATUS     = 0x08
 ERR_CFG    = 0x0008
 ERR_RANGE  = 0x0010
-LOCK_FLAG  = 0x0040
 STATES     = {"off": 0, "open": 1, "search": 2, "trim": 3, "closed": 4, "freeze": 5,
               "standby": 6, "error": 7}
 

@@ -474,7 +474,7 @@ def run_cases(model, table, params, chosen):
             failed.append(label)
         return result, not new
 
-    def row(name, results, count, what):
+    def row(name, results, count):
         clean = [result for result, ok in results if ok]
         if len(clean) < count:
             print(f"model: {name} not printed, {count - len(clean)} of {count} cases failed")
@@ -490,7 +490,7 @@ def run_cases(model, table, params, chosen):
                 if result:
                     print(f"model: cold start {result[1]}: {result[0]:.3f} us")
                     results.append((result, ok))
-        worst = row("cold_start_us", results, 2 * len(DIVIDERS), "cold start")
+        worst = row("cold_start_us", results, 2 * len(DIVIDERS))
         if worst:
             print(f"model: cold start to lock, worst of N = 16, 20, 24 at the nominal and "
                   f"between-band targets, {worst[1]}")
@@ -508,8 +508,7 @@ def run_cases(model, table, params, chosen):
                         note = "" if result[2] else ", the logic never entered a relock gear"
                         print(f"model: relock {result[1]}: {result[0]:.2f} cycles{note}")
                         results.append((result, ok))
-        worst = row("relock_cycles", results, len(DIVIDERS) * len(POSITIONS) * len(DRIFTS),
-                    "relock")
+        worst = row("relock_cycles", results, len(DIVIDERS) * len(POSITIONS) * len(DRIFTS))
         if worst:
             print(f"model: relock counted from the wake request, worst case {worst[1]}")
             print(f"relock_cycles = {worst[0]:.2f}")
