@@ -1,0 +1,174 @@
+# ----------------------------------------------------------------------------
+# test_bench_model.py    tests of the model bench's plans and readers
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from benches import model, spice
+
+CORNER = {"name": "typ", "vdd": 1.2, "temp": 27}
+PS = 1e-12
+
+
+def survey_rows():
+    """Band c from 1700 / (1 + 0.07 c) ps at fine 0, 9 % slower at fine 63."""
+    return [(c, f, 1700e-12 / (1 + 0.07 * c) * (1 + 0.09 * f / 63))
+            for c in range(16) for f in (0, 56, 63)]
+
+
+# ----------------------------------------------------------------------------
+# Lock codes
+# ----------------------------------------------------------------------------
+def test_band_is_fastest_still_slower_at_56():
+    rows = survey_rows()
+    at56 = {c: p for c, f, p in rows if f == 56}
+    # 1250 ps: band 6 is 1183 ps at fine 56... fastest band not faster than it
+    band = model.band_of(rows, 1250e-12)
+    assert at56[band] >= 1250e-12 > at56[band + 1]
+
+
+def test_band_none_slower_fails():
+    with pytest.raises(spice.SpiceError):
+        model.band_of(survey_rows(), 2500e-12)
+
+
+def test_fine_estimate_interpolates_and_checks_band():
+    rows = [(3, 0, 1000e-12), (3, 56, 1080e-12), (3, 63, 1090e-12)]
+    assert model.fine_estimate(rows, 3, 1040e-12) == 28
+    assert model.fine_estimate(rows, 3, 1085e-12) == 60
+    with pytest.raises(spice.SpiceError):
+        model.fine_estimate(rows, 3, 990e-12)
+
+
+# ----------------------------------------------------------------------------
+# Slot plans
+# ----------------------------------------------------------------------------
+def test_survey_visits_every_band_search_code_first():
+    slots = model.survey_slots(CORNER)
+    assert len(slots) == 48
+    assert sorted({s["coarse"] for s in slots}) == list(range(16))
+    assert [s["fine"] for s in slots[:3]] == [56, 63, 0]
+
+
+def test_survey_moves_one_bit_and_settles_by_it():
+    slots = model.survey_slots(CORNER)
+    firsts = slots[::3]
+    assert firsts[0]["settle"] == model.SETTLE
+    for before, after in zip(firsts[:-1], firsts[1:]):
+        change = before["coarse"] ^ after["coarse"]
+        assert change & (change - 1) == 0
+        bit = change.bit_length() - 1
+        wait = (model.SETTLE_ON if after["coarse"] & change else model.SETTLE_OFF)[bit]
+        assert after["settle"] == wait
+    # 12 to 13 turns bit 0 on, 11 to 3 turns bit 3 off
+    assert (firsts[3]["coarse"], firsts[3]["settle"]) == (13, model.SETTLE_ON[0])
+    assert (firsts[8]["coarse"], firsts[8]["settle"]) == (3, model.SETTLE_OFF[3])
+    assert all(s["settle"] == 0 for k, s in enumerate(slots) if k % 3)
+
+
+def test_slots_long_enough_for_the_rises_read():
+    slots = [{"guess": 1e-9, "settle": 20e-9}, {"guess": 2e-9}]
+    starts, ends = model.slot_plan(slots)
+    assert starts[0] == model.REF_RISE
+    assert ends[0] - starts[0] == pytest.approx(
+        model.LATENCY_ROOM + 20e-9 + (model.SKIP + model.COUNT + 1) * 1e-9 * model.GUESS_MARGIN)
+    assert ends[1] - starts[1] == pytest.approx(
+        (model.SKIP + model.COUNT + 1) * 2e-9 * model.GUESS_MARGIN)
+
+
+def test_local_restarts_at_the_800_code_then_dither():
+    slots, plan = model.local_slots(survey_rows(), model.TARGETS)
+    first = plan[0]
+    assert slots[0]["fine"] == first["estimate"] and slots[0]["settle"] == model.SETTLE
+    assert (slots[1]["fine"], slots[1]["dith"]) == (first["estimate"], 1)
+    assert [16 + seg["p"] for seg in plan] == [20, 24, 16]
+    assert [seg["frequency"] for seg in plan] == [800e6, 960e6, 640e6]
+    assert len(first["plain"]) == model.LOCAL_BELOW + model.LOCAL_ABOVE + 1
+    assert len(plan[1]["plain"]) == model.LOCAL_BELOW + model.LOCAL_ABOVE - 1
+    for segment in plan:
+        assert segment["estimate"] in segment["plain"]
+
+
+# ----------------------------------------------------------------------------
+# Detector records
+# ----------------------------------------------------------------------------
+def record(prior, seen, decision, t_ref=7e-10):
+    return f"record: {prior} {seen:.4e} {decision} 5E-10 {t_ref:.4e} {t_ref + seen:.4e} 1.2"
+
+
+def test_records_read_and_count_checked():
+    lines = [record(0, 0.0, 0)]
+    for prior in (0, 1):
+        lines += [record(prior, -1e-10, 0), record(prior, 1e-10, 1)]
+        lines += [record(prior, 0.5e-12 * (k - 6), int(k > 6)) for k in range(model.DETECTOR_SPLITS)]
+    records = model.read_records("\n".join(["noise"] + lines))
+    assert len(records) == 1 + 2 * (2 + model.DETECTOR_SPLITS)
+    assert records[1]["seen"] == pytest.approx(-1e-10)
+    with pytest.raises(spice.SpiceError):
+        model.read_records("\n".join(lines[:-1]))
+
+
+def test_records_failed_measure_or_garble_fails():
+    with pytest.raises(spice.SpiceError):
+        model.read_records(record(0, 0.0, 0, t_ref=-1))
+    with pytest.raises(spice.SpiceError):
+        model.read_records("record: 0 1e-12 1")
+
+
+# ----------------------------------------------------------------------------
+# Slot reading
+# ----------------------------------------------------------------------------
+def square(t, rises, period_of):
+    """1.2 V square wave rising at the given times, high for half its period."""
+    v = np.zeros_like(t)
+    for rise in rises:
+        v[(t >= rise) & (t < rise + period_of(rise) / 2)] = 1.2
+    return v
+
+
+def write_run(path, ring_rises, release=1e-9, stop=None):
+    stop = stop or ring_rises[-1] + 2e-9
+    t = np.arange(0, stop, 1e-12)
+    periods = np.diff(ring_rises, append=ring_rises[-1] + 1e-9)
+    ring = square(t, ring_rises, lambda r: periods[np.searchsorted(ring_rises, r)])
+    ref = square(t, [release], lambda r: 10e-9)
+    run = np.where(t > 0.3e-9, 1.2, 0.0)
+    osc = square(t, np.asarray(ring_rises) + 50e-12,
+                 lambda r: periods[np.searchsorted(ring_rises, r - 50e-12)])
+    columns = np.column_stack([t, osc, ring, ref, run])
+    header = "time v(osc) v(xdco.ring2) v(ref_clk) v(run)"
+    np.savetxt(path, columns, header=header, comments="", fmt="%.6e")
+
+
+def test_read_run_reads_after_settling_and_skip(tmp_path):
+    # slot 1 from its start: a kick of 60 ps that decays by a fifth each ns
+    slots = [{"guess": 1.1e-9, "settle": 5e-9}, {"guess": 1.1e-9, "settle": 4e-9}]
+    starts, ends = model.slot_plan(slots)
+    rises = [1.8e-9]
+    while rises[-1] < ends[-1]:
+        after = rises[-1] - starts[1]
+        rises.append(rises[-1] + (1000e-12 + 60e-12 * 0.8 ** (after / 1e-9) if after >= 0
+                                  else 900e-12))
+    rises = np.array(rises)
+    write_run(tmp_path / "run.txt", rises)
+    periods, latency, osc, divided, drifts = model.read_run(tmp_path / "run.txt", 1.2, slots,
+                                                             starts, ends)
+    assert latency == pytest.approx(0.85e-9, abs=2e-12)
+    assert periods[0] == pytest.approx(900e-12, abs=2e-12)
+    # the first rise after the settling time is left out, the next period read
+    first = np.flatnonzero(rises > starts[1] + 4e-9)[0]
+    expected = rises[first + 2] - rises[first + 1]
+    assert periods[1] == pytest.approx(expected, abs=1.5e-12)
+    assert abs(periods[1] - (rises[first + 3] - rises[first + 2])) > 2.5e-12
+    assert drifts[1] == pytest.approx((rises[first + 1] - rises[first]) - expected, abs=2.5e-12)
+    assert divided is None
+
+
+def test_read_run_short_slot_fails(tmp_path):
+    slots = [{"guess": 1e-9, "settle": 5e-9}]
+    starts, ends = model.slot_plan(slots)
+    # the ring runs at 3.5 times the longest period expected
+    rises = np.arange(1.8e-9, ends[-1] + 1e-9, 3.5e-9)
+    write_run(tmp_path / "run.txt", rises)
+    with pytest.raises(model.ShortSlot):
+        model.read_run(tmp_path / "run.txt", 1.2, slots, starts, ends)
