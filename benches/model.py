@@ -194,16 +194,20 @@ def dco_deck(corner, name, slots, loads=()):
     return deck_text(corner, f"dco run {name}", name, body, ends[-1], vectors), starts, ends
 
 
+def read_waves(path):
+    """Vectors of a wrdata file; a time point that ngspice wrote twice is dropped."""
+    data = waves.read_wrdata(path)
+    keep = np.append(np.diff(data["time"]) > 0, True)
+    return {key: vector[keep] for key, vector in data.items()}
+
+
 class ShortSlot(spice.SpiceError):
     """A slot ended before it held the ring rises that it needs."""
 
 
 def read_run(path, vdd, slots, starts, ends):
     """Period of each slot, the restart latency and the osc and div_clk rises."""
-    data = waves.read_wrdata(path)
-    t = data["time"]
-    keep = np.append(np.diff(t) > 0, True)
-    data = {key: vector[keep] for key, vector in data.items()}
+    data = read_waves(path)
     t = data["time"]
     ring = edges.crossings(t, data[f"v({RING_NODE})"], vdd / 2, rising=True)
     osc = edges.crossings(t, data["v(osc)"], vdd / 2, rising=True)
@@ -529,7 +533,9 @@ def detector_run(corner, folder):
 # The DCO's pd port and the dither gate's load port are being built on other
 # branches. Both decks below follow the ports of the interface contract and
 # have not run yet; until the ports exist each raises Missing, which fails
-# the bench, so no value is ever printed in their place.
+# the bench, so no value is ever printed in their place. Ports are joined to
+# nets of their own names, so the new fine_in, load and f ports of the dither
+# gate meet the sources and the DCO's fine pins by name.
 WAKE_AT     = 2e-9          # pd falls and run rises
 WAKE_RECORD = 60e-9         # stopped ring after the wake, the final bias at its end
 WAKE_SHARE  = 0.01          # bias within 1 %
@@ -571,7 +577,7 @@ def bias_wake(corner, folder, coarse, fine):
     deck = deck_text(corner, "bias wake", "wake", body, WAKE_AT + WAKE_RECORD,
                      "v(pd) v(xdco.vbn) v(xdco.vbp)")
     run_spice(deck, folder, "wake")
-    data = waves.read_wrdata(pathlib.Path(folder) / "wake.txt")
+    data = read_waves(pathlib.Path(folder) / "wake.txt")
     fall = edges.crossings(data["time"], data["v(pd)"], vdd / 2, rising=False)
     if fall.size == 0:
         raise spice.SpiceError("wake: pd never fell")
@@ -579,16 +585,64 @@ def bias_wake(corner, folder, coarse, fine):
                for line in ("vbn", "vbp"))
 
 
+LOAD_AFTER = 10e-9          # record after the toggle
+
+
 def code_latency(corner, folder, coarse, fine):
-    """osc cycles from the load toggle to the bank change: needs the dither gate's load port."""
-    if "load" not in ports(spice.netlist_lines(), "dither_gate"):
+    """osc rises from the load toggle to the change of the bank, the ring running.
+
+    fine_in moves from fine to fine + 1 (or fine - 1 at the top) at the first
+    fall of ref_clk after the release, and load toggles there, as the logic
+    does. The bank change is read on the dither gate's f0 output, which
+    either move changes."""
+    netlist = spice.netlist_lines()
+    gate_ports = ports(netlist, "dither_gate")
+    if "load" not in gate_ports:
         raise Missing("code_latency_cycles: the dither gate has no load port yet")
-    # INTEGRATOR: a deck with the ring running at (coarse, fine), fine_in
-    # moved to fine + 1 at a fall of ref_clk with load toggled at that fall,
-    # the dither gate's f outputs on the DCO's fine pins, reading the load
-    # edge, the osc rises and the change of f0 through
-    # latency.code_latency_cycles.
-    raise Missing("code_latency_cycles: the load deck is not written")
+    # INTEGRATOR: first run of this deck comes with the load port
+    vdd = corner["vdd"]
+    dco_ports = ports(netlist, "dco")
+    toggle = REF_RISE + T_REF / 2
+    after = fine + 1 if fine < 63 else fine - 1
+    codes = []
+    for b in range(4):
+        codes.append(f"Vc{b}       c{b}  0  {((coarse >> b) & 1) * vdd:.4g}")
+        codes.append(f"Vfrac{b}    frac{b}  0  0")
+    for b in range(6):
+        before_v, after_v = ((fine >> b) & 1) * vdd, ((after >> b) & 1) * vdd
+        codes.append(f"Vfine_in{b} fine_in{b} 0  PWL(0 {before_v:.4g} {toggle:.4e} {before_v:.4g} "
+                     f"{toggle + CODE_EDGE:.4e} {after_v:.4g})")
+    if "pd" in dco_ports:
+        codes.append("Vpd       pd  0  0")
+    nets = {"vdd": "vdd_dco", "vss": "0"}
+    gate_nets = {"vdd": "vdd_next", "vss": "0"}
+    loads = "\n".join(dco_bench.NEXT_STAGES[name] if name == "clk_buf" else STAND_IN[name]
+                      for name in ("divider", "clk_buf"))
+    codes.append(f"Vload     load_src  0  PWL(0 0 {toggle:.4e} 0 {toggle + CODE_EDGE:.4e} {vdd})")
+    buffers = [f"Xb_{net:<8} {net:<8} {net}_src vdd_logic 0 sg13g2_buf_2"
+               for net in ("run", "ref_clk", "load")]
+    gate = ("Xdith     " + " ".join(gate_nets.get(pin, pin) for pin in gate_ports)
+            + " dither_gate")
+    body = DCO_BODY.format(
+        vdd=vdd, codes="\n".join(codes), run_rise=RUN_RISE, run_end=RUN_RISE + REF_EDGE,
+        ref_start=REF_RISE - REF_EDGE / 2, edge=REF_EDGE, ref_high=T_REF / 2 - REF_EDGE,
+        ref_period=T_REF, buffers="\n".join(buffers),
+        dco="Xdco      " + " ".join(nets.get(pin, pin) for pin in dco_ports) + " dco",
+        loads=gate + "\n" + loads)
+    deck = deck_text(corner, "code latency", "load", body, toggle + LOAD_AFTER,
+                     "v(osc) v(load) v(f0)")
+    run_spice(deck, folder, "load")
+    data = read_waves(pathlib.Path(folder) / "load.txt")
+    t = data["time"]
+    osc = edges.crossings(t, data["v(osc)"], vdd / 2, rising=True)
+    toggled = edges.crossings(t, data["v(load)"], vdd / 2, rising=True)
+    bank = edges.crossings(t, data["v(f0)"], vdd / 2, rising=bool(after & 1))
+    if toggled.size == 0:
+        raise spice.SpiceError("load: the load toggle never came")
+    changed = bank[bank > toggled[0]]
+    if changed.size == 0:
+        raise spice.SpiceError("load: f0 never changed after the toggle")
+    return latency.code_latency_cycles(osc, toggled[0], changed[0])
 
 
 class Missing(spice.SpiceError):
@@ -608,6 +662,9 @@ def run_model(table, params, folder):
                "--out", str(folder)]
     proc = subprocess.run(command, capture_output=True, text=True, cwd=spice.ROOT)
     (folder / "model.log").write_text(proc.stdout + proc.stderr)
+    for line in proc.stdout.splitlines():
+        if line.startswith("model"):
+            print(f"# {line}")
     if proc.returncode != 0:
         raise spice.SpiceError(f"model runner failed, see {folder / 'model.log'}")
     found = spice.values(proc.stdout)

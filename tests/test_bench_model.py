@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_bench_model.py    tests of the model bench's plans and readers
 # ----------------------------------------------------------------------------
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -172,3 +174,111 @@ def test_read_run_short_slot_fails(tmp_path):
     write_run(tmp_path / "run.txt", rises)
     with pytest.raises(model.ShortSlot):
         model.read_run(tmp_path / "run.txt", 1.2, slots, starts, ends)
+
+
+# ----------------------------------------------------------------------------
+# Model runner
+# ----------------------------------------------------------------------------
+STUB = pathlib.Path(__file__).parent / "cases" / "bench_model_runner_stub.py"
+FIGURES = ("model: real-number model\ncold_start_us = 12.5\nrelock_cycles = 6.5\n"
+           "bandwidth_mhz = 3.22\nref_spur_dbc = -41.0\n")
+
+
+def stub_runner(monkeypatch, tmp_path, text, code=0):
+    (tmp_path / "lines.txt").write_text(text)
+    monkeypatch.setattr(model, "MODEL_RUNNER", STUB)
+    monkeypatch.setenv("STUB_LINES", str(tmp_path / "lines.txt"))
+    monkeypatch.setenv("STUB_EXIT", str(code))
+
+
+def test_model_figures_passed_on(monkeypatch, tmp_path):
+    stub_runner(monkeypatch, tmp_path, FIGURES)
+    figures = model.run_model(tmp_path / "t.csv", tmp_path / "p.txt", tmp_path)
+    assert figures == {"cold_start_us": 12.5, "relock_cycles": 6.5, "bandwidth_mhz": 3.22,
+                       "ref_spur_dbc": -41.0}
+
+
+def test_model_failure_or_missing_figure_fails(monkeypatch, tmp_path):
+    stub_runner(monkeypatch, tmp_path, FIGURES, code=1)
+    with pytest.raises(spice.SpiceError):
+        model.run_model(tmp_path / "t.csv", tmp_path / "p.txt", tmp_path)
+    stub_runner(monkeypatch, tmp_path, FIGURES.replace("relock_cycles = 6.5\n", ""))
+    with pytest.raises(spice.SpiceError):
+        model.run_model(tmp_path / "t.csv", tmp_path / "p.txt", tmp_path)
+    monkeypatch.setattr(model, "MODEL_RUNNER", tmp_path / "absent.py")
+    with pytest.raises(spice.SpiceError):
+        model.run_model(tmp_path / "t.csv", tmp_path / "p.txt", tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Parts that wait for ports
+# ----------------------------------------------------------------------------
+NETLIST = (".subckt dco c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run ref_clk osc vdd vss\n.ends\n"
+           ".subckt dither_gate osc frac0 frac1 frac2 frac3 run dith vdd vss\n.ends\n")
+
+
+def test_wake_and_code_latency_fail_without_their_ports(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "netlist_lines", lambda: NETLIST)
+    with pytest.raises(model.Missing):
+        model.bias_wake(CORNER, tmp_path, 4, 29)
+    with pytest.raises(model.Missing):
+        model.code_latency(CORNER, tmp_path, 4, 29)
+    assert not list(tmp_path.iterdir())
+
+
+def test_ports_read_from_the_netlist():
+    assert model.ports(NETLIST, "dco")[-4:] == ["ref_clk", "osc", "vdd", "vss"]
+    with pytest.raises(spice.SpiceError):
+        model.ports(NETLIST, "divider")
+
+
+NEW_NETLIST = (".subckt dco c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run pd ref_clk osc vdd vss\n.ends\n"
+               ".subckt dither_gate osc fine_in0 fine_in1 fine_in2 fine_in3 fine_in4 fine_in5 "
+               "frac0 frac1 frac2 frac3 load run f0 f1 f2 f3 f4 f5 dith vdd vss\n.ends\n"
+               ".subckt clk_buf osc clk_out vdd vss\n.ends\n")
+
+
+class Captured(Exception):
+    pass
+
+
+def deck_of(part, monkeypatch, tmp_path):
+    """The deck a part writes, caught before ngspice runs, and its first lines by name."""
+    decks = []
+
+    def run_spice(deck, folder, name):
+        decks.append(deck)
+        raise Captured(name)
+
+    monkeypatch.setattr(spice, "netlist_lines", lambda: NEW_NETLIST)
+    monkeypatch.setattr(spice, "header_lines", lambda: "* header")
+    monkeypatch.setattr(spice, "stdcell_netlist", lambda: "stdcells.spice")
+    monkeypatch.setattr(model, "run_spice", run_spice)
+    with pytest.raises(Captured):
+        part(CORNER, tmp_path, 4, 29)
+    lines = {}
+    for line in decks[0].splitlines():
+        if line.split():
+            lines.setdefault(line.split()[0], line)
+    return decks[0], lines
+
+
+def test_load_deck_joins_gate_outputs_to_fine_pins(monkeypatch, tmp_path):
+    _, lines = deck_of(model.code_latency, monkeypatch, tmp_path)
+    gate, dco = lines["Xdith"], lines["Xdco"]
+    assert gate.split()[1:] == ["osc"] + [f"fine_in{b}" for b in range(6)] + [
+        f"frac{b}" for b in range(4)] + ["load", "run"] + [f"f{b}" for b in range(6)] + [
+        "dith", "vdd_next", "0", "dither_gate"]
+    assert dco.split()[5:12] == [f"f{b}" for b in range(6)] + ["dith"]
+    # fine_in moves from 29 to 30: bits 0 to 4 change, bit 5 stays low
+    assert lines["Vfine_in0"].rstrip(")").endswith(" 0")
+    assert lines["Vfine_in1"].rstrip(")").endswith(" 1.2")
+    assert lines["Vfine_in5"].rstrip(")").endswith(" 0")
+    assert "pd" in dco.split()
+
+
+def test_wake_deck_steps_pd_down_with_run_up(monkeypatch, tmp_path):
+    deck, lines = deck_of(model.bias_wake, monkeypatch, tmp_path)
+    assert lines["Vpd"].split("PWL(")[1].split()[:2] == ["0", "1.2"]
+    assert lines["Vrun"].split("PWL(")[1].split()[:2] == ["0", "0"]
+    assert "v(xdco.vbn)" in deck and "v(xdco.vbp)" in deck

@@ -104,3 +104,19 @@ def test_params_case_reads():
 def test_params_bad_case_fails(name):
     with pytest.raises((ValueError, OSError)):
         read_params(CASES / name)
+
+
+# ----------------------------------------------------------------------------
+# The model's own readers take what the bench writes
+# ----------------------------------------------------------------------------
+def test_model_runner_reads_written_files(tmp_path):
+    from model import run_model
+
+    rows = survey() + [(4, 29, 1700e-12 / 1.28 * (1 + 0.0015 * 29))]
+    write_table(tmp_path / "period_table.csv", rows)
+    table = run_model.read_table(tmp_path / "period_table.csv")
+    for coarse, fine, period in rows:
+        assert table[coarse, fine] == pytest.approx(period, abs=1e-16)
+    values = {name: index + 0.25 for index, name in enumerate(PARAMS)}
+    assert write_params(tmp_path / "model_params.txt", values, ["corner typ"]) == []
+    assert run_model.read_params(tmp_path / "model_params.txt") == pytest.approx(values)
