@@ -40,8 +40,7 @@ GUESS_MARGIN = 1.1          # slot length over the expected periods
 CODE_OHMS    = 1000         # static code pins, about a kit buf_2 output
 FINE_SURVEY  = (0, 56, 63)  # every band: both ends and the band search's code
 TARGETS      = ((800e6, 4), (960e6, 8), (640e6, 0))    # frequency and p, N = 20 first
-LOCAL_BELOW  = 2            # local codes below the lock code at 800 MHz
-LOCAL_ABOVE  = 3            # and above it, one fewer each side at 640 and 960 MHz
+LOCAL_REACH  = (2, 1, 1)    # local codes either side of the lock code, by target
 RING_NODE    = dco_bench.RING_NODE
 
 # Kit inverters that stand in for next stages on osc, each of about the
@@ -248,11 +247,12 @@ def simulate(corner, folder, name, slots, loads=()):
 # A coarse change moves the period by up to 200 ps, more for a higher bit and
 # more when a bit turns on, and the bias recovers in 10 to 20 ns (design note
 # "Period kick after a coarse code change"). The bands are visited in Gray
-# order from band 15, where the run restarts, so each change moves one bit
-# and bit 2 turns on only among the slow bands. Each change is let settle for
-# as long as its bit needs, in time rather than cycles.
-GRAY_BANDS  = [15, 14, 12, 13, 9, 8, 10, 11, 3, 2, 0, 1, 5, 4, 6, 7]
-SETTLE_ON   = (12e-9, 14e-9, 16e-9, 18e-9)  # after bit 0 to 3 turns on
+# order from band 15, where the run restarts, to band 4, so each change moves
+# one bit, only six turn a bit on, and bit 2 turns on only among the slow
+# bands. Each change is let settle for as long as its bit needs, in time
+# rather than cycles, to within about 0.05 ps of period.
+GRAY_BANDS  = [15, 14, 12, 13, 9, 8, 10, 11, 3, 2, 0, 1, 5, 7, 6, 4]
+SETTLE_ON   = (16e-9, 18e-9, 20e-9, 22e-9)  # after bit 0 to 3 turns on
 SETTLE_OFF  = (3e-9, 5e-9, 8e-9, 12e-9)     # after bit 0 to 3 turns off
 SURVEY_FINE = (56, 63, 0)                   # order in each band, the search code first
 
@@ -333,8 +333,8 @@ def local_slots(rows, targets):
         period = 1 / frequency
         coarse = band_of(rows, period)
         estimate = fine_estimate(rows, coarse, period)
-        reach = (LOCAL_BELOW, LOCAL_ABOVE) if number == 0 else (LOCAL_BELOW - 1, LOCAL_ABOVE - 1)
-        fines = [f for f in range(estimate - reach[0], estimate + reach[1] + 1) if 0 <= f <= 63]
+        reach = LOCAL_REACH[number]
+        fines = [f for f in range(estimate - reach, estimate + reach + 1) if 0 <= f <= 63]
         fines.remove(estimate)
         fines.insert(0, estimate)
         guess = max(p for c, f, p in rows if c == coarse and f >= max(fines)) * 1.03
@@ -372,16 +372,20 @@ def local(corner, folder, rows):
 
 
 # The restart run holds the blocks themselves on osc, as the loop does, from
-# the release at the 800 MHz lock code to the first div_clk rise at N = 20.
-# The divider's output is retimed to an osc edge, so its delay does not move
-# with N; it moves by 3.5 ps from 640 to 960 MHz with the osc edge (typ,
-# schematic), which the one delay that the model takes leaves out.
-RESTART_HOLD = 24e-9        # settling before the period read, past the first div_clk rise
+# the release at the 800 MHz lock code to the first div_clk rise. The divider
+# counts 16 there, whose first divided edge comes soonest: its output is
+# retimed to an osc edge, so its delay does not move with N (185.42, 185.47
+# and 185.33 ps at N = 16, 20 and 24 in a scratch divider deck of this bench
+# at typ, schematic). It moves by 3.5 ps from 640 to 960 MHz with the osc edge
+# (typ, schematic), which the one delay that the model takes leaves out.
+RESTART_HOLD = 18e-9        # settling before the period read, past the first div_clk rise
+RESTART_P    = 0            # N = 16
 
 
 def restart(corner, folder, coarse, fine, guess):
-    """Restart latency, divider delay at N = 20 and the period, all on the blocks."""
-    slots = [{"coarse": coarse, "fine": fine, "p": 4, "settle": RESTART_HOLD, "guess": guess}]
+    """Restart latency, divider delay and the period, all on the blocks."""
+    slots = [{"coarse": coarse, "fine": fine, "p": RESTART_P, "settle": RESTART_HOLD,
+              "guess": guess}]
     run = simulate(corner, folder, "restart", slots, loads=tuple(dco_bench.NEXT_STAGES))
     return {"latency": run["restart"], "period": run["periods"][0],
             "divider_delay": latency.edge_delay(run["osc"], run["divided"])}
@@ -393,8 +397,8 @@ def restart(corner, folder, coarse, fine, guess):
 # divider's output stage. Each decision is one transient from an operating
 # point with the latch holding the given history, read 3 ns after the
 # reference rise, and the flip is bisected for each history.
-DETECTOR_LIMIT  = 100e-12   # widest difference tried either side
-DETECTOR_SPLITS = 12        # bisections, 0.05 ps at the end
+DETECTOR_LIMIT  = 50e-12    # widest difference tried either side
+DETECTOR_SPLITS = 10        # bisections, 0.1 ps at the end
 REF_AT          = 0.5e-9    # reference source crossing
 DIV_AT          = 0.75e-9   # divided source crossing at zero skew
 SOURCE_EDGE     = 200e-12   # reference source edge, as in the loop deck

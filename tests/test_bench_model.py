@@ -85,8 +85,7 @@ def test_local_restarts_at_the_800_code_then_dither():
     assert (slots[1]["fine"], slots[1]["dith"]) == (first["estimate"], 1)
     assert [16 + seg["p"] for seg in plan] == [20, 24, 16]
     assert [seg["frequency"] for seg in plan] == [800e6, 960e6, 640e6]
-    assert len(first["plain"]) == model.LOCAL_BELOW + model.LOCAL_ABOVE + 1
-    assert len(plan[1]["plain"]) == model.LOCAL_BELOW + model.LOCAL_ABOVE - 1
+    assert [len(seg["plain"]) for seg in plan] == [2 * reach + 1 for reach in model.LOCAL_REACH]
     for segment in plan:
         assert segment["estimate"] in segment["plain"]
 

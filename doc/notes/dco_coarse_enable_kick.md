@@ -32,8 +32,9 @@ A higher bit kicks harder, and a bit turning on harder than one turning off, exc
 ## 3. Fix
 
 The bench visits the bands in Gray order, so each change moves one bit, and lets each change
-settle for as long as its bit needs, 12 to 18 ns after a bit turns on and 3 to 12 ns after one
-turns off. A change of several bits between lock bands settles for 28 ns. The bench prints the largest change of the period over
+settle for as long as its bit needs, 16 to 22 ns after a bit turns on and 3 to 12 ns after one
+turns off. With 12 to 16 ns after a bit turned on, the period still moved by up to 0.36 ps in the
+last settling cycle and read up to 0.47 ps long (band 10 at typ). A change of several bits between lock bands settles for 28 ns. The bench prints the largest change of the period over
 the last settling cycle, so a settle that is too short shows. The DCO itself is unchanged. The
 kick lasts about 20 ns, against the 34 reference cycles (850 ns) of each coarse step in the band
 search of the architecture's loop budgets, so it moves a band decision only for a target within
