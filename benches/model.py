@@ -7,9 +7,22 @@ Measures every block with ngspice at the step of the transistor loop run,
 writes the model's period table and parameters into the run folder, runs the
 real-number model and passes on its figures. Every printed figure names its
 source: the schematic runs of this bench or the model.
+
+The runs, in order:
+  survey     every band at fine 56, 63 and 0 in one run, kit gates on osc
+  local      codes about the lock codes of 800, 960 and 640 MHz, kit gates
+  restart    restart latency and divider delay with the blocks on osc
+  detector   detector offset and aperture, receiver delay
+  wake, load bias wake and code latency, once the DCO's pd port and the
+             dither gate's load port exist
+
+At 200 steps of a 1.25 ns period, and with 16 to 22 ns of settling after each
+coarse change (design note "Period kick after a coarse code change"), the
+survey alone takes about four and a half minutes of processor time at typ. The local
+tables therefore hold five codes at 800 MHz and three at 960 and 640 MHz, so
+that the bench stays near eight minutes of processor time a corner.
 """
 
-import os
 import pathlib
 import re
 import resource
@@ -37,8 +50,7 @@ SETTLE       = 22e-9        # after the restart, the period's creep within 0.01 
 SKIP         = 1            # periods left out after a code change
 COUNT        = 1            # periods read in each slot
 GUESS_MARGIN = 1.1          # slot length over the expected periods
-CODE_OHMS    = 1000         # static code pins, about a kit buf_2 output
-FINE_SURVEY  = (0, 56, 63)  # every band: both ends and the band search's code
+CODE_OHMS    = 1000         # code pins, about a kit buf_2 output
 TARGETS      = ((800e6, 4), (960e6, 8), (640e6, 0))    # frequency and p, N = 20 first
 LOCAL_REACH  = (2, 1, 1)    # local codes either side of the lock code, by target
 RING_NODE    = dco_bench.RING_NODE
@@ -112,11 +124,12 @@ Vref      ref_clk_src 0  PULSE(0 {vdd} {ref_start:.4e} {edge:.3e} {edge:.3e} {re
 
 
 def ports(netlist, cell):
-    """Port names of a subcircuit in the netlist."""
-    match = re.search(rf"^\s*\.subckt\s+{cell}\s+([^\n]*)$", netlist, re.IGNORECASE | re.MULTILINE)
+    """Port names of a subcircuit in the netlist, continuation lines too."""
+    pattern = rf"^\s*\.subckt\s+{cell}\s+([^\n]*(?:\n\+[^\n]*)*)"
+    match = re.search(pattern, netlist, re.IGNORECASE | re.MULTILINE)
     if not match:
         raise spice.SpiceError(f"subcircuit {cell} missing from the netlist")
-    return [name for name in match.group(1).split() if "=" not in name]
+    return [name for name in match.group(1).replace("\n+", " ").split() if "=" not in name]
 
 
 def slot_plan(slots):

@@ -227,6 +227,9 @@ def test_wake_and_code_latency_fail_without_their_ports(monkeypatch, tmp_path):
 
 def test_ports_read_from_the_netlist():
     assert model.ports(NETLIST, "dco")[-4:] == ["ref_clk", "osc", "vdd", "vss"]
+    folded = ".subckt dither_gate osc frac0\n+ frac1 run\n+ dith vdd vss w=1\nXM1 a b c d n\n"
+    assert model.ports(folded, "dither_gate") == ["osc", "frac0", "frac1", "run", "dith", "vdd",
+                                                   "vss"]
     with pytest.raises(spice.SpiceError):
         model.ports(NETLIST, "divider")
 
