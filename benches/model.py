@@ -18,9 +18,10 @@ The runs, in order:
 
 At 200 steps of a 1.25 ns period, and with 16 to 22 ns of settling after each
 coarse change (design note "Period kick after a coarse code change"), the
-survey alone takes about four and a half minutes of processor time at typ. The local
-tables therefore hold five codes at 800 MHz and three at 960 and 640 MHz, so
-that the bench stays near eight minutes of processor time a corner.
+survey alone takes about four and a half minutes of processor time at typ.
+The local tables therefore hold five codes at 800 MHz and three at 960 and
+640 MHz, so that the bench stays near eight minutes of processor time a
+corner.
 """
 
 import pathlib
