@@ -8,6 +8,7 @@ import pytest
 from measure.model_files import (PARAMS, assemble_table, read_params, read_table, write_params,
                                  write_table)
 
+# The table cases are written by tests/cases/measure_model_tables.py.
 CASES = pathlib.Path(__file__).parent / "cases"
 PS = 1e-12
 
