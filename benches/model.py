@@ -700,24 +700,28 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
 
 
-def main():
-    wall = time.time()
-    corner = spice.corner()
-    folder = spice.run_dir()
-    failures = []
+def measure_blocks(corner, folder):
+    """Every measurement of the bench at the corner, printed as it comes.
 
+    Writes period_table.csv and model_params.txt into folder and returns a
+    dict of their paths, the table's rows, the parameters, the 800 MHz lock
+    code (coarse, integral code) and the parts that could not be measured."""
     print("# figures below from this bench's ngspice runs on the schematics, "
           f"step {STEP * 1e12:.2f} ps")
     rows, drift = survey(corner, folder)
     local_rows, found = local(corner, folder, rows)
     table_rows = model_files.assemble_table(rows, local_rows)
-    lock = (found["plan"][0]["coarse"], found["plan"][0]["estimate"])
+    plan = found["plan"][0]
+    lock = (plan["coarse"], plan["estimate"])
     print(f"survey_settle_drift_ps = {drift * 1e12:.3f}")
     print(f"local_settle_drift_ps = {found['drift'] * 1e12:.3f}")
     for segment in found["plan"]:
         n = 16 + segment["p"]
         print(f"lock_band_n{n} = {segment['coarse']}")
         print(f"lock_fine_n{n} = {segment['estimate']}")
+    icode = model_files.lock_code(table_rows, plan["coarse"], 1 / plan["frequency"],
+                                  found["dither_lsb"])
+    print(f"lock_icode_n20 = {icode}")
     print(f"fine_step_800_ps = {found['fine_step'] * 1e12:.3f}")
     print(f"dither_step_lsb = {found['dither_lsb']:.3f}")
     blocks = restart(corner, folder, *lock, found["lock_period"] * 1.03)
@@ -739,6 +743,7 @@ def main():
         "detector_aperture_ps": figures["aperture"] * 1e12,
         "receiver_delay_ps":    figures["receiver_delay"] * 1e12,
     }
+    failures = []
     for name, part, scale in (("bias_wake_ns", bias_wake, 1e9),
                               ("code_latency_cycles", code_latency, 1)):
         try:
@@ -747,21 +752,31 @@ def main():
         except Missing as exc:
             failures.append(str(exc))
 
-    table = folder / "period_table.csv"
+    table, params_path = folder / "period_table.csv", folder / "model_params.txt"
     model_files.write_table(table, table_rows)
     comments = [f"corner {corner['name']}", f"temp_c {corner['temp']:g}",
                 f"vdd_v {corner['vdd']:g}", "measured by benches/model.py on the schematics"]
-    missing = model_files.write_params(folder / "model_params.txt", params, comments)
-    print(f"model_wall_s = {time.time() - wall:.0f}")
-    print(f"model_cpu_s = {cpu_seconds():.0f}")
+    missing = model_files.write_params(params_path, params, comments)
     if missing:
         failures.append(f"model not run, parameters missing: {', '.join(missing)}")
-    if failures:
-        raise spice.SpiceError("; ".join(failures))
+    return {"table": table, "params": params_path, "rows": table_rows, "values": params,
+            "lock": (plan["coarse"], icode), "failures": failures}
 
-    print("# figures below from the real-number model (model/run_model.py)")
-    for name, value in run_model(table, folder / "model_params.txt", folder).items():
-        print(f"{name} = {value:g}")
+
+def main():
+    wall = time.time()
+    corner = spice.corner()
+    folder = spice.run_dir()
+    try:
+        measured = measure_blocks(corner, folder)
+        if measured["failures"]:
+            raise spice.SpiceError("; ".join(measured["failures"]))
+        print("# figures below from the real-number model (model/run_model.py)")
+        for name, value in run_model(measured["table"], measured["params"], folder).items():
+            print(f"{name} = {value:g}")
+    finally:
+        print(f"model_wall_s = {time.time() - wall:.0f}")
+        print(f"model_cpu_s = {cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

@@ -128,3 +128,32 @@ def read_params(path):
     if missing:
         raise ValueError(f"{path}: {missing} missing")
     return values
+
+
+# ----------------------------------------------------------------------------
+# Lock code
+# ----------------------------------------------------------------------------
+def lock_code(rows, coarse, period, dither_lsb):
+    """Integral code (fine * 16 + fraction) of the mean period nearest period.
+
+    With fraction q of 16 the dither cell adds dither_lsb local fine steps in
+    q of 16 cycles, so the mean period is T(f) + q / 16 * dither_lsb *
+    (T(f + 1) - T(f)). Only adjacent measured codes of the band count, and
+    the nearest mean must lie within a sixteenth of their step."""
+    if not dither_lsb > 0:
+        raise ValueError(f"dither step {dither_lsb} is not positive")
+    band = dict((int(f), p) for c, f, p in assemble_table(rows) if c == coarse)
+    best = None
+    for fine, low in band.items():
+        high = band.get(fine + 1)
+        if high is None:
+            continue
+        step = high - low
+        for fraction in range(16):
+            miss = abs(low + fraction / 16 * dither_lsb * step - period)
+            if best is None or miss < best[0]:
+                best = (miss, 16 * fine + fraction, step)
+    if best is None or best[0] > best[2] / 16:
+        raise ValueError(f"band {coarse}: no adjacent measured codes hold "
+                         f"{period * 1e12:.2f} ps")
+    return best[1]

@@ -5,8 +5,8 @@ import pathlib
 
 import pytest
 
-from measure.model_files import (PARAMS, assemble_table, read_params, read_table, write_params,
-                                 write_table)
+from measure.model_files import (PARAMS, assemble_table, lock_code, read_params, read_table,
+                                 write_params, write_table)
 
 # The table cases are written by tests/cases/measure_model_tables.py.
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -121,3 +121,32 @@ def test_model_runner_reads_written_files(tmp_path):
     values = {name: index + 0.25 for index, name in enumerate(PARAMS)}
     assert write_params(tmp_path / "model_params.txt", values, ["corner typ"]) == []
     assert run_model.read_params(tmp_path / "model_params.txt") == pytest.approx(values)
+
+
+# ----------------------------------------------------------------------------
+# Lock code
+# ----------------------------------------------------------------------------
+def local_band():
+    """Band 4 of the survey with fine 28 to 31 added, a step of 1.99 ps."""
+    return survey() + [(4, f, 1700e-12 / 1.28 * (1 + 0.0015 * f)) for f in range(28, 32)]
+
+
+STEP_4 = 1700e-12 / 1.28 * 0.0015
+T_29 = 1700e-12 / 1.28 * (1 + 0.0015 * 29)
+
+
+def test_lock_code_fraction_of_the_step():
+    # a quarter of the step above fine 29
+    assert lock_code(local_band(), 4, T_29 + 0.25 * STEP_4, 1.0) == 16 * 29 + 4
+    # a dither cell of half a step needs twice the fraction
+    assert lock_code(local_band(), 4, T_29 + 0.25 * STEP_4, 0.5) == 16 * 29 + 8
+    # just below fine 30 rounds up to it
+    assert lock_code(local_band(), 4, T_29 + 0.99 * STEP_4, 1.0) == 16 * 30
+
+
+def test_lock_code_outside_the_local_codes_fails():
+    # between fine 0 and 56, where no adjacent codes were measured
+    with pytest.raises(ValueError):
+        lock_code(local_band(), 4, T_29 - 10 * STEP_4, 1.0)
+    with pytest.raises(ValueError):
+        lock_code(local_band(), 4, T_29, 0.0)
