@@ -101,7 +101,8 @@ def test_records_read_and_count_checked():
     lines = [record(0, 0.0, 0)]
     for prior in (0, 1):
         lines += [record(prior, -1e-10, 0), record(prior, 1e-10, 1)]
-        lines += [record(prior, 0.5e-12 * (k - 6), int(k > 6)) for k in range(model.DETECTOR_SPLITS)]
+        lines += [record(prior, 0.5e-12 * (k - 6), int(k > 6))
+                  for k in range(model.DETECTOR_SPLITS)]
     records = model.read_records("\n".join(["noise"] + lines))
     assert len(records) == 1 + 2 * (2 + model.DETECTOR_SPLITS)
     assert records[1]["seen"] == pytest.approx(-1e-10)
@@ -283,4 +284,5 @@ def test_wake_deck_steps_pd_down_with_run_up(monkeypatch, tmp_path):
     deck, lines = deck_of(model.bias_wake, monkeypatch, tmp_path)
     assert lines["Vpd"].split("PWL(")[1].split()[:2] == ["0", "1.2"]
     assert lines["Vrun"].split("PWL(")[1].split()[:2] == ["0", "0"]
-    assert "v(xdco.vbn)" in deck and "v(xdco.vbp)" in deck
+    assert lines["XPn"].split()[2] == "xdco.vbn" and lines["XPp"].split()[2] == "xdco.vbp"
+    assert "i(vprobe_n) i(vprobe_p)" in deck

@@ -58,8 +58,10 @@ def test_table_case_reads():
     assert rows[0] == pytest.approx((0, 0, 1700 * PS))
 
 
-@pytest.mark.parametrize("name", ["measure_model_table_band_7_no_56.csv", "measure_model_table_garbled.csv",
-                                  "measure_model_table_no_header.csv", "measure_model_table_absent.csv"])
+@pytest.mark.parametrize("name", ["measure_model_table_band_7_no_56.csv",
+                                  "measure_model_table_garbled.csv",
+                                  "measure_model_table_no_header.csv",
+                                  "measure_model_table_absent.csv"])
 def test_table_bad_case_fails(name):
     with pytest.raises((ValueError, OSError)):
         read_table(CASES / name)
@@ -100,8 +102,10 @@ def test_params_case_reads():
     assert values["code_latency_cycles"] == 3
 
 
-@pytest.mark.parametrize("name", ["measure_model_params_missing.txt", "measure_model_params_garbled.txt",
-                                  "measure_model_params_repeated.txt", "measure_model_params_absent.txt"])
+@pytest.mark.parametrize("name", ["measure_model_params_missing.txt",
+                                  "measure_model_params_garbled.txt",
+                                  "measure_model_params_repeated.txt",
+                                  "measure_model_params_absent.txt"])
 def test_params_bad_case_fails(name):
     with pytest.raises((ValueError, OSError)):
         read_params(CASES / name)
