@@ -4,13 +4,13 @@
 
 .include dco_bias.sp
 
-.subckt dco c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run ref_clk osc vdd vss
+.subckt dco c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run pd ref_clk osc vdd vss
 
 * ----------------------------------------------------------------------------
 * Bias and coarse enables
 * ----------------------------------------------------------------------------
 
-Xbias     vbn        vbp        vdd        vss   dco_bias
+Xbias     vbn        vbp        pd         vdd        vss   dco_bias
 
 * Enable lines
 * One switch pair per coarse bit drives the enable gates of that bit in all
@@ -182,12 +182,13 @@ XMhdith   bankp_dith bank_dith  vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u
 * While run is low, hold is high, the switch is open and ring1 is held high.
 * Hold falls at a rise of ref_clk once run is high. The logic moves run just
 * after a fall of ref_clk, so the ring starts at the next rise; run must
-* never rise while ref_clk is high. While run is low, XMr1 overrides XMr2
-* with about 10 uA flowing in the high half of ref_clk.
+* never rise while ref_clk is high. XMr3 opens the pull-down while run is
+* low, where XMr1 and XMr2 drew about 10 uA in the high half of ref_clk.
 * XMkeep holds hold low between reference edges. Left floating, hold took
 * each fall of ref_clk through XMr2 into the gate of XMcut and the period.
 XMr1      hold       run        vdd        vdd   sg13_lv_pmos  w=1u      l=0.13u         $ set hold, beats XMr2
-XMr2      hold       ref_clk    vss        vss   sg13_lv_nmos  w=0.15u   l=0.5u          $ drop hold on ref_clk rise
+XMr2      hold       ref_clk    fall       vss   sg13_lv_nmos  w=0.15u   l=0.5u          $ drop hold on ref_clk rise
+XMr3      fall       run        vss        vss   sg13_lv_nmos  w=0.6u    l=0.13u         $ no fight with XMr1 in standby
 XMkeep    hold       go         vss        vss   sg13_lv_nmos  w=0.15u   l=1u            $ keeps hold low between edges
 XMgo1     go         hold       vdd        vdd   sg13_lv_pmos  w=4.8u    l=0.13u  ng=4   $ stiff, XMcut's gate rides on ring1
 XMgo2     go         hold       vss        vss   sg13_lv_nmos  w=2.4u    l=0.13u  ng=4   $ static drive of the switch

@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
-* dco_bias.sp    constant-gm bias for the DCO enable legs
+* dco_bias.sp    constant-gm bias for the DCO enable legs, with power-down
 * ----------------------------------------------------------------------------
 
-.subckt dco_bias vbn vbp vdd vss
+.subckt dco_bias vbn vbp pd vdd vss
 
 * Beta multiplier
 * The legs mirror a current near 1/(mu R^2), which falls at the fast corner
@@ -20,13 +20,32 @@ XM3       vbn        vbp        vdd        vdd   sg13_lv_pmos  w=128u    l=1u   
 XM4       vbp        vbp        vdd        vdd   sg13_lv_pmos  w=128u    l=1u     ng=64  $ diode, sets vbp
 
 * Start-up
-* A long, always-on device leaks about 0.6 uA into vbn, so the zero-current
-* state is never stable.
-XM5       vbn        vss        vdd        vdd   sg13_lv_pmos  w=0.6u    l=20u           $ under 0.1 % of the bias
+* A long device leaks about 0.6 uA into vbn while awake, so the zero-current
+* state is never stable. After pd falls, XM10 drives about 1 mA into vbn while
+* vbn sits below about 0.35 V, and XM2 then pulls vbp down. A kick on vbp
+* instead overshot the current twofold.
+XM5       vbn        pd         vdd        vdd   sg13_lv_pmos  w=0.6u    l=20u           $ under 0.1 % of the bias
+XM6       low        vbn        vdd        vdd   sg13_lv_pmos  w=0.3u    l=2u            $ weak, low threshold on vbn
+XM7       low        vbn        vss        vss   sg13_lv_nmos  w=1u      l=0.13u         $ wins once vbn is up
+XM8       kick       low        vdd        vdd   sg13_lv_pmos  w=0.6u    l=0.13u         $ nand of low and awake
+XM9       kick       awake      vdd        vdd   sg13_lv_pmos  w=0.6u    l=0.13u         $ kick off in standby
+XM10      vbn        kick       vdd        vdd   sg13_lv_pmos  w=4u      l=0.13u         $ drives vbn up, fast start
+XM11      kick       low        kick_stack vss   sg13_lv_nmos  w=0.6u    l=0.13u         $ nand of low and awake
+XM12      kick_stack awake      vss        vss   sg13_lv_nmos  w=0.6u    l=0.13u         $ nand of low and awake
+
+* Power-down
+* pd high grounds vbn and lifts vbp to vdd, which turns off the core and
+* every leg. No device then conducts from vdd to vss.
+XM13      awake      pd         vdd        vdd   sg13_lv_pmos  w=0.6u    l=0.13u         $ pd inverter
+XM14      awake      pd         vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ pd inverter
+XM15      vbn        pd         vss        vss   sg13_lv_nmos  w=1u      l=0.13u         $ grounds vbn in standby
+XM16      vbp        awake      vdd        vdd   sg13_lv_pmos  w=2u      l=0.13u         $ lifts vbp in standby
 
 * Wire loads
 Cw1       vbn        vss        10f             $ wire estimate
 Cw2       vbp        vss        10f             $ wire estimate
 Cw3       source     vss        1f              $ wire estimate
+Cw4       kick       vss        1f              $ wire estimate
+Cw5       low        vss        0.5f            $ wire estimate
 
 .ends dco_bias

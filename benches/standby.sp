@@ -1,0 +1,111 @@
+Fretick standby current and bias wake
+* ----------------------------------------------------------------------------
+* standby.sp    analog standby current and DCO bias wake time
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+* The six analog blocks share vana, whose current is the analog current. The
+* probes have their own source, so that they never count in it.
+vana      vdda      0         {vdd}
+vdig      vddd      0         {vdd}
+vsense    vdd_probe 0         {vdd}
+
+* ----------------------------------------------------------------------------
+* Reference through the pad, as in the loop deck
+* ----------------------------------------------------------------------------
+* 40 MHz with 200 ps edges (10 to 90 %), falling at 14.5 ns and every 25 ns.
+vref      ref_src   0         pulse(0 {vdd} 2n 250p 250p 12.25n 25n)
+Xsource   ref_src   ref_pad   0         rsil      w=2u     l=13.15u    $ 50 ohm
+Xpad      ref_pad   0                   cap_cmim  w=25.8u  l=25.8u     $ 1 pF
+
+* ----------------------------------------------------------------------------
+* Logic pins through kit buffers
+* ----------------------------------------------------------------------------
+* Codes of 800 MHz at typ (c = 5, f = 32), fraction 0, p = 4 (N = 20).
+Xc0       c0        vddd      vddd      0         sg13g2_buf_2
+Xc1       c1        0         vddd      0         sg13g2_buf_2
+Xc2       c2        vddd      vddd      0         sg13g2_buf_2
+Xc3       c3        0         vddd      0         sg13g2_buf_2
+Xf0       f0        0         vddd      0         sg13g2_buf_2
+Xf1       f1        0         vddd      0         sg13g2_buf_2
+Xf2       f2        0         vddd      0         sg13g2_buf_2
+Xf3       f3        0         vddd      0         sg13g2_buf_2
+Xf4       f4        0         vddd      0         sg13g2_buf_2
+Xf5       f5        vddd      vddd      0         sg13g2_buf_2
+Xfrac0    frac0     0         vddd      0         sg13g2_buf_2
+Xfrac1    frac1     0         vddd      0         sg13g2_buf_2
+Xfrac2    frac2     0         vddd      0         sg13g2_buf_2
+Xfrac3    frac3     0         vddd      0         sg13g2_buf_2
+Xp0       p0        0         vddd      0         sg13g2_buf_2
+Xp1       p1        0         vddd      0         sg13g2_buf_2
+Xp2       p2        vddd      vddd      0         sg13g2_buf_2
+Xp3       p3        0         vddd      0         sg13g2_buf_2
+
+* Standby, then wake at the fall of 164.5 ns
+* run stays low, so that the ring's restart kick stays out of the bias
+* settling that is measured. Wake raises run at the same fall, and the ring
+* starts at the next rise, 12.5 ns later.
+vpd       pd_src    0         pwl(0 {vdd} 164.6n {vdd} 164.65n 0)
+Xpd_buf   pd        pd_src    vddd      0         sg13g2_buf_2
+Xrun      run       0         vddd      0         sg13g2_buf_2
+
+* ----------------------------------------------------------------------------
+* Analog blocks, as in the loop deck
+* ----------------------------------------------------------------------------
+Xrx       ref_pad   ref_clk   vdda      0         ref_rx
+Xbbpd     ref_clk   div_clk   late      vdda      0         bbpd
+Xdco      c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run pd ref_clk osc vdda 0 dco
+Xdith     osc frac0 frac1 frac2 frac3 run dith vdda 0 dither_gate
+Xdiv      osc p0 p1 p2 p3 run div_clk vdda 0 divider
+Xbuf      osc       clk_out   vdda      0         clk_buf
+Cphy      clk_out   0         200f
+
+* ----------------------------------------------------------------------------
+* Leg current probes
+* ----------------------------------------------------------------------------
+* One coarse unit of each enable, on the bias lines of the DCO. They read the
+* current that a leg would carry, held in saturation at vdd/2.
+XPn       probe_n   xdco.vbn  0         0         sg13_lv_nmos  w=3u  l=0.26u   $ n enable unit
+XPp       probe_p   xdco.vbp  vdd_probe vdd_probe sg13_lv_pmos  w=6u  l=0.26u   $ p enable unit
+vprobe_n  mid_probe probe_n   0
+vprobe_p  probe_p   mid_probe 0
+vmid      mid_probe 0         {vdd/2}
+
+* ----------------------------------------------------------------------------
+* Measurement
+* ----------------------------------------------------------------------------
+* Standby current is the mean over four reference cycles. The wake time runs
+* from the fall of pd at the DCO to the last sample at which either probe
+* lies more than 1 % from its settled value, the mean of the last 20 ns.
+* A step of 20 ps stopped at a reference edge with a time step too small.
+.control
+option method=trap
+tran 50p 300n 0 50p
+let mid = 0.5 * v(vdda)[0]
+meas tran standby_a avg i(vana) from=50n to=150n
+meas tran pd_fall when v(pd)=$&mid fall=1
+meas tran final_n avg i(vprobe_n) from=280n to=300n
+meas tran final_p avg i(vprobe_p) from=280n to=300n
+let standby_current_ua = -1e6 * standby_a
+let settled_n_ua = 1e6 * final_n
+let settled_p_ua = 1e6 * final_p
+if settled_n_ua < 1
+  echo "Error: the n probe carries $&settled_n_ua uA after wake"
+end
+if settled_p_ua < 1
+  echo "Error: the p probe carries $&settled_p_ua uA after wake"
+end
+let off_n = abs(i(vprobe_n) / final_n - 1) gt 0.01
+let off_p = abs(i(vprobe_p) / final_p - 1) gt 0.01
+let awake = time gt pd_fall
+let late = (off_n + off_p gt 0) * awake * time
+let bias_wake_ns = 1e9 * (vecmax(late) - pd_fall)
+echo "standby_current_ua = $&standby_current_ua"
+echo "bias_wake_ns = $&bias_wake_ns"
+echo "settled_n_ua = $&settled_n_ua"
+echo "settled_p_ua = $&settled_p_ua"
+.endc
+
+.end
