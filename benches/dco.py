@@ -34,6 +34,7 @@ TOP_GUESS    = 1.0e-9       # slow end of band 15 at 1.2 V
 STEP_ROOM    = 1.12         # next band's slow end over this band's
 DIVIDE_P     = (0, 0, 1, 0) # p[3:0] = 4, N = 20
 PLOT_CODES   = (0, 16, 32, 48, 63)
+PUSH_STEP    = 0.01         # supply step of the pushing run, 10 mV
 CODE_SOURCE_OHMS = 1000     # static pins, about a kit buf_2 output
 
 # Periods are read on the ring, ahead of the output stage, whose delay moves
@@ -80,7 +81,7 @@ Vref      ref_clk_src 0  PULSE(0 {vdd} {ref_start:.4e} {edge:.3e} {edge:.3e} {re
 {buffers}
 
 * ---- device under test and its next stages ----------------------------------
-Xdco      c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run ref_clk osc vdd_dco 0 dco
+Xdco      c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run pd ref_clk osc vdd_dco 0 dco
 {next_stages}
 
 .control
@@ -139,6 +140,7 @@ def build_deck(corner, name, coarse, slots, guess, first_skip):
     static = {f"c{b}": (coarse >> b) & 1 for b in range(4)}
     static.update({f"p{b}": DIVIDE_P[b] for b in range(4)})
     static.update({f"frac{b}": 0 for b in range(4)})
+    static["pd"] = 0
     static_lines = []
     for pin, bit in static.items():
         static_lines += [f"V{pin:<8} {pin}_src {'0':<4} {bit * vdd:.4g}",
@@ -299,6 +301,14 @@ def lock_code(corner, folder, period):
 
 
 # ---- figures ----------------------------------------------------------------
+def pushing_hz_per_10mv(period, raised, step):
+    """Frequency change for 10 mV of supply, from the period at the corner's
+    supply and the period with the supply higher by step volts."""
+    if step <= 0 or period <= 0 or raised <= 0:
+        raise ValueError(f"pushing needs positive periods and step, not {period}, {raised}, {step}")
+    return (1 / raised - 1 / period) * 0.01 / step
+
+
 def plot(path, rows, corner):
     import matplotlib
     matplotlib.use("Agg")
@@ -348,6 +358,12 @@ def main():
                                           [(nearest, 0), (nearest, 1)], band[nearest],
                                           SWEEP_SKIP)
     below, above = max(nearest - 1, 0), min(nearest + 1, 63)
+
+    # supply pushing: the same code and restart, every supply 10 mV higher
+    pushed = dict(corner, vdd=corner["vdd"] + PUSH_STEP)
+    (raised,), _ = simulate(pushed, folder, "pushing", coarse, [(nearest, 0)], band[nearest],
+                            SWEEP_SKIP)
+    pushing = pushing_hz_per_10mv(plain["period"], raised["period"], PUSH_STEP)
     local_lsb = (band[above] - band[below]) / (above - below)
 
     np.savetxt(folder / "period_table.csv",
@@ -356,6 +372,9 @@ def main():
     if plotting:
         plot(plotting, rows, corner)
 
+    print(f"note: {spice.header_lines().splitlines()[0].lstrip('* ')}")
+    print(f"corner_vdd_v = {corner['vdd']:.3f}")
+    print(f"corner_temp_c = {corner['temp']:.1f}")
     print(f"coarse_800 = {coarse}")
     print(f"fine_800 = {nearest}")
     print(f"fmin_mhz = {table.fmin_hz(rows) * 1e-6:.2f}")
@@ -367,6 +386,7 @@ def main():
     print(f"dither_step_lsb = {(dithered['period'] - plain['period']) / local_lsb:.3f}")
     print(f"restart_latency_ps = {latency * 1e12:.1f}")
     print(f"power_mw = {plain['power'] * 1e3:.3f}")
+    print(f"pushing_mhz_per_10mv = {pushing * 1e-6:.2f}")
 
 
 if __name__ == "__main__":
