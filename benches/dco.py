@@ -263,6 +263,17 @@ def band_ends(corner, folder, codes=range(15, -1, -1), extra=None):
     return measured
 
 
+def holds(rows, frequency):
+    """True when some band spans the frequency."""
+    return any(low <= frequency <= high for low, high in table.band_edges(rows).values())
+
+
+def write_table(folder, rows):
+    np.savetxt(pathlib.Path(folder) / "period_table.csv",
+               [(c, f, p * 1e12) for c, f, p in sorted(rows)],
+               fmt=["%d", "%d", "%.4f"], delimiter=",", header="c,f,period_ps", comments="")
+
+
 def target_band(rows, period):
     """Band whose middle frequency lies nearest 1 / period."""
     edges_hz = table.band_edges(rows)
@@ -344,6 +355,20 @@ def main():
     measured = band_ends(corner, folder, extra=extra)
     rows = [(c, f, r["period"]) for (c, f), r in measured.items()]
 
+    # range figures first, so that a corner without 800 MHz still has them
+    print(f"note: {spice.header_lines().splitlines()[0].lstrip('* ')}")
+    print(f"corner_vdd_v = {corner['vdd']:.3f}")
+    print(f"corner_temp_c = {corner['temp']:.1f}")
+    print(f"fmin_mhz = {table.fmin_hz(rows) * 1e-6:.2f}")
+    print(f"fmax_mhz = {table.fmax_hz(rows) * 1e-6:.2f}")
+    print(f"overlap_min_pct = {table.overlap_min_pct(rows):.2f}")
+    print(f"f_fixed_mhz = {1e-6 / measured[FIXED_CODE]['period']:.2f}")
+    if not holds(rows, F_TARGET):
+        write_table(folder, rows)
+        print(f"note: {F_TARGET * 1e-6:.0f} MHz lies in no band, so no figure at that "
+              f"frequency is printed")
+        return
+
     # every fine code of the band holding 800 MHz in one run
     coarse = target_band(rows, 1 / F_TARGET)
     slots, _ = simulate(corner, folder, "fine", coarse, [(f, 0) for f in range(64)],
@@ -366,21 +391,12 @@ def main():
     pushing = pushing_hz_per_10mv(plain["period"], raised["period"], PUSH_STEP)
     local_lsb = (band[above] - band[below]) / (above - below)
 
-    np.savetxt(folder / "period_table.csv",
-               [(c, f, p * 1e12) for c, f, p in sorted(rows)],
-               fmt=["%d", "%d", "%.4f"], delimiter=",", header="c,f,period_ps", comments="")
+    write_table(folder, rows)
     if plotting:
         plot(plotting, rows, corner)
 
-    print(f"note: {spice.header_lines().splitlines()[0].lstrip('* ')}")
-    print(f"corner_vdd_v = {corner['vdd']:.3f}")
-    print(f"corner_temp_c = {corner['temp']:.1f}")
     print(f"coarse_800 = {coarse}")
     print(f"fine_800 = {nearest}")
-    print(f"fmin_mhz = {table.fmin_hz(rows) * 1e-6:.2f}")
-    print(f"fmax_mhz = {table.fmax_hz(rows) * 1e-6:.2f}")
-    print(f"overlap_min_pct = {table.overlap_min_pct(rows):.2f}")
-    print(f"f_fixed_mhz = {1e-6 / measured[FIXED_CODE]['period']:.2f}")
     print(f"fine_step_ps = {table.fine_step_s(rows, F_TARGET) * 1e12:.3f}")
     print(f"fine_dnl_lsb = {table.fine_dnl_lsb(rows, coarse):.3f}")
     print(f"dither_step_lsb = {(dithered['period'] - plain['period']) / local_lsb:.3f}")

@@ -27,3 +27,24 @@ def test_pushing_sign():
 def test_pushing_refuses_bad_input(args):
     with pytest.raises(ValueError):
         dco.pushing_hz_per_10mv(*args)
+
+
+# ---- 800 MHz held by a band -------------------------------------------------
+def band_rows(top_mhz):
+    """Sixteen bands, each 8 % wide, the fastest ending at top_mhz."""
+    rows = []
+    for coarse in range(16):
+        high = top_mhz * 1e6 / 1.05 ** (15 - coarse)
+        rows += [(coarse, 0, 1 / high), (coarse, 63, 1.08 / high)]
+    return rows
+
+
+def test_holds_inside_and_outside():
+    assert dco.holds(band_rows(1240), 800e6)
+    # a slow and cold ring whose top band ends at 709 MHz holds no 800 MHz
+    assert not dco.holds(band_rows(709), 800e6)
+
+
+def test_holds_needs_every_band():
+    with pytest.raises(ValueError):
+        dco.holds(band_rows(1240)[2:], 800e6)
