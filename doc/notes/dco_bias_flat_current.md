@@ -54,8 +54,30 @@ no worse than that of one rppd resistor (ss over ff 0.82), and then with margins
 ## 3. Still open
 
 The bias keeps its constant-gm core, so the sign-off corners keep their range, and the crossing
-rows stay unmet. The figures of the DCO bench at the crossings are in the sign-off configuration's
-rows range_high_slow_cold, band_overlap_slow_cold and range_low_fast_hot and in the pending list.
+rows stay unmet. It gained pd and a start-up (note "Leg bias that woke too slowly from
+power-down"), which leave the running bias as it was (leg current within 0.02 % in
+benches/blocks/dco_bias_tb.sp at ff). The DCO bench (benches/dco.py, schematic, one
+`signoff sim` run at each condition on 2026-12-22, started at the times given) gives the figures
+below.
+
+| Figure | typ | slow | fast | ss, 1.14 V, −40 °C | ff, 1.14 V, 105 °C |
+|---|---|---|---|---|---|
+| Run started (UTC) | 05:53 | 06:36 | 06:43 | 06:21 | 06:21 |
+| fmin_mhz (≤ 640) | 601.45 | 496.31 | FAST_FMIN | 339.28 | 662.52 |
+| fmax_mhz (≥ 960) | 1240.7 | 1018.6 | FAST_FMAX | 712.98 | 1377.8 |
+| overlap_min_pct (≥ 20) | 32.55 | 27.98 | FAST_OVL | 13.15 | 33.37 |
+| f_fixed_mhz, c = 8, f = 32 | 949.07 | 781.42 | FAST_FIX | 538.44 | 1052.8 |
+| fine_step_ps (1.5 to 1.9) | 1.740 | 1.645 | FAST_STEP | no 800 MHz band | 1.820 |
+| fine_dnl_lsb (≤ 0.3) | 0.119 | 0.109 | FAST_DNL | | 0.097 |
+| dither_step_lsb (0.9 to 1.1) | 1.028 | 1.026 | FAST_DITH | | 0.977 |
+| restart_latency_ps | 901.2 | 1150.1 | FAST_LAT | | 897.2 |
+| power_mw, ring and bias (≤ 4 at typ) | 2.210 | 2.198 | FAST_PWR | | 2.879 |
+| pushing_mhz_per_10mv | 7.57 | 10.71 | FAST_PUSH | | 8.42 |
+
+The restart latency is 25 to 36 ps longer than in the sign-off run of 2026-12-22 02:05, because
+XMr3 now sits below XMr2. The supply pushing is 7.6 MHz for 10 mV at typ, about 1.2 ps of period
+per millivolt at 800 MHz.
+
 Two ways remain. The ring can be starved harder at a higher current density, since at 0.10 mA the
 fixed-current spread was 1.18, which needs wider inputs and a new fine bank. Or the reference can
 fall with the supply by about 1.6 times from 1.14 to 1.26 V, which also cancels most of the ring's
