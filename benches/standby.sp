@@ -23,7 +23,7 @@ Xpad      ref_pad   0                   cap_cmim  w=25.8u  l=25.8u     $ 1 pF
 * ----------------------------------------------------------------------------
 * Logic pins through kit buffers
 * ----------------------------------------------------------------------------
-* Codes of 800 MHz at typ (c = 5, f = 32), fraction 0, p = 4 (N = 20).
+* Codes of about 830 MHz at typ (c = 5, f = 32), fraction 0, p = 4 (N = 20).
 Xc0       c0        vddd      vddd      0         sg13g2_buf_2
 Xc1       c1        0         vddd      0         sg13g2_buf_2
 Xc2       c2        vddd      vddd      0         sg13g2_buf_2

@@ -49,4 +49,7 @@ picofarads move the leg current by 1 % within a few microseconds.
 
 The wake needs a core several times faster, with devices at the legs' length and a smaller gate
 area on the lines, which the flat-current bias of the note "Flat leg current that widened the
-ring's corner spread" needs as well. The row bias_wake stays on the pending list.
+ring's corner spread" needs as well. A scratch core with every device at half the length and
+half the width woke in 11.9 ns at typ and 12.3 ns at slow, but its leg current rose by 43 % at
+typ (70.9 against 49.6 µA in a probe unit), which would move the ring's range at every corner.
+The row bias_wake stays on the pending list.
