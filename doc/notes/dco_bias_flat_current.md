@@ -58,23 +58,25 @@ rows stay unmet. It gained pd and a start-up (note "Leg bias that woke too slowl
 power-down"), which leave the running bias as it was (leg current within 0.02 % in
 benches/blocks/dco_bias_tb.sp at ff). The DCO bench (benches/dco.py, schematic, one
 `signoff sim` run at each condition on 2026-12-22, started at the times given) gives the figures
-below.
+below. The crossings ran as `--corner slow --at temp=-40 --at vdd=1.14` and
+`--corner fast --at temp=105 --at vdd=1.14`. Slow and fast ran on a copy of the configuration
+without the crossing rows, whose `at` settings would otherwise have repeated the crossings.
 
 | Figure | typ | slow | fast | ss, 1.14 V, −40 °C | ff, 1.14 V, 105 °C |
 |---|---|---|---|---|---|
 | Run started (UTC) | 05:53 | 06:36 | 06:43 | 06:21 | 06:21 |
-| fmin_mhz (≤ 640) | 601.45 | 496.31 | FAST_FMIN | 339.28 | 662.52 |
-| fmax_mhz (≥ 960) | 1240.7 | 1018.6 | FAST_FMAX | 712.98 | 1377.8 |
-| overlap_min_pct (≥ 20) | 32.55 | 27.98 | FAST_OVL | 13.15 | 33.37 |
-| f_fixed_mhz, c = 8, f = 32 | 949.07 | 781.42 | FAST_FIX | 538.44 | 1052.8 |
-| fine_step_ps (1.5 to 1.9) | 1.740 | 1.645 | FAST_STEP | no 800 MHz band | 1.820 |
-| fine_dnl_lsb (≤ 0.3) | 0.119 | 0.109 | FAST_DNL | | 0.097 |
-| dither_step_lsb (0.9 to 1.1) | 1.028 | 1.026 | FAST_DITH | | 0.977 |
-| restart_latency_ps | 901.2 | 1150.1 | FAST_LAT | | 897.2 |
-| power_mw, ring and bias (≤ 4 at typ) | 2.210 | 2.198 | FAST_PWR | | 2.879 |
-| pushing_mhz_per_10mv | 7.57 | 10.71 | FAST_PUSH | | 8.42 |
+| fmin_mhz (≤ 640) | 601.45 | 496.31 | 592.18 | 339.28 | 662.52 |
+| fmax_mhz (≥ 960) | 1240.7 | 1018.6 | 1268.7 | 712.98 | 1377.8 |
+| overlap_min_pct (≥ 20) | 32.55 | 27.98 | 28.22 | 13.15 | 33.37 |
+| f_fixed_mhz, c = 8, f = 32 | 949.07 | 781.42 | 952.40 | 538.44 | 1052.8 |
+| fine_step_ps (1.5 to 1.9) | 1.740 | 1.645 | 1.795 | no band holds 800 MHz | 1.820 |
+| fine_dnl_lsb (≤ 0.3) | 0.119 | 0.109 | 0.146 | | 0.097 |
+| dither_step_lsb (0.9 to 1.1) | 1.028 | 1.026 | 1.016 | | 0.977 |
+| restart_latency_ps | 901.2 | 1150.1 | 735.6 | | 897.2 |
+| power_mw, ring and bias (≤ 4 at typ) | 2.210 | 2.198 | 2.350 | | 2.879 |
+| pushing_mhz_per_10mv | 7.57 | 10.71 | 4.13 | | 8.42 |
 
-The restart latency is 25 to 36 ps longer than in the sign-off run of 2026-12-22 02:05, because
+The restart latency is 19 to 36 ps longer than in the sign-off run of 2026-12-22 02:05, because
 XMr3 now sits below XMr2. The supply pushing is 7.6 MHz for 10 mV at typ, about 1.2 ps of period
 per millivolt at 800 MHz.
 
