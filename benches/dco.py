@@ -34,6 +34,7 @@ TOP_GUESS    = 1.0e-9       # slow end of band 15 at 1.2 V
 STEP_ROOM    = 1.12         # next band's slow end over this band's
 DIVIDE_P     = (0, 0, 1, 0) # p[3:0] = 4, N = 20
 PLOT_CODES   = (0, 16, 32, 48, 63)
+PUSH_STEP    = 0.01         # supply step of the pushing run, 10 mV
 CODE_SOURCE_OHMS = 1000     # static pins, about a kit buf_2 output
 
 # Periods are read on the ring, ahead of the output stage, whose delay moves
@@ -80,7 +81,7 @@ Vref      ref_clk_src 0  PULSE(0 {vdd} {ref_start:.4e} {edge:.3e} {edge:.3e} {re
 {buffers}
 
 * ---- device under test and its next stages ----------------------------------
-Xdco      c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run ref_clk osc vdd_dco 0 dco
+Xdco      c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run pd ref_clk osc vdd_dco 0 dco
 {next_stages}
 
 .control
@@ -139,6 +140,7 @@ def build_deck(corner, name, coarse, slots, guess, first_skip):
     static = {f"c{b}": (coarse >> b) & 1 for b in range(4)}
     static.update({f"p{b}": DIVIDE_P[b] for b in range(4)})
     static.update({f"frac{b}": 0 for b in range(4)})
+    static["pd"] = 0
     static_lines = []
     for pin, bit in static.items():
         static_lines += [f"V{pin:<8} {pin}_src {'0':<4} {bit * vdd:.4g}",
@@ -261,6 +263,17 @@ def band_ends(corner, folder, codes=range(15, -1, -1), extra=None):
     return measured
 
 
+def holds(rows, frequency):
+    """True when some band spans the frequency."""
+    return any(low <= frequency <= high for low, high in table.band_edges(rows).values())
+
+
+def write_table(folder, rows):
+    np.savetxt(pathlib.Path(folder) / "period_table.csv",
+               [(c, f, p * 1e12) for c, f, p in sorted(rows)],
+               fmt=["%d", "%d", "%.4f"], delimiter=",", header="c,f,period_ps", comments="")
+
+
 def target_band(rows, period):
     """Band whose middle frequency lies nearest 1 / period."""
     edges_hz = table.band_edges(rows)
@@ -299,6 +312,14 @@ def lock_code(corner, folder, period):
 
 
 # ---- figures ----------------------------------------------------------------
+def pushing_hz_per_10mv(period, raised, step):
+    """Frequency change for 10 mV of supply, from the period at the corner's
+    supply and the period with the supply higher by step volts."""
+    if step <= 0 or period <= 0 or raised <= 0:
+        raise ValueError(f"pushing needs positive periods and step, not {period}, {raised}, {step}")
+    return (1 / raised - 1 / period) * 0.01 / step
+
+
 def plot(path, rows, corner):
     import matplotlib
     matplotlib.use("Agg")
@@ -334,6 +355,20 @@ def main():
     measured = band_ends(corner, folder, extra=extra)
     rows = [(c, f, r["period"]) for (c, f), r in measured.items()]
 
+    # range figures first, so that a corner without 800 MHz still has them
+    print(f"note: {spice.header_lines().splitlines()[0].lstrip('* ')}")
+    print(f"corner_vdd_v = {corner['vdd']:.3f}")
+    print(f"corner_temp_c = {corner['temp']:.1f}")
+    print(f"fmin_mhz = {table.fmin_hz(rows) * 1e-6:.2f}")
+    print(f"fmax_mhz = {table.fmax_hz(rows) * 1e-6:.2f}")
+    print(f"overlap_min_pct = {table.overlap_min_pct(rows):.2f}")
+    print(f"f_fixed_mhz = {1e-6 / measured[FIXED_CODE]['period']:.2f}")
+    if not holds(rows, F_TARGET):
+        write_table(folder, rows)
+        print(f"note: {F_TARGET * 1e-6:.0f} MHz lies in no band, so no figure at that "
+              f"frequency is printed")
+        return
+
     # every fine code of the band holding 800 MHz in one run
     coarse = target_band(rows, 1 / F_TARGET)
     slots, _ = simulate(corner, folder, "fine", coarse, [(f, 0) for f in range(64)],
@@ -348,25 +383,26 @@ def main():
                                           [(nearest, 0), (nearest, 1)], band[nearest],
                                           SWEEP_SKIP)
     below, above = max(nearest - 1, 0), min(nearest + 1, 63)
+
+    # supply pushing: the same code and restart, every supply 10 mV higher
+    pushed = dict(corner, vdd=corner["vdd"] + PUSH_STEP)
+    (raised,), _ = simulate(pushed, folder, "pushing", coarse, [(nearest, 0)], band[nearest],
+                            SWEEP_SKIP)
+    pushing = pushing_hz_per_10mv(plain["period"], raised["period"], PUSH_STEP)
     local_lsb = (band[above] - band[below]) / (above - below)
 
-    np.savetxt(folder / "period_table.csv",
-               [(c, f, p * 1e12) for c, f, p in sorted(rows)],
-               fmt=["%d", "%d", "%.4f"], delimiter=",", header="c,f,period_ps", comments="")
+    write_table(folder, rows)
     if plotting:
         plot(plotting, rows, corner)
 
     print(f"coarse_800 = {coarse}")
     print(f"fine_800 = {nearest}")
-    print(f"fmin_mhz = {table.fmin_hz(rows) * 1e-6:.2f}")
-    print(f"fmax_mhz = {table.fmax_hz(rows) * 1e-6:.2f}")
-    print(f"overlap_min_pct = {table.overlap_min_pct(rows):.2f}")
-    print(f"f_fixed_mhz = {1e-6 / measured[FIXED_CODE]['period']:.2f}")
     print(f"fine_step_ps = {table.fine_step_s(rows, F_TARGET) * 1e12:.3f}")
     print(f"fine_dnl_lsb = {table.fine_dnl_lsb(rows, coarse):.3f}")
     print(f"dither_step_lsb = {(dithered['period'] - plain['period']) / local_lsb:.3f}")
     print(f"restart_latency_ps = {latency * 1e12:.1f}")
     print(f"power_mw = {plain['power'] * 1e3:.3f}")
+    print(f"pushing_mhz_per_10mv = {pushing * 1e-6:.2f}")
 
 
 if __name__ == "__main__":
