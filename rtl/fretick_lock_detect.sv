@@ -18,6 +18,7 @@ module fretick_lock_detect (
     input  logic [3:0] loss_run,
     input  logic [3:0] narrow_loss_run,
     output logic       lock,
+    output logic       lock_next,
     output logic       confirmed,
     output logic       loss
 );
@@ -74,6 +75,17 @@ module fretick_lock_detect (
     assign run_limit = narrow ? narrow_loss_run : loss_run;
     assign at_limit  = (integral == 10'd0) || (integral == 10'd1023);
     assign lost      = lock && !mask && ((run_next >= run_limit) || at_limit);
+
+    // Value of the flag after this fall, for a lock output that drops at once
+    always_comb
+        if (clear)
+            lock_next = 1'b0;
+        else if (!active)
+            lock_next = lock;
+        else if (lost)
+            lock_next = 1'b0;
+        else
+            lock_next = lock || (block_end && lock_found);
 
     // ------------------------------------------------------------------------
     // State

@@ -68,6 +68,7 @@ module fretick_logic (
     logic              range_error;
     logic [3:0]        state;
     logic              lock_found;
+    logic              lock_next;
     logic              lock_confirmed;
     logic              loss;
 
@@ -194,6 +195,7 @@ module fretick_logic (
         .active              (active),
         .relock_gear         (gear == GEAR_RELOCK),
         .lock_found          (lock_found),
+        .lock_next           (lock_next),
         .loss                (loss),
         .auto_recal          (auto_recal),
         .run                 (run),
@@ -284,6 +286,7 @@ module fretick_logic (
         .loss_run            (loss_run),
         .narrow_loss_run     (narrow_loss_run),
         .lock                (lock_found),
+        .lock_next           (lock_next),
         .confirmed           (lock_confirmed),
         .loss                (loss)
     );

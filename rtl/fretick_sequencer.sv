@@ -21,6 +21,7 @@ module fretick_sequencer (
     input  logic       active,
     input  logic       relock_gear,
     input  logic       lock_found,
+    input  logic       lock_next,
     input  logic       loss,
     input  logic       auto_recal,
     output logic       run,
@@ -435,7 +436,19 @@ module fretick_sequencer (
     // ------------------------------------------------------------------------
     // Lock flag
     // ------------------------------------------------------------------------
-    // Low from a restart until the trim and the relock gear have ended
-    assign lock = lock_found && (state == STATE_CLOSED) && !trim_pending && !relock_gate;
+    // Low from a restart until the trim and the relock gear have ended. It is
+    // taken from a flop, so that the PHY never sees a glitch on it, and it
+    // falls at the very fall that opens the loop or loses lock.
+    logic leaving;
+
+    assign leaving = event_off || event_search || event_standby || event_freeze
+                     || (event_manual && !write_close);
+
+    always_ff @(negedge ref_clk or negedge rst_n)
+        if (!rst_n)
+            lock <= 1'b0;
+        else
+            lock <= lock_next && (state == STATE_CLOSED) && !leaving && !trim_pending
+                    && !relock_gate && !clear_lock;
 
 endmodule
