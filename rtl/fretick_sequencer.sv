@@ -244,7 +244,8 @@ module fretick_sequencer (
                 offset <= trim_value;
             if (preset)
                 coarse <= preset_coarse;
-            if (lock_found)
+            // The flag is cleared one fall after a return from freeze
+            if (lock_found && !clear_lock)
                 mask_loss <= 1'b0;
             if (active && !relock_gear)
                 relock_gate <= 1'b0;
@@ -304,7 +305,7 @@ module fretick_sequencer (
                 pd        <= 1'b0;
                 state     <= resume;
                 offset_on <= 1'b0;
-                run   <= (resume != STATE_OFF);
+                run       <= (resume != STATE_OFF);
                 if (resume == STATE_CLOSED) begin
                     closed      <= 1'b1;
                     relock      <= 1'b1;

@@ -712,3 +712,17 @@ def test_loss_on_integral_at_limit(loop_vvp):
     assert first(rows, lambda r: r["integral"] == 0)["fall"] == 73
     assert first(rows, lambda r: r["status"] & STATUS_LOST)["fall"] == 75
     assert first(rows, lambda r: r["lock"] == 0, after=64)["fall"] == 74
+
+
+@needs_icarus
+@pytest.mark.parametrize("script, lost", [("rtl_script_closed.txt", True),
+                                          ("rtl_script_closed_freeze.txt", False)])
+def test_no_loss_after_freeze_until_lock(loop_vvp, script, lost):
+    # fourteen lates from decision 120: the narrow gear loses lock after twelve,
+    # while a return from freeze at fall 110 has cleared lock, and no loss can
+    # fire until lock is found again
+    rows = run_loop(loop_vvp, script, 200, pattern="LE" * 60 + "L" * 14 + "LE" * 40)
+    after = [r for r in rows if 124 <= r["fall"] < 160]
+    assert any(r["status"] & STATUS_LOST for r in after) == lost
+    if not lost:
+        assert all(r["gear"] in (1, 2) for r in after if r["fall"] >= 125)
