@@ -74,7 +74,7 @@ The table gives each field's meaning and the values that are accepted.
 | CONTROL | mode | 0, 1, 2 | 0 run, 1 freeze, 2 standby (section 9) |
 | DIVIDER | N | 16 to 24 | divide ratio, sent to the divider as p = N − 16 |
 | CODES | coarse | 0 to 15 | coarse band code |
-| CODES | integral | 0 to 1023 | preset of the integral I; a read returns I |
+| CODES | integral | 0 to 1023 | preset of the integral I, and a read returns I |
 | all gears | Kp | 0 to 63 | proportional kick in fraction LSB |
 | all gears | Ki | 1 to 3 | integral step in fraction LSB |
 | LEAVE | run | 0 to 15 | run length that ends acquisition at its sign change, 0 turns the rule off |
@@ -86,7 +86,7 @@ The table gives each field's meaning and the values that are accepted.
 | LOCK | span | 0 to 15 | largest movement of I in LSB over the block for lock |
 | LOCK | loss run | 2 to 15 | equal decisions in a row that lose lock |
 | LOCK | narrow loss run | 2 to 15 | the same in the narrow gear |
-| TRIM | offset | −128 to 127 | restart offset in integral LSB; the trim writes it, and a write presets it |
+| TRIM | offset | −128 to 127 | restart offset in integral LSB, written by the trim or preset by a write |
 | STATUS | gear | read only | 0 acquisition, 1 intermediate, 2 tracking, 3 narrow, 4 relock |
 | STATUS | err_cfg, err_range, lost | write 1 to clear | set by a refused write, by a search out of range and by a loss of lock |
 | STATUS | active | read only | the decisions act on the codes in this window |

@@ -33,9 +33,10 @@ the start error, and --ndiv and --parities restrict the sweep.
 ## 2. Result with the reset values
 
 The reset values are acquisition Kp 25 and Ki 2, left at the sign change that closes a run of 8
-equal decisions or on 3 sign changes in 8 decisions; the intermediate gear Kp 8 and Ki 2 for at
-least 8 windows, ended at the second decision of a run; tracking Kp 3, Ki 1 and M = 1; and the
-narrow gear Kp 1, Ki 1 and M = 2, entered in mid swing once a block of 16 windows has found lock.
+equal decisions or on 3 sign changes in 8 decisions. The intermediate gear runs at Kp 8 and Ki 2
+for at least 8 windows and ends at the second decision of a run. Tracking runs at Kp 3, Ki 1 and
+M = 1, and the narrow gear at Kp 1, Ki 1 and M = 2, entered in mid swing once a block of 16 windows
+has found lock.
 The first table gives the worst case of each pairing (run of 2026-12-22 05:40).
 
 | Codes, edge | Worst lock (cycle) | First worst at Δ, fraction | Mean lock (cycle) | Worst period step (ps) | Step range (ps) | Locked 4-cycle mean (ps) |
@@ -101,8 +102,8 @@ Each row below changes one register from its reset value, with the sweep of sect
 
 The rows were run one after another from 2026-12-22 05:43 to 05:58. The plain schedule, which leaves
 acquisition at the first sign change, has no lock within 56 cycles in the pairings where the start
-phase and the frequency error point the same way (design note on the first crossing); its locked
-mean covers only the runs that locked. The result is flat in the run length, and it rises quickly
+phase and the frequency error point the same way (design note on the first crossing), and its
+locked mean covers only the runs that locked. The result is flat in the run length, and it rises quickly
 with a larger acquisition kick or a changed intermediate gear. The narrow gear is entered late in
 most runs, so its values move the locked mean little within 56 cycles, and M = 4 moves it past the
 budget.
