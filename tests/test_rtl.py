@@ -522,8 +522,10 @@ def test_standby_and_wake_relock(loop_vvp):
     standby = [r for r in rows if 500 <= r["fall"] < 540]
     assert all((r["run"], r["pd"], r["state"], r["lock"]) == (0, 1, STATE_STANDBY, 0)
                for r in standby)
-    # the kick leaves the codes at the first fall, then they hold
+    # the kick leaves the codes at the first fall, then they hold with the offset
     assert len({(r["coarse"], r["fine"], r["frac"]) for r in standby[1:]}) == 1
+    assert standby[-1]["trim"] < 0
+    assert all(r["fine"] * 16 + r["frac"] == r["integral"] + r["trim"] for r in standby[1:])
 
     # pd released and run raised at the same fall, relock gear, learned offset
     wake = first(rows, lambda r: r["fall"] == 540)
@@ -561,6 +563,10 @@ def test_freeze_return_realigns_divider_only(loop_vvp, script, back):
     assert all(r["run"] == 1 for r in after)
     assert [r["fall"] for r in after if r["realign"]] == [back]
     assert first(rows, lambda r: r["fall"] == back + 1)["gear"] == 0
+    # the learned offset stays off the codes up to the first decision that acts
+    assert frozen[-1]["trim"] != 0
+    assert all(r["fine"] * 16 + r["frac"] == r["integral"] for r in rows
+               if back <= r["fall"] <= back + 1)
     assert not any(r["state"] in (STATE_SEARCH, STATE_TRIM) for r in after)
     assert not any(r["status"] & STATUS_LOST for r in after)
     assert rows[-1]["lock"] and rows[-1]["state"] == STATE_CLOSED
