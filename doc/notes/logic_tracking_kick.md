@@ -33,9 +33,16 @@ tracking limit cycle is larger: at fast the 4-cycle mean stays within ±22.6 ps 
 The gear-tuning sweep over N of 16, 20 and 24 (Gear tuning, section 2) gave a locked 4-cycle mean of
 16.2 ps at N = 24 with Kp 4, against the 12 ps budget, and 10.1 ps with Kp 3, so tracking now runs
 at Kp 3 (TRACK reset 0x0043), with the narrow gear entered in mid swing. The loop bench was rerun
-at fast only, in a scratch copy of the logic's branch whose loop bench lists the new RTL files
-(`signoff sim signoff/fretick.toml loop --corner fast`, started 2026-12-22 05:24, settling runs on
-the behavioural DCO fitted at fast, schematic). The settling run locked at cycle 23 and the
-fast-and-late run at cycle 27, printed at 05:53. The transistor run that follows had not finished
-when the bench's 50 minutes ran out on the shared machine, so the run ended without a verdict and
-gave no transistor figure.
+in scratch copies of the logic's branch whose loop bench lists the new RTL files (`signoff sim
+signoff/fretick.toml loop --corner CORNER`, settling runs on the behavioural DCO fitted at the
+corner, schematic). The table gives the lock cycles.
+
+| Corner | Started | Settling run | Fast-and-late run |
+|---|---|---|---|
+| fast | 2026-12-22 05:24 | 23 | 27 |
+| typ | 2026-12-22 06:08 | 22 | 29 |
+| slow | 2026-12-22 06:28 | 20 | 21 |
+
+The fast run had an earlier state of the branch, before the narrow gear was entered in mid swing.
+Its transistor run had not finished when the bench's 50 minutes ran out on the shared machine, so
+that run gave no transistor figure.
