@@ -48,4 +48,5 @@ Its transistor run had not finished when the bench's 50 minutes ran out on the s
 that run gave no transistor figure. The typ run finished at 06:55 with its transistor run (all six
 blocks on transistors, ten cycles from the lock code): divided count 20 in every window, no
 correction of the wrong sign, cycle-to-cycle 5.853 ps and analog power 3.103 mW, the figures of the
-sign-off run of 2026-12-22 02:05 with Kp 4.
+sign-off run of 2026-12-22 02:05 with Kp 4. The slow run finished at 07:14 with divided count 20 in
+every window, no correction of the wrong sign and cycle-to-cycle 5.551 ps.
