@@ -21,6 +21,7 @@ module fretick_sequencer (
     input  logic       active,
     input  logic       relock_gear,
     input  logic       lock_found,
+    input  logic       lock_next,
     input  logic       loss,
     input  logic       auto_recal,
     output logic       run,
@@ -243,7 +244,8 @@ module fretick_sequencer (
                 offset <= trim_value;
             if (preset)
                 coarse <= preset_coarse;
-            if (lock_found)
+            // The flag is cleared one fall after a return from freeze
+            if (lock_found && !clear_lock)
                 mask_loss <= 1'b0;
             if (active && !relock_gear)
                 relock_gate <= 1'b0;
@@ -303,7 +305,7 @@ module fretick_sequencer (
                 pd        <= 1'b0;
                 state     <= resume;
                 offset_on <= 1'b0;
-                run   <= (resume != STATE_OFF);
+                run       <= (resume != STATE_OFF);
                 if (resume == STATE_CLOSED) begin
                     closed      <= 1'b1;
                     relock      <= 1'b1;
@@ -435,7 +437,19 @@ module fretick_sequencer (
     // ------------------------------------------------------------------------
     // Lock flag
     // ------------------------------------------------------------------------
-    // Low from a restart until the trim and the relock gear have ended
-    assign lock = lock_found && (state == STATE_CLOSED) && !trim_pending && !relock_gate;
+    // Low from a restart until the trim and the relock gear have ended. It is
+    // taken from a flop, so that the PHY never sees a glitch on it, and it
+    // falls at the very fall that opens the loop or loses lock.
+    logic leaving;
+
+    assign leaving = event_off || event_search || event_standby || event_freeze
+                     || (event_manual && !write_close);
+
+    always_ff @(negedge ref_clk or negedge rst_n)
+        if (!rst_n)
+            lock <= 1'b0;
+        else
+            lock <= lock_next && (state == STATE_CLOSED) && !leaving && !trim_pending
+                    && !relock_gate && !clear_lock;
 
 endmodule
