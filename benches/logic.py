@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# logic.py    logic bench: Icarus reset test of the RTL
+# logic.py    logic bench: reset test and self-checking bench
 # ----------------------------------------------------------------------------
-"""Compile the logic with its reset bench in Icarus, run it and print the
-figures. A missing tool, a failed compile or run, or a missing figure exits
-non-zero."""
+"""Compile the logic with its reset bench in Icarus and run it, then run the
+self-checking bench of the logic around the real-number model, and print the
+figures of both. A missing tool, a failed compile or run, or a missing figure
+exits non-zero."""
 
 import pathlib
 import re
@@ -16,6 +17,7 @@ ROOT  = pathlib.Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches/logic_reset.sv"
 TOP   = "logic_reset"
 FIGURES = ("reset_unknowns",)
+SELF_CHECK = ROOT / "model/logic_bench.py"
 
 
 class LogicError(RuntimeError):
@@ -53,12 +55,12 @@ def run_bench(vvp):
     return proc.stdout
 
 
-def parse(text):
-    """Figures printed as 'name = integer'; each of FIGURES exactly once."""
+def parse(text, figures=FIGURES):
+    """Figures printed as 'name = integer'; each of figures exactly once."""
     found = {}
     for line in text.splitlines():
         match = re.fullmatch(r"\s*([a-z_]+)\s*=\s*(\S+)\s*", line)
-        if not match or match.group(1) not in FIGURES:
+        if not match or match.group(1) not in figures:
             continue
         name, value = match.groups()
         if name in found:
@@ -66,17 +68,36 @@ def parse(text):
         if not re.fullmatch(r"\d+", value):
             raise LogicError(f"garbled figure: {line.strip()}")
         found[name] = int(value)
-    missing = [name for name in FIGURES if name not in found]
+    missing = [name for name in figures if name not in found]
     if missing:
         raise LogicError("figures missing: " + ", ".join(missing))
     return found
 
 
+def self_check(folder):
+    """Case lines and the failures figure of the bench around the model."""
+    try:
+        proc = subprocess.run([sys.executable, str(SELF_CHECK), "--out", str(folder)],
+                              capture_output=True, text=True, timeout=1800)
+    except FileNotFoundError as exc:
+        raise LogicError(f"self-checking bench missing: {exc}") from exc
+    if proc.returncode != 0:
+        raise LogicError("self-checking bench failed:\n" + proc.stdout + proc.stderr)
+    cases = [line for line in proc.stdout.splitlines() if line.startswith("logic: ")]
+    if not cases:
+        raise LogicError("self-checking bench ran no case:\n" + proc.stdout)
+    return cases, parse(proc.stdout, ("failures",))["failures"]
+
+
 def main():
     with tempfile.TemporaryDirectory() as folder:
         figures = parse(run_bench(compile_bench(folder, rtl_sources())))
+        cases, failures = self_check(pathlib.Path(folder) / "self_check")
     for name, value in figures.items():
         print(f"{name} = {value}")
+    for line in cases:
+        print(line)
+    print(f"failures = {failures}    # self-checking bench around the model, {len(cases)} cases")
     return 0
 
 

@@ -732,3 +732,28 @@ def test_no_loss_after_freeze_until_lock(loop_vvp, script, lost):
     assert any(r["status"] & STATUS_LOST for r in after) == lost
     if not lost:
         assert all(r["gear"] in (1, 2) for r in after if r["fall"] >= 125)
+
+
+def test_self_check_missing_bench_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic_bench, "SELF_CHECK", tmp_path / "absent.py")
+    with pytest.raises(logic_bench.LogicError):
+        logic_bench.self_check(tmp_path / "run")
+
+
+@pytest.mark.parametrize("text", ["failures = 0\n", "logic: case: pass\n",
+                                  "logic: case: pass\nfailures = two\n"])
+def test_self_check_without_cases_or_figure_fails(tmp_path, monkeypatch, text):
+    script = tmp_path / "bench.py"
+    script.write_text("import sys\nsys.stdout.write(" + repr(text) + ")\n")
+    monkeypatch.setattr(logic_bench, "SELF_CHECK", script)
+    with pytest.raises(logic_bench.LogicError):
+        logic_bench.self_check(tmp_path / "run")
+
+
+def test_self_check_counts_failures(tmp_path, monkeypatch):
+    script = tmp_path / "bench.py"
+    script.write_text("print('logic: a: pass')\nprint('logic: b: late lock')\n"
+                      "print('failures = 1')\n")
+    monkeypatch.setattr(logic_bench, "SELF_CHECK", script)
+    cases, failures = logic_bench.self_check(tmp_path / "run")
+    assert failures == 1 and len(cases) == 2
