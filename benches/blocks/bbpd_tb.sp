@@ -65,6 +65,7 @@ Cw3       late     0        5f       $ wire estimate
 * Offset sweep and functional run
 * ----------------------------------------------------------------------------
 .control
+set num_threads=1
 option method=trap
 
 * levels

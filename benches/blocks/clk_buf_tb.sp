@@ -42,6 +42,7 @@ Cw2       clk_out   0        5f       $ wire estimate
 * Measurements, 12 cycles after 4 of settling
 * ----------------------------------------------------------------------------
 .control
+set num_threads=1
 option method=trap
 op
 let level = 0.5 * v(vdd)

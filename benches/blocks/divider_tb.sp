@@ -64,6 +64,7 @@ Xc vdc vdd 0 div_case period={period_bc} code=8
 * restart_cycles counts the osc rises up to and including the one that
 * launches the first div_clk rise. ratio is the div_clk period in osc periods.
 .control
+set num_threads=1
 option method=trap
 tran 5p 100n 0 5p
 

@@ -64,6 +64,7 @@ X4 gen4 in4 clk4 vrx4 vdd 0 rx_case
 * Measurements
 * ----------------------------------------------------------------------------
 .control
+set num_threads=1
 option method=trap
 
 * thresholds and hysteresis
