@@ -119,5 +119,5 @@ The repository is laid out by kind of source.
 | `measure/` | Measurement functions used by the benches |
 | `model/` | Gear tuning in a real-number model around the RTL |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review, register map, design notes, plots |
+| `doc/` | Design review, register map, crossings of the corners, design notes, plots |
 | `tests/` | Unit tests, with their inputs in `tests/cases/` |

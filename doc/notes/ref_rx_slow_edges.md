@@ -19,6 +19,10 @@ trip point is low, and the Schmitt node took about 290 ps from the trip point to
 ## 3. Fix
 
 None within the hysteresis of at least 100 mV. A light first inverter and a chain of three made the
-Schmitt node faster but the output 30 ps later, and was taken out. The delay limit is met on 100 ps
-edges (111 to 251 ps over the corners). The delay is common to the whole loop, so it only moves the
-output phase against ref_in.
+Schmitt node faster but the output 30 ps later, and was taken out. Feedback of the Schmitt stage
+taken from a buffered copy of its node, tried at typ in a scratch copy of the receiver bench, raised
+the hysteresis to 250 mV and the delay on 0.6 V edges to 1119 ps, and was not kept. The delay limit
+is met on 100 ps edges (123 to 256 ps over the corners and their crossings, Crossings of the
+corners, section 3.1). The delay is common to the whole loop, so it only moves the output phase
+against ref_in. The hysteresis spreads by two to one over the ranges, so half of it at 0.24 V/ns
+exceeds 300 ps when cold, and the plan must change the receiver or its budget.

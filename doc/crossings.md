@@ -1,0 +1,168 @@
+<!-- ---------------------------------------------------------------------------
+crossings.md    block benches at the crossings of the corners
+---------------------------------------------------------------------------- -->
+# Crossings of the corners
+
+## 1. Conditions
+
+The three sign-off corners pair slow process with heat and fast process with cold, and each pairs
+the transistors with passives of the same side. A bias or a threshold that moves with temperature
+can look well tracked there and fail inside the ranges that the specification allows. The receiver,
+detector, divider and clock driver were therefore run once more at the crossings of those ranges,
+as the specification asks before the corners count as closed. The table lists the conditions.
+
+| Condition | Process | Supply | Temperature | res, cap, hbt |
+|---|---|---|---|---|
+| typ (sign-off) | tt | 1.2 V | 27 C | typ |
+| slow (sign-off) | ss | 1.14 V | 105 C | wcs |
+| fast (sign-off) | ff | 1.26 V | -40 C | bcs |
+| slow and cold | ss | 1.14 V | -40 C | wcs |
+| fast and hot at low supply | ff | 1.14 V | 105 C | bcs |
+| slow with fast passives | ss | 1.14 V | -40 C and 105 C | bcs |
+| fast with slow passives | ff | 1.14 V or 1.26 V | -40 C and 105 C | wcs |
+
+Slow transistors are hardest at the low supply for every figure here, so ss with bcs passives was
+run at 1.14 V, at both ends of the temperature range. For ff with wcs passives the harder supply
+depends on the block. The receiver's least hysteresis and the detector's latest decision come at
+1.14 V, while the divider and the clock driver draw most at 1.26 V, and their timing is far from
+its limits at ff. The receiver was run at both supplies. Section 3 names the harder case of each
+block.
+
+The DCO and the dither gate are being redesigned, so neither was run or edited here. Their
+crossings stand in the pending list.
+
+## 2. Runs
+
+Each run is the block's own bench from benches/blocks, unchanged except for its corner lines. The
+command `benches/blocks/corner_run.sh BENCH PROCESS VDD TEMP PASSIVES TAG` copies the bench to
+build/crossings/BENCH_tb.TAG.sp with the kit's corner libraries for the transistors, resistors,
+capacitors and HBTs, the temperature and the supply replaced, and runs it there in ngspice 45 on
+one thread. It fails when a corner line is not replaced or when ngspice reports an error. These
+runs are outside CI. Every figure below comes from the schematics, the hand-written netlists with
+estimated wire loads, and none from a model or an extracted layout. All runs were started on
+2026-12-22, and the tables give the command's arguments and the start time in UTC. Each figure is
+held to its budget in the block table of Fretick architecture, section 2, which the first row of
+each table repeats as plan.
+
+## 3. Results
+
+### 3.1 Receiver
+
+The receiver bench gives the hysteresis and the centre of the thresholds from two DC sweeps, the
+delay from the pad at vdd/2 to ref_clk at vdd/2 for three input cases, and the largest supply power
+of the three cases. The figures below are from the receiver after the mend of section 4.1. The
+harder case of ss with bcs passives is -40 C (largest hysteresis, longest delays), and that of ff
+with wcs passives is 1.14 V and 105 C (least hysteresis).
+
+| Condition | Hysteresis (mV) | Centre (mV) | Delay, 100 ps edges (ps) | Delay, 2 ns edges (ps) | Delay, 0.6 V pp, 2 ns edges (ps) | Power (µW) | Run | Source |
+|---|---|---|---|---|---|---|---|---|
+| plan | ≥ 100 | | ≤ 300 | ≤ 300 | ≤ 300 | ≤ 300 | | |
+| typ (tt, 1.2 V, 27 C, typ) | 184 | 602 | 175 | 595 | 909 | 10.4 | `ref_rx tt 1.2 27 typ typ`, 05:37 | schematic |
+| slow (ss, 1.14 V, 105 C, wcs) | 180 | 570 | 256 | 717 | 1056 | 7.4 | `ref_rx ss 1.14 105 wcs slow`, 05:36 | schematic |
+| fast (ff, 1.26 V, -40 C, bcs) | 182 | 634 | 123 | 490 | 793 | 15.5 | `ref_rx ff 1.26 -40 bcs fast`, 05:53 | schematic |
+| slow and cold (ss, 1.14 V, -40 C, wcs) | 241 | 567 | 227 | 825 | 1296 | 7.1 | `ref_rx ss 1.14 -40 wcs ss_cold_wcs`, 05:39 | schematic |
+| fast and hot (ff, 1.14 V, 105 C, bcs) | 123 | 579 | 156 | 491 | 718 | 14.4 | `ref_rx ff 1.14 105 bcs ff_hot_bcs`, 05:35 | schematic |
+| slow with fast passives (ss, 1.14 V, 105 C, bcs) | 180 | 570 | 229 | 717 | 1056 | 7.4 | `ref_rx ss 1.14 105 bcs ss_hot_bcs`, 06:08 | schematic |
+| slow with fast passives (ss, 1.14 V, -40 C, bcs) | 241 | 567 | 208 | 825 | 1296 | 7.1 | `ref_rx ss 1.14 -40 bcs ss_cold_bcs`, 06:23 | schematic |
+| fast with slow passives (ff, 1.14 V, 105 C, wcs) | 123 | 579 | 174 | 491 | 718 | 14.4 | `ref_rx ff 1.14 105 wcs ff_hot_wcs_low`, 05:41 | schematic |
+| fast with slow passives (ff, 1.14 V, -40 C, wcs) | 184 | 574 | 157 | 577 | 874 | 9.6 | `ref_rx ff 1.14 -40 wcs ff_cold_wcs_low`, 05:43 | schematic |
+| fast with slow passives (ff, 1.26 V, 105 C, wcs) | 126 | 638 | 152 | 431 | 672 | 26.8 | `ref_rx ff 1.26 105 wcs ff_hot_wcs`, 06:31 | schematic |
+| fast with slow passives (ff, 1.26 V, -40 C, wcs) | 182 | 634 | 133 | 490 | 793 | 15.5 | `ref_rx ff 1.26 -40 wcs ff_cold_wcs`, 06:39 | schematic |
+
+The hysteresis and the delay on 100 ps edges meet the plan at every condition, with 123 mV and
+256 ps at the worst. The delay on 2 ns edges misses the plan's 300 ps at every condition, at the
+sign-off corners too, as the design note on the receiver delay on 2 ns edges records. The input
+must pass half the hysteresis beyond vdd/2 before the stage can switch, which at 0.24 V/ns (0.6 V
+peak to peak in 2 ns) takes 208 ps for each 100 mV of hysteresis. With at least 100 mV at ff and
+105 C and a spread of two to one over the ranges, that floor alone is above 400 ps at the cold
+end, so a receiver of this kind cannot meet the budget on 0.6 V edges, and the plan must change
+the receiver or the budget. On rail-to-rail 2 ns edges the floor is half as long, and the present
+stage misses by its slow regeneration. The miss stands in the pending list.
+
+### 3.2 Detector
+
+The detector bench finds the flip of the decision by sweeps and bisections of the divided edge
+against the reference edge, once with the latch holding an early decision and once a late one. It
+then runs three decisions (divided edge 30 ps early, 30 ps late, 30 ps early) and reads late 3 ns
+after each reference rise. The offset is the mean of the two flips and the hysteresis their
+difference, both at the detector's pins. Invalid counts the decisions in the sweeps that were not
+at a clean level at 3 ns. The harder case of ss with bcs passives is -40 C (largest offset), and
+that of ff with wcs passives is 1.14 V and -40 C (latest valid decision).
+
+| Condition | Offset (ps) | Hysteresis (ps) | Invalid | Decisions | Retiming edge (ns) | late valid (ns) | Power (µW) | Run | Source |
+|---|---|---|---|---|---|---|---|---|---|
+| plan | within ± 3 | | 0 | early, late, early | | ≤ 3 | ≤ 300 | | |
+| typ (tt, 1.2 V, 27 C, typ) | -1.06 | 0.019 | 0 | early, late, early | 1.60 | 1.79 | 12.1 | `bbpd tt 1.2 27 typ typ`, 06:10 | schematic |
+| slow (ss, 1.14 V, 105 C, wcs) | -1.57 | 0.018 | 0 | early, late, early | 2.03 | 2.30 | 11.1 | `bbpd ss 1.14 105 wcs slow`, 06:01 | schematic |
+| fast (ff, 1.26 V, -40 C, bcs) | -0.54 | 0.018 | 0 | early, late, early | 1.25 | 1.38 | 13.4 | `bbpd ff 1.26 -40 bcs fast`, 05:38 | schematic |
+| slow and cold (ss, 1.14 V, -40 C, wcs) | -2.67 | 0.003 | 0 | early, late, early | 2.21 | 2.47 | 10.9 | `bbpd ss 1.14 -40 wcs ss_cold_wcs`, 05:54 | schematic |
+| fast and hot (ff, 1.14 V, 105 C, bcs) | -0.53 | 0.024 | 0 | early, late, early | 1.28 | 1.46 | 11.5 | `bbpd ff 1.14 105 bcs ff_hot_bcs`, 05:45 | schematic |
+| slow with fast passives (ss, 1.14 V, 105 C, bcs) | -1.65 | 0.018 | 0 | early, late, early | 1.52 | 1.78 | 10.3 | `bbpd ss 1.14 105 bcs ss_hot_bcs`, 05:55 | schematic |
+| slow with fast passives (ss, 1.14 V, -40 C, bcs) | -2.73 | 0.003 | 0 | early, late, early | 1.65 | 1.90 | 10.2 | `bbpd ss 1.14 -40 bcs ss_cold_bcs`, 06:10 | schematic |
+| fast with slow passives (ff, 1.14 V, 105 C, wcs) | -0.49 | 0.023 | 0 | early, late, early | 1.76 | 1.94 | 12.5 | `bbpd ff 1.14 105 wcs ff_hot_wcs`, 06:24 | schematic |
+| fast with slow passives (ff, 1.14 V, -40 C, wcs) | -0.77 | 0.020 | 0 | early, late, early | 1.80 | 1.97 | 11.5 | `bbpd ff 1.14 -40 wcs ff_cold_wcs`, 06:31 | schematic |
+
+Every figure meets the plan. The offset is largest when slow and cold, at -2.73 ps against the
+plan's 3 ps. The bench has no noise, so it gives no aperture sigma, and that budget is not checked
+here. These runs were made after the receiver's mend, which is in the reference path of the bench.
+The runs before the mend at typ, slow, slow and cold and fast and hot gave offsets within 0.03 ps
+of those in the table.
+
+### 3.3 Divider
+
+The divider bench restarts three dividers from run, one at 800 MHz with N = 20 and two at 1.2 GHz
+with N = 16 and N = 24, and reads the first div_clk rise, the ratio, the delay from an osc rise to
+div_clk and the duty. The power is that of the 800 MHz divider. The harder case of ss with bcs
+passives is 105 C (longest delay), and that of ff with wcs passives is 1.26 V and 105 C (most power).
+
+| Condition | Restart and ratio exact | Delay (ps) | Duty (%) | Power (mW) | Run | Source |
+|---|---|---|---|---|---|---|
+| plan | at N = 16, 20, 24 | | 40 to 60 | ≤ 2 | | |
+| typ (tt, 1.2 V, 27 C, typ) | yes | 206 to 208 | 50.0 to 58.4 | 0.124 | `divider tt 1.2 27 typ typ`, 05:00 | schematic |
+| slow (ss, 1.14 V, 105 C, wcs) | yes | 288 to 289 | 50.0 to 58.4 | 0.107 | `divider ss 1.14 105 wcs slow`, 05:24 | schematic |
+| fast (ff, 1.26 V, -40 C, bcs) | yes | 153 to 154 | 50.0 to 58.3 | 0.148 | `divider ff 1.26 -40 bcs fast`, 05:46 | schematic |
+| slow and cold (ss, 1.14 V, -40 C, wcs) | yes | 281 to 281 | 50.0 to 58.3 | 0.105 | `divider ss 1.14 -40 wcs ss_cold_wcs`, 05:09 | schematic |
+| fast and hot (ff, 1.14 V, 105 C, bcs) | yes | 192 to 194 | 50.0 to 58.4 | 0.125 | `divider ff 1.14 105 bcs ff_hot_bcs`, 05:16 | schematic |
+| slow with fast passives (ss, 1.14 V, 105 C, bcs) | yes | 288 to 289 | 50.0 to 58.4 | 0.107 | `divider ss 1.14 105 bcs ss_hot_bcs`, 06:03 | schematic |
+| slow with fast passives (ss, 1.14 V, -40 C, bcs) | yes | 281 to 281 | 50.0 to 58.3 | 0.105 | `divider ss 1.14 -40 bcs ss_cold_bcs`, 06:18 | schematic |
+| fast with slow passives (ff, 1.26 V, 105 C, wcs) | yes | 163 to 163 | 50.0 to 58.4 | 0.161 | `divider ff 1.26 105 wcs ff_hot_wcs`, 06:26 | schematic |
+| fast with slow passives (ff, 1.26 V, -40 C, wcs) | yes | 154 to 154 | 50.0 to 58.3 | 0.148 | `divider ff 1.26 -40 wcs ff_cold_wcs`, 06:33 | schematic |
+
+The divider works to 1.2 GHz at every condition, including slow and the slow crossings, and its
+first div_clk rise comes after exactly N osc rises. The duty of 58 % at N = 24 lies inside the
+plan's 40 to 60 %.
+
+### 3.4 Clock driver
+
+The clock driver bench drives a 50 % ring copy through the DCO's output stage into the driver and
+its 200 fF PHY load, and reads the duty error against osc, the 10 to 90 % edges, the delay and the
+power at 800 MHz. The harder case of ss with bcs passives is 105 C (slowest edges), and that of ff
+with wcs passives is 1.26 V and 105 C (most power).
+
+| Condition | Duty error (%) | Rise (ps) | Fall (ps) | Delay (ps) | Power (mW) | Run | Source |
+|---|---|---|---|---|---|---|---|
+| plan | within ± 1.5 | ≤ 80 | ≤ 80 | | ≤ 1.5 | | |
+| typ (tt, 1.2 V, 27 C, typ) | -0.25 | 49.9 | 49.2 | 202 | 0.509 | `clk_buf tt 1.2 27 typ typ`, 06:44 | schematic |
+| slow (ss, 1.14 V, 105 C, wcs) | -0.43 | 72.2 | 72.4 | 284 | 0.472 | `clk_buf ss 1.14 105 wcs slow`, 05:38 | schematic |
+| fast (ff, 1.26 V, -40 C, bcs) | -0.16 | 34.6 | 34.8 | 148 | 0.549 | `clk_buf ff 1.26 -40 bcs fast`, 05:54 | schematic |
+| slow and cold (ss, 1.14 V, -40 C, wcs) | -0.52 | 63.9 | 64.7 | 274 | 0.475 | `clk_buf ss 1.14 -40 wcs ss_cold_wcs`, 05:16 | schematic |
+| fast and hot (ff, 1.14 V, 105 C, bcs) | -0.17 | 45.8 | 47.3 | 185 | 0.451 | `clk_buf ff 1.14 105 bcs ff_hot_bcs`, 05:24 | schematic |
+| slow with fast passives (ss, 1.14 V, 105 C, bcs) | -0.48 | 64.6 | 64.8 | 279 | 0.430 | `clk_buf ss 1.14 105 bcs ss_hot_bcs`, 06:10 | schematic |
+| slow with fast passives (ss, 1.14 V, -40 C, bcs) | -0.57 | 57.1 | 57.9 | 270 | 0.432 | `clk_buf ss 1.14 -40 bcs ss_cold_bcs`, 06:23 | schematic |
+| fast with slow passives (ff, 1.26 V, 105 C, wcs) | -0.12 | 44.3 | 46.1 | 161 | 0.607 | `clk_buf ff 1.26 105 wcs ff_hot_wcs`, 06:31 | schematic |
+| fast with slow passives (ff, 1.26 V, -40 C, wcs) | -0.14 | 38.3 | 38.7 | 151 | 0.600 | `clk_buf ff 1.26 -40 wcs ff_cold_wcs`, 06:39 | schematic |
+
+Every figure meets the plan, with 72.4 ps for the slowest edge at slow and 0.61 mW at most.
+
+## 4. Mends
+
+### 4.1 Receiver hysteresis when fast and hot
+
+With feedback devices of a fifth of the input stack, the receiver gave 80 mV of hysteresis at ff,
+1.14 V, 105 C with bcs passives (`ref_rx ff 1.14 105 bcs ff_hot_bcs`, 05:22), against 136 mV at typ
+(04:58) and 207 mV when slow and cold (05:14). The feedback devices are now three tenths of the
+input stack, which gives 123 mV there. The design note on the receiver hysteresis when fast and
+hot gives the cause. The receiver bench was rerun after the mend at the sign-off corners and at
+every crossing, and those runs are the rows of section 3.1. No sign-off bench runs at a crossing
+or measures the receiver's hysteresis, so the case is held by no row and stands in the pending
+list with its figure, as does the detector's offset when slow and cold.
