@@ -23,10 +23,10 @@ as the specification asks before the corners count as closed. The table lists th
 
 Slow transistors are hardest at the low supply for every figure here, so ss with bcs passives was
 run at 1.14 V, at both ends of the temperature range. For ff with wcs passives the harder supply
-depends on the block. The receiver's least hysteresis and the detector's latest decision come at
-1.14 V, while the divider and the clock driver draw most at 1.26 V, and their timing is far from
-its limits at ff. The receiver was run at both supplies. Section 3 names the harder case of each
-block.
+depends on the block. The receiver was run at both supplies, and its least hysteresis comes at
+1.14 V. The detector was run at 1.14 V, where its transistors are slowest. The divider and the
+clock driver were run at 1.26 V, where they draw most, because their timing is far from its limits
+at ff. Section 3 names the harder case of each block.
 
 The DCO and the dither gate are being redesigned, so neither was run or edited here. Their
 crossings stand in the pending list.
