@@ -166,3 +166,8 @@ hot gives the cause. The receiver bench was rerun after the mend at the sign-off
 every crossing, and those runs are the rows of section 3.1. No sign-off bench runs at a crossing
 or measures the receiver's hysteresis, so the case is held by no row and stands in the pending
 list with its figure, as does the detector's offset when slow and cold.
+
+The loop bench, whose reference passes through the receiver, was rerun after the mend at typ alone
+(`signoff sim signoff/fretick.toml loop --corner typ`, started 06:46, schematic). It gave a lock
+time of 22 cycles, 29 cycles from fast codes with the divided edge late, 5.84 ps of cycle-to-cycle
+jitter and 3.10 mW, as in the sign-off run of 02:05. Its slow and fast corners were not rerun.
