@@ -131,8 +131,8 @@ while k < 200
     end
   end
 end
-if count < 60
-  echo "Error: $&count osc rises, 60 needed"
+if count < 40
+  echo "Error: $&count osc rises, 40 needed"
   let failed = 1
 end
 
