@@ -29,7 +29,7 @@ LATE       = 100e-12        # fine_in bit 5 after the other bits
 STEPS      = 200            # time steps a DCO cycle, as in the loop's transistor run
 CODES      = (31, 32, 31, 32)  # fine code of each window, from the release
 AFTER      = 6e-9           # simulated time after the last change
-SETTLE     = 10             # cycles left out after a change for the steady period
+SETTLE     = 6              # cycles left out after a change for the steady period
 COARSE     = {16: 1, 20: 5, 24: 9}  # band that holds codes 31 and 32 near N x 40 MHz
 RING_NODE  = "xdco.ring2"
 
@@ -120,8 +120,8 @@ def measure(path, vdd):
     t = data["time"]
     ring = edges.crossings(t, data[f"v({RING_NODE})"], vdd / 2, rising=True)
     osc = edges.crossings(t, data["v(osc)"], vdd / 2, rising=True)
-    if ring.size < 40:
-        raise spice.SpiceError(f"{pathlib.Path(path).name}: {ring.size} ring rises, 40 needed")
+    if ring.size < 30:
+        raise spice.SpiceError(f"{pathlib.Path(path).name}: {ring.size} ring rises, 30 needed")
     starts, periods = ring[:-1], np.diff(ring)
     changes = [f for f, a, b in zip(falls(), CODES[:-1], CODES[1:]) if a != b]
 

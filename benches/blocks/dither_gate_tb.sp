@@ -3,13 +3,7 @@ Fretick dither gate settling, skew, count and power
 * dither_gate_tb.sp    dither gate settling, skew, count and power
 * ----------------------------------------------------------------------------
 
-* Corner, for runs by hand; signoff drops these lines and sets its own
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
-.param vdd=1.2
-
+* signoff supplies the corner's models, temperature and vdd, and the cells.
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../../blocks/dco.sp
 .include ../../blocks/dither_gate.sp
