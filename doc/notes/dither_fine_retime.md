@@ -53,5 +53,23 @@ from the load toggle at the gate's pin to the one that moves f.
 
 Every period across a change lies between those of the two codes. The excess at N = 20 and 24
 comes from the periods in the nanosecond before the first change, 12.5 ns after the restart,
-which still creep by 0.2 to 0.35 ps. The slow and fast corners are in the dither gate's settling
-note.
+which still creep by 0.2 to 0.35 ps. The run at slow (`--corner slow`, 2026-12-22 07:07 to
+07:22, the same bench with 6 settling cycles in place of 10 for the steady periods, since band 1
+runs near 550 MHz there) gave the figures below.
+
+| N | Coarse | Frequency | Fine step | fine_glitch_lsb | f skew | code_latency |
+|---|---|---|---|---|---|---|
+| 16 | 1 | 552.6 MHz | 2.58 ps | 0.027 | 9.1 ps | 2 |
+| 20 | 5 | 686.4 MHz | 1.99 ps | 0.035 | 9.0 ps | 2 |
+| 24 | 9 | 811.9 MHz | 1.62 ps | 0.192 | 8.9 ps | 2 |
+
+The run at fast (`--corner fast`, 07:10 to 07:25, the same bench) gave these.
+
+| N | Coarse | Frequency | Fine step | fine_glitch_lsb | f skew | code_latency |
+|---|---|---|---|---|---|---|
+| 16 | 1 | 662.1 MHz | 2.24 ps | 0.062 | 7.0 ps | 2 |
+| 20 | 5 | 831.0 MHz | 1.70 ps | 0.148 | 6.9 ps | 2 |
+| 24 | 9 | 992.2 MHz | 1.37 ps | 0.540 | 6.7 ps | 2 |
+
+At fast the period still rises by about 0.7 ps in the nanosecond before the first change, which
+sets the 0.54. The run never reached codes beyond 31 and 32 at a change at any corner.
