@@ -131,9 +131,14 @@ def pwl(levels, starts):
     return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
 
 
-def build_deck(corner, name, coarse, slots, guess, first_skip):
-    """One restart at a coarse code, then one slot for each (fine, dith)."""
+def build_deck(corner, name, coarse, slots, guess, first_skip, steps=None):
+    """One restart at a coarse code, then one slot for each (fine, dith).
+
+    steps, when given, sets the time step to that share of a period at
+    F_TARGET, the step of the run that uses the periods; otherwise the
+    step is guess / STEPS."""
     vdd = corner["vdd"]
+    tmax = guess / STEPS if steps is None else 1 / (F_TARGET * steps)
     starts, tstop = slot_times(guess, len(slots), first_skip)
 
     static = {f"c{b}": (coarse >> b) & 1 for b in range(4)}
@@ -164,7 +169,7 @@ def build_deck(corner, name, coarse, slots, guess, first_skip):
         run_rise=RUN_RISE, run_end=RUN_RISE + REF_EDGE,
         ref_start=REF_RISE - REF_EDGE / 2, edge=REF_EDGE,
         ref_high=REF_PERIOD / 2 - REF_EDGE, ref_period=REF_PERIOD,
-        next_stages=next_stage_lines(netlist), tmax=guess / STEPS, tstop=tstop, name=name,
+        next_stages=next_stage_lines(netlist), tmax=tmax, tstop=tstop, name=name,
         ring=RING_NODE)
     return deck, starts, tstop
 
@@ -221,13 +226,14 @@ def divider_delay(path, vdd):
     return float(np.median(edges.lags(osc, div)))
 
 
-def simulate(corner, folder, name, coarse, slots, guess, first_skip=FIRST_SKIP):
+def simulate(corner, folder, name, coarse, slots, guess, first_skip=FIRST_SKIP, steps=None):
     """Restart at one coarse code and step through (fine, dith) slots.
 
-    guess is the longest period expected in the run, in seconds. Returns the
-    slot figures and the restart latency."""
+    guess is the longest period expected in the run, in seconds, and steps
+    the time steps a period at F_TARGET (build_deck). Returns the slot
+    figures and the restart latency."""
     deck, starts, tstop = build_deck(corner, name, coarse, slots, guess * GUESS_MARGIN,
-                                     first_skip)
+                                     first_skip, steps)
     spice.run(deck, folder, name, timeout=3600)
     return measure_slots(pathlib.Path(folder) / f"{name}.txt", corner["vdd"], starts, tstop,
                          first_skip)
