@@ -126,3 +126,41 @@ def fine_dnl_lsb(rows, coarse):
     if not mean_step > 0:
         raise ValueError(f"band {coarse}: period does not change over the fine codes")
     return float(np.max(np.abs(step / mean_step - 1)))
+
+
+# ----------------------------------------------------------------------------
+# Lock code
+# ----------------------------------------------------------------------------
+def integral_code(fines, periods, dither, target):
+    """Integral code 16 * fine + fraction whose mean period lies nearest target.
+
+    fines are consecutive fine codes and periods theirs. A fraction q of code
+    f switches the dither cell on for q of 16 cycles, so the mean period is
+    T(f) + q / 16 * dither * (T(f + 1) - T(f)), with dither the cell's step
+    as a share of the local fine step. The last code takes no fraction.
+    Example: codes 10 and 11 at 1000 and 1002 ps, dither 0.5 and a target
+    of 1000.5 ps give 16 * 10 + 8."""
+    fines = np.asarray(fines)
+    periods = np.asarray(periods, dtype=float)
+    if fines.ndim != 1 or fines.size < 2 or periods.shape != fines.shape:
+        raise ValueError("two or more fine codes, each with one period, needed")
+    if np.any(fines != np.round(fines)) or np.any(np.diff(fines) != 1):
+        raise ValueError("fine codes must be consecutive whole numbers")
+    if fines[0] < 0 or fines[-1] > FINE_SLOW:
+        raise ValueError(f"fine code outside 0 to {FINE_SLOW}")
+    if not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise ValueError("period not finite and positive")
+    if np.any(np.diff(periods) <= 0):
+        raise ValueError("period not rising with the fine code")
+    if not 0 < dither < 2:
+        raise ValueError(f"dither step {dither} is not between 0 and 2 fine steps")
+    if not periods[0] <= target <= periods[-1]:
+        raise ValueError(f"target {target:.4e} s outside the periods measured")
+
+    fraction = np.arange(16) / 16
+    step = np.diff(periods)
+    means = periods[:-1, None] + fraction[None, :] * dither * step[:, None]
+    codes = 16 * fines[:-1, None].astype(int) + np.arange(16)[None, :]
+    means = np.append(means.ravel(), periods[-1])
+    codes = np.append(codes.ravel(), 16 * int(fines[-1]))
+    return int(codes[np.argmin(np.abs(means - target))])

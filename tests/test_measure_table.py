@@ -4,7 +4,8 @@
 import numpy as np
 import pytest
 
-from measure import band_edges, fine_dnl_lsb, fine_step_s, fmax_hz, fmin_hz, overlap_min_pct
+from measure import (band_edges, fine_dnl_lsb, fine_step_s, fmax_hz, fmin_hz, integral_code,
+                     overlap_min_pct)
 
 MHZ = 1e6
 PS  = 1e-12
@@ -169,3 +170,41 @@ def test_not_monotonic():
 def test_garbled_rows(rows):
     with pytest.raises(ValueError):
         fine_step_s(rows, 800 * MHZ)
+
+
+# ----------------------------------------------------------------------------
+# Lock code
+# ----------------------------------------------------------------------------
+def test_integral_code_counted_by_hand():
+    # codes 10 and 11 at 1000 and 1002 ps, dither half a step: 1000.5 ps is fraction 8
+    assert integral_code([10, 11], [1000 * PS, 1002 * PS], 0.5, 1000.5 * PS) == 168
+
+
+def test_integral_code_uses_dither_step():
+    # a full dither step puts 1000.5 ps at fraction 4, a step of 1.25 at fraction 3
+    assert integral_code([10, 11], [1000 * PS, 1002 * PS], 1.0, 1000.5 * PS) == 164
+    assert integral_code([10, 11], [1000 * PS, 1002 * PS], 1.25, 1000.5 * PS) == 163
+
+
+def test_integral_code_picks_the_bracketing_code():
+    fines = [20, 21, 22, 23]
+    periods = np.array([1000, 1002, 1005, 1006]) * PS
+    # 1003.5 ps lies halfway from code 21 to code 22
+    assert integral_code(fines, periods, 1.0, 1003.5 * PS) == 16 * 21 + 8
+    assert integral_code(fines, periods, 1.0, 1006 * PS) == 16 * 23
+    assert integral_code(fines, periods, 1.0, 1000 * PS) == 16 * 20
+
+
+def test_integral_code_garbled():
+    with pytest.raises(ValueError):
+        integral_code([10, 12], [1000 * PS, 1002 * PS], 1.0, 1001 * PS)
+    with pytest.raises(ValueError):
+        integral_code([10, 11], [1002 * PS, 1000 * PS], 1.0, 1001 * PS)
+    with pytest.raises(ValueError):
+        integral_code([10, 11], [1000 * PS, 1002 * PS], 1.0, 1003 * PS)
+    with pytest.raises(ValueError):
+        integral_code([10, 11], [1000 * PS, np.nan], 1.0, 1001 * PS)
+    with pytest.raises(ValueError):
+        integral_code([10, 11], [1000 * PS, 1002 * PS], 0.0, 1001 * PS)
+    with pytest.raises(ValueError):
+        integral_code([10], [1000 * PS], 1.0, 1000 * PS)
