@@ -9,8 +9,10 @@ two-run form. The settling run closes the loop on the behavioural DCO and
 divider, fitted at this corner, with the transistor receiver and detector,
 once from codes two fine steps slow and once from codes two fine steps fast,
 both with the divided edge 312 ps late (the second is review case C1).
-The transistor run holds every block on transistors for ten reference cycles
-started in lock. Every printed figure names its run by its prefix or comment.
+The transistor run holds every block on transistors for 2 + 16 reference
+cycles started in lock. Every period that sets a code or fits the
+behavioural blocks is read at the transistor run's step. Every printed
+figure names its run by its prefix or a comment.
 """
 
 import os
@@ -18,6 +20,7 @@ import pathlib
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -26,26 +29,54 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from benches import dco as dco_bench                        # noqa: E402
 from benches import loop_behav                              # noqa: E402
 from benches import spice                                   # noqa: E402
-from measure import jitter, phase, power, waves              # noqa: E402
+from measure import correction, edges, jitter, phase, power, table, waves  # noqa: E402
 
 # ---- loop settings ----------------------------------------------------------
-T_REF          = 25e-9      # 40 MHz reference
-NDIV           = 20         # 800 MHz
-PERIOD         = T_REF / NDIV
-SETTLE_CYCLES  = 56         # compared cycles of the settling run
-LOCKED_CYCLES  = int(os.environ.get("LOOP_LOCKED_CYCLES", "10"))
-PHASE_START    = 312e-12    # divided edge late at the first comparison
-CODE_OFFSET    = 32         # two fine steps slow, in integral LSB
-WORST_OFFSET   = -32        # two fine steps fast, the worst pairing with a late edge (review C1)
-REF_EDGE       = 200e-12    # source 10-90 % edge
-SETUP_PERIOD   = 5e-9       # reference period while the ring is stopped
-SETTLE_RELEASE = 2          # settling run: run rises at the second fall
-LOCKED_RELEASE = 4          # transistor run: two gear writes come first
-STEPS          = 200        # time steps a DCO cycle, as for jitter
-FINE_SEARCH    = 56         # fine code of the coarse search (design review R3)
-LOCAL_CODES    = 4          # fine codes measured either side of the lock code
-RESTART_WINDOWS = 2         # windows left out of the transistor run's jitter span
-TRACK_GEAR     = 0x44       # Kp 4, Ki 1, no intermediate length
+T_REF           = 25e-9         # 40 MHz reference
+NDIV            = 20            # 800 MHz
+PERIOD          = T_REF / NDIV
+SETTLE_CYCLES   = 56            # compared cycles of the settling run
+RESTART_WINDOWS = 2             # transistor run windows left out of its jitter span
+JITTER_CYCLES   = 16            # last cycles of the cycle-to-cycle figure
+LOCKED_CYCLES   = RESTART_WINDOWS + JITTER_CYCLES
+PHASE_START     = 312e-12       # divided edge late at the first comparison
+CODE_OFFSET     = 32            # two fine steps slow, in integral LSB
+WORST_OFFSET    = -32           # two fine steps fast, worst with a late edge (review C1)
+REF_EDGE        = 200e-12       # source 10-90 % edge
+SETUP_PERIOD    = 5e-9          # reference period while the ring is stopped
+SETTLE_RELEASE  = 2             # settling run: run rises at the second fall
+STEPS           = 200           # time steps a DCO cycle, as for jitter
+FINE_SEARCH     = 56            # fine code of the coarse search (design review R3)
+LOCAL_CODES     = 3             # fine codes measured either side of the lock code
+SHORT_GUESS     = 1.5 * PERIOD  # longest period of a search run near the lock band
+LONG_GUESS      = 2.6e-9        # the same for band 0 at 1.2 V
+
+# ngspice runs at once, one thread each. LOOP_TRANSISTOR=0 leaves the
+# transistor run out of a partial run, which then fails.
+WORKERS         = int(os.environ.get("LOOP_WORKERS", "2"))
+TRANSISTOR_RUN  = os.environ.get("LOOP_TRANSISTOR", "1") != "0"
+
+# ---- narrow gear preset -----------------------------------------------------
+# The logic has no narrow gear yet, so the transistor run presets every gear
+# to the narrow values (Kp 1, Ki 1) and the tracking gear to M = 2. M is 1 in
+# acquisition and the intermediate gear, which are left at the first sign
+# change and the next repeated decision.
+NARROW_ACQUIRE      = 0x0041    # Kp 1, Ki 1
+NARROW_LEAVE        = 0x0121    # run 1, window 2, one change
+NARROW_INTERMEDIATE = 0x0041    # Kp 1, Ki 1, length 0
+NARROW_TRACK        = 0x0141    # Kp 1, Ki 1, M = 2
+LOCKED_WRITES       = 6         # gear, code and control writes before the release
+
+# ---- correction sign --------------------------------------------------------
+# A decision is judged only where the phase error exceeds the detector's
+# offset budget and the window time moves by more than an unchanged code can
+# move it: one dither pulse from the count, and up to one more split between
+# the ends of the two windows. With Kp 1 and M = 2 one decision moves the
+# window by 2.3 or 4.5 ps on average against a dither step of about 1.8 ps,
+# so only some decisions are judged.
+ERROR_FLOOR     = 3e-12         # detector offset budget (architecture, section 2)
+CHANGE_FLOOR    = 2.0           # window change judged, in fine or dither steps
+CODE_LATENCY    = PERIOD        # ref_clk fall to the bank change, unretimed bits
 
 COSIM_TOP = "fretick_cosim"
 RTL = ["rtl/fretick_loop_filter.sv", "rtl/fretick_gears.sv", "rtl/fretick_regs.sv",
@@ -57,35 +88,56 @@ OUTPUTS = (["run"] + [f"p{b}" for b in (3, 2, 1, 0)] + [f"frac{b}" for b in (3, 
 
 
 # ---- codes at this corner ---------------------------------------------------
-def band_period(corner, folder, coarse, fine, guess):
-    slots, _ = dco_bench.simulate(corner, folder, f"search_{coarse}_{fine}", coarse,
-                                  [(fine, 0)], guess)
+# Every run here reads periods at the transistor run's step (STEPS a PERIOD),
+# because a coarser step reads a ring's period about 2 ps longer (review L3).
+def simulate(corner, folder, name, coarse, slots, *arguments):
+    """dco_bench.simulate at the run's step, from a short guess of the longest
+    period, and again from a long one when a slot held too few rises."""
+    for guess in (SHORT_GUESS, LONG_GUESS * 1.2 / corner["vdd"]):
+        try:
+            return dco_bench.simulate(corner, folder, name, coarse, slots, guess, *arguments,
+                                      steps=STEPS)
+        except dco_bench.ShortSlot:
+            if guess != SHORT_GUESS:
+                raise
+    raise spice.SpiceError("no guess left")
+
+
+def band_period(corner, folder, coarse, fine):
+    slots, _ = simulate(corner, folder, f"search_{coarse}_{fine}", coarse, [(fine, 0)])
     return slots[0]["period"]
 
 
-def lock_code(corner, folder):
-    """Fastest band still slower than PERIOD at fine 56, then the local table.
+def lock_band(corner, folder):
+    """Fastest band still slower than PERIOD at fine 56, and its two ends.
 
-    Returns the coarse code, the integral code of PERIOD, the local rows
-    (coarse, fine, period_s), the dither step as a share of the fine step, the
-    restart latency and the divider's delay from osc to div_clk."""
-    guess = 2.6e-9 * corner["vdd"] / 1.2
+    Returns a dict: the coarse code, the periods of fine 0 and 63, the fine
+    code estimated between them and the restart latency."""
     low, high = 0, 15
     while low < high:
         middle = (low + high + 1) // 2
-        if band_period(corner, folder, middle, FINE_SEARCH, guess) >= PERIOD:
+        if band_period(corner, folder, middle, FINE_SEARCH) >= PERIOD:
             low = middle
         else:
             high = middle - 1
     coarse = low
 
-    ends, latency = dco_bench.simulate(corner, folder, f"ends_{coarse}", coarse,
-                                       [(0, 0), (63, 0)], guess)
+    ends, latency = simulate(corner, folder, f"ends_{coarse}", coarse, [(0, 0), (63, 0)])
     fast, slow = ends[0]["period"], ends[1]["period"]
     if not fast <= PERIOD <= slow:
         raise spice.SpiceError(f"band {coarse} spans {fast * 1e12:.1f} to {slow * 1e12:.1f} ps, "
                                f"not {PERIOD * 1e12:.1f} ps")
-    estimate = int(round(63 * (PERIOD - fast) / (slow - fast)))
+    return {"coarse": coarse, "fast": fast, "slow": slow, "latency": latency,
+            "estimate": int(round(63 * (PERIOD - fast) / (slow - fast)))}
+
+
+def lock_code(corner, folder, band):
+    """Local table around the estimated code of the band, and the lock code.
+
+    Returns a dict: the coarse code, the integral code of PERIOD, the rows
+    (coarse, fine, period_s), the fine step, the dither step as a share of
+    it, the restart latency and the divider's delay from osc to div_clk."""
+    coarse, fast, slow, estimate = band["coarse"], band["fast"], band["slow"], band["estimate"]
     fines = [f for f in range(estimate - LOCAL_CODES, estimate + LOCAL_CODES + 3) if 0 <= f <= 63]
     # the dither slot follows the plain slot of the same code, so that the
     # code it starts from is settled
@@ -93,7 +145,7 @@ def lock_code(corner, folder):
     slots = ([(f, 0) for f in fines[:middle + 1]] + [(fines[middle], 1)]
              + [(f, 0) for f in fines[middle + 1:]])
     local, _ = dco_bench.simulate(corner, folder, f"local_{coarse}", coarse, slots, slow,
-                                  dco_bench.SWEEP_SKIP)
+                                  dco_bench.SWEEP_SKIP, steps=STEPS)
     delay = dco_bench.divider_delay(pathlib.Path(folder) / f"local_{coarse}.txt", corner["vdd"])
     dithered = local.pop(middle + 1)["period"]
     periods = np.array([s["period"] for s in local])
@@ -102,14 +154,27 @@ def lock_code(corner, folder):
     if not below or below[-1] + 1 >= len(fines):
         raise spice.SpiceError(f"codes {fines[0]} to {fines[-1]} of band {coarse} "
                                f"do not bracket {PERIOD * 1e12:.1f} ps")
-    k = below[-1]
-    fraction = (PERIOD - periods[k]) / (periods[k + 1] - periods[k])
-    icode = 16 * fines[k] + int(round(16 * fraction))
-
     step = np.polyfit(fines, periods, 1)[0]
     dither = (dithered - periods[middle]) / step
-    rows = [(coarse, 0, fast), (coarse, 63, slow)] + [(coarse, f, p) for f, p in zip(fines, periods)]
-    return coarse, icode, sorted(set(rows)), dither, latency, delay
+    icode = table.integral_code(fines, periods, dither, PERIOD)
+    rows = [(coarse, 0, fast), (coarse, 63, slow)]
+    rows += [(coarse, f, p) for f, p in zip(fines, periods)]
+    return {"coarse": coarse, "icode": icode, "rows": sorted(set(rows)), "step": step,
+            "dither": dither, "latency": band["latency"], "delay": delay}
+
+
+def step_halving(corner, folder, coarse, fine, guess):
+    """Period of one code at the run's step less that at half the step, magnitude.
+
+    guess is the longest period expected, as for dco_bench.simulate. Both
+    runs read the same cycles after the restart, so the ring's settling after
+    it drops out of the difference."""
+    periods = []
+    for steps in (STEPS, 2 * STEPS):
+        slots, _ = dco_bench.simulate(corner, folder, f"halving_{steps}", coarse, [(fine, 0)],
+                                      guess, steps=steps)
+        periods.append(slots[0]["period"])
+    return abs(periods[0] - periods[1])
 
 
 # ---- reference --------------------------------------------------------------
@@ -168,15 +233,15 @@ rusage totiter traniter tranpoints
 
 
 def compile_logic(folder, coarse, icode):
-    """Logic started in lock: the acquisition gear takes the tracking values
-    and the intermediate gear has no length."""
+    """Logic started in lock, with every gear preset to the narrow values."""
     rtl = [str(spice.ROOT / path) for path in RTL]
     vvp = folder / "logic.vvp"
-    command = ["iverilog", "-g2012", "-o", str(vvp), "-s", COSIM_TOP,
-               f"-P{COSIM_TOP}.COARSE={coarse}", f"-P{COSIM_TOP}.ICODE={icode}",
-               f"-P{COSIM_TOP}.NDIV={NDIV}", f"-P{COSIM_TOP}.ACQUIRE={TRACK_GEAR}",
-               f"-P{COSIM_TOP}.INTERMEDIATE={TRACK_GEAR}"] + rtl
-    proc = subprocess.run(command, capture_output=True, text=True)
+    settings = {"COARSE": coarse, "ICODE": icode, "NDIV": NDIV, "ACQUIRE": NARROW_ACQUIRE,
+                "LEAVE": NARROW_LEAVE, "INTERMEDIATE": NARROW_INTERMEDIATE,
+                "TRACK": NARROW_TRACK}
+    command = ["iverilog", "-g2012", "-o", str(vvp), "-s", COSIM_TOP]
+    command += [f"-P{COSIM_TOP}.{name}={value}" for name, value in settings.items()]
+    proc = subprocess.run(command + rtl, capture_output=True, text=True)
     if proc.returncode != 0:
         raise spice.SpiceError("iverilog failed:\n" + proc.stdout + proc.stderr)
     return vvp
@@ -201,44 +266,94 @@ def transistor_run(corner, folder, vvp, rises, tstop, name):
     return {key: vector[keep] for key, vector in data.items()}, log, time.time() - wall
 
 
-def locked_run(corner, folder, coarse, icode):
-    """All blocks on transistors, ten reference cycles from the lock code and no phase error."""
+# ---- transistor run from the lock codes -------------------------------------
+def locked_start(corner, folder, vvp):
+    """Open-loop start: setup edges, the first ref_clk edge after the release,
+    and the source time of the first compared edge, on the first divided edge."""
+    setup = setup_rises(LOCKED_WRITES)
+    rises = setup + [setup[-1] + T_REF]
+    data, _, wall = transistor_run(corner, folder, vvp, rises, setup[-1] + 1.3 * T_REF, "start")
+    release, clock, divided = loop_behav.start_edges(data, corner["vdd"], rises)
+    return {"setup": setup, "clock": clock, "compare": divided - (clock - release),
+            "wall": wall}
+
+
+def locked_rises(start, cycles, step_cycle=None, phase_step=0.0):
+    """Reference rises at the source: the setup edges, then the compared edges.
+
+    From compared cycle step_cycle on, the reference comes phase_step later,
+    for a phase-step response from the same lock codes."""
+    compared = [start["compare"] + k * T_REF for k in range(cycles)]
+    if step_cycle is not None:
+        compared = compared[:step_cycle] + [t + phase_step for t in compared[step_cycle:]]
+    return start["setup"] + compared
+
+
+def locked_edges(data, vdd, start, cycles):
+    """Compared ref_clk rises, phase errors, ref_clk falls and clk_out rises."""
+    ref = loop_behav.rising(data, "ref_clk", vdd)
+    ref = ref[ref > start["clock"] + T_REF / 4]
+    errors, matched = phase.phase_errors(ref, loop_behav.rising(data, "div_clk", vdd), T_REF)
+    if len(errors) < cycles:
+        raise spice.SpiceError(f"transistor run: {len(errors)} of {cycles} cycles compared")
+    falls = edges.crossings(data["time"], data["v(ref_clk)"], vdd / 2, rising=False)
+    return {"errors": errors, "matched": matched, "falls": falls,
+            "clk": loop_behav.rising(data, "clk_out", vdd),
+            "div": loop_behav.rising(data, "div_clk", vdd)}
+
+
+def divided_counts(found):
+    """clk_out rises in each window between compared divided edges."""
+    div, clk = found["div"], found["clk"]
+    div = div[div > found["matched"][0] - T_REF / 2]
+    counts = [np.count_nonzero((clk > a) & (clk <= b)) for a, b in zip(div[:-1], div[1:])]
+    if len(counts) < LOCKED_CYCLES - 1:
+        raise spice.SpiceError(f"transistor run: {len(counts)} divided windows, "
+                               f"{LOCKED_CYCLES - 1} needed")
+    return np.array(counts)
+
+
+def correction_check(found, step, dither):
+    """Judged and wrong-sign corrections of the decisions in the jitter span.
+
+    Decision k at compared rise k moves the codes at the next fall. Its
+    windows start CODE_LATENCY after the fall before that rise and after the
+    fall that follows it, so each holds one code. The window after each of
+    the last two decisions would run past the end of the run, so they are
+    left out."""
+    matched, falls, errors = found["matched"], found["falls"], found["errors"]
+    decisions = range(RESTART_WINDOWS, len(matched) - 2)
+    after = [falls[falls > matched[k]][0] for k in decisions]
+    before = [falls[falls < matched[k]][-1] for k in decisions]
+    times = correction.window_durations(found["clk"], np.array(before + after) + CODE_LATENCY,
+                                        NDIV)
+    quantum = max(abs(step), abs(dither * step))
+    count = len(decisions)
+    judged, wrong = correction.correction_signs(errors[list(decisions)], times[:count],
+                                                times[count:], ERROR_FLOOR,
+                                                CHANGE_FLOOR * quantum)
+    changes = times[count:] - times[:count]
+    return judged, wrong, count, list(zip(decisions, errors[list(decisions)], changes))
+
+
+def locked_run(corner, folder, codes):
+    """All blocks on transistors, 2 + 16 reference cycles from the lock code."""
     vdd = corner["vdd"]
     folder.mkdir(parents=True, exist_ok=True)
-    vvp = compile_logic(folder, coarse, icode)
+    vvp = compile_logic(folder, codes["coarse"], codes["icode"])
+    start = locked_start(corner, folder / "start", vvp)
 
-    # open-loop start: release edge and first divided edge
-    setup = setup_rises(LOCKED_RELEASE)
-    rises = setup + [setup[-1] + T_REF]
-    tstop = setup[-1] + 1.3 * T_REF
-    data, _, _ = transistor_run(corner, folder / "start", vvp, rises, tstop, "start")
-    release, clock, divided = loop_behav.start_edges(data, vdd, rises)
-
-    # first compared ref_clk edge on the first divided edge
-    compare = divided - (clock - release)
-    rises = setup + [compare + k * T_REF for k in range(LOCKED_CYCLES)]
+    rises = locked_rises(start, LOCKED_CYCLES)
     data, log, wall = transistor_run(corner, folder, vvp, rises, rises[-1] + 2e-9, "locked")
-
-    ref = loop_behav.rising(data, "ref_clk", vdd)
-    ref = ref[ref > clock + T_REF / 4]
-    div = loop_behav.rising(data, "div_clk", vdd)
-    errors, matched = phase.phase_errors(ref, div, T_REF)
-    if len(errors) < LOCKED_CYCLES:
-        raise spice.SpiceError(f"transistor run: {len(errors)} of {LOCKED_CYCLES} cycles compared")
+    found = locked_edges(data, vdd, start, LOCKED_CYCLES)
+    errors, matched = found["errors"], found["matched"]
     np.savetxt(folder / "locked_phase_error.txt", np.column_stack([matched, errors]),
                header="reference_edge_s phase_error_s")
 
-    # divider count: clk_out rises in each reference window
-    clk = loop_behav.rising(data, "clk_out", vdd)
-    counts = [np.count_nonzero((clk > a) & (clk <= b)) for a, b in zip(div[:-1], div[1:])
-              if a > matched[0] - T_REF / 2]
-
-    # correction sign: each decision moves the code the right way at the next fall
-    trace = np.loadtxt(folder / "logic_trace.txt", skiprows=1, ndmin=2)
-    closed = trace[trace[:, 8] > 0]
-    late, out = closed[:, 1], closed[:, 4]
-    moves = np.sign(np.diff(out))
-    wrong = int(np.count_nonzero((moves != 0) & (moves != np.where(late[1:] > 0, -1, 1))))
+    counts = divided_counts(found)
+    judged, wrong, decided, record = correction_check(found, codes["step"], codes["dither"])
+    lines = [f"# transistor run, decision {cycle + 1:2d}  error_ps {error * 1e12:7.2f}  "
+             f"window_change_ps {change * 1e12:7.2f}" for cycle, error, change in record]
 
     # The ring's restart settles within about two windows, which a started
     # run would not see, so jitter and power are taken after them.
@@ -247,15 +362,19 @@ def locked_run(corner, folder, coarse, icode):
     return {
         "locked_max_error_ps": np.max(np.abs(errors)) * 1e12,
         "locked_max_mean4_ps": np.max(np.abs(np.convolve(errors, np.ones(4) / 4, "valid"))) * 1e12,
-        "divider_count_min": min(counts),
-        "divider_count_max": max(counts),
-        "correction_sign_errors": wrong,
-        "cc_jitter_pp_ps": jitter.cc_jitter_pp(clk, span_from, span_to) * 1e12,
+        "locked_count_min": int(counts.min()),
+        "locked_count_max": int(counts.max()),
+        "locked_count_off_windows": int(np.count_nonzero(counts != NDIV)),
+        "locked_decisions": decided,
+        "locked_judged_signs": judged,
+        "locked_wrong_signs": wrong,
+        "cc_jitter_pp_ps": jitter.cc_jitter_pp(found["clk"], span_from, span_to) * 1e12,
         "power_mw": power.mean_power(data["time"], data["i(vana)"], vdd, span_from,
                                      span_to) * 1e3,
-        "dither_pulses": np.count_nonzero((dither > span_from) & (dither < span_to)),
+        "locked_dither_pulses": np.count_nonzero((dither > span_from) & (dither < span_to)),
+        "locked_start_wall_s": start["wall"],
         "locked_wall_s": wall,
-    }
+    }, lines
 
 
 # ---- settling run -----------------------------------------------------------
@@ -302,32 +421,61 @@ def print_lock(name, errors, run):
         print(f"{run}: no lock within {SETTLE_CYCLES} cycles ({exc})")
 
 
+def settling_pair(corner, folder, codes):
+    """Settling runs from codes two fine steps slow and two fine steps fast."""
+    arguments = (codes["coarse"], codes["icode"], codes["rows"], codes["dither"],
+                 codes["latency"], codes["delay"])
+    slow_start = settling_run(corner, folder / "settling", *arguments)
+    fast_start = settling_run(corner, folder / "worst", *arguments, WORST_OFFSET)
+    return slow_start, fast_start
+
+
 def main():
     corner = spice.corner()
     folder = spice.run_dir()
+    wall = time.time()
 
-    coarse, icode, rows, dither, latency, delay = lock_code(corner, folder / "codes")
-    print(f"coarse_code = {coarse}")
-    print(f"lock_icode = {icode}")
-    print(f"dither_step_lsb = {dither:.3f}")
-    print(f"restart_latency_ps = {latency * 1e12:.1f}")
-    print(f"divider_delay_ps = {delay * 1e12:.1f}")
+    # The step check runs beside the local table, and the settling runs
+    # beside the transistor run, WORKERS ngspice runs at once.
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        band = lock_band(corner, folder / "codes")
+        halving = pool.submit(step_halving, corner, folder / "halving", band["coarse"],
+                              band["estimate"], band["slow"])
+        codes = lock_code(corner, folder / "codes", band)
+        locked = None
+        if TRANSISTOR_RUN:
+            locked = pool.submit(locked_run, corner, folder / "locked", codes)
+        settling = pool.submit(settling_pair, corner, folder, codes)
 
-    errors, wall = settling_run(corner, folder / "settling", coarse, icode, rows, dither,
-                                latency, delay)
-    print(f"settling_initial_error_ps = {errors[0] * 1e12:.2f}")
-    print(f"settling_final_mean4_ps = {np.mean(errors[-4:]) * 1e12:.2f}")
-    print(f"settling_wall_s = {wall:.0f}")
-    print_lock("lock_cycles", errors, "settling run")
+        print(f"# codes: DCO bench decks at {STEPS} steps a period of {PERIOD * 1e12:.0f} ps")
+        print(f"coarse_code = {codes['coarse']}")
+        print(f"lock_icode = {codes['icode']}")
+        print(f"fine_step_ps = {codes['step'] * 1e12:.3f}")
+        print(f"dither_step_lsb = {codes['dither']:.3f}")
+        print(f"restart_latency_ps = {codes['latency'] * 1e12:.1f}")
+        print(f"divider_delay_ps = {codes['delay'] * 1e12:.1f}")
+        print(f"# codes: fine {band['estimate']} at {STEPS} and at {2 * STEPS} steps a period")
+        print(f"step_halving_ps = {halving.result() * 1e12:.3f}", flush=True)
 
-    # second settling run: codes two fine steps fast with the same late edge
-    errors, _ = settling_run(corner, folder / "worst", coarse, icode, rows, dither, latency,
-                             delay, WORST_OFFSET)
-    print_lock("fast_late_lock_cycles", errors, "settling run, fast codes")
+        (errors, settling_wall), (fast_errors, _) = settling.result()
+        print("# settling run: behavioural DCO and divider, codes two fine steps slow")
+        print(f"settling_initial_error_ps = {errors[0] * 1e12:.2f}")
+        print(f"settling_final_mean4_ps = {np.mean(errors[-4:]) * 1e12:.2f}")
+        print(f"settling_wall_s = {settling_wall:.0f}")
+        print_lock("lock_cycles", errors, "settling run")
+        print("# second settling run: codes two fine steps fast")
+        print_lock("fast_late_lock_cycles", fast_errors, "settling run, fast codes")
 
-    locked = locked_run(corner, folder / "locked", coarse, icode)
-    for name, value in locked.items():
-        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+        if locked is None:
+            raise spice.SpiceError("transistor run left out (LOOP_TRANSISTOR=0)")
+        figures, lines = locked.result()
+        print(f"# transistor run: every block on transistors, {LOCKED_CYCLES} cycles from the "
+              f"lock code, narrow gear preset; cc_jitter_pp_ps and power_mw over its last "
+              f"{JITTER_CYCLES} cycles")
+        print("\n".join(lines))
+        for name, value in figures.items():
+            print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"# loop bench wall time {time.time() - wall:.0f} s")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,9 @@ module fretick_cosim #(
     parameter int  ICODE    = 512,
     parameter int  NDIV     = 20,
     parameter int  ACQUIRE  = 'h0099,
+    parameter int  LEAVE    = 'h0388,
     parameter int  INTERMEDIATE = 'h0888,
+    parameter int  TRACK    = 'h0044,
     parameter real RESET_NS = 0.1
 ) (
     input  wire [1:0]  din,
@@ -66,17 +68,19 @@ module fretick_cosim #(
     localparam logic [3:0] ADDRESS_DIVIDER = 4'h1;
     localparam logic [3:0] ADDRESS_CODES   = 4'h2;
     localparam logic [3:0] ADDRESS_ACQUIRE = 4'h3;
+    localparam logic [3:0] ADDRESS_LEAVE   = 4'h4;
     localparam logic [3:0] ADDRESS_INTERMEDIATE = 4'h5;
+    localparam logic [3:0] ADDRESS_TRACK   = 4'h6;
+    localparam logic [2:0] DONE            = 3'd7;
 
     // Writes of reset values are skipped to save windows. A run started in
-    // lock gives the acquisition gear the tracking values and the
-    // intermediate gear no length.
-    localparam logic [4:0] NEEDED = {1'b1, 1'b1, INTERMEDIATE != 'h0888, ACQUIRE != 'h0099,
-                                     NDIV != 20};
+    // lock presets every gear to the values it is to run in.
+    localparam logic [6:0] NEEDED = {1'b1, 1'b1, TRACK != 'h0044, INTERMEDIATE != 'h0888,
+                                     LEAVE != 'h0388, ACQUIRE != 'h0099, NDIV != 20};
 
     function automatic logic [2:0] next_step(input logic [2:0] from);
-        next_step = 3'd5;
-        for (int k = 4; k >= 0; k--)
+        next_step = DONE;
+        for (int k = 6; k >= 0; k--)
             if (k >= int'(from) && NEEDED[k])
                 next_step = 3'(k);
     endfunction
@@ -98,14 +102,22 @@ module fretick_cosim #(
                 write_data = 16'(ACQUIRE);
             end
             3'd2: begin
+                address    = ADDRESS_LEAVE;
+                write_data = 16'(LEAVE);
+            end
+            3'd3: begin
                 address    = ADDRESS_INTERMEDIATE;
                 write_data = 16'(INTERMEDIATE);
             end
-            3'd3: begin
+            3'd4: begin
+                address    = ADDRESS_TRACK;
+                write_data = 16'(TRACK);
+            end
+            3'd5: begin
                 address    = ADDRESS_CODES;
                 write_data = {2'b00, 4'(COARSE), 10'(ICODE)};
             end
-            3'd4: begin
+            3'd6: begin
                 address    = ADDRESS_CONTROL;
                 write_data = 16'h0003;
             end
@@ -120,7 +132,7 @@ module fretick_cosim #(
     always_ff @(negedge ref_clk or negedge rst_n)
         if (!rst_n)
             step <= next_step(3'd0);
-        else if (step != 3'd5)
+        else if (step != DONE)
             step <= next_step(step + 3'd1);
 
     // ------------------------------------------------------------------------

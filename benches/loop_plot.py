@@ -32,7 +32,7 @@ def main():
     axes.plot(cycles, errors, ".-", lw=0.8, label="settling run, behavioural DCO and divider")
     axes.plot(cycles[3:], means, lw=1.5, label="settling run, 4-cycle mean")
     axes.plot(np.arange(1, len(locked) + 1), locked[:, 1] * 1e12, "s-", ms=3, lw=0.8,
-              label="transistor run, started in lock")
+              label="transistor run, started in lock, narrow gear preset")
     axes.axhspan(-25, 25, color="0.9", zorder=0)
     axes.set_xlabel("reference cycle")
     axes.set_ylabel("phase error (ps)")
