@@ -29,9 +29,9 @@ The diagram shows the signal path. Every analog block is a hand-written SPICE su
 
 ## 2. Results
 
-All figures below come from one sign-off run, `signoff run signoff/fretick.toml` started on
-2026-12-22 at 02:05 (called the sign-off run below), on the blocks' schematics: hand-written
-transistor netlists with estimated wire loads, no layout extracted. That run ended SIGNOFF FAIL only
+All figures below but the loop bench's come from one sign-off run, `signoff run
+signoff/fretick.toml` started on 2026-12-22 at 02:05 (called the sign-off run below), on the
+blocks' schematics: hand-written transistor netlists with estimated wire loads, no layout extracted. That run ended SIGNOFF FAIL only
 because of two pending rows that had become met, which were then removed from `signoff/pending`;
 nothing else failed outside the list. The DCO has not been drawn, so no figure comes from an
 extracted layout, and the real-number model is not built, so no row of the model is measured.
@@ -40,20 +40,37 @@ The loop bench runs the specification's two-run form, because the 56-cycle trans
 take about 75 minutes a corner (design note on the loop's run time). Its settling run closes the
 loop with the logic in co-simulation around the transistor receiver and detector and the
 behavioural DCO, dither gate and divider, fitted at the corner to the transistor DCO's periods,
-dither step, restart latency and divider delay. Its transistor run holds all six blocks on
-transistors for ten reference cycles, started at the lock code with no phase error.
+dither step, restart latency and divider delay, all read at the transistor run's step. Its
+transistor run holds all six blocks on transistors for 2 + 16 reference cycles, started at the
+lock code with no phase error and with every gear preset to the narrow values (Kp 1, Ki 1, M = 2
+in tracking), because the logic has no narrow gear yet.
+
+The loop bench's rows were rerun after that change, apart from the sign-off run, and the table
+names these runs. Run A is `signoff sim signoff/fretick.toml loop --corner typ` started
+2026-12-22 05:41 UTC. It printed the codes and settling figures, then failed on an error of the
+bench's own at the end of its transistor run (design note on the correction sign), so its
+transistor figures were read from its saved waveforms by the bench's functions after the fix.
+Runs B and C are the same command at slow (06:16) and fast (06:41) with `LOOP_WORKERS=1
+LOOP_TRANSISTOR=0`, which leave the transistor run out and so fail. Run D is the bench's
+transistor run alone at slow, started by hand at 06:42 from the codes of run B. All are on the
+schematic.
 
 | Row (specification) | Limit | typ | slow | fast | Run, source |
 |---|---|---|---|---|---|
 | range_low, lowest frequency | ≤ 640 MHz | 601.4 | 496.3 | 592.2 | DCO bench, schematic |
 | range_high, highest frequency | ≥ 960 MHz | 1240.7 | 1018.6 | 1268.7 | DCO bench, schematic |
 | band_overlap, least overlap of adjacent bands | ≥ 20 % | 32.7 | 28.0 | 28.5 | DCO bench, schematic |
-| lock_typical and lock, lock time | ≤ 40 cycles | 22 | 20 | 23 | loop bench, settling run |
-| lock_fast_late (project row, review case C1) | ≤ 40 cycles | 29 | 21 | 27 | loop bench, second settling run |
-| cc_jitter, cycle-to-cycle, peak to peak | ≤ 8 ps | 5.85 | 5.55 | 5.28 | loop bench, transistor run, cycles 3 to 10 |
-| power, analog at 800 MHz | ≤ 14 mW | 3.10 | (2.96) | (3.35) | loop bench, transistor run; the row holds at typ only |
+| lock_typical and lock, lock time | ≤ 40 cycles | 19 | 20 | not run | loop bench, settling run, runs A, B, C |
+| lock_fast_late (project row, review case C1) | ≤ 40 cycles | 29 | 21 | not run | loop bench, second settling run, runs A, B, C |
+| cc_jitter, cycle-to-cycle, peak to peak | ≤ 8 ps | 5.87 | not run | not run | loop bench, transistor run, last 16 cycles, runs A and D |
+| power, analog at 800 MHz | ≤ 14 mW | 3.07 | not run | not run | loop bench, transistor run, runs A and D; the row holds at typ only |
 | duty_corners, loaded output duty | 46 to 54 % | 49.01 | 48.62 | 50.94 | duty bench, schematic |
 | duty_mismatch, 20 fixed-seed samples | 46 to 54 % | 47.94 to 49.72 | | | duty bench, schematic, at typ |
+| step_halving (project row, review L3) | ≤ 0.2 ps | 0.084 | 0.074 | not run | loop bench, one code at 200 and 400 steps a cycle, runs A, B, C |
+| locked_divided_count (project row, L4) | 0 windows | 0 | not run | not run | loop bench, transistor run, runs A and D |
+| locked_correction_sign (project row, L4) | 0 | 0 | not run | not run | loop bench, transistor run, runs A and D |
+| locked_correction_judged (project row, L4) | ≥ 4 of 14 | 4 | not run | not run | loop bench, transistor run, runs A and D |
+| locked_mean_error (project row, L3) | ≤ 25 ps | 9.7 | not run | not run | loop bench, transistor run, runs A and D |
 | model_agreement, cold_start, relock, bandwidth, random_jitter | | not measured | | | the model is not built (pending) |
 | logic_bench, logic_reset, setup_slack, hold_slack, route_violations | | not measured | | | the logic bench and flow are not built (pending) |
 
@@ -68,17 +85,16 @@ same run.
 | Dither step | 1 ± 0.1 LSB | 0.941 | 0.996 | 0.959 | DCO bench, schematic |
 | Restart latency, reference edge to first osc rise | | 876 ps | 1114 ps | 717 ps | DCO bench, schematic |
 | DCO power at the code nearest 800 MHz | ring and bias ≤ 4 mW | 2.21 mW | 2.20 mW | 2.34 mW | DCO bench, schematic |
-| Divided count in each window, least and most | 20 | 20, 20 | 20, 20 | 20, 20 | loop bench, transistor run |
-| Corrections of the wrong sign | 0 | 0 | 0 | 0 | loop bench, transistor run |
-| Dither pulses in cycles 3 to 10 | more than 0 | 52 | 19 | 30 | loop bench, transistor run |
-| Largest 4-cycle mean phase error | | 228 ps | 184 ps | 172 ps | loop bench, transistor run (pending: its start code) |
-| Wall time of the transistor run | | 436 s | 431 s | 467 s | loop bench, one thread |
+| Dither pulses in the last 16 cycles | more than 0 | 24 | not run | not run | loop bench, transistor run, runs A and D |
+| Largest phase error of the transistor run | | 12.2 ps | not run | not run | loop bench, transistor run, runs A and D |
+| Wall time of the transistor run, 18 cycles | | 2288 s | not run | not run | loop bench, one thread, load near 11 on 8 cores, runs A and D |
 
 The fine step at fast lies just inside the plan's 1.9 ps, and it moves by about 0.15 ps with the
-code at which it is read. The transistor run, though started at the lock code of the DCO bench,
-drifts by up to 257 ps over its ten cycles at typ, because its ring runs about 2 ps a cycle fast
-(read from the clk_out periods of the earlier sign-off run of 2026-12-22 01:27, schematic);
-that offset is on the pending list, with its cause not yet found.
+code at which it is read. At the transistor run's step the loop bench read a fine step of 1.813 ps
+and a dither step of 0.994 LSB at typ (run A), and 1.549 ps and 0.992 LSB at slow (run B). The
+transistor run now stays in lock from its start. Its phase error at typ lies between −12.2 and
+−0.3 ps, because in the loop the detector reads an early edge of up to 3.7 ps as late, more than
+the plan's offset budget of 3 ps (design note on the start offset).
 
 The plots are small PNGs in `doc/plots/`: `dco_tuning.png` (tuning curves at typ, from a
 run of the `make dco` command on 2026-12-22 at 01:24, on the schematic, before the last change to

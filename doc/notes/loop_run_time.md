@@ -33,6 +33,31 @@ The 56-cycle run exceeds 30 minutes a corner, so the loop bench runs the specifi
 form. The settling run closes the loop on the behavioural DCO, dither gate and divider, fitted
 at the corner to the transistor DCO's measured periods, fine step, dither step and restart
 latency, with the transistor receiver and detector and the logic in d_cosim. The transistor run
-holds all six blocks on transistors for ten reference cycles, started at the lock code with no
-phase error, and shows the divider's count and the sign of every correction. Each figure that the
-bench prints names its run.
+holds all six blocks on transistors for 2 + 16 reference cycles, started at the lock code with no
+phase error and with every gear preset to the narrow values, so that the cycle-to-cycle figure
+covers the last 16 cycles. It shows the divided count, the sign of every correction that can be
+judged and the locked phase error. Each figure that the bench prints names its run.
+
+## 3. Wall time of the bench
+
+Every period that sets a code or fits the behavioural blocks is read at the transistor run's step
+(200 steps a DCO cycle), which makes the code runs about eight times longer than at the old step.
+The bench therefore runs two ngspice processes at once, one thread each: the step-halving check
+beside the local period table, and the two settling runs beside the transistor run. The table
+gives the parts of one run.
+
+| Part | Wall time | Share |
+|---|---|---|
+| Coarse search, band ends, local table (one run at a time) | 12.0 min | DCO bench decks |
+| Step-halving check at 200 and 400 steps | 4.1 min | beside the local table |
+| Two settling runs | 10.0 and 10.7 min | beside the transistor run |
+| Transistor start run (open loop, 1.3 cycles) | 6.2 min | 10,383 points, 30,081 iterations |
+| Transistor run (2 + 16 cycles) | 38.1 min | 80,556 points, 257,919 iterations |
+| Whole bench | 56.4 min | |
+
+These come from the loop bench at typ (`signoff sim signoff/fretick.toml loop --corner typ`,
+started 2026-12-22 05:41 UTC, schematic), with the machine's load average near 11 on 8 cores, so
+one iteration of the transistor run took 8.9 ms against 5.3 ms in the timed run of section 1. At
+that rate the bench fits neither the 45 minutes of CI nor its aim of 30. The transistor run alone
+took 38 minutes, and at the timed run's 5.3 ms an iteration it would take about 23. The step was
+not cut. The bench's timeout is 120 minutes so that a loaded machine still ends the run.
