@@ -337,7 +337,10 @@ def correction_check(found, step, dither):
 
 
 def locked_run(corner, folder, codes):
-    """All blocks on transistors, 2 + 16 reference cycles from the lock code."""
+    """All blocks on transistors, 2 + 16 reference cycles from the lock code.
+
+    A phase-step run from the same codes reuses vvp and start, with the
+    rises of locked_rises(start, cycles, step_cycle, phase_step)."""
     vdd = corner["vdd"]
     folder.mkdir(parents=True, exist_ok=True)
     vvp = compile_logic(folder, codes["coarse"], codes["icode"])

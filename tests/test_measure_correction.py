@@ -156,3 +156,55 @@ def test_signs_garbled():
         correction_signs(CASE_ERRORS, -before, after, 1 * PS, 2 * PS)
     with pytest.raises(ValueError):
         correction_signs(CASE_ERRORS, before, after, 1 * PS, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Loop bench's transistor-run figures on synthetic waveforms
+# ----------------------------------------------------------------------------
+def waveforms(swapped, cycles=18, vdd=1.2, edge=10e-12):
+    """ref_clk, div_clk and clk_out of the synthetic loop, ending 2 ns after
+    the last compared rise as the transistor run does."""
+    errors, _, osc = synthetic_loop(swapped, windows=cycles + 1)
+    start = 40e-9
+    osc = osc + start
+    refs = start + np.arange(cycles) * T_REF
+    signals = {"ref_clk": (refs, T_REF / 2), "div_clk": (osc[::NDIV], T_REF / 2),
+               "clk_out": (osc, T_REF / NDIV / 2)}
+
+    def corners(rises, high):
+        return np.sort(np.concatenate([rises, rises + edge, rises + high, rises + high + edge]))
+
+    stop = refs[-1] + 2e-9
+    time = np.unique(np.concatenate([np.arange(0.0, stop, 50e-12)]
+                                    + [corners(*signal) for signal in signals.values()]))
+    time = time[time <= stop]
+    data = {"time": time}
+    for name, (rises, high) in signals.items():
+        points = np.concatenate([[0.0], corners(rises, high)])
+        levels = np.concatenate([[0.0], np.tile([0.0, vdd, vdd, 0.0], rises.size)])
+        data[f"v({name})"] = np.interp(time, points, levels)
+    return data, {"clock": start - T_REF / 2}, errors[:cycles]
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_loop_bench_figures(swapped):
+    from benches import loop
+
+    data, start, errors = waveforms(swapped)
+    found = loop.locked_edges(data, 1.2, start, loop.LOCKED_CYCLES)
+    np.testing.assert_allclose(found["errors"], errors, atol=0.01 * PS)
+    assert list(loop.divided_counts(found)) == [NDIV] * (loop.LOCKED_CYCLES - 1)
+    judged, wrong, decided, _ = loop.correction_check(found, 1.8 * PS, 0.94)
+    assert decided == loop.LOCKED_CYCLES - loop.RESTART_WINDOWS - 2
+    if swapped:
+        assert wrong > 0
+    else:
+        assert wrong == 0
+
+
+def test_loop_bench_short_run_fails():
+    from benches import loop, spice
+
+    data, start, _ = waveforms(False, cycles=12)
+    with pytest.raises(spice.SpiceError):
+        loop.locked_edges(data, 1.2, start, loop.LOCKED_CYCLES)
