@@ -60,17 +60,17 @@ schematic.
 | range_low, lowest frequency | ≤ 640 MHz | 601.4 | 496.3 | 592.2 | DCO bench, schematic |
 | range_high, highest frequency | ≥ 960 MHz | 1240.7 | 1018.6 | 1268.7 | DCO bench, schematic |
 | band_overlap, least overlap of adjacent bands | ≥ 20 % | 32.7 | 28.0 | 28.5 | DCO bench, schematic |
-| lock_typical and lock, lock time | ≤ 40 cycles | 19 | 20 | not run | loop bench, settling run, runs A, B, C |
-| lock_fast_late (project row, review case C1) | ≤ 40 cycles | 29 | 21 | not run | loop bench, second settling run, runs A, B, C |
-| cc_jitter, cycle-to-cycle, peak to peak | ≤ 8 ps | 5.87 | not run | not run | loop bench, transistor run, last 16 cycles, runs A and D |
-| power, analog at 800 MHz | ≤ 14 mW | 3.07 | not run | not run | loop bench, transistor run, runs A and D; the row holds at typ only |
+| lock_typical and lock, lock time | ≤ 40 cycles | 19 | 20 | 19 | loop bench, settling run, runs A, B, C |
+| lock_fast_late (project row, review case C1) | ≤ 40 cycles | 29 | 21 | 28 | loop bench, second settling run, runs A, B, C |
+| cc_jitter, cycle-to-cycle, peak to peak | ≤ 8 ps | 5.87 | 5.58 | not run | loop bench, transistor run, last 16 cycles, runs A and D |
+| power, analog at 800 MHz | ≤ 14 mW | 3.07 | (2.98) | not run | loop bench, transistor run, runs A and D; the row holds at typ only |
 | duty_corners, loaded output duty | 46 to 54 % | 49.01 | 48.62 | 50.94 | duty bench, schematic |
 | duty_mismatch, 20 fixed-seed samples | 46 to 54 % | 47.94 to 49.72 | | | duty bench, schematic, at typ |
-| step_halving (project row, review L3) | ≤ 0.2 ps | 0.084 | 0.074 | not run | loop bench, one code at 200 and 400 steps a cycle, runs A, B, C |
-| locked_divided_count (project row, L4) | 0 windows | 0 | not run | not run | loop bench, transistor run, runs A and D |
-| locked_correction_sign (project row, L4) | 0 | 0 | not run | not run | loop bench, transistor run, runs A and D |
-| locked_correction_judged (project row, L4) | ≥ 4 of 14 | 4 | not run | not run | loop bench, transistor run, runs A and D |
-| locked_mean_error (project row, L3) | ≤ 25 ps | 9.7 | not run | not run | loop bench, transistor run, runs A and D |
+| step_halving (project row, review L3) | ≤ 0.2 ps | 0.084 | 0.074 | 0.084 | loop bench, one code at 200 and 400 steps a cycle, runs A, B, C |
+| locked_divided_count (project row, L4) | 0 windows | 0 | 0 | not run | loop bench, transistor run, runs A and D |
+| locked_correction_sign (project row, L4) | 0 | 0 | 2 | not run | loop bench, transistor run, runs A and D |
+| locked_correction_judged (project row, L4) | ≥ 4 of 14 | 4 | 3 | not run | loop bench, transistor run, runs A and D |
+| locked_mean_error (project row, L3) | ≤ 25 ps | 9.7 | 9.5 | not run | loop bench, transistor run, runs A and D |
 | model_agreement, cold_start, relock, bandwidth, random_jitter | | not measured | | | the model is not built (pending) |
 | logic_bench, logic_reset, setup_slack, hold_slack, route_violations | | not measured | | | the logic bench and flow are not built (pending) |
 
@@ -85,16 +85,19 @@ same run.
 | Dither step | 1 ± 0.1 LSB | 0.941 | 0.996 | 0.959 | DCO bench, schematic |
 | Restart latency, reference edge to first osc rise | | 876 ps | 1114 ps | 717 ps | DCO bench, schematic |
 | DCO power at the code nearest 800 MHz | ring and bias ≤ 4 mW | 2.21 mW | 2.20 mW | 2.34 mW | DCO bench, schematic |
-| Dither pulses in the last 16 cycles | more than 0 | 24 | not run | not run | loop bench, transistor run, runs A and D |
-| Largest phase error of the transistor run | | 12.2 ps | not run | not run | loop bench, transistor run, runs A and D |
-| Wall time of the transistor run, 18 cycles | | 2288 s | not run | not run | loop bench, one thread, load near 11 on 8 cores, runs A and D |
+| Dither pulses in the last 16 cycles | more than 0 | 24 | 88 | not run | loop bench, transistor run, runs A and D |
+| Largest phase error of the transistor run | | 12.2 ps | 11.9 ps | not run | loop bench, transistor run, runs A and D |
+| Wall time of the transistor run, 18 cycles | | 2288 s | 1816 s | not run | loop bench, one thread, load near 11 on 8 cores, runs A and D |
 
 The fine step at fast lies just inside the plan's 1.9 ps, and it moves by about 0.15 ps with the
 code at which it is read. At the transistor run's step the loop bench read a fine step of 1.813 ps
 and a dither step of 0.994 LSB at typ (run A), and 1.549 ps and 0.992 LSB at slow (run B). The
 transistor run now stays in lock from its start. Its phase error at typ lies between −12.2 and
 −0.3 ps, because in the loop the detector reads an early edge of up to 3.7 ps as late, more than
-the plan's offset budget of 3 ps (design note on the start offset).
+the plan's offset budget of 3 ps (design note on the start offset). At slow (run D) it reads an
+early edge of up to 4.1 ps as late, and two of the three judged corrections went the wrong way
+against the measured phase error (decisions 10 and 16, at −4.1 and −4.0 ps), so
+locked_correction_sign and locked_correction_judged fail there and are pending.
 
 The plots are small PNGs in `doc/plots/`: `dco_tuning.png` (tuning curves at typ, from a
 run of the `make dco` command on 2026-12-22 at 01:24, on the schematic, before the last change to

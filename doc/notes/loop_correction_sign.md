@@ -49,3 +49,11 @@ remain. Read from the run's saved waveforms, unchanged codes moved the window by
 (1.6 dither steps), more than the first floor of 1.5 steps, so the floor is now two steps. The
 bench's functions then give 4 judged decisions and no wrong sign, with the divided count 20 in
 all 17 windows.
+
+The bench's transistor run alone at slow, started by hand at 06:42 UTC from the codes of the loop
+bench's slow run of 06:16 (`LOOP_WORKERS=1 LOOP_TRANSISTOR=0 signoff sim signoff/fretick.toml loop
+--corner slow`, schematic), judged 3 decisions, of which 2 went the wrong way: at -4.1 and -4.0 ps
+of measured phase error the detector read late and the window shortened by 3.7 ps. These are true
+wrong signs against the measured phase error, from the detector's offset in the loop (note
+"Transistor run fast by a step's error on its period", section 4), and the row fails there.
+

@@ -29,12 +29,14 @@ cycle, must move by at most 0.2 ps (project row step_halving).
 ## 4. Result
 
 The loop bench at typ (`signoff sim signoff/fretick.toml loop --corner typ`, started 2026-12-22
-05:41 UTC, schematic) read step_halving_ps 0.084 at fine 29 of band 4, a fine step of 1.813 ps and
-a dither step of 0.994 LSB, and set the lock code 449 (fine 28, fraction 1). Its transistor run,
+05:41 UTC, schematic) read step_halving_ps 0.084 at fine 29 of band 4, a fine step of 1.813 ps and a
+dither step of 0.994 LSB, and set the lock code 449 (fine 28, fraction 1). Its transistor run,
 started there, stayed in lock over all 18 cycles: the largest phase error was 12.2 ps and the
-largest 4-cycle mean 9.7 ps, against 228 ps before. Its transistor figures were read from the
-run's saved waveforms by the bench's own functions after a fix to the count of judged decisions
-(note "Correction sign judged against the logic's own input"). The phase error stayed between
--12.2 and -0.3 ps, because the detector in the loop reads an early edge of up to 3.7 ps as late
-(its decisions flip between -3.7 and -5.5 ps), more than the plan's offset budget of 3 ps. The
-detector's own bench had flipped within 1 ps of zero at typ, with its own edges.
+largest 4-cycle mean 9.7 ps, against 228 ps before. Its transistor figures were read from the run's
+saved waveforms by the bench's own functions after a fix to the count of judged decisions (note
+"Correction sign judged against the logic's own input"). The phase error stayed between -12.2 and
+-0.3 ps, because the detector in the loop reads an early edge of up to 3.7 ps as late (its decisions
+flip between -3.7 and -5.5 ps), more than the plan's offset budget of 3 ps. The detector's own bench
+had flipped within 1 ps of zero at typ, with its own edges. At slow the bench's transistor run alone
+(started by hand at 06:42 UTC from the codes of the loop bench's slow run of 06:16, schematic) gave
+a largest 4-cycle mean of 9.5 ps, with the detector's decisions flipping between -4.1 and -5.9 ps.

@@ -61,3 +61,6 @@ one iteration of the transistor run took 8.9 ms against 5.3 ms in the timed run 
 that rate the bench fits neither the 45 minutes of CI nor its aim of 30. The transistor run alone
 took 38 minutes, and at the timed run's 5.3 ms an iteration it would take about 23. The step was
 not cut. The bench's timeout is 120 minutes so that a loaded machine still ends the run.
+The bench's transistor run alone at slow, started by hand at 06:42 UTC from the codes of the slow
+bench run, took 221 s for its start run and 1816 s for the 18 cycles, beside one other run of the
+bench.
