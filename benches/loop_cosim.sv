@@ -14,7 +14,7 @@ module fretick_cosim #(
     parameter real RESET_NS = 0.1
 ) (
     input  wire [1:0]  din,
-    output wire [18:0] dout
+    output wire [20:0] dout
 );
 
     // ------------------------------------------------------------------------
@@ -25,9 +25,11 @@ module fretick_cosim #(
     wire [3:0]  frac;
     wire [3:0]  p;
     wire        run;
+    wire        pd;
+    wire        load;
     wire [15:0] read_data;
 
-    assign dout = {run, p, frac, fine, coarse};
+    assign dout = {run, pd, load, p, frac, fine, coarse};
 
     // ------------------------------------------------------------------------
     // Inputs
@@ -152,8 +154,8 @@ module fretick_cosim #(
         .frac         (frac),
         .p            (p),
         .run          (run),
-        .pd           (),
-        .load         (),
+        .pd           (pd),
+        .load         (load),
         .lock         (),
         .realign      ()
     );
