@@ -9,7 +9,7 @@ Fretick design review
 1. Findings
 ===========
 
-The plan was reviewed before design work by engineers who had no part in it. Each finding below
+The plan was reviewed by reading it before design work, with only the requirements at hand. Each finding below
 comes with its failing case, how badly it breaks the design, the fix taken, and the test or run that
 covers it. The first table holds the findings on the plan, the second the cases of a later reading
 of the plan.
@@ -119,7 +119,8 @@ part exists. The table gives each case that held for the plan and where it stand
      - wrong frequency, lock flag false
      - An accepted change of N clears lock and repeats the band search and restart trim, and
        lock also needs the divided-edge count to equal the reference count over its window.
-     - Not yet covered (sequencer and lock detector).
+     - Logic bench case of a change of N when locked (model), and the lock detector's unit
+       tests, which hold lock low unless two blocks count 16 divided edges.
    * - C3
      - After a restart the first divided edge can be 500 ps late or 750 ps early, more than a
        one-window offset can correct near either end of the fine range.
@@ -127,14 +128,16 @@ part exists. The table gives each case that held for the plan and where it stand
      - The trim is to cover only mismatch, with the detector's reference delayed through a
        replica of the restart and divider path, and relock is run at every N and near both ends
        of the fine range.
-     - Not yet covered (restart trim and model relock).
+     - Restart trim in the logic with its unit tests. The replica is not yet in the loop, so the
+       model's relock fails (pending items restart_replica and model_bench_wake).
    * - C4
      - The restart trim stops the ring after lock has been flagged, and a return from freeze
        restarts a ring that is clocking the PHY.
      - clock lost at the PHY
      - Lock stays low until the trim has finished, and a return from freeze realigns only the
        divider and leaves the ring running.
-     - Not yet covered (restart trim and modes).
+     - Logic unit tests and the logic bench (lock low through the trim, freeze returns without a
+       search). The analog divider has no realign input yet (pending item divider_realign).
    * - C5
      - Fine bits that reach the DCO with skew at a binary carry (31 to 32) leave out part of the
        load for a fraction of a period, giving a period error of several picoseconds.
@@ -144,3 +147,130 @@ part exists. The table gives each case that held for the plan and where it stand
        fine 31 and 32 in turn, schematic): with bit 5 100 ps late the period across the carry is
        13 ps shorter than with all bits together. Not rerun on the present p-type bank. Still
        open and listed, because the loop bench changes all bits at one instant.
+
+3. Review of the first loop
+===========================
+
+The first closed loop was reviewed by reading its netlists, benches, logic and pending list, and
+by short runs of single blocks and of the project's decks at one corner each. A further reading of
+the revised plan worked its cases in a loop model of its own and found V1 to V5. The table gives
+each finding, its fix and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 12 24 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The constant-gm leg bias goes as 1/(mu R^2) and rises with temperature, so the DCO reaches
+       only 713 MHz at ss, 1.14 V, -40 C, starts at 662 MHz at ff, 1.14 V, 105 C, and its band
+       overlap falls to 13.5 % at slow and cold.
+     - breaks range and overlap
+     - Leg reference current flat in temperature within 10 %, mirror diodes at the legs'
+       length, fine band sized for 20 % overlap at the crossings.
+     - Not fixed. DCO bench rows at ss, 1.14 V, -40 C and ff, 1.14 V, 105 C (CI run of 2026-12-22
+       07:35, schematic) give 713 MHz at most, 13.3 % overlap and 663 MHz at least, and stand
+       in the pending list. A flat leg current widened the corner spread (design note on the
+       flat leg current).
+   * - L2
+     - Unretimed fine bits. At typ, coarse 4, fine 31 to 32 with bit 5 100 ps late gives one
+       period 27.7 ps short.
+     - breaks cycle-to-cycle jitter
+     - Fine bits retimed with dith on one osc edge in matched flops, skew at most 10 ps.
+     - A dither gate that retimes the fine code is built but held out of the loop (pending item
+       fine_bit_skew), because in the loop it raised the cycle-to-cycle figure at typ to 8.027
+       ps.
+   * - L3
+     - The period table was read at 23 to 46 steps a cycle and the transistor run at 200, so the
+       run started 2 ps a cycle fast and drifted by 257 ps.
+     - breaks the two-run form
+     - Every period that sets a code or fits a stand-in is measured at the step of the run that
+       uses it, with a half-step check on one code within 0.2 ps.
+     - Loop bench row step_halving, 0.074 to 0.083 ps, and row locked_mean_error, 8.8 to 15.5 ps (CI
+       run of 2026-12-22 07:35, schematic).
+   * - L4
+     - The wrong-sign count compared the logic's moves with its own input, so a detector of
+       swapped polarity printed 0, and neither that count nor the divided count was a row.
+     - false pass
+     - Sign judged against the measured phase error and the change of the clk_out period, with
+       rows for the divided count, the wrong signs and the locked mean.
+     - Rows locked_divided_count (met), locked_correction_sign and locked_correction_judged
+       (pending), judged by measure/correction.py with tests of a swapped polarity. The
+       circuit fault with swapped detector inputs is not built.
+   * - L5
+     - cc_jitter was read over cycles 3 to 10 of a run 228 ps out of lock.
+     - wrong figure
+     - Transistor run of 2 + 16 cycles started in lock.
+     - Transistor run of 2 + 16 cycles, cc_jitter row over the last 16.
+   * - L6
+     - Tracking at Kp 4 gives a bandwidth of 7.9 to 9.0 MHz with 4.7 dB of peaking in the
+       tuning model.
+     - breaks bandwidth
+     - Narrow gear on the lock flag, Kp 1, Ki 1, M 2 to 4.
+     - Narrow gear in the logic. Bandwidth row pending, 3.20 MHz on the synthetic table and 3.80 MHz
+       on the typ table (model).
+   * - L7
+     - Wake returned to the acquisition gear and relock with half a fine step of drift took 13
+       to 14 cycles.
+     - breaks relock
+     - Relock gear Kp 8, Ki 3, left at the first sign change, with a wider Ki field.
+     - Relock gear in the logic. Relock row pending until the restart replica is in the loop (case
+       C3).
+   * - L8
+     - The bias had no power-down and drew 1.3 mA in standby.
+     - defeats standby
+     - pd port that turns the bias off, released with run on the same fall.
+     - pd port and the standby bench (standby_current row). Bias wake row pending, 17 to 23 ns.
+   * - L9
+     - The DCO moves its period by about 1 ps per mV of supply at typ, so a 30 mV step loses lock.
+     - risk in the PHY
+     - Beyond the specification: a regulated ring supply. The pushing figure is stated.
+     - The DCO bench prints pushing_mhz_per_10mv.
+   * - L10
+     - dith settled in 239.6 ps at ss, 1.14 V, -40 C against 250 ps, with osc driven by an
+       inverter and not by the DCO's output stage.
+     - thin margin
+     - f and dith settled with at least 40 ps to spare at every crossing, driven by the real
+       output stage.
+     - Dither gate bench on the retimed gate, built but held out with it (pending item
+       fine_bit_skew).
+   * - V1
+     - Clipping the kick within the fraction loses it at a fine boundary, so the 4-cycle mean
+       reaches 33.9 ps and 315 of 2304 runs fire loss of lock.
+     - false loss of lock
+     - The kick crosses into the next fine code, only I + P saturates, and the narrow gear's
+       loss-of-lock run is at least 12.
+     - Loop filter lets the kick cross a fine boundary. Gear sweep over targets within 2 LSB of every
+       fine boundary (model/tune, model).
+   * - V2
+     - A carry of I meeting a kick reversal at tracking Kp 4 gives a period change of 4.8 fine
+       steps with the plan's tolerances, and the two-run transistor run ran in tracking.
+     - breaks cycle-to-cycle jitter
+     - Tracking Kp at most 3, the narrow gear preset in the transistor run.
+     - Tracking Kp 3 in the logic, narrow values preset in the transistor run, cc_jitter row.
+   * - V3
+     - pd released at one fall and run at the next puts relock at 9.5 cycles or more from the
+       wake request.
+     - breaks relock
+     - pd and run on the same fall, bias settled in under half a cycle, relock counted from the
+       wake request.
+     - pd and run change on the same fall (logic tests). Bias wake and relock rows pending.
+   * - V4
+     - A return from freeze realigns only the divider and leaves up to 625 ps of error, the
+       relock gear leaves too early, loss of lock fires and auto_recal searches again.
+     - hang in the field
+     - Freeze return closes in the acquisition gear with loss of lock masked until lock returns,
+       and applies no restart offset.
+     - Logic bench freezes of 1, 100 and 10 000 cycles. The divider realign input is not yet in the
+       loop (pending item divider_realign).
+   * - V5
+     - The code bus reaches the osc-clocked register at a phase set by N and the corner, so an osc
+       edge can fall inside the bits' spread and capture 31 to 32 as 0 or 63.
+     - breaks cycle-to-cycle jitter
+     - Capture only a settled code through a load toggle synchronised into the osc domain.
+     - Load toggle into the retimed gate, built but held out of the loop with it (pending item
+       fine_bit_skew).
