@@ -42,7 +42,8 @@ of the plan.
      - A coarse search at fine 32 leaves targets out of reach, and auto_recal repeats it forever.
      - breaks cold start
      - Coarse search at fine 56, err_range only at the outer ends of bands 0 and 15.
-     - Not yet covered (sequencer and model cold start).
+     - Logic bench cold starts at N = 16, 20 and 24 and targets beyond both ends (model). The
+       model's cold start row is pending (case C3).
    * - R4
      - Plain inverters spread about 1.6 from slow to fast, so range, overlap and the
        cycle-to-cycle limit cannot close together.
@@ -66,12 +67,13 @@ of the plan.
      - A standby or freeze request during the band search leaves half-searched codes.
      - hang in the field
      - Such a request aborts the search, which restarts from its first window.
-     - Not yet covered (sequencer, modes and the logic bench).
+     - Logic bench cases of standby and freeze in the coarse, fine and trim phases (model).
    * - R7
      - One zero crossing in 16 windows declares lock during the overshoot.
      - false lock flag
      - Lock needs four sign changes in 16 windows and an integral that moves by at most 8 LSB.
-     - Not yet covered (lock detector and model assertion).
+     - Logic bench case of a slow overshoot, and the model's assertion that lock implies a
+       4-cycle mean within 25 ps.
    * - R8
      - The transistor loop may take 19 to 60 minutes a corner on one thread.
      - risk to sign-off time
