@@ -116,9 +116,13 @@ module fretick_lock_detect (
             run         <= 4'd0;
             loss        <= 1'b0;
             confirmed   <= 1'b0;
-            counted_before <= 1'b0;
-            if (clear)
-                lock <= 1'b0;
+            // The count of the block before an open spell still stands,
+            // because the codes are held, so a wake can be judged after one
+            // block.
+            if (clear) begin
+                lock           <= 1'b0;
+                counted_before <= 1'b0;
+            end
         end else begin
             previous <= late;
             started  <= 1'b1;

@@ -57,6 +57,7 @@ module fretick_logic (
     logic signed [6:0] proportional;
     logic [9:0]        out;
     logic [7:0]        divided_count;
+    logic [7:0]        divided_rises;
     logic              closed;
     logic              relock;
     logic              load_code;
@@ -196,6 +197,7 @@ module fretick_logic (
         .relock_gear         (gear == GEAR_RELOCK),
         .lock_found          (lock_found),
         .lock_next           (lock_next),
+        .lock_confirmed      (lock_confirmed),
         .loss                (loss),
         .auto_recal          (auto_recal),
         .run                 (run),
@@ -268,7 +270,8 @@ module fretick_logic (
         .div_clk             (div_clk),
         .ref_clk             (ref_clk),
         .rst_n               (rst_n),
-        .count               (divided_count)
+        .count               (divided_count),
+        .rise_count          (divided_rises)
     );
 
     fretick_lock_detect lock_detect (
@@ -280,7 +283,7 @@ module fretick_logic (
         .mask                (gear == GEAR_ACQUIRE || gear == GEAR_RELOCK || mask_loss),
         .narrow              (gear == GEAR_NARROW),
         .integral            (integral),
-        .divided_count       (divided_count),
+        .divided_count       (divided_rises),
         .lock_changes        (lock_changes),
         .lock_span           (lock_span),
         .loss_run            (loss_run),

@@ -22,6 +22,7 @@ module fretick_sequencer (
     input  logic       relock_gear,
     input  logic       lock_found,
     input  logic       lock_next,
+    input  logic       lock_confirmed,
     input  logic       loss,
     input  logic       auto_recal,
     output logic       run,
@@ -247,7 +248,8 @@ module fretick_sequencer (
             // The flag is cleared one fall after a return from freeze
             if (lock_found && !clear_lock)
                 mask_loss <= 1'b0;
-            if (active && !relock_gear)
+            // After a restart the flag waits for a block judged in lock
+            if (active && !relock_gear && lock_confirmed)
                 relock_gate <= 1'b0;
             if (active)
                 offset_on <= 1'b0;
@@ -437,7 +439,8 @@ module fretick_sequencer (
     // ------------------------------------------------------------------------
     // Lock flag
     // ------------------------------------------------------------------------
-    // Low from a restart until the trim and the relock gear have ended. It is
+    // Low from a restart until the trim and the relock gear have ended and a
+    // block after them has been judged in lock. It is
     // taken from a flop, so that the PHY never sees a glitch on it, and it
     // falls at the very fall that opens the loop or loses lock.
     logic leaving;

@@ -539,6 +539,10 @@ def test_standby_and_wake_relock(loop_vvp):
     assert rows[-1]["lock"]
     assert relock_cycle(rows, 540) <= 8
 
+    # the flag waits for a block of 16 windows judged after the restart
+    flag = first(rows, lambda r: r["lock"] == 1, after=540)["fall"]
+    assert flag >= relock_gear_end and flag - 540 >= 16
+
 
 @needs_icarus
 @pytest.mark.parametrize("script", ["rtl_script_wake_slow.txt", "rtl_script_wake_fast.txt"])

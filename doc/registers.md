@@ -31,10 +31,12 @@ decision that moves them. The table lists the ports.
 | lock | 1 | out | lock flag |
 | realign | 1 | out | divider realign pulse at a return from freeze (section 9) |
 
-The divided clock is counted by an 8-bit Gray counter clocked by the fall of div_clk and read
-through a two-flop synchroniser on the fall of ref_clk, the only crossing of clock domains. The reset is released
-through a two-flop synchroniser to the load toggle, the counter's synchroniser and the lock
-detector. The register port, sequencer, gears and loop filter hold their state until written, so
+The divided clock is counted by two 8-bit Gray counters, one clocked by the fall of div_clk for
+the band search and one by its rise for the lock detector, each read through a two-flop
+synchroniser on the fall of ref_clk. These are the only crossings of clock domains. In lock a
+divided fall meets the fall of ref_clk at which its count is sampled, so the lock detector counts
+rises, which lie half a reference period away. The reset is released through a two-flop
+synchroniser to the load toggle, the counters' synchronisers and the lock detector. The register port, sequencer, gears and loop filter hold their state until written, so
 they take rst_n directly, and a write at the first fall after reset is kept.
 
 ## 2. Register map
@@ -208,7 +210,9 @@ lost, and with auto_recal set starts the band search again.
 The lock flag holds while the loop is open, so that a wake finds it set, and it is cleared by a
 search, a CODES write, a change of N, a return from freeze and run written low. The lock output is
 the flag gated low from a restart until the trim and, after a wake or the trim, the relock gear
-have ended.
+have ended and a block after them has been judged in lock. The count of the block before a
+standby still stands at the wake, because the codes are held, so the lock output returns one or
+two blocks after the wake, while the phase has relocked within a few cycles.
 
 ## 9. Modes
 

@@ -23,6 +23,10 @@ middle.
 
 ## 3. Fix
 
-The fix lies in the logic: a count for the lock detector that is sampled half a period away from
-the edges it counts, for example divided rises counted as before the search's change, with the
-search keeping its count of falls. The model's cases stay as they are and will show the change.
+The logic now keeps a second Gray counter, on the rise of div_clk, with its own two-flop
+synchroniser on the fall of ref_clk, and the lock detector takes its count. The band search keeps
+its count of falls. In lock the counted rises lie half a reference period from the sample, so every
+block of a locked loop counts 16. With the same synthetic table and a 5 ps restart error, the
+six cold starts locked in 10.18 to 10.57 µs (`python3 model/run_model.py --cases cold_start,relock`
+on the files of `model/synthetic.py` with restart_latency_ps = 5 and divider_delay_ps = 0, run on
+2026-12-22 at 14:56 UTC, model).

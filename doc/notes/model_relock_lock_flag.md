@@ -37,3 +37,10 @@ the relock gear swung the phase from −29 to +37 ps, the flag rose with it, the
 26.1 ps, and lock came 9.5 cycles after the wake request. The flag needs a lock block judged after
 each restart before the output rises, in the logic. The model's cases stay as they are and will
 show the change.
+
+The lock output now also waits, after a wake or the trim, for a block of 16 windows judged in lock
+after the relock gear has ended. The count of the block before the standby still stands at the
+wake, because the codes are held, so one block after the wake can be judged. In the same model
+run as above (2026-12-22 at 14:56 UTC, model, synthetic table, 5 ps restart error), all 18 relock
+cases relocked 4.5 cycles after the wake request and no lock assertion was raised. The logic's
+wake test now requires the flag to stay low for at least 16 windows after the wake.
