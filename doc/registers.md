@@ -173,9 +173,9 @@ in acquisition from the middle of the last step, fine bits 1 and 0 at 2 and the 
 after one more stop and restart.
 
 A search takes 336 reference cycles without step 8. Over N of 16, 20 and 24, lock codes at fine
-15, 35 and 55 and restart mismatch of 0 and ±40 ps, the lock output rose at most 417 reference
-cycles (10.4 µs) after the start write, trim included (`python3 model/tune/run_relock.py`,
-2026-12-22 05:40, sequence bench tests/cases/rtl_loop_tb.sv with a linear DCO of 9 % fine range,
+15, 35 and 55 and restart mismatch of 0 and ±40 ps, the lock output rose at most 464 reference
+cycles (11.6 µs) after the start write, trim included (`python3 model/tune/run_relock.py`,
+2026-12-22 15:05 UTC, sequence bench tests/cases/rtl_loop_tb.sv with a linear DCO of 9 % fine range,
 model).
 
 ## 7. Restart trim

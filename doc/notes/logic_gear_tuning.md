@@ -37,28 +37,29 @@ equal decisions or on 3 sign changes in 8 decisions. The intermediate gear runs 
 for at least 8 windows and ends at the second decision of a run. Tracking runs at Kp 3, Ki 1 and
 M = 1, and the narrow gear at Kp 1, Ki 1 and M = 2, entered in mid swing once a block of 16 windows
 has found lock.
-The first table gives the worst case of each pairing (run of 2026-12-22 05:40).
+The first table gives the worst case of each pairing (run of 2026-12-22 15:04 UTC, with the lock
+detector counting divided rises, which moves the entry to the narrow gear).
 
 | Codes, edge | Worst lock (cycle) | First worst at Δ, fraction | Mean lock (cycle) | Worst period step (ps) | Step range (ps) | Locked 4-cycle mean (ps) |
 |---|---|---|---|---|---|---|
-| fast, early | 25 | 1.7 ps, 0 | 20.8 | 3.80 | 7.60 | 10.1 |
+| fast, early | 25 | 1.7 ps, 0 | 20.8 | 3.80 | 7.60 | 10.5 |
 | fast, late | 30 | 1.5 ps, 0 | 26.7 | 3.80 | 7.60 | 10.1 |
-| slow, early | 30 | 1.5 ps, 0 | 26.8 | 3.80 | 7.60 | 10.1 |
-| slow, late | 27 | 1.7 ps, 0 | 20.8 | 3.80 | 7.60 | 9.0 |
+| slow, early | 30 | 1.5 ps, 0 | 26.8 | 3.80 | 7.60 | 10.4 |
+| slow, late | 27 | 1.7 ps, 0 | 20.8 | 3.80 | 7.60 | 9.6 |
 
 The second table gives the same run by N and offset.
 
 | N | Offset (LSB) | Worst lock (cycle) | Locked 4-cycle mean (ps) |
 |---|---|---|---|
-| 16 | 31 | 30 | 7.1 |
+| 16 | 31 | 30 | 7.7 |
 | 16 | 32 | 30 | 9.8 |
 | 20 | 31 | 30 | 9.7 |
-| 20 | 32 | 29 | 8.8 |
-| 24 | 31 | 29 | 10.1 |
-| 24 | 32 | 30 | 9.9 |
+| 20 | 32 | 29 | 9.6 |
+| 24 | 31 | 29 | 10.5 |
+| 24 | 32 | 30 | 10.4 |
 
 The worst lock is cycle 30, the target, against the specification's 40, and the worst locked
-4-cycle mean is 10.05 ps against the 12 ps budget. The worst period step is 2Δ at Δ = 1.9 ps in an
+4-cycle mean is 10.53 ps against the 12 ps budget. The worst period step is 2Δ at Δ = 1.9 ps in an
 ideal DCO. With tracking at Kp 4 the worst lock is unchanged and the locked mean rises to 16.2 ps
 at N = 24, so tracking runs at Kp 3, which the lock margin allows in this model.
 
@@ -67,18 +68,20 @@ at N = 24, so tracking runs at Kp 3, which the lock margin allows in this model.
 The relock gear and the band search were run in the sequence bench of the unit tests
 (tests/cases/rtl_loop_tb.sv, a linear DCO with 9 % of fine range, a divider that counts from the
 ring's first edge, and a detector that sees the reference through a replica of the restart path
-with a set mismatch) by `python3 model/tune/run_relock.py` on 2026-12-22 at 05:40 (model). It
+with a set mismatch) by `python3 model/tune/run_relock.py` on 2026-12-22 at 15:05 UTC (model). It
 covers N of 16, 20 and 24, lock codes at fine 15, 35 and 55, drift after standby of 0, ±360 and
 ±720 ppm (half a fine step is about 650 ppm) and restart mismatch of 0 and ±40 ps, 135 runs. With
 the relock gear at Kp 8 and Ki 3, the worst relock counted from the wake write is 5 cycles, the
-worst cold start to the lock output is 417 cycles, and the worst phase error at the first
-comparison after the trim is 2.1 ps. An earlier sweep of the same bench, at N = 20 alone, with the
+worst cold start to the lock output is 464 cycles, and the worst phase error at the first
+comparison after the trim is 2.1 ps. The lock output waits for a block judged after the trim,
+which took the cold start from 417 cycles (run of 05:40) to 464. An earlier sweep of the same bench, at N = 20 alone, with the
 offset still on the codes up to the fall after the first decision, gave 11 to 23 cycles for every
 relock gear from Kp 4 to 12 and Ki 1 to 3 (design note on the restart offset).
 
 ## 4. Sensitivity
 
-Each row below changes one register from its reset value, with the sweep of section 2.
+Each row below changes one register from its reset value, with the sweep of section 2, run on
+2026-12-22 at 05:40 UTC, before the lock detector counted divided rises (model).
 
 | Change | Register value | Worst lock (cycle) | Locked 4-cycle mean (ps) |
 |---|---|---|---|
