@@ -65,20 +65,26 @@ Cphy      clk_out   0         200f
 * ----------------------------------------------------------------------------
 * Leg current probes
 * ----------------------------------------------------------------------------
-* One coarse unit of each enable, on the bias lines of the DCO. They read the
-* current that a leg would carry, held in saturation at vdd/2.
-XPn       probe_n   xdco.vbn  0         0         sg13_lv_nmos  w=3u  l=0.26u   $ n enable unit
-XPp       probe_p   xdco.vbp  vdd_probe vdd_probe sg13_lv_pmos  w=6u  l=0.26u   $ p enable unit
+* One coarse unit of each enable, on the bias lines of the DCO and on the
+* enable lines of coarse bit 2, the largest bit on. They read the current
+* that a leg would carry, held in saturation at vdd/2. The bit lines follow
+* the bias through their passes and settle last.
+XPn       probe_n   xdco.vbn        0         0         sg13_lv_nmos  w=3u  l=0.26u   $ n enable unit
+XPp       probe_p   xdco.vbp        vdd_probe vdd_probe sg13_lv_pmos  w=6u  l=0.26u   $ p enable unit
+XPn2      probe_n2  xdco.enable_n2  0         0         sg13_lv_nmos  w=3u  l=0.26u   $ n enable unit, bit 2
+XPp2      probe_p2  xdco.enable_p2  vdd_probe vdd_probe sg13_lv_pmos  w=6u  l=0.26u   $ p enable unit, bit 2
 vprobe_n  mid_probe probe_n   0
 vprobe_p  probe_p   mid_probe 0
+vprobe_n2 mid_probe probe_n2  0
+vprobe_p2 probe_p2  mid_probe 0
 vmid      mid_probe 0         {vdd/2}
 
 * ----------------------------------------------------------------------------
 * Measurement
 * ----------------------------------------------------------------------------
 * Standby current is the mean over four reference cycles. The wake time runs
-* from the fall of pd at the DCO to the last sample at which either probe
-* lies more than 1 % from its settled value, the mean of the last 20 ns.
+* from the fall of pd at the DCO to the last sample at which any probe lies
+* more than 1 % from its settled value, the mean of the last 20 ns.
 * A step of 20 ps stopped at a reference edge with a time step too small.
 .control
 option method=trap
@@ -88,24 +94,38 @@ meas tran standby_a avg i(vana) from=50n to=150n
 meas tran pd_fall when v(pd)=$&mid fall=1
 meas tran final_n avg i(vprobe_n) from=280n to=300n
 meas tran final_p avg i(vprobe_p) from=280n to=300n
+meas tran final_n2 avg i(vprobe_n2) from=280n to=300n
+meas tran final_p2 avg i(vprobe_p2) from=280n to=300n
 let standby_current_ua = -1e6 * standby_a
 let settled_n_ua = 1e6 * final_n
 let settled_p_ua = 1e6 * final_p
+let settled_n2_ua = 1e6 * final_n2
+let settled_p2_ua = 1e6 * final_p2
 if settled_n_ua < 1
   echo "Error: the n probe carries $&settled_n_ua uA after wake"
 end
 if settled_p_ua < 1
   echo "Error: the p probe carries $&settled_p_ua uA after wake"
 end
+if settled_n2_ua < 1
+  echo "Error: the bit 2 n probe carries $&settled_n2_ua uA after wake"
+end
+if settled_p2_ua < 1
+  echo "Error: the bit 2 p probe carries $&settled_p2_ua uA after wake"
+end
 let off_n = abs(i(vprobe_n) / final_n - 1) gt 0.01
 let off_p = abs(i(vprobe_p) / final_p - 1) gt 0.01
+let off_n2 = abs(i(vprobe_n2) / final_n2 - 1) gt 0.01
+let off_p2 = abs(i(vprobe_p2) / final_p2 - 1) gt 0.01
 let awake = time gt pd_fall
-let late = (off_n + off_p gt 0) * awake * time
+let late = (off_n + off_p + off_n2 + off_p2 gt 0) * awake * time
 let bias_wake_ns = 1e9 * (vecmax(late) - pd_fall)
 echo "standby_current_ua = $&standby_current_ua"
 echo "bias_wake_ns = $&bias_wake_ns"
 echo "settled_n_ua = $&settled_n_ua"
 echo "settled_p_ua = $&settled_p_ua"
+echo "settled_n2_ua = $&settled_n2_ua"
+echo "settled_p2_ua = $&settled_p2_ua"
 .endc
 
 .end

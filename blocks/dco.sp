@@ -14,12 +14,16 @@ Xbias     vbn        vbp        pd         vdd        vss   dco_bias
 
 * Enable lines
 * One switch pair per coarse bit drives the enable gates of that bit in all
-* three stages. Both passes are nmos, because vbn and vbp sit near vdd/2.
+* three stages. The passes widen with the bit's load, and the p line has a
+* pmos pass too, because after standby it falls from near vdd, where an nmos
+* pass barely conducts. With 1 um nmos passes alone the lines of bit 2 took
+* 13 ns to settle after a wake at typ, against 7.5 ns now.
 * The n line is grounded from the inverted code, never from the p line,
 * because a pull-down gated at vbp conducts at fast and cold and draws the
 * bias current away from the diode of dco_bias.
 * Bit 0
 XMep0     vbp        c0         enable_p0  vss   sg13_lv_nmos  w=1u      l=0.13u         $ pass vbp, little overdrive cold
+XMtp0     enable_p0  cbar0      vbp        vdd   sg13_lv_pmos  w=1u      l=0.13u         $ pass vbp from near vdd
 XMzp0     enable_p0  c0         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ leg off, gate to vdd
 XMen0     vbn        c0         enable_n0  vss   sg13_lv_nmos  w=1u      l=0.13u         $ pass vbn, low drop
 XMzn0     enable_n0  cbar0      vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ leg off, gate to vss
@@ -27,25 +31,28 @@ XMci0p    cbar0      c0         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u
 XMci0n    cbar0      c0         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ code inverter
 
 * Bit 1
-XMep1     vbp        c1         enable_p1  vss   sg13_lv_nmos  w=1u      l=0.13u         $ pass vbp, little overdrive cold
+XMep1     vbp        c1         enable_p1  vss   sg13_lv_nmos  w=2u      l=0.13u         $ pass vbp, little overdrive cold
+XMtp1     enable_p1  cbar1      vbp        vdd   sg13_lv_pmos  w=2u      l=0.13u         $ pass vbp from near vdd
 XMzp1     enable_p1  c1         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ leg off, gate to vdd
-XMen1     vbn        c1         enable_n1  vss   sg13_lv_nmos  w=1u      l=0.13u         $ pass vbn, low drop
+XMen1     vbn        c1         enable_n1  vss   sg13_lv_nmos  w=2u      l=0.13u         $ pass vbn, low drop
 XMzn1     enable_n1  cbar1      vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ leg off, gate to vss
 XMci1p    cbar1      c1         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ code inverter, gate load only
 XMci1n    cbar1      c1         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ code inverter
 
 * Bit 2
-XMep2     vbp        c2         enable_p2  vss   sg13_lv_nmos  w=1u      l=0.13u         $ pass vbp, little overdrive cold
+XMep2     vbp        c2         enable_p2  vss   sg13_lv_nmos  w=4u      l=0.13u  ng=2   $ pass vbp, little overdrive cold
+XMtp2     enable_p2  cbar2      vbp        vdd   sg13_lv_pmos  w=4u      l=0.13u  ng=2   $ pass vbp from near vdd
 XMzp2     enable_p2  c2         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ leg off, gate to vdd
-XMen2     vbn        c2         enable_n2  vss   sg13_lv_nmos  w=1u      l=0.13u         $ pass vbn, low drop
+XMen2     vbn        c2         enable_n2  vss   sg13_lv_nmos  w=4u      l=0.13u  ng=2   $ pass vbn, low drop
 XMzn2     enable_n2  cbar2      vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ leg off, gate to vss
 XMci2p    cbar2      c2         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ code inverter, gate load only
 XMci2n    cbar2      c2         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ code inverter
 
 * Bit 3
-XMep3     vbp        c3         enable_p3  vss   sg13_lv_nmos  w=1u      l=0.13u         $ pass vbp, little overdrive cold
+XMep3     vbp        c3         enable_p3  vss   sg13_lv_nmos  w=8u      l=0.13u  ng=4   $ pass vbp, little overdrive cold
+XMtp3     enable_p3  cbar3      vbp        vdd   sg13_lv_pmos  w=8u      l=0.13u  ng=4   $ pass vbp from near vdd
 XMzp3     enable_p3  c3         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ leg off, gate to vdd
-XMen3     vbn        c3         enable_n3  vss   sg13_lv_nmos  w=1u      l=0.13u         $ pass vbn, low drop
+XMen3     vbn        c3         enable_n3  vss   sg13_lv_nmos  w=8u      l=0.13u  ng=4   $ pass vbn, low drop
 XMzn3     enable_n3  cbar3      vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ leg off, gate to vss
 XMci3p    cbar3      c3         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ code inverter, gate load only
 XMci3n    cbar3      c3         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ code inverter

@@ -226,7 +226,9 @@ each finding, its fix and what covers it.
      - The bias had no power-down and drew 1.3 mA in standby.
      - defeats standby
      - pd port that turns the bias off, released with run on the same fall.
-     - pd port and the standby bench (standby_current row). Bias wake row pending, 17 to 23 ns.
+     - pd port and the standby bench. Row standby_current met, 11.6 to 12.6 µA (19.3 µA at ff,
+       1.14 V, 105 C), and row bias_wake met, 5.6 to 9.8 ns (schematic, 2026-12-22 15:35 to 15:38
+       UTC). Circuit fault bias_pd_wrong_line is caught by row standby_current.
    * - L9
      - The DCO moves its period by about 1 ps per mV of supply at typ, so a 30 mV step loses lock.
      - risk in the PHY
@@ -260,7 +262,8 @@ each finding, its fix and what covers it.
      - breaks relock
      - pd and run on the same fall, bias settled in under half a cycle, relock counted from the
        wake request.
-     - pd and run change on the same fall (logic tests). Bias wake and relock rows pending.
+     - pd and run change on the same fall (logic tests). Row bias_wake met, 5.6 to 9.8 ns
+       (standby bench, schematic, 2026-12-22 15:35 to 15:37 UTC). Relock row pending.
    * - V4
      - A return from freeze realigns only the divider and leaves up to 625 ps of error, the
        relock gear leaves too early, loss of lock fires and auto_recal searches again.

@@ -53,12 +53,11 @@ no worse than that of one rppd resistor (ss over ff 0.82), and then with margins
 
 ## 3. Still open
 
-The bias keeps its constant-gm core, so the sign-off corners keep their range, and the crossing
-rows stay unmet. It gained pd and a start-up (note "Leg bias that woke too slowly from
-power-down"), which leave the running bias as it was (leg current within 0.02 % in
-benches/blocks/dco_bias_tb.sp at ff). The DCO bench (benches/dco.py, schematic, one
-`signoff sim` run at each condition on 2026-12-22, started at the times given) gives the figures
-below. The crossings ran as `--corner slow --at temp=-40 --at vdd=1.14` and
+The bias keeps a constant-gm core, so the sign-off corners keep their range, and the crossing
+rows stay unmet. With the core at 1 µm, pd and a start-up left the running bias as it was (leg
+current within 0.02 % in benches/blocks/dco_bias_tb.sp at ff), and the DCO bench (benches/dco.py,
+schematic, one `signoff sim` run at each condition on 2026-12-22, started at the times given)
+gave the figures below. The crossings ran as `--corner slow --at temp=-40 --at vdd=1.14` and
 `--corner fast --at temp=105 --at vdd=1.14`. Slow and fast ran on a copy of the configuration
 without the crossing rows, whose `at` settings would otherwise have repeated the crossings.
 
@@ -79,6 +78,22 @@ without the crossing rows, whose `at` settings would otherwise have repeated the
 The restart latency is 19 to 36 ps longer than in the sign-off run of 2026-12-22 02:05, because
 XMr3 now sits below XMr2. The supply pushing is 7.6 MHz for 10 mV at typ, about 1.2 ps of period
 per millivolt at 800 MHz.
+
+The wake fix (note "Leg bias that woke too slowly from power-down") moved every core device to
+0.6 µm. The leg current then rises less with heat, though it stays far from the plan's ±10 %.
+benches/blocks/dco_bias_tb.sp (schematic, tt, ss with res_wcs and ff with res_bcs, run for both
+cores on 2026-12-22 at 15:42 UTC) gives the spans below, each the largest over the smallest probe
+current from −40 to 105 °C, over the three processes and both supplies.
+
+| Core | n probe span | p probe span |
+|---|---|---|
+| 1 µm | 2.94 to 3.55 | 1.94 to 2.12 |
+| 0.6 µm | 2.40 to 2.68 | 1.88 to 1.92 |
+
+With the 0.6 µm core the DCO bench gives fmax_mhz 778.93 and overlap_min_pct 16.99 at ss, 1.14 V,
+−40 °C, and fmin_mhz 651.09 at ff, 1.14 V, 105 °C (both runs started 15:45 UTC, schematic). The
+crossings move towards their limits but still miss them. A core short
+enough to flatten the current further raised fmin at fast above 640 MHz (0.5 µm, in that note).
 
 Two ways remain. The ring can be starved harder at a higher current density, since at 0.10 mA the
 fixed-current spread was 1.18, which needs wider inputs and a new fine bank. Or the reference can
