@@ -123,5 +123,8 @@ corner spread").
 The leg current at fast now lies 11 % higher against typ than with the 1 µm core, so fmin at fast
 keeps 18 MHz of margin where it kept 48 MHz, and fmax at slow keeps 40 MHz where it kept 59 MHz.
 The crossing rows range_high_slow_cold, band_overlap_slow_cold and range_low_fast_hot stay unmet.
-The wake deck of the model bench, which reads vbn and vbp as the standby bench did, has not been
-rerun.
+The wake deck of the model bench (bias_wake in benches/model.py), which reads vbn and vbp only,
+gives 7.06 ns at typ, 9.03 ns at slow and 4.94 ns at fast at coarse 4, fine 19 (schematic,
+2026-12-22 15:58 UTC). These come from a scratch harness that calls it with a netlist written
+by signoff and a hand-written corner header, and not from a run of the model bench, which stops
+before the model while the dither gate has no load port.
