@@ -450,6 +450,46 @@ def step_response(model, table, params, coarse, integral, divider=NOMINAL_N, ste
     return response
 
 
+def preset_step(model, coarse, integral, gear_writes, step_cycle, step_ps, cycles,
+                divider=NOMINAL_N, start_phase_ps=0.0, name="preset_step"):
+    """Phase errors of a loop closed at preset codes and gears, with a step.
+
+    gear_writes are (address, value) register writes made before the codes,
+    as a transistor run presets them. The first comparison sees
+    start_phase_ps, and compared rise step_cycle (0 the first) and every later
+    one come step_ps late. Returns a dict: errors, the phase error of each of
+    the cycles compared rises in seconds, and gears, the gear at each."""
+    if not (isinstance(step_cycle, int) and 1 <= step_cycle < cycles):
+        raise ModelError(f"{name}: step cycle {step_cycle} outside 1 to {cycles - 1}")
+    writes = [f"write {address:02x} {value:04x}" for address, value in gear_writes]
+    setup = preset_commands(divider, coarse, integral, start_phase_ps)
+    # The close write returns at the restart's rise. The step taken at the
+    # rise after the step_cycle-th fall acts from compared rise step_cycle.
+    commands = setup[:1] + writes + setup[1:] + [
+        "check_lock 0", f"wait {step_cycle}", f"step {step_ps}",
+        f"wait {cycles - step_cycle + 2}"]
+    records, _ = model.run(name, commands, T_REF)
+    close = marked(records, "close")
+    first = next((index for index in range(close, len(records))
+                  if records[index].error is not None), None)
+    if first is None or len(records) < first + cycles:
+        raise ModelError(f"{name}: fewer than {cycles} compared rises after the close")
+    window = records[first:first + cycles]
+    if any(record.error is None or record.pd or not record.run for record in window):
+        raise ModelError(f"{name}: a compared cycle lost its divided edge or stopped the ring")
+    if abs(window[0].error - start_phase_ps * PS) > 1 * PS:
+        raise ModelError(f"{name}: first phase error {window[0].error / PS:.2f} ps, "
+                         f"not {start_phase_ps:.2f} ps")
+    moved = [index for index in range(1, cycles)
+             if abs(window[index].offset - window[index - 1].offset) > 1e-15]
+    if moved != [step_cycle] or abs(window[step_cycle].offset - window[step_cycle - 1].offset
+                                    - step_ps * PS) > 1e-15:
+        raise ModelError(f"{name}: the reference moved at compared rises {moved}, "
+                         f"not at {step_cycle} alone")
+    return {"errors": np.array([record.error for record in window]),
+            "gears": [record.gear for record in window]}
+
+
 # ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------

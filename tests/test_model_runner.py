@@ -114,12 +114,18 @@ def test_record_garbled():
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-@needs_icarus
-def test_step_response_sign_and_size(synthetic, tmp_path):
+@pytest.fixture
+def at_1250(synthetic, tmp_path):
+    """Model, table, parameters and the code of 1250 ps on the synthetic files."""
     table = run_model.read_table(synthetic[0])
     params = run_model.read_params(synthetic[1])
     model = run_model.Model(*synthetic, tmp_path)
-    coarse, integral = run_model.code_for(table, params, 1250 * PS)
+    return (model, table, params) + run_model.code_for(table, params, 1250 * PS)
+
+
+@needs_icarus
+def test_step_response_sign_and_size(at_1250):
+    model, table, params, coarse, integral = at_1250
     response = dict(run_model.step_response(model, table, params, coarse, integral,
                                             after=24))
     # a late reference makes the divided edge early by the step at once
@@ -128,6 +134,32 @@ def test_step_response_sign_and_size(synthetic, tmp_path):
     # the loop turns the phase back through zero within 20 cycles
     assert min(abs(response[cycle]) for cycle in range(5, 21)) < 20
     assert model.failures == []
+
+
+@needs_icarus
+def test_preset_step_from_given_codes_gears_and_phase(at_1250):
+    model, _, _, coarse, integral = at_1250
+    narrow = [(0x03, 0x0041), (0x04, 0x0121), (0x05, 0x0041), (0x06, 0x0141)]
+    run = run_model.preset_step(model, coarse, integral, narrow, 2, 50.0, 15,
+                                start_phase_ps=12.0)
+    errors = run["errors"] / PS
+    assert errors.shape == (15,)
+    assert errors[0] == pytest.approx(12.0, abs=0.01)
+    # two late decisions speed the ring, then the edge comes early by the step
+    # and the loop's own move of about 6 ps
+    assert 6 < errors[1] < 11
+    assert -62 < errors[2] - errors[1] < -52
+    assert np.all(errors[2:12] < -10) and errors[-1] > 0
+    # acquisition up to the sign change at the step, then tracking
+    assert run["gears"] == [0, 0, 1] + [2] * 12
+    assert model.failures == []
+
+
+@needs_icarus
+def test_preset_step_refuses_a_step_at_the_first_comparison(synthetic, tmp_path):
+    model = run_model.Model(*synthetic, tmp_path)
+    with pytest.raises(run_model.ModelError):
+        run_model.preset_step(model, 7, 512, [], 0, 50.0, 15)
 
 
 @needs_icarus
