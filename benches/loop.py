@@ -10,9 +10,11 @@ divider, fitted at this corner, with the transistor receiver and detector,
 once from codes two fine steps slow and once from codes two fine steps fast,
 both with the divided edge 312 ps late (the second is review case C1).
 The transistor run holds every block on transistors for 2 + 16 reference
-cycles started in lock. Every period that sets a code or fits the
-behavioural blocks is read at the transistor run's step. Every printed
-figure names its run by its prefix or a comment.
+cycles started in lock. The step run starts from the same codes, logic and
+start run, takes a reference phase step, and the model runs from the same
+codes, gears and phase for step_error_pct. Every period that sets a code or
+fits the behavioural blocks or the model is read at the transistor run's
+step. Every printed figure names its run by its prefix or a comment.
 """
 
 import os
@@ -20,7 +22,7 @@ import pathlib
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 
 import numpy as np
 
@@ -28,8 +30,11 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import dco as dco_bench                        # noqa: E402
 from benches import loop_behav                              # noqa: E402
+from benches import model as model_bench                    # noqa: E402
 from benches import spice                                   # noqa: E402
 from measure import correction, edges, jitter, phase, power, table, waves  # noqa: E402
+from measure import model_files, step_response              # noqa: E402
+from model import run_model                                 # noqa: E402
 
 # ---- loop settings ----------------------------------------------------------
 T_REF           = 25e-9         # 40 MHz reference
@@ -338,15 +343,21 @@ def correction_check(found, step, dither):
     return judged, wrong, count, list(zip(decisions, errors[list(decisions)], changes))
 
 
-def locked_run(corner, folder, codes):
+def locked_run(corner, folder, codes, shared=None):
     """All blocks on transistors, 2 + 16 reference cycles from the lock code.
 
-    A phase-step run from the same codes reuses vvp and start, with the
-    rises of locked_rises(start, cycles, step_cycle, phase_step)."""
+    The phase-step run from the same codes reuses vvp and start, which are
+    handed to it through the future shared."""
     vdd = corner["vdd"]
     folder.mkdir(parents=True, exist_ok=True)
-    vvp = compile_logic(folder, codes["coarse"], codes["icode"])
-    start = locked_start(corner, folder / "start", vvp)
+    shared = shared or Future()
+    try:
+        vvp = compile_logic(folder, codes["coarse"], codes["icode"])
+        start = locked_start(corner, folder / "start", vvp)
+    except BaseException as exc:
+        shared.set_exception(exc)
+        raise
+    shared.set_result((vvp, start))
 
     rises = locked_rises(start, LOCKED_CYCLES)
     data, log, wall = transistor_run(corner, folder, vvp, rises, rises[-1] + 2e-9, "locked")
@@ -380,6 +391,136 @@ def locked_run(corner, folder, codes):
         "locked_start_wall_s": start["wall"],
         "locked_wall_s": wall,
     }, lines
+
+
+# ---- step run: model agreement ----------------------------------------------
+# The step run starts from the transistor run's codes, logic and start run,
+# at its step, and runs after the settling runs beside it (design note on the
+# step run). The first comparison sees the divided edge late by STEP_START,
+# so that the decision before the step reads late in both runs whatever the
+# detector's offset, and the reference comes PHASE_STEP late from compared
+# rise STEP_CYCLE. The step comes within the restart windows, because a
+# later step lengthens the bench's wall time.
+STEP_START   = 10e-12        # divided edge late at the first comparison
+PHASE_STEP   = 40e-12        # reference delay from the step on
+STEP_CYCLE   = 1             # first compared rise that carries the step
+STEP_AFTER   = 10            # compared cycles from the step on
+STEP_CYCLES  = STEP_CYCLE + STEP_AFTER
+GEAR_WRITES  = [(0x03, NARROW_ACQUIRE), (0x04, NARROW_LEAVE),
+                (0x05, NARROW_INTERMEDIATE), (0x06, NARROW_TRACK)]
+STEP_LATENCY = 1             # osc cycles, fine bits unretimed in the loop deck
+
+
+def trace_gears(path, matched):
+    """Gear of the logic after the fall that follows each compared rise but
+    the last, whose fall comes after the run's end."""
+    rows = np.loadtxt(path, skiprows=1, ndmin=2)
+    falls, gears = rows[:, 0] * 1e-9, rows[:, 7].astype(int)
+    after = [np.flatnonzero((falls > rise) & (falls < rise + T_REF)) for rise in matched[:-1]]
+    if any(found.size == 0 for found in after):
+        raise spice.SpiceError(f"step run: {path} lacks a fall after a compared rise")
+    return [int(gears[found[0]]) for found in after]
+
+
+def halving_and_detector(corner, folder, band):
+    """The step check, then the model bench's detector deck for the step
+    run's model, one after the other beside the local table."""
+    halving = step_halving(corner, folder / "halving", band["coarse"], band["estimate"],
+                           band["slow"])
+    return halving, model_bench.detector_run(corner, folder / "step" / "detector")
+
+
+def step_model(folder, codes, figures, start_error):
+    """The model from the transistor run's codes and gears and the step run's
+    first phase error.
+
+    Its table, dither step, restart latency and divider delay are those of
+    the codes, read at the transistor run's step, and its detector and
+    receiver are read by the model bench's detector deck."""
+    folder.mkdir(parents=True, exist_ok=True)
+    table_path, params_path = folder / "period_table.csv", folder / "model_params.txt"
+    loop_behav.write_table(table_path, [(c, f, p * 1e12) for c, f, p in codes["rows"]])
+    params = {
+        "dither_lsb":           codes["dither"],
+        "restart_latency_ps":   codes["latency"] * 1e12,
+        "bias_wake_ns":         0.0,
+        "divider_delay_ps":     codes["delay"] * 1e12,
+        "code_latency_cycles":  STEP_LATENCY,
+        "detector_offset_ps":   figures["offset"] * 1e12,
+        "detector_aperture_ps": figures["aperture"] * 1e12,
+        "receiver_delay_ps":    figures["receiver_delay"] * 1e12,
+    }
+    notes = [f"loop bench step run at {STEPS} steps a period",
+             "bias_wake_ns 0 because pd stays low from reset and no wake is timed",
+             "code_latency_cycles 1 because the loop deck's fine bits reach the bank unretimed"]
+    if model_files.write_params(params_path, params, notes):
+        raise spice.SpiceError("step run: a model parameter is missing")
+    model = run_model.Model(table_path, params_path, folder)
+    run = run_model.preset_step(model, codes["coarse"], codes["icode"], GEAR_WRITES, STEP_CYCLE,
+                                PHASE_STEP * 1e12, STEP_CYCLES, start_phase_ps=start_error * 1e12)
+    if model.failures:
+        raise spice.SpiceError(f"step run, model: {len(model.failures)} assertion failures, "
+                               f"the first: {model.failures[0][1]}")
+    return run, params
+
+
+def step_run(corner, folder, codes, shared, checks):
+    """Transistor step run and the model from the same codes, gears and phase.
+
+    shared gives the transistor run's logic and start run, and checks the
+    detector deck's figures after the step check's."""
+    vdd = corner["vdd"]
+    folder.mkdir(parents=True, exist_ok=True)
+    vvp, start = shared.result()
+
+    placed = dict(start, compare=start["compare"] - STEP_START)
+    rises = locked_rises(placed, STEP_CYCLES, STEP_CYCLE, PHASE_STEP)
+    data, _, wall = transistor_run(corner, folder, vvp, rises, rises[-1] + 2e-9, "step")
+    found = locked_edges(data, vdd, start, STEP_CYCLES)
+    errors, matched = found["errors"][:STEP_CYCLES], found["matched"][:STEP_CYCLES]
+    spacing = np.diff(matched) - T_REF
+    expected = np.where(np.arange(1, STEP_CYCLES) == STEP_CYCLE, PHASE_STEP, 0.0)
+    if np.max(np.abs(spacing - expected)) > 5e-12:
+        raise spice.SpiceError("step run: the compared rises are not one a period with the step "
+                               f"at rise {STEP_CYCLE}")
+    np.savetxt(folder / "step_phase_error.txt", np.column_stack([matched, errors]),
+               header="reference_edge_s phase_error_s")
+
+    model, params = step_model(folder / "model", codes, checks.result()[1], errors[0])
+    pct, cycle, model_mean, transistor_mean = step_response.step_error_pct(
+        model["errors"], errors, STEP_CYCLE, PHASE_STEP)
+    return {"codes": codes, "params": params, "transistor": errors, "model": model["errors"],
+            "transistor_gears": trace_gears(folder / "logic_trace.txt", matched),
+            "model_gears": model["gears"][:-1], "pct": pct, "cycle": cycle,
+            "model_mean": model_mean, "transistor_mean": transistor_mean,
+            "wall": wall}
+
+
+def print_step(step):
+    """The two responses, each named by its run, and the figure."""
+    codes, params = step["codes"], step["params"]
+    first = max(STEP_CYCLE, step_response.WINDOW - 1)
+    means = {run: step_response.window_means(step[run])[first - step_response.WINDOW + 1:]
+             * 1e12 for run in ("transistor", "model")}
+    print(f"# step run: transistors from the transistor run's codes, logic and start run; the "
+          f"model from the same codes, gears and first phase error, with the table, dither step, "
+          f"restart latency and divider delay above and the model bench's detector deck "
+          f"(detector offset {params['detector_offset_ps']:.2f} ps)")
+    print(f"# step run: reference {PHASE_STEP * 1e12:.0f} ps late from compared cycle "
+          f"{STEP_CYCLE}, cycles 0 to {STEP_CYCLES - 1}")
+    for run in ("transistor", "model"):
+        label = "transistors" if run == "transistor" else "model"
+        print(f"# step run, {label}: phase error ps "
+              + " ".join(f"{value * 1e12:.1f}" for value in step[run]))
+        print(f"# step run, {label}: 4-cycle mean ps from cycle {first} "
+              + " ".join(f"{value:.1f}" for value in means[run]))
+        print(f"# step run, {label}: gear after the fall of cycles 0 to {STEP_CYCLES - 2} "
+              + " ".join(str(g) for g in step[run + "_gears"]))
+    print(f"# step run: largest difference at cycle {step['cycle']}, model "
+          f"{step['model_mean'] * 1e12:.2f} ps, transistors "
+          f"{step['transistor_mean'] * 1e12:.2f} ps")
+    print(f"step_error_pct = {step['pct']:.2f}")
+    print(f"step_wall_s = {step['wall']:.0f}")
 
 
 # ---- settling run -----------------------------------------------------------
@@ -440,17 +581,20 @@ def main():
     folder = spice.run_dir()
     wall = time.time()
 
-    # The step check runs beside the local table, and the settling runs
-    # beside the transistor run, WORKERS ngspice runs at once.
+    # The step check and the detector deck run beside the local table, and the
+    # settling runs and then the step run beside the transistor run, WORKERS
+    # ngspice runs at once.
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         band = lock_band(corner, folder / "codes")
-        halving = pool.submit(step_halving, corner, folder / "halving", band["coarse"],
-                              band["estimate"], band["slow"])
+        checks = pool.submit(halving_and_detector, corner, folder, band)
         codes = lock_code(corner, folder / "codes", band)
-        locked = None
+        locked = step = None
+        shared = Future()
         if TRANSISTOR_RUN:
-            locked = pool.submit(locked_run, corner, folder / "locked", codes)
+            locked = pool.submit(locked_run, corner, folder / "locked", codes, shared)
         settling = pool.submit(settling_pair, corner, folder, codes)
+        if TRANSISTOR_RUN:
+            step = pool.submit(step_run, corner, folder / "step", codes, shared, checks)
 
         print(f"# codes: DCO bench decks at {STEPS} steps a period of {PERIOD * 1e12:.0f} ps")
         print(f"coarse_code = {codes['coarse']}")
@@ -460,7 +604,7 @@ def main():
         print(f"restart_latency_ps = {codes['latency'] * 1e12:.1f}")
         print(f"divider_delay_ps = {codes['delay'] * 1e12:.1f}")
         print(f"# codes: fine {band['estimate']} at {STEPS} and at {2 * STEPS} steps a period")
-        print(f"step_halving_ps = {halving.result() * 1e12:.3f}", flush=True)
+        print(f"step_halving_ps = {checks.result()[0] * 1e12:.3f}", flush=True)
 
         (errors, settling_wall), (fast_errors, _) = settling.result()
         print("# settling run: behavioural DCO and divider, codes two fine steps slow")
@@ -480,12 +624,13 @@ def main():
         print("\n".join(lines))
         for name, value in figures.items():
             print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+        print_step(step.result())
     print(f"# loop bench wall time {time.time() - wall:.0f} s")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SpiceError, phase.LockError, ValueError, OSError) as exc:
+    except (spice.SpiceError, phase.LockError, run_model.ModelError, ValueError, OSError) as exc:
         print(f"loop bench failed: {exc}", file=sys.stderr)
         sys.exit(1)
