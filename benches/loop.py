@@ -395,12 +395,12 @@ def locked_run(corner, folder, codes, shared=None):
 
 # ---- step run: model agreement ----------------------------------------------
 # The step run starts from the transistor run's codes, logic and start run,
-# at its step, and runs after the settling runs beside it (design note on the
-# step run). The first comparison sees the divided edge late by STEP_START,
-# so that the decision before the step reads late in both runs whatever the
-# detector's offset, and the reference comes PHASE_STEP late from compared
-# rise STEP_CYCLE. The step comes within the restart windows, because a
-# later step lengthens the bench's wall time.
+# at its step, and runs after the settling runs beside it (design note "Step
+# run at 50 steps ran off its codes"). The first comparison sees the divided
+# edge late by STEP_START, so that the decision before the step reads late in
+# both runs whatever the detector's offset, and the reference comes
+# PHASE_STEP late from compared rise STEP_CYCLE. The step comes within the
+# restart windows, because a later step lengthens the bench's wall time.
 STEP_START   = 10e-12        # divided edge late at the first comparison
 PHASE_STEP   = 40e-12        # reference delay from the step on
 STEP_CYCLE   = 1             # first compared rise that carries the step

@@ -34,7 +34,7 @@ signoff/fretick.toml` started on 2026-12-22 at 02:05 (called the sign-off run be
 blocks' schematics: hand-written transistor netlists with estimated wire loads, no layout extracted. That run ended SIGNOFF FAIL only
 because of two pending rows that had become met, which were then removed from `signoff/pending`;
 nothing else failed outside the list. The DCO has not been drawn, so no figure comes from an
-extracted layout, and the real-number model is not built, so no row of the model is measured.
+extracted layout, and no row of the real-number model was measured in that run.
 
 The loop bench runs the specification's two-run form, because the 56-cycle transistor loop would
 take about 75 minutes a corner (design note on the loop's run time). Its settling run closes the
@@ -52,7 +52,9 @@ bench's own at the end of its transistor run (design note on the correction sign
 transistor figures were read from its saved waveforms by the bench's functions after the fix.
 Runs B and C are the same command at slow (06:16) and fast (06:41) with `LOOP_WORKERS=1
 LOOP_TRANSISTOR=0`, which leave the transistor run out and so fail. Run D is the bench's
-transistor run alone at slow, started by hand at 06:42 from the codes of run B. All are on the
+transistor run alone at slow, started by hand at 06:42 from the codes of run B. Run E is the
+command of run A started 2026-12-22 15:42 UTC, with the step run that compares the model with the
+transistors after a phase step (design note "Step run at 50 steps ran off its codes"). All are on the
 schematic.
 
 | Row (specification) | Limit | typ | slow | fast | Run, source |
@@ -71,7 +73,8 @@ schematic.
 | locked_correction_sign (project row, L4) | 0 | 0 | 2 | not run | loop bench, transistor run, runs A and D |
 | locked_correction_judged (project row, L4) | ≥ 4 of 14 | 4 | 3 | not run | loop bench, transistor run, runs A and D |
 | locked_mean_error (project row, L3) | ≤ 25 ps | 9.7 | 9.5 | not run | loop bench, transistor run, runs A and D |
-| model_agreement, cold_start, relock, bandwidth, random_jitter | | not measured | | | the model is not built (pending) |
+| model_agreement, model against transistors after a 40 ps step | ≤ 20 % | 12.47 | not run | not run | loop bench, step run (schematic) and model, run E |
+| cold_start, relock, bandwidth, random_jitter | | not measured | | | the model bench stops before the model, and the random-jitter estimate is not built (pending) |
 | logic_bench, logic_reset, setup_slack, hold_slack, route_violations | | not measured | | | the logic bench and flow are not built (pending) |
 
 The DCO and loop benches print further figures, which no row holds. The table gives them from the

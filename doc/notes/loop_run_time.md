@@ -64,3 +64,10 @@ not cut. The bench's timeout is 120 minutes so that a loaded machine still ends 
 The bench's transistor run alone at slow, started by hand at 06:42 UTC from the codes of the slow
 bench run, took 221 s for its start run and 1816 s for the 18 cycles, beside one other run of the
 bench.
+
+The step run of the row model_agreement (design note "Step run at 50 steps ran off its codes")
+shares the transistor run's codes, logic and start run, and follows the two settling runs on the
+second ngspice process, with its detector deck beside the local table. In the loop bench at typ
+started 2026-12-22 15:42 UTC (schematic) its 11 cycles took 164,172 iterations and 523 s and
+ended 2 s before the transistor run, so the transistor run still set the bench's wall time of
+1319 s.
