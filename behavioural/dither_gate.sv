@@ -1,14 +1,60 @@
 // ----------------------------------------------------------------------------
-// dither_gate.sv    first-order sigma-delta of the dither cell
+// dither_gate.sv    code register and sigma-delta of the dither cell
 // ----------------------------------------------------------------------------
 `timescale 1fs/1fs
 
 module behavioural_dither_gate (
     input  logic       osc,
-    input  logic [3:0] frac,
+    input  logic [5:0] fine_in,
+    input  logic [3:0] frac_in,
+    input  logic       load,
     input  logic       run,
+    output logic [5:0] f,
     output logic       dith
 );
+
+    // ------------------------------------------------------------------------
+    // Load toggle into the osc domain
+    // ------------------------------------------------------------------------
+    logic       sync_first  = 1'b0;
+    logic       sync_second = 1'b0;
+    logic       started     = 1'b0;
+    logic [5:0] held_fine   = 6'd0;
+    logic [3:0] held_frac   = 4'd0;
+
+    always_ff @(posedge osc or negedge run)
+        if (!run) begin
+            sync_first  <= 1'b0;
+            sync_second <= 1'b0;
+            started     <= 1'b0;
+        end else begin
+            sync_first  <= load;
+            sync_second <= sync_first;
+            started     <= 1'b1;
+        end
+
+    // ------------------------------------------------------------------------
+    // Code latches
+    // ------------------------------------------------------------------------
+    // Open while stopped and until the first osc rise, so that a restart uses
+    // the present code. After that the code is taken in the osc low phase
+    // after a toggle is seen, and the bank follows at the next rise, the
+    // second rise after the toggle.
+    always @(negedge osc or fine_in or frac_in or started)
+        if (!started) begin
+            held_fine = fine_in;
+            held_frac = frac_in;
+        end else if (!osc && sync_first != sync_second) begin
+            held_fine = fine_in;
+            held_frac = frac_in;
+        end
+
+    logic [5:0] bank_fine = 6'd0;
+
+    always_ff @(posedge osc)
+        bank_fine <= held_fine;
+
+    assign f = started ? bank_fine : fine_in;
 
     // ------------------------------------------------------------------------
     // Accumulator
@@ -23,6 +69,6 @@ module behavioural_dither_gate (
         if (!run)
             {dith, accumulator} <= 5'd0;
         else
-            {dith, accumulator} <= {1'b0, accumulator} + {1'b0, frac};
+            {dith, accumulator} <= {1'b0, accumulator} + {1'b0, held_frac};
 
 endmodule

@@ -24,18 +24,20 @@ module fretick_behav_cosim #(
     // ------------------------------------------------------------------------
     wire        late    = din[1];
     wire        ref_clk = din[0];
-    wire [19:0] codes;
+    wire [20:0] codes;
     wire        run;
     wire        pd;
+    wire        load;
     wire [3:0]  p;
     wire [3:0]  frac;
     wire [5:0]  fine;
+    wire [5:0]  bank;
     wire [3:0]  coarse;
     wire        dith;
     wire        osc;
     wire        div_clk;
 
-    assign {run, pd, p, frac, fine, coarse} = codes;
+    assign {run, pd, load, p, frac, fine, coarse} = codes;
     assign dout = {run, div_clk};
 
     // ------------------------------------------------------------------------
@@ -55,8 +57,11 @@ module fretick_behav_cosim #(
     // ------------------------------------------------------------------------
     behavioural_dither_gate dither_gate (
         .osc     (osc),
-        .frac    (frac),
+        .fine_in (fine),
+        .frac_in (frac),
+        .load    (load),
         .run     (run),
+        .f       (bank),
         .dith    (dith)
     );
 
@@ -66,7 +71,7 @@ module fretick_behav_cosim #(
         .LATENCY_PS (LATENCY_PS)
     ) dco (
         .coarse  (coarse),
-        .fine    (fine),
+        .fine    (bank),
         .dith    (dith),
         .run     (run),
         .ref_clk (ref_clk),

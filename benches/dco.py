@@ -50,7 +50,8 @@ STAND_IN = {
 NEXT_STAGES = {
     "divider":     "Xdiv      osc p0 p1 p2 p3 run div_clk vdd_next 0 divider\n"
                    "Xdiv_load div_load div_clk vdd_next 0 sg13g2_inv_1",
-    "dither_gate": "Xdith     osc frac0 frac1 frac2 frac3 run dith_gate vdd_next 0 dither_gate\n"
+    "dither_gate": "Xdith     osc f0 f1 f2 f3 f4 f5 frac0 frac1 frac2 frac3 0 run gate_f0 gate_f1 "
+                   "gate_f2 gate_f3 gate_f4 gate_f5 dith_gate vdd_next 0 dither_gate\n"
                    "Xdith_pin dith_pin dith_gate vdd_next 0 sg13g2_inv_1",
     "clk_buf":     "Xbuf      osc clk_out vdd_next 0 clk_buf\n"
                    "Cphy      clk_out 0 200f",

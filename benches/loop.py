@@ -77,7 +77,7 @@ LOCKED_WRITES       = 6         # gear, code and control writes before the relea
 # so only some decisions are judged.
 ERROR_FLOOR     = 3e-12         # detector offset budget (architecture, section 2)
 CHANGE_FLOOR    = 2.0           # window change judged, in fine or dither steps
-CODE_LATENCY    = PERIOD        # ref_clk fall to the bank change, unretimed bits
+CODE_LATENCY    = 2 * PERIOD    # ref_clk fall to the bank change, at the second osc rise after load
 
 COSIM_TOP = "fretick_cosim"
 RTL = ["rtl/fretick_loop_filter.sv", "rtl/fretick_gears.sv", "rtl/fretick_regs.sv",
@@ -85,8 +85,9 @@ RTL = ["rtl/fretick_loop_filter.sv", "rtl/fretick_gears.sv", "rtl/fretick_regs.s
        "rtl/fretick_logic.sv", "benches/loop_cosim.sv"]
 
 # dout bits, most significant first as d_cosim lists them
-OUTPUTS = (["run", "pd"] + [f"p{b}" for b in (3, 2, 1, 0)] + [f"frac{b}" for b in (3, 2, 1, 0)]
-           + [f"f{b}" for b in (5, 4, 3, 2, 1, 0)] + [f"c{b}" for b in (3, 2, 1, 0)])
+OUTPUTS = (["run", "pd", "load"] + [f"p{b}" for b in (3, 2, 1, 0)]
+           + [f"frac{b}" for b in (3, 2, 1, 0)] + [f"fine_in{b}" for b in (5, 4, 3, 2, 1, 0)]
+           + [f"c{b}" for b in (3, 2, 1, 0)])
 
 
 # ---- codes at this corner ---------------------------------------------------
@@ -205,7 +206,8 @@ Xpad      ref_pad  0             cap_cmim  w=25.8u  l=25.8u     $ 1 pF
 Xrx       ref_pad  ref_clk  vdda 0 ref_rx
 Xpd       ref_clk  div_clk  late vdda 0 bbpd
 Xdco      c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run pd ref_clk osc vdda 0 dco
-Xdith     osc frac0 frac1 frac2 frac3 run dith vdda 0 dither_gate
+Xdith     osc fine_in0 fine_in1 fine_in2 fine_in3 fine_in4 fine_in5 frac0 frac1 frac2 frac3 load run
++         f0 f1 f2 f3 f4 f5 dith vdda 0 dither_gate
 Xdiv      osc p0 p1 p2 p3 run div_clk vdda 0 divider
 Xbuf      osc clk_out vdda 0 clk_buf
 Cphy      clk_out  0        200f

@@ -14,7 +14,7 @@ module fretick_cosim #(
     parameter real RESET_NS = 0.1
 ) (
     input  wire [1:0]  din,
-    output wire [19:0] dout
+    output wire [20:0] dout
 );
 
     // ------------------------------------------------------------------------
@@ -26,9 +26,10 @@ module fretick_cosim #(
     wire [3:0]  p;
     wire        run;
     wire        pd;
+    wire        load;
     wire [15:0] read_data;
 
-    assign dout = {run, pd, p, frac, fine, coarse};
+    assign dout = {run, pd, load, p, frac, fine, coarse};
 
     // ------------------------------------------------------------------------
     // Inputs
@@ -154,7 +155,7 @@ module fretick_cosim #(
         .p            (p),
         .run          (run),
         .pd           (pd),
-        .load         (),
+        .load         (load),
         .lock         (),
         .realign      ()
     );

@@ -1,9 +1,20 @@
 * ----------------------------------------------------------------------------
-* dither_gate.sp    first-order sigma-delta driving the dither cell
+* dither_gate.sp    code register and sigma-delta of the DCO bank
 * ----------------------------------------------------------------------------
 
-.subckt dither_gate osc frac0 frac1 frac2 frac3 run dith vdd vss
+.subckt dither_gate osc fine_in0 fine_in1 fine_in2 fine_in3 fine_in4 fine_in5
++ frac0 frac1 frac2 frac3 load run f0 f1 f2 f3 f4 f5 dith vdd vss
 
+* The logic toggles load at every fall of ref_clk, at the fall at which the
+* fine code and the fraction may change. Two flops on the osc rise take load
+* into the osc domain. In the osc low phase after they differ the code
+* latches take fine_in and frac, and at the next osc rise clocked output
+* stages pass the fine bits to the bank, on the edge that also moves dith.
+* The code bus has then been settled for at least half an osc cycle. While
+* run is low, and until the first osc rise after it rises, the latches and
+* output stages stay open, so f follows fine_in and a restart uses the
+* present code.
+*
 * The accumulator is a ripple adder of mirror carry gates whose polarity
 * alternates from bit to bit. Each sum is computed in the first stage of its
 * TSPC flop from the inputs and the carry out of its own bit, so bits 0, 1
@@ -31,8 +42,8 @@ XMc1  clock_bar       osc             vdd  vdd sg13_lv_pmos w=2.4u  l=0.13u  $ s
 XMc2  clock_bar       osc             vss  vss sg13_lv_nmos w=1.2u  l=0.13u  $ small load on osc
 XMc3  clock           clock_bar       vdd  vdd sg13_lv_pmos w=8u    l=0.13u  ng=2  $ 18 um of clocked gates
 XMc4  clock           clock_bar       vss  vss sg13_lv_nmos w=4u    l=0.13u  ng=2  $ 18 um of clocked gates
-XMc5  dith_clock_bar  osc             vdd  vdd sg13_lv_pmos w=1u    l=0.13u  $ low threshold, early on osc rise
-XMc6  dith_clock_bar  osc             vss  vss sg13_lv_nmos w=2u    l=0.13u  $ low threshold, early on osc rise
+XMc5  dith_clock_bar  osc             vdd  vdd sg13_lv_pmos w=1.5u  l=0.13u  $ low threshold, early on osc rise
+XMc6  dith_clock_bar  osc             vss  vss sg13_lv_nmos w=3u    l=0.13u  $ low threshold, early on osc rise
 XMc7  dith_clock      dith_clock_bar  vdd  vdd sg13_lv_pmos w=6u    l=0.13u  ng=2  $ fast rise into 8 um
 XMc8  dith_clock      dith_clock_bar  vss  vss sg13_lv_nmos w=1.5u  l=0.13u  $ weak, only the rise is timed
 
@@ -52,133 +63,318 @@ XM7   dith_bar        run             vdd  vdd sg13_lv_pmos w=0.4u  l=0.13u  $ n
 XM8   held_carry2_bar run             vdd  vdd sg13_lv_pmos w=0.4u  l=0.13u  $ node floats while stopped
 
 * ----------------------------------------------------------------------------
-* Fraction complements for bits 0 and 2
+* Code clock
 * ----------------------------------------------------------------------------
-XM9   frac0_bar       frac0           vdd  vdd sg13_lv_pmos w=0.4u  l=0.13u  $ static input
-XM10  frac0_bar       frac0           vss  vss sg13_lv_nmos w=0.3u  l=0.13u  $ static input
-XM11  frac2_bar       frac2           vdd  vdd sg13_lv_pmos w=0.4u  l=0.13u  $ static input
-XM12  frac2_bar       frac2           vss  vss sg13_lv_nmos w=0.3u  l=0.13u  $ static input
+* code_clock_bar falls on every osc rise and code_clock rises one stage
+* later. They enable the output stages of the fine bits, which drive f from
+* the code latches while osc is high. While waiting they hold the output
+* stages on, so f follows fine_in.
+XMq1   code_clock_bar  osc             vss          vss  sg13_lv_nmos w=6u    l=0.13u   $ timed fall on osc rise
+XMq2   code_clock_bar  waiting         vss          vss  sg13_lv_nmos w=0.5u  l=0.13u   $ on while waiting
+XMq3   code_clock_up   waiting         vdd          vdd  sg13_lv_pmos w=4u    l=0.13u   $ NOR pull-up
+XMq4   code_clock_bar  osc             code_clock_up vdd  sg13_lv_pmos w=4u    l=0.13u   $ NOR pull-up
+XMq5   code_clock      code_clock_bar  vdd          vdd  sg13_lv_pmos w=8u    l=0.13u   $ timed rise
+XMq6   code_clock      code_clock_bar  vss          vss  sg13_lv_nmos w=4u    l=0.13u   $ output stages and flops
+
+* ----------------------------------------------------------------------------
+* Load synchroniser
+* ----------------------------------------------------------------------------
+* Flop 1 takes load on the osc rise and flop 2 takes flop 1 one cycle later.
+* Both are TSPC flops with inverted outputs, so a toggle shows as equal
+* outputs, and toggle settles within half a cycle.
+* flop 1
+XMs1a  sync1_up        load            vdd          vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ transparent while osc low
+XMs1b  sync1_first     code_clock      sync1_up     vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ transparent while osc low
+XMs1c  sync1_first     load            vss          vss  sg13_lv_nmos w=0.3u  l=0.13u   $ transparent while osc low
+XMs1d  sync1_second    code_clock      vdd          vdd  sg13_lv_pmos w=0.4u  l=0.13u   $ precharge
+XMs1e  sync1_second    sync1_first     sync1_foot   vss  sg13_lv_nmos w=0.5u  l=0.13u   $ evaluate on osc rise
+XMs1f  sync1_foot      code_clock      vss          vss  sg13_lv_nmos w=0.5u  l=0.13u   $ evaluate on osc rise
+XMs1g  sync1_bar       sync1_second    vdd          vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ output stage
+XMs1h  sync1_bar       code_clock      sync1_low    vss  sg13_lv_nmos w=0.5u  l=0.13u   $ output stage
+XMs1i  sync1_low       sync1_second    vss          vss  sg13_lv_nmos w=0.5u  l=0.13u   $ output stage
+* flop 2
+XMs2a  sync2_up        sync1_bar       vdd          vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ transparent while osc low
+XMs2b  sync2_first     code_clock      sync2_up     vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ transparent while osc low
+XMs2c  sync2_first     sync1_bar       vss          vss  sg13_lv_nmos w=0.3u  l=0.13u   $ transparent while osc low
+XMs2d  sync2_second    code_clock      vdd          vdd  sg13_lv_pmos w=0.4u  l=0.13u   $ precharge
+XMs2e  sync2_second    sync2_first     sync2_foot   vss  sg13_lv_nmos w=0.5u  l=0.13u   $ evaluate on osc rise
+XMs2f  sync2_foot      code_clock      vss          vss  sg13_lv_nmos w=0.5u  l=0.13u   $ evaluate on osc rise
+XMs2g  sync2_bar       sync2_second    vdd          vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ output stage
+XMs2h  sync2_bar       code_clock      sync2_low    vss  sg13_lv_nmos w=0.5u  l=0.13u   $ output stage
+XMs2i  sync2_low       sync2_second    vss          vss  sg13_lv_nmos w=0.5u  l=0.13u   $ output stage
+* true outputs
+XMs3p  sync1           sync1_bar       vdd          vdd  sg13_lv_pmos w=0.4u  l=0.13u   $ gate loads only
+XMs3n  sync1           sync1_bar       vss          vss  sg13_lv_nmos w=0.3u  l=0.13u   $ gate loads only
+XMs4p  sync2           sync2_bar       vdd          vdd  sg13_lv_pmos w=0.4u  l=0.13u   $ gate loads only
+XMs4n  sync2           sync2_bar       vss          vss  sg13_lv_nmos w=0.3u  l=0.13u   $ gate loads only
+* toggle = ~((sync1 + sync2) (sync1_bar + sync2_bar))
+XMe1   toggle_down     sync1           vss          vss  sg13_lv_nmos w=0.5u  l=0.13u   $ two in series
+XMe2   toggle_down     sync2           vss          vss  sg13_lv_nmos w=0.5u  l=0.13u   $ two in series
+XMe3   toggle          sync1_bar       toggle_down  vss  sg13_lv_nmos w=0.5u  l=0.13u   $ two in series
+XMe4   toggle          sync2_bar       toggle_down  vss  sg13_lv_nmos w=0.5u  l=0.13u   $ two in series
+XMe5   toggle_up1      sync1           vdd          vdd  sg13_lv_pmos w=1u    l=0.13u   $ two in series
+XMe6   toggle          sync2           toggle_up1   vdd  sg13_lv_pmos w=1u    l=0.13u   $ two in series
+XMe7   toggle_up2      sync1_bar       vdd          vdd  sg13_lv_pmos w=1u    l=0.13u   $ two in series
+XMe8   toggle          sync2_bar       toggle_up2   vdd  sg13_lv_pmos w=1u    l=0.13u   $ two in series
+
+* ----------------------------------------------------------------------------
+* Latch window
+* ----------------------------------------------------------------------------
+* open = waiting + ~osc toggle, so the code latches take the code in the osc
+* low phase after the toggle is seen, and the output stages pass it on at
+* the next osc rise. waiting is set while run is low and cleared by the
+* first clock rise after run rises. A half keeper holds it high over the
+* half reference period between the rise of run and the restart.
+XMw1   waiting         run             vdd          vdd  sg13_lv_pmos w=0.3u  l=0.13u   $ set while stopped
+XMw2   waiting         clock           vss          vss  sg13_lv_nmos w=0.5u  l=0.13u   $ cleared by the first clock
+XMw3   waiting_bar     waiting         vdd          vdd  sg13_lv_pmos w=0.4u  l=0.13u   $ gate loads only
+XMw4   waiting_bar     waiting         vss          vss  sg13_lv_nmos w=0.3u  l=0.13u   $ gate loads only
+XMw5   waiting         waiting_bar     vdd          vdd  sg13_lv_pmos w=0.15u l=0.5u    $ half keeper, loses to XMw2
+* open_bar = ~(waiting + clock_bar toggle)
+XMo1   open_bar        clock_bar       open_down    vss  sg13_lv_nmos w=2u    l=0.13u   $ timed fall on osc fall
+XMo2   open_down       toggle          vss          vss  sg13_lv_nmos w=2u    l=0.13u   $ settled half a cycle early
+XMo3   open_bar        waiting         vss          vss  sg13_lv_nmos w=0.4u  l=0.13u   $ open while waiting
+XMo4   open_up         clock_bar       vdd          vdd  sg13_lv_pmos w=1.5u  l=0.13u   $ close on osc rise
+XMo5   open_up         toggle          vdd          vdd  sg13_lv_pmos w=1.5u  l=0.13u   $ close on osc rise
+XMo6   open_bar        waiting         open_up      vdd  sg13_lv_pmos w=3u    l=0.13u   $ close on osc rise
+XMo7   open            open_bar        vdd          vdd  sg13_lv_pmos w=1.2u  l=0.13u   $ pass nmos gates
+XMo8   open            open_bar        vss          vss  sg13_lv_nmos w=0.6u  l=0.13u   $ pass nmos gates
+
+* ----------------------------------------------------------------------------
+* Code latches and output stages
+* ----------------------------------------------------------------------------
+* Each bit is a pass gate from its pin, a store with a weak keeper and an
+* inverter. The code bus is settled long before the latch opens, so none of
+* this is timed. Each fine bit then has a clocked output stage that drives f
+* while osc is high, and f holds its charge while osc is low. The output
+* stages scale with the bank's code inverter that each one drives. Their
+* enables are the timed devices and their data devices are twice as wide.
+* The pmos enable turns on one stage ahead of the nmos, so it is the weaker,
+* which keeps rising and falling bits within a few picoseconds.
+* Fine bit 0, output scale 1
+XMt0n  fine_in0        open            fine_store0  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
+XMt0p  fine_in0        open_bar        fine_store0  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass, opens first
+XMi0p  fine_bar0       fine_store0     vdd          vdd  sg13_lv_pmos w=0.6u  l=0.13u   $ output stage gates
+XMi0n  fine_bar0       fine_store0     vss          vss  sg13_lv_nmos w=0.3u  l=0.13u   $ output stage gates
+XMk0p  fine_store0     fine_bar0       vdd          vdd  sg13_lv_pmos w=0.15u l=1u      $ weak keeper
+XMk0n  fine_store0     fine_bar0       vss          vss  sg13_lv_nmos w=0.15u l=1u      $ weak keeper
+XMd0a  fine_up0        fine_bar0       vdd          vdd  sg13_lv_pmos w=1u    l=0.13u   $ data, twice the enable
+XMd0b  f0              code_clock_bar  fine_up0     vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ enable, one stage early
+XMd0c  f0              code_clock      fine_down0   vss  sg13_lv_nmos w=0.45u l=0.13u   $ enable, bank code inverter
+XMd0d  fine_down0      fine_bar0       vss          vss  sg13_lv_nmos w=0.9u  l=0.13u   $ data, twice the enable
+* Fine bit 1, output scale 1.2
+XMt1n  fine_in1        open            fine_store1  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
+XMt1p  fine_in1        open_bar        fine_store1  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass, opens first
+XMi1p  fine_bar1       fine_store1     vdd          vdd  sg13_lv_pmos w=0.72u l=0.13u   $ output stage gates
+XMi1n  fine_bar1       fine_store1     vss          vss  sg13_lv_nmos w=0.36u l=0.13u   $ output stage gates
+XMk1p  fine_store1     fine_bar1       vdd          vdd  sg13_lv_pmos w=0.15u l=1u      $ weak keeper
+XMk1n  fine_store1     fine_bar1       vss          vss  sg13_lv_nmos w=0.15u l=1u      $ weak keeper
+XMd1a  fine_up1        fine_bar1       vdd          vdd  sg13_lv_pmos w=1.2u  l=0.13u   $ data, twice the enable
+XMd1b  f1              code_clock_bar  fine_up1     vdd  sg13_lv_pmos w=0.6u  l=0.13u   $ enable, one stage early
+XMd1c  f1              code_clock      fine_down1   vss  sg13_lv_nmos w=0.54u l=0.13u   $ enable, bank code inverter
+XMd1d  fine_down1      fine_bar1       vss          vss  sg13_lv_nmos w=1.08u l=0.13u   $ data, twice the enable
+* Fine bit 2, output scale 1.6
+XMt2n  fine_in2        open            fine_store2  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
+XMt2p  fine_in2        open_bar        fine_store2  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass, opens first
+XMi2p  fine_bar2       fine_store2     vdd          vdd  sg13_lv_pmos w=0.96u l=0.13u   $ output stage gates
+XMi2n  fine_bar2       fine_store2     vss          vss  sg13_lv_nmos w=0.48u l=0.13u   $ output stage gates
+XMk2p  fine_store2     fine_bar2       vdd          vdd  sg13_lv_pmos w=0.15u l=1u      $ weak keeper
+XMk2n  fine_store2     fine_bar2       vss          vss  sg13_lv_nmos w=0.15u l=1u      $ weak keeper
+XMd2a  fine_up2        fine_bar2       vdd          vdd  sg13_lv_pmos w=1.6u  l=0.13u   $ data, twice the enable
+XMd2b  f2              code_clock_bar  fine_up2     vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ enable, one stage early
+XMd2c  f2              code_clock      fine_down2   vss  sg13_lv_nmos w=0.72u l=0.13u   $ enable, bank code inverter
+XMd2d  fine_down2      fine_bar2       vss          vss  sg13_lv_nmos w=1.44u l=0.13u   $ data, twice the enable
+* Fine bit 3, output scale 2.4
+XMt3n  fine_in3        open            fine_store3  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
+XMt3p  fine_in3        open_bar        fine_store3  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass, opens first
+XMi3p  fine_bar3       fine_store3     vdd          vdd  sg13_lv_pmos w=1.44u l=0.13u   $ output stage gates
+XMi3n  fine_bar3       fine_store3     vss          vss  sg13_lv_nmos w=0.72u l=0.13u   $ output stage gates
+XMk3p  fine_store3     fine_bar3       vdd          vdd  sg13_lv_pmos w=0.15u l=1u      $ weak keeper
+XMk3n  fine_store3     fine_bar3       vss          vss  sg13_lv_nmos w=0.15u l=1u      $ weak keeper
+XMd3a  fine_up3        fine_bar3       vdd          vdd  sg13_lv_pmos w=2.4u  l=0.13u   $ data, twice the enable
+XMd3b  f3              code_clock_bar  fine_up3     vdd  sg13_lv_pmos w=1.2u  l=0.13u   $ enable, one stage early
+XMd3c  f3              code_clock      fine_down3   vss  sg13_lv_nmos w=1.08u l=0.13u   $ enable, bank code inverter
+XMd3d  fine_down3      fine_bar3       vss          vss  sg13_lv_nmos w=2.16u l=0.13u   $ data, twice the enable
+* Fine bit 4, output scale 3.8
+XMt4n  fine_in4        open            fine_store4  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
+XMt4p  fine_in4        open_bar        fine_store4  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass, opens first
+XMi4p  fine_bar4       fine_store4     vdd          vdd  sg13_lv_pmos w=2.28u l=0.13u   $ output stage gates
+XMi4n  fine_bar4       fine_store4     vss          vss  sg13_lv_nmos w=1.14u l=0.13u   $ output stage gates
+XMk4p  fine_store4     fine_bar4       vdd          vdd  sg13_lv_pmos w=0.15u l=1u      $ weak keeper
+XMk4n  fine_store4     fine_bar4       vss          vss  sg13_lv_nmos w=0.15u l=1u      $ weak keeper
+XMd4a  fine_up4        fine_bar4       vdd          vdd  sg13_lv_pmos w=3.8u  l=0.13u   $ data, twice the enable
+XMd4b  f4              code_clock_bar  fine_up4     vdd  sg13_lv_pmos w=1.9u  l=0.13u   $ enable, one stage early
+XMd4c  f4              code_clock      fine_down4   vss  sg13_lv_nmos w=1.71u l=0.13u   $ enable, bank code inverter
+XMd4d  fine_down4      fine_bar4       vss          vss  sg13_lv_nmos w=3.42u l=0.13u   $ data, twice the enable
+* Fine bit 5, output scale 6.6
+XMt5n  fine_in5        open            fine_store5  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
+XMt5p  fine_in5        open_bar        fine_store5  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass, opens first
+XMi5p  fine_bar5       fine_store5     vdd          vdd  sg13_lv_pmos w=3.96u l=0.13u   $ output stage gates
+XMi5n  fine_bar5       fine_store5     vss          vss  sg13_lv_nmos w=1.98u l=0.13u   $ output stage gates
+XMk5p  fine_store5     fine_bar5       vdd          vdd  sg13_lv_pmos w=0.15u l=1u      $ weak keeper
+XMk5n  fine_store5     fine_bar5       vss          vss  sg13_lv_nmos w=0.15u l=1u      $ weak keeper
+XMd5a  fine_up5        fine_bar5       vdd          vdd  sg13_lv_pmos w=6.6u  l=0.13u   $ data, twice the enable
+XMd5b  f5              code_clock_bar  fine_up5     vdd  sg13_lv_pmos w=3.3u  l=0.13u   $ enable, one stage early
+XMd5c  f5              code_clock      fine_down5   vss  sg13_lv_nmos w=2.97u l=0.13u   $ enable, bank code inverter
+XMd5d  fine_down5      fine_bar5       vss          vss  sg13_lv_nmos w=5.94u l=0.13u   $ data, twice the enable
+* Fraction bit 0
+XMu0n  frac0           open            frac_store0  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
+XMu0p  frac0           open_bar        frac_store0  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass
+XMv0p  fraction0_bar   frac_store0     vdd          vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ accumulator gates
+XMv0n  fraction0_bar   frac_store0     vss          vss  sg13_lv_nmos w=0.4u  l=0.13u   $ accumulator gates
+XMx0p  frac_store0     fraction0_bar   vdd          vdd  sg13_lv_pmos w=0.15u l=1u      $ weak keeper
+XMx0n  frac_store0     fraction0_bar   vss          vss  sg13_lv_nmos w=0.15u l=1u      $ weak keeper
+XMy0p  fraction0       fraction0_bar   vdd          vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ accumulator gates
+XMy0n  fraction0       fraction0_bar   vss          vss  sg13_lv_nmos w=0.4u  l=0.13u   $ accumulator gates
+* Fraction bit 1
+XMu1n  frac1           open            frac_store1  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
+XMu1p  frac1           open_bar        frac_store1  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass
+XMv1p  fraction1_bar   frac_store1     vdd          vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ accumulator gates
+XMv1n  fraction1_bar   frac_store1     vss          vss  sg13_lv_nmos w=0.4u  l=0.13u   $ accumulator gates
+XMx1p  frac_store1     fraction1_bar   vdd          vdd  sg13_lv_pmos w=0.15u l=1u      $ weak keeper
+XMx1n  frac_store1     fraction1_bar   vss          vss  sg13_lv_nmos w=0.15u l=1u      $ weak keeper
+XMy1p  fraction1       fraction1_bar   vdd          vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ accumulator gates
+XMy1n  fraction1       fraction1_bar   vss          vss  sg13_lv_nmos w=0.4u  l=0.13u   $ accumulator gates
+* Fraction bit 2
+XMu2n  frac2           open            frac_store2  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
+XMu2p  frac2           open_bar        frac_store2  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass
+XMv2p  fraction2_bar   frac_store2     vdd          vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ accumulator gates
+XMv2n  fraction2_bar   frac_store2     vss          vss  sg13_lv_nmos w=0.4u  l=0.13u   $ accumulator gates
+XMx2p  frac_store2     fraction2_bar   vdd          vdd  sg13_lv_pmos w=0.15u l=1u      $ weak keeper
+XMx2n  frac_store2     fraction2_bar   vss          vss  sg13_lv_nmos w=0.15u l=1u      $ weak keeper
+XMy2p  fraction2       fraction2_bar   vdd          vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ accumulator gates
+XMy2n  fraction2       fraction2_bar   vss          vss  sg13_lv_nmos w=0.4u  l=0.13u   $ accumulator gates
+* Fraction bit 3
+XMu3n  frac3           open            frac_store3  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
+XMu3p  frac3           open_bar        frac_store3  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass
+XMv3p  fraction3_bar   frac_store3     vdd          vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ accumulator gates
+XMv3n  fraction3_bar   frac_store3     vss          vss  sg13_lv_nmos w=0.4u  l=0.13u   $ accumulator gates
+XMx3p  frac_store3     fraction3_bar   vdd          vdd  sg13_lv_pmos w=0.15u l=1u      $ weak keeper
+XMx3n  frac_store3     fraction3_bar   vss          vss  sg13_lv_nmos w=0.15u l=1u      $ weak keeper
+XMy3p  fraction3       fraction3_bar   vdd          vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ accumulator gates
+XMy3n  fraction3       fraction3_bar   vss          vss  sg13_lv_nmos w=0.4u  l=0.13u   $ accumulator gates
+
 
 * ----------------------------------------------------------------------------
 * Bit 0: stores acc0_bar
 * ----------------------------------------------------------------------------
 
-* carry1 = acc0 frac0
+* carry1 = acc0 fraction0
 XM13  c1a             acc0_bar        vdd  vdd sg13_lv_pmos w=2u    l=0.13u  $ two pmos in series
-XM14  carry1          frac0_bar       c1a  vdd sg13_lv_pmos w=2u    l=0.13u  $ two pmos in series
+XM14  carry1          fraction0_bar   c1a  vdd sg13_lv_pmos w=2u    l=0.13u  $ two pmos in series
 XM15  carry1          acc0_bar        vss  vss sg13_lv_nmos w=1u    l=0.13u  $ NOR pull-down
-XM16  carry1          frac0_bar       vss  vss sg13_lv_nmos w=1u    l=0.13u  $ NOR pull-down
+XM16  carry1          fraction0_bar   vss  vss sg13_lv_nmos w=1u    l=0.13u  $ NOR pull-down
 
-* sum: ~(acc0 frac0_bar + acc0_bar frac0)
+* sum: ~(acc0 fraction0_bar + acc0_bar fraction0)
 XM17  s0a             acc0            vdd  vdd sg13_lv_pmos w=1u    l=0.13u  $ three pmos in series
-XM18  s0a             frac0_bar       vdd  vdd sg13_lv_pmos w=1u    l=0.13u  $ three pmos in series
+XM18  s0a             fraction0_bar   vdd  vdd sg13_lv_pmos w=1u    l=0.13u  $ three pmos in series
 XM19  s0b             acc0_bar        s0a  vdd sg13_lv_pmos w=1u    l=0.13u  $ three pmos in series
-XM20  s0b             frac0           s0a  vdd sg13_lv_pmos w=1u    l=0.13u  $ three pmos in series
+XM20  s0b             fraction0       s0a  vdd sg13_lv_pmos w=1u    l=0.13u  $ three pmos in series
 XM21  sum0            clock           s0b  vdd sg13_lv_pmos w=1u    l=0.13u  $ clock next to the output
 XM22  sum0            acc0            s0d  vss sg13_lv_nmos w=0.4u  l=0.13u  $ two in series
-XM23  s0d             frac0_bar       vss  vss sg13_lv_nmos w=0.4u  l=0.13u  $ two in series
+XM23  s0d             fraction0_bar   vss  vss sg13_lv_nmos w=0.4u  l=0.13u  $ two in series
 XM24  sum0            acc0_bar        s0c  vss sg13_lv_nmos w=0.4u  l=0.13u  $ two in series
-XM25  s0c             frac0           vss  vss sg13_lv_nmos w=0.4u  l=0.13u  $ two in series
+XM25  s0c             fraction0       vss  vss sg13_lv_nmos w=0.4u  l=0.13u  $ two in series
 
 * ----------------------------------------------------------------------------
 * Bit 1: stores acc1_bar
 * ----------------------------------------------------------------------------
 
-* carry2_bar = ~maj(acc1, frac1, carry1), first stage of the carry flop
+* carry2_bar = ~maj(acc1, fraction1, carry1), first stage of the carry flop
 XM26  carry2_bar      acc1            c2a  vss sg13_lv_nmos w=1u    l=0.13u  $ mirror carry
-XM27  c2a             frac1           vss  vss sg13_lv_nmos w=1u    l=0.13u  $ mirror carry
+XM27  c2a             fraction1       vss  vss sg13_lv_nmos w=1u    l=0.13u  $ mirror carry
 XM28  carry2_bar      carry1          c2b  vss sg13_lv_nmos w=1u    l=0.13u  $ mirror carry
 XM29  c2b             acc1            vss  vss sg13_lv_nmos w=1u    l=0.13u  $ mirror carry
-XM30  c2b             frac1           vss  vss sg13_lv_nmos w=1u    l=0.13u  $ mirror carry
+XM30  c2b             fraction1       vss  vss sg13_lv_nmos w=1u    l=0.13u  $ mirror carry
 XM31  c2e             acc1            c2c  vdd sg13_lv_pmos w=2u    l=0.13u  $ mirror carry
-XM32  c2c             frac1           vdd  vdd sg13_lv_pmos w=2u    l=0.13u  $ mirror carry
+XM32  c2c             fraction1       vdd  vdd sg13_lv_pmos w=2u    l=0.13u  $ mirror carry
 XM33  c2e             carry1          c2d  vdd sg13_lv_pmos w=2u    l=0.13u  $ mirror carry
 XM34  c2d             acc1            vdd  vdd sg13_lv_pmos w=2u    l=0.13u  $ mirror carry
 XM35  carry2_bar      clock           c2e  vdd sg13_lv_pmos w=3u    l=0.13u  $ clock next to the output
-XM36  c2d             frac1           vdd  vdd sg13_lv_pmos w=2u    l=0.13u  $ mirror carry
+XM36  c2d             fraction1       vdd  vdd sg13_lv_pmos w=2u    l=0.13u  $ mirror carry
 
-* sum: ~((acc1 + frac1 + carry1) carry2_bar + acc1 frac1 carry1)
+* sum: ~((acc1 + fraction1 + carry1) carry2_bar + acc1 fraction1 carry1)
 XM37  sum1            carry2_bar      s1a  vss sg13_lv_nmos w=0.4u  l=0.13u  $ mirror sum
 XM38  s1a             acc1            vss  vss sg13_lv_nmos w=0.4u  l=0.13u  $ mirror sum
-XM39  s1a             frac1           vss  vss sg13_lv_nmos w=0.4u  l=0.13u  $ mirror sum
+XM39  s1a             fraction1       vss  vss sg13_lv_nmos w=0.4u  l=0.13u  $ mirror sum
 XM40  s1a             carry1          vss  vss sg13_lv_nmos w=0.4u  l=0.13u  $ mirror sum
 XM41  sum1            acc1            s1b  vss sg13_lv_nmos w=0.4u  l=0.13u  $ three in series
-XM42  s1b             frac1           s1c  vss sg13_lv_nmos w=0.4u  l=0.13u  $ three in series
+XM42  s1b             fraction1       s1c  vss sg13_lv_nmos w=0.4u  l=0.13u  $ three in series
 XM43  s1c             carry1          vss  vss sg13_lv_nmos w=0.4u  l=0.13u  $ three in series
 XM44  sum1            clock           s1d  vdd sg13_lv_pmos w=1u    l=0.13u  $ clock next to the output
 XM45  s1d             carry2_bar      s1e  vdd sg13_lv_pmos w=1u    l=0.13u  $ mirror sum
 XM46  s1e             acc1            vdd  vdd sg13_lv_pmos w=1u    l=0.13u  $ mirror sum
-XM47  s1e             frac1           vdd  vdd sg13_lv_pmos w=1u    l=0.13u  $ mirror sum
+XM47  s1e             fraction1       vdd  vdd sg13_lv_pmos w=1u    l=0.13u  $ mirror sum
 XM48  s1e             carry1          vdd  vdd sg13_lv_pmos w=1u    l=0.13u  $ mirror sum
 XM49  s1d             acc1            s1f  vdd sg13_lv_pmos w=1u    l=0.13u  $ three in series
-XM50  s1f             frac1           s1g  vdd sg13_lv_pmos w=1u    l=0.13u  $ three in series
+XM50  s1f             fraction1       s1g  vdd sg13_lv_pmos w=1u    l=0.13u  $ three in series
 XM51  s1g             carry1          vdd  vdd sg13_lv_pmos w=1u    l=0.13u  $ three in series
 
 * ----------------------------------------------------------------------------
 * Bit 2: stores acc2
 * ----------------------------------------------------------------------------
 
-* carry3 = ~maj(acc2_bar, frac2_bar, held_carry2_bar)
+* carry3 = ~maj(acc2_bar, fraction2_bar, held_carry2_bar)
 XM52  carry3          acc2_bar        c3a  vss sg13_lv_nmos w=1u    l=0.13u  $ mirror carry
-XM53  c3a             frac2_bar       vss  vss sg13_lv_nmos w=1u    l=0.13u  $ mirror carry
+XM53  c3a             fraction2_bar   vss  vss sg13_lv_nmos w=1u    l=0.13u  $ mirror carry
 XM54  carry3          held_carry2_bar c3b  vss sg13_lv_nmos w=1u    l=0.13u  $ mirror carry
 XM55  c3b             acc2_bar        vss  vss sg13_lv_nmos w=1u    l=0.13u  $ mirror carry
-XM56  c3b             frac2_bar       vss  vss sg13_lv_nmos w=1u    l=0.13u  $ mirror carry
+XM56  c3b             fraction2_bar   vss  vss sg13_lv_nmos w=1u    l=0.13u  $ mirror carry
 XM57  carry3          acc2_bar        c3c  vdd sg13_lv_pmos w=2u    l=0.13u  $ mirror carry
-XM58  c3c             frac2_bar       vdd  vdd sg13_lv_pmos w=2u    l=0.13u  $ mirror carry
+XM58  c3c             fraction2_bar   vdd  vdd sg13_lv_pmos w=2u    l=0.13u  $ mirror carry
 XM59  carry3          held_carry2_bar c3d  vdd sg13_lv_pmos w=2u    l=0.13u  $ mirror carry
 XM60  c3d             acc2_bar        vdd  vdd sg13_lv_pmos w=2u    l=0.13u  $ mirror carry
-XM61  c3d             frac2_bar       vdd  vdd sg13_lv_pmos w=2u    l=0.13u  $ mirror carry
+XM61  c3d             fraction2_bar   vdd  vdd sg13_lv_pmos w=2u    l=0.13u  $ mirror carry
 
-* sum: ~((acc2_bar + frac2_bar + held_carry2_bar) carry3 + acc2_bar frac2_bar held_carry2_bar)
+* sum: ~((acc2_bar + fraction2_bar + held_carry2_bar) carry3 + acc2_bar fraction2_bar held_carry2_bar)
 XM62  sum2            carry3          s2a  vss sg13_lv_nmos w=0.4u  l=0.13u  $ mirror sum
 XM63  s2a             acc2_bar        vss  vss sg13_lv_nmos w=0.4u  l=0.13u  $ mirror sum
-XM64  s2a             frac2_bar       vss  vss sg13_lv_nmos w=0.4u  l=0.13u  $ mirror sum
+XM64  s2a             fraction2_bar   vss  vss sg13_lv_nmos w=0.4u  l=0.13u  $ mirror sum
 XM65  s2a             held_carry2_bar vss  vss sg13_lv_nmos w=0.4u  l=0.13u  $ mirror sum
 XM66  sum2            acc2_bar        s2b  vss sg13_lv_nmos w=0.4u  l=0.13u  $ three in series
-XM67  s2b             frac2_bar       s2c  vss sg13_lv_nmos w=0.4u  l=0.13u  $ three in series
+XM67  s2b             fraction2_bar   s2c  vss sg13_lv_nmos w=0.4u  l=0.13u  $ three in series
 XM68  s2c             held_carry2_bar vss  vss sg13_lv_nmos w=0.4u  l=0.13u  $ three in series
 XM69  sum2            clock           s2d  vdd sg13_lv_pmos w=1.6u  l=0.13u  $ clock next to the output
 XM70  s2d             carry3          s2e  vdd sg13_lv_pmos w=1.6u  l=0.13u  $ mirror sum
 XM71  s2e             acc2_bar        vdd  vdd sg13_lv_pmos w=1.6u  l=0.13u  $ mirror sum
-XM72  s2e             frac2_bar       vdd  vdd sg13_lv_pmos w=1.6u  l=0.13u  $ mirror sum
+XM72  s2e             fraction2_bar   vdd  vdd sg13_lv_pmos w=1.6u  l=0.13u  $ mirror sum
 XM73  s2e             held_carry2_bar vdd  vdd sg13_lv_pmos w=1.6u  l=0.13u  $ mirror sum
 XM74  s2d             acc2_bar        s2f  vdd sg13_lv_pmos w=1.6u  l=0.13u  $ three in series
-XM75  s2f             frac2_bar       s2g  vdd sg13_lv_pmos w=1.6u  l=0.13u  $ three in series
+XM75  s2f             fraction2_bar   s2g  vdd sg13_lv_pmos w=1.6u  l=0.13u  $ three in series
 XM76  s2g             held_carry2_bar vdd  vdd sg13_lv_pmos w=1.6u  l=0.13u  $ three in series
 
 * ----------------------------------------------------------------------------
 * Bit 3 and the dith flop
 * ----------------------------------------------------------------------------
 
-* carry4_bar = ~maj(acc3, frac3, carry3), first stage of the dith flop
+* carry4_bar = ~maj(acc3, fraction3, carry3), first stage of the dith flop
 XM77  carry4_bar      acc3            c4a  vss sg13_lv_nmos w=1u    l=0.13u  $ mirror carry
-XM78  c4a             frac3           vss  vss sg13_lv_nmos w=1u    l=0.13u  $ mirror carry
+XM78  c4a             fraction3       vss  vss sg13_lv_nmos w=1u    l=0.13u  $ mirror carry
 XM79  carry4_bar      carry3          c4b  vss sg13_lv_nmos w=1u    l=0.13u  $ mirror carry
 XM80  c4b             acc3            vss  vss sg13_lv_nmos w=1u    l=0.13u  $ mirror carry
-XM81  c4b             frac3           vss  vss sg13_lv_nmos w=1u    l=0.13u  $ mirror carry
+XM81  c4b             fraction3       vss  vss sg13_lv_nmos w=1u    l=0.13u  $ mirror carry
 XM82  carry4_bar      dith_clock      c4e  vdd sg13_lv_pmos w=2u    l=0.13u  $ clock next to the output
 XM83  c4e             acc3            c4c  vdd sg13_lv_pmos w=2u    l=0.13u  $ mirror carry
-XM84  c4c             frac3           vdd  vdd sg13_lv_pmos w=2u    l=0.13u  $ mirror carry
+XM84  c4c             fraction3       vdd  vdd sg13_lv_pmos w=2u    l=0.13u  $ mirror carry
 XM85  c4e             carry3          c4d  vdd sg13_lv_pmos w=2u    l=0.13u  $ mirror carry
 XM86  c4d             acc3            vdd  vdd sg13_lv_pmos w=2u    l=0.13u  $ mirror carry
-XM87  c4d             frac3           vdd  vdd sg13_lv_pmos w=2u    l=0.13u  $ mirror carry
+XM87  c4d             fraction3       vdd  vdd sg13_lv_pmos w=2u    l=0.13u  $ mirror carry
 
-* sum: ~((acc3 + frac3 + carry3) carry4_bar + acc3 frac3 carry3)
+* sum: ~((acc3 + fraction3 + carry3) carry4_bar + acc3 fraction3 carry3)
 XM88  sum3            carry4_bar      s3a  vss sg13_lv_nmos w=0.4u  l=0.13u  $ mirror sum
 XM89  s3a             acc3            vss  vss sg13_lv_nmos w=0.4u  l=0.13u  $ mirror sum
-XM90  s3a             frac3           vss  vss sg13_lv_nmos w=0.4u  l=0.13u  $ mirror sum
+XM90  s3a             fraction3       vss  vss sg13_lv_nmos w=0.4u  l=0.13u  $ mirror sum
 XM91  s3a             carry3          vss  vss sg13_lv_nmos w=0.4u  l=0.13u  $ mirror sum
 XM92  sum3            acc3            s3b  vss sg13_lv_nmos w=0.4u  l=0.13u  $ three in series
-XM93  s3b             frac3           s3c  vss sg13_lv_nmos w=0.4u  l=0.13u  $ three in series
+XM93  s3b             fraction3       s3c  vss sg13_lv_nmos w=0.4u  l=0.13u  $ three in series
 XM94  s3c             carry3          vss  vss sg13_lv_nmos w=0.4u  l=0.13u  $ three in series
 XM95  sum3            clock           s3d  vdd sg13_lv_pmos w=1.6u  l=0.13u  $ clock next to the output
 XM96  s3d             carry4_bar      s3e  vdd sg13_lv_pmos w=1.6u  l=0.13u  $ mirror sum
 XM97  s3e             acc3            vdd  vdd sg13_lv_pmos w=1.6u  l=0.13u  $ mirror sum
-XM98  s3e             frac3           vdd  vdd sg13_lv_pmos w=1.6u  l=0.13u  $ mirror sum
+XM98  s3e             fraction3       vdd  vdd sg13_lv_pmos w=1.6u  l=0.13u  $ mirror sum
 XM99  s3e             carry3          vdd  vdd sg13_lv_pmos w=1.6u  l=0.13u  $ mirror sum
 XM100 s3d             acc3            s3f  vdd sg13_lv_pmos w=1.6u  l=0.13u  $ three in series
-XM101 s3f             frac3           s3g  vdd sg13_lv_pmos w=1.6u  l=0.13u  $ three in series
+XM101 s3f             fraction3       s3g  vdd sg13_lv_pmos w=1.6u  l=0.13u  $ three in series
 XM102 s3g             carry3          vdd  vdd sg13_lv_pmos w=1.6u  l=0.13u  $ three in series
 
 * ----------------------------------------------------------------------------
@@ -193,11 +389,11 @@ XM108 eval0           sum0            foot vss sg13_lv_nmos w=0.8u  l=0.13u  $ e
 XM109 eval1           sum1            foot vss sg13_lv_nmos w=0.8u  l=0.13u  $ evaluate
 XM110 eval2           sum2            foot vss sg13_lv_nmos w=0.8u  l=0.13u  $ evaluate
 XM111 eval3           sum3            foot vss sg13_lv_nmos w=0.8u  l=0.13u  $ evaluate
-XM112 eval4           carry4_bar      foot_dith vss sg13_lv_nmos w=2u l=0.13u  $ own foot, fast dith
+XM112 eval4           carry4_bar      foot_dith vss sg13_lv_nmos w=3u    l=0.13u  $ own foot, fast dith
 XM113 eval5           clock           vdd  vdd sg13_lv_pmos w=0.5u  l=0.13u  $ precharge
 XM114 eval5           carry2_bar      foot vss sg13_lv_nmos w=0.8u  l=0.13u  $ evaluate
 XM115 foot            clock           vss  vss sg13_lv_nmos w=4u    l=0.13u  $ shared by five branches
-XM144 foot_dith       dith_clock      vss  vss sg13_lv_nmos w=3u    l=0.13u  $ dith branch alone, fast dith
+XM144 foot_dith       dith_clock      vss  vss sg13_lv_nmos w=4u    l=0.13u  $ dith branch alone, fast dith
 
 * ----------------------------------------------------------------------------
 * Output stages
@@ -214,12 +410,12 @@ XM124 o2              clock           vss  vss sg13_lv_nmos w=0.6u  l=0.13u  $ i
 XM125 acc3_bar        eval3           vdd  vdd sg13_lv_pmos w=0.8u  l=0.13u  $ inverter load
 XM126 acc3_bar        eval3           o3   vss sg13_lv_nmos w=0.6u  l=0.13u  $ inverter load
 XM127 o3              clock           vss  vss sg13_lv_nmos w=0.6u  l=0.13u  $ inverter load
-XM128 dith_bar        eval4           vdd  vdd sg13_lv_pmos w=3.2u  l=0.13u  $ fast dith fall
-XM129 dith_bar        eval4           o4   vss sg13_lv_nmos w=2.4u  l=0.13u  $ fast dith rise
+XM128 dith_bar        eval4           vdd  vdd sg13_lv_pmos w=2.4u  l=0.13u  $ fast dith fall
+XM129 dith_bar        eval4           o4   vss sg13_lv_nmos w=2u    l=0.13u  $ fast dith rise
 XM130 held_carry2_bar eval5           vdd  vdd sg13_lv_pmos w=1.2u  l=0.13u  $ eight gate loads
 XM131 held_carry2_bar eval5           o5   vss sg13_lv_nmos w=0.9u  l=0.13u  $ eight gate loads
 XM132 o5              clock           vss  vss sg13_lv_nmos w=0.9u  l=0.13u  $ eight gate loads
-XM133 o4              dith_clock      vss  vss sg13_lv_nmos w=2.4u  l=0.13u  $ fast dith rise
+XM133 o4              dith_clock      vss  vss sg13_lv_nmos w=2u    l=0.13u  $ fast dith rise
 
 * ----------------------------------------------------------------------------
 * Complements of the stored bits and the dith driver
@@ -234,8 +430,8 @@ XM138 acc2_bar        acc2            vdd  vdd sg13_lv_pmos w=1.6u  l=0.13u  $ t
 XM139 acc2_bar        acc2            vss  vss sg13_lv_nmos w=0.8u  l=0.13u  $ ten gate loads
 XM140 acc3            acc3_bar        vdd  vdd sg13_lv_pmos w=1.6u  l=0.13u  $ ten gate loads
 XM141 acc3            acc3_bar        vss  vss sg13_lv_nmos w=0.8u  l=0.13u  $ ten gate loads
-XM142 dith            dith_bar        vdd  vdd sg13_lv_pmos w=4u    l=0.13u  $ dither cell and wire
-XM143 dith            dith_bar        vss  vss sg13_lv_nmos w=3u    l=0.13u  $ dither cell and wire
+XM142 dith            dith_bar        vdd  vdd sg13_lv_pmos w=2.4u  l=0.13u  $ code inverter of the dither cell
+XM143 dith            dith_bar        vss  vss sg13_lv_nmos w=1.2u  l=0.13u  $ code inverter of the dither cell
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -257,5 +453,17 @@ Cw14  clock           vss  3f    $ wire estimate
 Cw15  dith_clock_bar  vss  0.5f  $ wire estimate
 Cw16  dith_clock      vss  1.5f  $ wire estimate
 Cw17  foot_dith       vss  0.5f  $ wire estimate
+Cw18  code_clock_bar  vss  2f    $ wire estimate, six output stages
+Cw19  toggle          vss  0.5f  $ wire estimate
+Cw20  open            vss  2f    $ wire estimate, ten pass gates
+Cw21  open_bar        vss  2f    $ wire estimate, ten pass gates
+Cw22  waiting         vss  0.5f  $ wire estimate
+Cw23  f0              vss  1f    $ wire estimate
+Cw24  f1              vss  1f    $ wire estimate
+Cw25  f2              vss  1f    $ wire estimate
+Cw26  f3              vss  1f    $ wire estimate
+Cw27  f4              vss  1f    $ wire estimate
+Cw28  f5              vss  1f    $ wire estimate
+Cw29  code_clock      vss  2f    $ wire estimate, six output stages
 
 .ends dither_gate

@@ -47,7 +47,8 @@ module bench;
     wire        osc;
     wire        div_clk;
 
-    behavioural_dither_gate gate (.osc(osc), .frac(frac), .run(run), .dith(gated));
+    behavioural_dither_gate gate (.osc(osc), .fine_in(fine), .frac_in(frac), .load(1'b0),
+                                  .run(run), .f(), .dith(gated));
     behavioural_dco #(.TABLE(TABLE)) dco (.coarse(coarse), .fine(fine), .dith(dith),
                                           .run(run), .ref_clk(ref_clk), .osc(osc));
     behavioural_divider divider (.osc(osc), .p(p), .run(run), .div_clk(div_clk));
@@ -264,3 +265,76 @@ def test_bench_lock_code_outside_every_band_fails(tmp_path):
     loop_behav.write_table(path, loop_behav.synthetic_rows())
     with pytest.raises(spice.SpiceError):
         loop_behav.lock_code(loop_behav.read_table(path), 2000.0, 1.0)
+
+
+# ----------------------------------------------------------------------------
+# Code register of the dither gate
+# ----------------------------------------------------------------------------
+REGISTER_BENCH = """
+`timescale 1fs/1fs
+module register_bench;
+    logic       osc  = 1'b0;
+    logic       run  = 1'b0;
+    logic       load = 1'b0;
+    logic [5:0] fine = 6'd31;
+    wire  [5:0] f;
+    wire        dith;
+    int         rises = 0;
+
+    behavioural_dither_gate gate (.osc(osc), .fine_in(fine), .frac_in(4'd0), .load(load),
+                                  .run(run), .f(f), .dith(dith));
+
+    initial begin
+        #1000000 run = 1'b1;
+        #1000000 forever begin
+            osc = 1'b1;
+            #625000 osc = 1'b0;
+            #625000;
+        end
+    end
+
+    always @(posedge osc) begin
+        rises = rises + 1;
+        #1 $display("rise %0d f %0d", rises, f);
+    end
+
+    // code and toggle together, 300 ps after the fourth rise
+    initial begin
+        #500000 fine = 6'd40;
+        wait (rises == 4);
+        #300000 fine = 6'd32;
+        load = 1'b1;
+        wait (rises == 12);
+        #300000 fine = 6'd20;
+        wait (rises == 16);
+        $finish;
+    end
+endmodule
+"""
+
+
+def register_rises(folder):
+    bench = folder / "register.sv"
+    bench.write_text(REGISTER_BENCH)
+    vvp = folder / "register.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "register_bench", str(bench),
+                    str(ROOT / "behavioural/dither_gate.sv")], check=True, capture_output=True)
+    proc = subprocess.run(["vvp", "-n", str(vvp)], cwd=folder, capture_output=True, text=True,
+                          check=True)
+    return {int(w[1]): int(w[3]) for w in (line.split() for line in proc.stdout.splitlines())
+            if len(w) == 4 and w[0] == "rise"}
+
+
+def test_code_register_follows_the_code_while_stopped(tmp_path):
+    # 40 was set while stopped, so the first rise already runs at it
+    assert register_rises(tmp_path)[1] == 40
+
+
+def test_code_register_changes_at_the_second_rise_after_a_toggle(tmp_path):
+    f = register_rises(tmp_path)
+    assert [f[k] for k in range(1, 7)] == [40, 40, 40, 40, 40, 32]
+
+
+def test_code_register_ignores_a_code_without_a_toggle(tmp_path):
+    f = register_rises(tmp_path)
+    assert all(f[k] == 32 for k in range(6, 16))

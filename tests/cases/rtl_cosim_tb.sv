@@ -18,7 +18,7 @@ module rtl_cosim_tb;
     logic        ref_clk = 1'b0;
     logic        ref_pin = 1'b0;
     logic        late    = 1'b1;
-    wire  [19:0] dout    = fretick_cosim.dout;
+    wire  [20:0] dout    = fretick_cosim.dout;
 
     assign fretick_cosim.din = {late, ref_pin};
 
@@ -34,7 +34,7 @@ module rtl_cosim_tb;
     always @(posedge ref_clk) begin
         if (window >= 0)
             window = window + 1;
-        else if (dout[19])
+        else if (dout[20])
             window = 0;
         if (window >= 1 && window <= pattern.len())
             late <= #(DETECT) (pattern[window - 1] == "L");
@@ -45,7 +45,7 @@ module rtl_cosim_tb;
     // ------------------------------------------------------------------------
     // Outputs at each fall
     // ------------------------------------------------------------------------
-    wire       run    = dout[19];
+    wire       run    = dout[20];
     wire [3:0] p      = dout[17:14];
     wire [3:0] frac   = dout[13:10];
     wire [5:0] fine   = dout[9:4];
