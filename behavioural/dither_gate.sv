@@ -18,6 +18,7 @@ module behavioural_dither_gate (
     // ------------------------------------------------------------------------
     logic       sync_first  = 1'b0;
     logic       sync_second = 1'b0;
+    logic       sync_third  = 1'b0;
     logic       started     = 1'b0;
     logic [5:0] held_fine   = 6'd0;
     logic [3:0] held_frac   = 4'd0;
@@ -26,10 +27,12 @@ module behavioural_dither_gate (
         if (!run) begin
             sync_first  <= 1'b0;
             sync_second <= 1'b0;
+            sync_third  <= 1'b0;
             started     <= 1'b0;
         end else begin
             sync_first  <= load;
             sync_second <= sync_first;
+            sync_third  <= sync_second;
             started     <= 1'b1;
         end
 
@@ -38,13 +41,15 @@ module behavioural_dither_gate (
     // ------------------------------------------------------------------------
     // Open while stopped and until the first osc rise, so that a restart uses
     // the present code. After that the code is taken in the osc low phase
-    // after a toggle is seen, and the bank follows at the next rise, the
-    // second rise after the toggle.
+    // one cycle after a toggle is seen, and the bank and the accumulator
+    // follow at the next rise, the third rise after the toggle. The
+    // transistor gate takes frac bits 0 and 1 one cycle earlier, for its
+    // registered carry, which gives this same sequence of f and dith.
     always @(negedge osc or fine_in or frac_in or started)
         if (!started) begin
             held_fine = fine_in;
             held_frac = frac_in;
-        end else if (!osc && sync_first != sync_second) begin
+        end else if (!osc && sync_second != sync_third) begin
             held_fine = fine_in;
             held_frac = frac_in;
         end

@@ -56,8 +56,7 @@ Xb_load   load      load_src  vdd_logic 0 sg13g2_buf_2
 {code_buffers}
 
 * ---- blocks ----------------------------------------------------------------
-* The DCO has today's port list. It needs pd after run once the DCO has it.
-Xdco      c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run ref_clk osc vdd_dco 0 dco
+Xdco      c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run pd ref_clk osc vdd_dco 0 dco
 Xdith     osc fine_in0 fine_in1 fine_in2 fine_in3 fine_in4 fine_in5 frac0 frac1 frac2 frac3
 +         load run f0 f1 f2 f3 f4 f5 dith vdd_next 0 dither_gate
 Xdiv      osc p0 p1 p2 p3 run div_clk vdd_next 0 divider
@@ -97,6 +96,7 @@ def build_deck(corner, ndiv, name):
     static = {f"c{b}": (coarse >> b) & 1 for b in range(4)}
     static.update({f"p{b}": ((ndiv - 16) >> b) & 1 for b in range(4)})
     static.update({f"frac{b}": 0 for b in range(4)})
+    static["pd"] = 0
     sources = [f"Vfine{b}    fine{b}_src 0  PWL({code_pwl(b, vdd)})" for b in range(6)]
     buffers = [f"Xb_fine{b}  fine_in{b:<3} fine{b}_src vdd_logic 0 sg13g2_buf_2" for b in range(6)]
     for pin, bit in static.items():

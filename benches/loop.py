@@ -77,7 +77,7 @@ LOCKED_WRITES       = 6         # gear, code and control writes before the relea
 # so only some decisions are judged.
 ERROR_FLOOR     = 3e-12         # detector offset budget (architecture, section 2)
 CHANGE_FLOOR    = 2.0           # window change judged, in fine or dither steps
-CODE_LATENCY    = 2 * PERIOD    # ref_clk fall to the bank change, at the second osc rise after load
+CODE_LATENCY    = 3 * PERIOD    # ref_clk fall to the bank change, at the third osc rise after load
 
 COSIM_TOP = "fretick_cosim"
 RTL = ["rtl/fretick_loop_filter.sv", "rtl/fretick_gears.sv", "rtl/fretick_regs.sv",

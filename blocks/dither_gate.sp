@@ -7,13 +7,15 @@
 
 * The logic toggles load at every fall of ref_clk, at the fall at which the
 * fine code and the fraction may change. Two flops on the osc rise take load
-* into the osc domain. In the osc low phase after they differ the code
-* latches take fine_in and frac, and at the next osc rise clocked output
-* stages pass the fine bits to the bank, on the edge that also moves dith.
-* The code bus has then been settled for at least half an osc cycle. While
-* run is low, and until the first osc rise after it rises, the latches and
-* output stages stay open, so f follows fine_in and a restart uses the
-* present code.
+* into the osc domain, and a third delays it by one more cycle. In the osc
+* low phase after the first two differ, the latches of frac bits 0 and 1
+* take the new code. One cycle later, after the second and third differ,
+* the latches of the fine bits and frac bits 2 and 3 take it, and at the
+* next osc rise clocked output stages pass the fine bits to the bank, on the
+* edge that also moves dith. The code bus has then been settled for at
+* least one and a half osc cycles. While run is low, and until the first
+* osc rise after it rises, the latches and output stages stay open, so f
+* follows fine_in and a restart uses the present code.
 *
 * The accumulator is a ripple adder of mirror carry gates whose polarity
 * alternates from bit to bit. Each sum is computed in the first stage of its
@@ -23,8 +25,12 @@
 *
 * The carry from bit 1 to bit 2 is registered, because the full ripple does
 * not settle in one cycle at 1.2 GHz and the slow corner. Bits 2 and 3 then
-* add it one cycle late. Every run of 16 cycles from the second cycle after
-* start still carries exactly frac dither cycles.
+* add it one cycle late, so they take their frac bits one cycle after bits 0
+* and 1 do. The accumulator is then a plain 4-bit one whose upper half runs
+* a cycle behind, and dith is its carry. Were all four frac bits taken at
+* once, a carry held over a change from frac 15 to frac 0 gave a dith pulse
+* at frac 0, and the bank held fine + 2 right after fine (design note on the
+* dither carry at a code change).
 
 * ----------------------------------------------------------------------------
 * Clock input
@@ -102,11 +108,23 @@ XMs2f  sync2_foot      code_clock      vss          vss  sg13_lv_nmos w=0.5u  l=
 XMs2g  sync2_bar       sync2_second    vdd          vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ output stage
 XMs2h  sync2_bar       code_clock      sync2_low    vss  sg13_lv_nmos w=0.5u  l=0.13u   $ output stage
 XMs2i  sync2_low       sync2_second    vss          vss  sg13_lv_nmos w=0.5u  l=0.13u   $ output stage
+* flop 3
+XMs5a  sync3_up        sync2_bar       vdd          vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ transparent while osc low
+XMs5b  sync3_first     code_clock      sync3_up     vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ transparent while osc low
+XMs5c  sync3_first     sync2_bar       vss          vss  sg13_lv_nmos w=0.3u  l=0.13u   $ transparent while osc low
+XMs5d  sync3_second    code_clock      vdd          vdd  sg13_lv_pmos w=0.4u  l=0.13u   $ precharge
+XMs5e  sync3_second    sync3_first     sync3_foot   vss  sg13_lv_nmos w=0.5u  l=0.13u   $ evaluate on osc rise
+XMs5f  sync3_foot      code_clock      vss          vss  sg13_lv_nmos w=0.5u  l=0.13u   $ evaluate on osc rise
+XMs5g  sync3_bar       sync3_second    vdd          vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ output stage
+XMs5h  sync3_bar       code_clock      sync3_low    vss  sg13_lv_nmos w=0.5u  l=0.13u   $ output stage
+XMs5i  sync3_low       sync3_second    vss          vss  sg13_lv_nmos w=0.5u  l=0.13u   $ output stage
 * true outputs
 XMs3p  sync1           sync1_bar       vdd          vdd  sg13_lv_pmos w=0.4u  l=0.13u   $ gate loads only
 XMs3n  sync1           sync1_bar       vss          vss  sg13_lv_nmos w=0.3u  l=0.13u   $ gate loads only
 XMs4p  sync2           sync2_bar       vdd          vdd  sg13_lv_pmos w=0.4u  l=0.13u   $ gate loads only
 XMs4n  sync2           sync2_bar       vss          vss  sg13_lv_nmos w=0.3u  l=0.13u   $ gate loads only
+XMs6p  sync3           sync3_bar       vdd          vdd  sg13_lv_pmos w=0.4u  l=0.13u   $ gate loads only
+XMs6n  sync3           sync3_bar       vss          vss  sg13_lv_nmos w=0.3u  l=0.13u   $ gate loads only
 * toggle = ~((sync1 + sync2) (sync1_bar + sync2_bar))
 XMe1   toggle_down     sync1           vss          vss  sg13_lv_nmos w=0.5u  l=0.13u   $ two in series
 XMe2   toggle_down     sync2           vss          vss  sg13_lv_nmos w=0.5u  l=0.13u   $ two in series
@@ -116,13 +134,23 @@ XMe5   toggle_up1      sync1           vdd          vdd  sg13_lv_pmos w=1u    l=
 XMe6   toggle          sync2           toggle_up1   vdd  sg13_lv_pmos w=1u    l=0.13u   $ two in series
 XMe7   toggle_up2      sync1_bar       vdd          vdd  sg13_lv_pmos w=1u    l=0.13u   $ two in series
 XMe8   toggle          sync2_bar       toggle_up2   vdd  sg13_lv_pmos w=1u    l=0.13u   $ two in series
+* toggle_late = ~((sync2 + sync3) (sync2_bar + sync3_bar)), one cycle later
+XMe9   late_down       sync2           vss          vss  sg13_lv_nmos w=0.5u  l=0.13u   $ two in series
+XMe10  late_down       sync3           vss          vss  sg13_lv_nmos w=0.5u  l=0.13u   $ two in series
+XMe11  toggle_late     sync2_bar       late_down    vss  sg13_lv_nmos w=0.5u  l=0.13u   $ two in series
+XMe12  toggle_late     sync3_bar       late_down    vss  sg13_lv_nmos w=0.5u  l=0.13u   $ two in series
+XMe13  late_up1        sync2           vdd          vdd  sg13_lv_pmos w=1u    l=0.13u   $ two in series
+XMe14  toggle_late     sync3           late_up1     vdd  sg13_lv_pmos w=1u    l=0.13u   $ two in series
+XMe15  late_up2        sync2_bar       vdd          vdd  sg13_lv_pmos w=1u    l=0.13u   $ two in series
+XMe16  toggle_late     sync3_bar       late_up2     vdd  sg13_lv_pmos w=1u    l=0.13u   $ two in series
 
 * ----------------------------------------------------------------------------
-* Latch window
+* Latch windows
 * ----------------------------------------------------------------------------
-* open = waiting + ~osc toggle, so the code latches take the code in the osc
-* low phase after the toggle is seen, and the output stages pass it on at
-* the next osc rise. waiting is set while run is low and cleared by the
+* open = waiting + ~osc toggle, so the latches of frac bits 0 and 1 take the
+* code in the osc low phase after the toggle is seen. open_late is the same
+* window one cycle later, for the fine bits and frac bits 2 and 3, and the
+* output stages pass the fine bits on at the next osc rise. waiting is set while run is low and cleared by the
 * first clock rise after run rises. A half keeper holds it high over the
 * half reference period between the rise of run and the restart.
 XMw1   waiting         run             vdd          vdd  sg13_lv_pmos w=0.3u  l=0.13u   $ set while stopped
@@ -139,6 +167,15 @@ XMo5   open_up         toggle          vdd          vdd  sg13_lv_pmos w=1.5u  l=
 XMo6   open_bar        waiting         open_up      vdd  sg13_lv_pmos w=3u    l=0.13u   $ close on osc rise
 XMo7   open            open_bar        vdd          vdd  sg13_lv_pmos w=1.2u  l=0.13u   $ pass nmos gates
 XMo8   open            open_bar        vss          vss  sg13_lv_nmos w=0.6u  l=0.13u   $ pass nmos gates
+* open_late_bar = ~(waiting + clock_bar toggle_late)
+XMl1   open_late_bar   clock_bar       late_open_down vss sg13_lv_nmos w=2u  l=0.13u   $ timed fall on osc fall
+XMl2   late_open_down  toggle_late     vss          vss  sg13_lv_nmos w=2u    l=0.13u   $ settled half a cycle early
+XMl3   open_late_bar   waiting         vss          vss  sg13_lv_nmos w=0.4u  l=0.13u   $ open while waiting
+XMl4   late_open_up    clock_bar       vdd          vdd  sg13_lv_pmos w=1.5u  l=0.13u   $ close on osc rise
+XMl5   late_open_up    toggle_late     vdd          vdd  sg13_lv_pmos w=1.5u  l=0.13u   $ close on osc rise
+XMl6   open_late_bar   waiting         late_open_up vdd  sg13_lv_pmos w=3u    l=0.13u   $ close on osc rise
+XMl7   open_late       open_late_bar   vdd          vdd  sg13_lv_pmos w=1.2u  l=0.13u   $ pass nmos gates
+XMl8   open_late       open_late_bar   vss          vss  sg13_lv_nmos w=0.6u  l=0.13u   $ pass nmos gates
 
 * ----------------------------------------------------------------------------
 * Code latches and output stages
@@ -152,8 +189,8 @@ XMo8   open            open_bar        vss          vss  sg13_lv_nmos w=0.6u  l=
 * The pmos enable turns on one stage ahead of the nmos, so it is the weaker,
 * which keeps rising and falling bits within a few picoseconds.
 * Fine bit 0, output scale 1
-XMt0n  fine_in0        open            fine_store0  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
-XMt0p  fine_in0        open_bar        fine_store0  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass, opens first
+XMt0n  fine_in0        open_late       fine_store0  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
+XMt0p  fine_in0        open_late_bar   fine_store0  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass, opens first
 XMi0p  fine_bar0       fine_store0     vdd          vdd  sg13_lv_pmos w=0.6u  l=0.13u   $ output stage gates
 XMi0n  fine_bar0       fine_store0     vss          vss  sg13_lv_nmos w=0.3u  l=0.13u   $ output stage gates
 XMk0p  fine_store0     fine_bar0       vdd          vdd  sg13_lv_pmos w=0.15u l=1u      $ weak keeper
@@ -163,8 +200,8 @@ XMd0b  f0              code_clock_bar  fine_up0     vdd  sg13_lv_pmos w=0.5u  l=
 XMd0c  f0              code_clock      fine_down0   vss  sg13_lv_nmos w=0.45u l=0.13u   $ enable, bank code inverter
 XMd0d  fine_down0      fine_bar0       vss          vss  sg13_lv_nmos w=0.9u  l=0.13u   $ data, twice the enable
 * Fine bit 1, output scale 1.2
-XMt1n  fine_in1        open            fine_store1  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
-XMt1p  fine_in1        open_bar        fine_store1  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass, opens first
+XMt1n  fine_in1        open_late       fine_store1  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
+XMt1p  fine_in1        open_late_bar   fine_store1  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass, opens first
 XMi1p  fine_bar1       fine_store1     vdd          vdd  sg13_lv_pmos w=0.72u l=0.13u   $ output stage gates
 XMi1n  fine_bar1       fine_store1     vss          vss  sg13_lv_nmos w=0.36u l=0.13u   $ output stage gates
 XMk1p  fine_store1     fine_bar1       vdd          vdd  sg13_lv_pmos w=0.15u l=1u      $ weak keeper
@@ -174,8 +211,8 @@ XMd1b  f1              code_clock_bar  fine_up1     vdd  sg13_lv_pmos w=0.6u  l=
 XMd1c  f1              code_clock      fine_down1   vss  sg13_lv_nmos w=0.54u l=0.13u   $ enable, bank code inverter
 XMd1d  fine_down1      fine_bar1       vss          vss  sg13_lv_nmos w=1.08u l=0.13u   $ data, twice the enable
 * Fine bit 2, output scale 1.6
-XMt2n  fine_in2        open            fine_store2  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
-XMt2p  fine_in2        open_bar        fine_store2  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass, opens first
+XMt2n  fine_in2        open_late       fine_store2  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
+XMt2p  fine_in2        open_late_bar   fine_store2  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass, opens first
 XMi2p  fine_bar2       fine_store2     vdd          vdd  sg13_lv_pmos w=0.96u l=0.13u   $ output stage gates
 XMi2n  fine_bar2       fine_store2     vss          vss  sg13_lv_nmos w=0.48u l=0.13u   $ output stage gates
 XMk2p  fine_store2     fine_bar2       vdd          vdd  sg13_lv_pmos w=0.15u l=1u      $ weak keeper
@@ -185,8 +222,8 @@ XMd2b  f2              code_clock_bar  fine_up2     vdd  sg13_lv_pmos w=0.8u  l=
 XMd2c  f2              code_clock      fine_down2   vss  sg13_lv_nmos w=0.72u l=0.13u   $ enable, bank code inverter
 XMd2d  fine_down2      fine_bar2       vss          vss  sg13_lv_nmos w=1.44u l=0.13u   $ data, twice the enable
 * Fine bit 3, output scale 2.4
-XMt3n  fine_in3        open            fine_store3  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
-XMt3p  fine_in3        open_bar        fine_store3  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass, opens first
+XMt3n  fine_in3        open_late       fine_store3  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
+XMt3p  fine_in3        open_late_bar   fine_store3  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass, opens first
 XMi3p  fine_bar3       fine_store3     vdd          vdd  sg13_lv_pmos w=1.44u l=0.13u   $ output stage gates
 XMi3n  fine_bar3       fine_store3     vss          vss  sg13_lv_nmos w=0.72u l=0.13u   $ output stage gates
 XMk3p  fine_store3     fine_bar3       vdd          vdd  sg13_lv_pmos w=0.15u l=1u      $ weak keeper
@@ -196,8 +233,8 @@ XMd3b  f3              code_clock_bar  fine_up3     vdd  sg13_lv_pmos w=1.2u  l=
 XMd3c  f3              code_clock      fine_down3   vss  sg13_lv_nmos w=1.08u l=0.13u   $ enable, bank code inverter
 XMd3d  fine_down3      fine_bar3       vss          vss  sg13_lv_nmos w=2.16u l=0.13u   $ data, twice the enable
 * Fine bit 4, output scale 3.8
-XMt4n  fine_in4        open            fine_store4  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
-XMt4p  fine_in4        open_bar        fine_store4  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass, opens first
+XMt4n  fine_in4        open_late       fine_store4  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
+XMt4p  fine_in4        open_late_bar   fine_store4  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass, opens first
 XMi4p  fine_bar4       fine_store4     vdd          vdd  sg13_lv_pmos w=2.28u l=0.13u   $ output stage gates
 XMi4n  fine_bar4       fine_store4     vss          vss  sg13_lv_nmos w=1.14u l=0.13u   $ output stage gates
 XMk4p  fine_store4     fine_bar4       vdd          vdd  sg13_lv_pmos w=0.15u l=1u      $ weak keeper
@@ -207,8 +244,8 @@ XMd4b  f4              code_clock_bar  fine_up4     vdd  sg13_lv_pmos w=1.9u  l=
 XMd4c  f4              code_clock      fine_down4   vss  sg13_lv_nmos w=1.71u l=0.13u   $ enable, bank code inverter
 XMd4d  fine_down4      fine_bar4       vss          vss  sg13_lv_nmos w=3.42u l=0.13u   $ data, twice the enable
 * Fine bit 5, output scale 6.6
-XMt5n  fine_in5        open            fine_store5  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
-XMt5p  fine_in5        open_bar        fine_store5  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass, opens first
+XMt5n  fine_in5        open_late       fine_store5  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
+XMt5p  fine_in5        open_late_bar   fine_store5  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass, opens first
 XMi5p  fine_bar5       fine_store5     vdd          vdd  sg13_lv_pmos w=3.96u l=0.13u   $ output stage gates
 XMi5n  fine_bar5       fine_store5     vss          vss  sg13_lv_nmos w=1.98u l=0.13u   $ output stage gates
 XMk5p  fine_store5     fine_bar5       vdd          vdd  sg13_lv_pmos w=0.15u l=1u      $ weak keeper
@@ -236,8 +273,8 @@ XMx1n  frac_store1     fraction1_bar   vss          vss  sg13_lv_nmos w=0.15u l=
 XMy1p  fraction1       fraction1_bar   vdd          vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ accumulator gates
 XMy1n  fraction1       fraction1_bar   vss          vss  sg13_lv_nmos w=0.4u  l=0.13u   $ accumulator gates
 * Fraction bit 2
-XMu2n  frac2           open            frac_store2  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
-XMu2p  frac2           open_bar        frac_store2  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass
+XMu2n  frac2           open_late       frac_store2  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
+XMu2p  frac2           open_late_bar   frac_store2  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass
 XMv2p  fraction2_bar   frac_store2     vdd          vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ accumulator gates
 XMv2n  fraction2_bar   frac_store2     vss          vss  sg13_lv_nmos w=0.4u  l=0.13u   $ accumulator gates
 XMx2p  frac_store2     fraction2_bar   vdd          vdd  sg13_lv_pmos w=0.15u l=1u      $ weak keeper
@@ -245,8 +282,8 @@ XMx2n  frac_store2     fraction2_bar   vss          vss  sg13_lv_nmos w=0.15u l=
 XMy2p  fraction2       fraction2_bar   vdd          vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ accumulator gates
 XMy2n  fraction2       fraction2_bar   vss          vss  sg13_lv_nmos w=0.4u  l=0.13u   $ accumulator gates
 * Fraction bit 3
-XMu3n  frac3           open            frac_store3  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
-XMu3p  frac3           open_bar        frac_store3  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass
+XMu3n  frac3           open_late       frac_store3  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
+XMu3p  frac3           open_late_bar   frac_store3  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass
 XMv3p  fraction3_bar   frac_store3     vdd          vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ accumulator gates
 XMv3n  fraction3_bar   frac_store3     vss          vss  sg13_lv_nmos w=0.4u  l=0.13u   $ accumulator gates
 XMx3p  frac_store3     fraction3_bar   vdd          vdd  sg13_lv_pmos w=0.15u l=1u      $ weak keeper
@@ -455,8 +492,8 @@ Cw16  dith_clock      vss  1.5f  $ wire estimate
 Cw17  foot_dith       vss  0.5f  $ wire estimate
 Cw18  code_clock_bar  vss  2f    $ wire estimate, six output stages
 Cw19  toggle          vss  0.5f  $ wire estimate
-Cw20  open            vss  2f    $ wire estimate, ten pass gates
-Cw21  open_bar        vss  2f    $ wire estimate, ten pass gates
+Cw20  open            vss  1f    $ wire estimate, two pass gates
+Cw21  open_bar        vss  1f    $ wire estimate, two pass gates
 Cw22  waiting         vss  0.5f  $ wire estimate
 Cw23  f0              vss  1f    $ wire estimate
 Cw24  f1              vss  1f    $ wire estimate
@@ -465,5 +502,8 @@ Cw26  f3              vss  1f    $ wire estimate
 Cw27  f4              vss  1f    $ wire estimate
 Cw28  f5              vss  1f    $ wire estimate
 Cw29  code_clock      vss  2f    $ wire estimate, six output stages
+Cw30  toggle_late     vss  0.5f  $ wire estimate
+Cw31  open_late       vss  2f    $ wire estimate, eight pass gates
+Cw32  open_late_bar   vss  2f    $ wire estimate, eight pass gates
 
 .ends dither_gate

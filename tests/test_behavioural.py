@@ -330,11 +330,12 @@ def test_code_register_follows_the_code_while_stopped(tmp_path):
     assert register_rises(tmp_path)[1] == 40
 
 
-def test_code_register_changes_at_the_second_rise_after_a_toggle(tmp_path):
+def test_code_register_changes_at_the_third_rise_after_a_toggle(tmp_path):
+    # the transistor gate's bank moves on the third osc rise after the toggle
     f = register_rises(tmp_path)
-    assert [f[k] for k in range(1, 7)] == [40, 40, 40, 40, 40, 32]
+    assert [f[k] for k in range(1, 8)] == [40, 40, 40, 40, 40, 40, 32]
 
 
 def test_code_register_ignores_a_code_without_a_toggle(tmp_path):
     f = register_rises(tmp_path)
-    assert all(f[k] == 32 for k in range(6, 16))
+    assert all(f[k] == 32 for k in range(7, 16))

@@ -19,7 +19,7 @@ def synthetic_loop(swapped, windows=40, kp=1, ki=1, m=2, step=1.8 * PS, dither=0
                    target=519.3):
     """Bang-bang loop of one DCO cycle a step, as the logic and dither gate work.
 
-    The codes change at the first osc edge after each reference fall. The
+    The codes change at the third osc edge after each reference fall. The
     mean period is T_REF / NDIV at the integral code target, and the run
     starts at the code nearest it with no phase error. Returns the phase
     errors, falls and osc edges."""
@@ -45,10 +45,13 @@ def synthetic_loop(swapped, windows=40, kp=1, ki=1, m=2, step=1.8 * PS, dither=0
         falls.append(fall)
         new_code = integral + kick
 
-        # one window of osc cycles
+        # one window of osc cycles, the code due at the third edge after the fall
+        after = 0
         for _ in range(NDIV):
             if edges[-1] >= fall:
-                code = new_code
+                after += 1
+                if after == 3:
+                    code = new_code
             accumulator += code % 16
             dith = accumulator >= 16
             accumulator %= 16

@@ -1,0 +1,55 @@
+<!-- ---------------------------------------------------------------------------
+dither_carry_change.md    dither carry held over a code change
+---------------------------------------------------------------------------- -->
+# Dither carry held over a code change
+
+## 1. Failure
+
+With the retimed dither gate in the loop deck, the loop bench's transistor run at typ (CI run of
+2026-12-22 07:35, schematic, 2 + 16 reference cycles) gave a cycle-to-cycle jitter of 8.027 ps
+against 8 ps. At a code change one clk_out period was 2.45 ps short and the next 2.49 ps long,
+each more than a fine step of about 1.8 ps.
+
+## 2. Cause
+
+The code replay bench (benches/code_replay.py) replays the logic's smallest moves into the DCO,
+dither gate, divider and clock buffer at N = 20, coarse 5, with fine k and frac 15 stepping to
+k + 1 and frac 0 and back every 5.5 ns, frac kicks of one and a move of both at one toggle. It
+runs in about 5 minutes against the loop bench's 50. On the gate as it was (`signoff sim
+signoff/fretick.toml code_replay --corner typ`, 2026-12-22 15:00 UTC, schematic) the bank held
+fine + 1 with dith high four times while the code due was k + 1 with frac 0. At k = 15 one
+period held 15 units (1171.30 ps), the next 17 (1175.93 ps), against 1173.70 ps for 16 units,
+the loop's pattern. replay_dither_error was 1.000 and replay_period_excess_lsb 1.067.
+
+The accumulator registers the carry from bit 1 to bit 2, so bits 2 and 3 add it one cycle late.
+All four frac bits were latched on the same toggle, so a carry made with frac 15 was added after
+the change to frac 0. The accumulator then held up to 19, and gave a dith pulse at frac 0. The
+fine bits, the latch timing and the skew of the bank were not the cause: every fine change came
+on one osc rise after the synchroniser saw the toggle, in both runs. The behavioural gate of the
+settling run had the same latency, two osc rises, but a plain accumulator, so it never showed the
+pulse.
+
+## 3. Fix
+
+A third synchroniser flop delays the toggle by one more cycle. The latches of frac bits 0 and 1
+open in the osc low phase after the first toggle, and those of the fine bits and frac bits 2 and
+3 one cycle later. The upper half of the accumulator then adds its frac bits together with the
+carry they belong to, so f and dith follow a plain first-order sigma-delta of the code, changing
+on one osc rise, the third after the load toggle. The gate gains 27 devices. The behavioural gate
+latches the code one cycle later too, and the loop bench times its correction windows from the
+third osc rise.
+
+## 4. Figures
+
+The table gives the code replay bench at typ (schematic) before and after the fix. The dither
+error is the largest dith count less frac/16 of its cycles over any stretch of one code, 15/16
+for an exact sigma-delta, and the excess is the largest clk_out period beyond those its code may
+give, in fine steps.
+
+| Gate | Run (UTC) | replay_dither_error | replay_period_excess_lsb | Latency from load |
+|---|---|---|---|---|
+| all frac bits on one toggle | 2026-12-22 15:00 | 1.000 | 1.067 | 1 to 2 |
+| frac bits 2 and 3 a cycle later | 2026-12-22 15:05 | 0.938 | 0.402 | 3 |
+
+The excess left after the fix comes from a code change being shared over two periods, 0.5 to
+0.6 ps at every change.
