@@ -13,6 +13,7 @@ periods its code may give, from a fit of the period to the units the bank
 held, and each stretch of one code's dith count with frac / 16.
 """
 
+import os
 import pathlib
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -41,6 +42,7 @@ LEAD       = 2              # reference falls before the first code change
 SEQUENCE   = (((0, 15), (1, 0)) * 8
               + ((0, 14), (0, 15), (1, 1), (0, 14), (1, 0), (0, 15), (0, 14)))
 BASES      = (31, 15)
+WORKERS    = int(os.environ.get("REPLAY_WORKERS", "2"))     # ngspice runs at once
 BASE_OF    = {f"replay_{base}": base for base in BASES}
 
 # ---- deck -------------------------------------------------------------------
@@ -199,7 +201,7 @@ def main():
         spice.run(build_deck(corner, base, name), folder, name, timeout=3600)
         return measure(folder / f"{name}.txt", corner["vdd"])
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = dict(zip(BASES, pool.map(one, BASES)))
     for base, found in results.items():
         print(f"# base {base}: {len(SEQUENCE)} windows of {WINDOW * 1e9:g} ns, unit step "

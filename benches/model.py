@@ -548,12 +548,12 @@ def detector_run(corner, folder):
 
 
 # ---- parts built on other branches ------------------------------------------
-# The DCO's pd port and the dither gate's load port are being built on other
-# branches. Both decks below follow the ports of the interface contract and
-# have not run yet; until the ports exist each raises Missing, which fails
-# the bench, so no value is ever printed in their place. Ports are joined to
-# nets of their own names, so the new fine_in, load and f ports of the dither
-# gate meet the sources and the DCO's fine pins by name.
+# The DCO's pd port and the dither gate's load port came from other
+# branches. Both decks below follow the ports of the interface contract; a
+# block without its port raises Missing, which fails the bench, so no value
+# is ever printed in its place. Ports are joined to nets of their own names,
+# so the fine_in, load and f ports of the dither gate meet the sources and
+# the DCO's fine pins by name.
 WAKE_AT     = 2e-9          # pd falls and run rises
 WAKE_RECORD = 60e-9         # stopped ring after the wake, the final bias at its end
 WAKE_SHARE  = 0.01          # bias within 1 %
@@ -629,7 +629,7 @@ def code_latency(corner, folder, coarse, fine):
     gate_ports = ports(netlist, "dither_gate")
     if "load" not in gate_ports:
         raise Missing("code_latency_cycles: the dither gate has no load port yet")
-    # INTEGRATOR: first run of this deck comes with the load port
+    # First run on the gate with the load port: 3 cycles at typ, schematic.
     vdd = corner["vdd"]
     dco_ports = ports(netlist, "dco")
     toggle = REF_RISE + T_REF / 2

@@ -80,43 +80,49 @@ XMq2   code_clock_bar  waiting         vss          vss  sg13_lv_nmos w=0.5u  l=
 XMq3   code_clock_up   waiting         vdd          vdd  sg13_lv_pmos w=4u    l=0.13u   $ NOR pull-up
 XMq4   code_clock_bar  osc             code_clock_up vdd  sg13_lv_pmos w=4u    l=0.13u   $ NOR pull-up
 XMq5   code_clock      code_clock_bar  vdd          vdd  sg13_lv_pmos w=8u    l=0.13u   $ timed rise
-XMq6   code_clock      code_clock_bar  vss          vss  sg13_lv_nmos w=4u    l=0.13u   $ output stages and flops
+XMq6   code_clock      code_clock_bar  vss          vss  sg13_lv_nmos w=4u    l=0.13u   $ output stages
+* The synchroniser flops have a clock of their own. On code_clock they
+* delayed the nmos enables, and with the third flop the falling fine bits
+* trailed the rising ones by up to 12.8 ps at slow.
+XMq7   sync_clock      code_clock_bar  vdd          vdd  sg13_lv_pmos w=1.6u  l=0.13u   $ three flops, untimed
+XMq8   sync_clock      code_clock_bar  vss          vss  sg13_lv_nmos w=0.8u  l=0.13u   $ three flops, untimed
 
 * ----------------------------------------------------------------------------
 * Load synchroniser
 * ----------------------------------------------------------------------------
-* Flop 1 takes load on the osc rise and flop 2 takes flop 1 one cycle later.
-* Both are TSPC flops with inverted outputs, so a toggle shows as equal
+* Flop 1 takes load on the osc rise and flop 2 takes flop 1 one cycle later,
+* flop 3 flop 2 a cycle after that.
+* All are TSPC flops with inverted outputs, so a toggle shows as equal
 * outputs, and toggle settles within half a cycle.
 * flop 1
 XMs1a  sync1_up        load            vdd          vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ transparent while osc low
-XMs1b  sync1_first     code_clock      sync1_up     vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ transparent while osc low
+XMs1b  sync1_first     sync_clock      sync1_up     vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ transparent while osc low
 XMs1c  sync1_first     load            vss          vss  sg13_lv_nmos w=0.3u  l=0.13u   $ transparent while osc low
-XMs1d  sync1_second    code_clock      vdd          vdd  sg13_lv_pmos w=0.4u  l=0.13u   $ precharge
+XMs1d  sync1_second    sync_clock      vdd          vdd  sg13_lv_pmos w=0.4u  l=0.13u   $ precharge
 XMs1e  sync1_second    sync1_first     sync1_foot   vss  sg13_lv_nmos w=0.5u  l=0.13u   $ evaluate on osc rise
-XMs1f  sync1_foot      code_clock      vss          vss  sg13_lv_nmos w=0.5u  l=0.13u   $ evaluate on osc rise
+XMs1f  sync1_foot      sync_clock      vss          vss  sg13_lv_nmos w=0.5u  l=0.13u   $ evaluate on osc rise
 XMs1g  sync1_bar       sync1_second    vdd          vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ output stage
-XMs1h  sync1_bar       code_clock      sync1_low    vss  sg13_lv_nmos w=0.5u  l=0.13u   $ output stage
+XMs1h  sync1_bar       sync_clock      sync1_low    vss  sg13_lv_nmos w=0.5u  l=0.13u   $ output stage
 XMs1i  sync1_low       sync1_second    vss          vss  sg13_lv_nmos w=0.5u  l=0.13u   $ output stage
 * flop 2
 XMs2a  sync2_up        sync1_bar       vdd          vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ transparent while osc low
-XMs2b  sync2_first     code_clock      sync2_up     vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ transparent while osc low
+XMs2b  sync2_first     sync_clock      sync2_up     vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ transparent while osc low
 XMs2c  sync2_first     sync1_bar       vss          vss  sg13_lv_nmos w=0.3u  l=0.13u   $ transparent while osc low
-XMs2d  sync2_second    code_clock      vdd          vdd  sg13_lv_pmos w=0.4u  l=0.13u   $ precharge
+XMs2d  sync2_second    sync_clock      vdd          vdd  sg13_lv_pmos w=0.4u  l=0.13u   $ precharge
 XMs2e  sync2_second    sync2_first     sync2_foot   vss  sg13_lv_nmos w=0.5u  l=0.13u   $ evaluate on osc rise
-XMs2f  sync2_foot      code_clock      vss          vss  sg13_lv_nmos w=0.5u  l=0.13u   $ evaluate on osc rise
+XMs2f  sync2_foot      sync_clock      vss          vss  sg13_lv_nmos w=0.5u  l=0.13u   $ evaluate on osc rise
 XMs2g  sync2_bar       sync2_second    vdd          vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ output stage
-XMs2h  sync2_bar       code_clock      sync2_low    vss  sg13_lv_nmos w=0.5u  l=0.13u   $ output stage
+XMs2h  sync2_bar       sync_clock      sync2_low    vss  sg13_lv_nmos w=0.5u  l=0.13u   $ output stage
 XMs2i  sync2_low       sync2_second    vss          vss  sg13_lv_nmos w=0.5u  l=0.13u   $ output stage
 * flop 3
 XMs5a  sync3_up        sync2_bar       vdd          vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ transparent while osc low
-XMs5b  sync3_first     code_clock      sync3_up     vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ transparent while osc low
+XMs5b  sync3_first     sync_clock      sync3_up     vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ transparent while osc low
 XMs5c  sync3_first     sync2_bar       vss          vss  sg13_lv_nmos w=0.3u  l=0.13u   $ transparent while osc low
-XMs5d  sync3_second    code_clock      vdd          vdd  sg13_lv_pmos w=0.4u  l=0.13u   $ precharge
+XMs5d  sync3_second    sync_clock      vdd          vdd  sg13_lv_pmos w=0.4u  l=0.13u   $ precharge
 XMs5e  sync3_second    sync3_first     sync3_foot   vss  sg13_lv_nmos w=0.5u  l=0.13u   $ evaluate on osc rise
-XMs5f  sync3_foot      code_clock      vss          vss  sg13_lv_nmos w=0.5u  l=0.13u   $ evaluate on osc rise
+XMs5f  sync3_foot      sync_clock      vss          vss  sg13_lv_nmos w=0.5u  l=0.13u   $ evaluate on osc rise
 XMs5g  sync3_bar       sync3_second    vdd          vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ output stage
-XMs5h  sync3_bar       code_clock      sync3_low    vss  sg13_lv_nmos w=0.5u  l=0.13u   $ output stage
+XMs5h  sync3_bar       sync_clock      sync3_low    vss  sg13_lv_nmos w=0.5u  l=0.13u   $ output stage
 XMs5i  sync3_low       sync3_second    vss          vss  sg13_lv_nmos w=0.5u  l=0.13u   $ output stage
 * true outputs
 XMs3p  sync1           sync1_bar       vdd          vdd  sg13_lv_pmos w=0.4u  l=0.13u   $ gate loads only
@@ -502,6 +508,7 @@ Cw26  f3              vss  1f    $ wire estimate
 Cw27  f4              vss  1f    $ wire estimate
 Cw28  f5              vss  1f    $ wire estimate
 Cw29  code_clock      vss  2f    $ wire estimate, six output stages
+Cw33  sync_clock      vss  1f    $ wire estimate, three flops
 Cw30  toggle_late     vss  0.5f  $ wire estimate
 Cw31  open_late       vss  2f    $ wire estimate, eight pass gates
 Cw32  open_late_bar   vss  2f    $ wire estimate, eight pass gates

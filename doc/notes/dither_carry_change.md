@@ -35,9 +35,14 @@ A third synchroniser flop delays the toggle by one more cycle. The latches of fr
 open in the osc low phase after the first toggle, and those of the fine bits and frac bits 2 and
 3 one cycle later. The upper half of the accumulator then adds its frac bits together with the
 carry they belong to, so f and dith follow a plain first-order sigma-delta of the code, changing
-on one osc rise, the third after the load toggle. The gate gains 27 devices. The behavioural gate
-latches the code one cycle later too, and the loop bench times its correction windows from the
-third osc rise.
+on one osc rise, the third after the load toggle. The behavioural gate latches the code one cycle
+later too, and the loop bench times its correction windows from the third osc rise.
+
+The third flop first shared code_clock with the other two, which also clocks the nmos enables of
+the fine bits' output stages. The dither gate bench then gave a fine skew of 12.78 ps at slow
+against 10 ps (2026-12-22 15:32 UTC, schematic), with the falling bits trailing the rising ones.
+The three flops now have a clock of their own, sync_clock, from a small inverter on
+code_clock_bar, which leaves code_clock lighter than before. The gate gains 29 devices.
 
 ## 4. Figures
 

@@ -73,3 +73,7 @@ The run at fast (`--corner fast`, 07:10 to 07:25, the same bench) gave these.
 
 At fast the period still rises by about 0.7 ps in the nanosecond before the first change, which
 sets the 0.54. The run never reached codes beyond 31 and 32 at a change at any corner.
+
+The gate has since latched frac bits 2 and 3 and the fine bits one cycle later, so f moves on the
+third osc rise after the load toggle (design note on the dither carry at a code change), which
+gives its figures on the present gate.

@@ -50,3 +50,7 @@ fewer cycles, but the settling time is set by the edge and not by the period. Th
 is 51 ps (f at slow) against 250 ps. The skew comes closest to its limit at the hot crossing,
 9.5 ps against 10 ps, because there the pmos enable, which leads by one stage, is relatively the
 stronger.
+
+These runs were on the gate before its third synchroniser flop (design note on the dither carry
+at a code change), which gives the typ, slow and fast figures of the present gate. The crossings
+have not been rerun on it.
