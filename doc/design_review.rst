@@ -145,10 +145,10 @@ part exists. The table gives each case that held for the plan and where it stand
        load for a fraction of a period, giving a period error of several picoseconds.
      - breaks cycle-to-cycle jitter
      - Fine bits retimed in matched flops at the DCO, with a skew limit.
-     - Shown on the DCO with its earlier n-type fine bank, at typ (band 4, DCO bench deck with
-       fine 31 and 32 in turn, schematic): with bit 5 100 ps late the period across the carry is
-       13 ps shorter than with all bits together. Not rerun on the present p-type bank. Still
-       open and listed, because the loop bench changes all bits at one instant.
+     - The dither gate retimes the fine bits on a synchronised load toggle and is in the loop
+       deck. Row fine_glitch (fine-code carry bench, bit 5 100 ps late, N = 16, 20 and 24) gives
+       at most 0.541 LSB, and row fine_skew (dither gate bench) 3.62 to 4.09 ps, at typ, slow and
+       fast (2026-12-22, schematic, design note on the dither carry at a code change).
 
 3. Review of the first loop
 ===========================
@@ -183,9 +183,11 @@ each finding, its fix and what covers it.
        period 27.7 ps short.
      - breaks cycle-to-cycle jitter
      - Fine bits retimed with dith on one osc edge in matched flops, skew at most 10 ps.
-     - A dither gate that retimes the fine code is built but held out of the loop (pending item
-       fine_bit_skew), because in the loop it raised the cycle-to-cycle figure at typ to 8.027
-       ps.
+     - The retimed dither gate is in the loop. Its blip of 8.027 ps at typ came from a dith
+       pulse left at frac 0 by the accumulator's registered carry. With frac bits 2 and 3
+       latched a cycle after bits 0 and 1 (design note on the dither carry at a code change) the
+       loop bench gives 5.872 ps at typ (2026-12-22 15:42 UTC, schematic), but the code replay
+       bench still shows one such pulse at slow (pending item fine_bit_skew).
    * - L3
      - The period table was read at 23 to 46 steps a cycle and the transistor run at 200, so the
        run started 2 ps a cycle fast and drifted by 257 ps.
@@ -238,8 +240,10 @@ each finding, its fix and what covers it.
      - thin margin
      - f and dith settled with at least 40 ps to spare at every crossing, driven by the real
        output stage.
-     - Dither gate bench on the retimed gate, built but held out with it (pending item
-       fine_bit_skew).
+     - Dither gate bench rows dither_settle and fine_settle on the gate in the loop, osc from the
+       DCO's output stage with its three loads: at most 201.43 ps (f at slow) against 210 ps at
+       typ, slow and fast (2026-12-22, schematic). The crossings were run only on the gate before
+       its third synchroniser flop (design note on the dither settling margin).
    * - V1
      - Clipping the kick within the fraction loses it at a fine boundary, so the 4-cycle mean
        reaches 33.9 ps and 315 of 2304 runs fire loss of lock.
@@ -274,5 +278,6 @@ each finding, its fix and what covers it.
        edge can fall inside the bits' spread and capture 31 to 32 as 0 or 63.
      - breaks cycle-to-cycle jitter
      - Capture only a settled code through a load toggle synchronised into the osc domain.
-     - Load toggle into the retimed gate, built but held out of the loop with it (pending item
-       fine_bit_skew).
+     - Load toggle synchronised by three osc flops into the retimed gate, in the loop. Code
+       replay row replay_fine: every fine change at one osc rise after the synchroniser sees the
+       toggle, at typ, slow and fast (code replay bench, 2026-12-22, schematic).

@@ -46,15 +46,49 @@ code_clock_bar, which leaves code_clock lighter than before. The gate gains 29 d
 
 ## 4. Figures
 
-The table gives the code replay bench at typ (schematic) before and after the fix. The dither
-error is the largest dith count less frac/16 of its cycles over any stretch of one code, 15/16
-for an exact sigma-delta, and the excess is the largest clk_out period beyond those its code may
-give, in fine steps.
+The table gives the code replay bench at typ (schematic) on the three gates. The dither error is
+the largest dith count less frac/16 of its cycles over any stretch of one code, 15/16 for an
+exact sigma-delta, and the excess is the largest clk_out period beyond those its code may give,
+in fine steps. The latency counts osc rises from the load toggle at the gate's pin to the bank
+change, and moves by one with the toggle's phase against osc.
 
-| Gate | Run (UTC) | replay_dither_error | replay_period_excess_lsb | Latency from load |
+| Gate | Run (UTC) | replay_dither_error | replay_period_excess_lsb | Latency |
 |---|---|---|---|---|
-| all frac bits on one toggle | 2026-12-22 15:00 | 1.000 | 1.067 | 1 to 2 |
-| frac bits 2 and 3 a cycle later | 2026-12-22 15:05 | 0.938 | 0.402 | 3 |
+| all frac bits on one toggle | 15:00 | 1.000 | 1.067 | 1 to 2 |
+| frac bits 2 and 3 a cycle later | 15:05 | 0.938 | 0.402 | 3 |
+| and the flops on sync_clock | 16:04 | 0.9375 | 0.521 | 2 to 3 |
+| the same at slow | 16:12 | 1 | 1.057 | 2 to 3 |
+| the same at fast | 16:21 | 0.9375 | 0.24 | 3 |
 
-The excess left after the fix comes from a code change being shared over two periods, 0.5 to
-0.6 ps at every change.
+At typ and fast the excess left comes from a code change being shared over two periods. At typ
+one period is up to 0.97 ps long where fine 32 gives way to fine 31 with dith, whose units are
+equal, so row replay_period (0.5 LSB) is missed. At slow the fix does not yet hold: after a change
+from fine 15 with frac 14 to fine 16 with frac 0 the bank held 15 and then 17 units, one period
+2.6 ps short and the next 2.7 ps long, the loop's pattern, once in the run. Its cause is not yet
+found, and rows replay_dither and replay_period stay listed.
+
+The table gives the loop bench at typ, `signoff sim signoff/fretick.toml loop --corner typ`
+(2026-12-22, schematic, transistor run of 2 + 16 reference cycles from lock code 448, fine 28
+with frac 0, where a step of one LSB crosses from frac 15 to 0).
+
+| Gate | Run (UTC) | cc_jitter_pp_ps | locked_max_mean4_ps | power_mw | lock_cycles |
+|---|---|---|---|---|---|
+| frac bits 2 and 3 a cycle later | 15:09 to 15:42 | 5.87 | 15.52 | 3.222 | 26 |
+| and the flops on sync_clock | 15:42 to 16:11 | 5.872 | 15.33 | 3.231 | 26 |
+
+The dither gate bench on the present gate (`signoff sim signoff/fretick.toml dither_gate`,
+schematic) gave the figures below.
+
+| Corner | Run (UTC) | dith settle | f settle | f skew | Power | Latency |
+|---|---|---|---|---|---|---|
+| typ | 15:58 | 140.47 ps | 147.15 ps | 3.86 ps | 0.567 mW | 2 to 3 |
+| slow | 15:39 | 195.78 ps | 201.43 ps | 4.09 ps | 0.414 mW | 3 |
+| fast | 16:01 | 105.39 ps | 106.35 ps | 3.62 ps | 0.663 mW | 3 |
+
+The fine-code carry bench (`signoff sim signoff/fretick.toml fine_retime`, schematic, bit 5
+100 ps late, N = 16, 20 and 24) gave fine_glitch_lsb 0.243 at typ (16:12), 0.19 at slow (16:19)
+and 0.541 at fast (16:25), with an f skew of 3.6 to 4.1 ps.
+
+The model bench at typ (`signoff sim signoff/fretick.toml model --corner typ`, 15:22 to 15:28,
+schematic blocks, on the gate with its flops still on code_clock) printed code_latency_cycles =
+3.000 and then stopped on the model's cold start and relock (review case C3).
