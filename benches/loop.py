@@ -410,7 +410,7 @@ STEP_AFTER   = 10            # compared cycles from the step on
 STEP_CYCLES  = STEP_CYCLE + STEP_AFTER
 GEAR_WRITES  = [(0x03, NARROW_ACQUIRE), (0x04, NARROW_LEAVE),
                 (0x05, NARROW_INTERMEDIATE), (0x06, NARROW_TRACK)]
-STEP_LATENCY = 1             # osc cycles, fine bits unretimed in the loop deck
+STEP_LATENCY = round(CODE_LATENCY / PERIOD)   # osc rises from load to the bank change
 
 
 def trace_gears(path, matched):
@@ -454,7 +454,7 @@ def step_model(folder, codes, figures, start_error):
     }
     notes = [f"loop bench step run at {STEPS} steps a period",
              "bias_wake_ns 0 because pd stays low from reset and no wake is timed",
-             "code_latency_cycles 1 because the loop deck's fine bits reach the bank unretimed"]
+             f"code_latency_cycles {STEP_LATENCY}, the retimed dither gate's third osc rise after load"]
     if model_files.write_params(params_path, params, notes):
         raise spice.SpiceError("step run: a model parameter is missing")
     model = run_model.Model(table_path, params_path, folder)
