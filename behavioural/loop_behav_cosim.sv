@@ -53,6 +53,8 @@ module fretick_behav_cosim #(
     // ------------------------------------------------------------------------
     // Oscillator, dither gate and divider
     // ------------------------------------------------------------------------
+    // The settling run has no freeze, so realign is held low, and the divider
+    // sees ref_clk in place of ref_late, which only times a realign.
     behavioural_dither_gate dither_gate (
         .osc     (osc),
         .frac    (frac),
@@ -76,10 +78,12 @@ module fretick_behav_cosim #(
     behavioural_divider #(
         .DELAY_PS (DIVIDER_DELAY_PS)
     ) divider (
-        .osc     (osc),
-        .p       (p),
-        .run     (run),
-        .div_clk (div_clk)
+        .osc      (osc),
+        .p        (p),
+        .run      (run),
+        .realign  (1'b0),
+        .ref_late (ref_clk),
+        .div_clk  (div_clk)
     );
 
     // ------------------------------------------------------------------------

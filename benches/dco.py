@@ -48,7 +48,8 @@ STAND_IN = {
 }
 
 NEXT_STAGES = {
-    "divider":     "Xdiv      osc p0 p1 p2 p3 run div_clk vdd_next 0 divider\n"
+    "divider":     "Xdiv      osc p0 p1 p2 p3 run realign ref_clk ref_clk div_clk vdd_next 0 divider\n"
+                   "Vrealign  realign 0 0\n"
                    "Xdiv_load div_load div_clk vdd_next 0 sg13g2_inv_1",
     "dither_gate": "Xdith     osc frac0 frac1 frac2 frac3 run dith_gate vdd_next 0 dither_gate\n"
                    "Xdith_pin dith_pin dith_gate vdd_next 0 sg13g2_inv_1",

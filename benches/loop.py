@@ -29,7 +29,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from benches import dco as dco_bench                        # noqa: E402
 from benches import loop_behav                              # noqa: E402
 from benches import spice                                   # noqa: E402
-from measure import correction, edges, jitter, phase, power, table, waves  # noqa: E402
+from measure import correction, edges, jitter, phase, power, restart, table, waves  # noqa: E402
 
 # ---- loop settings ----------------------------------------------------------
 T_REF           = 25e-9         # 40 MHz reference
@@ -203,10 +203,13 @@ Xpad      ref_pad  0             cap_cmim  w=25.8u  l=25.8u     $ 1 pF
 
 * ---- analog blocks ----------------------------------------------------------
 Xrx       ref_pad  ref_clk  vdda 0 ref_rx
-Xpd       ref_clk  div_clk  late vdda 0 bbpd
+Xpd       ref_late div_clk  late vdda 0 bbpd
 Xdco      c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run pd ref_clk osc vdda 0 dco
 Xdith     osc frac0 frac1 frac2 frac3 run dith vdda 0 dither_gate
-Xdiv      osc p0 p1 p2 p3 run div_clk vdda 0 divider
+Xdiv      osc p0 p1 p2 p3 run realign ref_clk ref_late div_clk vdda 0 divider
+Xrep      ref_clk c0 c1 c2 c3 xdco.vbn xdco.vbp ref_late vdda 0 restart_replica
+* realign is not among the co-simulated outputs, and no freeze is run here
+Xrealign  realign  0 vddd 0 sg13g2_buf_2
 Xbuf      osc clk_out vdda 0 clk_buf
 Cphy      clk_out  0        200f
 
@@ -225,9 +228,9 @@ Adrive    [{digital}] [{logic_nets}] drive
 set wr_vecnames
 set wr_singlescale
 set numdgt=12
-save v(ref_clk) v(div_clk) v(clk_out) v(dith) v(run) v(late) v(f0) i(vana)
+save v(ref_clk) v(ref_late) v(div_clk) v(clk_out) v(dith) v(run) v(late) v(f0) i(vana)
 tran {tstep} {tstop} 0 {tmax}
-wrdata {waves} v(ref_clk) v(div_clk) v(clk_out) v(dith) v(run) v(late) v(f0) i(vana)
+wrdata {waves} v(ref_clk) v(ref_late) v(div_clk) v(clk_out) v(dith) v(run) v(late) v(f0) i(vana)
 rusage totiter traniter tranpoints
 .endc
 .end
@@ -271,13 +274,19 @@ def transistor_run(corner, folder, vvp, rises, tstop, name):
 # ---- transistor run from the lock codes -------------------------------------
 def locked_start(corner, folder, vvp):
     """Open-loop start: setup edges, the first ref_clk edge after the release,
-    and the source time of the first compared edge, on the first divided edge."""
+    the replica's delay and the source time of the first compared edge, which
+    puts the ref_late rise on the first divided edge."""
+    vdd = corner["vdd"]
     setup = setup_rises(LOCKED_WRITES)
     rises = setup + [setup[-1] + T_REF]
     data, _, wall = transistor_run(corner, folder, vvp, rises, setup[-1] + 1.3 * T_REF, "start")
-    release, clock, divided = loop_behav.start_edges(data, corner["vdd"], rises)
-    return {"setup": setup, "clock": clock, "compare": divided - (clock - release),
-            "wall": wall}
+    release, clock, divided = loop_behav.start_edges(data, vdd, rises)
+    # the replica's delay at the rise after the release, after a full cycle
+    clocks = loop_behav.rising(data, "ref_clk", vdd)
+    replica = restart.replica_delay(clocks[clocks < clock + 1.5 * T_REF],
+                                    loop_behav.rising(data, "ref_late", vdd), T_REF / 4)
+    return {"setup": setup, "clock": clock, "replica": replica,
+            "compare": divided - (clock - release) - replica, "wall": wall}
 
 
 def locked_rises(start, cycles, step_cycle=None, phase_step=0.0):
@@ -292,8 +301,8 @@ def locked_rises(start, cycles, step_cycle=None, phase_step=0.0):
 
 
 def locked_edges(data, vdd, start, cycles):
-    """Compared ref_clk rises, phase errors, ref_clk falls and clk_out rises."""
-    ref = loop_behav.rising(data, "ref_clk", vdd)
+    """Compared ref_late rises, phase errors, ref_clk falls and clk_out rises."""
+    ref = loop_behav.rising(data, "ref_late", vdd)
     ref = ref[ref > start["clock"] + T_REF / 4]
     errors, matched = phase.phase_errors(ref, loop_behav.rising(data, "div_clk", vdd), T_REF)
     if len(errors) < cycles:
@@ -377,6 +386,7 @@ def locked_run(corner, folder, codes):
         "power_mw": power.mean_power(data["time"], data["i(vana)"], vdd, span_from,
                                      span_to) * 1e3,
         "locked_dither_pulses": np.count_nonzero((dither > span_from) & (dither < span_to)),
+        "locked_replica_delay_ps": start["replica"] * 1e12,
         "locked_start_wall_s": start["wall"],
         "locked_wall_s": wall,
     }, lines

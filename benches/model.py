@@ -11,7 +11,8 @@ source: the schematic runs of this bench or the model.
 The runs, in order:
   survey     every band at fine 56, 63 and 0 in one run, kit gates on osc
   local      codes about the lock codes of 800, 960 and 640 MHz, kit gates
-  restart    restart latency and divider delay with the blocks on osc
+  restart    restart latency, divider delay, replica delay and the restart
+             residual with the blocks on osc and the replica on ref_clk
   detector   detector offset and aperture, receiver delay
   wake, load bias wake and code latency, once the DCO's pd port and the
              dither gate's load port exist
@@ -38,6 +39,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from benches import dco as dco_bench                        # noqa: E402
 from benches import spice                                   # noqa: E402
 from measure import detector, edges, latency, model_files, waves   # noqa: E402
+from measure import restart as restart_measure              # noqa: E402
 
 # ---- bench settings ---------------------------------------------------------
 T_REF        = 25e-9        # 40 MHz reference
@@ -168,9 +170,10 @@ def code_bits(slot):
     return bits
 
 
-def dco_deck(corner, name, slots, loads=()):
+def dco_deck(corner, name, slots, loads=(), extra=(), tstop=0.0):
     """One restart, then the slots in turn. loads names the next stages that
-    are the blocks themselves; a kit gate stands in for each other one."""
+    are the blocks themselves; a kit gate stands in for each other one.
+    extra holds further deck lines, and tstop a least end of the run."""
     vdd = corner["vdd"]
     netlist = spice.netlist_lines()
     starts, ends = slot_plan(slots)
@@ -195,16 +198,17 @@ def dco_deck(corner, name, slots, loads=()):
     missing = sorted(set(loads) - present)
     if missing:
         raise spice.SpiceError(f"next stages {missing} missing from the netlist")
-    load_lines = "\n".join(dco_bench.NEXT_STAGES[name] if name in loads else STAND_IN[name]
-                           for name in dco_bench.NEXT_STAGES)
-    extra = "v(div_clk)" if "divider" in loads else ""
+    load_lines = "\n".join([dco_bench.NEXT_STAGES[name] if name in loads else STAND_IN[name]
+                            for name in dco_bench.NEXT_STAGES] + list(extra))
+    more = ("v(div_clk)" if "divider" in loads else "") + (" v(ref_late)" if extra else "")
 
     body = DCO_BODY.format(
         vdd=vdd, codes="\n".join(codes), run_rise=RUN_RISE, run_end=RUN_RISE + REF_EDGE,
         ref_start=REF_RISE - REF_EDGE / 2, edge=REF_EDGE, ref_high=T_REF / 2 - REF_EDGE,
         ref_period=T_REF, buffers="\n".join(buffers), dco=dco, loads=load_lines)
-    vectors = f"v(osc) v({RING_NODE}) v(ref_clk) v(run) {extra}"
-    return deck_text(corner, f"dco run {name}", name, body, ends[-1], vectors), starts, ends
+    vectors = f"v(osc) v({RING_NODE}) v(ref_clk) v(run) {more}"
+    return (deck_text(corner, f"dco run {name}", name, body, max(ends[-1], tstop), vectors),
+            starts, ends)
 
 
 def read_waves(path):
@@ -242,19 +246,22 @@ def read_run(path, vdd, slots, starts, ends):
             drifts.append(abs(inside[SKIP + 1] - 2 * inside[SKIP] + inside[SKIP - 1]))
     divided = (edges.crossings(t, data["v(div_clk)"], vdd / 2, rising=True)
                if "v(div_clk)" in data else None)
-    return periods, restart, osc, divided, drifts
+    late = (edges.crossings(t, data["v(ref_late)"], vdd / 2, rising=True)
+            if "v(ref_late)" in data else None)
+    return periods, restart, osc, divided, drifts, ref, late
 
 
-def simulate(corner, folder, name, slots, loads=()):
+def simulate(corner, folder, name, slots, loads=(), extra=(), tstop=0.0):
     """One DCO run: a dict of the slots' periods, the restart latency, the
-    osc and div_clk rises, the slots' times and the change of the period over
-    the last settling cycle of each slot that settles."""
-    deck, starts, ends = dco_deck(corner, name, slots, loads)
+    osc, div_clk, ref_clk and ref_late rises, the slots' times and the change
+    of the period over the last settling cycle of each slot that settles."""
+    deck, starts, ends = dco_deck(corner, name, slots, loads, extra, tstop)
     run_spice(deck, folder, name)
-    periods, restart, osc, divided, drifts = read_run(pathlib.Path(folder) / f"{name}.txt",
-                                                      corner["vdd"], slots, starts, ends)
+    periods, restart, osc, divided, drifts, ref, late = read_run(
+        pathlib.Path(folder) / f"{name}.txt", corner["vdd"], slots, starts, ends)
     return {"periods": periods, "restart": restart, "osc": osc, "divided": divided,
-            "starts": starts, "ends": ends, "drift": max(drifts, default=0.0)}
+            "ref": ref, "late": late, "starts": starts, "ends": ends,
+            "drift": max(drifts, default=0.0)}
 
 
 # ---- survey: both ends and the band search code of every band ---------------
@@ -390,19 +397,36 @@ def local(corner, folder, rows):
 # counts 16 there, whose first divided edge comes soonest: its output is
 # retimed to an osc edge, so its delay does not move with N (185.42, 185.47
 # and 185.33 ps at N = 16, 20 and 24 in a scratch divider deck of this bench
-# at typ, schematic). It moves by 3.5 ps from 640 to 960 MHz with the osc edge
-# (typ, schematic), which the one delay that the model takes leaves out.
+# at typ, schematic, before the divider's count flop and clock gate were
+# added). It moves by 3.5 ps from 640 to 960 MHz with the osc edge (typ,
+# schematic), which the one delay that the model takes leaves out.
+# The restart replica and the detector are on the same reference, and the
+# run goes on past the second reference rise, whose ref_late rise gives the
+# replica's delay (its first starts from the operating point). The residual
+# is the first divided rise less ref_late at a ring of the period read.
 RESTART_HOLD = 18e-9        # settling before the period read, past the first div_clk rise
 RESTART_P    = 0            # N = 16
+RESTART_TAIL = 2.5e-9       # past the second reference rise
+REPLICA_LINES = (
+    "Xrep      ref_clk c0 c1 c2 c3 xdco.vbn xdco.vbp ref_late vdd_next 0 restart_replica",
+    "Xpd       ref_late div_clk late vdd_next 0 bbpd",
+)
 
 
 def restart(corner, folder, coarse, fine, guess):
-    """Restart latency, divider delay and the period, all on the blocks."""
+    """Restart latency, divider delay, replica delay, residual and the
+    period, all on the blocks."""
     slots = [{"coarse": coarse, "fine": fine, "p": RESTART_P, "settle": RESTART_HOLD,
               "guess": guess}]
-    run = simulate(corner, folder, "restart", slots, loads=tuple(dco_bench.NEXT_STAGES))
+    run = simulate(corner, folder, "restart", slots, loads=tuple(dco_bench.NEXT_STAGES),
+                   extra=REPLICA_LINES, tstop=REF_RISE + T_REF + RESTART_TAIL)
+    replica = restart_measure.replica_delay(run["ref"], run["late"], T_REF / 4)
+    release = run["ref"][0]
+    residual = restart_measure.restart_residual(release, run["osc"], run["divided"],
+                                                16 + RESTART_P, run["periods"][0], replica)
     return {"latency": run["restart"], "period": run["periods"][0],
-            "divider_delay": latency.edge_delay(run["osc"], run["divided"])}
+            "divider_delay": latency.edge_delay(run["osc"], run["divided"]),
+            "replica_delay": replica, "residual": residual}
 
 
 # ---- detector and receiver ---------------------------------------------------
@@ -739,6 +763,8 @@ def measure_blocks(corner, folder):
     blocks = restart(corner, folder, *lock, found["lock_period"] * 1.03)
     print(f"restart_latency_ps = {blocks['latency'] * 1e12:.1f}")
     print(f"divider_delay_ps = {blocks['divider_delay'] * 1e12:.2f}")
+    print(f"replica_delay_ps = {blocks['replica_delay'] * 1e12:.1f}")
+    print(f"restart_residual_ps = {blocks['residual'] * 1e12:.1f}")
     print(f"stand_in_error_ps = {(found['lock_period'] - blocks['period']) * 1e12:.3f}")
 
     figures = detector_run(corner, folder)
@@ -754,6 +780,7 @@ def measure_blocks(corner, folder):
         "detector_offset_ps":   figures["offset"] * 1e12,
         "detector_aperture_ps": figures["aperture"] * 1e12,
         "receiver_delay_ps":    figures["receiver_delay"] * 1e12,
+        "replica_delay_ps":     blocks["replica_delay"] * 1e12,
     }
     failures = []
     for name, part, scale in (("bias_wake_ns", bias_wake, 1e9),

@@ -2,7 +2,7 @@
 * divider.sp    modulus 16 to 31 divider of TSPC 2/3 cells
 * ----------------------------------------------------------------------------
 
-.subckt divider osc p0 p1 p2 p3 run div_clk vdd vss
+.subckt divider osc p0 p1 p2 p3 run realign ref_clk ref_late div_clk vdd vss
 
 * Each cell holds state (high for one input cycle, low for one or two) and mod
 * (the modulus request of the chain, high in the input cycle after state).
@@ -14,28 +14,94 @@
 * ----------------------------------------------------------------------------
 * Run control
 * ----------------------------------------------------------------------------
-* run low holds the load state (state 0110, mod 0x01, div_clk high), from
-* which osc rise N launches the first div_clk rise, and every N-th rise after.
+* stop holds the load state (state 0110, mod 0x01, div_clk high), from
+* which clock rise N launches the first div_clk rise, and every N-th rise after.
 * Cells 1 and 2 then have their clocks low and floating outputs, which are
 * forced directly. Cells 3 and 4 have their clocks high, so their precharged
 * nodes are forced instead, and the first-stage node below each one that must
 * stay high is held low, so that no forcing device fights the circuit.
 
-* run inverter
-XM1   stop        run         vdd   vdd sg13_lv_pmos w=0.5u l=0.13u  $ reset gates only
-XM2   stop        run         vss   vss sg13_lv_nmos w=0.3u l=0.13u  $ reset gates only
+* ----------------------------------------------------------------------------
+* Count enable
+* ----------------------------------------------------------------------------
+* The load state is released by count, which a flop moves only at an osc
+* fall, so the cells always leave it with their clock low. After a restart
+* the first osc rise opens the master and is not counted, which puts the
+* first div_clk rise N + 1 osc rises after the release, one window plus the
+* restart latency and this delay after the releasing reference rise, where
+* the restart replica puts ref_late. A realign pulse from the logic holds
+* the count from the fall of ref_late (or the rise of realign, if later)
+* to the next rise of ref_late, with the ring running.
+* done latches realign while ref_clk and ref_late are both high. It must
+* not open at the fall that raises realign, when ref_late is still high,
+* and it must hold realign over the fall that ends the pulse.
+XMe1  open_b      ref_clk     vdd   vdd sg13_lv_pmos w=0.3u l=0.13u  $ nand of both references
+XMe2  open_b      ref_late    vdd   vdd sg13_lv_pmos w=0.3u l=0.13u  $ nand of both references
+XMe3  open_b      ref_clk     e1    vss sg13_lv_nmos w=0.3u l=0.13u  $ nand of both references
+XMe4  e1          ref_late    vss   vss sg13_lv_nmos w=0.3u l=0.13u  $ nand of both references
+XMe5  open        open_b      vdd   vdd sg13_lv_pmos w=0.3u l=0.13u  $ latch enable
+XMe6  open        open_b      vss   vss sg13_lv_nmos w=0.15u l=0.13u $ latch enable
+
+* done latch
+XMd1  done_in     open        realign vss sg13_lv_nmos w=0.3u l=0.13u  $ pass while open
+XMd2  done_in     open_b      realign vdd sg13_lv_pmos w=0.3u l=0.13u  $ pass while open
+XMd3  done_b      done_in     vdd   vdd sg13_lv_pmos w=0.3u l=0.13u  $ latch inverter
+XMd4  done_b      done_in     vss   vss sg13_lv_nmos w=0.15u l=0.13u $ latch inverter
+XMd5  done        done_b      vdd   vdd sg13_lv_pmos w=0.3u l=0.13u  $ latch output
+XMd6  done        done_b      vss   vss sg13_lv_nmos w=0.15u l=0.13u $ latch output
+XMd7  done_in     open_b      done  vss sg13_lv_nmos w=0.15u l=0.13u $ keeper while shut
+XMd8  done_in     open        done  vdd sg13_lv_pmos w=0.15u l=0.13u $ keeper while shut
+
+* hold = realign and not ref_late and not done
+XMh1  realign_b   realign     vdd   vdd sg13_lv_pmos w=0.3u l=0.13u  $ realign inverter
+XMh2  realign_b   realign     vss   vss sg13_lv_nmos w=0.15u l=0.13u $ realign inverter
+XMh3  h1          realign_b   vdd   vdd sg13_lv_pmos w=0.9u l=0.13u  $ nor of three, series pmos
+XMh4  h2          ref_late    h1    vdd sg13_lv_pmos w=0.9u l=0.13u  $ nor of three, series pmos
+XMh5  hold        done        h2    vdd sg13_lv_pmos w=0.9u l=0.13u  $ nor of three, series pmos
+XMh6  hold        realign_b   vss   vss sg13_lv_nmos w=0.15u l=0.13u $ nor of three
+XMh7  hold        ref_late    vss   vss sg13_lv_nmos w=0.15u l=0.13u $ nor of three
+XMh8  hold        done        vss   vss sg13_lv_nmos w=0.15u l=0.13u $ nor of three
+
+* want = run and not hold
+XMw1  run_b       run         vdd   vdd sg13_lv_pmos w=0.5u l=0.13u  $ resets the flop
+XMw2  run_b       run         vss   vss sg13_lv_nmos w=0.3u l=0.13u  $ resets the flop
+XMw3  w1          run_b       vdd   vdd sg13_lv_pmos w=0.6u l=0.13u  $ nor of two
+XMw4  want        hold        w1    vdd sg13_lv_pmos w=0.6u l=0.13u  $ nor of two
+XMw5  want        run_b       vss   vss sg13_lv_nmos w=0.15u l=0.13u $ nor of two
+XMw6  want        hold        vss   vss sg13_lv_nmos w=0.15u l=0.13u $ nor of two
+
+* count flop, clocked by the ungated clock_bar, master open while osc is high
+* run low clears both halves at once, as a restart needs.
+XMk1  tick        clock_bar   vdd   vdd sg13_lv_pmos w=0.3u l=0.13u  $ osc again, small load
+XMk2  tick        clock_bar   vss   vss sg13_lv_nmos w=0.15u l=0.13u $ osc again, small load
+XMk3  master      tick        want  vss sg13_lv_nmos w=0.3u l=0.13u  $ master pass, osc high
+XMk4  master      clock_bar   want  vdd sg13_lv_pmos w=0.3u l=0.13u  $ master pass, osc high
+XMk5  master_b    master      vdd   vdd sg13_lv_pmos w=0.3u l=0.13u  $ master inverter
+XMk6  master_b    master      vss   vss sg13_lv_nmos w=0.15u l=0.13u $ master inverter
+XMk7  master      master_b    vss   vss sg13_lv_nmos w=0.15u l=1u    $ weak keeper, loses to a pass
+XMk8  master      master_b    vdd   vdd sg13_lv_pmos w=0.15u l=1u    $ weak keeper, loses to a pass
+XMk9  master      run_b       vss   vss sg13_lv_nmos w=0.3u l=0.13u  $ clear
+XMk10 slave_b     clock_bar   master_b vss sg13_lv_nmos w=0.3u l=0.13u $ slave pass, osc low
+XMk11 slave_b     tick        master_b vdd sg13_lv_pmos w=0.3u l=0.13u $ slave pass, osc low
+XMk12 count       slave_b     vdd   vdd sg13_lv_pmos w=0.6u l=0.13u  $ slave inverter
+XMk13 count       slave_b     vss   vss sg13_lv_nmos w=0.3u l=0.13u  $ slave inverter
+XMk14 slave_b     count       vss   vss sg13_lv_nmos w=0.15u l=1u    $ weak keeper, loses to a pass
+XMk15 slave_b     count       vdd   vdd sg13_lv_pmos w=0.15u l=1u    $ weak keeper, loses to a pass
+XMk16 slave_b     run         vdd   vdd sg13_lv_pmos w=0.6u l=0.13u  $ clear
+XMk17 stop        count       vdd   vdd sg13_lv_pmos w=0.5u l=0.13u  $ reset gates and clock gate
+XMk18 stop        count       vss   vss sg13_lv_nmos w=0.3u l=0.13u  $ reset gates and clock gate
 
 * cells 1 and 2, outputs
 XM3   state1      stop        vss   vss sg13_lv_nmos w=0.5u l=0.13u  $ node floats while stopped
 XM4   mod1        stop        vss   vss sg13_lv_nmos w=0.3u l=0.13u  $ node floats while stopped
 XM5   retime      stop        vss   vss sg13_lv_nmos w=0.3u l=0.13u  $ div_clk held high
-XM6   state2      run         vdd   vdd sg13_lv_pmos w=0.5u l=0.13u  $ node floats while stopped
+XM6   state2      count         vdd   vdd sg13_lv_pmos w=0.5u l=0.13u  $ node floats while stopped
 
 * cells 3 and 4, precharged and first-stage nodes
 XM7   state3_eval stop        vss   vss sg13_lv_nmos w=0.3u l=0.13u  $ state3 held high
-XM8   mod3_eval   run         vdd   vdd sg13_lv_pmos w=0.3u l=0.13u  $ mod3 held low
+XM8   mod3_eval   count         vdd   vdd sg13_lv_pmos w=0.3u l=0.13u  $ mod3 held low
 XM9   mod3_in     stop        vss   vss sg13_lv_nmos w=0.3u l=0.13u  $ keeps mod3_eval up
-XM10  state4_eval run         vdd   vdd sg13_lv_pmos w=0.3u l=0.13u  $ state4 held low
+XM10  state4_eval count         vdd   vdd sg13_lv_pmos w=0.3u l=0.13u  $ state4 held low
 XM11  state4_in   stop        vss   vss sg13_lv_nmos w=0.3u l=0.13u  $ keeps state4_eval up
 XM12  mod4_eval   stop        vss   vss sg13_lv_nmos w=0.3u l=0.13u  $ mod4 held high
 
@@ -48,8 +114,10 @@ XM12  mod4_eval   stop        vss   vss sg13_lv_nmos w=0.3u l=0.13u  $ mod4 held
 * give osc one small gate whose load is the same in every cycle.
 XMc1  clock_bar   osc         vdd   vdd sg13_lv_pmos w=2u   l=0.13u  $ a quarter of the old osc load
 XMc2  clock_bar   osc         vss   vss sg13_lv_nmos w=1u   l=0.13u  $ a quarter of the old osc load
-XMc3  clock       clock_bar   vdd   vdd sg13_lv_pmos w=6u   l=0.13u  $ 12 um of clocked gates
+XMc3  clock       clock_bar   c1    vdd sg13_lv_pmos w=10u  l=0.13u  $ nor with stop, series pmos
+XMc5  c1          stop        vdd   vdd sg13_lv_pmos w=10u  l=0.13u  $ nor with stop, series pmos
 XMc4  clock       clock_bar   vss   vss sg13_lv_nmos w=3u   l=0.13u  $ 12 um of clocked gates
+XMc6  clock       stop        vss   vss sg13_lv_nmos w=1u   l=0.13u  $ clock low while stopped
 
 * ----------------------------------------------------------------------------
 * Cell 1 and the retime flop, clocked by clock from osc
@@ -208,6 +276,9 @@ Cw13  mod4_eval  vss  1f    $ wire estimate
 Cw14  retime     vss  0.5f  $ wire estimate
 Cw15  div_clk    vss  1f    $ wire estimate
 Cw16  run        vss  1f    $ wire estimate
+Cw21  count      vss  1f    $ wire estimate
+Cw22  ref_late   vss  1f    $ wire estimate
+Cw23  realign    vss  1f    $ wire estimate
 Cw17  stop       vss  2f    $ wire estimate
 Cw18  foot1      vss  0.5f  $ wire estimate
 

@@ -130,8 +130,12 @@ part exists. The table gives each case that held for the plan and where it stand
      - The trim is to cover only mismatch, with the detector's reference delayed through a
        replica of the restart and divider path, and relock is run at every N and near both ends
        of the fine range.
-     - Restart trim in the logic with its unit tests. The replica is not yet in the loop, so the
-       model's relock fails (pending items restart_replica and model_bench_wake).
+     - Restart trim in the logic with its unit tests. The restart replica (blocks/restart_replica.sp)
+       feeds the detector in the loop, standby and model decks, and the project row
+       restart_residual holds what is left for the trim within 50 ps at N = 20 (replica bench,
+       schematic, every corner). The DCO has no bias ports for it yet, and the model's relock
+       row waits on the bias wake and the code latency (pending items restart_replica,
+       model_bench_wake and model_bench_code_latency).
    * - C4
      - The restart trim stops the ring after lock has been flagged, and a return from freeze
        restarts a ring that is clocking the PHY.
@@ -139,7 +143,9 @@ part exists. The table gives each case that held for the plan and where it stand
      - Lock stays low until the trim has finished, and a return from freeze realigns only the
        divider and leaves the ring running.
      - Logic unit tests and the logic bench (lock low through the trim, freeze returns without a
-       search). The analog divider has no realign input yet (pending item divider_realign).
+       search). The analog divider holds and restarts its count on the realign input with the
+       ring running, as the model's divider does, but no sign-off bench drives that input yet
+       (pending item divider_realign).
    * - C5
      - Fine bits that reach the DCO with skew at a binary carry (31 to 32) leave out part of the
        load for a fraction of a period, giving a period error of several picoseconds.

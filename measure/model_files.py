@@ -24,6 +24,7 @@ PARAMS = (
     "detector_offset_ps",
     "detector_aperture_ps",
     "receiver_delay_ps",
+    "replica_delay_ps",
 )
 
 

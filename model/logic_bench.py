@@ -41,7 +41,8 @@ FREEZES      = (1, 100, 10000)
 LIMIT_CYCLES = 300
 
 # ---- synthetic loop ---------------------------------------------------------
-RESTART_ERROR = {"restart_latency_ps": 5.0, "divider_delay_ps": 0.0}
+# The synthetic restart latency and divider delay, less a replica 5 ps short
+RESTART_ERROR = {"replica_delay_ps": 1021.0}
 
 
 def state(record):

@@ -24,6 +24,7 @@ module model_bench;
     logic [15:0] write_data   = 16'd0;
     wire  [15:0] read_data;
     wire         ref_clk;
+    wire         ref_late;
     wire         late;
     wire         div_clk;
     wire  [3:0]  coarse;
@@ -66,13 +67,18 @@ module model_bench;
     // ------------------------------------------------------------------------
     // Blocks
     // ------------------------------------------------------------------------
-    model_receiver #(.PARAMS(PARAMS)) receiver (
-        .ref_in  (ref_in),
-        .ref_clk (ref_clk)
+    model_delay #(.PARAMS(PARAMS), .KEY("receiver_delay_ps")) receiver (
+        .source  (ref_in),
+        .delayed (ref_clk)
+    );
+
+    model_delay #(.PARAMS(PARAMS), .KEY("replica_delay_ps")) replica (
+        .source  (ref_clk),
+        .delayed (ref_late)
     );
 
     model_detector #(.PARAMS(PARAMS), .SEED(SEED)) detector (
-        .ref_clk (ref_clk),
+        .ref_clk (ref_late),
         .div_clk (div_clk),
         .late    (late)
     );
@@ -101,10 +107,10 @@ module model_bench;
     model_divider #(.PARAMS(PARAMS)) divider (
         .osc     (osc),
         .p       (p),
-        .run     (run),
-        .ref_clk (ref_clk),
-        .realign (realign),
-        .div_clk (div_clk)
+        .run      (run),
+        .realign  (realign),
+        .ref_late (ref_late),
+        .div_clk  (div_clk)
     );
 
     // ------------------------------------------------------------------------
@@ -145,8 +151,10 @@ module model_bench;
     // ------------------------------------------------------------------------
     // Phase error
     // ------------------------------------------------------------------------
-    // Divided rise less reference rise at the detector's inputs, the divided
-    // rise taken in the half-open window of half a period either side.
+    // Divided rise less ref_late rise at the detector's inputs, the divided
+    // rise taken in the half-open window of half a period either side. The
+    // record keeps the ref_clk rise, and ref_late follows it by the replica's
+    // delay.
     real ref_rise   = -1.0;
     real ref_offset = 0.0;
     real div_rise   [0:1];
@@ -177,16 +185,18 @@ module model_bench;
 
     task automatic pair(output bit found, output real error);
         real best;
+        real late_rise;
         found = 1'b0;
         best  = 0.0;
         error = 0.0;
+        late_rise = ref_rise + replica.delay;
         for (int i = 0; i < 2; i++)
             if (ref_rise >= 0.0 && div_rise[i] >= 0.0
-                    && div_rise[i] - ref_rise >= -period / 2.0
-                    && div_rise[i] - ref_rise < period / 2.0)
-                if (!found || (div_rise[i] - ref_rise) * (div_rise[i] - ref_rise) < best) begin
+                    && div_rise[i] - late_rise >= -period / 2.0
+                    && div_rise[i] - late_rise < period / 2.0)
+                if (!found || (div_rise[i] - late_rise) * (div_rise[i] - late_rise) < best) begin
                     found = 1'b1;
-                    error = div_rise[i] - ref_rise;
+                    error = div_rise[i] - late_rise;
                     best  = error * error;
                 end
     endtask
@@ -276,7 +286,7 @@ module model_bench;
     // After an align command the next restart moves the reference so that the
     // first comparison sees the given phase error. The first divided rise is
     // the restart latency, N periods at the present codes and the divider's
-    // delay after the releasing rise.
+    // delay after the releasing rise, and it is compared with ref_late.
     bit  aligning = 1'b0;
     real aligned_error;
 
@@ -286,7 +296,7 @@ module model_bench;
             first    = $realtime + dco.latency
                        + dco.window_fs(int'(coarse), int'(fine), int'(frac), 16 + int'(p))
                        + divider.delay;
-            phase    = phase + (first - aligned_error - receiver.delay)
+            phase    = phase + (first - aligned_error - receiver.delay - replica.delay)
                        - (nominal + period + phase + modulation(nominal + period));
             aligning = 1'b0;
         end

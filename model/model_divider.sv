@@ -11,8 +11,8 @@ module model_divider
     input  logic       osc,
     input  logic [3:0] p,
     input  logic       run,
-    input  logic       ref_clk,
     input  logic       realign,
+    input  logic       ref_late,
     output logic       div_clk
 );
 
@@ -36,29 +36,40 @@ module model_divider
     int edges   = -1;
     int modulus = 16;
     bit waiting = 1'b0;
+    bit holding = 1'b0;
 
     initial div_clk = 1'b0;
 
     always @(negedge run) begin
         edges   = -1;
         waiting = 1'b0;
+        holding = 1'b0;
         div_clk <= #(delay) 1'b0;
     end
 
-    // The rise of ref_clk within a realign pulse restarts the count alone,
-    // with the ring running: the next osc rise opens a window, as after a
-    // restart.
-    always @(posedge ref_clk)
-        if (realign === 1'b1 && run === 1'b1) begin
-            waiting = 1'b1;
+    // A realign pulse holds the count from the fall of ref_late to its next
+    // rise, with the ring running. The count then restarts at the next osc
+    // fall, as though a window had opened at the rise before it, so the
+    // first divided rise comes N - 1 cycles after the osc rise that follows.
+    // This is the divider's count flop, which moves only at osc falls.
+    always @(negedge ref_late)
+        if (realign === 1'b1 && run === 1'b1 && !waiting) begin
+            holding = 1'b1;
             div_clk <= #(delay) 1'b0;
         end
 
+    always @(posedge ref_late)
+        if (holding) begin
+            holding = 1'b0;
+            waiting = 1'b1;
+        end
+
     always @(posedge osc or negedge osc)
-        if (run === 1'b1 && !(waiting && osc !== 1'b1)) begin
+        if (run === 1'b1 && !holding && !(waiting && osc !== 1'b0)) begin
             if (waiting) begin
                 waiting = 1'b0;
-                edges   = -1;
+                edges   = 0;
+                modulus = 16 + int'(p);
             end
             edges = edges + 1;
             if (edges == 2 * modulus) begin

@@ -24,7 +24,7 @@ from model import figures                                    # noqa: E402
 
 BLOCKS = [ROOT / "model" / name for name in (
     "model_files.sv", "model_dco.sv", "model_dither_gate.sv", "model_divider.sv",
-    "model_receiver.sv", "model_detector.sv", "model_bench.sv")]
+    "model_delay.sv", "model_detector.sv", "model_bench.sv")]
 
 # ---- loop -------------------------------------------------------------------
 T_REF      = 25e-9          # 40 MHz reference
@@ -36,7 +36,7 @@ POSITIONS  = ("search", "fine2", "fine61")   # relock lock codes: the search's, 
 DRIFTS     = (0.5, -0.5)    # DCO drift in standby, local fine steps
 PARAMETER_KEYS = ("dither_lsb", "restart_latency_ps", "bias_wake_ns", "divider_delay_ps",
                   "code_latency_cycles", "detector_offset_ps", "detector_aperture_ps",
-                  "receiver_delay_ps")
+                  "receiver_delay_ps", "replica_delay_ps")
 
 # ---- counts of reference cycles ---------------------------------------------
 COLD_CYCLES    = 1200       # cold start run after the start write

@@ -5,7 +5,9 @@
 """Write a synthetic period_table.csv and model_params.txt into a folder.
 
 The table is T(c, f) = T0 / (1 + 0.07 c) * (1 + 0.0015 f), about 800 MHz at
-coarse 7, fine 32, the synthetic default of the behavioural DCO. The files
+coarse 7, fine 32, the synthetic default of the behavioural DCO. The
+replica's delay is the restart latency and the divider's delay, so that a
+restart at the lock code leaves no error before the trim. The files
 serve the model's tests and the logic bench, which has no corner."""
 
 import argparse
@@ -25,6 +27,7 @@ PARAMS = {
     "detector_offset_ps":   2.0,
     "detector_aperture_ps": 0.5,
     "receiver_delay_ps":    250.0,
+    "replica_delay_ps":     1026.0,
 }
 
 

@@ -33,6 +33,7 @@ module bench;
     parameter int P       = 4;
     parameter int DITH_AT = -1;
     parameter int RESTART = 0;
+    parameter int REALIGN = 0;
     parameter     TABLE   = "";
 
     logic       ref_clk = 1'b0;
@@ -42,6 +43,7 @@ module bench;
     logic [5:0] fine    = 6'(FINE);
     logic [3:0] frac    = 4'(FRAC);
     logic [3:0] p       = 4'(P);
+    logic       realign = 1'b0;
     wire        gated;
     wire        dith = (DITH_AT >= 0) ? forced : gated;
     wire        osc;
@@ -50,7 +52,8 @@ module bench;
     behavioural_dither_gate gate (.osc(osc), .frac(frac), .run(run), .dith(gated));
     behavioural_dco #(.TABLE(TABLE)) dco (.coarse(coarse), .fine(fine), .dith(dith),
                                           .run(run), .ref_clk(ref_clk), .osc(osc));
-    behavioural_divider divider (.osc(osc), .p(p), .run(run), .div_clk(div_clk));
+    behavioural_divider divider (.osc(osc), .p(p), .run(run), .realign(realign),
+                                 .ref_late(ref_clk), .div_clk(div_clk));
 
     always #12500000 ref_clk = !ref_clk;
 
@@ -68,6 +71,12 @@ module bench;
         if (RESTART) begin
             #90000000 run = 1'b0;
             #20000000 run = 1'b1;
+        end
+        // a realign pulse over the fall at 100 ns, released by the rise at
+        // 112.5 ns and low again before the fall at 125 ns
+        if (REALIGN) begin
+            #69000000 realign = 1'b1;
+            #25000000 realign = 1'b0;
         end
         #240000000 $finish;
     end
@@ -213,6 +222,21 @@ def test_divider_restarts_from_its_held_count(tmp_path):
     first = rise[rise > 150e-9][0]
     assert first == pytest.approx(start + 20 * synthetic(7, 32) + DELAY, abs=4 * FS)
     assert not np.any((rise > 120e-9 + DELAY) & (rise < start))
+
+
+def test_divider_realign_restarts_at_an_osc_fall(tmp_path):
+    # The count restarts at the first osc fall after the ref_late rise at
+    # 112.5 ns, and the rise after that fall is the first of N = 20.
+    period = synthetic(7, 32)
+    edges = simulate(tmp_path, REALIGN=1, P=4)
+    osc, rise = edges["osc"], edges["div_rise"]
+    falls = osc + period / 2
+    restart = falls[falls > 112.5e-9][0]
+    counted = osc[osc > restart][0]
+    first = rise[rise > 112.5e-9][0]
+    assert first == pytest.approx(counted + 19 * period + DELAY, abs=4 * FS)
+    # no divided rise while the count is held
+    assert not np.any((rise > 100e-9 + DELAY) & (rise < 112.5e-9))
 
 
 # ----------------------------------------------------------------------------

@@ -153,8 +153,8 @@ def test_read_run_reads_after_settling_and_skip(tmp_path):
                                   else 900e-12))
     rises = np.array(rises)
     write_run(tmp_path / "run.txt", rises)
-    periods, latency, osc, divided, drifts = model.read_run(tmp_path / "run.txt", 1.2, slots,
-                                                             starts, ends)
+    periods, latency, osc, divided, drifts, _, late = model.read_run(tmp_path / "run.txt", 1.2,
+                                                                     slots, starts, ends)
     assert latency == pytest.approx(0.85e-9, abs=2e-12)
     assert periods[0] == pytest.approx(900e-12, abs=2e-12)
     # the first rise after the settling time is left out, the next period read
@@ -164,6 +164,7 @@ def test_read_run_reads_after_settling_and_skip(tmp_path):
     assert abs(periods[1] - (rises[first + 3] - rises[first + 2])) > 2.5e-12
     assert drifts[1] == pytest.approx((rises[first + 1] - rises[first]) - expected, abs=2.5e-12)
     assert divided is None
+    assert late is None
 
 
 def test_read_run_short_slot_fails(tmp_path):

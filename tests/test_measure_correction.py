@@ -161,14 +161,19 @@ def test_signs_garbled():
 # ----------------------------------------------------------------------------
 # Loop bench's transistor-run figures on synthetic waveforms
 # ----------------------------------------------------------------------------
+REPLICA = 1.1e-9
+
+
 def waveforms(swapped, cycles=18, vdd=1.2, edge=10e-12):
-    """ref_clk, div_clk and clk_out of the synthetic loop, ending 2 ns after
-    the last compared rise as the transistor run does."""
+    """ref_clk, ref_late, div_clk and clk_out of the synthetic loop, ending
+    2 ns after the last compared rise as the transistor run does. The phase
+    errors are those at ref_late, which follows ref_clk by REPLICA."""
     errors, _, osc = synthetic_loop(swapped, windows=cycles + 1)
     start = 40e-9
     osc = osc + start
     refs = start + np.arange(cycles) * T_REF
-    signals = {"ref_clk": (refs, T_REF / 2), "div_clk": (osc[::NDIV], T_REF / 2),
+    signals = {"ref_clk": (refs - REPLICA, T_REF / 2), "ref_late": (refs, T_REF / 2),
+               "div_clk": (osc[::NDIV], T_REF / 2),
                "clk_out": (osc, T_REF / NDIV / 2)}
 
     def corners(rises, high):
@@ -183,7 +188,7 @@ def waveforms(swapped, cycles=18, vdd=1.2, edge=10e-12):
         points = np.concatenate([[0.0], corners(rises, high)])
         levels = np.concatenate([[0.0], np.tile([0.0, vdd, vdd, 0.0], rises.size)])
         data[f"v({name})"] = np.interp(time, points, levels)
-    return data, {"clock": start - T_REF / 2}, errors[:cycles]
+    return data, {"clock": start - REPLICA - T_REF / 2}, errors[:cycles]
 
 
 @pytest.mark.parametrize("swapped", [False, True])

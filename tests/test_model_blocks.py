@@ -12,7 +12,7 @@ ROOT   = pathlib.Path(__file__).resolve().parent.parent
 CASES  = ROOT / "tests/cases"
 BLOCKS = [ROOT / "model" / name for name in ("model_files.sv", "model_dco.sv",
                                              "model_dither_gate.sv", "model_divider.sv",
-                                             "model_receiver.sv", "model_detector.sv")]
+                                             "model_delay.sv", "model_detector.sv")]
 BENCH  = CASES / "model_blocks_tb.sv"
 
 
@@ -120,10 +120,13 @@ def test_divider_count_and_delay(synthetic):
 
 
 @needs_icarus
-def test_divider_realign_restarts_the_count(synthetic):
-    # the first osc rise after the realigning ref_clk rise opens a window
-    values = results(synthetic, "+test=realign")
-    assert values["realign_edges"] == pytest.approx(20 * period(7, 32) + 150.0, abs=1e-2)
+@pytest.mark.parametrize("into, cycles", [(7.3, 19), (7.7, 20)])
+def test_divider_realign_restarts_the_count(synthetic, into, cycles):
+    # The count restarts at the first osc fall after the ref_late rise, and
+    # the rise after that fall is the first of N. With osc high at the ref_late
+    # rise that is the first rise after it, with osc low the second.
+    values = results(synthetic, "+test=realign", f"+into={into}")
+    assert values["realign_edges"] == pytest.approx(cycles * period(7, 32) + 150.0, abs=1e-2)
 
 
 @needs_icarus

@@ -152,8 +152,10 @@ def test_runner_fails_on_missing_table(synthetic, tmp_path):
 
 @needs_icarus
 def test_cold_start_and_relock_units(tmp_path):
-    # restart error 5 ps: the search locks in about 10 us, relock in a few cycles
-    files = synthetic_files.write(tmp_path, restart_latency_ps=5.0, divider_delay_ps=0.0)
+    # restart error 5 ps through a replica 5 ps short of the synthetic restart
+    # latency and divider delay: the search locks in about 10 us, relock in a
+    # few cycles
+    files = synthetic_files.write(tmp_path, replica_delay_ps=1021.0)
     table = run_model.read_table(files[0])
     params = run_model.read_params(files[1])
     model = run_model.Model(*files, tmp_path)

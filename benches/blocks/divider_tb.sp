@@ -42,7 +42,8 @@ Xp0       p0      pg0     vdd   vss sg13g2_buf_2
 Xp1       p1      pg1     vdd   vss sg13g2_buf_2
 Xp2       p2      pg2     vdd   vss sg13g2_buf_2
 Xp3       p3      pg3     vdd   vss sg13g2_buf_2
-Xdut      osc p0 p1 p2 p3 run div_clk vdd_div vss divider
+* realign, ref_clk and ref_late held low, no realign
+Xdut      osc p0 p1 p2 p3 run vss vss vss div_clk vdd_div vss divider
 * detector input, about 5 fF
 XMln      sense   div_clk vss   vss sg13_lv_nmos w=1.5u l=0.13u
 XMlp      sense   div_clk vdd   vdd sg13_lv_pmos w=3u   l=0.13u
@@ -90,7 +91,7 @@ foreach case xa xb xc
   echo "case $case, N = $&n, period $&per"
   if t_osc > 0 and t_rise1 > t_osc and t_rise3 > t_rise2 and t_fall3 > t_rise2
     let restart_cycles = floor((t_rise1 - t_osc) / per) + 1
-    let delay_ps = 1e12 * (t_rise2 - t_osc - (2 * n - 1) * per)
+    let delay_ps = 1e12 * (t_rise2 - t_osc - 2 * n * per)
     let ratio = (t_rise3 - t_rise2) / per
     let duty = (t_fall3 - t_rise2) / (t_rise3 - t_rise2)
     print restart_cycles delay_ps ratio duty

@@ -33,7 +33,7 @@ module model_blocks_tb;
     wire        div_clk;
     wire        late;
 
-    model_receiver #(.PARAMS(PARAMS)) receiver (.ref_in(ref_in), .ref_clk(ref_clk));
+    model_delay #(.PARAMS(PARAMS)) receiver (.source(ref_in), .delayed(ref_clk));
 
     model_dither_gate #(.PARAMS(PARAMS)) dither_gate (
         .osc(osc), .fine_in(fine_in), .frac(frac), .load(load), .run(run), .f(f), .dith(dith));
@@ -43,7 +43,7 @@ module model_blocks_tb;
         .drift(drift), .osc(osc));
 
     model_divider #(.PARAMS(PARAMS)) divider (
-        .osc(osc), .p(p), .run(run), .ref_clk(ref_clk_drive), .realign(realign),
+        .osc(osc), .p(p), .run(run), .realign(realign), .ref_late(ref_clk_drive),
         .div_clk(div_clk));
 
     model_detector #(.PARAMS(PARAMS), .SEED(7)) detector (
@@ -130,12 +130,20 @@ module model_blocks_tb;
             $display("result osc_ps %0.4f", (osc_rises[41] - osc_rises[21]) / 20.0 / PS);
             $display("result delay_ps %0.4f", (div_rises[1] - osc_rises[40]) / PS);
         end else if (test == "realign") begin
-            // a ref_clk rise within realign, 7.3 periods into a window
+            // realign raised, a fall of ref_late, then a ref_late rise INTO
+            // periods into a window, with osc high (.3) or low (.7)
             real released;
+            real into;
+            if (!$value$plusargs("into=%f", into))
+                $fatal(1, "no +into");
             start_ring(100 * NS);
             wait (div_count == 2);
-            #(7.3 * 1250 * PS);
+            #((into + 20) * 1250 * PS - 12.5 * NS);
             realign       = 1'b1;
+            ref_clk_drive = 1'b1;
+            #(1 * NS);
+            ref_clk_drive = 1'b0;
+            #(11.5 * NS);
             ref_clk_drive = 1'b1;
             released      = $realtime;
             count         = div_count;

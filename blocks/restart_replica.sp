@@ -1,0 +1,165 @@
+* ----------------------------------------------------------------------------
+* restart_replica.sp    reference delayed through a copy of the restart path
+* ----------------------------------------------------------------------------
+
+.subckt restart_replica ref_clk c0 c1 c2 c3 vbn vbp ref_late vdd vss
+
+* ref_late follows ref_clk through copies of the DCO's restart gates, of the
+* two ring transitions that a restart makes (ring1 falls, ring2 rises), of
+* the DCO's output stage and of the divider's clock and retime path. The
+* ring copy is half the size of one DCO stage, at the DCO's own bias lines
+* and coarse code, so that its two transitions track the ring's at the lock
+* code over process, temperature and N. The fine bank is copied at its
+* middle code only.
+
+* ----------------------------------------------------------------------------
+* Re-arm
+* ----------------------------------------------------------------------------
+* arm falls with ref_clk and rises once ref_late has fallen, so the copy is
+* reset each cycle and stands armed, as the stopped DCO does, long before
+* the next rise.
+XMa1      ref_b      ref_clk    vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ ref_clk inverter
+XMa2      ref_b      ref_clk    vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ ref_clk inverter
+XMa3      arm        ref_b      vdd        vdd   sg13_lv_pmos  w=0.6u    l=0.13u         $ nand, arm
+XMa4      arm        ref_late   vdd        vdd   sg13_lv_pmos  w=0.6u    l=0.13u         $ nand, arm
+XMa5      arm        ref_b      arm_stack  vss   sg13_lv_nmos  w=0.6u    l=0.13u         $ nand, arm
+XMa6      arm_stack  ref_late   vss        vss   sg13_lv_nmos  w=0.6u    l=0.13u         $ nand, arm
+
+* ----------------------------------------------------------------------------
+* Restart gates, copies of the DCO's
+* ----------------------------------------------------------------------------
+XMr1      hold       arm        vdd        vdd   sg13_lv_pmos  w=1u      l=0.13u         $ as XMr1 of the dco
+XMr2      hold       ref_clk    fall       vss   sg13_lv_nmos  w=0.15u   l=0.5u          $ as XMr2, sets most of the latency
+XMr3      fall       arm        vss        vss   sg13_lv_nmos  w=0.6u    l=0.13u         $ as XMr3
+XMkeep    hold       go         vss        vss   sg13_lv_nmos  w=0.15u   l=1u            $ as XMkeep
+XMgo1     go         hold       vdd        vdd   sg13_lv_pmos  w=4.8u    l=0.13u  ng=4   $ as XMgo1
+XMgo2     go         hold       vss        vss   sg13_lv_nmos  w=2.4u    l=0.13u  ng=4   $ as XMgo2
+XMcut     ring1      go         ring1_pull vss   sg13_lv_nmos  w=6u      l=0.13u  ng=3   $ half of XMcut
+XMcutd    vss        go         vss        vss   sg13_lv_nmos  w=6u      l=0.13u  ng=3   $ other half, gate load of go
+XMstop    ring1      go         vdd        vdd   sg13_lv_pmos  w=0.6u    l=0.13u         $ as XMstop, re-arms ring1
+
+* ----------------------------------------------------------------------------
+* Coarse enables, as in the dco
+* ----------------------------------------------------------------------------
+XMep0     vbp        c0         enable_p0  vss   sg13_lv_nmos  w=0.5u    l=0.13u         $ pass vbp
+XMzp0     enable_p0  c0         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ leg off
+XMen0     vbn        c0         enable_n0  vss   sg13_lv_nmos  w=0.5u    l=0.13u         $ pass vbn
+XMzn0     enable_n0  cbar0      vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ leg off
+XMci0p    cbar0      c0         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ code inverter
+XMci0n    cbar0      c0         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ code inverter
+XMep1     vbp        c1         enable_p1  vss   sg13_lv_nmos  w=0.5u    l=0.13u         $ pass vbp
+XMzp1     enable_p1  c1         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ leg off
+XMen1     vbn        c1         enable_n1  vss   sg13_lv_nmos  w=0.5u    l=0.13u         $ pass vbn
+XMzn1     enable_n1  cbar1      vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ leg off
+XMci1p    cbar1      c1         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ code inverter
+XMci1n    cbar1      c1         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ code inverter
+XMep2     vbp        c2         enable_p2  vss   sg13_lv_nmos  w=0.5u    l=0.13u         $ pass vbp
+XMzp2     enable_p2  c2         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ leg off
+XMen2     vbn        c2         enable_n2  vss   sg13_lv_nmos  w=0.5u    l=0.13u         $ pass vbn
+XMzn2     enable_n2  cbar2      vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ leg off
+XMci2p    cbar2      c2         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ code inverter
+XMci2n    cbar2      c2         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ code inverter
+XMep3     vbp        c3         enable_p3  vss   sg13_lv_nmos  w=0.5u    l=0.13u         $ pass vbp
+XMzp3     enable_p3  c3         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ leg off
+XMen3     vbn        c3         enable_n3  vss   sg13_lv_nmos  w=0.5u    l=0.13u         $ pass vbn
+XMzn3     enable_n3  cbar3      vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ leg off
+XMci3p    cbar3      c3         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ code inverter
+XMci3n    cbar3      c3         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ code inverter
+
+* ----------------------------------------------------------------------------
+* Ring copy, half of one stage
+* ----------------------------------------------------------------------------
+* Stage 1 pull-down, its input held high as ring3 is in the stopped ring
+XMc1b     ring1_pull vdd        down1_base vss   sg13_lv_nmos  w=1.95u   l=0.26u  ng=6   $ half the base leg
+XMd1b     down1_base vbn        vss        vss   sg13_lv_nmos  w=19.5u   l=0.26u  ng=6   $ half the base enable
+XMc1b0    ring1_pull vdd        down1_bit0 vss   sg13_lv_nmos  w=0.15u   l=0.26u         $ half of coarse bit 0
+XMd1b0    down1_bit0 enable_n0  vss        vss   sg13_lv_nmos  w=1.5u    l=0.26u         $ half of coarse bit 0
+XMc1b1    ring1_pull vdd        down1_bit1 vss   sg13_lv_nmos  w=0.3u    l=0.26u         $ half of coarse bit 1
+XMd1b1    down1_bit1 enable_n1  vss        vss   sg13_lv_nmos  w=3u      l=0.26u         $ half of coarse bit 1
+XMc1b2    ring1_pull vdd        down1_bit2 vss   sg13_lv_nmos  w=0.6u    l=0.26u  ng=2   $ half of coarse bit 2
+XMd1b2    down1_bit2 enable_n2  vss        vss   sg13_lv_nmos  w=6u      l=0.26u  ng=2   $ half of coarse bit 2
+XMc1b3    ring1_pull vdd        down1_bit3 vss   sg13_lv_nmos  w=1.2u    l=0.26u  ng=4   $ half of coarse bit 3
+XMd1b3    down1_bit3 enable_n3  vss        vss   sg13_lv_nmos  w=12u     l=0.26u  ng=4   $ half of coarse bit 3
+
+* Stage 2 pull-up, and its base pull-down, which re-arms ring2
+XMa2b     up2_base   vbp        vdd        vdd   sg13_lv_pmos  w=39u     l=0.26u  ng=6   $ half the base enable
+XMb2b     ring2      ring1      up2_base   vdd   sg13_lv_pmos  w=3.9u    l=0.26u  ng=6   $ half the base leg
+XMc2b     ring2      ring1      down2_base vss   sg13_lv_nmos  w=1.95u   l=0.26u  ng=6   $ half the base leg
+XMd2b     down2_base vbn        vss        vss   sg13_lv_nmos  w=19.5u   l=0.26u  ng=6   $ half the base enable
+XMa2b0    up2_bit0   enable_p0  vdd        vdd   sg13_lv_pmos  w=3u      l=0.26u         $ half of coarse bit 0
+XMb2b0    ring2      ring1      up2_bit0   vdd   sg13_lv_pmos  w=0.3u    l=0.26u         $ half of coarse bit 0
+XMa2b1    up2_bit1   enable_p1  vdd        vdd   sg13_lv_pmos  w=6u      l=0.26u         $ half of coarse bit 1
+XMb2b1    ring2      ring1      up2_bit1   vdd   sg13_lv_pmos  w=0.6u    l=0.26u         $ half of coarse bit 1
+XMa2b2    up2_bit2   enable_p2  vdd        vdd   sg13_lv_pmos  w=12u     l=0.26u  ng=2   $ half of coarse bit 2
+XMb2b2    ring2      ring1      up2_bit2   vdd   sg13_lv_pmos  w=1.2u    l=0.26u  ng=2   $ half of coarse bit 2
+XMa2b3    up2_bit3   enable_p3  vdd        vdd   sg13_lv_pmos  w=24u     l=0.26u  ng=4   $ half of coarse bit 3
+XMb2b3    ring2      ring1      up2_bit3   vdd   sg13_lv_pmos  w=2.4u    l=0.26u  ng=4   $ half of coarse bit 3
+
+* Half loads of ring1: stage 1 pmos drains, stage 2 nmos bit gates, fixed load
+XMl1p     ring1      vdd        vdd        vdd   sg13_lv_pmos  w=8.4u    l=0.26u  ng=4   $ stage 1 p drains
+XMl1n     vss        ring1      vss        vss   sg13_lv_nmos  w=2.25u   l=0.26u         $ stage 2 n bit gates
+XMx1      vss        ring1      vss        vss   sg13_lv_nmos  w=2.8u    l=1u            $ half fixed load
+
+* Half loads of ring2: stage 3 gates, nmos bit drains, fixed load, fine bank
+* at code 32 (half its units lifted, half grounded). The output stage below
+* is full size, so its input is a share of this load.
+XMl2p     vdd        ring2      vdd        vdd   sg13_lv_pmos  w=8.4u    l=0.26u  ng=4   $ stage 3 p gates
+XMl2n     vss        ring2      vss        vss   sg13_lv_nmos  w=4.2u    l=0.26u  ng=2   $ stage 3 n gates
+XMl2d     ring2      vss        vss        vss   sg13_lv_nmos  w=2.25u   l=0.26u         $ stage 2 n bit drains
+XMx2      vss        ring2      vss        vss   sg13_lv_nmos  w=2.8u    l=1u            $ half fixed load
+XMfl      vdd        ring2      vdd        vdd   sg13_lv_pmos  w=7.36u   l=0.3u   ng=16  $ bank, lifted half
+XMfg      vss        ring2      vss        vdd   sg13_lv_pmos  w=7.36u   l=0.3u   ng=16  $ bank, grounded half
+
+* ----------------------------------------------------------------------------
+* Output stage and osc loads, as in the dco and its next stages
+* ----------------------------------------------------------------------------
+XMo1      tap        ring2      vdd        vdd   sg13_lv_pmos  w=1.65u   l=0.13u         $ as XMo1 of the dco
+XMo2      tap        ring2      vss        vss   sg13_lv_nmos  w=1.2u    l=0.13u         $ as XMo2
+XMo3      osc        tap        vdd        vdd   sg13_lv_pmos  w=6u      l=0.13u         $ as XMo3
+XMo4      osc        tap        vss        vss   sg13_lv_nmos  w=3u      l=0.13u         $ as XMo4
+XMld1     osc_load1  osc        vdd        vdd   sg13_lv_pmos  w=3.4u    l=0.13u         $ dither gate inputs
+XMld2     osc_load1  osc        vss        vss   sg13_lv_nmos  w=3.2u    l=0.13u         $ dither gate inputs
+XMld3     osc_load2  osc        vdd        vdd   sg13_lv_pmos  w=1.4u    l=0.13u         $ clk_buf input
+XMld4     osc_load2  osc        vss        vss   sg13_lv_nmos  w=0.7u    l=0.13u         $ clk_buf input
+
+* ----------------------------------------------------------------------------
+* Divider clock and retime path, as in the divider
+* ----------------------------------------------------------------------------
+XMc1      clock_bar  osc        vdd        vdd   sg13_lv_pmos  w=2u      l=0.13u         $ as XMc1 of the divider
+XMc2      clock_bar  osc        vss        vss   sg13_lv_nmos  w=1u      l=0.13u         $ as XMc2
+XMc3      clock      clock_bar  clock_up   vdd   sg13_lv_pmos  w=10u     l=0.13u         $ as XMc3, clock gate open
+XMc5      clock_up   vss        vdd        vdd   sg13_lv_pmos  w=10u     l=0.13u         $ as XMc5, stop low
+XMc4      clock      clock_bar  vss        vss   sg13_lv_nmos  w=3u      l=0.13u         $ as XMc4
+XMc6      clock      vss        vss        vss   sg13_lv_nmos  w=1u      l=0.13u         $ as XMc6, off
+XMk1      tick       clock_bar  vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ count flop clock load
+XMk2      tick       clock_bar  vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ count flop clock load
+XMlcp     vdd        clock      vdd        vdd   sg13_lv_pmos  w=7.3u    l=0.13u         $ clocked pmos gates
+XMlcn     vss        clock      vss        vss   sg13_lv_nmos  w=3.4u    l=0.13u         $ clocked nmos gates less XM47
+
+* Retime output. retime falls at the clock rise as at the launching rise of
+* the divider, whose retime_eval then stays high. It is re-armed by go.
+* Both devices and the driver are twice the divider's for the detector's
+* ref_clk input, which loads ref_late about three times as much as div_clk.
+XM46      retime     vdd        retime_foot vss  sg13_lv_nmos  w=1.2u    l=0.13u  ng=2   $ twice XM46
+XM47      retime_foot clock     vss        vss   sg13_lv_nmos  w=1.2u    l=0.13u  ng=2   $ twice XM47
+XM45      retime     go         vdd        vdd   sg13_lv_pmos  w=0.8u    l=0.13u         $ re-arm, as XM45's drain
+XM48      ref_late   retime     vdd        vdd   sg13_lv_pmos  w=2.4u    l=0.13u  ng=2   $ twice the div_clk driver
+XM49      ref_late   retime     vss        vss   sg13_lv_nmos  w=1.2u    l=0.13u  ng=2   $ twice the div_clk driver
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+Cw1       ring1      vss        2.5f            $ half the ring's estimate
+Cw2       ring2      vss        2.5f            $ half the ring's estimate
+Cw3       ring1_pull vss        1f              $ half the ring's estimate
+Cw4       tap        vss        1f              $ as the dco
+Cw5       osc        vss        3.5f            $ dco and divider estimates
+Cw6       hold       vss        0.5f            $ as the dco
+Cw7       go         vss        2f              $ as the dco
+Cw8       clock_bar  vss        0.5f            $ as the divider
+Cw9       clock      vss        2f              $ as the divider
+Cw10      retime     vss        0.5f            $ as the divider
+Cw11      ref_late   vss        3f              $ wire estimate
+Cw12      arm        vss        0.5f            $ wire estimate
+
+.ends restart_replica

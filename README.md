@@ -15,7 +15,9 @@ so a frozen loop relocks without recharging anything.
 ## 1. Block diagram
 
 The diagram shows the signal path. Every analog block is a hand-written SPICE subcircuit in
-`blocks/`, and the logic is SystemVerilog in `rtl/`, clocked by the falling edge of ref_clk.
+`blocks/`, and the logic is SystemVerilog in `rtl/`, clocked by the falling edge of ref_clk. The
+detector takes ref_late, the reference delayed by the restart replica (blocks/restart_replica.sp,
+review case C3), in place of ref_clk, which the diagram leaves out.
 
 ```
  ref_in ─► ref_rx ─ ref_clk ─┬──────────────────────► logic (falling edge of ref_clk)
@@ -131,7 +133,7 @@ The repository is laid out by kind of source.
 
 | Folder | Contents |
 |---|---|
-| `blocks/` | The six analog blocks, one subcircuit a file |
+| `blocks/` | The six analog blocks and the restart replica, one subcircuit a file |
 | `rtl/` | The logic: loop filter, gears, registers |
 | `behavioural/` | Real-number DCO, dither gate and divider, fitted to the transistor benches |
 | `benches/` | Sign-off benches (dco, duty, loop), block benches, the co-simulation wrapper |

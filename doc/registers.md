@@ -188,8 +188,11 @@ window and never on the second comparison.
 
 The trim covers only the mismatch between the ring's restart and the detector's view of the
 reference, about ±140 ps at N = 20 and Δ = 1.75 ps. The nominal restart latency and divider delay
-must be matched on the analog side by a replica of the restart and divider path in the reference's
-path to the detector, because a 0.9 ns latency would need about 800 LSB of offset. The offset is
+are matched on the analog side by the restart replica, which delays the detector's reference
+(ref_late) through copies of the restart and divider path, because a 0.9 ns latency would need
+about 800 LSB of offset. The divider's first rise after a restart comes N + 1 osc rises after the
+release, one window plus the restart latency and its own delay after the releasing reference rise,
+where ref_late rises one window on. The offset is
 applied at every wake from standby and never at a return from freeze. In the same sweep the first
 phase error after the trim was within ±2.1 ps.
 
@@ -230,12 +233,19 @@ stayed within ±25 ps from at most 5 cycles after the wake write (`python3 model
 2026-12-22 05:40, sequence bench, model).
 
 A return from freeze leaves the ring running and realigns only the divider. The logic raises
-realign for one reference cycle, from the fall of the write to the next fall. The divider must hold
-its count from the rise of realign and restart from that count at the rise of ref_clk within the
-pulse, exactly as it does when run rises, while the ring and dither gate keep running. The decision
-of that rise is skipped, and the loop closes in acquisition with loss of lock masked until lock
-returns, with no restart offset. The analog divider does not have this input yet, so the port
-stays unconnected in the loop decks until it does.
+realign for one reference cycle, from the fall of the write to the next fall. The divider holds its
+load state from the fall of ref_late inside the pulse to the next rise of ref_late, and its count
+flop releases it at the first osc fall after that rise, as after a restart, while the ring and
+dither gate keep running. The first divided rise then comes N − 1 osc periods after the osc rise
+that follows that fall, so its error against the next ref_late rise lies between d − T/2 and
+d + T/2 plus the delay of the hold gates (d the divider's delay, T the osc period). The decision of the releasing rise is skipped, and the
+loop closes in acquisition with loss of lock masked until lock returns, with no restart offset.
+The loop deck holds realign low, because the co-simulated logic does not drive it.
+
+The divider's ports became osc p0 p1 p2 p3 run realign ref_clk ref_late div_clk vdd vss for this.
+ref_late times the hold, so that the count restarts near the phase that a restart would give, and
+ref_clk with ref_late opens the latch that ends the hold, which must stay shut at the fall that
+raises realign, when ref_late is still high.
 
 A standby or freeze written during the search or the trim aborts it, and the wake or return then
 starts the search again from its first window. A start written during the search starts it again

@@ -13,11 +13,12 @@ lists the blocks.
 
 | Block | Equation or behaviour | Parameters |
 |---|---|---|
-| model_receiver | ref_clk is ref_in delayed | receiver_delay_ps |
+| model_delay (receiver) | ref_clk is ref_in delayed | receiver_delay_ps |
+| model_delay (replica) | ref_late is ref_clk delayed, the detector's reference | replica_delay_ps |
 | model_detector | late = 1 when the divided rise comes more than offset + n after the reference rise, n normal with sigma aperture from a fixed seed, valid 3 ns after the rise | detector_offset_ps, detector_aperture_ps |
 | model_dither_gate | fine_in and frac captured at the latency-th osc rise after a load toggle, and followed by f while run = 0, with a 4-bit accumulator whose carry is dith for the next DCO cycle | code_latency_cycles (rounded to whole cycles) |
 | model_dco | T = T(c, f) + (dith · dither_lsb + drift) · (T(c, f + 1) − T(c, f)), with the ring held while run = 0 and its first rise restart_latency_ps after the first rise of ref_clk that finds run high | period table, dither_lsb, restart_latency_ps, bias_wake_ns |
-| model_divider | divided rise every N = 16 + p osc rises, delayed, with the count held while run = 0 and restarted by the ref_clk rise within a realign pulse while the ring runs | divider_delay_ps |
+| model_divider | divided rise every N = 16 + p osc rises, delayed, with the count held while run = 0; a realign pulse holds it from a fall of ref_late to the next rise, and it restarts at the osc fall after that rise while the ring runs | divider_delay_ps |
 
 Codes missing from the table are linear between the nearest given codes of their band, or extended
 from its two end codes. The drift input moves the period by a share of the local fine step and
@@ -31,7 +32,7 @@ yet have.
 `model/model_bench.sv` joins the blocks and fretick_logic and reads a command file (register writes,
 waits, reference phase steps, sinusoidal phase modulation, a new reference period, DCO drift, a
 placement of the reference at the next restart). It writes one line per reference cycle: the fall,
-the reference rise, the phase error (divided rise less reference rise at the detector's inputs, the
+the reference rise, the phase error (divided rise less ref_late rise at the detector's inputs, the
 nearest divided rise within half a period), the reference's own phase offset, lock, run, pd, the
 codes and the STATUS register. The reset is given a falling edge, because flops clocked by div_clk
 see no clock during a reset held from time zero and would stay unknown.
@@ -139,8 +140,5 @@ when the model cannot run. The table lists its cases.
 The detector's decision noise is the only noise in the model, and the ring has no supply or
 temperature dependence beyond the drift input. The receiver is a fixed delay, the divider's delay
 does not depend on N, and its duty is exactly 50 %. The code latency is a whole number of osc
-cycles. A replica delay in
-the detector's reference has no key of its own in `model_params.txt`: were it folded into
-detector_offset_ps, the phase error at the detector's inputs would settle at that delay and no case
-would lock by the ±25 ps rule, so the key and a phase error taken after the replica are needed
-first.
+cycles. The restart replica is a fixed delay (replica_delay_ps, read by the model bench at the
+corner's lock code), so its small change with N and with the fine code is left out.
