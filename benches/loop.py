@@ -207,7 +207,7 @@ Xpd       ref_late div_clk  late vdda 0 bbpd
 Xdco      c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run pd ref_clk osc vdda 0 dco
 Xdith     osc frac0 frac1 frac2 frac3 run dith vdda 0 dither_gate
 Xdiv      osc p0 p1 p2 p3 run realign ref_clk ref_late div_clk vdda 0 divider
-Xrep      ref_clk c0 c1 c2 c3 xdco.vbn xdco.vbp ref_late vdda 0 restart_replica
+Xrep      ref_clk c0 c1 c2 c3 pd ref_late vdda 0 restart_replica
 * realign is not among the co-simulated outputs, and no freeze is run here
 Xrealign  realign  0 vddd 0 sg13g2_buf_2
 Xbuf      osc clk_out vdda 0 clk_buf

@@ -42,6 +42,11 @@ DECK = """\
 {cells}
 .include {stdcells}
 
+* The operating point did not converge at ss, 1.14 V, -40 C with the
+* replica's own bias beside the DCO's. A 1 Tohm shunt on every node, about
+* 1 pA, lets it converge.
+.option rshunt=1e12
+
 * ---- supplies ---------------------------------------------------------------
 Vana      vdda      0  {vdd}
 Vlogic    vdd_logic 0  {vdd}
@@ -62,7 +67,7 @@ Xdith     osc frac0 frac1 frac2 frac3 run dith vdda 0 dither_gate
 Xdiv      osc p0 p1 p2 p3 run realign ref_clk ref_late div_clk vdda 0 divider
 Xbuf      osc clk_out vdda 0 clk_buf
 Cphy      clk_out 0 200f
-Xrep      ref_clk c0 c1 c2 c3 xdco.vbn xdco.vbp ref_late vdda 0 restart_replica
+Xrep      ref_clk c0 c1 c2 c3 pd ref_late vdda 0 restart_replica
 Xpd       ref_late div_clk late vdda 0 bbpd
 Cwlate    late      0  5f                 $ wire estimate
 

@@ -2,15 +2,29 @@
 * restart_replica.sp    reference delayed through a copy of the restart path
 * ----------------------------------------------------------------------------
 
-.subckt restart_replica ref_clk c0 c1 c2 c3 vbn vbp ref_late vdd vss
+.include dco_bias.sp
+
+.subckt restart_replica ref_clk c0 c1 c2 c3 pd ref_late vdd vss
 
 * ref_late follows ref_clk through copies of the DCO's restart gates, of the
 * two ring transitions that a restart makes (ring1 falls, ring2 rises), of
 * the DCO's output stage and of the divider's clock and retime path. The
-* ring copy is half the size of one DCO stage, at the DCO's own bias lines
-* and coarse code, so that its two transitions track the ring's at the lock
-* code over process, temperature and N. The fine bank is copied at its
+* ring copy is half the size of one DCO stage, at a copy of the DCO's bias
+* and at its coarse code, so that its two transitions track the ring's at the
+* lock code over process, temperature and N. The fine bank is copied at its
 * middle code only.
+
+* ----------------------------------------------------------------------------
+* Bias
+* ----------------------------------------------------------------------------
+* The copy fires once a reference cycle, and the drains of its enable devices
+* kick their gates through the overlap capacitance. On the DCO's own lines
+* that moved vbn and vbp by about 1 mV at each reference edge, 1.5 % of a leg
+* current for a nanosecond, and a 25 kohm and 340 fF filter on each line
+* slowed the bias wake from 19 to 44 ns. The copy therefore has a bias of its
+* own, an instance of the DCO's, which tracks it over process, temperature
+* and supply, wakes with it on pd and leaves the DCO's lines alone.
+Xbias     bias_n     bias_p     pd         vdd        vss   dco_bias
 
 * ----------------------------------------------------------------------------
 * Re-arm
@@ -41,27 +55,27 @@ XMstop    ring1      go         vdd        vdd   sg13_lv_pmos  w=0.6u    l=0.13u
 * ----------------------------------------------------------------------------
 * Coarse enables, as in the dco
 * ----------------------------------------------------------------------------
-XMep0     vbp        c0         enable_p0  vss   sg13_lv_nmos  w=0.5u    l=0.13u         $ pass vbp
+XMep0     bias_p     c0         enable_p0  vss   sg13_lv_nmos  w=0.5u    l=0.13u         $ pass bias_p
 XMzp0     enable_p0  c0         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ leg off
-XMen0     vbn        c0         enable_n0  vss   sg13_lv_nmos  w=0.5u    l=0.13u         $ pass vbn
+XMen0     bias_n     c0         enable_n0  vss   sg13_lv_nmos  w=0.5u    l=0.13u         $ pass bias_n
 XMzn0     enable_n0  cbar0      vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ leg off
 XMci0p    cbar0      c0         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ code inverter
 XMci0n    cbar0      c0         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ code inverter
-XMep1     vbp        c1         enable_p1  vss   sg13_lv_nmos  w=0.5u    l=0.13u         $ pass vbp
+XMep1     bias_p     c1         enable_p1  vss   sg13_lv_nmos  w=0.5u    l=0.13u         $ pass bias_p
 XMzp1     enable_p1  c1         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ leg off
-XMen1     vbn        c1         enable_n1  vss   sg13_lv_nmos  w=0.5u    l=0.13u         $ pass vbn
+XMen1     bias_n     c1         enable_n1  vss   sg13_lv_nmos  w=0.5u    l=0.13u         $ pass bias_n
 XMzn1     enable_n1  cbar1      vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ leg off
 XMci1p    cbar1      c1         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ code inverter
 XMci1n    cbar1      c1         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ code inverter
-XMep2     vbp        c2         enable_p2  vss   sg13_lv_nmos  w=0.5u    l=0.13u         $ pass vbp
+XMep2     bias_p     c2         enable_p2  vss   sg13_lv_nmos  w=0.5u    l=0.13u         $ pass bias_p
 XMzp2     enable_p2  c2         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ leg off
-XMen2     vbn        c2         enable_n2  vss   sg13_lv_nmos  w=0.5u    l=0.13u         $ pass vbn
+XMen2     bias_n     c2         enable_n2  vss   sg13_lv_nmos  w=0.5u    l=0.13u         $ pass bias_n
 XMzn2     enable_n2  cbar2      vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ leg off
 XMci2p    cbar2      c2         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ code inverter
 XMci2n    cbar2      c2         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ code inverter
-XMep3     vbp        c3         enable_p3  vss   sg13_lv_nmos  w=0.5u    l=0.13u         $ pass vbp
+XMep3     bias_p     c3         enable_p3  vss   sg13_lv_nmos  w=0.5u    l=0.13u         $ pass bias_p
 XMzp3     enable_p3  c3         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ leg off
-XMen3     vbn        c3         enable_n3  vss   sg13_lv_nmos  w=0.5u    l=0.13u         $ pass vbn
+XMen3     bias_n     c3         enable_n3  vss   sg13_lv_nmos  w=0.5u    l=0.13u         $ pass bias_n
 XMzn3     enable_n3  cbar3      vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ leg off
 XMci3p    cbar3      c3         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ code inverter
 XMci3n    cbar3      c3         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ code inverter
@@ -71,7 +85,7 @@ XMci3n    cbar3      c3         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u
 * ----------------------------------------------------------------------------
 * Stage 1 pull-down, its input held high as ring3 is in the stopped ring
 XMc1b     ring1_pull vdd        down1_base vss   sg13_lv_nmos  w=1.95u   l=0.26u  ng=6   $ half the base leg
-XMd1b     down1_base vbn        vss        vss   sg13_lv_nmos  w=19.5u   l=0.26u  ng=6   $ half the base enable
+XMd1b     down1_base bias_n     vss        vss   sg13_lv_nmos  w=19.5u   l=0.26u  ng=6   $ half the base enable
 XMc1b0    ring1_pull vdd        down1_bit0 vss   sg13_lv_nmos  w=0.15u   l=0.26u         $ half of coarse bit 0
 XMd1b0    down1_bit0 enable_n0  vss        vss   sg13_lv_nmos  w=1.5u    l=0.26u         $ half of coarse bit 0
 XMc1b1    ring1_pull vdd        down1_bit1 vss   sg13_lv_nmos  w=0.3u    l=0.26u         $ half of coarse bit 1
@@ -81,11 +95,13 @@ XMd1b2    down1_bit2 enable_n2  vss        vss   sg13_lv_nmos  w=6u      l=0.26u
 XMc1b3    ring1_pull vdd        down1_bit3 vss   sg13_lv_nmos  w=1.2u    l=0.26u  ng=4   $ half of coarse bit 3
 XMd1b3    down1_bit3 enable_n3  vss        vss   sg13_lv_nmos  w=12u     l=0.26u  ng=4   $ half of coarse bit 3
 
-* Stage 2 pull-up, and its base pull-down, which re-arms ring2
-XMa2b     up2_base   vbp        vdd        vdd   sg13_lv_pmos  w=39u     l=0.26u  ng=6   $ half the base enable
+* Stage 2 pull-up, and its base pull-down, which re-arms ring2. With the
+* bias off in standby that pull-down is off too, and a floating ring2 drew
+* current through the output stage, so pd holds ring2 low.
+XMa2b     up2_base   bias_p     vdd        vdd   sg13_lv_pmos  w=39u     l=0.26u  ng=6   $ half the base enable
 XMb2b     ring2      ring1      up2_base   vdd   sg13_lv_pmos  w=3.9u    l=0.26u  ng=6   $ half the base leg
 XMc2b     ring2      ring1      down2_base vss   sg13_lv_nmos  w=1.95u   l=0.26u  ng=6   $ half the base leg
-XMd2b     down2_base vbn        vss        vss   sg13_lv_nmos  w=19.5u   l=0.26u  ng=6   $ half the base enable
+XMd2b     down2_base bias_n     vss        vss   sg13_lv_nmos  w=19.5u   l=0.26u  ng=6   $ half the base enable
 XMa2b0    up2_bit0   enable_p0  vdd        vdd   sg13_lv_pmos  w=3u      l=0.26u         $ half of coarse bit 0
 XMb2b0    ring2      ring1      up2_bit0   vdd   sg13_lv_pmos  w=0.3u    l=0.26u         $ half of coarse bit 0
 XMa2b1    up2_bit1   enable_p1  vdd        vdd   sg13_lv_pmos  w=6u      l=0.26u         $ half of coarse bit 1
@@ -107,6 +123,7 @@ XMl2p     vdd        ring2      vdd        vdd   sg13_lv_pmos  w=8.4u    l=0.26u
 XMl2n     vss        ring2      vss        vss   sg13_lv_nmos  w=4.2u    l=0.26u  ng=2   $ stage 3 n gates
 XMl2d     ring2      vss        vss        vss   sg13_lv_nmos  w=2.25u   l=0.26u         $ stage 2 n bit drains
 XMx2      vss        ring2      vss        vss   sg13_lv_nmos  w=2.8u    l=1u            $ half fixed load
+XMpd      ring2      pd         vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ holds ring2 low in standby
 XMfl      vdd        ring2      vdd        vdd   sg13_lv_pmos  w=7.36u   l=0.3u   ng=16  $ bank, lifted half
 XMfg      vss        ring2      vss        vdd   sg13_lv_pmos  w=7.36u   l=0.3u   ng=16  $ bank, grounded half
 

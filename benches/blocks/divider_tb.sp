@@ -50,6 +50,36 @@ XMlp      sense   div_clk vdd   vdd sg13_lv_pmos w=3u   l=0.13u
 Cw1       div_clk vss     3f        $ wire estimate
 .ends div_case
 
+* ----------------------------------------------------------------------------
+* Realign case: 800 MHz, N = 20, a realign pulse with the ring running
+* ----------------------------------------------------------------------------
+* ref_late follows ref_clk by 1 ns, as from the restart replica. realign
+* rises 0.3 ns after the fall of ref_clk at 61.8 ns and falls 0.3 ns after
+* the next, so the count is held from the fall of ref_late at 62.8 ns to its
+* rise at 75.3 ns, with osc high.
+.subckt realign_case vdd_div vdd vss period=1.25n
+vsrc      src     vss     pulse({vdd} 0 {tstart-period/2} {edge} {edge} {period/2-edge} {period})
+Xsource   src     drive   vss       rppd     w=0.5u   l=1.3u      $ 1 kohm
+XMdp      osc     drive   vdd   vdd sg13_lv_pmos w=3u   l=0.26u  $ ring stage size
+XMdn      osc     drive   vss   vss sg13_lv_nmos w=1.5u l=0.26u  $ ring stage size
+vrun      run_gen vss     pwl(0 0 {trun} 0 {trun+50p} {vdd})
+Xrun      run     run_gen vdd   vss sg13g2_buf_2
+vref      ref_gen vss     pulse(0 {vdd} 49.3n {edge} {edge} {12.5n-edge} 25n)
+Xref      ref_clk ref_gen vdd   vss sg13g2_buf_2
+vlate     late_gen vss    pulse(0 {vdd} 50.3n {edge} {edge} {12.5n-edge} 25n)
+Xlate     ref_late late_gen vdd vss sg13g2_buf_2
+vra       ra_gen  vss     pwl(0 0 62.1n 0 62.15n {vdd} 87.1n {vdd} 87.15n 0)
+Xra       realign ra_gen  vdd   vss sg13g2_buf_2
+Xp0       p0      vss     vdd   vss sg13g2_buf_2
+Xp1       p1      vss     vdd   vss sg13g2_buf_2
+Xp2       p2      vdd     vdd   vss sg13g2_buf_2
+Xp3       p3      vss     vdd   vss sg13g2_buf_2
+Xdut      osc p0 p1 p2 p3 run realign ref_clk ref_late div_clk vdd_div vss divider
+XMln      sense   div_clk vss   vss sg13_lv_nmos w=1.5u l=0.13u
+XMlp      sense   div_clk vdd   vdd sg13_lv_pmos w=3u   l=0.13u
+Cw1       div_clk vss     3f        $ wire estimate
+.ends realign_case
+
 vdd   vdd   0 {vdd}
 vda   vda   0 {vdd}
 vdb   vdb   0 {vdd}
@@ -58,6 +88,8 @@ vdc   vdc   0 {vdd}
 Xa vda vdd 0 div_case period={period_a}  code=4
 Xb vdb vdd 0 div_case period={period_bc} code=0
 Xc vdc vdd 0 div_case period={period_bc} code=8
+vdd_d vdd_d 0 {vdd}
+Xd vdd_d vdd 0 realign_case period={period_a}
 
 * ----------------------------------------------------------------------------
 * Measurements
@@ -67,7 +99,7 @@ Xc vdc vdd 0 div_case period={period_bc} code=8
 .control
 set num_threads=1
 option method=trap
-tran 5p 100n 0 5p
+tran 5p 110n 0 5p
 
 let level = 0.5 * v(vdd)[0]
 set mid = "$&level"
@@ -99,6 +131,26 @@ foreach case xa xb xc
     echo "no div_clk edges"
   end
   let index = index + 1
+end
+
+* realign: the count restarts at the first osc fall after the ref_late rise,
+* and the first divided rise is N - 1 periods and the delay after the osc
+* rise that follows; realign_cycles counts those periods
+let t_release = -1
+let t_restart = -1
+let t_counted = -1
+let t_first = -1
+meas tran t_release when v(xd.ref_late)=$mid rise=2
+meas tran t_restart when v(xd.osc)=$mid fall=1 td=$&t_release
+meas tran t_counted when v(xd.osc)=$mid rise=1 td=$&t_restart
+meas tran t_first when v(xd.div_clk)=$mid rise=1 td=$&t_release
+echo "case xd, realign, N = 20, period 1.25e-9"
+if t_release > 0 and t_restart > t_release and t_counted > t_restart and t_first > t_counted
+  let realign_cycles = floor((t_first - t_counted) / 1.25e-9)
+  let realign_delay_ps = 1e12 * (t_first - t_counted - 19 * 1.25e-9)
+  print realign_cycles realign_delay_ps
+else
+  echo "no divided rise after the realign"
 end
 
 * power at 800 MHz over the second divided period of case a

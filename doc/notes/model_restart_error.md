@@ -33,3 +33,11 @@ RTL at commit 153705d (run at 05:26), 17 of them lock in 4.5 to 5.5 cycles and o
 design note on the lock flag back before relock gives. With the RTL at d9322d2 and the 876 ps latency, the cold starts reach lock only after 18.1 to 22.4 µs with the
 lock flag up far from lock, and no relock case passes. Until the replica exists, the model's cold
 start and relock rows fail.
+
+The replica is now built (blocks/restart_replica.sp), and the model takes its delay as
+replica_delay_ps, with the phase error read at ref_late. With the model bench's typ table and
+parameters (`signoff sim signoff/fretick.toml model --corner typ`, started 2026-12-22 15:24 UTC,
+schematic: replica_delay_ps 1122.0 against a restart latency of 907.0 ps and a divider delay of
+224.1 ps) and stand-in values code_latency_cycles 3 and bias_wake_ns 5 for the two keys the bench
+cannot measure yet, the six cold starts locked in 10.24 to 10.41 µs and 17 of 18 relock cases in
+4.5 cycles (model/run_model.py, 15:31 UTC, model). The last case is in the pending list.

@@ -6,10 +6,10 @@ replica_cold_restart.md    restart residual beyond the trim at slow and cold
 ## 1. Failure
 
 At ss, 1.14 V, −40 °C the restart residual (first divided rise less the ref_late rise one window
-on, at a ring of the settled period) was −249.3 ps at N = 20, beyond the restart trim's reach of
+on, at a ring of the settled period) was −251.2 ps at N = 20, beyond the restart trim's reach of
 about ±140 ps (`signoff sim signoff/fretick.toml replica --corner slow --at temp=-40`, started
-2026-12-22 15:34 UTC, schematic). The DCO reaches no code of 800 MHz there, so the bench ran at
-coarse 15, fine 32, with a settled period of 1457.6 ps. A scratch restart deck of the same blocks
+2026-12-22 16:17 UTC, schematic). The DCO reaches no code of 800 MHz there, so the bench ran at
+coarse 15, fine 32, with a settled period of 1457.3 ps. A scratch restart deck of the same blocks
 at coarse 15, fine 0 (1407 ps, run 15:08 UTC, schematic) gave −256 ps.
 
 ## 2. Cause
