@@ -157,9 +157,14 @@ XMlcn     vss        clock      vss        vss   sg13_lv_nmos  w=3.4u    l=0.13u
 * the divider, whose retime_eval then stays high. It is re-armed by go.
 * Both devices and the driver are twice the divider's for the detector's
 * ref_clk input, which loads ref_late about three times as much as div_clk.
+* In standby the copy never fires and go stays high, so retime would float
+* into the driver, which drew about 12 uA at fast. pd holds it high.
 XM46      retime     vdd        retime_foot vss  sg13_lv_nmos  w=1.2u    l=0.13u  ng=2   $ twice XM46
 XM47      retime_foot clock     vss        vss   sg13_lv_nmos  w=1.2u    l=0.13u  ng=2   $ twice XM47
 XM45      retime     go         vdd        vdd   sg13_lv_pmos  w=0.8u    l=0.13u         $ re-arm, as XM45's drain
+XMps1     pd_b       pd         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ pd inverter
+XMps2     pd_b       pd         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ pd inverter
+XMps3     retime     pd_b       vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ holds retime high in standby
 XM48      ref_late   retime     vdd        vdd   sg13_lv_pmos  w=2.4u    l=0.13u  ng=2   $ twice the div_clk driver
 XM49      ref_late   retime     vss        vss   sg13_lv_nmos  w=1.2u    l=0.13u  ng=2   $ twice the div_clk driver
 

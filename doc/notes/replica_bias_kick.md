@@ -25,5 +25,10 @@ pd now holds the copy's ring2 low, which brought the standby current to 12.2 µA
 to 44.4 ns (same run), because the DCO's bias then charged the filter. The replica now has a bias
 of its own, an instance of dco_bias on pd, which tracks the DCO's over process, temperature and
 supply and leaves the DCO's lines alone. It costs the bias current once more, about 1.3 mA at
-typ. With it the standby bench gave 12.3 µA and a bias wake of 19.2 ns, the DCO's own as before
-the replica (same bench, started 16:16 UTC). The dco then needs no bias ports for the replica.
+typ. With it the standby bench gave 12.3 µA and a bias wake of 19.2 ns at typ, the DCO's own as
+before the replica (same bench, started 16:16 UTC). The dco then needs no bias ports for the
+replica.
+
+At fast the same bench then gave 24.2 µA (started 16:27 UTC). The copy never fires in standby, so
+go stays high and the retime node floated into the ref_late driver. pd now also holds retime high,
+and the bench gave 4.6 µA at fast with a bias wake of 17.1 ns (started 16:29 UTC).
