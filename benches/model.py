@@ -571,13 +571,11 @@ def detector_run(corner, folder):
     return figures
 
 
-# ---- parts built on other branches ------------------------------------------
-# The DCO's pd port and the dither gate's load port came from other
-# branches. Both decks below follow the ports of the interface contract; a
-# block without its port raises Missing, which fails the bench, so no value
-# is ever printed in its place. Ports are joined to nets of their own names,
-# so the fine_in, load and f ports of the dither gate meet the sources and
-# the DCO's fine pins by name.
+# ---- bias wake and code latency ---------------------------------------------
+# A block without the port that a deck needs raises Missing, which fails the
+# bench, so no value is ever printed in its place. Ports are joined to nets
+# of their own names, so the fine_in, load and f ports of the dither gate
+# meet the sources and the DCO's fine pins by name.
 WAKE_AT     = 2e-9          # pd falls and run rises
 WAKE_RECORD = 60e-9         # stopped ring after the wake, the final bias at its end
 WAKE_SHARE  = 0.01          # bias within 1 %
@@ -616,8 +614,6 @@ def bias_wake(corner, folder, coarse, fine):
     dco_ports = ports(netlist, "dco")
     if "pd" not in dco_ports:
         raise Missing("bias_wake_ns: the dco has no pd port yet")
-    # This deck ran once on a DCO with the pd port: 18.7 ns at typ, schematic,
-    # against 19.1 ns from the standby bench's probes of the same kind.
     vdd = corner["vdd"]
     bits = code_bits({"coarse": coarse, "fine": fine})
     codes = [f"V{pin:<8} {pin} 0 {bits[pin] * vdd:.4g}" for pin in bits
