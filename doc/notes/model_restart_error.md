@@ -36,8 +36,8 @@ start and relock rows fail.
 
 The replica is now built (blocks/restart_replica.sp), and the model takes its delay as
 replica_delay_ps, with the phase error read at ref_late. With the model bench's typ table and
-parameters (`signoff sim signoff/fretick.toml model --corner typ`, started 2026-12-22 15:24 UTC,
-schematic: replica_delay_ps 1122.0 against a restart latency of 907.0 ps and a divider delay of
-224.1 ps) and stand-in values code_latency_cycles 3 and bias_wake_ns 5 for the two keys the bench
-cannot measure yet, the six cold starts locked in 10.24 to 10.41 µs and 17 of 18 relock cases in
-4.5 cycles (model/run_model.py, 15:31 UTC, model). The last case is in the pending list.
+parameters (`signoff sim signoff/fretick.toml model --corner typ`, started 2026-12-22 16:44 UTC,
+schematic: replica_delay_ps 1123.8 against a restart latency of 907.0 ps and a divider delay of
+224.0 ps) and stand-in values code_latency_cycles 3 and bias_wake_ns 5 for the two keys the bench
+cannot use yet, the six cold starts locked in 10.24 to 10.41 µs and all 18 relock cases in 4.5
+cycles (model/run_model.py, 16:49 UTC, model). The rows stay pending until those keys are measured.

@@ -32,3 +32,7 @@ replica.
 At fast the same bench then gave 24.2 µA (started 16:27 UTC). The copy never fires in standby, so
 go stays high and the retime node floated into the ref_late driver. pd now also holds retime high,
 and the bench gave 4.6 µA at fast with a bias wake of 17.1 ns (started 16:29 UTC).
+
+In the loop bench at typ the cycle-to-cycle figure was 6.898 ps with the replica on the DCO's bias
+lines (started 15:45 UTC) and 5.841 ps with its own bias (started 16:25 UTC), against 5.87 ps
+before the replica. The analog power rose from 3.109 to 4.645 mW (same runs, schematic).
