@@ -134,7 +134,7 @@ part exists. The table gives each case that held for the plan and where it stand
        feeds the detector in the loop, standby and model decks, and the project row
        restart_residual holds what is left for the trim within 50 ps at N = 20 (replica bench,
        schematic, every corner). The model's relock row waits on the bias wake and the code
-       latency, and the loop bench has not run the final replica (pending items
+       latency, and the loop bench has run the replica at typ only (pending items
        restart_replica, model_bench_wake and model_bench_code_latency).
    * - C4
      - The restart trim stops the ring after lock has been flagged, and a return from freeze
