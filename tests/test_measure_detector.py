@@ -1,9 +1,12 @@
 # ----------------------------------------------------------------------------
 # test_measure_detector.py    tests of the detector's offset and aperture
 # ----------------------------------------------------------------------------
+import pathlib
+
 import pytest
 
-from measure.detector import flip, offset_aperture
+from measure.detector import (RECORD_FIELDS, decision, flip, loop_offset, offset_aperture,
+                              read_loop_log)
 
 PS = 1e-12
 
@@ -83,3 +86,71 @@ def test_garbled_records_fail():
         flip([(float("nan"), 0), (1 * PS, 1)])
     with pytest.raises(ValueError):
         flip([(0.0,), (1 * PS, 1)])
+
+
+# ---- block bench on the loop's edges ------------------------------------------
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def case(name):
+    return (CASES / f"measure_bbpd_loop_{name}.txt").read_text()
+
+
+def test_loop_offset_known_answer():
+    # after early: early at -3.0, late at -2.2 ps; after late: early at -1.5,
+    # unclear at -1.2 (0.6 V of 1.2 V), late at -1.0 ps
+    figures = loop_offset(case("good"))
+    assert figures["flip_after_early"] == pytest.approx(-2.6 * PS)
+    assert figures["flip_after_late"] == pytest.approx(-1.35 * PS)
+    assert figures["offset"] == pytest.approx(-1.975 * PS)
+    assert figures["hysteresis"] == pytest.approx(1.25 * PS)
+    assert figures["aperture"] == pytest.approx(1.0 * PS)
+    # the record at -2.2 ps is nearest the offset
+    assert figures["chain_skew"] == pytest.approx(3.5 * PS)
+    assert (figures["ref_edge"], figures["div_edge"]) == (pytest.approx(38 * PS),
+                                                          pytest.approx(52 * PS))
+
+
+def test_loop_offset_histories_kept_apart():
+    swapped = case("good").replace("record: 0 ", "record: x ").replace(
+        "record: 1 ", "record: 0 ").replace("record: x ", "record: 1 ")
+    figures = loop_offset(swapped)
+    assert figures["hysteresis"] == pytest.approx(-1.25 * PS)
+    assert figures["offset"] == pytest.approx(-1.975 * PS)
+
+
+def test_loop_decision_levels():
+    assert decision(1.09, 1.2) == 1
+    assert decision(1.07, 1.2) == -1
+    assert decision(0.11, 1.2) == 0
+    assert decision(0.13, 1.2) == -1
+    assert decision(1.0, 1.14) == -1
+
+
+def test_loop_log_read_in_file_order():
+    vdd, records = read_loop_log(case("good"))
+    assert vdd == pytest.approx(1.2)
+    assert len(records) == 13
+    assert records[0]["difference"] == pytest.approx(-20 * PS)
+    assert records[-1]["history"] == 1
+
+
+@pytest.mark.parametrize("name", ["failed", "garbled", "no_vdd"])
+def test_loop_log_broken_fails(name):
+    with pytest.raises(ValueError):
+        loop_offset(case(name))
+
+
+def test_loop_log_empty_fails():
+    with pytest.raises(ValueError):
+        loop_offset("vdd = 1.2\n")
+    with pytest.raises(ValueError):
+        loop_offset(case("good").replace("record: 1 1 ", "record: 2 1 "))
+
+
+def test_loop_bench_prints_what_the_reader_takes():
+    deck = (pathlib.Path(__file__).parent.parent / "benches/blocks/bbpd_loop_tb.sp").read_text()
+    lines = [line for line in deck.splitlines() if 'echo "record:' in line]
+    assert len(lines) == 1
+    assert len(lines[0].split('"')[1].split()[1:]) == RECORD_FIELDS
+    assert 'echo "vdd = $supply"' in deck

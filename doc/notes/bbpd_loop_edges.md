@@ -1,0 +1,83 @@
+<!-- ---------------------------------------------------------------------------
+bbpd_loop_edges.md    detector offset of 4 to 5 ps on the loop's edges
+---------------------------------------------------------------------------- -->
+# Detector offset of 4 to 5 ps on the loop's edges
+
+## 1. Failure
+
+In the loop bench's transistor run (schematic) the detector read an early divided edge of up to
+3.7 ps at typ and 4.1 ps at slow as late. Its decisions flipped between -3.7 and -5.5 ps and between
+-4.1 and -5.9 ps of measured phase error, against the plan's offset budget of 3 ps (Fretick
+architecture, section 2). At slow two corrections went the wrong way against the measured phase
+error. The detector's own bench had flipped within 1 ps of zero with its own edges.
+
+## 2. Bench
+
+The bench on the loop's edges (benches/blocks/bbpd_loop_tb.sp) drives the detector as the loop
+deck does. ref_clk comes from the transistor receiver behind 50 ohm and the 1 pF pad, with the
+DCO's restart gate as its other load. div_clk comes from the transistor divider at N = 20, clocked
+by a copy of the DCO's output stage. late drives nothing, as at the co-simulation bridge. Each
+decision is one transient at a 1 ps step, the flip is bisected with the latch holding each
+decision, and the phase is read where each pin rises through vdd/2, as the loop bench reads it.
+`python3 -m measure.detector LOG` reads the offset from the log. A decision takes about a minute,
+a corner about 20 minutes.
+
+It reproduced the loop's flip without the ring, the dither gate or the logic. The table gives
+its runs on the present detector (schematic, `benches/blocks/corner_run.sh bbpd_loop ...`).
+
+| Corner | Flip (ps) | 20-80 % edge ref_clk (ps) | 20-80 % edge div_clk (ps) | Run, UTC |
+|---|---|---|---|---|
+| typ (tt, 1.2 V, 27 C, typ) | between -3.84 and -3.24 | 37.5 | 52.0 | `tt 1.2 27 typ typ`, 2026-12-22 15:21 |
+| slow (ss, 1.14 V, 105 C, wcs) | between -5.38 and -5.18 | 49.3 | 69.5 | `ss 1.14 105 wcs slow`, 2026-12-22 15:35 |
+
+The first two runs bisected only the flip after an early decision, with an earlier form of the
+bench (the same circuit, records printed in ps). The typ run was stopped after eight decisions.
+
+## 3. Cause
+
+The detector's delay from a pin's vdd/2 crossing to its compared ramp grows with the pin's edge,
+by about 0.2 ps for each ps of 20-80 % edge. In the loop the receiver drives ref_clk with a 37 ps
+edge at typ and the divider's small output stage drives div_clk with a 52 ps one, so the divided
+chain is late by about 4 ps. With div_clk 20 ps early at typ, the divided chain's first stage
+switched 2.3 ps later after its pin than the reference chain's, and its compared ramp 4.1 ps later.
+The detector's own bench loads ref_clk with 20 fF of wire and two clock pins, which slows its edge
+past the divided one, and there the same detector flipped near -1 ps. With those loads in place
+of the loop's, the same replay gave +0.95 ps, with edges of 82.7 ps on ref_clk and 74.7 ps on
+div_clk.
+
+These figures come from scratch decks, not kept, that replay the receiver's and the divider's
+driver inputs, recorded in a run of this bench, into copies of their output stages and the
+detector (schematic, typ, 2026-12-22 15:45 to 16:32 UTC). They reproduced the bench's flip within
+0.8 ps.
+
+The other candidates do not apply in these runs. The loop deck's supplies are ideal sources, so the
+ring moves no supply of the detector. The loop bench reads the phase error at the same nets and
+level as this bench. The divider's retiming is in the bench, and the detector's retiming clock
+comes 1.3 ns or more after the decision, which the amplifier takes within 160 ps of the rise.
+
+## 4. Changes tried
+
+No change tried so far holds the offset within 3 ps on both sets of edges, so the detector is
+unchanged. The table lists the changes to the first stage of both chains.
+
+| First stage | On the loop's edges (ps) | With the own bench's loads (ps) | Run |
+|---|---|---|---|
+| present, 2 um nMOS, 0.5 um pMOS | -3.4 | +0.95 | scratch replay, typ |
+| 0.5 um nMOS, 1.5 um pMOS, switching at vdd/2 | +0.48 (typ), +0.67 (slow) | +3.26 | this bench at 15:51 and 15:49, own bench at 16:15 |
+| 5 um nMOS, 0.3 um pMOS, lighter second stage | -6.3 | | scratch replay, typ |
+| 1 um nMOS, 3 um pMOS, lighter second stage | -4.3 | +1.3 | scratch replay, typ |
+| 3 um nMOS, 0.3 um pMOS, lighter second stage | -4.75 | -1.3 | scratch replay, typ |
+
+The stage switching at vdd/2 met the budget on the loop's edges only because its light input load
+left the two pins' edges within 4 ps of each other. Its own bench gave +3.26 ps at typ (benches/
+blocks/bbpd_tb.sp, 16:15 UTC, schematic), over the budget. An RC filter of about 100 ps ahead of
+each chain moved the flip on the loop's edges beyond -12 ps (scratch replay, typ). Every change
+kept the slope near 0.2 ps per ps or made it steeper.
+
+## 5. Open
+
+The offset follows the difference between the two pins' edges, which the detector does not set.
+Either both pins need edges matched within about 10 ps in every load case (the divider's output
+stage against the receiver's, or the restart replica's that will drive ref_clk), or the detector
+needs an input that does not follow the edge. The loop deck also leaves out the 20 fF of wire and
+the logic's clock pin that the block benches put on ref_clk. The item stands in the pending list.
