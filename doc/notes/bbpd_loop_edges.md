@@ -20,18 +20,20 @@ by a copy of the DCO's output stage. late drives nothing, as at the co-simulatio
 decision is one transient at a 1 ps step, the flip is bisected with the latch holding each
 decision, and the phase is read where each pin rises through vdd/2, as the loop bench reads it.
 `python3 -m measure.detector LOG` reads the offset from the log. A decision takes about a minute,
-a corner about 20 minutes.
+a corner about 25 minutes.
 
 It reproduced the loop's flip without the ring, the dither gate or the logic. The table gives
-its runs on the present detector (schematic, `benches/blocks/corner_run.sh bbpd_loop ...`).
+its runs on the present detector (schematic, `benches/blocks/corner_run.sh bbpd_loop ...`, both
+started 2026-12-22 16:32 UTC). The offset is the mean of the flips after an early and a late
+decision, which fell in the same bracket, 0.1 ps wide at typ and 0.2 ps at slow.
 
-| Corner | Flip (ps) | 20-80 % edge ref_clk (ps) | 20-80 % edge div_clk (ps) | Run, UTC |
+| Corner | Offset (ps) | 20-80 % edge ref_clk (ps) | 20-80 % edge div_clk (ps) | Run |
 |---|---|---|---|---|
-| typ (tt, 1.2 V, 27 C, typ) | between -3.84 and -3.24 | 37.5 | 52.0 | `tt 1.2 27 typ typ`, 2026-12-22 15:21 |
-| slow (ss, 1.14 V, 105 C, wcs) | between -5.38 and -5.18 | 49.3 | 69.5 | `ss 1.14 105 wcs slow`, 2026-12-22 15:35 |
+| plan | within ± 3 | | | |
+| typ (tt, 1.2 V, 27 C, typ) | -3.79 | 37.5 | 52.0 | `tt 1.2 27 typ typ` |
+| slow (ss, 1.14 V, 105 C, wcs) | -5.28 | 49.3 | 69.5 | `ss 1.14 105 wcs slow` |
 
-The first two runs bisected only the flip after an early decision, with an earlier form of the
-bench (the same circuit, records printed in ps). The typ run was stopped after eight decisions.
+The fast corner was not run on the present detector.
 
 ## 3. Cause
 
@@ -40,10 +42,10 @@ by about 0.2 ps for each ps of 20-80 % edge. In the loop the receiver drives ref
 edge at typ and the divider's small output stage drives div_clk with a 52 ps one, so the divided
 chain is late by about 4 ps. With div_clk 20 ps early at typ, the divided chain's first stage
 switched 2.3 ps later after its pin than the reference chain's, and its compared ramp 4.1 ps later.
-The detector's own bench loads ref_clk with 20 fF of wire and two clock pins, which slows its edge
-past the divided one, and there the same detector flipped near -1 ps. With those loads in place
-of the loop's, the same replay gave +0.95 ps, with edges of 82.7 ps on ref_clk and 74.7 ps on
-div_clk.
+The detector's own bench loads ref_clk with 20 fF of wire and a clock pin and drives div_clk from a
+kit inverter, and there the same detector flipped near -1 ps. With the model bench's detector
+loads (20 fF and two clock pins on ref_clk, a kit inverter with 10 fF on div_clk) in place of the
+loop's, the replay below gave +0.95 ps, with edges of 82.7 ps on ref_clk and 74.7 ps on div_clk.
 
 These figures come from scratch decks, not kept, that replay the receiver's and the divider's
 driver inputs, recorded in a run of this bench, into copies of their output stages and the
@@ -53,14 +55,14 @@ detector (schematic, typ, 2026-12-22 15:45 to 16:32 UTC). They reproduced the be
 The other candidates do not apply in these runs. The loop deck's supplies are ideal sources, so the
 ring moves no supply of the detector. The loop bench reads the phase error at the same nets and
 level as this bench. The divider's retiming is in the bench, and the detector's retiming clock
-comes 1.3 ns or more after the decision, which the amplifier takes within 160 ps of the rise.
+comes 1.2 ns or more after the rise, while the compared ramps arrive within 160 ps of it.
 
 ## 4. Changes tried
 
 No change tried so far holds the offset within 3 ps on both sets of edges, so the detector is
 unchanged. The table lists the changes to the first stage of both chains.
 
-| First stage | On the loop's edges (ps) | With the own bench's loads (ps) | Run |
+| First stage | On the loop's edges (ps) | With the block benches' loads (ps) | Run |
 |---|---|---|---|
 | present, 2 um nMOS, 0.5 um pMOS | -3.4 | +0.95 | scratch replay, typ |
 | 0.5 um nMOS, 1.5 um pMOS, switching at vdd/2 | +0.48 (typ), +0.67 (slow) | +3.26 | this bench at 15:51 and 15:49, own bench at 16:15 |
