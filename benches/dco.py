@@ -65,6 +65,9 @@ FINE_PINS = [f"f{b}" for b in range(6)] + ["dith"]
 DECK = """\
 * dco tuning table, {corner}
 {header}
+* The operating point at ss, 1.14 V, -40 C finds no solution without a path
+* from every node to ground; 1 Tohm leaks about 1 pA, far below any current here.
+.option rshunt=1e12
 {cells}
 .include {stdcells}
 

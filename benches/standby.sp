@@ -28,12 +28,12 @@ Xc0       c0        vddd      vddd      0         sg13g2_buf_2
 Xc1       c1        0         vddd      0         sg13g2_buf_2
 Xc2       c2        vddd      vddd      0         sg13g2_buf_2
 Xc3       c3        0         vddd      0         sg13g2_buf_2
-Xf0       f0        0         vddd      0         sg13g2_buf_2
-Xf1       f1        0         vddd      0         sg13g2_buf_2
-Xf2       f2        0         vddd      0         sg13g2_buf_2
-Xf3       f3        0         vddd      0         sg13g2_buf_2
-Xf4       f4        0         vddd      0         sg13g2_buf_2
-Xf5       f5        vddd      vddd      0         sg13g2_buf_2
+Xf0       fine_in0  0         vddd      0         sg13g2_buf_2
+Xf1       fine_in1  0         vddd      0         sg13g2_buf_2
+Xf2       fine_in2  0         vddd      0         sg13g2_buf_2
+Xf3       fine_in3  0         vddd      0         sg13g2_buf_2
+Xf4       fine_in4  0         vddd      0         sg13g2_buf_2
+Xf5       fine_in5  vddd      vddd      0         sg13g2_buf_2
 Xfrac0    frac0     0         vddd      0         sg13g2_buf_2
 Xfrac1    frac1     0         vddd      0         sg13g2_buf_2
 Xfrac2    frac2     0         vddd      0         sg13g2_buf_2
@@ -42,6 +42,7 @@ Xp0       p0        0         vddd      0         sg13g2_buf_2
 Xp1       p1        0         vddd      0         sg13g2_buf_2
 Xp2       p2        vddd      vddd      0         sg13g2_buf_2
 Xp3       p3        0         vddd      0         sg13g2_buf_2
+Xload     load      0         vddd      0         sg13g2_buf_2
 
 * Standby, then wake at the fall of 164.5 ns
 * run stays low, so that the ring's restart kick stays out of the bias
@@ -58,7 +59,8 @@ Xrx       ref_pad   ref_clk   vdda      0         ref_rx
 Xbbpd     ref_late  div_clk   late      vdda      0         bbpd
 Xrep      ref_clk c0 c1 c2 c3 pd ref_late vdda 0 restart_replica
 Xdco      c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run pd ref_clk osc vdda 0 dco
-Xdith     osc frac0 frac1 frac2 frac3 run dith vdda 0 dither_gate
+Xdith     osc fine_in0 fine_in1 fine_in2 fine_in3 fine_in4 fine_in5 frac0 frac1 frac2 frac3 load run
++         f0 f1 f2 f3 f4 f5 dith vdda 0 dither_gate
 Xdiv      osc p0 p1 p2 p3 run realign ref_clk ref_late div_clk vdda 0 divider
 Xrealign  realign   0         vddd      0         sg13g2_buf_2
 Xbuf      osc       clk_out   vdda      0         clk_buf
