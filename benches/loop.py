@@ -442,13 +442,14 @@ def halving_and_detector(corner, folder, band):
     return halving, model_bench.detector_run(corner, folder / "step" / "detector")
 
 
-def step_model(folder, codes, figures, start_error):
+def step_model(folder, codes, figures, start_error, replica):
     """The model from the transistor run's codes and gears and the step run's
     first phase error.
 
     Its table, dither step, restart latency and divider delay are those of
     the codes, read at the transistor run's step, and its detector and
-    receiver are read by the model bench's detector deck."""
+    receiver are read by the model bench's detector deck. replica is the
+    restart replica's delay read in the start run."""
     folder.mkdir(parents=True, exist_ok=True)
     table_path, params_path = folder / "period_table.csv", folder / "model_params.txt"
     loop_behav.write_table(table_path, [(c, f, p * 1e12) for c, f, p in codes["rows"]])
@@ -461,6 +462,7 @@ def step_model(folder, codes, figures, start_error):
         "detector_offset_ps":   figures["offset"] * 1e12,
         "detector_aperture_ps": figures["aperture"] * 1e12,
         "receiver_delay_ps":    figures["receiver_delay"] * 1e12,
+        "replica_delay_ps":     replica * 1e12,
     }
     notes = [f"loop bench step run at {STEPS} steps a period",
              "bias_wake_ns 0 because pd stays low from reset and no wake is timed",
@@ -498,7 +500,8 @@ def step_run(corner, folder, codes, shared, checks):
     np.savetxt(folder / "step_phase_error.txt", np.column_stack([matched, errors]),
                header="reference_edge_s phase_error_s")
 
-    model, params = step_model(folder / "model", codes, checks.result()[1], errors[0])
+    model, params = step_model(folder / "model", codes, checks.result()[1], errors[0],
+                               start["replica"])
     pct, cycle, model_mean, transistor_mean = step_response.step_error_pct(
         model["errors"], errors, STEP_CYCLE, PHASE_STEP)
     return {"codes": codes, "params": params, "transistor": errors, "model": model["errors"],

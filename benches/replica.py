@@ -63,7 +63,8 @@ Vrealign  realign   0  0
 * The replica takes the DCO's bias lines by their internal names, because
 * the dco has no bias ports.
 Xdco      c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run pd ref_clk osc vdda 0 dco
-Xdith     osc frac0 frac1 frac2 frac3 run dith vdda 0 dither_gate
+Xdith     osc fine_in0 fine_in1 fine_in2 fine_in3 fine_in4 fine_in5 frac0 frac1 frac2 frac3 load run
++         f0 f1 f2 f3 f4 f5 dith vdda 0 dither_gate
 Xdiv      osc p0 p1 p2 p3 run realign ref_clk ref_late div_clk vdda 0 divider
 Xbuf      osc clk_out vdda 0 clk_buf
 Cphy      clk_out 0 200f
@@ -84,10 +85,11 @@ wrdata {name}.txt v(ref_clk) v(ref_late) v(run) v(osc) v(div_clk)
 
 def code_sources(vdd, coarse, fine):
     levels = {f"c{b}": (coarse >> b) & 1 for b in range(4)}
-    levels.update({f"f{b}": (fine >> b) & 1 for b in range(6)})
+    levels.update({f"fine_in{b}": (fine >> b) & 1 for b in range(6)})
     levels.update({f"p{b}": ((NDIV - 16) >> b) & 1 for b in range(4)})
     levels.update({f"frac{b}": 0 for b in range(4)})
     levels["pd"] = 0
+    levels["load"] = 0
     return "\n".join(f"V{pin:<8} {pin:<8} 0  {level * vdd:.4g}" for pin, level in levels.items())
 
 

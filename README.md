@@ -31,84 +31,57 @@ review case C3), in place of ref_clk, which the diagram leaves out.
 
 ## 2. Results
 
-All figures below but the loop bench's come from one sign-off run, `signoff run
-signoff/fretick.toml` started on 2026-12-22 at 02:05 (called the sign-off run below), on the
-blocks' schematics: hand-written transistor netlists with estimated wire loads, no layout extracted. That run ended SIGNOFF FAIL only
-because of two pending rows that had become met, which were then removed from `signoff/pending`;
-nothing else failed outside the list. The DCO has not been drawn, so no figure comes from an
-extracted layout, and no row of the real-number model was measured in that run.
-
-The loop bench runs the specification's two-run form, because the 56-cycle transistor loop would
-take about 75 minutes a corner (design note on the loop's run time). Its settling run closes the
-loop with the logic in co-simulation around the transistor receiver and detector and the
-behavioural DCO, dither gate and divider, fitted at the corner to the transistor DCO's periods,
-dither step, restart latency and divider delay, all read at the transistor run's step. Its
-transistor run holds all six blocks on transistors for 2 + 16 reference cycles, started at the
-lock code with no phase error and with every gear preset to the narrow values (Kp 1, Ki 1, M = 2
-in tracking), because the logic has no narrow gear yet.
-
-The loop bench's rows were rerun after that change, apart from the sign-off run, and the table
-names these runs. Run A is `signoff sim signoff/fretick.toml loop --corner typ` started
-2026-12-22 05:41 UTC. It printed the codes and settling figures, then failed on an error of the
-bench's own at the end of its transistor run (design note on the correction sign), so its
-transistor figures were read from its saved waveforms by the bench's functions after the fix.
-Runs B and C are the same command at slow (06:16) and fast (06:41) with `LOOP_WORKERS=1
-LOOP_TRANSISTOR=0`, which leave the transistor run out and so fail. Run D is the bench's
-transistor run alone at slow, started by hand at 06:42 from the codes of run B. Run E is the
-command of run A started 2026-12-22 15:42 UTC, with the step run that compares the model with the
-transistors after a phase step (design note "Step run at 50 steps ran off its codes"). All are on the
-schematic.
+Every figure below is from the schematics, the hand-written netlists with estimated wire loads,
+or from the real-number model on parameters measured on them. No layout has been extracted. Most
+come from one CI run, `.ci/run` on a clean clone started on 2026-12-22 at 16:49 UTC (called the CI
+run below). In that run four benches did not finish: the standby and replica benches, whose decks
+still had the old dither gate ports, the DCO bench at ss, 1.14 V, −40 °C, which found no operating
+point (design note on the DCO bench without an operating point when cold), and the loop bench,
+whose step run stopped at a missing model key after every other figure was printed. Their figures
+come from the runs named in the last column, made after the repair. The step run's figure is the
+CI run's own saved ngspice logs read again through the repaired bench, with the model rerun.
 
 | Row (specification) | Limit | typ | slow | fast | Run, source |
 |---|---|---|---|---|---|
-| range_low, lowest frequency | ≤ 640 MHz | 601.4 | 496.3 | 592.2 | DCO bench, schematic |
-| range_high, highest frequency | ≥ 960 MHz | 1240.7 | 1018.6 | 1268.7 | DCO bench, schematic |
-| band_overlap, least overlap of adjacent bands | ≥ 20 % | 32.7 | 28.0 | 28.5 | DCO bench, schematic |
-| lock_typical and lock, lock time | ≤ 40 cycles | 19 | 20 | 19 | loop bench, settling run, runs A, B, C |
-| lock_fast_late (project row, review case C1) | ≤ 40 cycles | 29 | 21 | 28 | loop bench, second settling run, runs A, B, C |
-| cc_jitter, cycle-to-cycle, peak to peak | ≤ 8 ps | 5.87 | 5.58 | not run | loop bench, transistor run, last 16 cycles, runs A and D |
-| power, analog at 800 MHz | ≤ 14 mW | 3.07 | (2.98) | not run | loop bench, transistor run, runs A and D; the row holds at typ only |
-| duty_corners, loaded output duty | 46 to 54 % | 49.01 | 48.62 | 50.94 | duty bench, schematic |
-| duty_mismatch, 20 fixed-seed samples | 46 to 54 % | 47.94 to 49.72 | | | duty bench, schematic, at typ |
-| step_halving (project row, review L3) | ≤ 0.2 ps | 0.084 | 0.074 | 0.084 | loop bench, one code at 200 and 400 steps a cycle, runs A, B, C |
-| locked_divided_count (project row, L4) | 0 windows | 0 | 0 | not run | loop bench, transistor run, runs A and D |
-| locked_correction_sign (project row, L4) | 0 | 0 | 2 | not run | loop bench, transistor run, runs A and D |
-| locked_correction_judged (project row, L4) | ≥ 4 of 14 | 4 | 3 | not run | loop bench, transistor run, runs A and D |
-| locked_mean_error (project row, L3) | ≤ 25 ps | 9.7 | 9.5 | not run | loop bench, transistor run, runs A and D |
-| model_agreement, model against transistors after a 40 ps step | ≤ 20 % | 12.47 | not run | not run | loop bench, step run (schematic) and model, run E |
-| cold_start, relock, bandwidth, random_jitter | | not measured | | | the model bench stops before the model, and the random-jitter estimate is not built (pending) |
-| logic_bench, logic_reset, setup_slack, hold_slack, route_violations | | not measured | | | the logic bench and flow are not built (pending) |
+| range_low, lowest frequency | ≤ 640 MHz | 594.63 | 487.61 | 621.61 | DCO bench, CI run, schematic |
+| range_high, highest frequency | ≥ 960 MHz | 1226.12 | 1000.44 | 1321.30 | DCO bench, CI run, schematic |
+| band_overlap, least overlap | ≥ 20 % | 32.63 | 27.84 | 29.93 | DCO bench, CI run, schematic |
+| lock_typical and lock | ≤ 40 cycles | 20 | 20 | 19 | loop bench, settling run, CI run |
+| lock_fast_late (project row, case C1) | ≤ 40 cycles | 28 | 28 | 29 | loop bench, second settling run, CI run |
+| cc_jitter, peak to peak (pending) | ≤ 8 ps | 8.119 | 5.813 | 5.559 | loop bench, transistor run, last 16 cycles, CI run |
+| power, analog at 800 MHz | ≤ 14 mW | 5.785 | (5.591) | (6.194) | loop bench, transistor run, CI run; the row holds at typ only |
+| model_agreement | ≤ 20 % | 8.80 | 2.64 | 4.87 | loop bench step run and model, CI run's logs read again |
+| cold_start | ≤ 20 µs | 10.441 | 11.213 | 10.413 | model bench, CI run, model |
+| relock (pending) | ≤ 8 cycles | 10.5 | 4.5 | 5.5 | model bench, CI run, model |
+| bandwidth | ≤ 4 MHz | 3.235 | 3.032 | 3.401 | model bench, CI run, model |
+| ref_spur (stretch) | ≤ −35 dBc | −82.62 | −92.62 | −67.2 | model bench, CI run, model |
+| duty_corners | 46 to 54 % | 49.10 | 48.79 | 50.44 | duty bench, CI run, schematic |
+| duty_mismatch, 20 fixed-seed samples | 46 to 54 % | 48.05 to 49.99 | | | duty bench, CI run, at typ |
+| logic_bench, logic_reset | 0 | 0 and 0 | | | logic bench, CI run |
+| standby_current (project row, L8) | ≤ 20 µA | 2.69 | 3.32 | 5.66 | standby bench, `signoff sim`, typ and slow 17:57, fast 17:14 UTC |
+| bias_wake (project row, V3) | ≤ 12.5 ns | 7.58 | 9.83 | 5.79 | standby bench, `signoff sim`, typ and slow 17:57, fast 17:14 UTC |
+| step_halving (project row, L3) | ≤ 0.2 ps | 0.084 | 0.071 | 0.085 | loop bench, CI run |
+| locked_divided_count (L4) | 0 windows | 0 | 0 | 0 | loop bench, transistor run, CI run |
+| locked_correction_sign (L4) | 0 | 0 | 0 | 0 | loop bench, transistor run, CI run |
+| locked_correction_judged (L4, pending) | ≥ 4 of 14 | 1 | 0 | 0 | loop bench, transistor run, CI run |
+| locked_mean_error (L3) | ≤ 25 ps | 5.90 | 3.86 | 4.35 | loop bench, transistor run, CI run |
+| dither gate rows (settle, skew, count, power, glitch) | | met | met | met | dither gate and fine retime benches, CI run |
+| replay_dither, replay_period (pending) | ≤ 0.9375, ≤ 0.5 LSB | 0.9375, 0.509 | 1, 1.190 | 0.9375, 0.212 | code replay bench, CI run |
 
-The DCO and loop benches print further figures, which no row holds. The table gives them from the
-same run.
+The crossings of the specification's ranges are project rows of the DCO bench. At ff, 1.14 V,
+105 °C the range reaches 1354.74 MHz with 33.16 % of overlap but starts at 651.11 MHz (CI run). At
+ss, 1.14 V, −40 °C it spans 373.43 to 778.96 MHz with 16.86 % of overlap (`signoff sim
+signoff/fretick.toml dco --corner slow --at temp=-40`, 17:16 UTC). Both misses stand in the
+pending list with the flat leg current that they need.
 
-| Figure | Plan | typ | slow | fast | Run, source |
-|---|---|---|---|---|---|
-| Frequency at coarse 8, fine 32 (corner spread) | fast over slow ≤ 1.35 | 949.1 MHz | 781.4 MHz | 952.4 MHz | DCO bench, schematic |
-| Fine step at 800 MHz | 1.5 to 1.9 ps | 1.816 ps | 1.665 ps | 1.894 ps | DCO bench, schematic |
-| Worst fine DNL in the band of 800 MHz | ≤ 0.3 LSB | 0.099 | 0.111 | 0.155 | DCO bench, schematic |
-| Dither step | 1 ± 0.1 LSB | 0.941 | 0.996 | 0.959 | DCO bench, schematic |
-| Restart latency, reference edge to first osc rise | | 876 ps | 1114 ps | 717 ps | DCO bench, schematic |
-| DCO power at the code nearest 800 MHz | ring and bias ≤ 4 mW | 2.21 mW | 2.20 mW | 2.34 mW | DCO bench, schematic |
-| Dither pulses in the last 16 cycles | more than 0 | 24 | 88 | not run | loop bench, transistor run, runs A and D |
-| Largest phase error of the transistor run | | 12.2 ps | 11.9 ps | not run | loop bench, transistor run, runs A and D |
-| Wall time of the transistor run, 18 cycles | | 2288 s | 1816 s | not run | loop bench, one thread, load near 11 on 8 cores, runs A and D |
+Random jitter, the flow's rows and the layout are not built. The rows that fail stand in
+`signoff/pending` with their figures and causes. The README's table will take every figure from a
+single run once every bench finishes in one.
 
-The fine step at fast lies just inside the plan's 1.9 ps, and it moves by about 0.15 ps with the
-code at which it is read. At the transistor run's step the loop bench read a fine step of 1.813 ps
-and a dither step of 0.994 LSB at typ (run A), and 1.549 ps and 0.992 LSB at slow (run B). The
-transistor run now stays in lock from its start. Its phase error at typ lies between −12.2 and
-−0.3 ps, because in the loop the detector reads an early edge of up to 3.7 ps as late, more than
-the plan's offset budget of 3 ps (design note on the start offset). At slow (run D) it reads an
-early edge of up to 4.1 ps as late, and two of the three judged corrections went the wrong way
-against the measured phase error (decisions 10 and 16, at −4.1 and −4.0 ps), so
-locked_correction_sign and locked_correction_judged fail there and are pending.
-
-The plots are small PNGs in `doc/plots/`: `dco_tuning.png` (tuning curves at typ, from a
-run of the `make dco` command on 2026-12-22 at 01:24, on the schematic, before the last change to
-the output inverter's ratio, which moved fmin, fmax and the fixed-code frequency at typ by less
-than 0.1 %) and `lock_transient.png` (phase error of
-the settling and transistor runs at typ, drawn by `benches/loop_plot.py` from the sign-off run).
+The plots are small PNGs in `doc/plots/`: `dco_tuning.png` (tuning curves at typ, from a run of
+`make dco` on 2026-12-22 at 01:24, before the faster leg bias) and `lock_transient.png` (phase
+error of the settling and transistor runs at typ, drawn by `benches/loop_plot.py` from an earlier
+sign-off run). Neither has been redrawn since.
 
 ## 3. Use
 
@@ -139,7 +112,7 @@ The repository is laid out by kind of source.
 | `blocks/` | The six analog blocks and the restart replica, one subcircuit a file |
 | `rtl/` | The logic: loop filter, gears, registers |
 | `behavioural/` | Real-number DCO, dither gate and divider, fitted to the transistor benches |
-| `benches/` | Sign-off benches (dco, duty, loop), block benches, the co-simulation wrapper |
+| `benches/` | Sign-off benches (dco, duty, standby, model, loop, replica, dither gate, logic), block benches, the co-simulation wrapper |
 | `measure/` | Measurement functions used by the benches |
 | `model/` | Real-number model around the RTL, its runner and logic bench, and the gear tuning |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
