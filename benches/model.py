@@ -593,19 +593,37 @@ Xb_ref    ref_clk   ref_clk_src vdd_logic 0 sg13g2_buf_2
 {dco}
 {loads}
 
-* One coarse unit of each enable on the DCO's bias lines, held in saturation
-* at vdd/2, reads the current that a leg would carry, as the standby bench does.
-XPn       probe_n   xdco.vbn  0         0         sg13_lv_nmos  w=3u  l=0.26u   $ n enable unit
-XPp       probe_p   xdco.vbp  vdd_probe vdd_probe sg13_lv_pmos  w=6u  l=0.26u   $ p enable unit
-Vprobe_n  mid_probe probe_n   0
-Vprobe_p  probe_p   mid_probe 0
+* One coarse unit of each enable on the DCO's bias lines and on the enable
+* lines of every coarse bit set, which take the bias through their passes and
+* settle last, held in saturation at vdd/2, reads the current that a leg
+* would carry, as the standby bench does.
+{probes}
 Vmid      mid_probe 0         {mid}
 Vprobe    vdd_probe 0         {vdd}"""
 
 
+PROBE_N = ("XPn{s:<7} probe_n{s:<3} {line:<15} 0         0         sg13_lv_nmos  "
+           "w=3u  l=0.26u   $ n enable unit\n"
+           "Vprobe_n{s:<2} mid_probe probe_n{s} 0")
+PROBE_P = ("XPp{s:<7} probe_p{s:<3} {line:<15} vdd_probe vdd_probe sg13_lv_pmos  "
+           "w=6u  l=0.26u   $ p enable unit\n"
+           "Vprobe_p{s:<2} probe_p{s} mid_probe 0")
+
+
+def wake_probes(coarse):
+    """Probe suffixes and their lines: the bias lines and the enable lines of
+    every coarse bit set in the code."""
+    probes = {"": ("xdco.vbn", "xdco.vbp")}
+    for bit in range(4):
+        if (coarse >> bit) & 1:
+            probes[str(bit)] = (f"xdco.enable_n{bit}", f"xdco.enable_p{bit}")
+    return probes
+
+
 def bias_wake(corner, folder, coarse, fine):
-    """Time from pd falling to the leg current within 1 %, the later of the
-    n and p enable probes.
+    """Time from pd falling to the leg current within 1 %, the latest of the
+    n and p enable probes on the bias lines and on the lines of every coarse
+    bit set.
 
     The ring stays stopped after the wake (no reference rise), as it is in the
     half cycle before the restart, so the final current is that of a stopped
@@ -619,20 +637,25 @@ def bias_wake(corner, folder, coarse, fine):
     codes = [f"V{pin:<8} {pin} 0 {bits[pin] * vdd:.4g}" for pin in bits
              if pin in dco_ports and pin not in ("pd",)]
     nets = {"vdd": "vdd_dco", "vss": "0"}
+    probes = wake_probes(coarse)
+    lines = [PROBE_N.format(s=s, line=n) + "\n" + PROBE_P.format(s=s, line=p)
+             for s, (n, p) in probes.items()]
     body = WAKE_BODY.format(
-        vdd=vdd, mid=vdd / 2, codes="\n".join(codes), wake=WAKE_AT,
+        vdd=vdd, mid=vdd / 2, codes="\n".join(codes), wake=WAKE_AT, probes="\n".join(lines),
         wake_end=WAKE_AT + CODE_EDGE,
         dco="Xdco      " + " ".join(nets.get(pin, pin) for pin in dco_ports) + " dco",
         loads="\n".join(STAND_IN.values()).replace("vdd_next", "vdd_logic"))
     deck = deck_text(corner, "bias wake", "wake", body, WAKE_AT + WAKE_RECORD,
-                     "v(pd) i(vprobe_n) i(vprobe_p)")
+                     "v(pd) " + " ".join(f"i(vprobe_{side}{s})" for s in probes
+                                         for side in ("n", "p")))
     run_spice(deck, folder, "wake")
     data = read_waves(pathlib.Path(folder) / "wake.txt")
     fall = edges.crossings(data["time"], data["v(pd)"], vdd / 2, rising=False)
     if fall.size == 0:
         raise spice.SpiceError("wake: pd never fell")
-    return max(latency.settling_time(data["time"], data[f"i(vprobe_{side})"], fall[0], WAKE_SHARE)
-               for side in ("n", "p"))
+    return max(latency.settling_time(data["time"], data[f"i(vprobe_{side}{s})"], fall[0],
+                                     WAKE_SHARE)
+               for s in probes for side in ("n", "p"))
 
 
 LOAD_AFTER = 10e-9          # record after the toggle
@@ -701,11 +724,17 @@ class Missing(spice.SpiceError):
 
 # ---- model ------------------------------------------------------------------
 MODEL_RUNNER  = spice.ROOT / "model/run_model.py"
-MODEL_FIGURES = ("cold_start_us", "relock_cycles", "bandwidth_mhz", "ref_spur_dbc")
+MODEL_FIGURES = ("cold_start_us", "relock_cycles", "bandwidth_mhz", "ref_spur_dbc",
+                 "model_assertion_failures")
+MODEL_ALWAYS  = "model_assertion_failures"
 
 
 def run_model(table, params, folder):
-    """The model's figures from its runner, each required."""
+    """The model's figures from its runner.
+
+    A runner that fails, or prints no assertion count, fails the bench. A row
+    whose cases could not all be measured is left unprinted by the runner, so
+    its row in sign-off has no value and fails; the bench names it here."""
     if not MODEL_RUNNER.is_file():
         raise spice.SpiceError(f"model runner missing: {MODEL_RUNNER}")
     command = [sys.executable, str(MODEL_RUNNER), "--table", str(table), "--params", str(params),
@@ -718,10 +747,13 @@ def run_model(table, params, folder):
     if proc.returncode != 0:
         raise spice.SpiceError(f"model runner failed, see {folder / 'model.log'}")
     found = spice.values(proc.stdout)
-    missing = [name for name in MODEL_FIGURES if name not in found]
-    if missing:
-        raise spice.SpiceError(f"model runner printed no {missing}, see {folder / 'model.log'}")
-    return {name: found[name] for name in MODEL_FIGURES}
+    if MODEL_ALWAYS not in found:
+        raise spice.SpiceError(f"model runner printed no {MODEL_ALWAYS}, "
+                               f"see {folder / 'model.log'}")
+    for name in MODEL_FIGURES:
+        if name not in found:
+            print(f"# model: {name} not printed by the runner, see {folder / 'model.log'}")
+    return {name: found[name] for name in MODEL_FIGURES if name in found}
 
 
 # ---- main -------------------------------------------------------------------

@@ -90,8 +90,12 @@ vmid      mid_probe 0         {vdd/2}
 * from the fall of pd at the DCO to the last sample at which any probe lies
 * more than 1 % from its settled value, the mean of the last 20 ns.
 * A step of 20 ps stopped at a reference edge with a time step too small.
+* Where Newton, gmin and source stepping find no operating point, as with a
+* bias that fights itself in standby, a 200 ns transient in 1 ns steps finds
+* it; the default of 10 us in 100 ns steps failed there.
 .control
 option method=trap
+optran 1 1 1 1n 200n 0
 tran 50p 300n 0 50p
 let mid = 0.5 * v(vdda)[0]
 meas tran standby_a avg i(vana) from=50n to=150n

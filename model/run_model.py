@@ -63,7 +63,15 @@ GEARS      = {"acquisition": 0, "intermediate": 1, "tracking": 2, "narrow": 3, "
 
 
 class ModelError(RuntimeError):
-    """The model could not run, or a case did not lock."""
+    """The model could not run, or a case could not be measured."""
+
+
+class RunStopped(ModelError):
+    """A model run stopped before its end, so the simulation failed."""
+
+
+class NoLock(ModelError):
+    """A case ran to its end without lock."""
 
 
 # ----------------------------------------------------------------------------
@@ -249,18 +257,18 @@ class Model:
         try:
             proc = subprocess.run(command, capture_output=True, text=True, cwd=folder)
         except OSError as exc:
-            raise ModelError(f"vvp cannot run: {exc}") from None
+            raise RunStopped(f"vvp cannot run: {exc}") from None
         output = proc.stdout + proc.stderr
         (folder / "output.txt").write_text(output)
         failures = [line for line in output.splitlines()
                     if line.startswith(("ERROR", "FATAL"))]
         if proc.returncode != 0 or "model_bench: done" not in output:
-            raise ModelError(f"{name}: the model run stopped:\n" + output[-2000:])
+            raise RunStopped(f"{name}: the model run stopped:\n" + output[-2000:])
         self.failures += [(name, line) for line in failures]
         records = [Record(line) for line in (folder / "record.txt").read_text().splitlines()
                    if line.strip()]
         if not records:
-            raise ModelError(f"{name}: empty record")
+            raise RunStopped(f"{name}: empty record")
         edges = [float(line) * FS for line in (folder / "edges.txt").read_text().split()]
         return records, np.array(edges)
 
@@ -271,10 +279,15 @@ def lock_after(records, start, name):
     try:
         index = start + 1 + figures.lock_index(errors)
     except (LockError, ValueError) as exc:
-        raise ModelError(f"{name}: no lock ({exc})") from None
+        raise NoLock(f"{name}: no lock ({exc})") from None
     if len(records) - index < CONFIRM:
-        raise ModelError(f"{name}: lock at the run's end, {len(records) - index} cycles kept")
+        raise NoLock(f"{name}: lock at the run's end, {len(records) - index} cycles kept")
     return index
+
+
+def unlocked(name, exc):
+    """Case name for a run that ended unlocked, whose figure is its length."""
+    return f"{name}, no lock by the run's end, so its figure is the run's length ({exc})"
 
 
 def preset_commands(divider, coarse, integral, phase_ps=0.0):
@@ -312,11 +325,11 @@ def cold_start(model, table, divider, placement):
     start = marked(records, "start")
     try:
         index = lock_after(records, start, name)
-    except ModelError as exc:
+    except NoLock as exc:
         if all(record.status >> 12 == 0 for record in records[start:]):
             raise ModelError(f"{exc}; the logic never left its idle state (STATUS bits 15:12 "
                              "stayed 0), so the RTL has no band search yet") from None
-        raise
+        return (records[-1].rise - records[start].fall) * 1e6, unlocked(name, exc)
     return (records[index].rise - records[start].fall) * 1e6, name
 
 
@@ -352,8 +365,12 @@ def relock(model, table, params, divider, position, drift):
     if not records[standby - 1].lock:
         raise ModelError(f"{name}: no lock flag before standby")
     wake = marked(records, "wake")
-    index = lock_after(records, wake, name)
     relock_gear = any(record.gear == GEARS["relock"] for record in records[wake:])
+    try:
+        index = lock_after(records, wake, name)
+    except NoLock as exc:
+        return ((records[-1].rise - records[wake].fall) / ref_period, unlocked(name, exc),
+                relock_gear)
     return (records[index].rise - records[wake].fall) / ref_period, name, relock_gear
 
 
@@ -407,7 +424,11 @@ def ref_spur(model, table, params):
     if len(window) < SPUR_CYCLES:
         raise ModelError("spur: the run ended early")
     errors = [record.error for record in window]
-    if not all(record.lock for record in window) or figures.lock_index(errors) != 3:
+    try:
+        locked = all(record.lock for record in window) and figures.lock_index(errors) == 3
+    except LockError:
+        locked = False
+    if not locked:
         raise ModelError("spur: the loop was not locked over the whole span")
     begin = window[0].rise
     inside = edges[(edges >= begin) & (edges < begin + SPUR_CYCLES * T_REF)]
@@ -494,32 +515,38 @@ def preset_step(model, coarse, integral, gear_writes, step_cycle, step_ps, cycle
 # Command
 # ----------------------------------------------------------------------------
 def run_cases(model, table, params, chosen):
-    """Print each figure; return the cases that failed or could not run.
+    """Print each figure; return the cases whose model run stopped.
 
-    A case's own line is printed whenever it was measured, and a row's figure
-    only when every case behind it ran, locked and met every assertion."""
-    failed = []
+    A case that ran to its end is measured, locked or not: one that never
+    locked gives the run's length, which no row allows. Assertion failures are
+    counted over every case and printed as a figure of their own. A row is
+    printed only when every case behind it was measured; a case that could
+    not be measured leaves its row unprinted, and a stopped run fails the
+    runner."""
+    stopped = []
 
     def attempt(label, work):
         known = len(model.failures)
         try:
             result = work()
+        except RunStopped as exc:
+            print(f"model: {label} stopped: {exc}")
+            stopped.append(label)
+            return None, False
         except ModelError as exc:
-            print(f"model: {label} failed: {exc}")
-            failed.append(label)
+            print(f"model: {label} could not be measured: {exc}")
             return None, False
         new = model.failures[known:]
         if new:
             print(f"model: {label}: {len(new)} assertion failures, the first: {new[0][1]}")
-            failed.append(label)
-        return result, not new
+        return result, True
 
     def row(name, results, count):
-        clean = [result for result, ok in results if ok]
-        if len(clean) < count:
-            print(f"model: {name} not printed, {count - len(clean)} of {count} cases failed")
+        if len(results) < count:
+            print(f"model: {name} not printed, {count - len(results)} of {count} cases "
+                  "not measured")
             return None
-        return figures.worst(clean, key=lambda result: result[0])
+        return figures.worst(results, key=lambda result: result[0])
 
     if "cold_start" in chosen:
         results = []
@@ -527,9 +554,9 @@ def run_cases(model, table, params, chosen):
             for placement in ("nominal", "between"):
                 result, ok = attempt(f"cold start N = {divider}, {placement} target",
                                      lambda: cold_start(model, table, divider, placement))
-                if result:
+                if ok:
                     print(f"model: cold start {result[1]}: {result[0]:.3f} us")
-                    results.append((result, ok))
+                    results.append(result)
         worst = row("cold_start_us", results, 2 * len(DIVIDERS))
         if worst:
             print(f"model: cold start to lock, worst of N = 16, 20, 24 at the nominal and "
@@ -544,10 +571,10 @@ def run_cases(model, table, params, chosen):
                     result, ok = attempt(
                         f"relock N = {divider}, {position} code, drift {drift:+.1f}",
                         lambda: relock(model, table, params, divider, position, drift))
-                    if result:
+                    if ok:
                         note = "" if result[2] else ", the logic never entered a relock gear"
                         print(f"model: relock {result[1]}: {result[0]:.2f} cycles{note}")
-                        results.append((result, ok))
+                        results.append(result)
         worst = row("relock_cycles", results, len(DIVIDERS) * len(POSITIONS) * len(DRIFTS))
         if worst:
             print(f"model: relock counted from the wake request, worst case {worst[1]}")
@@ -555,23 +582,25 @@ def run_cases(model, table, params, chosen):
 
     if "bandwidth" in chosen:
         result, ok = attempt("bandwidth", lambda: bandwidth(model, table, params))
-        if result:
+        if ok:
             for frequency, gain in result[1]:
                 print(f"model: jitter transfer at {frequency / 1e6:.3f} MHz: "
                       f"{20 * math.log10(gain):+.2f} dB")
             print(f"model: largest 4-cycle mean under the tones {result[2]:.1f} ps")
-        if result and ok:
             print(f"model: -3 dB of the jitter transfer, narrow gear, N = {NOMINAL_N}, "
                   f"{TONE_PS:g} ps tones")
             print(f"bandwidth_mhz = {result[0]:.3f}")
 
     if "spur" in chosen:
         value, ok = attempt("reference spur", lambda: ref_spur(model, table, params))
-        if value is not None and ok:
+        if ok:
             print(f"model: reference spur over {SPUR_CYCLES} locked cycles, narrow gear, "
                   f"N = {NOMINAL_N}")
             print(f"ref_spur_dbc = {value:.2f}")
-    return failed
+
+    print(f"model: assertion failures over every case run, {len(model.failures)}")
+    print(f"model_assertion_failures = {len(model.failures)}")
+    return stopped
 
 
 def main(argv=None):
@@ -609,9 +638,9 @@ def main(argv=None):
             print(f"model: step {cycle} {mean:.2f}")
         return 0
 
-    failed = run_cases(model, table, params, chosen)
-    if failed:
-        print(f"model: {len(failed)} cases failed or could not run: {'; '.join(failed)}")
+    stopped = run_cases(model, table, params, chosen)
+    if stopped:
+        print(f"model: {len(stopped)} model runs stopped: {'; '.join(stopped)}")
         return 1
     return 0
 

@@ -182,7 +182,7 @@ def test_read_run_short_slot_fails(tmp_path):
 # ----------------------------------------------------------------------------
 STUB = pathlib.Path(__file__).parent / "cases" / "bench_model_runner_stub.py"
 FIGURES = ("model: real-number model\ncold_start_us = 12.5\nrelock_cycles = 6.5\n"
-           "bandwidth_mhz = 3.22\nref_spur_dbc = -41.0\n")
+           "bandwidth_mhz = 3.22\nref_spur_dbc = -41.0\nmodel_assertion_failures = 3\n")
 
 
 def stub_runner(monkeypatch, tmp_path, text, code=0):
@@ -196,14 +196,28 @@ def test_model_figures_passed_on(monkeypatch, tmp_path):
     stub_runner(monkeypatch, tmp_path, FIGURES)
     figures = model.run_model(tmp_path / "t.csv", tmp_path / "p.txt", tmp_path)
     assert figures == {"cold_start_us": 12.5, "relock_cycles": 6.5, "bandwidth_mhz": 3.22,
-                       "ref_spur_dbc": -41.0}
+                       "ref_spur_dbc": -41.0, "model_assertion_failures": 3}
 
 
-def test_model_failure_or_missing_figure_fails(monkeypatch, tmp_path):
+def test_model_row_not_measured_is_left_out_and_named(monkeypatch, tmp_path, capsys):
+    # the relock row's cases could not all be measured: its figure is absent,
+    # so its row in sign-off has no value, and the bench says so
+    stub_runner(monkeypatch, tmp_path, FIGURES.replace("relock_cycles = 6.5\n", ""))
+    figures = model.run_model(tmp_path / "t.csv", tmp_path / "p.txt", tmp_path)
+    assert "relock_cycles" not in figures
+    assert figures["cold_start_us"] == 12.5
+    assert "relock_cycles not printed" in capsys.readouterr().out
+
+
+def test_model_failure_or_missing_assertion_count_fails(monkeypatch, tmp_path):
     stub_runner(monkeypatch, tmp_path, FIGURES, code=1)
     with pytest.raises(spice.SpiceError):
         model.run_model(tmp_path / "t.csv", tmp_path / "p.txt", tmp_path)
-    stub_runner(monkeypatch, tmp_path, FIGURES.replace("relock_cycles = 6.5\n", ""))
+    stub_runner(monkeypatch, tmp_path, FIGURES.replace("model_assertion_failures = 3\n", ""))
+    with pytest.raises(spice.SpiceError):
+        model.run_model(tmp_path / "t.csv", tmp_path / "p.txt", tmp_path)
+    stub_runner(monkeypatch, tmp_path, FIGURES.replace("model_assertion_failures = 3",
+                                                       "model_assertion_failures = three"))
     with pytest.raises(spice.SpiceError):
         model.run_model(tmp_path / "t.csv", tmp_path / "p.txt", tmp_path)
     monkeypatch.setattr(model, "MODEL_RUNNER", tmp_path / "absent.py")
@@ -286,4 +300,17 @@ def test_wake_deck_steps_pd_down_with_run_up(monkeypatch, tmp_path):
     assert lines["Vpd"].split("PWL(")[1].split()[:2] == ["0", "1.2"]
     assert lines["Vrun"].split("PWL(")[1].split()[:2] == ["0", "0"]
     assert lines["XPn"].split()[2] == "xdco.vbn" and lines["XPp"].split()[2] == "xdco.vbp"
-    assert "i(vprobe_n) i(vprobe_p)" in deck
+    # coarse 4 sets bit 2 alone: its enable lines are probed too, as in the
+    # standby bench, and no line of a bit that is off
+    assert lines["XPn2"].split()[2] == "xdco.enable_n2"
+    assert lines["XPp2"].split()[2] == "xdco.enable_p2"
+    assert lines["Vprobe_n2"].split()[1:3] == ["mid_probe", "probe_n2"]
+    assert lines["Vprobe_p2"].split()[1:3] == ["probe_p2", "mid_probe"]
+    assert "XPn0" not in lines and "XPn3" not in lines
+    assert "i(vprobe_n) i(vprobe_p) i(vprobe_n2) i(vprobe_p2)" in deck
+
+
+def test_wake_probes_follow_the_coarse_bits_set():
+    assert list(model.wake_probes(0)) == [""]
+    assert list(model.wake_probes(9)) == ["", "0", "3"]
+    assert model.wake_probes(9)["3"] == ("xdco.enable_n3", "xdco.enable_p3")

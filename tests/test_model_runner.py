@@ -196,3 +196,32 @@ def test_cold_start_and_relock_units(tmp_path):
     cycles, _, relock_gear = run_model.relock(model, table, params, 20, "search", 0.5)
     assert 4.4 < cycles < 12.0
     assert relock_gear
+
+
+@needs_icarus
+def test_cold_start_without_lock_gives_the_run_length(tmp_path):
+    # a detector offset of 40 ps puts every locked 4-cycle mean beyond the
+    # 25 ps window, so the case ends unlocked and its figure is the run's
+    # length, 1200 reference cycles, beyond the row's 20 us
+    files = synthetic_files.write(tmp_path, replica_delay_ps=1021.0, detector_offset_ps=40.0)
+    table = run_model.read_table(files[0])
+    model = run_model.Model(*files, tmp_path)
+    microseconds, name = run_model.cold_start(model, table, 20, "nominal")
+    assert 29.0 < microseconds < 30.5
+    assert "no lock" in name
+
+
+@needs_icarus
+def test_runner_prints_failing_figures_when_no_case_locks(tmp_path):
+    files = synthetic_files.write(tmp_path, replica_delay_ps=1021.0, detector_offset_ps=40.0)
+    command = [sys.executable, str(ROOT / "model/run_model.py"), "--table", str(files[0]),
+               "--params", str(files[1]), "--out", str(tmp_path), "--cases", "cold_start,spur"]
+    proc = subprocess.run(command, capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    found = {line.split(" = ")[0]: float(line.split(" = ")[1])
+             for line in proc.stdout.splitlines() if " = " in line and not line.startswith("model:")}
+    assert found["cold_start_us"] > 20.0
+    assert found["model_assertion_failures"] >= 0
+    # the spur needs a locked span, so its row is left unprinted and named
+    assert "ref_spur_dbc" not in found
+    assert "reference spur could not be measured" in proc.stdout
