@@ -80,7 +80,7 @@ module fretick_behav_cosim #(
         .osc     (osc)
     );
 
-    behavioural_divider #(
+    model_divider #(
         .DELAY_PS (DIVIDER_DELAY_PS)
     ) divider (
         .osc      (osc),

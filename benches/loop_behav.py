@@ -45,7 +45,7 @@ COSIM_TOP = "fretick_behav_cosim"
 SOURCES = ["rtl/fretick_loop_filter.sv", "rtl/fretick_gears.sv", "rtl/fretick_regs.sv",
            "rtl/fretick_sequencer.sv", "rtl/fretick_lock_detect.sv", "rtl/fretick_div_counter.sv",
            "rtl/fretick_logic.sv", "benches/loop_cosim.sv", "behavioural/dco.sv",
-           "behavioural/dither_gate.sv", "behavioural/divider.sv",
+           "behavioural/dither_gate.sv", "model/model_files.sv", "model/model_divider.sv",
            "behavioural/loop_behav_cosim.sv"]
 
 # ---- corners by hand, when signoff sets none --------------------------------

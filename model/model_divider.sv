@@ -6,7 +6,8 @@
 module model_divider
     import model_files::*;
 #(
-    parameter PARAMS = ""
+    parameter      PARAMS   = "",      // model_params.txt, or
+    parameter real DELAY_PS = -1.0     // the delay itself, for the settling run
 ) (
     input  logic       osc,
     input  logic [3:0] p,
@@ -20,10 +21,16 @@ module model_divider
 
     real delay;
 
+    // One of the two sources, never a default
     initial begin
-        delay = parameter_value(PARAMS, "divider_delay_ps") * FS_PER_PS;
+        if (PARAMS != "" && DELAY_PS >= 0.0)
+            $fatal(1, "model_divider: both PARAMS and DELAY_PS given");
+        if (PARAMS != "")
+            delay = parameter_value(PARAMS, "divider_delay_ps") * FS_PER_PS;
+        else
+            delay = DELAY_PS * FS_PER_PS;
         if (delay < 0.0)
-            $fatal(1, "model_divider: divider_delay_ps below zero in %s", PARAMS);
+            $fatal(1, "model_divider: divider delay below zero or not given (%s)", PARAMS);
     end
 
     // ------------------------------------------------------------------------

@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 ROOT    = pathlib.Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "behavioural" / name for name in ("dco.sv", "dither_gate.sv", "divider.sv")]
+SOURCES = ([ROOT / "behavioural" / name for name in ("dco.sv", "dither_gate.sv")]
+           + [ROOT / "model" / name for name in ("model_files.sv", "model_divider.sv")])
 
 FS         = 1e-15
 T_REF      = 25e-9
@@ -53,8 +54,9 @@ module bench;
                                   .run(run), .f(), .dith(gated));
     behavioural_dco #(.TABLE(TABLE)) dco (.coarse(coarse), .fine(fine), .dith(dith),
                                           .run(run), .ref_clk(ref_clk), .osc(osc));
-    behavioural_divider divider (.osc(osc), .p(p), .run(run), .realign(realign),
-                                 .ref_late(ref_clk), .div_clk(div_clk));
+    model_divider #(.DELAY_PS(150.0)) divider (.osc(osc), .p(p), .run(run),
+                                              .realign(realign), .ref_late(ref_clk),
+                                              .div_clk(div_clk));
 
     always #12500000 ref_clk = !ref_clk;
 
@@ -204,6 +206,35 @@ def test_dither_gate_carries_frac_of_16_cycles(tmp_path, frac):
 # ----------------------------------------------------------------------------
 # Divider
 # ----------------------------------------------------------------------------
+DELAY_BENCH = """\
+`timescale 1fs/1fs
+module only;
+    logic osc = 1'b0;
+    wire  div_clk;
+    model_divider #(DIVIDER_OVERRIDES) divider (.osc(osc), .p(4'd4), .run(1'b1),
+                                               .realign(1'b0), .ref_late(1'b0),
+                                               .div_clk(div_clk));
+    initial #1000 $finish;
+endmodule
+"""
+
+
+@pytest.mark.parametrize("overrides", ["", '.PARAMS("p.txt"), .DELAY_PS(150.0)', ".DELAY_PS(-5.0)"])
+def test_divider_delay_from_exactly_one_source(tmp_path, overrides):
+    # the model reads its delay from the parameter file and the settling run
+    # gives it directly; neither, both or a negative one stop the run
+    (tmp_path / "p.txt").write_text("divider_delay_ps = 150\n")
+    bench = tmp_path / "only.sv"
+    text = DELAY_BENCH.replace("#(DIVIDER_OVERRIDES) ", f"#({overrides}) " if overrides else "")
+    bench.write_text(text)
+    vvp = tmp_path / "only.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "only", str(bench),
+                    *map(str, SOURCES)], check=True, capture_output=True, text=True)
+    proc = subprocess.run(["vvp", "-n", str(vvp)], cwd=tmp_path, capture_output=True, text=True)
+    assert proc.returncode != 0 or "FATAL" in proc.stdout + proc.stderr
+    assert "model_divider" in proc.stdout + proc.stderr
+
+
 @pytest.mark.parametrize("p", [0, 1, 4, 8])
 def test_divider_counts_n(tmp_path, p):
     n = 16 + p
