@@ -39,7 +39,9 @@ module model_dither_gate
     // A load toggle arms the capture, which takes fine_in and frac at the
     // latency-th osc rise after it. While run = 0, f follows fine_in, and the
     // first rise after a restart takes the codes once more, because run and
-    // the codes can change at the same fall.
+    // the codes can change at the same fall. It does so even when the load
+    // toggle of that fall has armed the count, as the gate's latches stay
+    // open until that rise.
     logic [3:0] fraction;
     logic [3:0] accumulator;
     int         pending;
@@ -83,7 +85,7 @@ module model_dither_gate
             restarted = 1'b0;
             if (pending > 0) begin
                 pending = pending - 1;
-                capture = (pending == 0);
+                capture = capture || (pending == 0);
             end
             if (capture) begin
                 f        <= fine_in;

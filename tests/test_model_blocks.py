@@ -112,6 +112,15 @@ def test_code_captured_at_latency_rise(synthetic):
 
 
 @needs_icarus
+@pytest.mark.parametrize("order", [[], ["+run_first"]])
+def test_restart_takes_the_code_of_its_fall(synthetic, order):
+    # run, the code and a load toggle at one fall: the first osc rise after
+    # the restart already runs at fine 40, whichever moves first
+    values = results(synthetic, "+test=restart_code", *order)
+    assert (values["first_code"], values["later_code"]) == (40, 40)
+
+
+@needs_icarus
 def test_divider_count_and_delay(synthetic):
     values = results(synthetic, "+test=divider")
     assert values["divided_ps"] == pytest.approx(20 * period(7, 32), abs=1e-2)

@@ -13,6 +13,7 @@ Fretick detector bench on the loop's own edges
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../../blocks/ref_rx.sp
 .include ../../blocks/divider.sp
+.include ../../blocks/restart_replica.sp
 .include ../../blocks/bbpd.sp
 
 * ----------------------------------------------------------------------------
@@ -21,7 +22,8 @@ Fretick detector bench on the loop's own edges
 * Each pin is driven as in the loop deck. The divider counts N = 20 from a
 * ring-like osc at 800 MHz and launches its first div_clk rise at osc rise
 * 20, about 25.4 ns. ref_at moves the reference source, whose 200 ps edge
-* is the loop deck's.
+* is the loop deck's. The detector compares ref_late, the reference through
+* the restart replica, with div_clk.
 .param period     = 1.25n
 .param tstart     = 2n
 .param trun       = 0.5n
@@ -34,17 +36,26 @@ vref_gen  ref_gen   0  pwl(0 0 {ref_at-ref_edge/2} 0 {ref_at+ref_edge/2} {vdd})
 vrun_gen  run_gen   0  pwl(0 0 {trun} 0 {trun+50p} {vdd})
 
 * ----------------------------------------------------------------------------
-* Reference path as in the loop deck: 50 ohm, pad, receiver
+* Reference path as in the loop deck: 50 ohm, pad, receiver, replica
 * ----------------------------------------------------------------------------
+* ref_clk's loads are the DCO's restart gate, the divider's reference inputs
+* and the replica. The replica stands at coarse 8 and its own bias. Its code
+* moves its delay, which the calibration takes, and not its output stage.
 Xsource   ref_gen  ref_in   0        rsil      w=2u     l=13.15u   $ 50 ohm
 Xpad      ref_in   0                 cap_cmim  w=25.8u  l=25.8u    $ 1 pF
 Xrx       ref_in   ref_clk  vdd      0         ref_rx
-* the DCO's restart gate, the only other load of ref_clk in the loop
 XMrestart hold     ref_clk  0        0   sg13_lv_nmos  w=0.15u  l=0.5u   $ copy of the DCO's XMr2
+vc0       c0       0        0        $ coarse 8
+vc1       c1       0        0
+vc2       c2       0        0
+vc3       c3       0        {vdd}
+vpd       pd       0        0        $ bias on
+Xrep      ref_clk  c0 c1 c2 c3 pd ref_late vdd 0 restart_replica
 
 * ----------------------------------------------------------------------------
 * Divided path: ring output stage, divider at N = 20
 * ----------------------------------------------------------------------------
+* realign is held low, as in the loop deck.
 Xosc_r    osc_gen  osc_drv  0        rppd      w=0.5u   l=1.3u     $ 1 kohm, ring-like edge
 XMoscp    osc      osc_drv  vdd  vdd sg13_lv_pmos  w=6u    l=0.13u   $ copy of the DCO's output stage
 XMoscn    osc      osc_drv  0    0   sg13_lv_nmos  w=3u    l=0.13u   $ copy of the DCO's output stage
@@ -54,17 +65,22 @@ vp0       p0       0        0        $ N = 16 + 4
 vp1       p1       0        0
 vp2       p2       0        {vdd}
 vp3       p3       0        0
-Xdiv      osc p0 p1 p2 p3 run div_clk vdd 0 divider
+vrealign  realign  0        0
+Xdiv      osc p0 p1 p2 p3 run realign ref_clk ref_late div_clk vdd 0 divider
 
 * ----------------------------------------------------------------------------
 * Detector
 * ----------------------------------------------------------------------------
 * In the loop late feeds the co-simulation bridge, which loads nothing.
 vdd       vdd      0        {vdd}
-vpd       vdd_pd   0        {vdd}
-Xdut      ref_clk  div_clk  late     vdd_pd    0        bbpd
+vdd_pd    vdd_pd   0        {vdd}
+Xdut      ref_late div_clk  late     vdd_pd    0        bbpd
 
 .ic v(xdut.raw_late)={prev_late*vdd} v(xdut.raw_early)={vdd-prev_late*vdd}
+* The replica's restart latch has no single operating point. Its armed
+* state is set, else it fires once from the operating point and the
+* detector takes a decision before the one timed.
+.ic v(xrep.hold)={vdd} v(xrep.go)=0 v(xrep.retime)={vdd} v(ref_late)=0
 
 * ----------------------------------------------------------------------------
 * Levels and calibration
@@ -88,9 +104,9 @@ let level = 0.8 * v(vdd)
 set high80 = "$&level"
 destroy all
 
-* the divided rise and the receiver's delay, for the bisection's goals
+* the divided rise and the reference's delay to ref_late, for the goals
 let t_div0   = -1
-let rx_delay = -1
+let ref_delay = -1
 let low_goal = 0
 let high_goal = 0
 let goal = 0
@@ -102,14 +118,14 @@ tran 5p 30n 0 5p
 meas tran t_div_cal when v(div_clk)=$mid rise=1
 let t_div0 = t_div_cal
 destroy all
-alterparam ref_at = 5n
+alterparam ref_at = 8n
 reset
-tran 5p 6n 0 5p
-meas tran t_ref_cal when v(ref_clk)=$mid rise=1
-let rx_delay = t_ref_cal - 5e-9
+tran 5p 12n 0 5p
+meas tran t_ref_cal when v(ref_late)=$mid td=5n rise=1
+let ref_delay = t_ref_cal - 8e-9
 destroy all
-echo "calibration: t_div $&t_div0 rx_delay $&rx_delay"
-if t_div0 < 0 or rx_delay < 0
+echo "calibration: t_div $&t_div0 ref_delay $&ref_delay"
+if t_div0 < 0 or ref_delay < 0
   echo "error: calibrating run found no edge"
 end
 
@@ -136,7 +152,7 @@ while prior < 2
     if n = 1
       let goal = high_goal
     end
-    let at = t_div0 - goal - rx_delay
+    let at = t_div0 - goal - ref_delay
     alterparam ref_at = $&at
     reset
     let t_ref = -1
@@ -148,13 +164,13 @@ while prior < 2
     let r80 = -1
     let d20 = -1
     let d80 = -1
-    tran 1p 29n 0 1p
-    meas tran t_ref when v(ref_clk)=$mid rise=1
+    tran 1p 31n 0 1p
+    meas tran t_ref when v(ref_late)=$mid td=5n rise=1
     meas tran t_div when v(div_clk)=$mid rise=1
-    meas tran t_rc when v(xdut.ref_cmp)=$mid fall=1
-    meas tran t_dc when v(xdut.div_cmp)=$mid fall=1
-    meas tran r20 when v(ref_clk)=$low20 rise=1
-    meas tran r80 when v(ref_clk)=$high80 rise=1
+    meas tran t_rc when v(xdut.ref_cmp)=$mid td=5n fall=1
+    meas tran t_dc when v(xdut.div_cmp)=$mid td=5n fall=1
+    meas tran r20 when v(ref_late)=$low20 td=5n rise=1
+    meas tran r80 when v(ref_late)=$high80 td=5n rise=1
     meas tran d20 when v(div_clk)=$low20 rise=1
     meas tran d80 when v(div_clk)=$high80 rise=1
     let t_read = t_ref + 3e-9
@@ -166,7 +182,7 @@ while prior < 2
     if late_v < $low10
       let decision = 0
     end
-    let ok = (t_ref gt 0) and (t_div gt 0) and (t_rc gt 0) and (t_dc gt 0) and (r20 gt 0) and (r80 gt 0) and (d20 gt 0) and (d80 gt 0)
+    let ok = (late_v gt -0.5) and (t_ref gt 0) and (t_div gt 0) and (t_rc gt 0) and (t_dc gt 0) and (r20 gt 0) and (r80 gt 0) and (d20 gt 0) and (d80 gt 0)
     let seen = t_div - t_ref
     let ref_chain = t_rc - t_ref
     let div_chain = t_dc - t_div

@@ -122,6 +122,22 @@ module model_blocks_tb;
             count   = osc_count;
             wait (f == 6'd40);
             $display("result capture_rise %0d", osc_count - count);
+        end else if (test == "restart_code") begin
+            // fine_in, load and run move at one fall, as the logic moves
+            // them at a wake; +run_first raises run ahead of the load toggle
+            if ($test$plusargs("run_first"))
+                run = 1'b1;
+            fine_in = 6'd40;
+            load    = ~load;
+            run     = 1'b1;
+            #(5 * NS);
+            ref_clk_drive = 1'b1;
+            wait (osc_count == 1);
+            #(2 * PS);
+            $display("result first_code %0d", f);
+            wait (osc_count == 6);
+            #(2 * PS);
+            $display("result later_code %0d", f);
         end else if (test == "divider") begin
             start_ring(100 * NS);
             wait (div_count == 3);

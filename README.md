@@ -52,7 +52,7 @@ CI run's own saved ngspice logs read again through the repaired bench, with the 
 | power, analog at 800 MHz | ≤ 14 mW | 5.785 | (5.591) | (6.194) | loop bench, transistor run, CI run; the row holds at typ only |
 | model_agreement | ≤ 20 % | 8.80 | 2.64 | 4.87 | loop bench step run and model, CI run's logs read again |
 | cold_start | ≤ 20 µs | 10.441 | 11.213 | 10.413 | model bench, CI run, model |
-| relock (pending) | ≤ 8 cycles | 10.5 | 4.5 | 5.5 | model bench, CI run, model |
+| relock (pending) | ≤ 8 cycles | 5.5 | 4.5 | 9.5 | model bench, `signoff sim`, typ 21:28, slow 21:44, fast 21:35 UTC, after the model's dither gate mend, model |
 | bandwidth | ≤ 4 MHz | 3.235 | 3.032 | 3.401 | model bench, CI run, model |
 | ref_spur (stretch) | ≤ −35 dBc | −82.62 | −92.62 | −67.2 | model bench, CI run, model |
 | duty_corners | 46 to 54 % | 49.10 | 48.79 | 50.44 | duty bench, CI run, schematic |
