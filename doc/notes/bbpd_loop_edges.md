@@ -99,7 +99,7 @@ offset is within the plan's 3 ps with the circuit unchanged. The table gives the
 | plan | within ± 3 | | | |
 | typ (tt, 1.2 V, 27 C, typ) | +0.28, hysteresis 0 | 54.1 | 52.7 | `tt 1.2 27 typ typ`, 20:35 to 21:24 UTC |
 | slow (ss, 1.14 V, 105 C, wcs) | flip after an early decision between +0.38 and +0.99 | 71.8 | 70.4 | `ss 1.14 105 wcs slow`, 20:35 UTC, stopped after that history |
-| fast (ff, 1.26 V, -40 C, bcs) | flip after an early decision between -0.10 and +0.20, run not yet ended | 39.6 | 39.1 | `ff 1.26 -40 bcs fast`, 21:28 UTC |
+| fast (ff, 1.26 V, -40 C, bcs) | 0.00, hysteresis 0 | 39.6 | 39.1 | `ff 1.26 -40 bcs fast`, 21:28 to 22:17 UTC |
 
 The slow run was stopped after its first latch history to free an ngspice slot, so its figure is
 one flip, not the mean of two. The chains' delays from pin to compared ramp differed by less than
