@@ -20,8 +20,8 @@ Fretick detector bench on the loop's own edges
 * Stimuli
 * ----------------------------------------------------------------------------
 * Each pin is driven as in the loop deck. The divider counts N = 20 from a
-* ring-like osc at 800 MHz and launches its first div_clk rise at osc rise
-* 20, about 25.4 ns. ref_at moves the reference source, whose 200 ps edge
+* ring-like osc at 800 MHz and launches its first div_clk rise N + 1 osc
+* rises after run rises, at about 26.7 ns. ref_at moves the reference source, whose 200 ps edge
 * is the loop deck's. The detector compares ref_late, the reference through
 * the restart replica, with div_clk.
 .param period     = 1.25n

@@ -86,7 +86,7 @@ reference and realign ports. It now drives the detector as the present loop deck
 from the receiver feeds the DCO's restart gate, the divider's reference inputs and the replica at
 coarse 8 on its own bias, and the replica's ref_late reaches the detector's reference pin. The
 replica's restart latch has no single operating point, so its armed state is set by an initial
-condition; without it the replica fired once from the operating point and the detector took a
+condition. Without it the replica fired once from the operating point and the detector took a
 decision before the timed one. Its edges and delays are read after 5 ns, and a run whose late
 level was not read is rejected.
 
@@ -98,12 +98,10 @@ offset is within the plan's 3 ps with the circuit unchanged. The table gives the
 |---|---|---|---|---|
 | plan | within ± 3 | | | |
 | typ (tt, 1.2 V, 27 C, typ) | +0.28, hysteresis 0 | 54.1 | 52.7 | `tt 1.2 27 typ typ`, 20:35 to 21:24 UTC |
-| slow (ss, 1.14 V, 105 C, wcs) | flip after an early decision between +0.38 and +0.99 | 71.8 | 70.4 | `ss 1.14 105 wcs slow`, 20:35 UTC, stopped after that history |
+| slow (ss, 1.14 V, 105 C, wcs) | +0.51, hysteresis 0.15 | 71.8 | 70.4 | `ss 1.14 105 wcs slow`, 21:51 to 22:40 UTC |
 | fast (ff, 1.26 V, -40 C, bcs) | 0.00, hysteresis 0 | 39.6 | 39.1 | `ff 1.26 -40 bcs fast`, 21:28 to 22:17 UTC |
 
-The slow run was stopped after its first latch history to free an ngspice slot, so its figure is
-one flip, not the mean of two. The chains' delays from pin to compared ramp differed by less than
-0.7 ps at both corners.
+The chains' delays from pin to compared ramp differed by less than 0.7 ps at every corner.
 
 ## 6. Open
 

@@ -6,7 +6,7 @@ model_restart_capture.md    restart code lost in the model's dither gate
 ## 1. Failure
 
 The model bench gave a relock of 10.5 reference cycles at typ against the specification's 8, in
-the case N = 16, fine 2, drift −0.5 fine step; the other 17 cases took 4.5 to 5.5 cycles
+the case N = 16, fine 2, drift −0.5 fine step. The other 17 cases took 4.5 to 5.5 cycles
 (`signoff sim signoff/fretick.toml model --corner typ`, started 2026-12-22 20:27 UTC, model on
 parameters measured on the schematic). The same bench gave 4.5 cycles at slow (started 20:58 UTC) and
 5.5 at fast (started 21:06 UTC). It read a restart residual of 53.6 ps at typ, 45.6 ps at slow and −4.9 ps at
