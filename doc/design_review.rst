@@ -180,10 +180,12 @@ each finding, its fix and what covers it.
      - breaks range and overlap
      - Leg reference current flat in temperature within 10 %, mirror diodes at the legs'
        length, fine band sized for 20 % overlap at the crossings.
-     - Not fixed. DCO bench rows at ss, 1.14 V, -40 C and ff, 1.14 V, 105 C (CI run of 2026-12-22
-       07:35, schematic) give 713 MHz at most, 13.3 % overlap and 663 MHz at least, and stand
-       in the pending list. A flat leg current widened the corner spread (design note on the
-       flat leg current).
+     - Fixed on the schematic by a leg bias that tracks the ring's speed, not by a flat
+       current, which widened the corner spread (design notes on the flat leg current and on
+       the leg bias that lost the range at the crossings). DCO bench rows at ss, 1.14 V, -40 C
+       and ff, 1.14 V, 105 C (`signoff sim`, 2026-12-22 22:13 and 22:27 UTC, schematic) give
+       1135.3 MHz at most with 25.76 % overlap, and 612.60 MHz at least. The plan's flat
+       current is not built.
    * - L2
      - Unretimed fine bits. At typ, coarse 4, fine 31 to 32 with bit 5 100 ps late gives one
        period 27.7 ps short.

@@ -43,9 +43,9 @@ CI run's own saved ngspice logs read again through the repaired bench, with the 
 
 | Row (specification) | Limit | typ | slow | fast | Run, source |
 |---|---|---|---|---|---|
-| range_low, lowest frequency | ≤ 640 MHz | 594.63 | 487.61 | 621.61 | DCO bench, CI run, schematic |
-| range_high, highest frequency | ≥ 960 MHz | 1226.12 | 1000.44 | 1321.30 | DCO bench, CI run, schematic |
-| band_overlap, least overlap | ≥ 20 % | 32.63 | 27.84 | 29.93 | DCO bench, CI run, schematic |
+| range_low, lowest frequency | ≤ 640 MHz | 605.94 | 488.26 | 570.38 | DCO bench, `signoff sim`, typ and fast 21:58, slow 22:13 UTC, schematic |
+| range_high, highest frequency | ≥ 960 MHz | 1247.5 | 1001.7 | 1219.8 | DCO bench, `signoff sim`, typ and fast 21:58, slow 22:13 UTC, schematic |
+| band_overlap, least overlap | ≥ 20 % | 32.72 | 27.72 | 27.88 | DCO bench, `signoff sim`, typ and fast 21:58, slow 22:13 UTC, schematic |
 | lock_typical and lock | ≤ 40 cycles | 20 | 20 | 19 | loop bench, settling run, CI run |
 | lock_fast_late (project row, case C1) | ≤ 40 cycles | 28 | 28 | 29 | loop bench, second settling run, CI run |
 | cc_jitter, peak to peak (pending) | ≤ 8 ps | 8.119 | 5.813 | 5.559 | loop bench, transistor run, last 16 cycles, CI run |
@@ -58,8 +58,8 @@ CI run's own saved ngspice logs read again through the repaired bench, with the 
 | duty_corners | 46 to 54 % | 49.10 | 48.79 | 50.44 | duty bench, CI run, schematic |
 | duty_mismatch, 20 fixed-seed samples | 46 to 54 % | 48.05 to 49.99 | | | duty bench, CI run, at typ |
 | logic_bench, logic_reset | 0 | 0 and 0 | | | logic bench, CI run |
-| standby_current (project row, L8) | ≤ 20 µA | 2.69 | 3.32 | 5.66 | standby bench, `signoff sim`, typ and slow 17:57, fast 17:14 UTC |
-| bias_wake (project row, V3) | ≤ 12.5 ns | 7.58 | 9.83 | 5.79 | standby bench, `signoff sim`, typ and slow 17:57, fast 17:14 UTC |
+| standby_current (project row, L8) | ≤ 20 µA | 2.62 | 2.82 | 5.66 | standby bench, `signoff sim`, typ 22:27, slow 22:29, fast 22:30 UTC |
+| bias_wake (project row, V3) | ≤ 12.5 ns | 4.99 | 8.66 | 12.18 | standby bench, `signoff sim`, typ 22:27, slow 22:29, fast 22:30 UTC |
 | step_halving (project row, L3) | ≤ 0.2 ps | 0.084 | 0.071 | 0.085 | loop bench, CI run |
 | locked_divided_count (L4) | 0 windows | 0 | 0 | 0 | loop bench, transistor run, CI run |
 | locked_correction_sign (L4) | 0 | 0 | 0 | 0 | loop bench, transistor run, CI run |
@@ -68,11 +68,12 @@ CI run's own saved ngspice logs read again through the repaired bench, with the 
 | dither gate rows (settle, skew, count, power, glitch) | | met | met | met | dither gate and fine retime benches, CI run |
 | replay_dither, replay_period (pending) | ≤ 0.9375, ≤ 0.5 LSB | 0.9375, 0.509 | 1, 1.190 | 0.9375, 0.212 | code replay bench, CI run |
 
-The crossings of the specification's ranges are project rows of the DCO bench. At ff, 1.14 V,
-105 °C the range reaches 1354.74 MHz with 33.16 % of overlap but starts at 651.11 MHz (CI run). At
-ss, 1.14 V, −40 °C it spans 373.43 to 778.96 MHz with 16.86 % of overlap (`signoff sim
-signoff/fretick.toml dco --corner slow --at temp=-40`, 17:16 UTC). Both misses stand in the
-pending list with the flat leg current that they need.
+The crossings of the specification's ranges are project rows of the DCO bench. With the leg bias
+that tracks the ring's speed (design note on the leg bias that lost the range at the crossings),
+the range spans 553.01 to 1135.3 MHz with 25.76 % of overlap at ss, 1.14 V, −40 °C and 612.60 to
+1277.4 MHz with 32.73 % at ff, 1.14 V, 105 °C (`signoff sim`, started 22:13 and 22:27 UTC). The
+DCO and standby rows above come from runs with that bias. Every other figure in the table
+predates it, and the benches that use the DCO are to be run again.
 
 Random jitter, the flow's rows and the layout are not built. The rows that fail stand in
 `signoff/pending` with their figures and causes. The README's table will take every figure from a

@@ -99,3 +99,6 @@ Two ways remain. The ring can be starved harder at a higher current density, sin
 fixed-current spread was 1.18, which needs wider inputs and a new fine bank. Or the reference can
 fall with the supply by about 1.6 times from 1.14 to 1.26 V, which also cancels most of the ring's
 supply pushing.
+
+The note "Leg bias that lost the range at the crossings" closes the crossings a third way, with a
+current that rises with heat, falls with the supply and is larger where the devices are slow.

@@ -30,4 +30,5 @@ band 0 at f = 63 comes down to 663 MHz at fast and hot.
 
 Both crossings still miss the specification's range (at least 960 MHz and at most 640 MHz). At
 slow and cold the legs run near threshold, with vbn at 0.50 V and vbp 0.67 V below vdd, so a
-constant-gm bias alone cannot hold the ring's speed there.
+constant-gm bias alone cannot hold the ring's speed there. The note "Leg bias that lost the
+range at the crossings" closes both.
