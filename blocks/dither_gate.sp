@@ -7,15 +7,15 @@
 
 * The logic toggles load at every fall of ref_clk, at the fall at which the
 * fine code and the fraction may change. Two flops on the osc rise take load
-* into the osc domain, and a third delays it by one more cycle. In the osc
-* low phase after the first two differ, the latches of frac bits 0 and 1
-* take the new code. One cycle later, after the second and third differ,
-* the latches of the fine bits and frac bits 2 and 3 take it, and at the
-* next osc rise clocked output stages pass the fine bits to the bank, on the
-* edge that also moves dith. The code bus has then been settled for at
-* least one and a half osc cycles. While run is low, and until the first
-* osc rise after it rises, the latches and output stages stay open, so f
-* follows fine_in and a restart uses the present code.
+* into the osc domain, and a third delays it by one more cycle. While the
+* first two differ, the fraction's latches take the new code. One cycle
+* later, in the osc low phase while the second and third differ, the fine
+* bits' latches take it, and at the next osc rise clocked output stages
+* pass the fine bits to the bank, on the edge that also moves dith. The
+* code bus has then been settled for at least one and a half osc cycles.
+* While run is low, and until the first osc rise after it rises, the
+* latches and output stages stay open, so f follows fine_in and a restart
+* uses the present code.
 *
 * The accumulator is a ripple adder of mirror carry gates whose polarity
 * alternates from bit to bit. Each sum is computed in the first stage of its
@@ -24,13 +24,12 @@
 * bit 3 is the first stage of the dith flop.
 *
 * The carry from bit 1 to bit 2 is registered, because the full ripple does
-* not settle in one cycle at 1.2 GHz and the slow corner. Bits 2 and 3 then
-* add it one cycle late, so they take their frac bits one cycle after bits 0
-* and 1 do. The accumulator is then a plain 4-bit one whose upper half runs
-* a cycle behind, and dith is its carry. Were all four frac bits taken at
-* once, a carry held over a change from frac 15 to frac 0 gave a dith pulse
-* at frac 0, and the bank held fine + 2 right after fine (design note on the
-* dither carry at a code change).
+* not settle in one cycle at 1.2 GHz and the slow corner. Frac bits 2 and 3
+* pass through flops on the same clock, so the upper half adds them one
+* cycle late together with the carry they belong to. The accumulator is
+* then a plain 4-bit one whose upper half runs a cycle behind, and dith is
+* its carry (design notes on the dither carry at a code change and on the
+* upper fraction's register).
 
 * ----------------------------------------------------------------------------
 * Clock input
@@ -46,8 +45,8 @@
 * margin of the dith flop, and carry4_bar still settles long before it.
 XMc1  clock_bar       osc             vdd  vdd sg13_lv_pmos w=2.4u  l=0.13u  $ small load on osc
 XMc2  clock_bar       osc             vss  vss sg13_lv_nmos w=1.2u  l=0.13u  $ small load on osc
-XMc3  clock           clock_bar       vdd  vdd sg13_lv_pmos w=8u    l=0.13u  ng=2  $ 18 um of clocked gates
-XMc4  clock           clock_bar       vss  vss sg13_lv_nmos w=4u    l=0.13u  ng=2  $ 18 um of clocked gates
+XMc3  clock           clock_bar       vdd  vdd sg13_lv_pmos w=8u    l=0.13u  ng=2  $ 23 um of clocked gates
+XMc4  clock           clock_bar       vss  vss sg13_lv_nmos w=4u    l=0.13u  ng=2  $ 23 um of clocked gates
 XMc5  dith_clock_bar  osc             vdd  vdd sg13_lv_pmos w=1.5u  l=0.13u  $ low threshold, early on osc rise
 XMc6  dith_clock_bar  osc             vss  vss sg13_lv_nmos w=3u    l=0.13u  $ low threshold, early on osc rise
 XMc7  dith_clock      dith_clock_bar  vdd  vdd sg13_lv_pmos w=6u    l=0.13u  ng=2  $ fast rise into 8 um
@@ -56,8 +55,9 @@ XMc8  dith_clock      dith_clock_bar  vss  vss sg13_lv_nmos w=1.5u  l=0.13u  $ w
 * ----------------------------------------------------------------------------
 * Run control
 * ----------------------------------------------------------------------------
-* While run is low osc and clock are low, so every flop output floats and is
-* forced to the cleared state: accumulator zero, dith low.
+* While run is low osc and clock are low, so every flop output floats. The
+* accumulator's are forced to the cleared state, accumulator zero and dith
+* low, and the fraction's flops follow their latches.
 
 XM1   stop            run             vdd  vdd sg13_lv_pmos w=0.5u  l=0.13u  $ reset gates only
 XM2   stop            run             vss  vss sg13_lv_nmos w=0.3u  l=0.13u  $ reset gates only
@@ -153,26 +153,31 @@ XMe16  toggle_late     sync3_bar       late_up2     vdd  sg13_lv_pmos w=1u    l=
 * ----------------------------------------------------------------------------
 * Latch windows
 * ----------------------------------------------------------------------------
-* open = waiting + ~osc toggle, so the latches of frac bits 0 and 1 take the
-* code in the osc low phase after the toggle is seen. open_late is the same
-* window one cycle later, for the fine bits and frac bits 2 and 3, and the
-* output stages pass the fine bits on at the next osc rise. waiting is set while run is low and cleared by the
-* first clock rise after run rises. A half keeper holds it high over the
-* half reference period between the rise of run and the restart.
+* frac_open holds the fraction's latches open for the whole cycle in which
+* the first two flops differ. It opens well after the osc rise that sampled
+* the accumulator, so the fraction settles about a cycle ahead of the rise
+* that adds bits 0 and 1. Flops on the clock then give frac bits 2 and 3 to
+* the upper half one cycle later, with the carry they belong to. Latched in
+* the osc low phase after the late toggle, those two bits moved the carry
+* into bit 3 only 84 ps before the osc rise at slow, and a change from frac
+* 15 to frac 0 left one dith pulse at frac 0. open_late opens in the osc low
+* phase after the late toggle, for the fine bits, and the output stages pass
+* them on at the next osc rise. waiting is set while run is low and cleared
+* by the first clock rise after run rises. A half keeper holds it high over
+* the half reference period between the rise of run and the restart. While
+* it is set, the latches are open and the fraction's flops follow them.
 XMw1   waiting         run             vdd          vdd  sg13_lv_pmos w=0.3u  l=0.13u   $ set while stopped
 XMw2   waiting         clock           vss          vss  sg13_lv_nmos w=0.5u  l=0.13u   $ cleared by the first clock
 XMw3   waiting_bar     waiting         vdd          vdd  sg13_lv_pmos w=0.4u  l=0.13u   $ gate loads only
 XMw4   waiting_bar     waiting         vss          vss  sg13_lv_nmos w=0.3u  l=0.13u   $ gate loads only
 XMw5   waiting         waiting_bar     vdd          vdd  sg13_lv_pmos w=0.15u l=0.5u    $ half keeper, loses to XMw2
-* open_bar = ~(waiting + clock_bar toggle)
-XMo1   open_bar        clock_bar       open_down    vss  sg13_lv_nmos w=2u    l=0.13u   $ timed fall on osc fall
-XMo2   open_down       toggle          vss          vss  sg13_lv_nmos w=2u    l=0.13u   $ settled half a cycle early
-XMo3   open_bar        waiting         vss          vss  sg13_lv_nmos w=0.4u  l=0.13u   $ open while waiting
-XMo4   open_up         clock_bar       vdd          vdd  sg13_lv_pmos w=1.5u  l=0.13u   $ close on osc rise
-XMo5   open_up         toggle          vdd          vdd  sg13_lv_pmos w=1.5u  l=0.13u   $ close on osc rise
-XMo6   open_bar        waiting         open_up      vdd  sg13_lv_pmos w=3u    l=0.13u   $ close on osc rise
-XMo7   open            open_bar        vdd          vdd  sg13_lv_pmos w=1.2u  l=0.13u   $ pass nmos gates
-XMo8   open            open_bar        vss          vss  sg13_lv_nmos w=0.6u  l=0.13u   $ pass nmos gates
+* frac_open_bar = ~(waiting + toggle)
+XMo2   frac_open_bar   toggle          vss          vss  sg13_lv_nmos w=0.5u  l=0.13u   $ untimed
+XMo3   frac_open_bar   waiting         vss          vss  sg13_lv_nmos w=0.4u  l=0.13u   $ open while waiting
+XMo5   frac_open_up    toggle          vdd          vdd  sg13_lv_pmos w=1u    l=0.13u   $ two in series
+XMo6   frac_open_bar   waiting         frac_open_up vdd  sg13_lv_pmos w=1u    l=0.13u   $ two in series
+XMo7   frac_open       frac_open_bar   vdd          vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ four pass gates
+XMo8   frac_open       frac_open_bar   vss          vss  sg13_lv_nmos w=0.4u  l=0.13u   $ four pass gates
 * open_late_bar = ~(waiting + clock_bar toggle_late)
 XMl1   open_late_bar   clock_bar       late_open_down vss sg13_lv_nmos w=2u  l=0.13u   $ timed fall on osc fall
 XMl2   late_open_down  toggle_late     vss          vss  sg13_lv_nmos w=2u    l=0.13u   $ settled half a cycle early
@@ -187,13 +192,19 @@ XMl8   open_late       open_late_bar   vss          vss  sg13_lv_nmos w=0.6u  l=
 * Code latches and output stages
 * ----------------------------------------------------------------------------
 * Each bit is a pass gate from its pin, a store with a weak keeper and an
-* inverter. The code bus is settled long before the latch opens, so none of
-* this is timed. Each fine bit then has a clocked output stage that drives f
-* while osc is high, and f holds its charge while osc is low. The output
-* stages scale with the bank's code inverter that each one drives. Their
-* enables are the timed devices and their data devices are twice as wide.
-* The pmos enable turns on one stage ahead of the nmos, so it is the weaker,
-* which keeps rising and falling bits within a few picoseconds.
+* inverter. The code bus has settled before the latch opens, or early in a
+* window of a whole cycle for the fraction, so none of this is timed. Each
+* fine bit then has a clocked output stage that drives f while osc is high,
+* and f holds its charge while osc is low. The output stages scale with the
+* bank's code inverter that each one drives. Their enables are the timed
+* devices and their data devices are twice as wide. The pmos enable turns on
+* one stage ahead of the nmos, so it is the weaker. The nmos side is a
+* further 7 % narrower, so the falling bits leave a few picoseconds after
+* the rising ones. The bank's two inverters pass a falling bit about 5 ps
+* faster than a rising one, and at typ the falling bits' charge reached
+* ring2 first, which made the period at a change from fine 32 to fine 31
+* with dith about 0.9 ps long (design note on the upper fraction's
+* register).
 * Fine bit 0, output scale 1
 XMt0n  fine_in0        open_late       fine_store0  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
 XMt0p  fine_in0        open_late_bar   fine_store0  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass, opens first
@@ -203,8 +214,8 @@ XMk0p  fine_store0     fine_bar0       vdd          vdd  sg13_lv_pmos w=0.15u l=
 XMk0n  fine_store0     fine_bar0       vss          vss  sg13_lv_nmos w=0.15u l=1u      $ weak keeper
 XMd0a  fine_up0        fine_bar0       vdd          vdd  sg13_lv_pmos w=1u    l=0.13u   $ data, twice the enable
 XMd0b  f0              code_clock_bar  fine_up0     vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ enable, one stage early
-XMd0c  f0              code_clock      fine_down0   vss  sg13_lv_nmos w=0.45u l=0.13u   $ enable, bank code inverter
-XMd0d  fine_down0      fine_bar0       vss          vss  sg13_lv_nmos w=0.9u  l=0.13u   $ data, twice the enable
+XMd0c  f0              code_clock      fine_down0   vss  sg13_lv_nmos w=0.42u l=0.13u   $ enable, bank code inverter
+XMd0d  fine_down0      fine_bar0       vss          vss  sg13_lv_nmos w=0.84u l=0.13u   $ data, twice the enable
 * Fine bit 1, output scale 1.2
 XMt1n  fine_in1        open_late       fine_store1  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
 XMt1p  fine_in1        open_late_bar   fine_store1  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass, opens first
@@ -214,8 +225,8 @@ XMk1p  fine_store1     fine_bar1       vdd          vdd  sg13_lv_pmos w=0.15u l=
 XMk1n  fine_store1     fine_bar1       vss          vss  sg13_lv_nmos w=0.15u l=1u      $ weak keeper
 XMd1a  fine_up1        fine_bar1       vdd          vdd  sg13_lv_pmos w=1.2u  l=0.13u   $ data, twice the enable
 XMd1b  f1              code_clock_bar  fine_up1     vdd  sg13_lv_pmos w=0.6u  l=0.13u   $ enable, one stage early
-XMd1c  f1              code_clock      fine_down1   vss  sg13_lv_nmos w=0.54u l=0.13u   $ enable, bank code inverter
-XMd1d  fine_down1      fine_bar1       vss          vss  sg13_lv_nmos w=1.08u l=0.13u   $ data, twice the enable
+XMd1c  f1              code_clock      fine_down1   vss  sg13_lv_nmos w=0.5u  l=0.13u   $ enable, bank code inverter
+XMd1d  fine_down1      fine_bar1       vss          vss  sg13_lv_nmos w=1u    l=0.13u   $ data, twice the enable
 * Fine bit 2, output scale 1.6
 XMt2n  fine_in2        open_late       fine_store2  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
 XMt2p  fine_in2        open_late_bar   fine_store2  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass, opens first
@@ -225,8 +236,8 @@ XMk2p  fine_store2     fine_bar2       vdd          vdd  sg13_lv_pmos w=0.15u l=
 XMk2n  fine_store2     fine_bar2       vss          vss  sg13_lv_nmos w=0.15u l=1u      $ weak keeper
 XMd2a  fine_up2        fine_bar2       vdd          vdd  sg13_lv_pmos w=1.6u  l=0.13u   $ data, twice the enable
 XMd2b  f2              code_clock_bar  fine_up2     vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ enable, one stage early
-XMd2c  f2              code_clock      fine_down2   vss  sg13_lv_nmos w=0.72u l=0.13u   $ enable, bank code inverter
-XMd2d  fine_down2      fine_bar2       vss          vss  sg13_lv_nmos w=1.44u l=0.13u   $ data, twice the enable
+XMd2c  f2              code_clock      fine_down2   vss  sg13_lv_nmos w=0.67u l=0.13u   $ enable, bank code inverter
+XMd2d  fine_down2      fine_bar2       vss          vss  sg13_lv_nmos w=1.34u l=0.13u   $ data, twice the enable
 * Fine bit 3, output scale 2.4
 XMt3n  fine_in3        open_late       fine_store3  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
 XMt3p  fine_in3        open_late_bar   fine_store3  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass, opens first
@@ -236,8 +247,8 @@ XMk3p  fine_store3     fine_bar3       vdd          vdd  sg13_lv_pmos w=0.15u l=
 XMk3n  fine_store3     fine_bar3       vss          vss  sg13_lv_nmos w=0.15u l=1u      $ weak keeper
 XMd3a  fine_up3        fine_bar3       vdd          vdd  sg13_lv_pmos w=2.4u  l=0.13u   $ data, twice the enable
 XMd3b  f3              code_clock_bar  fine_up3     vdd  sg13_lv_pmos w=1.2u  l=0.13u   $ enable, one stage early
-XMd3c  f3              code_clock      fine_down3   vss  sg13_lv_nmos w=1.08u l=0.13u   $ enable, bank code inverter
-XMd3d  fine_down3      fine_bar3       vss          vss  sg13_lv_nmos w=2.16u l=0.13u   $ data, twice the enable
+XMd3c  f3              code_clock      fine_down3   vss  sg13_lv_nmos w=1u    l=0.13u   $ enable, bank code inverter
+XMd3d  fine_down3      fine_bar3       vss          vss  sg13_lv_nmos w=2u    l=0.13u   $ data, twice the enable
 * Fine bit 4, output scale 3.8
 XMt4n  fine_in4        open_late       fine_store4  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
 XMt4p  fine_in4        open_late_bar   fine_store4  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass, opens first
@@ -247,8 +258,8 @@ XMk4p  fine_store4     fine_bar4       vdd          vdd  sg13_lv_pmos w=0.15u l=
 XMk4n  fine_store4     fine_bar4       vss          vss  sg13_lv_nmos w=0.15u l=1u      $ weak keeper
 XMd4a  fine_up4        fine_bar4       vdd          vdd  sg13_lv_pmos w=3.8u  l=0.13u   $ data, twice the enable
 XMd4b  f4              code_clock_bar  fine_up4     vdd  sg13_lv_pmos w=1.9u  l=0.13u   $ enable, one stage early
-XMd4c  f4              code_clock      fine_down4   vss  sg13_lv_nmos w=1.71u l=0.13u   $ enable, bank code inverter
-XMd4d  fine_down4      fine_bar4       vss          vss  sg13_lv_nmos w=3.42u l=0.13u   $ data, twice the enable
+XMd4c  f4              code_clock      fine_down4   vss  sg13_lv_nmos w=1.6u  l=0.13u   $ enable, bank code inverter
+XMd4d  fine_down4      fine_bar4       vss          vss  sg13_lv_nmos w=3.2u  l=0.13u   $ data, twice the enable
 * Fine bit 5, output scale 6.6
 XMt5n  fine_in5        open_late       fine_store5  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
 XMt5p  fine_in5        open_late_bar   fine_store5  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass, opens first
@@ -258,11 +269,11 @@ XMk5p  fine_store5     fine_bar5       vdd          vdd  sg13_lv_pmos w=0.15u l=
 XMk5n  fine_store5     fine_bar5       vss          vss  sg13_lv_nmos w=0.15u l=1u      $ weak keeper
 XMd5a  fine_up5        fine_bar5       vdd          vdd  sg13_lv_pmos w=6.6u  l=0.13u   $ data, twice the enable
 XMd5b  f5              code_clock_bar  fine_up5     vdd  sg13_lv_pmos w=3.3u  l=0.13u   $ enable, one stage early
-XMd5c  f5              code_clock      fine_down5   vss  sg13_lv_nmos w=2.97u l=0.13u   $ enable, bank code inverter
-XMd5d  fine_down5      fine_bar5       vss          vss  sg13_lv_nmos w=5.94u l=0.13u   $ data, twice the enable
+XMd5c  f5              code_clock      fine_down5   vss  sg13_lv_nmos w=2.76u l=0.13u   $ enable, bank code inverter
+XMd5d  fine_down5      fine_bar5       vss          vss  sg13_lv_nmos w=5.52u l=0.13u   $ data, twice the enable
 * Fraction bit 0
-XMu0n  frac0           open            frac_store0  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
-XMu0p  frac0           open_bar        frac_store0  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass
+XMu0n  frac0           frac_open       frac_store0  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
+XMu0p  frac0           frac_open_bar   frac_store0  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass
 XMv0p  fraction0_bar   frac_store0     vdd          vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ accumulator gates
 XMv0n  fraction0_bar   frac_store0     vss          vss  sg13_lv_nmos w=0.4u  l=0.13u   $ accumulator gates
 XMx0p  frac_store0     fraction0_bar   vdd          vdd  sg13_lv_pmos w=0.15u l=1u      $ weak keeper
@@ -270,32 +281,58 @@ XMx0n  frac_store0     fraction0_bar   vss          vss  sg13_lv_nmos w=0.15u l=
 XMy0p  fraction0       fraction0_bar   vdd          vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ accumulator gates
 XMy0n  fraction0       fraction0_bar   vss          vss  sg13_lv_nmos w=0.4u  l=0.13u   $ accumulator gates
 * Fraction bit 1
-XMu1n  frac1           open            frac_store1  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
-XMu1p  frac1           open_bar        frac_store1  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass
+XMu1n  frac1           frac_open       frac_store1  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
+XMu1p  frac1           frac_open_bar   frac_store1  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass
 XMv1p  fraction1_bar   frac_store1     vdd          vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ accumulator gates
 XMv1n  fraction1_bar   frac_store1     vss          vss  sg13_lv_nmos w=0.4u  l=0.13u   $ accumulator gates
 XMx1p  frac_store1     fraction1_bar   vdd          vdd  sg13_lv_pmos w=0.15u l=1u      $ weak keeper
 XMx1n  frac_store1     fraction1_bar   vss          vss  sg13_lv_nmos w=0.15u l=1u      $ weak keeper
 XMy1p  fraction1       fraction1_bar   vdd          vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ accumulator gates
 XMy1n  fraction1       fraction1_bar   vss          vss  sg13_lv_nmos w=0.4u  l=0.13u   $ accumulator gates
-* Fraction bit 2
-XMu2n  frac2           open_late       frac_store2  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
-XMu2p  frac2           open_late_bar   frac_store2  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass
-XMv2p  fraction2_bar   frac_store2     vdd          vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ accumulator gates
-XMv2n  fraction2_bar   frac_store2     vss          vss  sg13_lv_nmos w=0.4u  l=0.13u   $ accumulator gates
-XMx2p  frac_store2     fraction2_bar   vdd          vdd  sg13_lv_pmos w=0.15u l=1u      $ weak keeper
-XMx2n  frac_store2     fraction2_bar   vss          vss  sg13_lv_nmos w=0.15u l=1u      $ weak keeper
-XMy2p  fraction2       fraction2_bar   vdd          vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ accumulator gates
-XMy2n  fraction2       fraction2_bar   vss          vss  sg13_lv_nmos w=0.4u  l=0.13u   $ accumulator gates
-* Fraction bit 3
-XMu3n  frac3           open_late       frac_store3  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
-XMu3p  frac3           open_late_bar   frac_store3  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass
-XMv3p  fraction3_bar   frac_store3     vdd          vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ accumulator gates
-XMv3n  fraction3_bar   frac_store3     vss          vss  sg13_lv_nmos w=0.4u  l=0.13u   $ accumulator gates
-XMx3p  frac_store3     fraction3_bar   vdd          vdd  sg13_lv_pmos w=0.15u l=1u      $ weak keeper
-XMx3n  frac_store3     fraction3_bar   vss          vss  sg13_lv_nmos w=0.15u l=1u      $ weak keeper
-XMy3p  fraction3       fraction3_bar   vdd          vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ accumulator gates
-XMy3n  fraction3       fraction3_bar   vss          vss  sg13_lv_nmos w=0.4u  l=0.13u   $ accumulator gates
+* Fraction bit 2, then its flop, output true
+XMu2n  frac2           frac_open       frac_store2  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
+XMu2p  frac2           frac_open_bar   frac_store2  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass
+XMv2p  held2_bar       frac_store2     vdd          vdd  sg13_lv_pmos w=0.4u  l=0.13u   $ keeper and flop gates
+XMv2n  held2_bar       frac_store2     vss          vss  sg13_lv_nmos w=0.3u  l=0.13u   $ keeper and flop gates
+XMx2p  frac_store2     held2_bar       vdd          vdd  sg13_lv_pmos w=0.15u l=1u      $ weak keeper
+XMx2n  frac_store2     held2_bar       vss          vss  sg13_lv_nmos w=0.15u l=1u      $ weak keeper
+XMr2a  reg2_up         held2_bar       vdd          vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ transparent while clock low
+XMr2b  reg2_first      clock           reg2_up      vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ transparent while clock low
+XMr2c  reg2_first      held2_bar       vss          vss  sg13_lv_nmos w=0.3u  l=0.13u   $ transparent while clock low
+XMr2d  reg2_second     clock           vdd          vdd  sg13_lv_pmos w=0.4u  l=0.13u   $ precharge
+XMr2e  reg2_second     reg2_first      reg2_foot    vss  sg13_lv_nmos w=0.8u  l=0.13u   $ evaluate on clock rise
+XMr2f  reg2_foot       clock           vss          vss  sg13_lv_nmos w=0.8u  l=0.13u   $ evaluate on clock rise
+XMr2g  reg2            reg2_second     vdd          vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ inverter load
+XMr2h  reg2            clock           reg2_low     vss  sg13_lv_nmos w=0.6u  l=0.13u   $ inverter load
+XMr2i  reg2_low        reg2_second     vss          vss  sg13_lv_nmos w=0.6u  l=0.13u   $ inverter load
+XMz2a  reg2_wup        held2_bar       vdd          vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ follows the latch while waiting
+XMz2b  reg2            waiting_bar     reg2_wup     vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ follows the latch while waiting
+XMz2c  reg2            waiting         reg2_wdown   vss  sg13_lv_nmos w=0.3u  l=0.13u   $ follows the latch while waiting
+XMz2d  reg2_wdown      held2_bar       vss          vss  sg13_lv_nmos w=0.3u  l=0.13u   $ follows the latch while waiting
+XMy2p  fraction2_bar   reg2            vdd          vdd  sg13_lv_pmos w=1.6u  l=0.13u   $ ten gate loads
+XMy2n  fraction2_bar   reg2            vss          vss  sg13_lv_nmos w=0.8u  l=0.13u   $ ten gate loads
+* Fraction bit 3, then its flop, output inverted
+XMu3n  frac3           frac_open       frac_store3  vss  sg13_lv_nmos w=0.4u  l=0.13u   $ pass
+XMu3p  frac3           frac_open_bar   frac_store3  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ pass
+XMv3p  held3_bar       frac_store3     vdd          vdd  sg13_lv_pmos w=0.4u  l=0.13u   $ keeper only
+XMv3n  held3_bar       frac_store3     vss          vss  sg13_lv_nmos w=0.3u  l=0.13u   $ keeper only
+XMx3p  frac_store3     held3_bar       vdd          vdd  sg13_lv_pmos w=0.15u l=1u      $ weak keeper
+XMx3n  frac_store3     held3_bar       vss          vss  sg13_lv_nmos w=0.15u l=1u      $ weak keeper
+XMr3a  reg3_up         frac_store3     vdd          vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ transparent while clock low
+XMr3b  reg3_first      clock           reg3_up      vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ transparent while clock low
+XMr3c  reg3_first      frac_store3     vss          vss  sg13_lv_nmos w=0.3u  l=0.13u   $ transparent while clock low
+XMr3d  reg3_second     clock           vdd          vdd  sg13_lv_pmos w=0.4u  l=0.13u   $ precharge
+XMr3e  reg3_second     reg3_first      reg3_foot    vss  sg13_lv_nmos w=0.8u  l=0.13u   $ evaluate on clock rise
+XMr3f  reg3_foot       clock           vss          vss  sg13_lv_nmos w=0.8u  l=0.13u   $ evaluate on clock rise
+XMr3g  reg3_bar        reg3_second     vdd          vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ inverter load
+XMr3h  reg3_bar        clock           reg3_low     vss  sg13_lv_nmos w=0.6u  l=0.13u   $ inverter load
+XMr3i  reg3_low        reg3_second     vss          vss  sg13_lv_nmos w=0.6u  l=0.13u   $ inverter load
+XMz3a  reg3_wup        frac_store3     vdd          vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ follows the latch while waiting
+XMz3b  reg3_bar        waiting_bar     reg3_wup     vdd  sg13_lv_pmos w=0.5u  l=0.13u   $ follows the latch while waiting
+XMz3c  reg3_bar        waiting         reg3_wdown   vss  sg13_lv_nmos w=0.3u  l=0.13u   $ follows the latch while waiting
+XMz3d  reg3_wdown      frac_store3     vss          vss  sg13_lv_nmos w=0.3u  l=0.13u   $ follows the latch while waiting
+XMy3p  fraction3       reg3_bar        vdd          vdd  sg13_lv_pmos w=1.6u  l=0.13u   $ ten gate loads
+XMy3n  fraction3       reg3_bar        vss          vss  sg13_lv_nmos w=0.8u  l=0.13u   $ ten gate loads
 
 
 * ----------------------------------------------------------------------------
@@ -498,8 +535,8 @@ Cw16  dith_clock      vss  1.5f  $ wire estimate
 Cw17  foot_dith       vss  0.5f  $ wire estimate
 Cw18  code_clock_bar  vss  2f    $ wire estimate, six output stages
 Cw19  toggle          vss  0.5f  $ wire estimate
-Cw20  open            vss  1f    $ wire estimate, two pass gates
-Cw21  open_bar        vss  1f    $ wire estimate, two pass gates
+Cw20  frac_open       vss  1f    $ wire estimate, four pass gates
+Cw21  frac_open_bar   vss  1f    $ wire estimate, four pass gates
 Cw22  waiting         vss  0.5f  $ wire estimate
 Cw23  f0              vss  1f    $ wire estimate
 Cw24  f1              vss  1f    $ wire estimate
@@ -510,7 +547,9 @@ Cw28  f5              vss  1f    $ wire estimate
 Cw29  code_clock      vss  2f    $ wire estimate, six output stages
 Cw33  sync_clock      vss  1f    $ wire estimate, three flops
 Cw30  toggle_late     vss  0.5f  $ wire estimate
-Cw31  open_late       vss  2f    $ wire estimate, eight pass gates
-Cw32  open_late_bar   vss  2f    $ wire estimate, eight pass gates
+Cw31  open_late       vss  2f    $ wire estimate, six pass gates
+Cw32  open_late_bar   vss  2f    $ wire estimate, six pass gates
+Cw34  fraction2_bar   vss  1.5f  $ wire estimate
+Cw35  fraction3       vss  1.5f  $ wire estimate
 
 .ends dither_gate

@@ -193,7 +193,11 @@ each finding, its fix and what covers it.
        pulse left at frac 0 by the accumulator's registered carry. With frac bits 2 and 3
        latched a cycle after bits 0 and 1 (design note on the dither carry at a code change) the
        loop bench gives 5.872 ps at typ (2026-12-22 15:42 UTC, schematic), but the code replay
-       bench still shows one such pulse at slow (pending item fine_bit_skew).
+       bench still showed one such pulse at slow. With frac bits 2 and 3 passed through flops
+       on the accumulator clock, and the fine bits' falling edges a few picoseconds behind the
+       rising ones, the code replay bench gives replay_dither_error 0.9375 and
+       replay_period_excess_lsb 0.392, 0.388 and 0.206 LSB at typ, slow and fast (2026-12-22
+       21:07 to 21:29 UTC, schematic, design note on the upper fraction's register).
    * - L3
      - The period table was read at 23 to 46 steps a cycle and the transistor run at 200, so the
        run started 2 ps a cycle fast and drifted by 257 ps.

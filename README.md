@@ -39,7 +39,9 @@ still had the old dither gate ports, the DCO bench at ss, 1.14 V, −40 °C, whi
 point (design note on the DCO bench without an operating point when cold), and the loop bench,
 whose step run stopped at a missing model key after every other figure was printed. Their figures
 come from the runs named in the last column, made after the repair. The step run's figure is the
-CI run's own saved ngspice logs read again through the repaired bench, with the model rerun.
+CI run's own saved ngspice logs read again through the repaired bench, with the model rerun. The dither gate,
+fine-code carry and code replay rows come from `signoff sim` runs on the gate with its upper
+fraction registered (design note on the upper fraction's register).
 
 | Row (specification) | Limit | typ | slow | fast | Run, source |
 |---|---|---|---|---|---|
@@ -65,8 +67,8 @@ CI run's own saved ngspice logs read again through the repaired bench, with the 
 | locked_correction_sign (L4) | 0 | 0 | 0 | 0 | loop bench, transistor run, CI run |
 | locked_correction_judged (L4, pending) | ≥ 4 of 14 | 1 | 0 | 0 | loop bench, transistor run, CI run |
 | locked_mean_error (L3) | ≤ 25 ps | 5.90 | 3.86 | 4.35 | loop bench, transistor run, CI run |
-| dither gate rows (settle, skew, count, power, glitch) | | met | met | met | dither gate and fine retime benches, CI run |
-| replay_dither, replay_period (pending) | ≤ 0.9375, ≤ 0.5 LSB | 0.9375, 0.509 | 1, 1.190 | 0.9375, 0.212 | code replay bench, CI run |
+| dither gate rows (settle, skew, count, power, glitch) | | met | met | met | dither gate and fine retime benches, `signoff sim`, 21:30 to 21:51 UTC |
+| replay_dither, replay_period | ≤ 0.9375, ≤ 0.5 LSB | 0.9375, 0.392 | 0.9375, 0.388 | 0.9375, 0.206 | code replay bench, `signoff sim`, 21:07 to 21:29 UTC |
 
 The crossings of the specification's ranges are project rows of the DCO bench. At ff, 1.14 V,
 105 °C the range reaches 1354.74 MHz with 33.16 % of overlap but starts at 651.11 MHz (CI run). At
