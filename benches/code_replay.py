@@ -52,6 +52,11 @@ DECK = """\
 {cells}
 .include {stdcells}
 
+* The gate's dynamic nodes and the divider's precharged nodes have no DC
+* path while the ring is stopped, and at ss, 1.14 V, -40 C the operating
+* point failed without a path to ground. 1 Tohm leaks about 1 pA.
+.option rshunt=1e12
+
 * ---- supplies ---------------------------------------------------------------
 Vana      vdda      0  {vdd}
 Vlogic    vddd      0  {vdd}

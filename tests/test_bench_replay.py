@@ -25,3 +25,14 @@ def test_pwl_moves_after_each_fall_and_logic_delay():
 def test_sequence_steps_frac_fifteen_to_zero_with_a_fine_carry():
     pairs = list(zip(code_replay.SEQUENCE[:-1], code_replay.SEQUENCE[1:]))
     assert sum(a == (0, 15) and b == (1, 0) for a, b in pairs) >= 8
+
+
+def test_deck_has_the_cold_operating_point_shunt(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* corner lines\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    deck = code_replay.build_deck({"name": "slow", "vdd": 1.14}, 31, "replay_31")
+    assert ".option rshunt=1e12" in deck.splitlines()

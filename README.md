@@ -50,7 +50,7 @@ fraction registered (design note on the upper fraction's register).
 | band_overlap, least overlap | ≥ 20 % | 32.63 | 27.84 | 29.93 | DCO bench, CI run, schematic |
 | lock_typical and lock | ≤ 40 cycles | 20 | 20 | 19 | loop bench, settling run, CI run |
 | lock_fast_late (project row, case C1) | ≤ 40 cycles | 28 | 28 | 29 | loop bench, second settling run, CI run |
-| cc_jitter, peak to peak (pending) | ≤ 8 ps | 8.119 | 5.813 | 5.559 | loop bench, transistor run, last 16 cycles, CI run |
+| cc_jitter, peak to peak (pending) | ≤ 8 ps | 8.057 | 5.813 | 5.559 | loop bench, transistor run, last 16 cycles; typ `signoff sim` 21:51 UTC on the present dither gate, slow and fast CI run |
 | power, analog at 800 MHz | ≤ 14 mW | 5.785 | (5.591) | (6.194) | loop bench, transistor run, CI run; the row holds at typ only |
 | model_agreement | ≤ 20 % | 8.80 | 2.64 | 4.87 | loop bench step run and model, CI run's logs read again |
 | cold_start | ≤ 20 µs | 10.441 | 11.213 | 10.413 | model bench, CI run, model |

@@ -15,16 +15,17 @@ fine 52 with frac 15, and gave 8.119 ps of cycle-to-cycle jitter against 8 ps.
 ## 2. Cause
 
 Scratch runs of the code replay deck with probes inside the gate (schematic, 20:28 to 20:45 UTC)
-gave the edge times below, from the osc rise that samples the toggle (R1) and the next two
-(R2, R3). At slow the period was 1453 ps.
+gave the edge times that follow, from the osc rise that samples the toggle (R1) and the next
+two (R2, R3). At slow the period was 1453 ps.
 
 The dith pulse at slow came from frac bits 2 and 3. Their latches opened in the osc low phase
 after R2, 257 ps after the osc fall, and each latch drives ten gate loads of the upper half
 through one small inverter. The carry into bit 3 fell only 84 ps before R3, and the pull-up of
 carry4_bar, three pmos in series, had not risen when the dith clock rose 74 ps after R3. The
-dith flop took the old carry, so the first cycle of frac 0 held a dith pulse. Counted from R2,
-that path took 1293 ps even with the latches opened on the toggle alone, so it would miss near
-800 MHz at slow.
+dith flop took the old carry, so the first cycle of frac 0 held a dith pulse. A first version
+that held those two latches open for the whole cycle of the late toggle met the replay at slow,
+but its path from R2 to carry4_bar took 1293 ps (scratch run, 20:48 UTC), so it would miss
+above about 800 MHz at slow.
 
 The long period at typ came from the order in which the bank's nodes move, not from a bit in
 the wrong period. f0 to f5 crossed within 4 ps, 81 to 85 ps after the osc rise, and dith 29 ps
@@ -32,8 +33,8 @@ later. The DCO's two inverters of each bit pass a falling bit about 5 ps faster 
 one, so bankp5 fell 125 ps after the rise and bankp4 and bankp0 rose 130 and 131 ps after it,
 while ring2 was still rising to its peak. ring2 then dipped by 13 mV and ran 3 mV high through
 its fall, which delayed it by about 1 ps. The table gives the first period of each change
-against the steady period, in scratch runs of the same deck (schematic, short sequences for the
-narrower stages, 20:48 to 21:00 UTC).
+against the steady period, in scratch runs of the same deck (schematic, 20:28 to 21:08 UTC, short
+sequences for the 20 % narrower stages).
 
 | Output stages, nmos side | Corner | fine 32 to 31 with dith | fine 31 with dith to 32 |
 |---|---|---|---|
@@ -41,10 +42,12 @@ narrower stages, 20:48 to 21:00 UTC).
 | 20 % narrower | typ | +0.4 ps | -0.8 ps |
 | as before (fine 16 and 15) | slow | +0.8 ps | -0.8 ps |
 | 20 % narrower (fine 16 and 15) | slow | +0.15 ps | -1.34 ps |
+| 7 % narrower, present gate | typ | +0.80 ps | -0.33 ps |
+| 7 % narrower, present gate (fine 16 and 15) | slow | +0.60 ps | -0.93 ps |
 
-The order of the edges moves both changes of a pair by the same amount. What is left, about
-0.6 ps at typ and 0.75 ps at slow of opposite sign at the two changes, no order of the edges
-removed, and the slow corner's pair is already balanced.
+The order of the edges moves both changes of a pair by the same amount. No order removed what
+is left, about 0.6 ps at typ and 0.75 ps at slow of opposite sign at the two changes, and the
+slow corner's pair was already balanced before the change.
 
 ## 3. Fix
 
@@ -68,8 +71,9 @@ At slow the upper half's fraction now changes 329 to 392 ps after R2 and the car
 (scratch run of the code replay deck, 21:01 UTC, schematic).
 
 The table gives the code replay bench on the present gate, `signoff sim signoff/fretick.toml
-code_replay --corner CORNER` (2026-12-22, schematic). The latency counts osc rises from the load
-toggle at the gate's pin to the bank change.
+code_replay --corner CORNER` (2026-12-22, schematic, on the deck before its 1 Tohm shunt was
+added for the cold crossing). The latency counts osc rises from the load toggle at the gate's
+pin to the bank change.
 
 | Corner | Run (UTC) | replay_dither_error | replay_period_excess_lsb | base 31 | base 15 | Latency |
 |---|---|---|---|---|---|---|
@@ -92,3 +96,24 @@ The fine-code carry bench, `signoff sim signoff/fretick.toml fine_retime --corne
 0.007 to 0.031 over the three N, f skew 3.8 to 3.9 ps), 0.023 at slow (21:38 UTC, 0.008 to
 0.023, f skew 4.1 ps) and 0.013 at fast (21:43 UTC, 0.011 to 0.013, f skew 4.1 to 4.5 ps). Every
 change took 2 or 3 osc rises from the load toggle at the gate's pin.
+
+The loop bench at typ on the present gate, `signoff sim signoff/fretick.toml loop --corner typ`
+(started 21:51 UTC, schematic, transistor run of 2 + 16 reference cycles), printed the figures
+below. It locked at integral code 847 again.
+
+| cc_jitter_pp_ps | locked_max_error_ps | locked_max_mean4_ps | power_mw | lock_cycles | fast_late_lock_cycles | step_error_pct | locked_judged_signs |
+|---|---|---|---|---|---|---|---|
+| 8.057 | 6.836 | 5.929 | 5.795 | 20 | 28 | 8.88 | 1 of 14 |
+
+Row cc_jitter still misses 8 ps at typ. The two largest period steps, -4.86 and +3.24 ps, come
+where the code moved from 849 (fine 53, frac 1) to 846 (fine 52, frac 14) right after the one
+dith pulse of frac 1. The bank then held 54, 52 and 53 units in three periods of 1252.25,
+1247.39 and 1250.63 ps, against 1250.08 ps for 53 units and a unit of 1.665 ps. Apart from any
+code change, each switch of the dither cell alone leaves its first period about 0.55 ps longer
+(dith rising) or 0.6 ps shorter (dith falling) than its unit gives, while f0 rising with dith
+falling at one osc rise moved the period by only 0.07 ps. An exact first-order sigma-delta
+already gives steps of two units, 3.33 ps, at such a change, so those transients take the row
+past 8 ps. The bank and the dither cell switch about 150 ps after the osc rise, while ring2 is
+still rising to its peak, and a switch at a phase where ring2 is held at a rail, or a dither cell
+that couples less charge into ring2, is not yet tried.
+
