@@ -81,6 +81,14 @@ pin to the bank change.
 | slow | 21:14 | 0.9375 | 0.388 | 0.388 | 0.367 | 3 |
 | fast | 21:23 | 0.9375 | 0.206 | 0.193 | 0.206 | 2 to 3 |
 
+At the crossings the same bench, one ngspice run at a time, gave replay_dither_error 0.9375 and
+replay_period_excess_lsb 0.309 at ff, 1.14 V, 105 C (base 31 0.309, base 15 0.278, latency 2 to 3,
+`--corner fast --at temp=105 --at vdd=1.14`, started 22:31 UTC, schematic, deck without the
+shunt). At ss, 1.14 V, -40 C, with the shunt, it gave no figure (started 22:31 UTC): the ring ran
+at 516.6 MHz, so the bench's compressed reference window of 5.5 ns held 2.8 osc cycles, fewer than
+the gate's latency of 3, and a bank change came before the next load toggle. Before the shunt the
+same run found no operating point. The bench needs a longer window at that crossing.
+
 The dither gate bench, `signoff sim signoff/fretick.toml dither_gate --corner CORNER`
 (schematic), gave the figures below. Both counts of 16 cycles held exactly 9 dith cycles at every
 corner.
