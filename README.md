@@ -39,7 +39,9 @@ still had the old dither gate ports, the DCO bench at ss, 1.14 V, −40 °C, whi
 point (design note on the DCO bench without an operating point when cold), and the loop bench,
 whose step run stopped at a missing model key after every other figure was printed. Their figures
 come from the runs named in the last column, made after the repair. The step run's figure is the
-CI run's own saved ngspice logs read again through the repaired bench, with the model rerun.
+CI run's own saved ngspice logs read again through the repaired bench, with the model rerun. The dither gate,
+fine-code carry and code replay rows come from `signoff sim` runs on the gate with its upper
+fraction registered (design note on the upper fraction's register).
 
 | Row (specification) | Limit | typ | slow | fast | Run, source |
 |---|---|---|---|---|---|
@@ -48,7 +50,7 @@ CI run's own saved ngspice logs read again through the repaired bench, with the 
 | band_overlap, least overlap | ≥ 20 % | 32.72 | 27.72 | 27.88 | DCO bench, `signoff sim`, typ and fast 21:58, slow 22:13 UTC, schematic |
 | lock_typical and lock | ≤ 40 cycles | 20 | 20 | 19 | loop bench, settling run, CI run |
 | lock_fast_late (project row, case C1) | ≤ 40 cycles | 28 | 28 | 29 | loop bench, second settling run, CI run |
-| cc_jitter, peak to peak (pending) | ≤ 8 ps | 8.119 | 5.813 | 5.559 | loop bench, transistor run, last 16 cycles, CI run |
+| cc_jitter, peak to peak (pending) | ≤ 8 ps | 8.057 | 5.813 | 5.559 | loop bench, transistor run, last 16 cycles; typ `signoff sim` 21:51 UTC on the present dither gate, slow and fast CI run |
 | power, analog at 800 MHz | ≤ 14 mW | 5.785 | (5.591) | (6.194) | loop bench, transistor run, CI run; the row holds at typ only |
 | model_agreement | ≤ 20 % | 8.80 | 2.64 | 4.87 | loop bench step run and model, CI run's logs read again |
 | cold_start | ≤ 20 µs | 10.441 | 11.213 | 10.413 | model bench, CI run, model |
@@ -65,8 +67,8 @@ CI run's own saved ngspice logs read again through the repaired bench, with the 
 | locked_correction_sign (L4) | 0 | 0 | 0 | 0 | loop bench, transistor run, CI run |
 | locked_correction_judged (L4, pending) | ≥ 4 of 14 | 1 | 0 | 0 | loop bench, transistor run, CI run |
 | locked_mean_error (L3) | ≤ 25 ps | 5.90 | 3.86 | 4.35 | loop bench, transistor run, CI run |
-| dither gate rows (settle, skew, count, power, glitch) | | met | met | met | dither gate and fine retime benches, CI run |
-| replay_dither, replay_period (pending) | ≤ 0.9375, ≤ 0.5 LSB | 0.9375, 0.509 | 1, 1.190 | 0.9375, 0.212 | code replay bench, CI run |
+| dither gate rows (settle, skew, count, power, glitch) | | met | met | met | dither gate and fine retime benches, `signoff sim`, 21:30 to 21:51 UTC |
+| replay_dither, replay_period | ≤ 0.9375, ≤ 0.5 LSB | 0.9375, 0.392 | 0.9375, 0.388 | 0.9375, 0.206 | code replay bench, `signoff sim`, 21:07 to 21:29 UTC |
 
 The crossings of the specification's ranges are project rows of the DCO bench. With the leg bias
 that tracks the ring's speed (design note on the leg bias that lost the range at the crossings),
