@@ -22,7 +22,7 @@ import pathlib
 import subprocess
 import sys
 import time
-from concurrent.futures import Future, ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor, wait
 
 import numpy as np
 
@@ -116,22 +116,74 @@ def band_period(corner, folder, coarse, fine):
     return slots[0]["period"]
 
 
-def lock_band(corner, folder):
+def search_probes(low, high):
+    """Bands to probe in one round of the search for the answer in low..high.
+
+    Two probes split the candidates into three near-equal parts, so that two
+    ngspice runs at once need three rounds for 16 bands where one run at a
+    time needs four; two candidates take one probe. A probe at m tells
+    whether the answer is m or above."""
+    count = high - low + 1
+    if count < 2:
+        raise ValueError(f"no band left to probe in {low} to {high}")
+    if count == 2:
+        return [high]
+    first = low + -(-count // 3)
+    second = low + -(-2 * count // 3)
+    return sorted({first, second})
+
+
+def search_narrow(low, high, slower):
+    """The candidates left after one round; slower maps each probed band to
+    whether its period at fine FINE_SEARCH is at least PERIOD. A faster
+    band below a slower one contradicts the bands' order and fails."""
+    probes = sorted(slower)
+    if not probes or probes[0] <= low or probes[-1] > high:
+        raise ValueError(f"probes {probes} outside {low + 1} to {high}")
+    flags = [slower[b] for b in probes]
+    if flags != sorted(flags, reverse=True):
+        raise ValueError(f"band order broken at probes {probes}: slower {flags}")
+    for band in reversed(probes):
+        if slower[band]:
+            low = band
+            break
+    for band in probes:
+        if not slower[band]:
+            high = band - 1
+            break
+    return low, high
+
+
+def band_ends(corner, folder, coarse):
+    """Periods of fine 0 and 63 of one band, and the restart latency."""
+    ends, latency = simulate(corner, folder, f"ends_{coarse}", coarse, [(0, 0), (63, 0)])
+    return ends[0]["period"], ends[1]["period"], latency
+
+
+def lock_band(corner, folder, pool):
     """Fastest band still slower than PERIOD at fine 56, and its two ends.
 
-    Returns a dict: the coarse code, the periods of fine 0 and 63, the fine
-    code estimated between them and the restart latency."""
-    low, high = 0, 15
+    The search probes up to two bands at once through pool. A round with one
+    probe runs the ends of the probed band beside it, which serve when that
+    band is the answer. Returns a dict: the coarse code, the periods of fine
+    0 and 63, the fine code estimated between them and the restart latency."""
+    low, high, ahead = 0, 15, None
     while low < high:
-        middle = (low + high + 1) // 2
-        if band_period(corner, folder, middle, FINE_SEARCH) >= PERIOD:
-            low = middle
-        else:
-            high = middle - 1
+        probes = search_probes(low, high)
+        if len(probes) == 1:
+            ahead = (probes[0], pool.submit(band_ends, corner, folder, probes[0]))
+        periods = list(pool.map(lambda band: band_period(corner, folder, band, FINE_SEARCH),
+                                probes))
+        low, high = search_narrow(low, high,
+                                  {band: period >= PERIOD for band, period in zip(probes, periods)})
     coarse = low
 
-    ends, latency = simulate(corner, folder, f"ends_{coarse}", coarse, [(0, 0), (63, 0)])
-    fast, slow = ends[0]["period"], ends[1]["period"]
+    if ahead and ahead[0] == coarse:
+        fast, slow, latency = ahead[1].result()
+    else:
+        fast, slow, latency = band_ends(corner, folder, coarse)
+        if ahead:
+            wait([ahead[1]])
     if not fast <= PERIOD <= slow:
         raise spice.SpiceError(f"band {coarse} spans {fast * 1e12:.1f} to {slow * 1e12:.1f} ps, "
                                f"not {PERIOD * 1e12:.1f} ps")
@@ -420,7 +472,6 @@ STEP_AFTER   = 10            # compared cycles from the step on
 STEP_CYCLES  = STEP_CYCLE + STEP_AFTER
 GEAR_WRITES  = [(0x03, NARROW_ACQUIRE), (0x04, NARROW_LEAVE),
                 (0x05, NARROW_INTERMEDIATE), (0x06, NARROW_TRACK)]
-STEP_LATENCY = round(CODE_LATENCY / PERIOD)   # osc rises from load to the bank change
 
 
 def trace_gears(path, matched):
@@ -442,23 +493,21 @@ def halving_and_detector(corner, folder, band):
     return halving, model_bench.detector_run(corner, folder / "step" / "detector")
 
 
-def step_model(folder, codes, figures, start_error, replica):
-    """The model from the transistor run's codes and gears and the step run's
-    first phase error.
+def step_params(codes, figures, replica, latency):
+    """Model parameters of the step run and the notes that head them.
 
-    Its table, dither step, restart latency and divider delay are those of
-    the codes, read at the transistor run's step, and its detector and
-    receiver are read by the model bench's detector deck. replica is the
-    restart replica's delay read in the start run."""
-    folder.mkdir(parents=True, exist_ok=True)
-    table_path, params_path = folder / "period_table.csv", folder / "model_params.txt"
-    loop_behav.write_table(table_path, [(c, f, p * 1e12) for c, f, p in codes["rows"]])
+    figures are the detector deck's, replica the restart replica's delay
+    read in the start run and latency the osc rises from the load toggle to
+    the bank change, read by the model bench's code latency deck at the
+    step run's codes."""
+    if isinstance(latency, bool) or int(latency) != latency or not 1 <= latency <= 15:
+        raise spice.SpiceError(f"step run: code latency {latency!r} is not 1 to 15 osc rises")
     params = {
         "dither_lsb":           codes["dither"],
         "restart_latency_ps":   codes["latency"] * 1e12,
         "bias_wake_ns":         0.0,
         "divider_delay_ps":     codes["delay"] * 1e12,
-        "code_latency_cycles":  STEP_LATENCY,
+        "code_latency_cycles":  int(latency),
         "detector_offset_ps":   figures["offset"] * 1e12,
         "detector_aperture_ps": figures["aperture"] * 1e12,
         "receiver_delay_ps":    figures["receiver_delay"] * 1e12,
@@ -466,7 +515,23 @@ def step_model(folder, codes, figures, start_error, replica):
     }
     notes = [f"loop bench step run at {STEPS} steps a period",
              "bias_wake_ns 0 because pd stays low from reset and no wake is timed",
-             f"code_latency_cycles {STEP_LATENCY}, the retimed dither gate's third osc rise after load"]
+             f"code_latency_cycles {int(latency)} from the model bench's code latency deck "
+             f"at coarse {codes['coarse']}, fine {codes['icode'] // 16}"]
+    return params, notes
+
+
+def step_model(folder, codes, figures, start_error, replica, latency):
+    """The model from the transistor run's codes and gears and the step run's
+    first phase error.
+
+    Its table, dither step, restart latency and divider delay are those of
+    the codes, read at the transistor run's step, its detector and receiver
+    are read by the model bench's detector deck and its code latency by the
+    model bench's code latency deck (step_params)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    table_path, params_path = folder / "period_table.csv", folder / "model_params.txt"
+    loop_behav.write_table(table_path, [(c, f, p * 1e12) for c, f, p in codes["rows"]])
+    params, notes = step_params(codes, figures, replica, latency)
     if model_files.write_params(params_path, params, notes):
         raise spice.SpiceError("step run: a model parameter is missing")
     model = run_model.Model(table_path, params_path, folder)
@@ -478,11 +543,17 @@ def step_model(folder, codes, figures, start_error, replica):
     return run, params
 
 
-def step_run(corner, folder, codes, shared, checks):
+def code_latency_run(corner, folder, codes):
+    """The model bench's code latency deck at the step run's coarse and fine codes."""
+    return model_bench.code_latency(corner, folder, codes["coarse"], codes["icode"] // 16)
+
+
+def step_run(corner, folder, codes, shared, checks, latency):
     """Transistor step run and the model from the same codes, gears and phase.
 
-    shared gives the transistor run's logic and start run, and checks the
-    detector deck's figures after the step check's."""
+    shared gives the transistor run's logic and start run, checks the
+    detector deck's figures after the step check's and latency the code
+    latency deck's osc rises."""
     vdd = corner["vdd"]
     folder.mkdir(parents=True, exist_ok=True)
     vvp, start = shared.result()
@@ -501,7 +572,7 @@ def step_run(corner, folder, codes, shared, checks):
                header="reference_edge_s phase_error_s")
 
     model, params = step_model(folder / "model", codes, checks.result()[1], errors[0],
-                               start["replica"])
+                               start["replica"], latency.result())
     pct, cycle, model_mean, transistor_mean = step_response.step_error_pct(
         model["errors"], errors, STEP_CYCLE, PHASE_STEP)
     return {"codes": codes, "params": params, "transistor": errors, "model": model["errors"],
@@ -519,8 +590,10 @@ def print_step(step):
              * 1e12 for run in ("transistor", "model")}
     print(f"# step run: transistors from the transistor run's codes, logic and start run; the "
           f"model from the same codes, gears and first phase error, with the table, dither step, "
-          f"restart latency and divider delay above and the model bench's detector deck "
-          f"(detector offset {params['detector_offset_ps']:.2f} ps)")
+          f"restart latency and divider delay above, the model bench's detector deck "
+          f"(detector offset {params['detector_offset_ps']:.2f} ps) and its code latency deck "
+          f"at the same codes")
+    print(f"step_code_latency_cycles = {params['code_latency_cycles']}")
     print(f"# step run: reference {PHASE_STEP * 1e12:.0f} ps late from compared cycle "
           f"{STEP_CYCLE}, cycles 0 to {STEP_CYCLES - 1}")
     for run in ("transistor", "model"):
@@ -596,20 +669,23 @@ def main():
     folder = spice.run_dir()
     wall = time.time()
 
-    # The step check and the detector deck run beside the local table, and the
-    # settling runs and then the step run beside the transistor run, WORKERS
-    # ngspice runs at once.
+    # WORKERS ngspice runs at once. The band search probes two bands at a
+    # time and runs the ends of its last probed band beside the last probe,
+    # the step check and the detector deck run beside the local table,
+    # and the code latency deck, the settling runs and then the step run
+    # beside the transistor run, which starts as soon as the codes are read.
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        band = lock_band(corner, folder / "codes")
+        band = lock_band(corner, folder / "codes", pool)
         checks = pool.submit(halving_and_detector, corner, folder, band)
         codes = lock_code(corner, folder / "codes", band)
         locked = step = None
         shared = Future()
         if TRANSISTOR_RUN:
             locked = pool.submit(locked_run, corner, folder / "locked", codes, shared)
+            latency = pool.submit(code_latency_run, corner, folder / "step" / "load", codes)
         settling = pool.submit(settling_pair, corner, folder, codes)
         if TRANSISTOR_RUN:
-            step = pool.submit(step_run, corner, folder / "step", codes, shared, checks)
+            step = pool.submit(step_run, corner, folder / "step", codes, shared, checks, latency)
 
         print(f"# codes: DCO bench decks at {STEPS} steps a period of {PERIOD * 1e12:.0f} ps")
         print(f"coarse_code = {codes['coarse']}")

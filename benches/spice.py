@@ -7,6 +7,7 @@ import os
 import pathlib
 import re
 import subprocess
+import threading
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -70,7 +71,11 @@ def write_spiceinit(folder):
     for model in ("psp103.osdi", "psp103_nqs.osdi"):
         if not (pdk / "libs.tech/ngspice/osdi" / model).is_file():
             raise SpiceError(f"kit model missing: {model}")
-    (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
+    # Runs at once in one folder each write it, so each writes its own copy
+    # and renames it, and none reads a file cut short by another.
+    own = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    own.write_text(SPICEINIT.format(pdk=pdk))
+    os.replace(own, folder / ".spiceinit")
 
 
 def run(deck_text, folder, name, timeout=3600):

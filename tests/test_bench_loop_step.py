@@ -33,3 +33,27 @@ def test_step_settings():
     assert 1 <= loop.STEP_CYCLE < loop.STEP_CYCLES
     assert loop.STEP_CYCLES - loop.STEP_CYCLE == loop.STEP_AFTER
     assert dict(loop.GEAR_WRITES) == {0x03: 0x0041, 0x04: 0x0121, 0x05: 0x0041, 0x06: 0x0141}
+
+
+CODES = {"coarse": 5, "icode": 847, "dither": 0.994, "latency": 869.1e-12, "delay": 225.5e-12}
+FIGURES = {"offset": -1.5e-12, "aperture": 0.4e-12, "receiver_delay": 180e-12}
+
+
+def test_step_model_takes_the_measured_code_latency():
+    params, notes = loop.step_params(CODES, FIGURES, 900e-12, 2)
+    assert params["code_latency_cycles"] == 2
+    assert params["replica_delay_ps"] == pytest.approx(900.0)
+    assert params["detector_offset_ps"] == pytest.approx(-1.5)
+    assert any("code_latency_cycles 2" in note and "fine 52" in note for note in notes)
+    assert loop.step_params(CODES, FIGURES, 900e-12, 3)[0]["code_latency_cycles"] == 3
+
+
+@pytest.mark.parametrize("latency", [0, 16, 2.5, None, True])
+def test_step_model_latency_unmeasured_or_garbled_fails(latency):
+    with pytest.raises((spice.SpiceError, TypeError)):
+        loop.step_params(CODES, FIGURES, 900e-12, latency)
+
+
+def test_step_model_without_a_detector_figure_fails():
+    with pytest.raises(KeyError):
+        loop.step_params(CODES, {"offset": 0.0, "aperture": 0.0}, 900e-12, 2)

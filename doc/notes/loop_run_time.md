@@ -71,3 +71,59 @@ second ngspice process, with its detector deck beside the local table. In the lo
 started 2026-12-22 15:42 UTC (schematic) its 11 cycles took 164,172 iterations and 523 s and
 ended 2 s before the transistor run, so the transistor run still set the bench's wall time of
 1319 s.
+
+## 4. Critical path of the bench
+
+The transistor run waits for the band search, the band's ends, the local table and the start run,
+and every other run of the bench goes beside that chain on the second ngspice process. The
+transistor run's own length is set by its 2 + 16 cycles at 200 steps a cycle, so the bench now
+shortens the chain ahead of it.
+
+- The band search probes two bands at once and splits the bands left into three parts, so 16
+  bands take three rounds in place of four. It finds the same band as the old one-probe search for
+  every band (unit test).
+- A round with one probe, the last of most searches, runs the ends of the probed band beside the
+  probe. When the probe finds that band, its ends are already read, and otherwise the ends of the
+  band below run next as before.
+- The code latency deck of the step run's model (section 5) runs on the second process ahead of
+  the settling runs.
+- Each run writes its own copy of the ngspice start file and renames it, because two runs now
+  start at once in one folder.
+
+The transistor run's deck was searched for work that does not change its figures. It saves 9
+vectors and writes them once at the end (15.8 MB for 80,720 time points), and its only options
+are the corner header's seed and trap. The KLU solver took 46.5 s against 44 s for the default
+solver on one band search deck at typ (scratch run, 2026-12-22 20:25 UTC, schematic), so the deck
+is unchanged.
+
+The table compares the bench at typ before and after the change, two runs of
+`signoff sim signoff/fretick.toml loop --corner typ` on the schematic, started 2026-12-22 20:22:45
+and 21:03:47 UTC. Other helpers' runs held the machine's load average between 6.5 and 8.3 on 8
+cores through both. The second run had the two-probe search but not yet the ends beside the last
+probe.
+
+| Part | Before | After |
+|---|---|---|
+| Band search | 179 s, 4 runs in 4 rounds | 145 s, 5 runs in 3 rounds |
+| Band ends, local table | 61 s and 156 s | 72 s and 179 s |
+| Codes read after the start | 396 s | 396 s |
+| Start run | 255 s | 182 s |
+| Transistor run (260,482 iterations in both) | 1429 s | 1372 s |
+| Step run (165,741 iterations in both) | 927 s | 811 s |
+| Whole bench | 2080 s | 1951 s |
+
+Every figure that the two runs print is the same, apart from the wall times and the step run's
+new code latency line. The search saved 34 s, and the rest of the difference came from the load,
+which moved single runs by 10 to 30 %. The ends beside the last probe save one ends run (61 to
+72 s at typ) whenever the last probe finds its band, as at typ. The transistor run at 5.3 to
+5.5 ms an iteration remains about 70 % of the bench, and the bench stays near 32 to 35 minutes a
+corner on a loaded machine.
+
+## 5. Code latency of the step run's model
+
+The step run gave its model a code latency of 3 osc rises, the loop bench's constant, while the
+model bench's code latency deck reads 2 at slow (CI run started 2026-12-22 16:49 UTC, schematic).
+The step run now runs that deck at its own codes, coarse and the lock code's fine, and passes the
+count to the model. At typ it reads 3 at band 5, fine 52, and the step figure is unchanged at
+8.79 % (second run of section 4). The same step run's transistor response with the model rerun at
+a latency of 2 gave 8.82 % (scratch rerun of model/run_model.py, 21:05 UTC, model).
