@@ -8,14 +8,14 @@ writes the model's period table and parameters into the run folder, runs the
 real-number model and passes on its figures. Every printed figure names its
 source: the schematic runs of this bench or the model.
 
-The runs, in order:
+The runs, two at once (measure_blocks):
   survey     every band at fine 56, 63 and 0 in one run, kit gates on osc
   local      codes about the lock codes of 800, 960 and 640 MHz, kit gates
   restart    restart latency, divider delay, replica delay and the restart
              residual with the blocks on osc and the replica on ref_clk
-  detector   detector offset and aperture, receiver delay
+  detector   detector offset and aperture, receiver delay, beside the survey
   wake, load bias wake and code latency, once the DCO's pd port and the
-             dither gate's load port exist
+             dither gate's load port exist, beside the restart run
 
 At 200 steps of a 1.25 ns period, and with 16 to 22 ns of settling after each
 coarse change (design note "Period kick after a coarse code change"), the
@@ -31,6 +31,7 @@ import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -91,11 +92,13 @@ wrdata {name}.txt {vectors}
 
 
 def run_spice(deck, folder, name):
-    """One ngspice run, its wall and processor time printed as a note."""
-    wall, cpu = time.time(), cpu_seconds()
+    """One ngspice run, its wall time printed as a note.
+
+    Runs overlap (measure_blocks), so the processor time of one run cannot
+    be told from the bench's, which model_cpu_s gives for all of them."""
+    wall = time.time()
     log = spice.run(deck, folder, name, timeout=3600)
-    print(f"# run {name}: {time.time() - wall:.0f} s wall, {cpu_seconds() - cpu:.0f} s processor",
-          flush=True)
+    print(f"# run {name}: {time.time() - wall:.0f} s wall", flush=True)
     return log
 
 
@@ -733,59 +736,66 @@ def cpu_seconds():
 
 
 def measure_blocks(corner, folder):
-    """Every measurement of the bench at the corner, printed as it comes.
+    """Every measurement of the bench at the corner, printed in a fixed order.
 
-    Writes period_table.csv and model_params.txt into folder and returns a
-    dict of their paths, the table's rows, the parameters, the 800 MHz lock
-    code (coarse, integral code) and the parts that could not be measured."""
+    The detector deck runs beside the survey, and the wake and code latency
+    decks beside the restart run, two ngspice runs at once; none takes
+    another's result. Writes period_table.csv and model_params.txt into
+    folder and returns a dict of their paths, the table's rows, the
+    parameters, the 800 MHz lock code (coarse, integral code) and the parts
+    that could not be measured."""
     print("# figures below from this bench's ngspice runs on the schematics, "
           f"step {STEP * 1e12:.2f} ps")
-    rows, drift = survey(corner, folder)
-    local_rows, found = local(corner, folder, rows)
-    table_rows = model_files.assemble_table(rows, local_rows)
-    plan = found["plan"][0]
-    lock = (plan["coarse"], plan["estimate"])
-    print(f"survey_settle_drift_ps = {drift * 1e12:.3f}")
-    print(f"local_settle_drift_ps = {found['drift'] * 1e12:.3f}")
-    for segment in found["plan"]:
-        n = 16 + segment["p"]
-        print(f"lock_band_n{n} = {segment['coarse']}")
-        print(f"lock_fine_n{n} = {segment['estimate']}")
-    icode = model_files.lock_code(table_rows, plan["coarse"], 1 / plan["frequency"],
-                                  found["dither_lsb"])
-    print(f"lock_icode_n20 = {icode}")
-    print(f"fine_step_800_ps = {found['fine_step'] * 1e12:.3f}")
-    print(f"dither_step_lsb = {found['dither_lsb']:.3f}")
-    blocks = restart(corner, folder, *lock, found["lock_period"] * 1.03)
-    print(f"restart_latency_ps = {blocks['latency'] * 1e12:.1f}")
-    print(f"divider_delay_ps = {blocks['divider_delay'] * 1e12:.2f}")
-    print(f"replica_delay_ps = {blocks['replica_delay'] * 1e12:.1f}")
-    print(f"restart_residual_ps = {blocks['residual'] * 1e12:.1f}")
-    print(f"stand_in_error_ps = {(found['lock_period'] - blocks['period']) * 1e12:.3f}")
+    with ThreadPoolExecutor(max_workers=1) as beside:
+        detector = beside.submit(detector_run, corner, folder)
+        rows, drift = survey(corner, folder)
+        local_rows, found = local(corner, folder, rows)
+        table_rows = model_files.assemble_table(rows, local_rows)
+        plan = found["plan"][0]
+        lock = (plan["coarse"], plan["estimate"])
+        parts = [(name, beside.submit(part, corner, folder, *lock), scale)
+                 for name, part, scale in (("bias_wake_ns", bias_wake, 1e9),
+                                           ("code_latency_cycles", code_latency, 1))]
+        print(f"survey_settle_drift_ps = {drift * 1e12:.3f}")
+        print(f"local_settle_drift_ps = {found['drift'] * 1e12:.3f}")
+        for segment in found["plan"]:
+            n = 16 + segment["p"]
+            print(f"lock_band_n{n} = {segment['coarse']}")
+            print(f"lock_fine_n{n} = {segment['estimate']}")
+        icode = model_files.lock_code(table_rows, plan["coarse"], 1 / plan["frequency"],
+                                      found["dither_lsb"])
+        print(f"lock_icode_n20 = {icode}")
+        print(f"fine_step_800_ps = {found['fine_step'] * 1e12:.3f}")
+        print(f"dither_step_lsb = {found['dither_lsb']:.3f}")
+        blocks = restart(corner, folder, *lock, found["lock_period"] * 1.03)
+        print(f"restart_latency_ps = {blocks['latency'] * 1e12:.1f}")
+        print(f"divider_delay_ps = {blocks['divider_delay'] * 1e12:.2f}")
+        print(f"replica_delay_ps = {blocks['replica_delay'] * 1e12:.1f}")
+        print(f"restart_residual_ps = {blocks['residual'] * 1e12:.1f}")
+        print(f"stand_in_error_ps = {(found['lock_period'] - blocks['period']) * 1e12:.3f}")
 
-    figures = detector_run(corner, folder)
-    print(f"detector_offset_ps = {figures['offset'] * 1e12:.3f}")
-    print(f"detector_aperture_ps = {figures['aperture'] * 1e12:.3f}")
-    print(f"detector_hysteresis_ps = {figures['hysteresis'] * 1e12:.3f}")
-    print(f"receiver_delay_ps = {figures['receiver_delay'] * 1e12:.1f}")
+        figures = detector.result()
+        print(f"detector_offset_ps = {figures['offset'] * 1e12:.3f}")
+        print(f"detector_aperture_ps = {figures['aperture'] * 1e12:.3f}")
+        print(f"detector_hysteresis_ps = {figures['hysteresis'] * 1e12:.3f}")
+        print(f"receiver_delay_ps = {figures['receiver_delay'] * 1e12:.1f}")
 
-    params = {
-        "dither_lsb":           found["dither_lsb"],
-        "restart_latency_ps":   blocks["latency"] * 1e12,
-        "divider_delay_ps":     blocks["divider_delay"] * 1e12,
-        "detector_offset_ps":   figures["offset"] * 1e12,
-        "detector_aperture_ps": figures["aperture"] * 1e12,
-        "receiver_delay_ps":    figures["receiver_delay"] * 1e12,
-        "replica_delay_ps":     blocks["replica_delay"] * 1e12,
-    }
-    failures = []
-    for name, part, scale in (("bias_wake_ns", bias_wake, 1e9),
-                              ("code_latency_cycles", code_latency, 1)):
-        try:
-            params[name] = part(corner, folder, *lock) * scale
-            print(f"{name} = {params[name]:.3f}")
-        except Missing as exc:
-            failures.append(str(exc))
+        params = {
+            "dither_lsb":           found["dither_lsb"],
+            "restart_latency_ps":   blocks["latency"] * 1e12,
+            "divider_delay_ps":     blocks["divider_delay"] * 1e12,
+            "detector_offset_ps":   figures["offset"] * 1e12,
+            "detector_aperture_ps": figures["aperture"] * 1e12,
+            "receiver_delay_ps":    figures["receiver_delay"] * 1e12,
+            "replica_delay_ps":     blocks["replica_delay"] * 1e12,
+        }
+        failures = []
+        for name, part, scale in parts:
+            try:
+                params[name] = part.result() * scale
+                print(f"{name} = {params[name]:.3f}")
+            except Missing as exc:
+                failures.append(str(exc))
 
     table, params_path = folder / "period_table.csv", folder / "model_params.txt"
     model_files.write_table(table, table_rows)

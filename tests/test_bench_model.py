@@ -287,3 +287,66 @@ def test_wake_deck_steps_pd_down_with_run_up(monkeypatch, tmp_path):
     assert lines["Vrun"].split("PWL(")[1].split()[:2] == ["0", "0"]
     assert lines["XPn"].split()[2] == "xdco.vbn" and lines["XPp"].split()[2] == "xdco.vbp"
     assert "i(vprobe_n) i(vprobe_p)" in deck
+
+
+# ----------------------------------------------------------------------------
+# Runs beside each other
+# ----------------------------------------------------------------------------
+def fake_runs(monkeypatch, detector_error=None):
+    """Stand-ins for the bench's runs that log their starts and wait, up to
+    5 s, for the run that should come beside them."""
+    import threading
+
+    started = {name: threading.Event() for name in ("survey", "detector", "restart", "wake")}
+    log = []
+
+    def run(name, value, waits_for=None):
+        def part(*_):
+            log.append(name)
+            if name in started:
+                started[name].set()
+            if waits_for:
+                log.append(f"{name} saw {waits_for}: {started[waits_for].wait(5)}")
+            if name == "detector" and detector_error:
+                raise detector_error
+            return value
+        return part
+
+    band = {"coarse": 4, "estimate": 29, "p": 4, "frequency": 800e6}
+    found = {"plan": [band], "drift": 0.01 * PS, "dither_lsb": 0.9, "fine_step": 1.6 * PS,
+             "lock_period": 1250 * PS}
+    blocks = {"latency": 870 * PS, "divider_delay": 225 * PS, "replica_delay": 900 * PS,
+              "residual": 20 * PS, "period": 1250 * PS}
+    figures = {"offset": -1 * PS, "aperture": 0.3 * PS, "hysteresis": 0.2 * PS,
+               "receiver_delay": 180 * PS}
+    monkeypatch.setattr(model, "survey", run("survey", (survey_rows(), 0.02 * PS), "detector"))
+    monkeypatch.setattr(model, "local", run("local", ([], found)))
+    monkeypatch.setattr(model, "restart", run("restart", blocks, "wake"))
+    monkeypatch.setattr(model, "detector_run", run("detector", figures))
+    monkeypatch.setattr(model, "bias_wake", run("wake", 7.4e-9))
+    monkeypatch.setattr(model, "code_latency", run("load", 2))
+    monkeypatch.setattr(model.model_files, "lock_code", lambda *_: 470)
+    return log
+
+
+def test_detector_beside_survey_and_wake_beside_restart(monkeypatch, tmp_path, capsys):
+    log = fake_runs(monkeypatch)
+    measured = model.measure_blocks(CORNER, tmp_path)
+    assert "survey saw detector: True" in log and "restart saw wake: True" in log
+    assert log.index("load") > log.index("wake")
+    assert measured["values"]["code_latency_cycles"] == 2
+    assert measured["values"]["bias_wake_ns"] == pytest.approx(7.4)
+    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()
+             if " = " in line and not line.startswith("#")]
+    assert names == ["survey_settle_drift_ps", "local_settle_drift_ps", "lock_band_n20",
+                     "lock_fine_n20", "lock_icode_n20", "fine_step_800_ps", "dither_step_lsb",
+                     "restart_latency_ps", "divider_delay_ps", "replica_delay_ps",
+                     "restart_residual_ps", "stand_in_error_ps", "detector_offset_ps",
+                     "detector_aperture_ps", "detector_hysteresis_ps", "receiver_delay_ps",
+                     "bias_wake_ns", "code_latency_cycles"]
+
+
+def test_failed_run_beside_another_fails_the_bench(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, detector_error=spice.SpiceError("detector: ngspice failed"))
+    with pytest.raises(spice.SpiceError):
+        model.measure_blocks(CORNER, tmp_path)

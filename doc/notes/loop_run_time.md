@@ -126,4 +126,33 @@ model bench's code latency deck reads 2 at slow (CI run started 2026-12-22 16:49
 The step run now runs that deck at its own codes, coarse and the lock code's fine, and passes the
 count to the model. At typ it reads 3 at band 5, fine 52, and the step figure is unchanged at
 8.79 % (second run of section 4). The same step run's transistor response with the model rerun at
-a latency of 2 gave 8.82 % (scratch rerun of model/run_model.py, 21:05 UTC, model).
+a latency of 2 gave 8.82 % (scratch rerun of model/run_model.py, 21:05 UTC, model). At slow the
+deck reads 2 at band 9, fine 28, and step_error_pct is 2.63 % against 2.64 % with the model rerun
+at 3 (`signoff sim signoff/fretick.toml loop --corner slow`, started 2026-12-22 21:38:43 UTC,
+schematic and model). That run took 1806 s, of which 391 s to the codes, 179 s for the start run
+and 1235 s for the transistor run. Its last probe found band 9, so the band's ends ran beside it.
+Fast was not run.
+
+## 6. Model bench
+
+The model bench ran its six ngspice runs one after the other. None of the detector, wake and code
+latency decks takes another run's result, so the detector deck now runs beside the survey and the
+wake and code latency decks beside the restart run, two runs at once. Its per-run notes give wall
+time only, since overlapping runs leave no processor time for one run, and model_cpu_s still
+gives the whole bench's.
+
+The table gives the model bench at typ before and after, two runs of
+`signoff sim signoff/fretick.toml model --corner typ` on the schematic, started 2026-12-22
+20:55:36 UTC (a copy of the commit before the change) and 22:09:05 UTC, at the same load as in
+section 4.
+
+| Run | Before | After |
+|---|---|---|
+| Survey | 144 s | 165 s, beside the detector deck (24 s) |
+| Local table | 62 s | 51 s |
+| Restart | 76 s | 74 s, beside the wake (16 s) and code latency (30 s) decks |
+| Detector, wake, code latency | 19, 16 and 34 s | beside the runs above |
+| Whole bench (model_wall_s) | 365 s | 301 s |
+
+Every figure that the two runs print is the same. The fault stage runs the bench again on a copy
+with the detector's planted fault, and that stage was not run here.
