@@ -96,42 +96,42 @@ are the corner header's seed and trap. The KLU solver took 46.5 s against 44 s f
 solver on one band search deck at typ (scratch run, 2026-12-22 20:25 UTC, schematic), so the deck
 is unchanged.
 
-The table compares the bench at typ before and after the change, two runs of
+The table compares the bench at typ before and after the change, three runs of
 `signoff sim signoff/fretick.toml loop --corner typ` on the schematic, started 2026-12-22 20:22:45
-and 21:03:47 UTC. Other helpers' runs held the machine's load average between 6.5 and 8.3 on 8
-cores through both. The second run had the two-probe search but not yet the ends beside the last
-probe.
+UTC (before), 21:03:47 UTC (two-probe search only) and 22:14:13 UTC (the whole change). Other
+helpers' runs held the machine's load average between 3.8 and 8.3 on 8 cores through all three.
 
-| Part | Before | After |
-|---|---|---|
-| Band search | 179 s, 4 runs in 4 rounds | 145 s, 5 runs in 3 rounds |
-| Band ends, local table | 61 s and 156 s | 72 s and 179 s |
-| Codes read after the start | 396 s | 396 s |
-| Start run | 255 s | 182 s |
-| Transistor run (260,482 iterations in both) | 1429 s | 1372 s |
-| Step run (165,741 iterations in both) | 927 s | 811 s |
-| Whole bench | 2080 s | 1951 s |
+| Part | Before | Search only | Whole change |
+|---|---|---|---|
+| Band search and ends | 179 s and 61 s, 5 runs one at a time | 145 s and 72 s | 160 s together, ends beside the last probe |
+| Local table | 156 s | 179 s | 181 s |
+| Codes read after the start | 396 s | 396 s | 341 s |
+| Start run | 255 s | 182 s | 157 s |
+| Transistor run (260,482 iterations in each) | 1429 s | 1372 s | 1340 s |
+| Step run (165,741 iterations in each) | 927 s | 811 s | 832 s |
+| Whole bench | 2080 s | 1951 s | 1839 s |
 
-Every figure that the two runs print is the same, apart from the wall times and the step run's
-new code latency line. The search saved 34 s, and the rest of the difference came from the load,
-which moved single runs by 10 to 30 %. The ends beside the last probe save one ends run (61 to
-72 s at typ) whenever the last probe finds its band, as at typ. The transistor run at 5.3 to
-5.5 ms an iteration remains about 70 % of the bench, and the bench stays near 32 to 35 minutes a
-corner on a loaded machine.
+Every figure that the three runs print is the same, apart from the wall times and the step run's
+new code latency line. The search and the ends beside it took 80 s off the 240 s ahead of the
+local table, and the rest of the difference came from the load, which moved single runs by 10 to
+30 %. At typ and at slow (section 5) the last probe found its band, so its ends served. The
+transistor run at 5.1 to 5.5 ms an iteration remains about 73 % of the bench, so the bench stays
+near 30 minutes a corner on a loaded machine, and the start and transistor runs alone come to
+about 25 minutes.
 
 ## 5. Code latency of the step run's model
 
 The step run gave its model a code latency of 3 osc rises, the loop bench's constant, while the
 model bench's code latency deck reads 2 at slow (CI run started 2026-12-22 16:49 UTC, schematic).
 The step run now runs that deck at its own codes, coarse and the lock code's fine, and passes the
-count to the model. At typ it reads 3 at band 5, fine 52, and the step figure is unchanged at
-8.79 % (second run of section 4). The same step run's transistor response with the model rerun at
-a latency of 2 gave 8.82 % (scratch rerun of model/run_model.py, 21:05 UTC, model). At slow the
-deck reads 2 at band 9, fine 28, and step_error_pct is 2.63 % against 2.64 % with the model rerun
-at 3 (`signoff sim signoff/fretick.toml loop --corner slow`, started 2026-12-22 21:38:43 UTC,
-schematic and model). That run took 1806 s, of which 391 s to the codes, 179 s for the start run
-and 1235 s for the transistor run. Its last probe found band 9, so the band's ends ran beside it.
-Fast was not run.
+count to the model. At typ it reads 3 at band 5, fine 52, and the step figure is unchanged at 8.79 %
+(second and third runs of section 4). The same step run's transistor response with the model rerun
+at a latency of 2 gave 8.82 % (scratch rerun of model/run_model.py, 21:05 UTC, model). At slow the
+deck reads 2 at band 9, fine 28, and step_error_pct is 2.63 % against 2.64 % with the model rerun at
+3 (`signoff sim signoff/fretick.toml loop --corner slow`, started 2026-12-22 21:38:43 UTC, schematic
+and model). That run took 1806 s, of which 391 s to the codes, 179 s for the start run and 1235 s
+for the transistor run. Its last probe found band 9, so the band's ends ran beside it. Fast was not
+run.
 
 ## 6. Model bench
 
