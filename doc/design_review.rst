@@ -227,9 +227,11 @@ each finding, its fix and what covers it.
      - Wake returned to the acquisition gear and relock with half a fine step of drift took 13
        to 14 cycles.
      - breaks relock
-     - Relock gear Kp 8, Ki 3, left at the first sign change, with a wider Ki field.
-     - Relock gear in the logic. Relock row pending until the restart replica is in the loop (case
-       C3).
+     - Relock gear Kp 8, Ki 3, left at the first sign change for the intermediate gear, with a
+       wider Ki field.
+     - Relock gear in the logic. Row relock met, 4.5 cycles at typ, slow and fast (model bench
+       started 2026-12-22 22:59, 23:04 and 22:59 UTC, model, design note on the relock gear's
+       hand-over).
    * - L8
      - The bias had no power-down and drew 1.3 mA in standby.
      - defeats standby
@@ -273,7 +275,8 @@ each finding, its fix and what covers it.
      - pd and run on the same fall, bias settled in under half a cycle, relock counted from the
        wake request.
      - pd and run change on the same fall (logic tests). Row bias_wake met, 5.6 to 9.8 ns
-       (standby bench, schematic, 2026-12-22 15:35 to 15:37 UTC). Relock row pending.
+       (standby bench, schematic, 2026-12-22 15:35 to 15:37 UTC). Row relock met (model bench,
+       as for L7).
    * - V4
      - A return from freeze realigns only the divider and leaves up to 625 ps of error, the
        relock gear leaves too early, loss of lock fires and auto_recal searches again.

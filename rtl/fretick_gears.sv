@@ -84,7 +84,9 @@ module fretick_gears (
     // found lock. It is entered, as tracking is, at the second decision of a
     // run, or within an alternation of decisions, where I is near the middle
     // of its limit cycle. The relock gear
-    // hands over to tracking at its first sign change.
+    // hands over to the intermediate gear at its first sign change. Its
+    // integral has then overshot the drift by a few LSB, more than tracking's
+    // Kp can hold, so the phase would run on past the lock window.
     logic [4:0] windows;
     logic       narrow_due;
     logic [2:0] gear_next;
@@ -113,8 +115,10 @@ module fretick_gears (
                 if ((narrow_due || lock_confirmed) && mid_swing)
                     gear_next = GEAR_NARROW;
             GEAR_RELOCK:
-                if (sign_change)
-                    gear_next = GEAR_TRACK;
+                if (sign_change) begin
+                    gear_next    = GEAR_INTERMEDIATE;
+                    windows_next = 5'd1;
+                end
             default: ;
         endcase
     end

@@ -366,7 +366,7 @@ FIELDS  = ("state", "run", "pd", "realign", "coarse", "fine", "frac", "lock", "g
            "phase", "status", "trim", "integral")
 
 STATE_SEARCH, STATE_TRIM, STATE_CLOSED, STATE_FREEZE, STATE_STANDBY, STATE_ERROR = 2, 3, 4, 5, 6, 7
-GEAR_RELOCK = 4
+GEAR_INTERMEDIATE, GEAR_RELOCK = 1, 4
 STATUS_ERR_CFG, STATUS_ERR_RANGE, STATUS_LOST = 0x8, 0x10, 0x20
 
 
@@ -534,7 +534,10 @@ def test_standby_and_wake_relock(loop_vvp):
     assert gears[0] == GEAR_RELOCK
     restart = first(rows, lambda r: r["phase"] != 99999.0, after=540)
     assert abs(restart["phase"]) <= 10
-    relock_gear_end = first(rows, lambda r: r["gear"] != GEAR_RELOCK, after=541)["fall"]
+    relock_gear_end = first(rows, lambda r: r["gear"] != GEAR_RELOCK, after=541)
+    # the relock gear hands over to the intermediate gear, whose Kp holds its overshoot
+    assert relock_gear_end["gear"] == GEAR_INTERMEDIATE
+    relock_gear_end = relock_gear_end["fall"]
     assert not any(r["lock"] for r in rows if 540 <= r["fall"] < relock_gear_end)
     assert rows[-1]["lock"]
     assert relock_cycle(rows, 540) <= 8
@@ -550,6 +553,7 @@ def test_wake_with_half_step_drift(loop_vvp, script):
     rows = run_loop(loop_vvp, script, 600, mismatch_ps=40)
     assert rows[-1]["lock"]
     assert relock_cycle(rows, 540) <= 8
+    assert first(rows, lambda r: r["gear"] != GEAR_RELOCK, after=541)["gear"] == GEAR_INTERMEDIATE
 
 
 @needs_icarus

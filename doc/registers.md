@@ -130,7 +130,9 @@ rules are listed below.
 - Once a block of 16 windows has found lock, tracking gives way to the narrow gear at the second
   decision of a run or within an alternation of decisions, where I is near the middle of its limit
   cycle, and the intermediate gear hands over to the narrow gear in place of tracking.
-- The relock gear ends at its first sign change and hands over to tracking.
+- The relock gear ends at its first sign change and hands over to the intermediate gear, which
+  then runs as above. Its integral has then overshot the drift by a few LSB, which tracking's Kp
+  cannot hold.
 - The narrow gear holds until the loop opens or CODES is written.
 
 Acquisition is not left at the first sign change. After a start with codes two fine steps fast and
@@ -145,7 +147,7 @@ drift. The reset values of the gears, tuned in the real-number model (Gear tunin
 | intermediate | 8 | 2 | 1 | at least 8 windows |
 | tracking | 3 | 1 | 1 | to narrow on a block found in lock, in mid swing |
 | narrow | 1 | 1 | 2 | none |
-| relock | 8 | 3 | 1 | first sign change, to tracking |
+| relock | 8 | 3 | 1 | first sign change, to intermediate |
 
 ## 6. Band search
 
@@ -175,7 +177,7 @@ after one more stop and restart.
 A search takes 336 reference cycles without step 8. Over N of 16, 20 and 24, lock codes at fine
 15, 35 and 55 and restart mismatch of 0 and ±40 ps, the lock output rose at most 464 reference
 cycles (11.6 µs) after the start write, trim included (`python3 model/tune/run_relock.py`,
-2026-12-22 15:05 UTC, sequence bench tests/cases/rtl_loop_tb.sv with a linear DCO of 9 % fine range,
+2026-12-22 22:59 UTC, sequence bench tests/cases/rtl_loop_tb.sv with a linear DCO of 9 % fine range,
 model).
 
 ## 7. Restart trim
@@ -234,7 +236,7 @@ learned offset, and the loop closes in the relock gear. Relock is counted from t
 Over N of 16, 20 and 24, lock codes at fine 15, 35 and 55, drift of 0, ±360 and ±720 ppm (half a
 fine step is about 650 ppm) and restart mismatch of 0 and ±40 ps, the 4-cycle mean phase error
 stayed within ±25 ps from at most 5 cycles after the wake write (`python3 model/tune/run_relock.py`,
-2026-12-22 05:40, sequence bench, model).
+2026-12-22 22:59 UTC, sequence bench, model).
 
 A return from freeze leaves the ring running and realigns only the divider. The logic raises
 realign for one reference cycle, from the fall of the write to the next fall. The divider holds its

@@ -76,7 +76,9 @@ worst cold start to the lock output is 464 cycles, and the worst phase error at 
 comparison after the trim is 2.1 ps. The lock output waits for a block judged after the trim,
 which took the cold start from 417 cycles (run of 05:40) to 464. An earlier sweep of the same bench, at N = 20 alone, with the
 offset still on the codes up to the fall after the first decision, gave 11 to 23 cycles for every
-relock gear from Kp 4 to 12 and Ki 1 to 3 (design note on the restart offset).
+relock gear from Kp 4 to 12 and Ki 1 to 3 (design note on the restart offset). The relock gear now
+hands over to the intermediate gear rather than to tracking (design note on the relock gear's
+hand-over), and the same sweep gave the same three figures (2026-12-22 22:59 UTC, model).
 
 ## 4. Sensitivity
 

@@ -11,5 +11,6 @@ ends. The gears read that flag and entered the narrow gear (Kp 1, Ki 1, M 2) at 
 first sign change. The integral was then still a few LSB from the lock code, and the narrow gear
 moves it by one LSB every two windows.
 
-The relock gear now hands over to tracking, and the narrow gear is entered only on a block of 16
+The relock gear now hands over to tracking (later to the intermediate gear, design note on the
+relock gear's hand-over), and the narrow gear is entered only on a block of 16
 windows in which the lock detector has found lock since the loop last closed.

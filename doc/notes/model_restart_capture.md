@@ -77,8 +77,9 @@ The relock gear (Kp 8, Ki 3, handing over to tracking at its first sign change) 
 A scratch sweep of its gains on the three tables after the fix (model/run_model.py with
 `--cases relock`, 21:44 to 21:46 UTC, model) held 8 cycles at every corner only at Kp 6, Ki 2,
 with 7.5, 6.5 and 7.5 cycles, and Kp 8, Ki 3 gave 5.5, 4.5 and 9.5. No gain pair leaves a margin,
-so the gear's hand-over wants a change in the logic rather than new gains. Row relock stays in the
-pending list.
+so the gear's hand-over wants a change in the logic rather than new gains. The relock gear now
+hands over to the intermediate gear, and row relock is met at every corner (design note on the
+relock gear's hand-over).
 
 The replica is not changed. Its fine bank copy stands at code 32 while the restart latency moves
 by about 1.05 ps a fine code, so the restart error moves by about ±33 ps over the fine range. The
