@@ -42,8 +42,9 @@ of the plan.
      - A coarse search at fine 32 leaves targets out of reach, and auto_recal repeats it forever.
      - breaks cold start
      - Coarse search at fine 56, err_range only at the outer ends of bands 0 and 15.
-     - Logic bench cold starts at N = 16, 20 and 24 and targets beyond both ends (model). The
-       model's cold start row is pending (case C3).
+     - Logic bench cold starts at N = 16, 20 and 24 and targets beyond both ends (model). Row
+       cold_start met, 10.41 to 10.67 µs at typ, slow and fast (model bench, `signoff sim`,
+       2026-12-22 22:53 to 23:03 UTC, model on parameters measured on the schematic).
    * - R4
      - Plain inverters spread about 1.6 from slow to fast, so range, overlap and the
        cycle-to-cycle limit cannot close together.
@@ -133,9 +134,12 @@ part exists. The table gives each case that held for the plan and where it stand
      - Restart trim in the logic with its unit tests. The restart replica (blocks/restart_replica.sp)
        feeds the detector in the loop, standby and model decks, and the project row
        restart_residual holds what is left for the trim within 50 ps at N = 20 (replica bench,
-       schematic, every corner). The model's relock row waits on the bias wake and the code
-       latency, and the loop bench has run the replica at typ only (pending items
-       restart_replica, model_bench_wake and model_bench_code_latency).
+       schematic, every corner; 35.7 ps at slow and 20.0 ps at fast with the leg bias that
+       tracks the ring's speed, `signoff sim` 2026-12-22 23:10 and 23:11 UTC). The model bench reads the
+       bias wake on the enable lines of every coarse bit set and the code latency at the lock
+       code, and row relock is met (case L7). The replica's fine bank copy stands at code 32,
+       so a relock far from the search's code meets an error up to about 33 ps larger, which
+       the model does not show (pending item restart_replica).
    * - C4
      - The restart trim stops the ring after lock has been flagged, and a return from freeze
        restarts a ring that is clocking the PHY.
@@ -199,7 +203,7 @@ each finding, its fix and what covers it.
        on the accumulator clock, and the fine bits' falling edges a few picoseconds behind the
        rising ones, the code replay bench gives replay_dither_error 0.9375 and
        replay_period_excess_lsb 0.392, 0.388 and 0.206 LSB at typ, slow and fast (2026-12-22
-       21:07 to 21:29 UTC, schematic, design note on the upper fraction's register) The
+       21:07 to 21:29 UTC, schematic, design note on the upper fraction's register). The
        loop bench at typ then gives 8.057 ps (21:51 UTC, schematic), from the dither cell's own
        switching transient at a code change (pending row cc_jitter).
    * - L3
@@ -229,8 +233,8 @@ each finding, its fix and what covers it.
        tuning model.
      - breaks bandwidth
      - Narrow gear on the lock flag, Kp 1, Ki 1, M 2 to 4.
-     - Narrow gear in the logic. Bandwidth row pending, 3.20 MHz on the synthetic table and 3.80 MHz
-       on the typ table (model).
+     - Narrow gear in the logic. Row bandwidth met, 3.01 to 3.23 MHz at typ, slow and fast
+       (model bench, `signoff sim`, 2026-12-22 22:53 to 23:03 UTC, model).
    * - L7
      - Wake returned to the acquisition gear and relock with half a fine step of drift took 13
        to 14 cycles.
@@ -244,9 +248,12 @@ each finding, its fix and what covers it.
      - The bias had no power-down and drew 1.3 mA in standby.
      - defeats standby
      - pd port that turns the bias off, released with run on the same fall.
-     - pd port and the standby bench. Row standby_current met, 11.6 to 12.6 µA (19.3 µA at ff,
-       1.14 V, 105 C), and row bias_wake met, 5.6 to 9.8 ns (schematic, 2026-12-22 15:35 to 15:38
-       UTC). Circuit fault bias_pd_wrong_line is caught by row standby_current.
+     - pd port and the standby bench. With the leg bias that tracks the ring's speed, row
+       standby_current met, 2.62 to 5.66 µA, and row bias_wake met, 4.99 to 12.18 ns, the fast
+       corner 0.3 ns inside its limit (standby bench, `signoff sim`, 2026-12-22 22:27 to
+       22:30 UTC, schematic). Circuit fault bias_pd_wrong_line is caught by row
+       standby_current with a figure (design note on the circuit faults whose rows gave no
+       value).
    * - L9
      - The DCO moves its period by about 1 ps per mV of supply at typ, so a 30 mV step loses lock.
      - risk in the PHY
