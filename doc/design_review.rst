@@ -204,8 +204,10 @@ each finding, its fix and what covers it.
        rising ones, the code replay bench gives replay_dither_error 0.9375 and
        replay_period_excess_lsb 0.392, 0.388 and 0.206 LSB at typ, slow and fast (2026-12-22
        21:07 to 21:29 UTC, schematic, design note on the upper fraction's register). The
-       loop bench at typ then gives 8.057 ps (21:51 UTC, schematic), from the dither cell's own
-       switching transient at a code change (pending row cc_jitter).
+       loop bench at typ then gave 8.057 ps on the constant-gm bias (21:51 UTC, schematic),
+       from the dither cell's own switching transient at a code change. With the leg bias
+       that tracks the ring's speed, row cc_jitter is met, 5.878, 5.793 and 4.843 ps at typ,
+       slow and fast (loop bench, CI run started 2026-12-22 23:30 UTC, schematic).
    * - L3
      - The period table was read at 23 to 46 steps a cycle and the transistor run at 200, so the
        run started 2 ps a cycle fast and drifted by 257 ps.

@@ -32,54 +32,49 @@ review case C3), in place of ref_clk, which the diagram leaves out.
 ## 2. Results
 
 Every figure below is from the schematics, the hand-written netlists with estimated wire loads,
-or from the real-number model on parameters measured on them. No layout has been extracted. Most
-come from one CI run, `.ci/run` on a clean clone started on 2026-12-22 at 16:49 UTC (called the CI
-run below). In that run four benches did not finish: the standby and replica benches, whose decks
-still had the old dither gate ports, the DCO bench at ss, 1.14 V, −40 °C, which found no operating
-point (design note on the DCO bench without an operating point when cold), and the loop bench,
-whose step run stopped at a missing model key after every other figure was printed. Their figures
-come from the runs named in the last column, made after the repair. The step run's figure is the
-CI run's own saved ngspice logs read again through the repaired bench, with the model rerun. The dither gate,
-fine-code carry and code replay rows come from `signoff sim` runs on the gate with its upper
-fraction registered (design note on the upper fraction's register).
+or from the real-number model on parameters measured on them. No layout has been extracted. All
+come from one CI run, `.ci/run` on a clean clone with an empty HOME at commit a3900ce, started on
+2026-12-22 at 23:30 UTC (called the CI run below). The leg bias in that run tracks the ring's
+speed (design note on the leg bias that lost the range at the crossings).
 
-| Row (specification) | Limit | typ | slow | fast | Run, source |
+| Row (specification) | Limit | typ | slow | fast | Bench, source |
 |---|---|---|---|---|---|
-| range_low, lowest frequency | ≤ 640 MHz | 605.94 | 488.26 | 570.38 | DCO bench, `signoff sim`, typ and fast 21:58, slow 22:13 UTC, schematic |
-| range_high, highest frequency | ≥ 960 MHz | 1247.5 | 1001.7 | 1219.8 | DCO bench, `signoff sim`, typ and fast 21:58, slow 22:13 UTC, schematic |
-| band_overlap, least overlap | ≥ 20 % | 32.72 | 27.72 | 27.88 | DCO bench, `signoff sim`, typ and fast 21:58, slow 22:13 UTC, schematic |
-| lock_typical and lock | ≤ 40 cycles | 20 | 20 | 19 | loop bench, settling run, CI run |
-| lock_fast_late (project row, case C1) | ≤ 40 cycles | 28 | 28 | 29 | loop bench, second settling run, CI run |
-| cc_jitter, peak to peak (pending) | ≤ 8 ps | 8.057 | 5.813 | 5.559 | loop bench, transistor run, last 16 cycles; typ `signoff sim` 21:51 UTC on the present dither gate, slow and fast CI run |
-| power, analog at 800 MHz | ≤ 14 mW | 5.785 | (5.591) | (6.194) | loop bench, transistor run, CI run; the row holds at typ only |
-| model_agreement | ≤ 20 % | 8.80 | 2.64 | 4.87 | loop bench step run and model, CI run's logs read again |
-| cold_start | ≤ 20 µs | 10.441 | 11.213 | 10.413 | model bench, CI run, model |
-| relock (pending) | ≤ 8 cycles | 5.5 | 4.5 | 9.5 | model bench, `signoff sim`, typ 21:28, slow 21:44, fast 21:35 UTC, after the model's dither gate mend, model |
-| bandwidth | ≤ 4 MHz | 3.235 | 3.032 | 3.401 | model bench, CI run, model |
-| ref_spur (stretch) | ≤ −35 dBc | −82.62 | −92.62 | −67.2 | model bench, CI run, model |
-| duty_corners | 46 to 54 % | 49.10 | 48.79 | 50.44 | duty bench, CI run, schematic |
-| duty_mismatch, 20 fixed-seed samples | 46 to 54 % | 48.05 to 49.99 | | | duty bench, CI run, at typ |
-| logic_bench, logic_reset | 0 | 0 and 0 | | | logic bench, CI run |
-| standby_current (project row, L8) | ≤ 20 µA | 2.62 | 2.82 | 5.66 | standby bench, `signoff sim`, typ 22:27, slow 22:29, fast 22:30 UTC |
-| bias_wake (project row, V3) | ≤ 12.5 ns | 4.99 | 8.66 | 12.18 | standby bench, `signoff sim`, typ 22:27, slow 22:29, fast 22:30 UTC |
-| step_halving (project row, L3) | ≤ 0.2 ps | 0.084 | 0.071 | 0.085 | loop bench, CI run |
-| locked_divided_count (L4) | 0 windows | 0 | 0 | 0 | loop bench, transistor run, CI run |
-| locked_correction_sign (L4) | 0 | 0 | 0 | 0 | loop bench, transistor run, CI run |
-| locked_correction_judged (L4, pending) | ≥ 4 of 14 | 1 | 0 | 0 | loop bench, transistor run, CI run |
-| locked_mean_error (L3) | ≤ 25 ps | 5.90 | 3.86 | 4.35 | loop bench, transistor run, CI run |
-| dither gate rows (settle, skew, count, power, glitch) | | met | met | met | dither gate and fine retime benches, `signoff sim`, 21:30 to 21:51 UTC |
-| replay_dither, replay_period | ≤ 0.9375, ≤ 0.5 LSB | 0.9375, 0.392 | 0.9375, 0.388 | 0.9375, 0.206 | code replay bench, `signoff sim`, 21:07 to 21:29 UTC |
+| range_low, lowest frequency | ≤ 640 MHz | 605.94 | 488.25 | 570.41 | DCO bench, schematic |
+| range_high, highest frequency | ≥ 960 MHz | 1247.35 | 1001.67 | 1219.94 | DCO bench, schematic |
+| band_overlap, least overlap | ≥ 20 % | 32.71 | 27.77 | 27.91 | DCO bench, schematic |
+| lock_typical and lock | ≤ 40 cycles | 26 | 27 | 19 | loop bench, settling run |
+| lock_fast_late (project row, case C1) | ≤ 40 cycles | 23 | 29 | 29 | loop bench, second settling run |
+| cc_jitter, peak to peak | ≤ 8 ps | 5.878 | 5.793 | 4.843 | loop bench, transistor run, last 16 cycles, schematic |
+| power, analog at 800 MHz | ≤ 14 mW | 7.998 | (6.841) | (9.710) | loop bench, transistor run; the row holds at typ only |
+| model_agreement | ≤ 20 % | 16.80 | 1.56 | 6.81 | loop bench step run, schematic and model |
+| cold_start | ≤ 20 µs | 10.413 | 10.637 | 10.667 | model bench, model |
+| relock | ≤ 8 cycles | 5.5 | 4.5 | 4.5 | model bench, model |
+| bandwidth | ≤ 4 MHz | 3.232 | 3.007 | 3.232 | model bench, model |
+| ref_spur (stretch) | ≤ −35 dBc | −87.06 | −92.99 | −76.42 | model bench, model |
+| model_assertions (project row) | 0 | 0 | 0 | 0 | model bench, model |
+| duty_corners | 46 to 54 % | 48.83 | 48.80 | 50.75 | duty bench, schematic |
+| duty_mismatch, 20 fixed-seed samples | 46 to 54 % | 48.28 to 49.91 | | | duty bench, at typ |
+| logic_bench, logic_reset | 0 | 0 and 0 | | | logic bench |
+| standby_current (project row, L8) | ≤ 20 µA | 2.62 | 2.83 | 5.66 | standby bench, schematic |
+| bias_wake (project row, V3) | ≤ 12.5 ns | 4.99 | 8.66 | 12.18 | standby bench, schematic |
+| restart_residual (project row, C3) | ±50 ps | 31.4 | 35.7 | 20.0 | replica bench, schematic |
+| step_halving (project row, L3) | ≤ 0.2 ps | 0.082 | 0.073 | 0.084 | loop bench |
+| locked_divided_count (L4) | 0 windows | 0 | 0 | 0 | loop bench, transistor run |
+| locked_correction_sign (L4) | 0 | 0 | 0 | 0 | loop bench, transistor run |
+| locked_correction_judged (L4, pending) | ≥ 4 of 14 | 2 | 1 | 3 | loop bench, transistor run |
+| locked_mean_error (L3) | ≤ 25 ps | 5.71 | 3.74 | 4.94 | loop bench, transistor run |
+| dither_settle, fine_settle | ≤ 210 ps | 140.46, 145.42 | 195.75, 198.92 | 103.46, 105.30 | dither gate bench, schematic |
+| fine_skew | ≤ 10 ps | 3.79 | 4.08 | 4.09 | dither gate bench, schematic |
+| fine_glitch | ≤ 1 LSB | 0.023 | 0.027 | 0.011 | fine-code carry bench, schematic |
+| replay_dither, replay_period | ≤ 0.9375, ≤ 0.5 LSB | 0.9375, 0.363 | 0.9375, 0.376 | 0.9375, 0.201 | code replay bench, schematic |
 
-The crossings of the specification's ranges are project rows of the DCO bench. With the leg bias
-that tracks the ring's speed (design note on the leg bias that lost the range at the crossings),
-the range spans 553.01 to 1135.3 MHz with 25.76 % of overlap at ss, 1.14 V, −40 °C and 612.60 to
-1277.4 MHz with 32.73 % at ff, 1.14 V, 105 °C (`signoff sim`, started 22:13 and 22:27 UTC). The
-DCO and standby rows above come from runs with that bias. Every other figure in the table
-predates it, and the benches that use the DCO are to be run again.
+The crossings of the specification's ranges are project rows of the DCO bench, all met in the CI
+run. At ss, 1.14 V, −40 °C the range spans 553.01 to 1135.3 MHz with 25.73 % of overlap, and at
+ff, 1.14 V, 105 °C 612.60 to 1277.37 MHz with 32.78 %.
 
-Random jitter, the flow's rows and the layout are not built. The rows that fail stand in
-`signoff/pending` with their figures and causes. The README's table will take every figure from a
-single run once every bench finishes in one.
+Random jitter, the flow's rows and the layout are not built, and the transistor run judges only
+2, 1 and 3 of its 14 decisions (row locked_correction_judged). These stand in `signoff/pending`
+with their figures and causes.
 
 The plots are small PNGs in `doc/plots/`: `dco_tuning.png` (tuning curves at typ, from a run of
 `make dco` on 2026-12-22 at 01:24, before the faster leg bias) and `lock_transient.png` (phase

@@ -43,3 +43,13 @@ with the fault's patch applied where one is named.
 | standby | bias_pd_wrong_line | 20:38 | standby_current_ua 4048.46 (at most 20), bias_wake_ns 4.850 |
 | model | none | 20:42 | cold_start_us 10.441, relock_cycles 10.5, bandwidth_mhz 3.235, model_assertion_failures 0 |
 | model | bbpd_divided_ramp_width | 20:58 | cold_start_us 30.095 (at most 20), relock_cycles 200.5, model_assertion_failures 11261, no ref_spur_dbc |
+
+## 5. Still open
+
+In the CI run started 2026-12-22 23:30 UTC (commit a3900ce), with the leg bias that tracks the
+ring's speed, bias_pd_wrong_line and logic_fine_search_sense were caught, and
+bbpd_divided_ramp_width was caught at typ and fast but not at slow. There the patched detector's
+offset lay beyond the detector deck's bracket of 50 ps either side of zero skew, every one of its
+12 decisions read late, and the model bench stopped before the model ran. The fault stays in
+the pending list until the detector deck widens its bracket when every decision falls on one
+side, or gives an offset beyond the bracket as a failing bound.
