@@ -440,6 +440,8 @@ def restart(corner, folder, coarse, fine, guess):
 # reference rise, and the flip is bisected for each history.
 DETECTOR_LIMIT  = 50e-12    # widest difference tried either side
 DETECTOR_SPLITS = 10        # bisections, 0.1 ps at the end
+WIDE_LIMIT      = 200e-12   # second bracket, where every decision fell on one side
+WIDE_SPLITS     = 12        # bisections of the second, 0.1 ps at the end
 REF_AT          = 0.5e-9    # reference source crossing
 DIV_AT          = 0.75e-9   # divided source crossing at zero skew
 SOURCE_EDGE     = 200e-12   # reference source edge, as in the loop deck
@@ -516,17 +518,17 @@ echo "record: {prior} $&dt_seen $&decision $&t_src $&t_ref $&t_div $&late_v"
 """
 
 
-def detector_body(vdd):
+def detector_body(vdd, limit=DETECTOR_LIMIT, splits=DETECTOR_SPLITS):
     """Control lines: one calibrating run, then a bisection for each history."""
     common = {"step": STEP, "tstop": REF_AT + 0.5e-9 + READ_AFTER, "mid": vdd / 2,
               "read": READ_AFTER, "high": 0.9 * vdd, "low": 0.1 * vdd}
     lines = [DECISION.format(goal=0, prior=0, **common),
              "let map = t_div - t_ref", "destroy all"]
     for prior in (0, 1):
-        lines += [f"let low_goal = {-DETECTOR_LIMIT:.4e}", f"let high_goal = {DETECTOR_LIMIT:.4e}"]
+        lines += [f"let low_goal = {-limit:.4e}", f"let high_goal = {limit:.4e}"]
         for goal in ("low_goal", "high_goal"):
             lines += [DECISION.format(goal=goal, prior=prior, **common), "destroy all"]
-        for _ in range(DETECTOR_SPLITS):
+        for _ in range(splits):
             lines += ["let middle = (low_goal + high_goal) / 2",
                       DECISION.format(goal="middle", prior=prior, **common),
                       "if decision = 0", "  let low_goal = middle", "else",
@@ -534,7 +536,7 @@ def detector_body(vdd):
     return "\n".join(lines)
 
 
-def read_records(log):
+def read_records(log, splits=DETECTOR_SPLITS):
     """Records (history, difference_s, decision) and the calibrating run's
     edges; a record with a failed measure is an error."""
     records = []
@@ -549,26 +551,41 @@ def read_records(log):
             raise spice.SpiceError(f"detector: a measure failed in {line!r}")
         records.append({"prior": int(prior), "seen": seen, "decision": int(decision),
                         "t_src": t_src, "t_ref": t_ref, "t_div": t_div})
-    expected = 1 + 2 * (2 + DETECTOR_SPLITS)
+    expected = 1 + 2 * (2 + splits)
     if len(records) != expected:
         raise spice.SpiceError(f"detector: {len(records)} of {expected} decisions read")
     return records
 
 
+def one_sided(histories):
+    """True when every decision of some history fell on one side."""
+    return any(len({decision for _, decision in history}) < 2 for history in histories)
+
+
 def detector_run(corner, folder):
-    """Offset, aperture and the receiver's delay."""
+    """Offset, aperture and the receiver's delay.
+
+    Where every decision of a history falls on one side of the first bracket,
+    the offset lies beyond it, and the bisection runs again in a bracket four
+    times as wide."""
     vdd = corner["vdd"]
-    deck = DETECTOR_DECK.format(
-        corner=corner["name"], header=spice.header_lines(), cells=spice.netlist_lines(),
-        stdcells=spice.stdcell_netlist(), vdd=vdd,
-        ref_start=REF_AT - SOURCE_EDGE / 2, ref_end=REF_AT + SOURCE_EDGE / 2,
-        div_start=DIV_AT - DIV_EDGE / 2, div_end=DIV_AT + DIV_EDGE / 2,
-        body=detector_body(vdd))
-    log = run_spice(deck, folder, "detector")
-    records = read_records(log)
-    calibration, decisions = records[0], records[1:]
-    histories = [[(r["seen"], r["decision"]) for r in decisions if r["prior"] == prior]
-                 for prior in (0, 1)]
+    for name, limit, splits in (("detector", DETECTOR_LIMIT, DETECTOR_SPLITS),
+                                ("detector_wide", WIDE_LIMIT, WIDE_SPLITS)):
+        deck = DETECTOR_DECK.format(
+            corner=corner["name"], header=spice.header_lines(), cells=spice.netlist_lines(),
+            stdcells=spice.stdcell_netlist(), vdd=vdd,
+            ref_start=REF_AT - SOURCE_EDGE / 2, ref_end=REF_AT + SOURCE_EDGE / 2,
+            div_start=DIV_AT - DIV_EDGE / 2, div_end=DIV_AT + DIV_EDGE / 2,
+            body=detector_body(vdd, limit, splits))
+        log = run_spice(deck, folder, name)
+        records = read_records(log, splits)
+        calibration, decisions = records[0], records[1:]
+        histories = [[(r["seen"], r["decision"]) for r in decisions if r["prior"] == prior]
+                     for prior in (0, 1)]
+        if not one_sided(histories):
+            break
+        print(f"# detector: every decision of a history on one side within "
+              f"{limit * 1e12:.0f} ps")
     figures = detector.offset_aperture(*histories)
     figures["receiver_delay"] = calibration["t_ref"] - calibration["t_src"]
     return figures

@@ -377,3 +377,15 @@ def test_failed_run_beside_another_fails_the_bench(monkeypatch, tmp_path):
     fake_runs(monkeypatch, detector_error=spice.SpiceError("detector: ngspice failed"))
     with pytest.raises(spice.SpiceError):
         model.measure_blocks(CORNER, tmp_path)
+
+
+def test_detector_bracket_widens_only_for_a_one_sided_history():
+    # a history whose decisions all read late lies beyond the first bracket
+    assert model.one_sided([[(-50e-12, 1), (50e-12, 1)], [(-50e-12, 0), (50e-12, 1)]])
+    assert model.one_sided([[(-50e-12, 0), (50e-12, 1)], [(-50e-12, 0), (50e-12, 0)]])
+    assert not model.one_sided([[(-50e-12, 0), (50e-12, 1)], [(-5e-12, 1), (5e-12, 0)]])
+    body = model.detector_body(1.2, model.WIDE_LIMIT, model.WIDE_SPLITS)
+    assert "let low_goal = -2.0000e-10" in body and "let high_goal = 2.0000e-10" in body
+    assert body.count("let middle") == 2 * model.WIDE_SPLITS
+    # 400 ps over 2^12 bisections ends near the first bracket's 0.1 ps
+    assert 2 * model.WIDE_LIMIT / 2 ** model.WIDE_SPLITS < 0.1e-12

@@ -44,12 +44,17 @@ with the fault's patch applied where one is named.
 | model | none | 20:42 | cold_start_us 10.441, relock_cycles 10.5, bandwidth_mhz 3.235, model_assertion_failures 0 |
 | model | bbpd_divided_ramp_width | 20:58 | cold_start_us 30.095 (at most 20), relock_cycles 200.5, model_assertion_failures 11261, no ref_spur_dbc |
 
-## 5. Still open
+## 5. The detector's bracket
 
 In the CI run started 2026-12-22 23:30 UTC (commit a3900ce), with the leg bias that tracks the
-ring's speed, bias_pd_wrong_line and logic_fine_search_sense were caught, and
-bbpd_divided_ramp_width was caught at typ and fast but not at slow. There the patched detector's
-offset lay beyond the detector deck's bracket of 50 ps either side of zero skew, every one of its
-12 decisions read late, and the model bench stopped before the model ran. The fault stays in
-the pending list until the detector deck widens its bracket when every decision falls on one
-side, or gives an offset beyond the bracket as a failing bound.
+ring's speed, bbpd_divided_ramp_width was caught at typ and fast (cold_start 30.012 and
+30.747 us) but not at slow. There the patched detector's offset lay beyond the detector deck's
+bracket of 50 ps either side of zero skew, every one of its 12 decisions read late, and the model
+bench stopped before the model ran. The deck now runs its bisection again in a bracket of 200 ps
+either side, with two more bisections, where every decision of a history falls on one side.
+The first bracket's runs are unchanged, so the detector's figures without a fault are the same.
+
+| Bench | Patch | Started (UTC) | Figures |
+|---|---|---|---|
+| model, slow | none | 00:40 | detector_offset_ps 0.586, cold_start_us 10.637, relock_cycles 4.5 |
+| model, slow | bbpd_divided_ramp_width | 00:48 | detector_offset_ps -51.556 (second bracket), cold_start_us 30.661 (at most 20), relock_cycles 200.5, model_assertion_failures 11266 |
