@@ -72,7 +72,7 @@ Xb_load   load      load_src  vddd 0 sg13g2_buf_2
 {code_buffers}
 
 * ---- blocks ----------------------------------------------------------------
-Xdco      c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run pd ref_clk osc vdda 0 dco
+Xdco      c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run pd ref_clk osc rbn rbp vdda 0 dco
 Xdith     osc fine_in0 fine_in1 fine_in2 fine_in3 fine_in4 fine_in5 frac0 frac1 frac2 frac3 load run
 +         f0 f1 f2 f3 f4 f5 dith vdda 0 dither_gate
 Xdiv      osc p0 p1 p2 p3 run 0 ref_clk ref_clk div_clk vdda 0 divider

@@ -86,7 +86,7 @@ Vref      ref_clk_src 0  PULSE(0 {vdd} {ref_start:.4e} {edge:.3e} {edge:.3e} {re
 {buffers}
 
 * ---- device under test and its next stages ----------------------------------
-Xdco      c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run pd ref_clk osc vdd_dco 0 dco
+Xdco      c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run pd ref_clk osc rbn rbp vdd_dco 0 dco
 {next_stages}
 
 .control

@@ -34,7 +34,7 @@ Xref      ref_clk   ref_src   vdd_logic 0         sg13g2_buf_2
 * ----------------------------------------------------------------------------
 vdd       vdd       0         {vdd}
 vlogic    vdd_logic 0         {vdd}
-Xdco      c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run pd ref_clk osc vdd 0 dco
+Xdco      c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run pd ref_clk osc rbn rbp vdd 0 dco
 Xdivider  divider_in osc      vdd       0         sg13g2_inv_2       $ divider input
 Xdither   dither_in  osc      vdd       0         sg13g2_inv_2       $ dither gate input
 Xbuf      osc       clk_out   vdd       0         clk_buf

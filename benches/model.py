@@ -411,7 +411,7 @@ RESTART_HOLD = 18e-9        # settling before the period read, past the first di
 RESTART_P    = 0            # N = 16
 RESTART_TAIL = 2.5e-9       # past the second reference rise
 REPLICA_LINES = (
-    "Xrep      ref_clk c0 c1 c2 c3 pd ref_late vdd_next 0 restart_replica",
+    "Xrep      ref_clk c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 pd rbn rbp ref_late vdd_next 0 restart_replica",
     "Xpd       ref_late div_clk late vdd_next 0 bbpd",
 )
 

@@ -62,13 +62,13 @@ Vrealign  realign   0  0
 * ---- DCO, its next stages, replica and detector -----------------------------
 * The replica takes the DCO's bias lines by their internal names, because
 * the dco has no bias ports.
-Xdco      c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run pd ref_clk osc vdda 0 dco
+Xdco      c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run pd ref_clk osc rbn rbp vdda 0 dco
 Xdith     osc fine_in0 fine_in1 fine_in2 fine_in3 fine_in4 fine_in5 frac0 frac1 frac2 frac3 load run
 +         f0 f1 f2 f3 f4 f5 dith vdda 0 dither_gate
 Xdiv      osc p0 p1 p2 p3 run realign ref_clk ref_late div_clk vdda 0 divider
 Xbuf      osc clk_out vdda 0 clk_buf
 Cphy      clk_out 0 200f
-Xrep      ref_clk c0 c1 c2 c3 pd ref_late vdda 0 restart_replica
+Xrep      ref_clk c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 pd rbn rbp ref_late vdda 0 restart_replica
 Xpd       ref_late div_clk late vdda 0 bbpd
 Cwlate    late      0  5f                 $ wire estimate
 

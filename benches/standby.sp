@@ -57,8 +57,8 @@ Xrun      run       0         vddd      0         sg13g2_buf_2
 * ----------------------------------------------------------------------------
 Xrx       ref_pad   ref_clk   vdda      0         ref_rx
 Xbbpd     ref_late  div_clk   late      vdda      0         bbpd
-Xrep      ref_clk c0 c1 c2 c3 pd ref_late vdda 0 restart_replica
-Xdco      c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run pd ref_clk osc vdda 0 dco
+Xrep      ref_clk c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 pd rbn rbp ref_late vdda 0 restart_replica
+Xdco      c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run pd ref_clk osc rbn rbp vdda 0 dco
 Xdith     osc fine_in0 fine_in1 fine_in2 fine_in3 fine_in4 fine_in5 frac0 frac1 frac2 frac3 load run
 +         f0 f1 f2 f3 f4 f5 dith vdda 0 dither_gate
 Xdiv      osc p0 p1 p2 p3 run realign ref_clk ref_late div_clk vdda 0 divider

@@ -4,13 +4,13 @@
 
 .include dco_bias.sp
 
-.subckt dco c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run pd ref_clk osc vdd vss
+.subckt dco c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run pd ref_clk osc rbn rbp vdd vss
 
 * ----------------------------------------------------------------------------
 * Bias and coarse enables
 * ----------------------------------------------------------------------------
 
-Xbias     vbn        vbp        pd         vdd        vss   dco_bias
+Xbias     vbn        vbp        rbn        rbp        pd         vdd        vss   dco_bias
 
 * Enable lines
 * One switch pair per coarse bit drives the enable gates of that bit in all

@@ -2,7 +2,7 @@
 * dco_bias.sp    speed-tracking bias for the DCO enable legs
 * ----------------------------------------------------------------------------
 
-.subckt dco_bias vbn vbp pd vdd vss
+.subckt dco_bias vbn vbp rbn rbp pd vdd vss
 
 * The legs mirror a current of three parts into diodes at their own length.
 * The ring's frequency goes only as the 0.15 to 0.38 power of its current,
@@ -65,6 +65,18 @@ XU3       vbp        cold_n     vss        vss   sg13_lv_nmos  w=5.82u   l=0.26u
 XS5       vbp        stack_p    vdd        vdd   sg13_lv_pmos  w=68.4u   l=0.26u  ng=23   $ replica, 8.55 times XS1
 XDp       vbp        vbp        vdd        vdd   sg13_lv_pmos  w=39u     l=0.26u  ng=13   $ 6.5 p enable units
 
+* Replica lines: the restart replica's own small output devices, each a
+* 6.5th of the line's device above, into one enable unit. The replica's half
+* stage kicks these diodes, never vbn and vbp (design review, finding M8).
+XO1r      rbn        core_p     vdd        vdd   sg13_lv_pmos  w=7.23u   l=0.6u   ng=4    $ XO1 over 6.5
+XT3r      rbn        cold_p     vdd        vdd   sg13_lv_pmos  w=1.14u   l=0.26u         $ XT3 over 6.5
+XS4r      rbn        stack_n    vss        vss   sg13_lv_nmos  w=2.76u   l=0.26u  ng=2    $ XS4 over 6.5
+XDnr      rbn        rbn        vss        vss   sg13_lv_nmos  w=3u      l=0.26u         $ one n enable unit
+XO2r      rbp        core_n     vss        vss   sg13_lv_nmos  w=8.03u   l=0.6u   ng=3    $ XO2 over 6.5
+XU3r      rbp        cold_n     vss        vss   sg13_lv_nmos  w=0.9u    l=0.26u         $ XU3 over 6.5
+XS5r      rbp        stack_p    vdd        vdd   sg13_lv_pmos  w=10.52u  l=0.26u  ng=4    $ XS5 over 6.5
+XDpr      rbp        rbp        vdd        vdd   sg13_lv_pmos  w=6u      l=0.26u  ng=2    $ one p enable unit
+
 * ----------------------------------------------------------------------------
 * Start-up
 * ----------------------------------------------------------------------------
@@ -93,6 +105,8 @@ XM15      vbn        pd         vss        vss   sg13_lv_nmos  w=1u      l=0.13u
 XM16      vbp        awake      vdd        vdd   sg13_lv_pmos  w=2u      l=0.13u         $ lifts vbp in standby
 XM18      core_n     pd         vss        vss   sg13_lv_nmos  w=1u      l=0.13u         $ grounds core_n in standby
 XM19      core_p     awake      vdd        vdd   sg13_lv_pmos  w=2u      l=0.13u         $ lifts core_p in standby
+XM20      rbn        pd         vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ grounds rbn in standby
+XM21      rbp        awake      vdd        vdd   sg13_lv_pmos  w=0.6u    l=0.13u         $ lifts rbp in standby
 
 * Wire loads
 Cw1       vbn        vss        10f             $ wire estimate
@@ -102,5 +116,7 @@ Cw4       kick       vss        1f              $ wire estimate
 Cw5       low        vss        0.5f            $ wire estimate
 Cw6       core_n     vss        3f              $ wire estimate
 Cw7       core_p     vss        3f              $ wire estimate
+Cw8       rbn        vss        3f              $ wire estimate, to the replica
+Cw9       rbp        vss        3f              $ wire estimate, to the replica
 
 .ends dco_bias

@@ -2,9 +2,7 @@
 * restart_replica.sp    reference delayed through a copy of the restart path
 * ----------------------------------------------------------------------------
 
-.include dco_bias.sp
-
-.subckt restart_replica ref_clk c0 c1 c2 c3 pd ref_late vdd vss
+.subckt restart_replica ref_clk c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 pd bias_n bias_p ref_late vdd vss
 
 * ref_late follows ref_clk through copies of the DCO's restart gates, of the
 * two ring transitions that a restart makes (ring1 falls, ring2 rises), of
@@ -17,14 +15,11 @@
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-* The copy fires once a reference cycle, and the drains of its enable devices
-* kick their gates through the overlap capacitance. On the DCO's own lines
-* that moved vbn and vbp by about 1 mV at each reference edge, 1.5 % of a leg
-* current for a nanosecond, and a 25 kohm and 340 fF filter on each line
-* slowed the bias wake from 19 to 44 ns. The copy therefore has a bias of its
-* own, an instance of the DCO's, which tracks it over process, temperature
-* and supply, wakes with it on pd and leaves the DCO's lines alone.
-Xbias     bias_n     bias_p     pd         vdd        vss   dco_bias
+* bias_n and bias_p come from the DCO's bias core through their own small
+* output devices and diodes (rbn and rbp of dco_bias), so that the copy's
+* kicks stay off the DCO's lines and it needs no bias of its own (design
+* review, finding M8). The fine bits reach the copy as ports; their bank copy
+* is still fixed at code 32.
 
 * ----------------------------------------------------------------------------
 * Re-arm

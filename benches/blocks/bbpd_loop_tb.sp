@@ -14,6 +14,7 @@ Fretick detector bench on the loop's own edges
 .include ../../blocks/ref_rx.sp
 .include ../../blocks/divider.sp
 .include ../../blocks/restart_replica.sp
+.include ../../blocks/dco_bias.sp
 .include ../../blocks/bbpd.sp
 
 * ----------------------------------------------------------------------------
@@ -50,7 +51,8 @@ vc1       c1       0        0
 vc2       c2       0        0
 vc3       c3       0        {vdd}
 vpd       pd       0        0        $ bias on
-Xrep      ref_clk  c0 c1 c2 c3 pd ref_late vdd 0 restart_replica
+Xbias     vbn      vbp      rbn      rbp      pd       vdd      0        dco_bias
+Xrep      ref_clk  c0 c1 c2 c3 0 0 0 0 0 {vdd} pd rbn rbp ref_late vdd 0 restart_replica
 
 * ----------------------------------------------------------------------------
 * Divided path: ring output stage, divider at N = 20

@@ -21,7 +21,7 @@ vbias     vdd       0         {vdd}
 vprobe    vdd_probe 0         {vdd}
 vmid      mid       0         {vdd/2}
 vpd       pd        0         0
-Xbias     vbn       vbp       pd        vdd       0         dco_bias
+Xbias     vbn       vbp       rbn       rbp       pd        vdd       0         dco_bias
 XPn       probe_n   vbn       0         0         sg13_lv_nmos  w=3u  l=0.26u   $ n enable unit
 XPp       probe_p   vbp       vdd_probe vdd_probe sg13_lv_pmos  w=6u  l=0.26u   $ p enable unit
 vsense_n  mid       probe_n   0
