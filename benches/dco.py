@@ -34,7 +34,9 @@ TOP_GUESS    = 1.0e-9       # slow end of band 15 at 1.2 V
 STEP_ROOM    = 1.12         # next band's slow end over this band's
 DIVIDE_P     = (0, 0, 1, 0) # p[3:0] = 4, N = 20
 PLOT_CODES   = (0, 16, 32, 48, 63)
-PUSH_STEP    = 0.01         # supply step of the pushing run, 10 mV
+RANGE_CODES  = (15, 1, 0)   # bands of the reduced range deck
+RANGE_SLOW   = 2.3          # band 1's slow end over band 15's, with room
+PUSH_STEP    = 0.03         # supply step of the pushing runs, 30 mV each way
 CODE_SOURCE_OHMS = 1000     # static pins, about a kit buf_2 output
 
 # Periods are read on the ring, ahead of the output stage, whose delay moves
@@ -274,6 +276,19 @@ def band_ends(corner, folder, codes=range(15, -1, -1), extra=None):
     return measured
 
 
+def range_figures(corner, folder):
+    """Lowest and highest frequency and the overlap of bands 0 and 1, from
+    bands 15, 1 and 0 alone: the reduced deck of the mismatch run."""
+    band15 = band_run(corner, folder, 15, TOP_GUESS * 1.2 / corner["vdd"] * STEP_ROOM)
+    guess = band15[63]["period"] * RANGE_SLOW
+    band1 = band_run(corner, folder, 1, guess)
+    band0 = band_run(corner, folder, 0, guess * STEP_ROOM)
+    edges = [(1 / band[63]["period"], 1 / band[0]["period"]) for band in (band0, band1)]
+    return {"fmin_mhz": edges[0][0] * 1e-6,
+            "fmax_mhz": 1e-6 / band15[0]["period"],
+            "overlap_01_pct": table.pair_overlap_pct(edges[0], edges[1])}
+
+
 def holds(rows, frequency):
     """True when some band spans the frequency."""
     return any(low <= frequency <= high for low, high in table.band_edges(rows).values())
@@ -323,12 +338,19 @@ def lock_code(corner, folder, period):
 
 
 # ---- figures ----------------------------------------------------------------
-def pushing_hz_per_10mv(period, raised, step):
-    """Frequency change for 10 mV of supply, from the period at the corner's
-    supply and the period with the supply higher by step volts."""
-    if step <= 0 or period <= 0 or raised <= 0:
-        raise ValueError(f"pushing needs positive periods and step, not {period}, {raised}, {step}")
-    return (1 / raised - 1 / period) * 0.01 / step
+def pushing_ps_per_mv(lowered, raised, step):
+    """Period change per mV of supply, in ps, from the periods with the supply
+    lower and higher by step volts; positive where the ring slows with supply."""
+    if step <= 0 or lowered <= 0 or raised <= 0:
+        raise ValueError(f"pushing needs positive periods and step, not {lowered}, {raised}, {step}")
+    return (raised - lowered) * 1e12 / (2 * step * 1e3)
+
+
+def pushing_hz_per_10mv(lowered, raised, step):
+    """Frequency change for 10 mV of supply, from the same two periods."""
+    if step <= 0 or lowered <= 0 or raised <= 0:
+        raise ValueError(f"pushing needs positive periods and step, not {lowered}, {raised}, {step}")
+    return (1 / raised - 1 / lowered) * 0.01 / (2 * step)
 
 
 def plot(path, rows, corner):
@@ -358,6 +380,13 @@ def main():
     plotting = os.environ.get("DCO_PLOT")
     for name in stand_ins():
         print(f"note: {name} is not in blocks/, a kit gate stands in for its osc load")
+
+    # reduced deck: only the bands that set the range
+    if os.environ.get("DCO_RANGE_ONLY"):
+        print(f"note: bands {', '.join(map(str, RANGE_CODES))} only, seed {corner['seed'] or 'none'}")
+        for name, value in range_figures(corner, folder).items():
+            print(f"{name} = {value:.2f}")
+        return
 
     # both ends of every band, and the fixed code
     extra = {FIXED_CODE[0]: (FIXED_CODE[1],)}
@@ -395,11 +424,15 @@ def main():
                                           SWEEP_SKIP)
     below, above = max(nearest - 1, 0), min(nearest + 1, 63)
 
-    # supply pushing: the same code and restart, every supply 10 mV higher
-    pushed = dict(corner, vdd=corner["vdd"] + PUSH_STEP)
-    (raised,), _ = simulate(pushed, folder, "pushing", coarse, [(nearest, 0)], band[nearest],
-                            SWEEP_SKIP)
-    pushing = pushing_hz_per_10mv(plain["period"], raised["period"], PUSH_STEP)
+    # supply pushing: the same code and restart, every supply 30 mV lower and higher
+    pushed = []
+    for sign, name in ((-1, "pushing_low"), (1, "pushing_high")):
+        moved = dict(corner, vdd=corner["vdd"] + sign * PUSH_STEP)
+        (slot,), _ = simulate(moved, folder, name, coarse, [(nearest, 0)], band[nearest] * 1.05,
+                              SWEEP_SKIP)
+        pushed.append(slot["period"])
+    pushing_ps = pushing_ps_per_mv(pushed[0], pushed[1], PUSH_STEP)
+    pushing_hz = pushing_hz_per_10mv(pushed[0], pushed[1], PUSH_STEP)
     local_lsb = (band[above] - band[below]) / (above - below)
 
     write_table(folder, rows)
@@ -413,7 +446,8 @@ def main():
     print(f"dither_step_lsb = {(dithered['period'] - plain['period']) / local_lsb:.3f}")
     print(f"restart_latency_ps = {latency * 1e12:.1f}")
     print(f"power_mw = {plain['power'] * 1e3:.3f}")
-    print(f"pushing_mhz_per_10mv = {pushing * 1e-6:.2f}")
+    print(f"pushing_ps_per_mv = {pushing_ps:.3f}")
+    print(f"pushing_mhz_per_10mv = {pushing_hz * 1e-6:.2f}")
 
 
 if __name__ == "__main__":

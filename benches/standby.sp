@@ -88,7 +88,10 @@ vmid      mid_probe 0         {vdd/2}
 * ----------------------------------------------------------------------------
 * Standby current is the mean over four reference cycles. The wake time runs
 * from the fall of pd at the DCO to the last sample at which any probe lies
-* more than 1 % from its settled value, the mean of the last 20 ns.
+* more than 1 % from its settled value, the mean of the last 200 ns. The
+* ripple is the largest peak-to-peak of the four probes over those 200 ns,
+* with the ring stopped: a start-up that never lets go makes the bias ring
+* there (design review, finding M10), which a short stretch can miss.
 * A step of 20 ps stopped at a reference edge with a time step too small.
 * Where Newton, gmin and source stepping find no operating point, as with a
 * bias that fights itself in standby, a 200 ns transient in 1 ns steps finds
@@ -96,14 +99,18 @@ vmid      mid_probe 0         {vdd/2}
 .control
 option method=trap
 optran 1 1 1 1n 200n 0
-tran 50p 300n 0 50p
+tran 50p 500n 0 50p
 let mid = 0.5 * v(vdda)[0]
 meas tran standby_a avg i(vana) from=50n to=150n
 meas tran pd_fall when v(pd)=$&mid fall=1
-meas tran final_n avg i(vprobe_n) from=280n to=300n
-meas tran final_p avg i(vprobe_p) from=280n to=300n
-meas tran final_n2 avg i(vprobe_n2) from=280n to=300n
-meas tran final_p2 avg i(vprobe_p2) from=280n to=300n
+meas tran final_n avg i(vprobe_n) from=300n to=500n
+meas tran swing_n pp i(vprobe_n) from=300n to=500n
+meas tran final_p avg i(vprobe_p) from=300n to=500n
+meas tran swing_p pp i(vprobe_p) from=300n to=500n
+meas tran final_n2 avg i(vprobe_n2) from=300n to=500n
+meas tran swing_n2 pp i(vprobe_n2) from=300n to=500n
+meas tran final_p2 avg i(vprobe_p2) from=300n to=500n
+meas tran swing_p2 pp i(vprobe_p2) from=300n to=500n
 let standby_current_ua = -1e6 * standby_a
 let settled_n_ua = 1e6 * final_n
 let settled_p_ua = 1e6 * final_p
@@ -128,8 +135,23 @@ let off_p2 = abs(i(vprobe_p2) / final_p2 - 1) gt 0.01
 let awake = time gt pd_fall
 let late = (off_n + off_p + off_n2 + off_p2 gt 0) * awake * time
 let bias_wake_ns = 1e9 * (vecmax(late) - pd_fall)
+let ripple_n = 100 * swing_n / final_n
+let ripple_p = 100 * swing_p / final_p
+let ripple_n2 = 100 * swing_n2 / final_n2
+let ripple_p2 = 100 * swing_p2 / final_p2
+let leg_ripple_pct = ripple_n
+if ripple_p > leg_ripple_pct
+  let leg_ripple_pct = ripple_p
+end
+if ripple_n2 > leg_ripple_pct
+  let leg_ripple_pct = ripple_n2
+end
+if ripple_p2 > leg_ripple_pct
+  let leg_ripple_pct = ripple_p2
+end
 echo "standby_current_ua = $&standby_current_ua"
 echo "bias_wake_ns = $&bias_wake_ns"
+echo "leg_ripple_pct = $&leg_ripple_pct"
 echo "settled_n_ua = $&settled_n_ua"
 echo "settled_p_ua = $&settled_p_ua"
 echo "settled_n2_ua = $&settled_n2_ua"

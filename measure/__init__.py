@@ -9,7 +9,7 @@ from .jitter import cc_jitter_pp
 from .phase import LockError, lock_cycle, phase_errors
 from .power import mean_power
 from .table import (band_edges, fine_dnl_lsb, fine_step_s, fmax_hz, fmin_hz, integral_code,
-                    overlap_min_pct)
+                    overlap_min_pct, pair_overlap_pct)
 from .waves import read_wrdata
 
 __all__ = [
@@ -27,6 +27,7 @@ __all__ = [
     "lock_cycle",
     "mean_power",
     "overlap_min_pct",
+    "pair_overlap_pct",
     "periods",
     "phase_errors",
     "read_wrdata",

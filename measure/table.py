@@ -74,13 +74,17 @@ def fmax_hz(rows):
 def overlap_min_pct(rows):
     """Smallest overlap of adjacent coarse bands, percent of the wider one."""
     edges = band_edges(rows)
-    overlaps = []
-    for code in range(COARSE_CODES - 1):
-        low, high = edges[code]
-        next_low, next_high = edges[code + 1]
-        wider = max(high - low, next_high - next_low)
-        overlaps.append((high - next_low) / wider * 100)
-    return min(overlaps)
+    return min(pair_overlap_pct(edges[code], edges[code + 1]) for code in range(COARSE_CODES - 1))
+
+
+def pair_overlap_pct(lower, upper):
+    """Overlap of a band and the next faster one, each (f_low_hz, f_high_hz),
+    percent of the wider one; negative where a gap lies between them."""
+    (low, high), (next_low, next_high) = lower, upper
+    wider = max(high - low, next_high - next_low)
+    if not (high > low and next_high > next_low):
+        raise ValueError(f"band edges out of order: {lower}, {upper}")
+    return (high - next_low) / wider * 100
 
 
 # ----------------------------------------------------------------------------

@@ -8,25 +8,32 @@ from benches import dco
 
 # ---- pushing ----------------------------------------------------------------
 def test_pushing_known_answer():
-    # 1250 ps to 1240 ps for 10 mV is 6.45 MHz per 10 mV
-    assert dco.pushing_hz_per_10mv(1.25e-9, 1.24e-9, 0.01) == pytest.approx(6.4516e6, rel=1e-4)
+    # 1250 ps at -30 mV and 1244 ps at +30 mV is -0.1 ps per mV
+    assert dco.pushing_ps_per_mv(1.250e-9, 1.244e-9, 0.03) == pytest.approx(-0.1, rel=1e-6)
 
 
 def test_pushing_scales_with_step():
-    # the same change over 5 mV is twice as steep
-    assert dco.pushing_hz_per_10mv(1.25e-9, 1.24e-9, 0.005) == pytest.approx(12.903e6, rel=1e-4)
+    # the same change over +-15 mV is twice as steep
+    assert dco.pushing_ps_per_mv(1.250e-9, 1.244e-9, 0.015) == pytest.approx(-0.2, rel=1e-6)
 
 
 def test_pushing_sign():
-    # a ring that slows with supply pushes negative, and the order matters
-    assert dco.pushing_hz_per_10mv(1.24e-9, 1.25e-9, 0.01) == pytest.approx(-6.4516e6, rel=1e-4)
+    # a ring that slows with supply pushes positive, and the order matters
+    assert dco.pushing_ps_per_mv(1.244e-9, 1.250e-9, 0.03) == pytest.approx(0.1, rel=1e-6)
 
 
-@pytest.mark.parametrize("args", [(1.25e-9, 1.24e-9, 0.0), (0.0, 1.24e-9, 0.01),
-                                  (1.25e-9, -1.0, 0.01)])
-def test_pushing_refuses_bad_input(args):
+def test_pushing_frequency_known_answer():
+    # 800 MHz at -30 mV and 806.45 MHz at +30 mV is 1.075 MHz per 10 mV
+    assert dco.pushing_hz_per_10mv(1.25e-9, 1.24e-9, 0.03) == pytest.approx(1.0753e6, rel=1e-4)
+    assert dco.pushing_hz_per_10mv(1.24e-9, 1.25e-9, 0.03) == pytest.approx(-1.0753e6, rel=1e-4)
+
+
+@pytest.mark.parametrize("figure", [dco.pushing_ps_per_mv, dco.pushing_hz_per_10mv])
+@pytest.mark.parametrize("args", [(1.25e-9, 1.24e-9, 0.0), (0.0, 1.24e-9, 0.03),
+                                  (1.25e-9, -1.0, 0.03), (1.25e-9, 1.24e-9, -0.03)])
+def test_pushing_refuses_bad_input(figure, args):
     with pytest.raises(ValueError):
-        dco.pushing_hz_per_10mv(*args)
+        figure(*args)
 
 
 # ---- 800 MHz held by a band -------------------------------------------------

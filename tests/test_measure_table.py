@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from measure import (band_edges, fine_dnl_lsb, fine_step_s, fmax_hz, fmin_hz, integral_code,
-                     overlap_min_pct)
+                     overlap_min_pct, pair_overlap_pct)
 
 MHZ = 1e6
 PS  = 1e-12
@@ -70,6 +70,25 @@ def test_gap_is_negative():
     # band 6 ends 10 MHz below band 7
     rows = plain_bands({6: (750, 765)})
     assert overlap_min_pct(rows) == pytest.approx(-10 / 60 * 100)
+
+
+def test_pair_overlap_known_answer():
+    # 500 to 550 MHz and 530 to 590 MHz share 20 MHz of the wider 60 MHz
+    assert pair_overlap_pct((500 * MHZ, 550 * MHZ), (530 * MHZ, 590 * MHZ)) == \
+        pytest.approx(20 / 60 * 100)
+
+
+def test_pair_overlap_order_matters():
+    # the faster band given first spans 590 less 500 MHz, not the 20 MHz shared
+    assert pair_overlap_pct((530 * MHZ, 590 * MHZ), (500 * MHZ, 550 * MHZ)) == \
+        pytest.approx(90 / 60 * 100)
+
+
+@pytest.mark.parametrize("pair", [((550 * MHZ, 500 * MHZ), (530 * MHZ, 590 * MHZ)),
+                                  ((500 * MHZ, 550 * MHZ), (590 * MHZ, 590 * MHZ))])
+def test_pair_overlap_refuses_reversed_edges(pair):
+    with pytest.raises(ValueError):
+        pair_overlap_pct(*pair)
 
 
 # ----------------------------------------------------------------------------
