@@ -10,7 +10,7 @@ export TMPDIR ?= /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test unit lint tune loop dco duty signoff clean
+.PHONY: all setup test unit lint tune loop dco dco-mismatch duty signoff clean
 
 all: test
 
@@ -40,6 +40,9 @@ loop: setup
 
 dco: setup
 	DCO_PLOT=doc/plots/dco_tuning.png signoff sim signoff/fretick.toml dco --corner typ
+
+dco-mismatch: setup
+	signoff sim benches/dco_range_mismatch.toml dco --corner typ -j 3
 
 duty: setup
 	signoff sim signoff/fretick.toml duty --corner typ

@@ -35,8 +35,6 @@ XS0       stack_top  pd         vdd        vdd   sg13_lv_pmos  w=16u     l=0.13u
 XS1       stack_p    stack_p    stack_top  vdd   sg13_lv_pmos  w=16u     l=0.26u  ng=4    $ p diode, leg length
 XS2       stack_p    stack_n    vss              rppd          w=1u      l=10u            $ replica resistor
 XS3       stack_n    stack_n    vss        vss   sg13_lv_nmos  w=8u      l=0.26u  ng=2    $ n diode, leg length
-XS6       stack_p    awake      vdd        vdd   sg13_lv_pmos  w=1u      l=0.13u         $ XB3 off in standby
-XS7       stack_n    pd         vss        vss   sg13_lv_nmos  w=1u      l=0.13u         $ XA3 off in standby
 * The cold parts draw (vdd - Vgs) / R, one for each difference. The p
 * one's switch sits below its resistor, and XT4 lifts its gate line in
 * standby.
