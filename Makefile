@@ -10,7 +10,7 @@ export TMPDIR ?= /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test unit lint tune loop dco duty signoff clean
+.PHONY: all setup test unit lint tune loop dco duty power signoff clean
 
 all: test
 
@@ -43,6 +43,11 @@ dco: setup
 
 duty: setup
 	signoff sim signoff/fretick.toml duty --corner typ
+
+# Power by block at typ into doc/power.md, beside the loop bench's log when
+# `make loop` has left one
+power: setup
+	signoff sim benches/power_split.toml power --corner typ
 
 # ---- sign-off ---------------------------------------------------------------
 signoff: setup

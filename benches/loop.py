@@ -311,10 +311,12 @@ def compile_logic(folder, coarse, icode):
     return vvp
 
 
-def transistor_run(corner, folder, vvp, rises, tstop, name):
+def transistor_run(corner, folder, vvp, rises, tstop, name, deck=DECK):
+    """The loop deck at the run's step; deck is DECK or a copy of it with
+    other supplies and probes (benches/power_split.py)."""
     vdd = corner["vdd"]
     step = PERIOD / STEPS
-    deck = DECK.format(
+    deck = deck.format(
         corner=corner["name"], header=spice.header_lines(), cells=spice.netlist_lines(),
         stdcells=spice.stdcell_netlist(), vdd=vdd, threshold=vdd / 2,
         ref_pwl=loop_behav.reference_pwl(rises, vdd), vvp=vvp,

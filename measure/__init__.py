@@ -7,7 +7,7 @@ from .correction import correction_signs, window_durations
 from .edges import crossings, lags, periods
 from .jitter import cc_jitter_pp
 from .phase import LockError, lock_cycle, phase_errors
-from .power import mean_power
+from .power import mean_current, mean_power
 from .table import (band_edges, fine_dnl_lsb, fine_step_s, fmax_hz, fmin_hz, integral_code,
                     overlap_min_pct)
 from .waves import read_wrdata
@@ -25,6 +25,7 @@ __all__ = [
     "integral_code",
     "lags",
     "lock_cycle",
+    "mean_current",
     "mean_power",
     "overlap_min_pct",
     "periods",

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from measure import mean_power
+from measure import mean_current, mean_power
 
 NS = 1e-9
 MA = 1e-3
@@ -63,3 +63,23 @@ def test_power_garbled():
         mean_power(t, np.full(11, np.nan), 1.2, 0.0, 10 * NS)
     with pytest.raises(ValueError):
         mean_power(t, np.full(11, -5 * MA), np.full(5, 1.2), 0.0, 10 * NS)
+
+
+# ----------------------------------------------------------------------------
+# Mean current
+# ----------------------------------------------------------------------------
+def test_mean_current_keeps_its_sign():
+    t = np.array([0.0, 1.0, 3.0, 4.0]) * NS
+    current = np.array([0.0, -2.0, -2.0, 0.0]) * MA
+    assert mean_current(t, current, 0.0, 4 * NS) == pytest.approx(-1.5 * MA)
+    assert mean_current(t, -current, 0.0, 4 * NS) == pytest.approx(1.5 * MA)
+
+
+def test_mean_current_garbled():
+    t = np.linspace(0.0, 10 * NS, 11)
+    with pytest.raises(ValueError):
+        mean_current(t, np.full(10, -5 * MA), 0.0, 10 * NS)
+    with pytest.raises(ValueError):
+        mean_current(t, np.full(11, np.inf), 0.0, 10 * NS)
+    with pytest.raises(ValueError):
+        mean_current(t, np.full(11, -5 * MA), 2 * NS, 12 * NS)
