@@ -27,12 +27,14 @@ Fretick reference receiver bench
 
 * dc sweeps, up and down
 vgen1 gen1 0 0
-* rail to rail, 100 ps ramps
-vgen2 gen2 0 pulse(0 {vdd} 2n 100p 100p {half-100p} {period})
+* rail to rail, 125 ps ramps (100 ps from 10 to 90 %)
+vgen2 gen2 0 pulse(0 {vdd} 2n 125p 125p {half-125p} {period})
 * rail to rail, 2.5 ns ramps (2 ns from 10 to 90 %)
 vgen3 gen3 0 pulse(0 {vdd} 2n 2.5n 2.5n {half-2.5n} {period})
 * 0.6 V pp about vdd/2, 2.5 ns ramps
 vgen4 gen4 0 pulse({low} {high} 2n 2.5n 2.5n {half-2.5n} {period})
+* 0.6 V pp about vdd/2, 125 ps ramps
+vgen5 gen5 0 pulse({low} {high} 2n 125p 125p {half-125p} {period})
 
 * ----------------------------------------------------------------------------
 * Generators, pads, receivers, loads
@@ -54,18 +56,22 @@ vrx1  vrx1  0 {vdd}
 vrx2  vrx2  0 {vdd}
 vrx3  vrx3  0 {vdd}
 vrx4  vrx4  0 {vdd}
+vrx5  vrx5  0 {vdd}
 
 X1 gen1 in1 clk1 vrx1 vdd 0 rx_case
 X2 gen2 in2 clk2 vrx2 vdd 0 rx_case
 X3 gen3 in3 clk3 vrx3 vdd 0 rx_case
 X4 gen4 in4 clk4 vrx4 vdd 0 rx_case
+X5 gen5 in5 clk5 vrx5 vdd 0 rx_case
 
 * ----------------------------------------------------------------------------
 * Measurements
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
-option method=trap
+* The sweeps' operating point did not converge at ss, 1.14 V, -40 C with
+* five cases. A 1 Tohm shunt on every node, about 1 pA, lets it converge.
+option method=trap rshunt=1e12
 
 * thresholds and hysteresis
 * Each sweep starts from the operating point at its first value and then
@@ -100,6 +106,8 @@ meas tran delay_rise_slow trig v(in3) val=$mid rise=2 targ v(clk3) val=$mid rise
 meas tran delay_fall_slow trig v(in3) val=$mid fall=2 targ v(clk3) val=$mid fall=2
 meas tran delay_rise_small trig v(in4) val=$mid rise=2 targ v(clk4) val=$mid rise=2
 meas tran delay_fall_small trig v(in4) val=$mid fall=2 targ v(clk4) val=$mid fall=2
+meas tran delay_rise_small_fast trig v(in5) val=$mid rise=2 targ v(clk5) val=$mid rise=2
+meas tran delay_fall_small_fast trig v(in5) val=$mid fall=2 targ v(clk5) val=$mid fall=2
 
 * output edges, 10 to 90 %
 meas tran rise_time trig v(clk2) val=$low10 rise=2 targ v(clk2) val=$high90 rise=2
@@ -109,10 +117,12 @@ meas tran fall_time trig v(clk2) val=$high90 fall=2 targ v(clk2) val=$low10 fall
 meas tran current_fast  avg i(vrx2) from=27n to=77n
 meas tran current_slow  avg i(vrx3) from=27n to=77n
 meas tran current_small avg i(vrx4) from=27n to=77n
+meas tran current_small_fast avg i(vrx5) from=27n to=77n
 let power_fast_mw  = -1000 * $supply * current_fast
 let power_slow_mw  = -1000 * $supply * current_slow
 let power_small_mw = -1000 * $supply * current_small
-print power_fast_mw power_slow_mw power_small_mw
+let power_small_fast_mw = -1000 * $supply * current_small_fast
+print power_fast_mw power_slow_mw power_small_mw power_small_fast_mw
 .endc
 
 .end

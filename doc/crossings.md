@@ -39,45 +39,55 @@ build/crossings/BENCH_tb.TAG.sp with the kit's corner libraries for the transist
 capacitors and HBTs, the temperature and the supply replaced, and runs it there in ngspice 45 on
 one thread. It fails when a corner line is not replaced or when ngspice reports an error. These
 runs are outside CI. Every figure below comes from the schematics, the hand-written netlists with
-estimated wire loads, and none from a model or an extracted layout. All runs were started on
-2026-12-22, and the tables give the command's arguments and the start time in UTC. Each figure is
-held to its budget in the block table of Fretick architecture, section 2, which the first row of
-each table repeats as plan.
+estimated wire loads, and none from a model or an extracted layout. The receiver's runs were
+started on 2026-12-23 and all others on 2026-12-22, and the tables give the command's arguments
+and the start time in UTC. Each figure is held to its budget in the block table of Fretick
+architecture, section 2, which the first row of each table repeats as plan.
 
 ## 3. Results
 
 ### 3.1 Receiver
 
 The receiver bench gives the hysteresis and the centre of the thresholds from two DC sweeps, the
-delay from the pad at vdd/2 to ref_clk at vdd/2 for three input cases, and the largest supply power
-of the three cases. The figures below are from the receiver after the mend of section 4.1. The
-harder case of ss with bcs passives is -40 C (largest hysteresis, longest delays), and that of ff
-with wcs passives is 1.14 V and 105 C (least hysteresis).
+delay from the pad at vdd/2 to ref_clk at vdd/2 for four input cases, and the largest supply power
+of the cases. The inputs are rail to rail and 0.6 V peak to peak about vdd/2, each on 100 ps edges
+(125 ps ramps, 100 ps from 10 to 90 %) and on 2 ns edges (2.5 ns ramps), through 50 ohm and 1 pF of
+pad. Each delay is the worse of the rising and falling edges. The plan's budget is the one of the
+design review's finding M11, at most 300 ps on 100 ps edges and 1.5 ns on 2 ns edges at every
+corner, and what the slow edge adds as jitter belongs to the random-jitter estimate, which is not
+built. The receiver is the one of section 4.1. The bench differs from that of the runs of
+2026-12-22 in three ways: the 100 ps edges are now taken from 10 to 90 % (they were 100 ps ramps),
+the case of 0.6 V on 100 ps edges is new, and a 1 Tohm shunt on every node lets the operating point
+converge at ss, 1.14 V, -40 C with the fifth receiver in the deck. The runs below were all
+started on 2026-12-23. The harder case of ss with bcs passives is -40 C (largest hysteresis,
+longest delays), and that of ff with wcs passives is 1.14 V and 105 C (least hysteresis).
 
-| Condition | Hysteresis (mV) | Centre (mV) | Delay, 100 ps edges (ps) | Delay, 2 ns edges (ps) | Delay, 0.6 V pp, 2 ns edges (ps) | Power (µW) | Run | Source |
-|---|---|---|---|---|---|---|---|---|
-| plan | ≥ 100 | | ≤ 300 | ≤ 300 | ≤ 300 | ≤ 300 | | |
-| typ (tt, 1.2 V, 27 C, typ) | 184 | 602 | 175 | 595 | 909 | 10.4 | `ref_rx tt 1.2 27 typ typ`, 05:37 | schematic |
-| slow (ss, 1.14 V, 105 C, wcs) | 180 | 570 | 256 | 717 | 1056 | 7.4 | `ref_rx ss 1.14 105 wcs slow`, 05:36 | schematic |
-| fast (ff, 1.26 V, -40 C, bcs) | 182 | 634 | 123 | 490 | 793 | 15.5 | `ref_rx ff 1.26 -40 bcs fast`, 05:53 | schematic |
-| slow and cold (ss, 1.14 V, -40 C, wcs) | 241 | 567 | 227 | 825 | 1296 | 7.1 | `ref_rx ss 1.14 -40 wcs ss_cold_wcs`, 05:39 | schematic |
-| fast and hot (ff, 1.14 V, 105 C, bcs) | 123 | 579 | 156 | 491 | 718 | 14.4 | `ref_rx ff 1.14 105 bcs ff_hot_bcs`, 05:35 | schematic |
-| slow with fast passives (ss, 1.14 V, 105 C, bcs) | 180 | 570 | 229 | 717 | 1056 | 7.4 | `ref_rx ss 1.14 105 bcs ss_hot_bcs`, 06:08 | schematic |
-| slow with fast passives (ss, 1.14 V, -40 C, bcs) | 241 | 567 | 208 | 825 | 1296 | 7.1 | `ref_rx ss 1.14 -40 bcs ss_cold_bcs`, 06:23 | schematic |
-| fast with slow passives (ff, 1.14 V, 105 C, wcs) | 123 | 579 | 174 | 491 | 718 | 14.4 | `ref_rx ff 1.14 105 wcs ff_hot_wcs_low`, 05:41 | schematic |
-| fast with slow passives (ff, 1.14 V, -40 C, wcs) | 184 | 574 | 157 | 577 | 874 | 9.6 | `ref_rx ff 1.14 -40 wcs ff_cold_wcs_low`, 05:43 | schematic |
-| fast with slow passives (ff, 1.26 V, 105 C, wcs) | 126 | 638 | 152 | 431 | 672 | 26.8 | `ref_rx ff 1.26 105 wcs ff_hot_wcs`, 06:31 | schematic |
-| fast with slow passives (ff, 1.26 V, -40 C, wcs) | 182 | 634 | 133 | 490 | 793 | 15.5 | `ref_rx ff 1.26 -40 wcs ff_cold_wcs`, 06:39 | schematic |
+The table gives every condition of section 1, the five sign-off corners first.
 
-The hysteresis and the delay on 100 ps edges meet the plan at every condition, with 123 mV and
-256 ps at the worst. The delay on 2 ns edges misses the plan's 300 ps at every condition, at the
-sign-off corners too, as the design note on the receiver delay on 2 ns edges records. The input
-must pass half the hysteresis beyond vdd/2 before the stage can switch, which at 0.24 V/ns (0.6 V
-peak to peak in 2 ns) takes 208 ps for each 100 mV of hysteresis. With at least 100 mV at ff and
-105 C and a spread of two to one over the ranges, that floor alone is above 400 ps at the cold
-end, so a receiver of this kind cannot meet the budget on 0.6 V edges, and the plan must change
-the receiver or the budget. On rail-to-rail 2 ns edges the floor is half as long, and the present
-stage misses by its slow regeneration. The miss stands in the pending list.
+| Condition | Hysteresis (mV) | Centre (mV) | Delay, 100 ps edges (ps) | Delay, 0.6 V pp, 100 ps edges (ps) | Delay, 2 ns edges (ps) | Delay, 0.6 V pp, 2 ns edges (ps) | Power (µW) | Run | Source |
+|---|---|---|---|---|---|---|---|---|---|
+| plan | ≥ 100 | | ≤ 300 | ≤ 300 | ≤ 1500 | ≤ 1500 | ≤ 300 | | |
+| typ (tt, 1.2 V, 27 C, typ) | 184 | 602 | 176 | 276 | 595 | 909 | 10.4 | `ref_rx tt 1.2 27 typ typ`, 04:58 | schematic |
+| slow (ss, 1.14 V, 105 C, wcs) | 180 | 570 | 255 | 399 | 717 | 1056 | 7.4 | `ref_rx ss 1.14 105 wcs slow`, 04:59 | schematic |
+| fast (ff, 1.26 V, -40 C, bcs) | 182 | 634 | 126 | 193 | 490 | 793 | 15.5 | `ref_rx ff 1.26 -40 bcs fast`, 05:00 | schematic |
+| slow_bcs (ss, 1.14 V, 105 C, bcs) | 180 | 570 | 230 | 364 | 717 | 1056 | 7.4 | `ref_rx ss 1.14 105 bcs slow_bcs`, 05:01 | schematic |
+| fast_wcs (ff, 1.26 V, -40 C, wcs) | 182 | 634 | 135 | 208 | 490 | 793 | 15.5 | `ref_rx ff 1.26 -40 wcs fast_wcs`, 05:02 | schematic |
+| slow and cold (ss, 1.14 V, -40 C, wcs) | 241 | 567 | 228 | 437 | 825 | 1296 | 7.1 | `ref_rx ss 1.14 -40 wcs ss_cold_wcs`, 04:56 | schematic |
+| fast and hot (ff, 1.14 V, 105 C, bcs) | 123 | 579 | 157 | 215 | 491 | 718 | 14.4 | `ref_rx ff 1.14 105 bcs ff_hot_bcs`, 05:03 | schematic |
+| slow with fast passives (ss, 1.14 V, -40 C, bcs) | 241 | 567 | 212 | 410 | 825 | 1296 | 7.1 | `ref_rx ss 1.14 -40 bcs ss_cold_bcs`, 05:04 | schematic |
+| fast with slow passives (ff, 1.14 V, 105 C, wcs) | 123 | 579 | 174 | 238 | 491 | 718 | 14.4 | `ref_rx ff 1.14 105 wcs ff_hot_wcs_low`, 05:06 | schematic |
+| fast with slow passives (ff, 1.14 V, -40 C, wcs) | 184 | 574 | 159 | 241 | 577 | 874 | 9.6 | `ref_rx ff 1.14 -40 wcs ff_cold_wcs_low`, 05:07 | schematic |
+| fast with slow passives (ff, 1.26 V, 105 C, wcs) | 126 | 638 | 152 | 214 | 431 | 672 | 26.8 | `ref_rx ff 1.26 105 wcs ff_hot_wcs`, 05:08 | schematic |
+
+The hysteresis meets the plan at every condition, with 123 mV at the least, and so does the power,
+with 26.8 µW at the most. On 2 ns edges the delay is at most 825 ps rail to rail and 1296 ps at
+0.6 V peak to peak, both at ss, 1.14 V, -40 C, within the 1.5 ns of the new budget at every
+condition, so the receiver meets its budget on slow edges. On rail-to-rail 100 ps edges the delay
+is at most 255 ps, at slow. On 0.6 V edges of 100 ps the delay misses the 300 ps at slow (399 ps),
+at slow with bcs passives (364 ps) and at ss, 1.14 V, -40 C (437 ps with wcs passives, 410 ps with
+bcs), and meets it elsewhere, with 276 ps at typ the longest. Four attempts at a faster receiver
+in scratch copies gave 369 ps at best, and the design note on the receiver delay on 0.6 V fast edges gives
+the cause. The receiver is unchanged, and the miss stands in the pending list.
 
 ### 3.2 Detector
 
@@ -163,7 +173,8 @@ With feedback devices of a fifth of the input stack, the receiver gave 80 mV of 
 (04:58) and 207 mV when slow and cold (05:14). The feedback devices are now three tenths of the
 input stack, which gives 123 mV there. The design note on the receiver hysteresis when fast and
 hot gives the cause. The receiver bench was rerun after the mend at the sign-off corners and at
-every crossing, and those runs are the rows of section 3.1. No sign-off bench runs at a crossing
+every crossing on 2026-12-22, and again on 2026-12-23 with the case of 0.6 V on 100 ps edges
+added, and those later runs are the rows of section 3.1. No sign-off bench runs at a crossing
 or measures the receiver's hysteresis, so the case is held by no row and stands in the pending
 list with its figure, as does the detector's offset when slow and cold.
 

@@ -26,3 +26,12 @@ is met on 100 ps edges (123 to 256 ps over the corners and their crossings, Cros
 corners, section 3.1). The delay is common to the whole loop, so it only moves the output phase
 against ref_in. The hysteresis spreads by two to one over the ranges, so half of it at 0.24 V/ns
 exceeds 300 ps when cold, and the plan must change the receiver or its budget.
+
+## 4. Budget
+
+The plan's budget on 2 ns edges is now 1.5 ns, and what the slow edge adds as jitter belongs to
+the random-jitter estimate (design review, finding M11). The receiver bench gives at most 825 ps
+rail to rail and 1296 ps at 0.6 V peak to peak on 2 ns edges, both at ss, 1.14 V, -40 C, so the
+receiver meets the new budget at every corner and crossing (runs started 2026-12-23 04:56 to 05:08
+UTC, schematic, Crossings of the corners, section 3.1). The delay on 0.6 V edges of 100 ps misses
+the 300 ps when slow (design note on the receiver delay on 0.6 V fast edges).
