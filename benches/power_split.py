@@ -31,16 +31,16 @@ LOOP_LOG   = spice.ROOT / "build/signoff/fretick.sim.loop/spec/loop/typ/command.
 CHECK_TOL  = 0.05           # the two sides of a replica line, relative
 
 # ---- blocks -----------------------------------------------------------------
-# Table name, subcircuit and the plan's budget at 800 MHz, typ, in mW
-# (Fretick architecture, section 5). The dco row holds ring and bias.
+# Subcircuit and the plan's budget at 800 MHz, typ, in mW (Fretick
+# architecture, section 5). The dco row holds ring and bias.
 BLOCKS = [
-    ("ref_rx",          "ref_rx",          0.3),
-    ("bbpd",            "bbpd",            0.3),
-    ("dco",             "dco",             4.0),
-    ("restart_replica", "restart_replica", 0.5),
-    ("dither_gate",     "dither_gate",     1.5),
-    ("divider",         "divider",         2.0),
-    ("clk_buf",         "clk_buf",         1.5),
+    ("ref_rx",          0.3),
+    ("bbpd",            0.3),
+    ("dco",             4.0),
+    ("restart_replica", 0.5),
+    ("dither_gate",     1.5),
+    ("divider",         2.0),
+    ("clk_buf",         1.5),
 ]
 PLAN_TOTAL = 10.0           # the plan's stated total, mW
 LIMIT      = 14.0           # the specification's analog power at 800 MHz, mW
@@ -76,14 +76,14 @@ def split_deck(deck=loop.DECK):
         return text.replace(old, new)
 
     supplies = "\n".join(f"{source(cell).capitalize():<18} vdd_{cell:<16} 0        {{vdd}}"
-                         for _, cell, _ in BLOCKS)
+                         for cell, _ in BLOCKS)
     deck = replace(deck, "Vana      vdda     0        {vdd}", supplies)
-    for _, cell, _ in BLOCKS:
+    for cell, _ in BLOCKS:
         deck = replace(deck, f"vdda 0 {cell}\n", f"vdd_{cell} 0 {cell}\n")
     if "vdda" in deck:
         raise ValueError("loop deck: a block still on vdda")
 
-    probes = " ".join([f"i({source(cell)})" for _, cell, _ in BLOCKS] + ["i(vdig)"]
+    probes = " ".join([f"i({source(cell)})" for cell, _ in BLOCKS] + ["i(vdig)"]
                       + [device_vector(d) for d in KIND])
     before = deck.count("i(vana)")
     if before != 2:
@@ -109,8 +109,8 @@ def cycle_span(rises, first, count, period):
 def block_currents(data, span):
     """Mean current delivered by each block's source and the logic buffers', A."""
     t0, t1 = span
-    names = [cell for _, cell, _ in BLOCKS] + ["logic_buffers"]
-    vectors = [f"i({source(cell)})" for _, cell, _ in BLOCKS] + ["i(vdig)"]
+    names = [cell for cell, _ in BLOCKS] + ["logic_buffers"]
+    vectors = [f"i({source(cell)})" for cell, _ in BLOCKS] + ["i(vdig)"]
     missing = [v for v in vectors if v not in data]
     if missing:
         raise ValueError(f"no vector {missing[0]} in the run")
@@ -151,13 +151,13 @@ def budget_rows(currents, lines, vdd):
     if share > currents["dco"]:
         raise ValueError("replica lines exceed the dco's whole current")
     rows = []
-    for name, cell, plan in BLOCKS:
+    for cell, plan in BLOCKS:
         current = currents[cell]
         if cell == "dco":
             current -= share
         elif cell == "restart_replica":
             current += share
-        rows.append((name, current, current * vdd, plan))
+        rows.append((cell, current, current * vdd, plan))
     return rows
 
 
@@ -282,6 +282,7 @@ def main():
     corner = spice.corner()
     folder = spice.run_dir()
     vdd = corner["vdd"]
+    deck = split_deck()
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         band = loop.lock_band(corner, folder / "codes", pool)
@@ -292,23 +293,18 @@ def main():
     compared = loop.RESTART_WINDOWS + CYCLES + 1
     rises = loop.locked_rises(start, compared)
     data, _, _ = loop.transistor_run(corner, folder, vvp, rises, rises[-1] + 2e-9, "split",
-                                     deck=split_deck())
+                                     deck=deck)
     found = loop.locked_edges(data, vdd, start, compared)
     span = cycle_span(found["matched"], loop.RESTART_WINDOWS, CYCLES, loop.T_REF)
 
     currents = block_currents(data, span)
     lines = line_currents(data, span)
     rows = budget_rows(currents, lines, vdd)
-    current, total, _ = totals(rows)
-    run = {"start": f"{started:%Y-%m-%d %H:%M}", "corner": corner["name"], "vdd": vdd,
-           "temp": corner["temp"], "coarse": codes["coarse"], "icode": codes["icode"],
-           "command": f"signoff sim benches/power_split.toml power --corner {corner['name']}",
-           "wall": time.time() - wall}
-    PAGE.write_text(page(run, rows, currents, lines, loop_row(LOOP_LOG)))
+    total = totals(rows)[1]
 
     print(f"# power split: loop deck, a source a block, coarse {codes['coarse']}, integral "
           f"code {codes['icode']}, {CYCLES} reference cycles, schematic")
-    for name, amps, watts, _ in rows:
+    for name, _, watts, _ in rows:
         print(f"power_{name}_mw = {watts * 1e3:.3f}")
     for line, amps in lines.items():
         print(f"replica_{line}_ua = {amps * 1e6:.1f}")
@@ -316,7 +312,15 @@ def main():
     print(f"power_replica_source_mw = {currents['restart_replica'] * vdd * 1e3:.3f}")
     print(f"power_logic_buffers_mw = {currents['logic_buffers'] * vdd * 1e3:.3f}")
     print(f"power_analog_total_mw = {total * 1e3:.3f}")
-    print(f"power_split_wall_s = {time.time() - wall:.0f}")
+    print(f"power_split_wall_s = {time.time() - wall:.0f}", flush=True)
+
+    # The page goes last, so that a garbled loop bench log fails the run
+    # after the figures are printed.
+    run = {"start": f"{started:%Y-%m-%d %H:%M}", "corner": corner["name"], "vdd": vdd,
+           "temp": corner["temp"], "coarse": codes["coarse"], "icode": codes["icode"],
+           "command": f"signoff sim benches/power_split.toml power --corner {corner['name']}",
+           "wall": time.time() - wall}
+    PAGE.write_text(page(run, rows, currents, lines, loop_row(LOOP_LOG)))
 
 
 if __name__ == "__main__":

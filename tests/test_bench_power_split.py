@@ -26,9 +26,9 @@ def run(base=None, line_scale=1.0):
     """A run whose sources deliver base[cell] + 10 mA pulses, in ngspice's
     sign, the logic buffers 0.5 mA, and replica lines of 30 and 50 uA."""
     t = np.linspace(0.0, 8 * T_REF, 8 * 2000 + 1)
-    base = base or {cell: (k + 1) * 0.1 * MA for k, (_, cell, _) in enumerate(power_split.BLOCKS)}
+    base = base or {cell: (k + 1) * 0.1 * MA for k, (cell, _) in enumerate(power_split.BLOCKS)}
     data = {"time": t}
-    for _, cell, _ in power_split.BLOCKS:
+    for cell, _ in power_split.BLOCKS:
         data[f"i(vs_{cell})"] = -pulses(t, base[cell], 10 * MA)
     data["i(vdig)"] = np.full(t.shape, -0.5 * MA)
     # rbn 20 + 10 uA in from vdd, 25 + 5 out, rbp 30 + 20 in, 40 + 10 out,
@@ -82,13 +82,13 @@ SPAN = (RISES[2] - 1 * NS, RISES[6] - 1 * NS)
 
 def test_block_currents_are_delivered_and_per_block():
     currents = power_split.block_currents(run(), SPAN)
-    for k, (_, cell, _) in enumerate(power_split.BLOCKS):
+    for k, (cell, _) in enumerate(power_split.BLOCKS):
         assert currents[cell] == pytest.approx((k + 1) * 0.1 * MA + 1 * MA, abs=5e-6)
     assert currents["logic_buffers"] == pytest.approx(0.5 * MA)
 
 
 def test_block_currents_follow_their_own_source():
-    cells = [cell for _, cell, _ in power_split.BLOCKS]
+    cells = [cell for cell, _ in power_split.BLOCKS]
     for order in (cells, cells[::-1]):
         base = {cell: (k + 1) * 0.2 * MA for k, cell in enumerate(order)}
         currents = power_split.block_currents(run(base), SPAN)
@@ -130,7 +130,7 @@ def test_missing_line_device_fails():
 
 
 def test_rows_move_the_lines_from_the_dco_to_the_replica():
-    currents = {cell: 1 * MA for _, cell, _ in power_split.BLOCKS}
+    currents = {cell: 1 * MA for cell, _ in power_split.BLOCKS}
     currents["dco"] = 3 * MA
     rows = {row[0]: row for row in power_split.budget_rows(currents, {"rbn": 0.2 * MA,
                                                                     "rbp": 0.1 * MA}, 1.2)}
@@ -145,7 +145,7 @@ def test_rows_move_the_lines_from_the_dco_to_the_replica():
 
 
 def test_lines_beyond_the_dco_fail():
-    currents = {cell: 1 * MA for _, cell, _ in power_split.BLOCKS}
+    currents = {cell: 1 * MA for cell, _ in power_split.BLOCKS}
     with pytest.raises(ValueError):
         power_split.budget_rows(currents, {"rbn": 0.8 * MA, "rbp": 0.3 * MA}, 1.2)
 
@@ -156,7 +156,7 @@ def test_lines_beyond_the_dco_fail():
 def test_deck_has_a_source_a_block():
     deck = power_split.split_deck()
     assert "vdda" not in deck and "vana" not in deck
-    for _, cell, _ in power_split.BLOCKS:
+    for cell, _ in power_split.BLOCKS:
         assert f"vdd_{cell} 0 {cell}\n" in deck
         assert deck.count(f"i(vs_{cell})") == 2
     assert deck.count(power_split.device_vector("XO1r")) == 2
@@ -197,7 +197,7 @@ def test_loop_log_cut_short_fails(tmp_path):
 # Page
 # ----------------------------------------------------------------------------
 def test_page_compares_the_total_with_the_loop_row():
-    currents = {cell: 1 * MA for _, cell, _ in power_split.BLOCKS}
+    currents = {cell: 1 * MA for cell, _ in power_split.BLOCKS}
     currents["logic_buffers"] = 0.1 * MA
     lines = {"rbn": 0.1 * MA, "rbp": 0.2 * MA}
     rows = power_split.budget_rows(currents, lines, 1.2)
