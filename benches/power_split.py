@@ -248,7 +248,7 @@ def page(run, rows, currents, lines, loop_log):
         "which draw only for the replica. Their static drain currents were saved in the run "
         "(the PSP operating-point value ide of each device, in the nMOS sense) and averaged "
         "over the span. A line's current is read at its devices from vdd and must agree within "
-        f"{CHECK_TOL:.0%} with that of its devices to vss. The table gives both lines."))
+        f"{CHECK_TOL * 100:g} % with that of its devices to vss. The table gives both lines."))
     text.append("| Line | Devices from vdd | Devices to vss | Current (µA) | Power (mW) |")
     text.append("|---|---|---|---|---|")
     for line, sides in LINES.items():
