@@ -10,7 +10,7 @@ export TMPDIR ?= /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test unit lint tune loop dco dco-mismatch duty signoff clean
+.PHONY: all setup test unit lint tune loop dco dco-mismatch duty power signoff clean
 
 all: test
 
@@ -46,6 +46,11 @@ dco-mismatch: setup
 
 duty: setup
 	signoff sim signoff/fretick.toml duty --corner typ
+
+# Power by block at typ into doc/power.md, beside the loop bench's log when
+# `make loop` has left one
+power: setup
+	signoff sim benches/power_split.toml power --corner typ
 
 # ---- sign-off ---------------------------------------------------------------
 signoff: setup
