@@ -48,11 +48,10 @@ LIMIT      = 14.0           # the specification's analog power at 800 MHz, mW
 # Replica lines: devices of the DCO's bias that feed rbn and rbp alone
 # (blocks/dco_bias.sp). Sources come from vdd, sinks go to vss.
 LINES = {
-    "rbn": {"source": ["XO1r", "XT3r"], "sink": ["XS4r", "XDnr"]},
-    "rbp": {"source": ["XS5r", "XDpr"], "sink": ["XO2r", "XU3r"]},
+    "rbn": {"source": ["XO1r"], "sink": ["XDnr"]},
+    "rbp": {"source": ["XDpr"], "sink": ["XO2r"]},
 }
-KIND = {"XO1r": "p", "XT3r": "p", "XS5r": "p", "XDpr": "p",
-        "XS4r": "n", "XDnr": "n", "XO2r": "n", "XU3r": "n"}
+KIND = {"XO1r": "p", "XDpr": "p", "XDnr": "n", "XO2r": "n"}
 
 
 def source(cell):

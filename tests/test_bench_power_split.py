@@ -31,10 +31,9 @@ def run(base=None, line_scale=1.0):
     for cell, _ in power_split.BLOCKS:
         data[f"i(vs_{cell})"] = -pulses(t, base[cell], 10 * MA)
     data["i(vdig)"] = np.full(t.shape, -0.5 * MA)
-    # rbn 20 + 10 uA in from vdd, 25 + 5 out, rbp 30 + 20 in, 40 + 10 out,
-    # every one positive as PSP gives them
-    ide = {"XO1r": 20e-6, "XT3r": 10e-6, "XS4r": 25e-6, "XDnr": 5e-6,
-           "XS5r": 30e-6, "XDpr": 20e-6, "XO2r": 40e-6 * line_scale, "XU3r": 10e-6}
+    # rbn 30 uA in from vdd and out, rbp 50 uA in and out, every one
+    # positive as PSP gives them
+    ide = {"XO1r": 30e-6, "XDnr": 30e-6, "XDpr": 50e-6, "XO2r": 50e-6 * line_scale}
     for device, value in ide.items():
         # a ripple of one period averages out over whole cycles
         data[power_split.device_vector(device)] = value * (1 + 0.2 * np.sin(2 * np.pi * t / T_REF))
@@ -116,7 +115,7 @@ def test_line_sides_that_disagree_fail():
 
 def test_line_read_in_the_wrong_sense_fails():
     data = run()
-    for device in ("XO1r", "XT3r"):
+    for device in ("XO1r",):
         data[power_split.device_vector(device)] *= -1
     with pytest.raises(ValueError):
         power_split.line_currents(data, SPAN)
