@@ -198,6 +198,7 @@ FIGURES = (("code_latency_min", "latency_min", "d"), ("code_latency_max", "laten
 
 
 def main():
+    spice.yield_to_loop()
     corner = spice.corner()
     folder = spice.run_dir()
 

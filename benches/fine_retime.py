@@ -160,6 +160,7 @@ def measure(path, vdd):
 
 
 def main():
+    spice.yield_to_loop()
     corner = spice.corner()
     folder = spice.run_dir()
     worst = 0.0

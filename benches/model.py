@@ -858,6 +858,7 @@ def measure_blocks(corner, folder):
 
 
 def main():
+    spice.yield_to_loop()
     wall = time.time()
     corner = spice.corner()
     folder = spice.run_dir()

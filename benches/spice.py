@@ -78,6 +78,17 @@ def write_spiceinit(folder):
     os.replace(own, folder / ".spiceinit")
 
 
+# The loop bench's transistor run is the longest chain of a sign-off run, and
+# every other command bench runs beside it. Those benches lower their own
+# priority, so the loop's ngspice runs keep whole cores; no figure changes.
+BACKGROUND_NICE = 5
+
+
+def yield_to_loop():
+    """Run this bench and its ngspice runs below the loop bench's priority."""
+    os.nice(BACKGROUND_NICE)
+
+
 def run(deck_text, folder, name, timeout=3600):
     """Write NAME.sp in FOLDER, run ngspice in batch, return the log text.
 

@@ -1,0 +1,82 @@
+<!-- ---------------------------------------------------------------------------
+open_items.md    details of the open items on the pending list
+---------------------------------------------------------------------------- -->
+# Open items in detail
+
+The pending list holds one line an item, with its figure, its run and its reason. This note holds
+what those lines leave out, one section an item, under the item's key.
+
+## 1. locked_correction_judged
+
+The transistor run judged 2 of its 14 decisions at typ, 1 at slow and 3 at fast (loop bench
+transistor run, CI run started 2026-12-22 23:30 UTC, schematic), against at least 4. The narrow
+gear's corrections are mostly within the dither's quantisation, so the change of the clk_out
+period that a decision makes is smaller than the spread that the dither adds to it. The judging is
+to read the window change with the dither pulses counted out, so that a smaller floor is
+justified, and the run is to start off the lock code (design review, finding M5).
+
+## 2. divider_realign
+
+The divider's realign input is built (ports osc p0 p1 p2 p3 run realign ref_clk ref_late div_clk
+vdd vss, Fretick registers, section 9). Its block bench (benches/blocks/divider_tb.sp, case xd, run
+by benches/blocks/corner_run.sh at typ, 2026-12-22 15:50 UTC, schematic) holds the count with osc
+running and puts the first divided rise 19 periods and 235.0 ps (the divider's delay) after the
+osc rise that follows the release, as the model's divider does.
+
+No sign-off bench drives realign, because the logic's realign output is not among the loop deck's
+co-simulated outputs. The loop deck holds it low, and the freeze return runs only in the
+real-number benches. The load state holds div_clk high, so the hold starts with one extra divided
+rise that the model's divider does not make.
+
+## 3. bbpd_aperture
+
+The detector's aperture sigma (plan 1 ps) is measured by no noise run. The model bench's
+detector_aperture_ps is half the span of its two flip brackets in a noiseless transient, bounded
+by its bisection's resolution.
+
+## 4. model_agreement_span
+
+model_agreement holds at every corner it runs, 16.80 % at typ, 1.56 % at slow and 6.81 % at fast
+(loop bench step run and model, CI run started 2026-12-22 23:30 UTC, schematic and model). At typ
+the largest difference comes at the step run's last cycle (model -2.16 ps, transistors -8.88 ps in
+the loop bench at typ started 23:02 UTC), so the margin to 20 % is small there. The step run
+covers 10 cycles after its 40 ps step and does not compare the overshoot after them, and a model
+with its code latency doubled differs by only 0 to 4.4 % over those 10 cycles (design review,
+finding M4).
+
+## 5. narrow_gear_preset
+
+The transistor run presets every gear to Kp 1, Ki 1 (M = 2 in tracking) through the
+co-simulation wrapper, because the logic enters its own narrow gear only on the lock flag, after
+two blocks of 16 windows, and div_clk does not reach the co-simulated logic yet. When div_clk
+reaches the logic, its clock pin slows div_clk's edge against ref_late's, and the detector's offset
+moves by about 0.2 ps for each ps of edge difference, so the load must be matched on ref_late
+(design note on the detector offset on the loop's edges).
+
+## 6. model_bench_detector_edges
+
+The model bench's detector deck (benches/model.py) drives the detector's reference pin from the
+receiver with kit clock pins and 20 fF, and div_clk from a kit inverter, while the loop joins
+ref_late from the restart replica and the divider's div_clk. Its detector_offset_ps (0.442, 0.586
+and 0.518 ps at typ, slow and fast, model bench runs of 2026-12-22 21:28 to 21:51 UTC) therefore
+comes from other edges than the loop's (design note on the detector offset on the loop's edges,
+design review, finding M7).
+
+## 7. crossing_rows
+
+Apart from the DCO's rows, no sign-off bench runs at a crossing of temperature and supply, so the
+crossings are held only by the block benches, run outside sign-off and CI: receiver hysteresis
+123 mV at ff, 1.14 V, 105 C after its mend (plan 100 mV), detector offset -2.73 ps at ss, 1.14 V,
+-40 C (plan 3 ps), block benches of 2026-12-22, schematic (Crossings of the corners, section 3).
+
+## 8. crossing_runs
+
+The DCO bench runs at the crossings through the project rows range_high_slow_cold,
+range_low_slow_cold, band_overlap_slow_cold, range_high_fast_hot, range_low_fast_hot and
+band_overlap_fast_hot. The code replay bench met replay_dither and replay_period at ff, 1.14 V,
+105 C on the present dither gate (0.9375 and 0.309 LSB, `signoff sim signoff/fretick.toml
+code_replay --corner fast --at temp=105 --at vdd=1.14`, started 2026-12-22 22:31 UTC, schematic)
+but gave no figure at ss, 1.14 V, -40 C, where the ring runs at 516.6 MHz and the bench's
+compressed window of 5.5 ns holds fewer osc cycles than the gate's latency of 3 (design note on the
+upper fraction's register). The fine-code carry bench, the model and the loop have not been run at
+the crossings.
