@@ -34,8 +34,8 @@ TOP_GUESS    = 1.0e-9       # slow end of band 15 at 1.2 V
 STEP_ROOM    = 1.12         # next band's slow end over this band's
 DIVIDE_P     = (0, 0, 1, 0) # p[3:0] = 4, N = 20
 PLOT_CODES   = (0, 16, 32, 48, 63)
-RANGE_CODES  = (15, 1, 0)   # bands of the reduced range deck
-RANGE_SLOW   = 2.3          # band 1's slow end over band 15's, with room
+RANGE_CODES  = (15, 0)      # bands of the reduced range deck
+RANGE_SLOW   = 2.2          # band 0's slow end over band 15's, with room
 PUSH_STEP    = 0.03         # supply step of the pushing runs, 30 mV each way
 CODE_SOURCE_OHMS = 1000     # static pins, about a kit buf_2 output
 
@@ -277,16 +277,11 @@ def band_ends(corner, folder, codes=range(15, -1, -1), extra=None):
 
 
 def range_figures(corner, folder):
-    """Lowest and highest frequency and the overlap of bands 0 and 1, from
-    bands 15, 1 and 0 alone: the reduced deck of the mismatch run."""
+    """Lowest and highest frequency from bands 15 and 0 alone: the reduced
+    deck of the mismatch run."""
     band15 = band_run(corner, folder, 15, TOP_GUESS * 1.2 / corner["vdd"] * STEP_ROOM)
-    guess = band15[63]["period"] * RANGE_SLOW
-    band1 = band_run(corner, folder, 1, guess)
-    band0 = band_run(corner, folder, 0, guess * STEP_ROOM)
-    edges = [(1 / band[63]["period"], 1 / band[0]["period"]) for band in (band0, band1)]
-    return {"fmin_mhz": edges[0][0] * 1e-6,
-            "fmax_mhz": 1e-6 / band15[0]["period"],
-            "overlap_01_pct": table.pair_overlap_pct(edges[0], edges[1])}
+    band0 = band_run(corner, folder, 0, band15[63]["period"] * RANGE_SLOW)
+    return {"fmin_mhz": 1e-6 / band0[63]["period"], "fmax_mhz": 1e-6 / band15[0]["period"]}
 
 
 def holds(rows, frequency):
