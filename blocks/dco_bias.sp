@@ -5,7 +5,7 @@
 .subckt dco_bias vbn vbp rbn rbp pd vdd vss
 
 * Each line is a core current plus a cold part less a speed replica, formed
-* at a sixth of the line's current in a difference diode and mirrored up.
+* at a 6.5th of the line's current in a difference diode and mirrored up.
 * Every part is set by an rppd resistor and goes about as 1/R, so the lines
 * move with the resistors' corner no more than R does. The former bias
 * subtracted a replica that hardly moved with R from a core that went as
@@ -19,7 +19,7 @@
 * inversion at the legs' length.
 XM1       core_n     core_n     vss        vss   sg13_lv_nmos  w=10u     l=0.26u  ng=4    $ diode, weak inversion
 XM2       core_p     core_n     source     vss   sg13_lv_nmos  w=80u     l=0.26u  ng=32   $ eight times XM1
-XR1       source     vss        vss              rppd          w=2u      l=13u            $ sets the core current
+XR1       source     vss        vss              rppd          w=2u      l=13u           $ sets the core current
 XM3       core_n     core_p     vdd        vdd   sg13_lv_pmos  w=2u      l=0.26u  ng=2    $ mirror into XM1
 XM4       core_p     core_p     vdd        vdd   sg13_lv_pmos  w=2u      l=0.26u  ng=2    $ diode
 XM22      core_m     core_p     vdd        vdd   sg13_lv_pmos  w=2u      l=0.26u  ng=2    $ core into an n diode
@@ -33,24 +33,25 @@ XM23      core_m     core_m     vss        vss   sg13_lv_nmos  w=2u      l=0.26u
 * voltage, so that the stack too goes about as 1/R.
 XS0       stack_top  pd         vdd        vdd   sg13_lv_pmos  w=16u     l=0.13u  ng=8    $ off in standby
 XS1       stack_p    stack_p    stack_top  vdd   sg13_lv_pmos  w=16u     l=0.26u  ng=4    $ p diode, leg length
-XS2       stack_p    stack_n    vss              rppd          w=1u      l=10u            $ replica resistor
+XS2       stack_p    stack_n    vss              rppd          w=1u      l=10u           $ replica resistor
 XS3       stack_n    stack_n    vss        vss   sg13_lv_nmos  w=8u      l=0.26u  ng=2    $ n diode, leg length
 * The cold parts draw (vdd - Vgs) / R, one for each difference. The p
 * one's switch sits below its resistor, and XT4 lifts its gate line in
 * standby.
 XT1       cold_p     cold_p     vdd        vdd   sg13_lv_pmos  w=2u      l=0.26u         $ p diode, leg length
-XT2       cold_p     cold_foot  vss              rppd          w=2u      l=32u            $ cold part resistor
+XT2       cold_p     cold_foot  vss              rppd          w=2u      l=32u           $ cold part resistor
 XT0       cold_foot  awake      vss        vss   sg13_lv_nmos  w=2u      l=0.13u         $ off in standby
 XT4       cold_p     awake      vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ XA2 off in standby
 XU0       cold_top   pd         vdd        vdd   sg13_lv_pmos  w=2u      l=0.13u         $ off in standby
-XU2       cold_top   cold_n     vss              rppd          w=2u      l=32u            $ cold part resistor
+XU2       cold_top   cold_n     vss              rppd          w=2u      l=32u           $ cold part resistor
 XU1       cold_n     cold_n     vss        vss   sg13_lv_nmos  w=1u      l=0.26u         $ n diode, leg length
 
 * ----------------------------------------------------------------------------
 * Difference diodes
 * ----------------------------------------------------------------------------
-* Subtracting at a sixth of the line current keeps the replica's share, which
-* is most of what the core gives, out of the line branches.
+* Subtracting at a 6.5th of the line current keeps the replica's share, which
+* is most of what the core gives, out of the line branches: the bias drew
+* 3.6 mA at typ with the parts mirrored into the lines themselves.
 * diff_n: sets vbp, 1/6.5 of the vbp line
 XA1       diff_n     core_p     vdd        vdd   sg13_lv_pmos  w=8.01u   l=0.26u  ng=8    $ core share
 XA2       diff_n     cold_p     vdd        vdd   sg13_lv_pmos  w=2.13u   l=0.26u         $ cold part
@@ -82,14 +83,14 @@ XDpr      rbp        rbp        vdd        vdd   sg13_lv_pmos  w=6u      l=0.26u
 * ----------------------------------------------------------------------------
 * Start-up
 * ----------------------------------------------------------------------------
-* A long device leaks about 0.3 uA into core_n while awake, so the
-* zero-current state is never stable. XM7 copies a quarter of XM1's current
+* A long device leaks a little current into core_n while awake, so the
+* zero-current state is not stable. XM7 copies a quarter of XM1's current
 * against a copy of the cold part in XM6, so low sits near vss whenever the
 * core runs, far from the nand's trip point at every corner, and near vdd
 * only while the core is off. The former sense, an inverter on core_n, sat at
 * its trip point at ff with wcs resistors and kept the bias ringing.
-XM5       core_n     pd         vdd        vdd   sg13_lv_pmos  w=0.3u    l=20u            $ leak, under 1 % of the core
-XM6       low        cold_p     vdd        vdd   sg13_lv_pmos  w=0.15u   l=0.4u           $ pull-up, a copy of the cold part
+XM5       core_n     pd         vdd        vdd   sg13_lv_pmos  w=0.3u    l=20u           $ leak while awake
+XM6       low        cold_p     vdd        vdd   sg13_lv_pmos  w=0.15u   l=0.4u          $ pull-up, a copy of the cold part
 XM7       low        core_n     vss        vss   sg13_lv_nmos  w=2.5u    l=0.26u         $ XM1 over 4
 XM25      low        awake      vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ low high in standby
 XM8       kick       low        vdd        vdd   sg13_lv_pmos  w=0.6u    l=0.13u         $ nand of low and awake
