@@ -370,6 +370,7 @@ def plot(path, rows, corner):
 
 
 def main():
+    spice.yield_to_loop()
     corner = spice.corner()
     folder = spice.run_dir()
     plotting = os.environ.get("DCO_PLOT")
