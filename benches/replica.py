@@ -3,14 +3,17 @@
 # ----------------------------------------------------------------------------
 """Restart bench at one corner: the DCO restarted on a reference rise with
 its real next stages, the restart replica on the same reference and the
-detector on ref_late and div_clk. Prints the replica's delay and the restart
-residual (first divided rise less ref_late at a ring of the settled period),
-all from the schematics.
+detector on ref_late and div_clk. Prints the worst restart residual (first
+divided rise less ref_late at a ring of the settled period) over fine codes
+near both ends and the middle at N = 16, 20 and 24, each point at the coarse
+band that serves its N at its fine code, and the replica's supply power, all
+from the schematics.
 
-The first run is at coarse 8, fine 32. The coarse code of 800 MHz is then
-estimated from its period, with the period going as 1 / (17 + coarse), and
-the residual is read in a second run at that code."""
+Two short runs at coarse 8 give the period at both ends of the fine range.
+The band of each point is then estimated with the period going as
+1 / (17 + coarse) and linear in the fine code."""
 
+import concurrent.futures
 import pathlib
 import sys
 import time
@@ -20,21 +23,24 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import spice                                   # noqa: E402
-from measure import edges, latency, restart, waves          # noqa: E402
+from measure import edges, latency, power, restart, waves   # noqa: E402
 
 # ---- bench settings ---------------------------------------------------------
 T_REF      = 25e-9          # 40 MHz reference
-NDIV       = 20             # 800 MHz, p = 4
+DIVIDES    = (16, 20, 24)   # 640, 800 and 960 MHz
+FINES      = (1, 32, 62)    # both ends and the middle of the fine range
 STEP       = 6.25e-12       # 200 steps of 1.25 ns, the transistor loop run's step
 REF_AT     = 1.0e-9         # first reference rise, releases the ring
 REF_EDGE   = 100e-12        # reference source edge ahead of the kit buffer
 RUN_AT     = 0.3e-9         # run rises before the first reference rise
 CYCLES     = 2              # reference cycles; the replica is read at the last
 TAIL       = 18e-9          # after the last reference rise, N + 2 periods of 1.9 ns
+CAL_TAIL   = 12e-9          # length of a band run after the release
 SETTLED    = 8              # osc periods averaged at the end
-FIRST_CODE = (8, 32)        # coarse and fine of the first run
+CAL_COARSE = 8              # coarse code of the band runs
 BAND_BASE  = 17             # period about 1 / (BAND_BASE + coarse)
 LIMIT      = 3e-9           # longest replica delay accepted
+WORKERS    = 2              # ngspice runs at once
 
 DECK = """\
 * restart replica bench, {corner}
@@ -50,6 +56,7 @@ DECK = """\
 * ---- supplies ---------------------------------------------------------------
 Vana      vdda      0  {vdd}
 Vlogic    vdd_logic 0  {vdd}
+Vrep      vdd_rep   0  {vdd}
 
 * ---- codes, run and reference through kit buffers ---------------------------
 {codes}
@@ -60,15 +67,15 @@ Xb_ref    ref_clk   ref_clk_src vdd_logic 0 sg13g2_buf_2
 Vrealign  realign   0  0
 
 * ---- DCO, its next stages, replica and detector -----------------------------
-* The replica takes the DCO's bias lines by their internal names, because
-* the dco has no bias ports.
+* The replica takes the DCO's replica lines rbn and rbp and has a supply of
+* its own, whose current is its power.
 Xdco      c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 dith run pd ref_clk osc rbn rbp vdda 0 dco
 Xdith     osc fine_in0 fine_in1 fine_in2 fine_in3 fine_in4 fine_in5 frac0 frac1 frac2 frac3 load run
 +         f0 f1 f2 f3 f4 f5 dith vdda 0 dither_gate
 Xdiv      osc p0 p1 p2 p3 run realign ref_clk ref_late div_clk vdda 0 divider
 Xbuf      osc clk_out vdda 0 clk_buf
 Cphy      clk_out 0 200f
-Xrep      ref_clk c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 pd rbn rbp ref_late vdda 0 restart_replica
+Xrep      ref_clk c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 pd rbn rbp ref_late vdd_rep 0 restart_replica
 Xpd       ref_late div_clk late vdda 0 bbpd
 Cwlate    late      0  5f                 $ wire estimate
 
@@ -77,69 +84,124 @@ set wr_vecnames
 set wr_singlescale
 set numdgt=12
 tran {step:.4e} {tstop:.4e} 0 {step:.4e}
-wrdata {name}.txt v(ref_clk) v(ref_late) v(run) v(osc) v(div_clk)
+wrdata {name}.txt v(ref_clk) v(ref_late) v(run) v(osc) v(div_clk) i(vrep)
 .endc
 .end
 """
 
 
-def code_sources(vdd, coarse, fine):
+def code_sources(vdd, coarse, fine, divide):
     levels = {f"c{b}": (coarse >> b) & 1 for b in range(4)}
     levels.update({f"fine_in{b}": (fine >> b) & 1 for b in range(6)})
-    levels.update({f"p{b}": ((NDIV - 16) >> b) & 1 for b in range(4)})
+    levels.update({f"p{b}": ((divide - 16) >> b) & 1 for b in range(4)})
     levels.update({f"frac{b}": 0 for b in range(4)})
     levels["pd"] = 0
     levels["load"] = 0
     return "\n".join(f"V{pin:<8} {pin:<8} 0  {level * vdd:.4g}" for pin, level in levels.items())
 
 
-def run(corner, folder, coarse, fine):
-    """One restart: the replica's delay, latency, divider delay, period and residual."""
+def band(low, high, fine, divide):
+    """Coarse code whose period at this fine code lies nearest T_REF / divide.
+
+    low and high are (fine, period) of the two band runs at CAL_COARSE; the
+    period is taken linear in the fine code between them. Example: 1130 ps
+    at fine 1 and 1250 ps at fine 62, coarse 8, give 1191 ps at fine 32 and
+    so coarse 12 at N = 24, 7 at N = 20 and 2 at N = 16."""
+    (fine_low, period_low), (fine_high, period_high) = low, high
+    if not fine_high > fine_low or not (period_low > 0 and period_high > 0):
+        raise ValueError(f"band runs at fine {fine_low} and {fine_high} give no slope")
+    period = period_low + (period_high - period_low) * (fine - fine_low) / (fine_high - fine_low)
+    estimate = (BAND_BASE + CAL_COARSE) * period * divide / T_REF - BAND_BASE
+    return int(np.clip(round(estimate), 0, 15))
+
+
+def simulate(corner, folder, name, coarse, fine, divide, tstop):
     vdd = corner["vdd"]
-    name = f"restart_{coarse}_{fine}"
     deck = DECK.format(
         corner=corner["name"], header=spice.header_lines(), cells=spice.netlist_lines(),
-        stdcells=spice.stdcell_netlist(), vdd=vdd, codes=code_sources(vdd, coarse, fine),
+        stdcells=spice.stdcell_netlist(), vdd=vdd, codes=code_sources(vdd, coarse, fine, divide),
         run_at=RUN_AT, run_end=RUN_AT + REF_EDGE, ref_start=REF_AT - REF_EDGE / 2,
         edge=REF_EDGE, ref_high=T_REF / 2 - REF_EDGE, t_ref=T_REF, step=STEP,
-        tstop=REF_AT + (CYCLES - 1) * T_REF + TAIL, name=name)
+        tstop=tstop, name=name)
     spice.run(deck, folder, name)
     data = waves.read_wrdata(pathlib.Path(folder) / f"{name}.txt")
     keep = np.append(np.diff(data["time"]) > 0, True)
     data = {key: vector[keep] for key, vector in data.items()}
     rises = {key: edges.crossings(data["time"], data[f"v({key})"], vdd / 2, rising=True)
              for key in ("ref_clk", "ref_late", "run", "osc", "div_clk")}
+    return data, rises
+
+
+def calibrate(corner, folder, fine):
+    """Settled period at CAL_COARSE and this fine code, from a short run."""
+    _, rises = simulate(corner, folder, f"band_{CAL_COARSE}_{fine}", CAL_COARSE, fine, 20,
+                        REF_AT + CAL_TAIL)
+    _, release = latency.restart_latency(rises["run"], rises["ref_clk"], rises["osc"])
+    return restart.settled_period(rises["osc"], release, SETTLED)
+
+
+def point(corner, folder, coarse, fine, divide):
+    """One restart: the replica's delay, latency, divider delay, period,
+    residual and the replica's mean power over one reference cycle."""
+    vdd = corner["vdd"]
+    data, rises = simulate(corner, folder, f"restart_{divide}_{coarse}_{fine}", coarse, fine,
+                           divide, REF_AT + (CYCLES - 1) * T_REF + TAIL)
 
     lag, release = latency.restart_latency(rises["run"], rises["ref_clk"], rises["osc"])
     delay = restart.replica_delay(rises["ref_clk"], rises["ref_late"], LIMIT)
     period = restart.settled_period(rises["osc"], release, SETTLED)
-    residual = restart.restart_residual(release, rises["osc"], rises["div_clk"], NDIV, period,
+    residual = restart.restart_residual(release, rises["osc"], rises["div_clk"], divide, period,
                                         delay)
     divided = rises["div_clk"][rises["div_clk"] > release][0]
     launch = rises["osc"][rises["osc"] < divided][-1]
-    return {"coarse": coarse, "fine": fine, "period": period, "latency": lag,
-            "divider_delay": divided - launch, "replica_delay": delay, "residual": residual}
+
+    # one reference cycle from before the first fall: the reset of the first
+    # cycle and the firing of the second, the replica's steady cycle
+    start = REF_AT + T_REF / 2 - REF_EDGE
+    supply = power.mean_power(data["time"], data["i(vrep)"], vdd, start, start + T_REF)
+    return {"coarse": coarse, "fine": fine, "divide": divide, "period": period,
+            "latency": lag, "divider_delay": divided - launch, "replica_delay": delay,
+            "residual": residual, "power": supply}
 
 
 def main():
     wall = time.time()
     corner = spice.corner()
     folder = spice.run_dir()
-    first = run(corner, folder, *FIRST_CODE)
-    estimate = (BAND_BASE + FIRST_CODE[0]) * first["period"] * NDIV / T_REF - BAND_BASE
-    coarse = int(np.clip(round(estimate), 0, 15))
-    found = first if coarse == FIRST_CODE[0] else run(corner, folder, coarse, FIRST_CODE[1])
+    ends = (FINES[0], FINES[-1])
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        low, high = pool.map(lambda fine: calibrate(corner, folder, fine), ends)
+        codes = [(band((ends[0], low), (ends[1], high), fine, divide), fine, divide)
+                 for divide in DIVIDES for fine in FINES]
+        points = list(pool.map(lambda code: point(corner, folder, *code), codes))
+
+    worst = points[restart.worst_residual([found["residual"] for found in points])]
+    middle = next(found for found in points if found["divide"] == 20 and found["fine"] == 32)
+    by_fine = {found["fine"]: found for found in points if found["divide"] == 20}
 
     print("# figures below from this bench's ngspice runs on the schematics, "
-          f"step {STEP * 1e12:.2f} ps, N = {NDIV}")
-    print(f"# first run at coarse {FIRST_CODE[0]}, fine {FIRST_CODE[1]}: restart residual "
-          f"{first['residual'] * 1e12:.1f} ps at a period of {first['period'] * 1e12:.1f} ps")
-    print(f"replica_coarse = {found['coarse']}")
-    print(f"replica_period_ps = {found['period'] * 1e12:.1f}")
-    print(f"restart_latency_ps = {found['latency'] * 1e12:.1f}")
-    print(f"divider_delay_ps = {found['divider_delay'] * 1e12:.1f}")
-    print(f"replica_delay_ps = {found['replica_delay'] * 1e12:.1f}")
-    print(f"restart_residual_ps = {found['residual'] * 1e12:.1f}")
+          f"step {STEP * 1e12:.2f} ps")
+    print(f"# band runs at coarse {CAL_COARSE}: period {low * 1e12:.1f} ps at fine {ends[0]}, "
+          f"{high * 1e12:.1f} ps at fine {ends[1]}")
+    print("#   N  coarse  fine  period_ps  latency_ps  divider_ps  replica_ps  residual_ps  "
+          "replica_mw")
+    for found in points:
+        print(f"#  {found['divide']:2d}  {found['coarse']:6d}  {found['fine']:4d}  "
+              f"{found['period'] * 1e12:9.1f}  {found['latency'] * 1e12:10.1f}  "
+              f"{found['divider_delay'] * 1e12:10.1f}  {found['replica_delay'] * 1e12:10.1f}  "
+              f"{found['residual'] * 1e12:11.1f}  {found['power'] * 1e3:10.4f}")
+    span = by_fine[FINES[-1]]["fine"] - by_fine[FINES[0]]["fine"]
+    print(f"restart_residual_ps = {worst['residual'] * 1e12:.1f}")
+    print(f"worst_divide = {worst['divide']}")
+    print(f"worst_fine = {worst['fine']}")
+    print(f"worst_coarse = {worst['coarse']}")
+    print(f"latency_slope_ps = "
+          f"{(by_fine[FINES[-1]]['latency'] - by_fine[FINES[0]]['latency']) / span * 1e12:.3f}")
+    print(f"replica_slope_ps = "
+          f"{(by_fine[FINES[-1]]['replica_delay'] - by_fine[FINES[0]]['replica_delay']) / span * 1e12:.3f}")
+    print(f"replica_delay_ps = {middle['replica_delay'] * 1e12:.1f}")
+    print(f"restart_latency_ps = {middle['latency'] * 1e12:.1f}")
+    print(f"replica_power_mw = {middle['power'] * 1e3:.4f}")
     print(f"replica_wall_s = {time.time() - wall:.0f}")
 
 

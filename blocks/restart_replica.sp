@@ -7,10 +7,9 @@
 * ref_late follows ref_clk through copies of the DCO's restart gates, of the
 * two ring transitions that a restart makes (ring1 falls, ring2 rises), of
 * the DCO's output stage and of the divider's clock and retime path. The
-* ring copy is half the size of one DCO stage, at a copy of the DCO's bias
-* and at its coarse code, so that its two transitions track the ring's at the
-* lock code over process, temperature and N. The fine bank is copied at its
-* middle code only.
+* ring copy is half the size of one DCO stage, at the DCO's bias and at its
+* coarse and fine codes, so that its two transitions track the ring's at the
+* lock code over process, temperature, N and the fine code.
 
 * ----------------------------------------------------------------------------
 * Bias
@@ -18,29 +17,39 @@
 * bias_n and bias_p come from the DCO's bias core through their own small
 * output devices and diodes (rbn and rbp of dco_bias), so that the copy's
 * kicks stay off the DCO's lines and it needs no bias of its own (design
-* review, finding M8). The fine bits reach the copy as ports; their bank copy
-* is still fixed at code 32.
+* review, finding M8).
 
 * ----------------------------------------------------------------------------
 * Re-arm
 * ----------------------------------------------------------------------------
 * arm falls with ref_clk and rises once ref_late has fallen, so the copy is
 * reset each cycle and stands armed, as the stopped DCO does, long before
-* the next rise.
+* the next rise. pd holds arm low, as run = 0 holds the DCO's gates, so
+* ring1 stays held high in standby. With the legs' bias off, the reference
+* rises had opened the cut switch and left ring1 floating, and the first
+* ref_late after a wake came from the bias waking, not from a rise.
 XMa1      ref_b      ref_clk    vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ ref_clk inverter
 XMa2      ref_b      ref_clk    vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ ref_clk inverter
-XMa3      arm        ref_b      vdd        vdd   sg13_lv_pmos  w=0.6u    l=0.13u         $ nand, arm
-XMa4      arm        ref_late   vdd        vdd   sg13_lv_pmos  w=0.6u    l=0.13u         $ nand, arm
-XMa5      arm        ref_b      arm_stack  vss   sg13_lv_nmos  w=0.6u    l=0.13u         $ nand, arm
-XMa6      arm_stack  ref_late   vss        vss   sg13_lv_nmos  w=0.6u    l=0.13u         $ nand, arm
+XMa7      arm_top    pd         vdd        vdd   sg13_lv_pmos  w=1.2u    l=0.13u         $ aoi, arm
+XMa3      arm        ref_b      arm_top    vdd   sg13_lv_pmos  w=1.2u    l=0.13u         $ aoi, arm
+XMa4      arm        ref_late   arm_top    vdd   sg13_lv_pmos  w=1.2u    l=0.13u         $ aoi, arm
+XMa5      arm        ref_b      arm_stack  vss   sg13_lv_nmos  w=0.6u    l=0.13u         $ aoi, arm
+XMa6      arm_stack  ref_late   vss        vss   sg13_lv_nmos  w=0.6u    l=0.13u         $ aoi, arm
+XMa8      arm        pd         vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ aoi, arm low in standby
 
 * ----------------------------------------------------------------------------
 * Restart gates, copies of the DCO's
 * ----------------------------------------------------------------------------
+* XMkeepp holds hold high while armed, so the copy has one operating point,
+* where a floating hold had left it without one. Its gate, coupling go to
+* hold, slows the fall of hold by about 43 ps at typ, which centres the
+* residual over N and the fine code.
 XMr1      hold       arm        vdd        vdd   sg13_lv_pmos  w=1u      l=0.13u         $ as XMr1 of the dco
 XMr2      hold       ref_clk    fall       vss   sg13_lv_nmos  w=0.15u   l=0.5u          $ as XMr2, sets most of the latency
 XMr3      fall       arm        vss        vss   sg13_lv_nmos  w=0.6u    l=0.13u         $ as XMr3
 XMkeep    hold       go         vss        vss   sg13_lv_nmos  w=0.15u   l=1u            $ as XMkeep
+XMkeepp   hold       go         keep_top   vdd   sg13_lv_pmos  w=0.15u   l=1u            $ holds the armed state
+XMkeepr   keep_top   ref_clk    vdd        vdd   sg13_lv_pmos  w=0.15u   l=1u            $ off before XMr2 pulls
 XMgo1     go         hold       vdd        vdd   sg13_lv_pmos  w=4.8u    l=0.13u  ng=4   $ as XMgo1
 XMgo2     go         hold       vss        vss   sg13_lv_nmos  w=2.4u    l=0.13u  ng=4   $ as XMgo2
 XMcut     ring1      go         ring1_pull vss   sg13_lv_nmos  w=6u      l=0.13u  ng=3   $ half of XMcut
@@ -111,16 +120,54 @@ XMl1p     ring1      vdd        vdd        vdd   sg13_lv_pmos  w=8.4u    l=0.26u
 XMl1n     vss        ring1      vss        vss   sg13_lv_nmos  w=2.25u   l=0.26u         $ stage 2 n bit gates
 XMx1      vss        ring1      vss        vss   sg13_lv_nmos  w=2.8u    l=1u            $ half fixed load
 
-* Half loads of ring2: stage 3 gates, nmos bit drains, fixed load, fine bank
-* at code 32 (half its units lifted, half grounded). The output stage below
-* is full size, so its input is a share of this load.
+* Half loads of ring2: stage 3 gates, nmos bit drains, fixed load. The output
+* stage below is full size, so its input is a share of this load.
 XMl2p     vdd        ring2      vdd        vdd   sg13_lv_pmos  w=8.4u    l=0.26u  ng=4   $ stage 3 p gates
 XMl2n     vss        ring2      vss        vss   sg13_lv_nmos  w=4.2u    l=0.26u  ng=2   $ stage 3 n gates
 XMl2d     ring2      vss        vss        vss   sg13_lv_nmos  w=2.25u   l=0.26u         $ stage 2 n bit drains
 XMx2      vss        ring2      vss        vss   sg13_lv_nmos  w=2.8u    l=1u            $ half fixed load
 XMpd      ring2      pd         vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ holds ring2 low in standby
-XMfl      vdd        ring2      vdd        vdd   sg13_lv_pmos  w=7.36u   l=0.3u   ng=16  $ bank, lifted half
-XMfg      vss        ring2      vss        vdd   sg13_lv_pmos  w=7.36u   l=0.3u   ng=16  $ bank, grounded half
+
+* ----------------------------------------------------------------------------
+* Fine bank copy, half of the DCO's
+* ----------------------------------------------------------------------------
+* Each bit is half of the DCO's on ring2, lifted or grounded by the same bit
+* f, so the copy's ring2 rise moves with the code as the DCO's does (about
+* 1.05 ps a fine code of restart latency at typ). Half a unit against half
+* the drive keeps the DCO's delay per code. The dither unit stays grounded,
+* as at frac 0. The drivers are half the DCO's per unit; one small code
+* inverter a bit keeps the load on the f lines low.
+XMf0      bankp0     ring2      bankp0     vdd   sg13_lv_pmos  w=0.23u   l=0.3u          $ half a unit
+XMs0      bank0      f0         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ code inverter
+XMu0      bank0      f0         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ code inverter
+XMg0      bankp0     bank0      vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ grounds the channel
+XMh0      bankp0     bank0      vdd        vdd   sg13_lv_pmos  w=0.15u   l=0.13u         $ lifts the channel
+XMf1      bankp1     ring2      bankp1     vdd   sg13_lv_pmos  w=0.46u   l=0.3u          $ 1 unit
+XMs1      bank1      f1         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ code inverter
+XMu1      bank1      f1         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ code inverter
+XMg1      bankp1     bank1      vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ grounds the channel
+XMh1      bankp1     bank1      vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ lifts the channel
+XMf2      bankp2     ring2      bankp2     vdd   sg13_lv_pmos  w=0.92u   l=0.3u   ng=2   $ 2 units
+XMs2      bank2      f2         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ code inverter
+XMu2      bank2      f2         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ code inverter
+XMg2      bankp2     bank2      vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u  ng=2   $ grounds the channel
+XMh2      bankp2     bank2      vdd        vdd   sg13_lv_pmos  w=0.6u    l=0.13u  ng=2   $ lifts the channel
+XMf3      bankp3     ring2      bankp3     vdd   sg13_lv_pmos  w=1.84u   l=0.3u   ng=4   $ 4 units
+XMs3      bank3      f3         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ code inverter
+XMu3      bank3      f3         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ code inverter
+XMg3      bankp3     bank3      vss        vss   sg13_lv_nmos  w=0.6u    l=0.13u  ng=4   $ grounds the channel
+XMh3      bankp3     bank3      vdd        vdd   sg13_lv_pmos  w=1.2u    l=0.13u  ng=4   $ lifts the channel
+XMf4      bankp4     ring2      bankp4     vdd   sg13_lv_pmos  w=3.68u   l=0.3u   ng=8   $ 8 units
+XMs4      bank4      f4         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ code inverter
+XMu4      bank4      f4         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ code inverter
+XMg4      bankp4     bank4      vss        vss   sg13_lv_nmos  w=1.2u    l=0.13u  ng=8   $ grounds the channel
+XMh4      bankp4     bank4      vdd        vdd   sg13_lv_pmos  w=2.4u    l=0.13u  ng=8   $ lifts the channel
+XMf5      bankp5     ring2      bankp5     vdd   sg13_lv_pmos  w=7.36u   l=0.3u   ng=16  $ 16 units
+XMs5      bank5      f5         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ code inverter
+XMu5      bank5      f5         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ code inverter
+XMg5      bankp5     bank5      vss        vss   sg13_lv_nmos  w=2.4u    l=0.13u  ng=16  $ grounds the channel
+XMh5      bankp5     bank5      vdd        vdd   sg13_lv_pmos  w=4.8u    l=0.13u  ng=16  $ lifts the channel
+XMfd      vss        ring2      vss        vdd   sg13_lv_pmos  w=0.23u   l=0.3u          $ half the dither unit, grounded
 
 * ----------------------------------------------------------------------------
 * Output stage and osc loads, as in the dco and its next stages
@@ -152,8 +199,8 @@ XMlcn     vss        clock      vss        vss   sg13_lv_nmos  w=3.4u    l=0.13u
 * the divider, whose retime_eval then stays high. It is re-armed by go.
 * Both devices and the driver are twice the divider's for the detector's
 * ref_clk input, which loads ref_late about three times as much as div_clk.
-* In standby the copy never fires and go stays high, so retime would float
-* into the driver, which drew about 12 uA at fast. pd holds it high.
+* In standby go stays low, so XM45 holds retime high, and pd holds it too.
+* A floating retime had drawn about 12 uA at fast through the driver.
 XM46      retime     vdd        retime_foot vss  sg13_lv_nmos  w=1.2u    l=0.13u  ng=2   $ twice XM46
 XM47      retime_foot clock     vss        vss   sg13_lv_nmos  w=1.2u    l=0.13u  ng=2   $ twice XM47
 XM45      retime     go         vdd        vdd   sg13_lv_pmos  w=0.8u    l=0.13u         $ re-arm, as XM45's drain

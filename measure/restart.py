@@ -65,3 +65,16 @@ def restart_residual(release, osc_rises, div_rises, divide, period, delay):
     if launched != divide + 1:
         raise ValueError(f"first divided rise follows osc rise {launched}, not {divide + 1}")
     return float(first - (release + divide * period + delay))
+
+
+def worst_residual(residuals):
+    """Index of the residual farthest from 0, its sign kept by the caller.
+
+    Of two equally far, the first is taken. Example: 12, -31 and 25 ps give
+    index 1 (-31 ps)."""
+    values = np.asarray(residuals, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError("no residual to pick from")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a residual is not finite")
+    return int(np.argmax(np.abs(values)))

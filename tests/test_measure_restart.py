@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from measure.restart import replica_delay, restart_residual, settled_period
+from measure.restart import replica_delay, restart_residual, settled_period, worst_residual
 
 NS = 1e-9
 PS = 1e-12
@@ -97,3 +97,27 @@ def test_residual_needs_edges():
         restart_residual(1 * NS, osc, [osc[20] + 0.2 * NS], 20, 0, 1.1 * NS)
     with pytest.raises(ValueError):
         restart_residual(1 * NS, osc[::-1], [osc[20]], 20, T, 1.1 * NS)
+
+
+# ----------------------------------------------------------------------------
+# Worst point
+# ----------------------------------------------------------------------------
+def test_worst_residual_keeps_the_negative_one():
+    assert worst_residual([12 * PS, -31 * PS, 25 * PS]) == 1
+    assert worst_residual([-31 * PS, 25 * PS, 12 * PS]) == 0
+
+
+def test_worst_residual_in_both_orders():
+    assert worst_residual([40 * PS, -20 * PS]) == 0
+    assert worst_residual([-20 * PS, 40 * PS]) == 1
+    assert worst_residual([-45 * PS, 44 * PS]) == 0
+    assert worst_residual([44 * PS, -45 * PS]) == 1
+
+
+def test_worst_residual_needs_finite_values():
+    with pytest.raises(ValueError):
+        worst_residual([])
+    with pytest.raises(ValueError):
+        worst_residual([10 * PS, float("nan")])
+    with pytest.raises(ValueError):
+        worst_residual([[10 * PS, 20 * PS]])

@@ -1,0 +1,48 @@
+# ----------------------------------------------------------------------------
+# test_bench_replica.py    tests of the replica bench's band choice
+# ----------------------------------------------------------------------------
+import pytest
+
+from benches import replica
+
+PS = 1e-12
+
+
+# ----------------------------------------------------------------------------
+# Band of each point
+# ----------------------------------------------------------------------------
+def test_band_known_answer():
+    low, high = (1, 1130 * PS), (62, 1250 * PS)
+    assert replica.band(low, high, 32, 24) == 12
+    assert replica.band(low, high, 32, 20) == 7
+    assert replica.band(low, high, 32, 16) == 2
+
+
+def test_band_follows_the_fine_code():
+    # a slower fine code needs a faster band for the same N
+    low, high = (1, 1130 * PS), (62, 1250 * PS)
+    assert replica.band(low, high, 62, 20) > replica.band(low, high, 1, 20)
+
+
+def test_band_clipped_to_the_coarse_range():
+    assert replica.band((1, 400 * PS), (62, 420 * PS), 32, 24) == 0
+    assert replica.band((1, 3000 * PS), (62, 3100 * PS), 32, 16) == 15
+
+
+def test_band_needs_two_band_runs_in_order():
+    with pytest.raises(ValueError):
+        replica.band((62, 1250 * PS), (1, 1130 * PS), 32, 20)
+    with pytest.raises(ValueError):
+        replica.band((1, 0.0), (62, 1250 * PS), 32, 20)
+
+
+# ----------------------------------------------------------------------------
+# Code sources
+# ----------------------------------------------------------------------------
+def test_code_sources_set_divide_and_codes():
+    lines = replica.code_sources(1.2, 5, 33, 24).splitlines()
+    level = {line.split()[1]: float(line.split()[3]) for line in lines}
+    assert [level[f"p{b}"] for b in range(4)] == [0, 0, 0, 1.2]
+    assert [level[f"c{b}"] for b in range(4)] == [1.2, 0, 1.2, 0]
+    assert [level[f"fine_in{b}"] for b in range(6)] == [1.2, 0, 0, 0, 0, 1.2]
+    assert level["pd"] == 0
