@@ -9,9 +9,10 @@ near both ends and the middle at N = 16, 20 and 24, each point at the coarse
 band that serves its N at its fine code, and the replica's supply power, all
 from the schematics.
 
-Two short runs at coarse 8 give the period at both ends of the fine range.
-The band of each point is then estimated with the period going as
-1 / (17 + coarse) and linear in the fine code."""
+Two short runs at coarse 8 give the period at both ends of the fine range,
+and a third at coarse 2 the bands' spacing. The band of each point is then
+estimated with the period going as 1 / (base + coarse) and linear in the
+fine code."""
 
 import concurrent.futures
 import pathlib
@@ -34,11 +35,11 @@ REF_AT     = 1.0e-9         # first reference rise, releases the ring
 REF_EDGE   = 100e-12        # reference source edge ahead of the kit buffer
 RUN_AT     = 0.3e-9         # run rises before the first reference rise
 CYCLES     = 2              # reference cycles; the replica is read at the last
-TAIL       = 18e-9          # after the last reference rise, N + 2 periods of 1.9 ns
+TAIL       = 10e-9          # after the last reference rise, 8 periods of 1.25 ns
 CAL_TAIL   = 12e-9          # length of a band run after the release
 SETTLED    = 8              # osc periods averaged at the end
 CAL_COARSE = 8              # coarse code of the band runs
-BAND_BASE  = 17             # period about 1 / (BAND_BASE + coarse)
+LOW_COARSE = 2              # coarse code of the band spacing run
 LIMIT      = 3e-9           # longest replica delay accepted
 WORKERS    = 2              # ngspice runs at once
 
@@ -100,18 +101,30 @@ def code_sources(vdd, coarse, fine, divide):
     return "\n".join(f"V{pin:<8} {pin:<8} 0  {level * vdd:.4g}" for pin, level in levels.items())
 
 
-def band(low, high, fine, divide):
+def band_base(period_low, period_high):
+    """base of 1 / (base + coarse) from the periods at LOW_COARSE and
+    CAL_COARSE at one fine code. Example: 1470.7 and 1092 ps give 15.3."""
+    if not period_low > period_high > 0:
+        raise ValueError(f"periods {period_low:.4e} and {period_high:.4e} s at coarse "
+                         f"{LOW_COARSE} and {CAL_COARSE} do not fall with the code")
+    return (CAL_COARSE * period_high - LOW_COARSE * period_low) / (period_low - period_high)
+
+
+def band(low, high, base, fine, divide):
     """Coarse code whose period at this fine code lies nearest T_REF / divide.
 
     low and high are (fine, period) of the two band runs at CAL_COARSE; the
-    period is taken linear in the fine code between them. Example: 1130 ps
-    at fine 1 and 1250 ps at fine 62, coarse 8, give 1191 ps at fine 32 and
-    so coarse 12 at N = 24, 7 at N = 20 and 2 at N = 16."""
+    period is taken linear in the fine code between them and as
+    1 / (base + coarse). Example: 1130 ps at fine 1 and 1250 ps at fine 62,
+    base 17, give 1191 ps at fine 32 and so coarse 12 at N = 24, 7 at N = 20
+    and 2 at N = 16."""
     (fine_low, period_low), (fine_high, period_high) = low, high
     if not fine_high > fine_low or not (period_low > 0 and period_high > 0):
         raise ValueError(f"band runs at fine {fine_low} and {fine_high} give no slope")
+    if not base > 0:
+        raise ValueError(f"band base {base} is not positive")
     period = period_low + (period_high - period_low) * (fine - fine_low) / (fine_high - fine_low)
-    estimate = (BAND_BASE + CAL_COARSE) * period * divide / T_REF - BAND_BASE
+    estimate = (base + CAL_COARSE) * period * divide / T_REF - base
     return int(np.clip(round(estimate), 0, 15))
 
 
@@ -132,9 +145,9 @@ def simulate(corner, folder, name, coarse, fine, divide, tstop):
     return data, rises
 
 
-def calibrate(corner, folder, fine):
-    """Settled period at CAL_COARSE and this fine code, from a short run."""
-    _, rises = simulate(corner, folder, f"band_{CAL_COARSE}_{fine}", CAL_COARSE, fine, 20,
+def calibrate(corner, folder, coarse, fine):
+    """Settled period at this code, from a short run."""
+    _, rises = simulate(corner, folder, f"band_{coarse}_{fine}", coarse, fine, 20,
                         REF_AT + CAL_TAIL)
     _, release = latency.restart_latency(rises["run"], rises["ref_clk"], rises["osc"])
     return restart.settled_period(rises["osc"], release, SETTLED)
@@ -170,19 +183,25 @@ def main():
     folder = spice.run_dir()
     ends = (FINES[0], FINES[-1])
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        low, high = pool.map(lambda fine: calibrate(corner, folder, fine), ends)
-        codes = [(band((ends[0], low), (ends[1], high), fine, divide), fine, divide)
+        runs = ((CAL_COARSE, ends[0]), (CAL_COARSE, ends[1]), (LOW_COARSE, ends[1]))
+        low, high, spacing = pool.map(lambda code: calibrate(corner, folder, *code), runs)
+        base = band_base(spacing, high)
+        codes = [(band((ends[0], low), (ends[1], high), base, fine, divide), fine, divide)
                  for divide in DIVIDES for fine in FINES]
         points = list(pool.map(lambda code: point(corner, folder, *code), codes))
 
     worst = points[restart.worst_residual([found["residual"] for found in points])]
     middle = next(found for found in points if found["divide"] == 20 and found["fine"] == 32)
-    by_fine = {found["fine"]: found for found in points if found["divide"] == 20}
+    # spread of the restart path less the replica over the points, the
+    # residual without the ring's own window error
+    path = [found["latency"] + found["divider_delay"] - found["replica_delay"] for found in points]
+    tracking = max(path) - min(path)
 
     print("# figures below from this bench's ngspice runs on the schematics, "
           f"step {STEP * 1e12:.2f} ps")
     print(f"# band runs at coarse {CAL_COARSE}: period {low * 1e12:.1f} ps at fine {ends[0]}, "
-          f"{high * 1e12:.1f} ps at fine {ends[1]}")
+          f"{high * 1e12:.1f} ps at fine {ends[1]}; at coarse {LOW_COARSE}, fine {ends[1]}: "
+          f"{spacing * 1e12:.1f} ps, so period as 1 / ({base:.2f} + coarse)")
     print("#   N  coarse  fine  period_ps  latency_ps  divider_ps  replica_ps  residual_ps  "
           "replica_mw")
     for found in points:
@@ -190,15 +209,11 @@ def main():
               f"{found['period'] * 1e12:9.1f}  {found['latency'] * 1e12:10.1f}  "
               f"{found['divider_delay'] * 1e12:10.1f}  {found['replica_delay'] * 1e12:10.1f}  "
               f"{found['residual'] * 1e12:11.1f}  {found['power'] * 1e3:10.4f}")
-    span = by_fine[FINES[-1]]["fine"] - by_fine[FINES[0]]["fine"]
     print(f"restart_residual_ps = {worst['residual'] * 1e12:.1f}")
     print(f"worst_divide = {worst['divide']}")
     print(f"worst_fine = {worst['fine']}")
     print(f"worst_coarse = {worst['coarse']}")
-    print(f"latency_slope_ps = "
-          f"{(by_fine[FINES[-1]]['latency'] - by_fine[FINES[0]]['latency']) / span * 1e12:.3f}")
-    print(f"replica_slope_ps = "
-          f"{(by_fine[FINES[-1]]['replica_delay'] - by_fine[FINES[0]]['replica_delay']) / span * 1e12:.3f}")
+    print(f"replica_tracking_ps = {tracking * 1e12:.1f}")
     print(f"replica_delay_ps = {middle['replica_delay'] * 1e12:.1f}")
     print(f"restart_latency_ps = {middle['latency'] * 1e12:.1f}")
     print(f"replica_power_mw = {middle['power'] * 1e3:.4f}")

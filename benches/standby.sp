@@ -47,8 +47,11 @@ Xload     load      0         vddd      0         sg13g2_buf_2
 * Standby, then wake at the fall of 164.5 ns
 * In the first run run stays low, so that the ring's restart kick stays out
 * of the bias settling that is measured. The second run wakes as the logic
-* does, pd falling and run rising at the fall of 39.5 ns, after two
-* reference rises in standby, and the ring restarts at the next rise.
+* does, pd falling and run rising after the fall of 39.5 ns has passed the
+* receiver, after two reference rises in standby, and the ring restarts at
+* the next rise. A run that rose while ref_clk was still high at the DCO let
+* XMr2 pull the DCO's hold node down to 0.89 V, and the restart came 130 ps
+* early.
 vpd       pd_src    0         pwl(0 {vdd} 164.6n {vdd} 164.65n 0)
 Xpd_buf   pd        pd_src    vddd      0         sg13g2_buf_2
 vrun      run_src   0         pwl(0 0 1 0)
@@ -150,8 +153,8 @@ echo "settled_p2_ua = $&settled_p2_ua"
 * The step is that of the replica bench. Rises 22 to 30 after the restart
 * give the settled period, just after the first divided rise.
 let vwake = v(vdda)[0]
-alter @vpd[pwl] = [ 0 $&vwake 39.6n $&vwake 39.65n 0 ]
-alter @vrun[pwl] = [ 0 0 39.6n 0 39.65n $&vwake ]
+alter @vpd[pwl] = [ 0 $&vwake 40.4n $&vwake 40.45n 0 ]
+alter @vrun[pwl] = [ 0 0 40.4n 0 40.45n $&vwake ]
 tran 6.25p 110n 0 6.25p
 let mid = 0.5 * v(vdda)[0]
 meas tran wake_pd when v(pd)=$&mid fall=1

@@ -13,27 +13,48 @@ PS = 1e-12
 # ----------------------------------------------------------------------------
 def test_band_known_answer():
     low, high = (1, 1130 * PS), (62, 1250 * PS)
-    assert replica.band(low, high, 32, 24) == 12
-    assert replica.band(low, high, 32, 20) == 7
-    assert replica.band(low, high, 32, 16) == 2
+    assert replica.band(low, high, 17, 32, 24) == 12
+    assert replica.band(low, high, 17, 32, 20) == 7
+    assert replica.band(low, high, 17, 32, 16) == 2
 
 
 def test_band_follows_the_fine_code():
     # a slower fine code needs a faster band for the same N
     low, high = (1, 1130 * PS), (62, 1250 * PS)
-    assert replica.band(low, high, 62, 20) > replica.band(low, high, 1, 20)
+    assert replica.band(low, high, 17, 62, 20) > replica.band(low, high, 17, 1, 20)
 
 
 def test_band_clipped_to_the_coarse_range():
-    assert replica.band((1, 400 * PS), (62, 420 * PS), 32, 24) == 0
-    assert replica.band((1, 3000 * PS), (62, 3100 * PS), 32, 16) == 15
+    assert replica.band((1, 400 * PS), (62, 420 * PS), 17, 32, 24) == 0
+    assert replica.band((1, 3000 * PS), (62, 3100 * PS), 17, 32, 16) == 15
 
 
 def test_band_needs_two_band_runs_in_order():
     with pytest.raises(ValueError):
-        replica.band((62, 1250 * PS), (1, 1130 * PS), 32, 20)
+        replica.band((62, 1250 * PS), (1, 1130 * PS), 17, 32, 20)
     with pytest.raises(ValueError):
-        replica.band((1, 0.0), (62, 1250 * PS), 32, 20)
+        replica.band((1, 0.0), (62, 1250 * PS), 17, 32, 20)
+
+
+def test_band_base_known_answer():
+    # periods as 1 / (15 + coarse): 1700 ps at coarse 2, 1478.3 ps at 8
+    assert replica.band_base(1700 * PS, 1700 * PS * 17 / 23) == pytest.approx(15)
+
+
+def test_band_base_moves_the_band_at_the_slow_end():
+    # with base 15 in place of 17 the slow end's band rises by one
+    low, high = (1, 1000 * PS), (62, 1086 * PS)
+    assert replica.band(low, high, 17, 62, 16) == 0
+    assert replica.band(low, high, 15, 62, 16) == 1
+
+
+def test_band_base_needs_falling_periods():
+    with pytest.raises(ValueError):
+        replica.band_base(1000 * PS, 1100 * PS)
+    with pytest.raises(ValueError):
+        replica.band_base(1000 * PS, 0.0)
+    with pytest.raises(ValueError):
+        replica.band((1, 1000 * PS), (62, 1086 * PS), 0.0, 32, 20)
 
 
 # ----------------------------------------------------------------------------
