@@ -80,10 +80,14 @@ Xrep      ref_clk c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 pd rbn rbp ref_late vdd_rep 0 re
 Xpd       ref_late div_clk late vdda 0 bbpd
 Cwlate    late      0  5f                 $ wire estimate
 
+* Where Newton, gmin and source stepping find no operating point, a 200 ns
+* transient in 1 ns steps finds it, as in the standby bench. Without it the
+* band run at coarse 2, fine 62 failed at typ.
 .control
 set wr_vecnames
 set wr_singlescale
 set numdgt=12
+optran 1 1 1 1n 200n 0
 tran {step:.4e} {tstop:.4e} 0 {step:.4e}
 wrdata {name}.txt v(ref_clk) v(ref_late) v(run) v(osc) v(div_clk) i(vrep)
 .endc
