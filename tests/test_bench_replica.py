@@ -67,3 +67,12 @@ def test_code_sources_set_divide_and_codes():
     assert [level[f"c{b}"] for b in range(4)] == [1.2, 0, 1.2, 0]
     assert [level[f"fine_in{b}"] for b in range(6)] == [1.2, 0, 0, 0, 0, 1.2]
     assert level["pd"] == 0
+
+
+# ----------------------------------------------------------------------------
+# Run length
+# ----------------------------------------------------------------------------
+def test_power_window_inside_the_restart_run():
+    start = replica.REF_AT + replica.T_REF / 2 - replica.REF_EDGE
+    stop = replica.REF_AT + (replica.CYCLES - 1) * replica.T_REF + replica.TAIL
+    assert start + replica.T_REF < stop
