@@ -25,4 +25,8 @@ coarse band that serves it. At N = 16, coarse 0, the DCO's latency rose from 979
 from fine 1 to 62 (1.41 ps a code at that band) and the replica's delay from 1220.4 to 1305.4 ps
 (1.39 ps a code), and the residual stayed within 8.2 to 9.6 ps (`signoff sim signoff/fretick.toml
 replica --corner typ`, started 2026-12-23 05:12 UTC, schematic). Over the nine points the
-residual spanned −10.9 to +9.6 ps in that run.
+residual spanned −10.9 to +9.6 ps in that run. With the leg bias of 1/R parts merged, the worst of
+the nine was −12.5 ps at N = 24, fine 1, coarse 7, and the restart path less the replica spread by
+7.9 ps over them (same bench on a configuration without the crossing rows, started 06:21 UTC,
+schematic). At slow the worst was −32.5 ps at N = 24, fine 32, coarse 14, with a spread of 4.4 ps
+(same, started 06:35 UTC).

@@ -28,3 +28,8 @@ which moved the replica's delay by +43 ps at N = 20, fine 32, coarse 4, from 111
 bench at typ, started 04:31 UTC, former replica) to 1156.4 ps, and the residual there from +38.7 to
 −4.0 ps (scratch point of the replica bench's deck at typ, 05:12 UTC, schematic). That shift centres
 the residual over N.
+
+The keeper did not make the bench deck's operating point certain. After it, the band run at coarse
+2, fine 62 failed at typ in the same way (same command, started 05:43 UTC, schematic), with ngspice
+naming the run pin's buffer as the node in trouble. The replica bench now falls back on a 200 ns
+transient in 1 ns steps where Newton, gmin and source stepping fail, as the standby bench does.

@@ -32,4 +32,6 @@ The same wake run first read a residual of −123.0 ps with the mended replica (
 still high at the DCO behind the receiver, so XMr2 and XMr3 pulled the DCO's hold node to 0.89 V
 and its restart latency fell from about 912 to 779.3 ps (scratch copy of the bench's wake run,
 05:38 UTC, schematic). The logic moves run only after ref_clk has fallen, so the bench now moves
-pd and run 0.9 ns after the source's fall.
+pd and run 0.9 ns after the source's fall. The wake residual then read −8.1 ps at typ and −20.9 ps
+at slow, with the first ref_late 1137.7 and 1596.5 ps after the restart rise (standby bench on a
+configuration without the crossing rows, started 05:58 UTC, schematic, leg bias of 1/R parts).
