@@ -182,6 +182,7 @@ def point(corner, folder, coarse, fine, divide):
 
 
 def main():
+    spice.yield_to_loop()
     wall = time.time()
     corner = spice.corner()
     folder = spice.run_dir()
