@@ -310,3 +310,107 @@ each finding, its fix and what covers it.
      - Load toggle synchronised by three osc flops into the retimed gate, in the loop. Code
        replay row replay_fine: every fine change at one osc rise after the synchroniser sees the
        toggle, at typ, slow and fast (code replay bench, 2026-12-22, schematic).
+
+4. Review of the logic, model and corners
+=========================================
+
+The landing of the logic, the model and the corners was reviewed by reading the blocks, the RTL,
+the model, the benches and the pending list, and by short runs in copies of the project. The table
+gives each finding, its fix and what covers it. Findings M1, M2 and M4 to M7 belong to the loop
+evidence and are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 12 24 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Loss of lock leaves the loop in the narrow gear, whose only exit is a restart. A 0.15 %
+       reference frequency step in lock regains lock after 980 cycles, 0.3 % and 1 % not in 1500.
+     - breaks lock after any disturbance
+     - Loss of lock drops to the acquisition gear with the codes kept and the loop closed;
+       auto_recal searches only when lock has not returned within 128 windows.
+     - Not covered yet. Logic bench cases in lock and a model bench row lock_regain_cycles are
+       part of the loop evidence, still to be built.
+   * - M2
+     - The relock gear runs Ki 3, and the Ki fields take 1 to 3, where the specification's
+       integral counter takes steps of 1 or 2.
+     - breaks the specification
+     - Ki 1 or 2 in every gear, other values refused with err_cfg, relock retuned within that.
+     - Not covered yet (loop evidence, still to be built).
+   * - M3
+     - The model takes one restart error for every code, while the DCO's restart latency moves
+       about 1.05 ps a fine code. With that slope the worst relock goes from 4.5 to 13.5 cycles.
+     - breaks relock
+     - The replica's fine bank copy follows the fine code; the model bench is to measure the
+       restart error near both fine ends and the middle.
+     - Replica bench row restart_residual, the worst of fine 1, 32 and 62 at N = 16, 20 and
+       24: -12.5, -32.5 and +33.1 ps at typ, slow and fast (2026-12-23 06:21 to 06:48 UTC,
+       schematic), and at all five corners in the CI run named in the README. The model's
+       restart error by fine code is not built yet (pending item restart_replica).
+   * - M4
+     - The model agreement compares 10 cycles after a step inside the restart windows, and a
+       model with its code latency doubled differs by only 0 to 4.4 %.
+     - false pass
+     - Step applied to a loop in lock, compared over at least 30 cycles, with a discrimination
+       figure from two model runs.
+     - Not covered yet (loop evidence, still to be built). The pending item model_agreement_span holds the figures.
+   * - M5
+     - The transistor run starts at the lock code in a preset narrow gear, and every row it
+       passes is also met by an open ring.
+     - false pass
+     - Start one fine step and 30 to 40 ps off, in the settling run's last gear, rows on the
+       error pulled in, 16 windows.
+     - Not covered yet (loop evidence, still to be built). The pending items locked_correction_judged and
+       narrow_gear_preset hold the figures.
+   * - M6
+     - No acquisition has run on transistors.
+     - the main claim unshown
+     - The 56-cycle transistor loop from the specification's start, at typ first.
+     - Not covered yet (loop evidence, still to be built).
+   * - M7
+     - The detector's offset on the loop's edges is -3.7 to -5.9 ps in the notes, while the
+       model takes 0.44 ps from a deck with other edges.
+     - wrong model
+     - Detector measured on ref_late from the replica and div_clk from the divider with its
+       loads, as a project row of at most 3 ps.
+     - Not covered yet (loop evidence, still to be built). The pending item model_bench_detector_edges holds the
+       figures.
+   * - M8
+     - The restart replica has a full copy of the DCO's bias, 3.1 mW of the loop's 8.0 mW.
+     - power 2.6 times the earlier loop
+     - The replica takes its lines from the DCO's bias core through its own small output
+       devices (rbn and rbp of dco_bias).
+     - Loop bench row power and the power split page (Power by block), one transient with a
+       supply a block at typ (`make power`).
+   * - M9
+     - In standby the replica's ring1 is held by nothing, so a spurious ref_late may come about
+       1 ns early at wake.
+     - wrong first decision after wake
+     - ring1 held while pd = 1.
+     - Standby bench row wake_residual, the first divided rise after pd falls less the ref_late
+       rise it is compared with: -8.1 and -20.9 ps at typ and slow (2026-12-23 05:58 UTC,
+       schematic). On a copy with the former replica the first ref_late came 10.9 ns before the
+       restart and the row read +24919 ps.
+   * - M10
+     - At ff, 1.26 V, -40 C with wcs passives the DCO reaches only 930.2 MHz, and the bias's
+       start-up never switches off, so bias_wake reads 135 ns.
+     - breaks range and bias
+     - Two more sign-off corners cross the passives. Every part of the leg current goes
+       as 1/R, and the start-up senses the core by a current comparator, far from a trip point.
+     - Rows range_low, range_high, band_overlap, standby_current, bias_wake and the project row
+       bias_ripple at all five corners, the DCO's and the ripple's crossing rows (Fretick DCO,
+       section 1). bias_wake at ss, 1.14 V, -40 C reads 15.02 ns and has no row (pending item
+       bias_wake_cold_crossing).
+   * - M11
+     - A Schmitt receiver cannot meet 300 ps of delay on 0.6 V pp edges of 2 ns.
+     - wrong budget
+     - Delay at most 300 ps on 100 ps edges and 1.5 ns on 2 ns edges; the slow edge's jitter
+       goes into the random-jitter estimate.
+     - Receiver bench at the five corners and six crossings (Crossings of the corners, section
+       3.1): 2 ns edges at most 825 ps rail to rail and 1296 ps at 0.6 V pp, met; 0.6 V pp on
+       100 ps edges up to 437 ps, missed (pending item ref_rx_fast_small_edges).

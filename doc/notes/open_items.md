@@ -64,7 +64,8 @@ design review, finding M7).
 
 ## 7. crossing_rows
 
-Apart from the DCO's rows, no sign-off bench runs at a crossing of temperature and supply, so the
+Apart from the DCO's rows and the standby bench's rows bias_ripple_slow_cold and
+bias_ripple_fast_hot, no sign-off bench runs at a crossing of temperature and supply, so the
 crossings are held only by the block benches, run outside sign-off and CI: receiver hysteresis
 123 mV at ff, 1.14 V, 105 C after its mend (plan 100 mV), detector offset -2.73 ps at ss, 1.14 V,
 -40 C (plan 3 ps), block benches of 2026-12-22, schematic (Crossings of the corners, section 3).
@@ -73,7 +74,10 @@ crossings are held only by the block benches, run outside sign-off and CI: recei
 
 The DCO bench runs at the crossings through the project rows range_high_slow_cold,
 range_low_slow_cold, band_overlap_slow_cold, range_high_fast_hot, range_low_fast_hot and
-band_overlap_fast_hot. The code replay bench met replay_dither and replay_period at ff, 1.14 V,
+band_overlap_fast_hot, and the standby bench through bias_ripple_slow_cold and
+bias_ripple_fast_hot. The standby bench's bias_wake has no row at the crossings, and reads 15.02 ns
+at ss, 1.14 V, -40 C (standby bench, 2026-12-23 06:42 UTC, schematic, pending item
+bias_wake_cold_crossing). The code replay bench met replay_dither and replay_period at ff, 1.14 V,
 105 C on the present dither gate (0.9375 and 0.309 LSB, `signoff sim signoff/fretick.toml
 code_replay --corner fast --at temp=105 --at vdd=1.14`, started 2026-12-22 22:31 UTC, schematic)
 but gave no figure at ss, 1.14 V, -40 C, where the ring runs at 516.6 MHz and the bench's
