@@ -15,9 +15,9 @@ bench. The codes are the loop bench's, from its band search and local table at t
 the logic starts in lock with the narrow gear preset, as in the loop bench's transistor run. The
 loop is therefore closed, and the codes move only by the narrow gear's corrections.
 
-The run was started on 2026-12-23 05:45 UTC by `signoff sim benches/power_split.toml power --corner
-typ` at the typ corner (1.2 V, 27 C) and took 1773 s. It held coarse 4 and integral code 533 (fine
-33) at 200 steps a DCO period. Every mean below is over the 4 whole reference cycles between
+The run was started on 2026-12-23 07:09 UTC by `signoff sim benches/power_split.toml power --corner
+typ` at the typ corner (1.2 V, 27 C) and took 2894 s. It held coarse 4 and integral code 699 (fine
+43) at 200 steps a DCO period. Every mean below is over the 4 whole reference cycles between
 compared ref_late rises 2 and 6, after the ring's restart windows, by trapezoids.
 
 ## 2. Supply current by block
@@ -30,15 +30,15 @@ their current is moved from the dco row to the restart_replica row (section 3).
 |---|---|---|---|
 | ref_rx | 0.002 | 0.003 | 0.3 |
 | bbpd | 0.010 | 0.012 | 0.3 |
-| dco, ring and bias, less the replica lines | 3.171 | 3.805 | 4 |
-| restart_replica, with its bias lines | 0.313 | 0.376 | 0.5 |
-| dither_gate | 0.336 | 0.403 | 1.5 |
+| dco, ring and bias, less the replica lines | 2.353 | 2.824 | 4 |
+| restart_replica, with its bias lines | 0.162 | 0.194 | 0.5 |
+| dither_gate | 0.315 | 0.378 | 1.5 |
 | divider | 0.118 | 0.141 | 2 |
-| clk_buf | 0.422 | 0.506 | 1.5 |
-| analog total | 4.373 | 5.247 | 10.1 (stated 10) |
+| clk_buf | 0.422 | 0.507 | 1.5 |
+| analog total | 3.382 | 4.059 | 10.1 (stated 10) |
 | kit buffers of the logic's outputs, outside the analog power | 0.001 | 0.001 | |
 
-At their own sources the dco drew 3.457 mA and the restart_replica 0.028 mA.
+At their own sources the dco drew 2.487 mA and the restart_replica 0.028 mA.
 
 ## 3. Restart replica's share of the bias
 
@@ -50,13 +50,12 @@ lines.
 
 | Line | Devices from vdd | Devices to vss | Current (µA) | Power (mW) |
 |---|---|---|---|---|
-| rbn | XO1r, XT3r | XS4r, XDnr | 99.3 | 0.119 |
-| rbp | XS5r, XDpr | XO2r, XU3r | 186.6 | 0.224 |
-| both | | | 285.9 | 0.343 |
+| rbn | XO1r | XDnr | 50.5 | 0.061 |
+| rbp | XDpr | XO2r | 83.3 | 0.100 |
+| both | | | 133.8 | 0.161 |
 
 ## 4. Total against the loop bench
 
-The analog total is 5.247 mW against the specification's 14 mW and the plan's 10 mW. The loop
-bench's power row read 5.243 mW over the last 16 cycles of its transistor run, from one source for
-the same blocks (`signoff sim signoff/fretick.toml loop --corner typ`, started about 2026-12-23
-05:10 UTC, its log's time less its wall time, schematic), so the total here is +0.1 % from it.
+The analog total is 4.059 mW against the specification's 14 mW and the plan's 10 mW. No loop bench
+log at typ was found beside this run, so the total is not compared with the loop bench's power row
+here.
