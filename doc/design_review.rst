@@ -349,9 +349,9 @@ evidence and are not covered yet.
      - The replica's fine bank copy follows the fine code; the model bench is to measure the
        restart error near both fine ends and the middle.
      - Replica bench row restart_residual, the worst of fine 1, 32 and 62 at N = 16, 20 and
-       24: -12.5, -32.5 and +33.1 ps at typ, slow and fast (2026-12-23 06:21 to 06:48 UTC,
-       schematic), and at all five corners in the CI run named in the README. The model's
-       restart error by fine code is not built yet (pending item restart_replica).
+       24: -12.5, -32.5, 36.3 and -32.2 ps at typ, slow, fast and slow_bcs, and 61.3 ps at
+       fast_wcs, missed and pending (CI run started 2026-12-23 07:08 UTC, schematic). The
+       model's restart error by fine code is not built yet (pending item restart_replica).
    * - M4
      - The model agreement compares 10 cycles after a step inside the restart windows, and a
        model with its code latency doubled differs by only 0 to 4.4 %.
@@ -385,16 +385,17 @@ evidence and are not covered yet.
      - power 2.6 times the earlier loop
      - The replica takes its lines from the DCO's bias core through its own small output
        devices (rbn and rbp of dco_bias).
-     - Loop bench row power and the power split page (Power by block), one transient with a
-       supply a block at typ (`make power`).
+     - Loop bench row power, 4.062 mW at typ (CI run started 2026-12-23 07:08 UTC,
+       schematic), and Power by block, one transient with a supply a block at typ (`make
+       power`, started 07:09 UTC): the replica with its bias lines 0.194 mW.
    * - M9
      - In standby the replica's ring1 is held by nothing, so a spurious ref_late may come about
        1 ns early at wake.
      - wrong first decision after wake
      - ring1 held while pd = 1.
      - Standby bench row wake_residual, the first divided rise after pd falls less the ref_late
-       rise it is compared with: -8.1 and -20.9 ps at typ and slow (2026-12-23 05:58 UTC,
-       schematic). On a copy with the former replica the first ref_late came 10.9 ns before the
+       rise it is compared with: -8.1, -21.0, 13.4, -22.8 and 30.9 ps at typ, slow, fast,
+       slow_bcs and fast_wcs (CI run started 2026-12-23 07:08 UTC, schematic). On a copy with the former replica the first ref_late came 10.9 ns before the
        restart and the row read +24919 ps.
    * - M10
      - At ff, 1.26 V, -40 C with wcs passives the DCO reaches only 930.2 MHz, and the bias's

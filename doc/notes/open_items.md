@@ -8,8 +8,9 @@ what those lines leave out, one section an item, under the item's key.
 
 ## 1. locked_correction_judged
 
-The transistor run judged 2 of its 14 decisions at typ, 1 at slow and 3 at fast (loop bench
-transistor run, CI run started 2026-12-22 23:30 UTC, schematic), against at least 4. The narrow
+The transistor run judged 4 of its 14 decisions at typ, 3 at slow and 1 at fast (loop bench
+transistor run, CI run started 2026-12-23 07:08 UTC, schematic), against at least 4. In the CI
+run of 2026-12-22 23:30 UTC, before the present leg bias and replica, it judged 2, 1 and 3. The narrow
 gear's corrections are mostly within the dither's quantisation, so the change of the clk_out
 period that a decision makes is smaller than the spread that the dither adds to it. The judging is
 to read the window change with the dither pulses counted out, so that a smaller floor is
@@ -36,10 +37,12 @@ by its bisection's resolution.
 
 ## 4. model_agreement_span
 
-model_agreement holds at every corner it runs, 16.80 % at typ, 1.56 % at slow and 6.81 % at fast
-(loop bench step run and model, CI run started 2026-12-22 23:30 UTC, schematic and model). At typ
-the largest difference comes at the step run's last cycle (model -2.16 ps, transistors -8.88 ps in
-the loop bench at typ started 23:02 UTC), so the margin to 20 % is small there. The step run
+model_agreement holds at every corner it runs, 13.83 % at typ, 1.54 % at slow and 4.71 % at fast
+(loop bench step run and model, CI run started 2026-12-23 07:08 UTC, schematic and model). A loop
+bench run at typ on the former leg bias read 18.49 % (started 2026-12-23 05:10 UTC), and the CI run
+of 2026-12-22 23:30 UTC read 16.80 %, its largest difference at the step run's last cycle (model
+-2.16 ps, transistors -8.88 ps in the loop bench at typ started 23:02 UTC), so the margin to 20 %
+is small. The step run
 covers 10 cycles after its 40 ps step and does not compare the overshoot after them, and a model
 with its code latency doubled differs by only 0 to 4.4 % over those 10 cycles (design review,
 finding M4).
