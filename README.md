@@ -84,9 +84,10 @@ at fast_wcs (row restart_residual). These stand in `signoff/pending`
 with their figures and causes, beside the misses found outside the rows (the receiver on small
 fast edges, the bias's wake at ss, 1.14 V, −40 °C).
 
-The CI run took about 100 minutes on 8 cores, against the aim of 60: its spec stage took 4737 s,
-with a `make power` run beside it, and its faults stage reran the model bench at all five corners,
-two benches at a time. The item ci_time in `signoff/pending` holds the figure.
+The CI run took about 104 minutes on 8 cores, against the aim of 60: its spec stage took 4737 s,
+with a `make power` run beside it, and its faults stage 1313 s, where all three faults were caught.
+Its verdict was SIGNOFF FAIL on one row not yet listed as pending (restart_residual at fast_wcs),
+which the pending list now holds. The item ci_time in `signoff/pending` holds the time.
 
 The plots are small PNGs in `doc/plots/`: `dco_tuning.png` (tuning curves at typ, from a run of
 `make dco` on 2026-12-22 at 01:24, before the present leg bias) and `lock_transient.png` (phase
