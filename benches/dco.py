@@ -333,18 +333,21 @@ def lock_code(corner, folder, period):
 
 
 # ---- figures ----------------------------------------------------------------
+def _pushing_inputs(lowered, raised, step):
+    if step <= 0 or lowered <= 0 or raised <= 0:
+        raise ValueError(f"pushing needs positive periods and step, not {lowered}, {raised}, {step}")
+
+
 def pushing_ps_per_mv(lowered, raised, step):
     """Period change per mV of supply, in ps, from the periods with the supply
     lower and higher by step volts; positive where the ring slows with supply."""
-    if step <= 0 or lowered <= 0 or raised <= 0:
-        raise ValueError(f"pushing needs positive periods and step, not {lowered}, {raised}, {step}")
+    _pushing_inputs(lowered, raised, step)
     return (raised - lowered) * 1e12 / (2 * step * 1e3)
 
 
 def pushing_hz_per_10mv(lowered, raised, step):
     """Frequency change for 10 mV of supply, from the same two periods."""
-    if step <= 0 or lowered <= 0 or raised <= 0:
-        raise ValueError(f"pushing needs positive periods and step, not {lowered}, {raised}, {step}")
+    _pushing_inputs(lowered, raised, step)
     return (1 / raised - 1 / lowered) * 0.01 / (2 * step)
 
 
