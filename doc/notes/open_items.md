@@ -87,3 +87,22 @@ but gave no figure at ss, 1.14 V, -40 C, where the ring runs at 516.6 MHz and th
 compressed window of 5.5 ns holds fewer osc cycles than the gate's latency of 3 (design note on the
 upper fraction's register). The fine-code carry bench, the model and the loop have not been run at
 the crossings.
+
+## 9. restart_residual at fast_wcs
+
+The replica bench's worst residual over fine 1, 32 and 62 at N = 16, 20 and 24 is 61.3 ps at
+fast_wcs (N = 16, fine 1, coarse 3), against ±50 ps, and -12.5, -32.5, 36.3 and -32.2 ps at typ,
+slow, fast and slow_bcs (replica bench, CI run started 2026-12-23 07:08 UTC, schematic). The
+spread of the restart path less the replica over the nine points (replica_tracking_ps) is 22.2 ps
+at fast_wcs, against 4.4 to 9.7 ps at the other corners, and the residual leans positive at the
+fast corners and negative at the slow ones. The cause has not been found; the replica's redesign
+of this session is the only attempt so far.
+
+## 10. ci_time
+
+The CI run started 2026-12-23 07:08 UTC at commit a3e861c took about 104 minutes on 8 cores: unit
+tests, a spec stage of 4737 s with a `make power` run beside it, and a faults stage of 1313 s, in
+which the model bench reran at all five corners two at a time. The replica bench took 647 to 883 s
+a corner with two ngspice runs at once, the loop bench 2174 to 2365 s, and the model bench 409 to
+677 s. The project rows of the longest benches now come first in the configuration, which was not
+timed by a CI run.
