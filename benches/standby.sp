@@ -45,13 +45,9 @@ Xp3       p3        0         vddd      0         sg13g2_buf_2
 Xload     load      0         vddd      0         sg13g2_buf_2
 
 * Standby, then wake at the fall of 164.5 ns
-* In the first run run stays low, so that the ring's restart kick stays out
-* of the bias settling that is measured. The second run wakes as the logic
-* does, pd falling and run rising after the fall of 39.5 ns has passed the
-* receiver, after two reference rises in standby, and the ring restarts at
-* the next rise. A run that rose while ref_clk was still high at the DCO let
-* XMr2 pull the DCO's hold node down to 0.89 V, and the restart came 130 ps
-* early.
+* run stays low, so that the ring's restart kick stays out of the bias
+* settling that is measured. The first decision after a wake, with run
+* rising, is the wake bench's.
 vpd       pd_src    0         pwl(0 {vdd} 164.6n {vdd} 164.65n 0)
 Xpd_buf   pd        pd_src    vddd      0         sg13g2_buf_2
 vrun      run_src   0         pwl(0 0 1 0)
@@ -161,41 +157,6 @@ echo "settled_n_ua = $&settled_n_ua"
 echo "settled_p_ua = $&settled_p_ua"
 echo "settled_n2_ua = $&settled_n2_ua"
 echo "settled_p2_ua = $&settled_p2_ua"
-
-* ----------------------------------------------------------------------------
-* First decision after a wake
-* ----------------------------------------------------------------------------
-* The detector compares the first divided rise after the restart with the
-* second ref_late rise after pd falls, the first being the restart rise's
-* own. The ring runs at the bench's fixed codes, not at N times the
-* reference, so N = 20 periods at its settled period stand in for the
-* window, as in the replica bench. A ref_late rise that comes out of the
-* wake itself makes the second rise the restart's and the residual about a
-* window late.
-* The step is that of the replica bench. Rises 22 to 30 after the restart
-* give the settled period, just after the first divided rise.
-let vwake = v(vdda)[0]
-alter @vpd[pwl] = [ 0 $&vwake 40.4n $&vwake 40.45n 0 ]
-alter @vrun[pwl] = [ 0 0 40.4n 0 40.45n $&vwake ]
-tran 6.25p 110n 0 6.25p
-let mid = 0.5 * v(vdda)[0]
-meas tran wake_pd when v(pd)=$&mid fall=1
-meas tran wake_run when v(run)=$&mid rise=1
-meas tran wake_restart when v(ref_clk)=$&mid rise=1 td=$&wake_run
-meas tran wake_late1 when v(ref_late)=$&mid rise=1 td=$&wake_pd
-meas tran wake_late2 when v(ref_late)=$&mid rise=2 td=$&wake_pd
-meas tran wake_divided when v(div_clk)=$&mid rise=1 td=$&wake_restart
-meas tran wake_osc when v(osc)=$&mid rise=1
-meas tran wake_settled trig v(osc) val=$&mid rise=22 targ v(osc) val=$&mid rise=30
-let wake_period = wake_settled / 8
-let wake_residual_ps = 1e12 * (wake_divided - wake_late2 - (20 * wake_period - 25e-9))
-let wake_first_late_ps = 1e12 * (wake_late1 - wake_restart)
-let wake_period_ps = 1e12 * wake_period
-let wake_latency_ps = 1e12 * (wake_osc - wake_restart)
-echo "wake_residual_ps = $&wake_residual_ps"
-echo "wake_first_late_ps = $&wake_first_late_ps"
-echo "wake_period_ps = $&wake_period_ps"
-echo "wake_latency_ps = $&wake_latency_ps"
 .endc
 
 .end
