@@ -8,14 +8,18 @@ writes the model's period table and parameters into the run folder, runs the
 real-number model and passes on its figures. Every printed figure names its
 source: the schematic runs of this bench or the model.
 
-The runs, two at once (measure_blocks):
-  survey     every band at fine 56, 63 and 0 in one run, kit gates on osc
+The runs, up to four at once (measure_blocks):
+  survey_a,  every band at fine 56, 63 and 0, in two decks of the Gray order
+  survey_b   run at once, each with its own restart, kit gates on osc
+  detector   detector offset and aperture, receiver delay, beside the survey
   local      codes about the lock codes of 800, 960 and 640 MHz, kit gates
   restart    restart latency, divider delay, replica delay and the restart
              residual with the blocks on osc and the replica on ref_clk
-  detector   detector offset and aperture, receiver delay, beside the survey
   wake, load bias wake and code latency, once the DCO's pd port and the
-             dither gate's load port exist, beside the restart run
+             dither gate's load port exist
+
+The lock codes come from the survey's rows alone, so local, restart, wake
+and load run at once after the survey.
 
 At 200 steps of a 1.25 ns period, and with 16 to 22 ns of settling after each
 coarse change (design note "Period kick after a coarse code change"), the
@@ -58,6 +62,8 @@ CODE_OHMS    = 1000         # code pins, about a kit buf_2 output
 TARGETS      = ((800e6, 4), (960e6, 8), (640e6, 0))    # frequency and p, N = 20 first
 LOCAL_REACH  = (2, 1, 1)    # local codes either side of the lock code, by target
 RING_NODE    = dco_bench.RING_NODE
+RUNS_AT_ONCE = 4            # ngspice runs of the bench at once
+REARM        = 0.25         # ring rises counted after a fall below this share of vdd
 
 # Kit inverters that stand in for next stages on osc, each of about the
 # gate width of the block's own osc inputs. The ring is read on ring2, ahead
@@ -229,7 +235,10 @@ def read_run(path, vdd, slots, starts, ends):
     """Period of each slot, the restart latency and the osc and div_clk rises."""
     data = read_waves(path)
     t = data["time"]
-    ring = edges.crossings(t, data[f"v({RING_NODE})"], vdd / 2, rising=True)
+    # A fine change from 63 to 0 that came on a ring rise kicked ring2 back
+    # through vdd/2, and the second rise 70 ps later made the slot read
+    # 10.4 ps short (band 4 at fast_wcs, CI run started 2026-12-23 07:08 UTC).
+    ring = edges.rises(t, data[f"v({RING_NODE})"], vdd / 2, REARM * vdd)
     osc = edges.crossings(t, data["v(osc)"], vdd / 2, rising=True)
     ref = edges.crossings(t, data["v(ref_clk)"], vdd / 2, rising=True)
     run = edges.crossings(t, data["v(run)"], vdd / 2, rising=True)
@@ -271,29 +280,52 @@ def simulate(corner, folder, name, slots, loads=(), extra=(), tstop=0.0):
 # A coarse change moves the period by up to 200 ps, more for a higher bit and
 # more when a bit turns on, and the bias recovers in 10 to 20 ns (design note
 # "Period kick after a coarse code change"). The bands are visited in Gray
-# order from band 15, where the run restarts, to band 4, so each change moves
-# one bit, only six turn a bit on, and bit 2 turns on only among the slow
-# bands. Each change is let settle for as long as its bit needs, in time
-# rather than cycles, to within about 0.05 ps of period.
+# order from band 15 to band 4, so each change moves one bit, only six turn a
+# bit on, and bit 2 turns on only among the slow bands. Each change is let
+# settle for as long as its bit needs, in time rather than cycles, to within
+# about 0.05 ps of period.
+# The order is cut in two decks that run at once. Each restarts at its first
+# band and lets it settle for SETTLE, as after any restart. The slow bands
+# take longer slots, so the first deck holds nine bands and the second seven,
+# about 190 ns of simulated time each.
 GRAY_BANDS  = [15, 14, 12, 13, 9, 8, 10, 11, 3, 2, 0, 1, 5, 7, 6, 4]
+SURVEY_RUNS = (("survey_a", GRAY_BANDS[:9]), ("survey_b", GRAY_BANDS[9:]))
 SETTLE_ON   = (16e-9, 18e-9, 20e-9, 22e-9)  # after bit 0 to 3 turns on
 SETTLE_OFF  = (3e-9, 5e-9, 8e-9, 12e-9)     # after bit 0 to 3 turns off
 SURVEY_FINE = (56, 63, 0)                   # order in each band, the search code first
+STRETCHES   = (1.0, 1.3)                    # slot lengths tried, over the guess
+
+
+def resistor_corner(header):
+    """Corner of the kit's resistors in the header's .lib lines."""
+    match = re.search(r"cornerRES\.lib\s+res_(\w+)", header)
+    if not match:
+        raise spice.SpiceError("the header names no resistor corner")
+    return match.group(1)
 
 
 def period_guess(corner, coarse, fine):
     """Longest period expected at a code: typ band 0 at fine 63 is 1.66 ns,
     ss runs about 15 % longer beyond its supply, and the band's period falls
     about as 17 / (17 + coarse). A slot that proves short reruns the survey
-    with longer slots."""
+    with longer slots.
+
+    ff with wcs passives is the ring's slowest corner, because the leg bias
+    follows the resistors: band 0 at fine 63 ran at 476.96 MHz there against
+    614.97 MHz at typ (DCO bench, CI run started 2026-12-23 07:08 UTC,
+    schematic). Its slots start as long as the second try's, which every
+    survey at that corner needed before."""
     process = 1.15 if corner.get("process") == "ss" else 1.02
+    if (corner.get("process"), corner.get("res")) == ("ff", "wcs"):
+        process *= STRETCHES[1]
     base = 1.664e-9 * process * 1.2 / corner["vdd"]
     return base * 17 / (17 + coarse) * (1 + 0.09 * (fine - 63) / 63)
 
 
-def survey_slots(corner, stretch=1.0):
+def survey_slots(corner, bands=GRAY_BANDS, stretch=1.0):
+    """Slots of the bands in turn, the first band after the restart."""
     slots, previous = [], None
-    for coarse in GRAY_BANDS:
+    for coarse in bands:
         for index, fine in enumerate(SURVEY_FINE):
             guess = period_guess(corner, coarse, fine) * stretch
             settle = 0
@@ -308,17 +340,19 @@ def survey_slots(corner, stretch=1.0):
     return slots
 
 
-def survey(corner, folder):
-    """Rows (coarse, fine, period_s) at SURVEY_FINE in every band, and the
-    largest change of the period over the last settling cycle of a band."""
-    for stretch in (1.0, 1.3):
-        slots = survey_slots(corner, stretch)
+def survey(corner, folder, name="survey", bands=GRAY_BANDS):
+    """Rows (coarse, fine, period_s) at SURVEY_FINE in each band of bands,
+    and the largest change of the period over the last settling cycle of a
+    band."""
+    for stretch in STRETCHES:
+        slots = survey_slots(corner, bands, stretch)
         try:
-            run = simulate(corner, folder, "survey", slots)
+            run = simulate(corner, folder, name, slots)
         except ShortSlot:
             continue
         return [(s["coarse"], s["fine"], p) for s, p in zip(slots, run["periods"])], run["drift"]
-    raise spice.SpiceError("survey: a slot was short even with 30 % longer slots")
+    raise spice.SpiceError(f"{name}: a slot was short even with "
+                           f"{STRETCHES[-1] - 1:.0%} longer slots")
 
 
 # ---- lock codes -------------------------------------------------------------
@@ -346,6 +380,11 @@ def fine_estimate(rows, coarse, period):
 SETTLE_BAND = 28e-9         # after a change of several coarse bits
 
 
+def slot_guess(rows, coarse, fine):
+    """Longest survey period of the band at fine and above, 3 % over."""
+    return max(p for c, f, p in rows if c == coarse and f >= fine) * 1.03
+
+
 def local_slots(rows, targets):
     """Segments at each target's band, the first after the restart.
 
@@ -361,7 +400,7 @@ def local_slots(rows, targets):
         fines = [f for f in range(estimate - reach, estimate + reach + 1) if 0 <= f <= 63]
         fines.remove(estimate)
         fines.insert(0, estimate)
-        guess = max(p for c, f, p in rows if c == coarse and f >= max(fines)) * 1.03
+        guess = slot_guess(rows, coarse, max(fines))
         plain, dither = {}, None
         for index, fine in enumerate(fines):
             settle = (SETTLE if not slots else SETTLE_BAND) if index == 0 else 0
@@ -378,9 +417,9 @@ def local_slots(rows, targets):
     return slots, plan
 
 
-def local(corner, folder, rows):
-    """Local rows, the dither step and the fine step at 800 MHz."""
-    slots, plan = local_slots(rows, TARGETS)
+def local(corner, folder, slots, plan):
+    """Local rows, the dither step and the fine step at 800 MHz, from the
+    slots and plan of local_slots."""
     run = simulate(corner, folder, "local", slots)
     periods = run["periods"]
     local_rows = []
@@ -787,24 +826,37 @@ def cpu_seconds():
 def measure_blocks(corner, folder):
     """Every measurement of the bench at the corner, printed in a fixed order.
 
-    The detector deck runs beside the survey, and the wake and code latency
-    decks beside the restart run, two ngspice runs at once; none takes
-    another's result. Writes period_table.csv and model_params.txt into
-    folder and returns a dict of their paths, the table's rows, the
-    parameters, the 800 MHz lock code (coarse, integral code) and the parts
-    that could not be measured."""
+    The two survey decks and the detector deck run at once. The lock codes
+    come from the survey's rows, and then the local, restart, wake and code
+    latency decks run at once; none takes another's result. Writes
+    period_table.csv and model_params.txt into folder and returns a dict of
+    their paths, the table's rows, the parameters, the 800 MHz lock code
+    (coarse, integral code) and the parts that could not be measured."""
     print("# figures below from this bench's ngspice runs on the schematics, "
           f"step {STEP * 1e12:.2f} ps")
-    with ThreadPoolExecutor(max_workers=1) as beside:
-        detector = beside.submit(detector_run, corner, folder)
-        rows, drift = survey(corner, folder)
-        local_rows, found = local(corner, folder, rows)
-        table_rows = model_files.assemble_table(rows, local_rows)
-        plan = found["plan"][0]
+    with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as runs:
+        detector = runs.submit(detector_run, corner, folder)
+        halves = [runs.submit(survey, corner, folder, name, bands)
+                  for name, bands in SURVEY_RUNS]
+        rows, drift = [], 0.0
+        for half in halves:
+            half_rows, half_drift = half.result()
+            rows += half_rows
+            drift = max(drift, half_drift)
+
+        # lock codes from the survey
+        slots, plan_all = local_slots(rows, TARGETS)
+        plan = plan_all[0]
         lock = (plan["coarse"], plan["estimate"])
-        parts = [(name, beside.submit(part, corner, folder, *lock), scale)
+        guess = slot_guess(rows, *lock)
+        local_run = runs.submit(local, corner, folder, slots, plan_all)
+        restart_run = runs.submit(restart, corner, folder, *lock, guess)
+        parts = [(name, runs.submit(part, corner, folder, *lock), scale)
                  for name, part, scale in (("bias_wake_ns", bias_wake, 1e9),
                                            ("code_latency_cycles", code_latency, 1))]
+
+        local_rows, found = local_run.result()
+        table_rows = model_files.assemble_table(rows, local_rows)
         print(f"survey_settle_drift_ps = {drift * 1e12:.3f}")
         print(f"local_settle_drift_ps = {found['drift'] * 1e12:.3f}")
         for segment in found["plan"]:
@@ -816,7 +868,7 @@ def measure_blocks(corner, folder):
         print(f"lock_icode_n20 = {icode}")
         print(f"fine_step_800_ps = {found['fine_step'] * 1e12:.3f}")
         print(f"dither_step_lsb = {found['dither_lsb']:.3f}")
-        blocks = restart(corner, folder, *lock, found["lock_period"] * 1.03)
+        blocks = restart_run.result()
         print(f"restart_latency_ps = {blocks['latency'] * 1e12:.1f}")
         print(f"divider_delay_ps = {blocks['divider_delay'] * 1e12:.2f}")
         print(f"replica_delay_ps = {blocks['replica_delay'] * 1e12:.1f}")
@@ -860,7 +912,7 @@ def measure_blocks(corner, folder):
 def main():
     spice.yield_to_loop()
     wall = time.time()
-    corner = spice.corner()
+    corner = dict(spice.corner(), res=resistor_corner(spice.header_lines()))
     folder = spice.run_dir()
     try:
         measured = measure_blocks(corner, folder)

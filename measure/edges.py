@@ -42,6 +42,27 @@ def crossings(t, v, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def rises(t, v, level, rearm):
+    """Rising crossings of level, each counted only once v has fallen below
+    rearm since the last one counted.
+
+    A code change that kicks a node back through level on its rising edge
+    makes a second crossing tens of picoseconds after the first, which
+    crossings() counts as a cycle."""
+    if not rearm < level:
+        raise ValueError(f"rearm {rearm} must lie below level {level}")
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    found = crossings(t, v, level, rising=True)
+    low = t[v < rearm]
+    kept = []
+    for edge in found:
+        # a sample below rearm between the last counted rise and this one
+        if not kept or np.searchsorted(low, edge) > np.searchsorted(low, kept[-1], side="right"):
+            kept.append(edge)
+    return np.array(kept)
+
+
 def periods(edges):
     """Successive differences of edge times."""
     edges = _increasing(edges, "edge times")

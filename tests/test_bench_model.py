@@ -167,6 +167,32 @@ def test_read_run_reads_after_settling_and_skip(tmp_path):
     assert late is None
 
 
+def test_read_run_skips_a_kick_back_through_mid_supply(tmp_path, monkeypatch):
+    # slot 1 steps the code on a ring rise, which a kick takes back to 0.49 V
+    slots = [{"guess": 1.1e-9, "settle": 5e-9}, {"guess": 1.1e-9}]
+    starts, ends = model.slot_plan(slots)
+    rises = np.arange(1.8e-9, ends[-1] + 2e-9, 1.0e-9)
+    rises[rises >= starts[1]] += np.arange((rises >= starts[1]).sum()) * 10e-12
+    write_run(tmp_path / "clean.txt", rises)
+    clean = model.read_run(tmp_path / "clean.txt", 1.2, slots, starts, ends)[0]
+
+    write_run(tmp_path / "kicked.txt", rises)
+    data = np.loadtxt(tmp_path / "kicked.txt", skiprows=1)
+    first = rises[rises > starts[1]][0]
+    kick = (data[:, 0] > first + 20e-12) & (data[:, 0] < first + 60e-12)
+    data[kick, 2] = 0.49
+    np.savetxt(tmp_path / "kicked.txt", data, header="time v(osc) v(xdco.ring2) v(ref_clk) v(run)",
+               comments="", fmt="%.6e")
+    kicked = model.read_run(tmp_path / "kicked.txt", 1.2, slots, starts, ends)[0]
+    assert kicked == pytest.approx(clean, abs=1e-13)
+    assert clean[1] == pytest.approx(1.01e-9, abs=2e-12)
+    # counted as a rise, the kick would start the period read 40 ps late
+    monkeypatch.setattr(model.edges, "rises",
+                        lambda t, v, level, rearm: model.edges.crossings(t, v, level))
+    counted = model.read_run(tmp_path / "kicked.txt", 1.2, slots, starts, ends)[0]
+    assert counted[1] < clean[1] - 30e-12
+
+
 def test_read_run_short_slot_fails(tmp_path):
     slots = [{"guess": 1e-9, "settle": 5e-9}]
     starts, ends = model.slot_plan(slots)
@@ -319,64 +345,158 @@ def test_wake_probes_follow_the_coarse_bits_set():
 # ----------------------------------------------------------------------------
 # Runs beside each other
 # ----------------------------------------------------------------------------
-def fake_runs(monkeypatch, detector_error=None):
-    """Stand-ins for the bench's runs that log their starts and wait, up to
-    5 s, for the run that should come beside them."""
+def fake_runs(monkeypatch, detector_error=None, drifts=(0.02 * PS, 0.05 * PS)):
+    """Stand-ins for the bench's runs that log their starts and arguments
+    and wait, up to 5 s, for the run that should come beside them."""
     import threading
 
-    started = {name: threading.Event() for name in ("survey", "detector", "restart", "wake")}
-    log = []
+    names = ("survey_a", "survey_b", "detector", "local", "restart", "wake", "load")
+    started = {name: threading.Event() for name in names}
+    log, calls = [], {}
 
     def run(name, value, waits_for=None):
-        def part(*_):
+        def part(*args):
             log.append(name)
-            if name in started:
-                started[name].set()
+            calls[name] = args
+            started[name].set()
             if waits_for:
                 log.append(f"{name} saw {waits_for}: {started[waits_for].wait(5)}")
             if name == "detector" and detector_error:
                 raise detector_error
-            return value
+            return value(*args) if callable(value) else value
         return part
 
-    band = {"coarse": 4, "estimate": 29, "p": 4, "frequency": 800e6}
-    found = {"plan": [band], "drift": 0.01 * PS, "dither_lsb": 0.9, "fine_step": 1.6 * PS,
+    def survey(corner, folder, name, bands):
+        rows = [row for row in survey_rows() if row[0] in bands]
+        drift = dict(zip(("survey_a", "survey_b"), drifts))[name]
+        return run(name, (rows, drift), {"survey_a": "survey_b", "survey_b": "detector"}[name])(
+            corner, folder, name, bands)
+
+    found = {"drift": 0.01 * PS, "dither_lsb": 0.9, "fine_step": 1.6 * PS,
              "lock_period": 1250 * PS}
     blocks = {"latency": 870 * PS, "divider_delay": 225 * PS, "replica_delay": 900 * PS,
               "residual": 20 * PS, "period": 1250 * PS}
     figures = {"offset": -1 * PS, "aperture": 0.3 * PS, "hysteresis": 0.2 * PS,
                "receiver_delay": 180 * PS}
-    monkeypatch.setattr(model, "survey", run("survey", (survey_rows(), 0.02 * PS), "detector"))
-    monkeypatch.setattr(model, "local", run("local", ([], found)))
+    monkeypatch.setattr(model, "survey", survey)
+    monkeypatch.setattr(model, "local", run("local", lambda c, f, slots, plan:
+                                            ([], dict(found, plan=plan)), "restart"))
     monkeypatch.setattr(model, "restart", run("restart", blocks, "wake"))
     monkeypatch.setattr(model, "detector_run", run("detector", figures))
-    monkeypatch.setattr(model, "bias_wake", run("wake", 7.4e-9))
-    monkeypatch.setattr(model, "code_latency", run("load", 2))
+    monkeypatch.setattr(model, "bias_wake", run("wake", 7.4e-9, "load"))
+    monkeypatch.setattr(model, "code_latency", run("load", 2, "local"))
     monkeypatch.setattr(model.model_files, "lock_code", lambda *_: 470)
-    return log
+    return log, calls
 
 
-def test_detector_beside_survey_and_wake_beside_restart(monkeypatch, tmp_path, capsys):
-    log = fake_runs(monkeypatch)
+def test_survey_halves_beside_detector_then_four_beside(monkeypatch, tmp_path, capsys):
+    log, calls = fake_runs(monkeypatch)
     measured = model.measure_blocks(CORNER, tmp_path)
-    assert "survey saw detector: True" in log and "restart saw wake: True" in log
-    assert log.index("load") > log.index("wake")
+    for seen in ("survey_a saw survey_b", "survey_b saw detector", "local saw restart",
+                 "restart saw wake", "wake saw load", "load saw local"):
+        assert f"{seen}: True" in log
+    # every run after the survey starts after both halves
+    last_half = max(log.index("survey_a"), log.index("survey_b"))
+    assert min(log.index(name) for name in ("local", "restart", "wake", "load")) > last_half
     assert measured["values"]["code_latency_cycles"] == 2
     assert measured["values"]["bias_wake_ns"] == pytest.approx(7.4)
     names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()
              if " = " in line and not line.startswith("#")]
     assert names == ["survey_settle_drift_ps", "local_settle_drift_ps", "lock_band_n20",
-                     "lock_fine_n20", "lock_icode_n20", "fine_step_800_ps", "dither_step_lsb",
+                     "lock_fine_n20", "lock_band_n24", "lock_fine_n24", "lock_band_n16",
+                     "lock_fine_n16", "lock_icode_n20", "fine_step_800_ps", "dither_step_lsb",
                      "restart_latency_ps", "divider_delay_ps", "replica_delay_ps",
                      "restart_residual_ps", "stand_in_error_ps", "detector_offset_ps",
                      "detector_aperture_ps", "detector_hysteresis_ps", "receiver_delay_ps",
                      "bias_wake_ns", "code_latency_cycles"]
 
 
+@pytest.mark.parametrize("drifts", [(0.02 * PS, 0.05 * PS), (0.05 * PS, 0.02 * PS)])
+def test_lock_codes_and_restart_guess_from_both_survey_halves(monkeypatch, tmp_path, capsys,
+                                                              drifts):
+    _, calls = fake_runs(monkeypatch, drifts=drifts)
+    model.measure_blocks(CORNER, tmp_path)
+    out = capsys.readouterr().out
+    # the larger drift of the two halves, either way round
+    assert "survey_settle_drift_ps = 0.050" in out
+    slots, plan = model.local_slots(survey_rows(), model.TARGETS)
+    assert calls["local"][2:] == (slots, plan)
+    lock = (plan[0]["coarse"], plan[0]["estimate"])
+    assert calls["restart"][2:4] == lock and calls["wake"][2:] == lock
+    assert calls["load"][2:] == lock
+    # 800 MHz band of the known rows: band 6 of the second half, 1293 ps at
+    # fine 56 and 1305 ps at fine 63
+    assert lock[0] == 6
+    assert calls["restart"][4] == pytest.approx(1.03 * 1700e-12 / 1.42 * 1.09)
+
+
+def test_survey_halves_cover_the_gray_order_each_from_a_restart():
+    bands = [band for _, half in model.SURVEY_RUNS for band in half]
+    assert bands == model.GRAY_BANDS
+    assert len({name for name, _ in model.SURVEY_RUNS}) == 2
+    whole = model.survey_slots(CORNER)
+    for _, half in model.SURVEY_RUNS:
+        slots = model.survey_slots(CORNER, half)
+        assert slots[0]["settle"] == model.SETTLE
+        # past its first band, each half settles as the whole order does
+        start = model.GRAY_BANDS.index(half[0]) * len(model.SURVEY_FINE)
+        assert slots[1:] == whole[start + 1:start + len(slots)]
+    # the halves' simulated times within 10 % of each other
+    ends = [model.slot_plan(model.survey_slots(CORNER, half))[1][-1]
+            for _, half in model.SURVEY_RUNS]
+    assert abs(ends[0] - ends[1]) < 0.1 * max(ends)
+
+
+def test_resistor_corner_read_from_the_header():
+    header = ("* fast_wcs\n.lib /kit/cornerMOSlv.lib mos_ff\n"
+              ".lib /kit/models/cornerRES.lib res_wcs\n.lib /kit/cornerCAP.lib cap_wcs\n")
+    assert model.resistor_corner(header) == "wcs"
+    assert model.resistor_corner(header.replace("res_wcs", "res_bcs")) == "bcs"
+    with pytest.raises(spice.SpiceError):
+        model.resistor_corner(".lib /kit/cornerMOSlv.lib mos_ff\n")
+
+
+def test_slots_longer_only_for_ff_with_wcs_passives():
+    def guess(process, res):
+        return model.period_guess({"process": process, "vdd": 1.26, "res": res}, 0, 63)
+
+    assert guess("ff", "wcs") == pytest.approx(model.STRETCHES[1] * guess("ff", "bcs"))
+    assert guess("ff", "typ") == guess("ff", "bcs")
+    assert guess("ss", "wcs") == guess("ss", "bcs")
+    assert guess("ss", "bcs") == pytest.approx(1.15 / 1.02 * guess("ff", "bcs"))
+    # band 0 at fine 63 at fast_wcs is 2097 ps; three of its periods fit the slot
+    rises = (model.SKIP + model.COUNT + 1) * model.GUESS_MARGIN
+    assert rises * guess("ff", "wcs") > 3 * 2097e-12 > rises * guess("ff", "bcs")
+
+
+def test_slot_guess_is_the_longest_period_at_and_above_the_code():
+    rows = [(3, 0, 1000e-12), (3, 56, 1080e-12), (3, 63, 1090e-12), (4, 63, 2000e-12)]
+    assert model.slot_guess(rows, 3, 30) == pytest.approx(1.03 * 1090e-12)
+    assert model.slot_guess(rows, 3, 0) == pytest.approx(1.03 * 1090e-12)
+    with pytest.raises(ValueError):
+        model.slot_guess(rows, 5, 0)
+
+
 def test_failed_run_beside_another_fails_the_bench(monkeypatch, tmp_path):
     fake_runs(monkeypatch, detector_error=spice.SpiceError("detector: ngspice failed"))
     with pytest.raises(spice.SpiceError):
         model.measure_blocks(CORNER, tmp_path)
+
+
+def test_survey_names_its_deck_and_reruns_only_a_short_half(monkeypatch, tmp_path):
+    tried = []
+
+    def simulate(corner, folder, name, slots):
+        tried.append((name, slots[0]["guess"]))
+        if len(tried) == 1:
+            raise model.ShortSlot("slot 3 holds 1 ring rises")
+        return {"periods": [1e-9] * len(slots), "drift": 0.0}
+
+    monkeypatch.setattr(model, "simulate", simulate)
+    rows, _ = model.survey(CORNER, tmp_path, "survey_b", model.SURVEY_RUNS[1][1])
+    assert [name for name, _ in tried] == ["survey_b", "survey_b"]
+    assert tried[1][1] == pytest.approx(1.3 * tried[0][1])
+    assert [c for c, _, _ in rows[::3]] == list(model.SURVEY_RUNS[1][1])
 
 
 def test_detector_bracket_widens_only_for_a_one_sided_history():

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from measure import crossings, lags, periods
+from measure.edges import rises
 
 # pulse train, 0 to 1.2 V: rise 100 ps from 0.2 ns, fall 300 ps from 0.5 ns, period 1 ns
 T_PULSE = np.array([0.0, 0.2, 0.3, 0.5, 0.8, 1.2, 1.3, 1.5, 1.8, 2.0]) * 1e-9
@@ -97,3 +98,38 @@ def test_lags_missing_or_garbled_input_fails():
         lags([1.0, 2.0], [0.2, 0.5])
     with pytest.raises(ValueError):
         lags([2.0, 1.0], [2.5])
+
+
+# ----------------------------------------------------------------------------
+# Rises with a rearm level
+# ----------------------------------------------------------------------------
+def kicked_ramp():
+    """Rises at 1.0 and 3.0 ns through 0.6 V; the first is kicked back to
+    0.49 V at 1.1 ns and crosses again at 1.15 ns."""
+    t = np.array([0.0, 0.5, 1.0, 1.1, 1.15, 1.5, 2.0, 2.5, 3.0, 3.5]) * 1e-9
+    v = np.array([0.0, 0.3, 0.6, 0.49, 0.6, 1.2, 0.0, 0.3, 0.6, 1.2])
+    return t, v
+
+
+def test_rises_drop_a_kick_above_rearm():
+    t, v = kicked_ramp()
+    assert crossings(t, v, 0.6).size == 3
+    assert rises(t, v, 0.6, 0.3) == pytest.approx([1.0e-9, 3.0e-9])
+
+
+def test_rises_count_a_fall_below_rearm():
+    t, v = kicked_ramp()
+    # a rearm level above the kick's 0.49 V counts it as a cycle
+    assert rises(t, v, 0.6, 0.5) == pytest.approx([1.0e-9, 1.15e-9, 3.0e-9])
+    # periods from the rises: 2 ns, not 0.15 ns and 1.85 ns
+    assert periods(rises(t, v, 0.6, 0.3)) == pytest.approx([2.0e-9])
+
+
+def test_rises_rearm_above_level_or_garbled_fails():
+    t, v = kicked_ramp()
+    with pytest.raises(ValueError):
+        rises(t, v, 0.6, 0.6)
+    with pytest.raises(ValueError):
+        rises(t[::-1], v, 0.6, 0.3)
+    with pytest.raises(ValueError):
+        rises(t, v[:-1], 0.6, 0.3)
