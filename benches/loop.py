@@ -19,6 +19,7 @@ step. Every printed figure names its run by its prefix or a comment.
 
 import os
 import pathlib
+import resource
 import subprocess
 import sys
 import time
@@ -52,9 +53,14 @@ SETUP_PERIOD    = 5e-9          # reference period while the ring is stopped
 SETTLE_RELEASE  = 2             # settling run: run rises at the second fall
 STEPS           = 200           # time steps a DCO cycle, as for jitter
 FINE_SEARCH     = 56            # fine code of the coarse search (design review R3)
+FIRST_PROBES    = (4, 10)       # CI lock bands, typ and slow
 LOCAL_CODES     = 3             # fine codes measured either side of the lock code
 SHORT_GUESS     = 1.5 * PERIOD  # longest period of a search run near the lock band
 LONG_GUESS      = 2.6e-9        # the same for band 0 at 1.2 V
+
+# The first probes are the lock bands of the CI run started 2026-12-23
+# 07:08 UTC (4 at typ and fast, 10 at slow), so that at those corners one
+# of them is among the two probes that fix the answer.
 
 # ngspice runs at once, one thread each. LOOP_TRANSISTOR=0 leaves the
 # transistor run out of a partial run, which then fails.
@@ -116,21 +122,40 @@ def band_period(corner, folder, coarse, fine):
     return slots[0]["period"]
 
 
-def search_probes(low, high):
-    """Bands to probe in one round of the search for the answer in low..high.
+def band_estimate(periods, low, high):
+    """Band estimated as the answer in low..high from the probed periods at
+    fine FINE_SEARCH, band -> period.
 
-    Two probes split the candidates into three near-equal parts, so that two
-    ngspice runs at once need three rounds for 16 bands where one run at a
-    time needs four; two candidates take one probe. A probe at m tells
-    whether the answer is m or above."""
-    count = high - low + 1
-    if count < 2:
-        raise ValueError(f"no band left to probe in {low} to {high}")
-    if count == 2:
-        return [high]
-    first = low + -(-count // 3)
-    second = low + -(-2 * count // 3)
-    return sorted({first, second})
+    The inverse period is taken linear in the coarse code, the period going
+    as 1 / (base + coarse), through the slower probe nearest below PERIOD and
+    the faster one nearest above it, or through the two probes nearest it
+    on one side. Example: 1271.4 ps at band 4 and 956.7 ps at band 11 give
+    band 4.37, so band 4."""
+    slower = sorted(b for b, p in periods.items() if p >= PERIOD)
+    faster = sorted(b for b, p in periods.items() if p < PERIOD)
+    if len(periods) < 2:
+        raise ValueError(f"{len(periods)} probed band, 2 needed for an estimate")
+    if slower and faster:
+        first, second = slower[-1], faster[0]
+    elif slower:
+        first, second = slower[-2], slower[-1]
+    else:
+        first, second = faster[0], faster[1]
+    rate = (1 / periods[second] - 1 / periods[first]) / (second - first)
+    if not rate > 0:
+        raise ValueError(f"periods {periods[first]:.4e} and {periods[second]:.4e} s at bands "
+                         f"{first} and {second} do not fall with the code")
+    band = first + (1 / PERIOD - 1 / periods[first]) / rate
+    return int(np.clip(np.floor(band), low, high))
+
+
+def search_next(low, high, estimate):
+    """Bands to probe next: the estimate and the band above it, where the
+    probes so far leave them open. A probe at m tells whether the answer is
+    m or above."""
+    if not low <= estimate <= high or low >= high:
+        raise ValueError(f"estimate {estimate} outside {low} to {high}, or nothing left")
+    return [b for b in (estimate, estimate + 1) if low < b <= high]
 
 
 def search_narrow(low, high, slower):
@@ -163,27 +188,34 @@ def band_ends(corner, folder, coarse):
 def lock_band(corner, folder, pool):
     """Fastest band still slower than PERIOD at fine 56, and its two ends.
 
-    The search probes up to two bands at once through pool. A round with one
-    probe runs the ends of the probed band beside it, which serve when that
-    band is the answer. Returns a dict: the coarse code, the periods of fine
-    0 and 63, the fine code estimated between them and the restart latency."""
-    low, high, ahead = 0, 15, None
-    while low < high:
-        probes = search_probes(low, high)
-        if len(probes) == 1:
-            ahead = (probes[0], pool.submit(band_ends, corner, folder, probes[0]))
-        periods = list(pool.map(lambda band: band_period(corner, folder, band, FINE_SEARCH),
-                                probes))
+    The first round probes FIRST_PROBES, two at once through pool. Each
+    later round probes the estimated band and the band above it, where still
+    open, so that the answer has a slower probe at it and a faster one above
+    it; a round with one probe runs the ends of the estimated band beside
+    it, which serve when that band is the answer. Returns a dict: the coarse
+    code, the periods of fine 0 and 63, the fine code estimated between them
+    and the restart latency."""
+    low, high, periods, ahead = 0, 15, {}, {}
+    probes = list(FIRST_PROBES)
+    while True:
+        found = list(pool.map(lambda band: band_period(corner, folder, band, FINE_SEARCH),
+                              probes))
+        periods.update(zip(probes, found))
         low, high = search_narrow(low, high,
-                                  {band: period >= PERIOD for band, period in zip(probes, periods)})
+                                  {band: period >= PERIOD for band, period in zip(probes, found)})
+        if low == high:
+            break
+        estimate = band_estimate(periods, low, high)
+        probes = search_next(low, high, estimate)
+        if len(probes) == 1 and estimate not in ahead:
+            ahead[estimate] = pool.submit(band_ends, corner, folder, estimate)
     coarse = low
 
-    if ahead and ahead[0] == coarse:
-        fast, slow, latency = ahead[1].result()
+    if coarse in ahead:
+        fast, slow, latency = ahead[coarse].result()
     else:
         fast, slow, latency = band_ends(corner, folder, coarse)
-        if ahead:
-            wait([ahead[1]])
+    wait(list(ahead.values()))
     if not fast <= PERIOD <= slow:
         raise spice.SpiceError(f"band {coarse} spans {fast * 1e12:.1f} to {slow * 1e12:.1f} ps, "
                                f"not {PERIOD * 1e12:.1f} ps")
@@ -672,7 +704,7 @@ def main():
     wall = time.time()
 
     # WORKERS ngspice runs at once. The band search probes two bands at a
-    # time and runs the ends of its last probed band beside the last probe,
+    # time and runs the ends of its estimated band beside a single probe,
     # the step check and the detector deck run beside the local table,
     # and the code latency deck, the settling runs and then the step run
     # beside the transistor run, which starts as soon as the codes are read.
@@ -680,6 +712,8 @@ def main():
         band = lock_band(corner, folder / "codes", pool)
         checks = pool.submit(halving_and_detector, corner, folder, band)
         codes = lock_code(corner, folder / "codes", band)
+        codes_wall = time.time() - wall
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
         locked = step = None
         shared = Future()
         if TRANSISTOR_RUN:
@@ -697,7 +731,9 @@ def main():
         print(f"restart_latency_ps = {codes['latency'] * 1e12:.1f}")
         print(f"divider_delay_ps = {codes['delay'] * 1e12:.1f}")
         print(f"# codes: fine {band['estimate']} at {STEPS} and at {2 * STEPS} steps a period")
-        print(f"step_halving_ps = {checks.result()[0] * 1e12:.3f}", flush=True)
+        print(f"step_halving_ps = {checks.result()[0] * 1e12:.3f}")
+        print(f"# codes: read {codes_wall:.0f} s wall from the bench's start; processor time "
+              f"of the runs ended by then {used.ru_utime + used.ru_stime:.0f} s", flush=True)
 
         (errors, settling_wall), (fast_errors, _) = settling.result()
         print("# settling run: behavioural DCO and divider, codes two fine steps slow")

@@ -6,48 +6,55 @@ import pytest
 from benches import loop
 
 
-def search(answer):
-    """Bands probed in each round for bands 0..answer slower than PERIOD."""
-    low, high, rounds = 0, 15, []
-    while low < high:
-        probes = loop.search_probes(low, high)
-        rounds.append(probes)
-        low, high = loop.search_narrow(low, high, {b: b <= answer for b in probes})
-    return low, rounds
+def periods_of(answer):
+    """Inverse period linear in the band, PERIOD crossed at answer + 0.4."""
+    return {b: 1 / ((1 + 0.04 * (b - answer - 0.4)) / loop.PERIOD) for b in range(16)}
 
 
-def one_at_a_time(answer):
-    low, high = 0, 15
-    while low < high:
-        middle = (low + high + 1) // 2
-        low, high = (middle, high) if middle <= answer else (low, middle - 1)
-    return low
+def test_estimate_known_answer_from_ci_typ():
+    # CI run 2026-12-23 07:08 UTC, typ: bands 4 and 11 at fine 56
+    assert loop.band_estimate({4: 1271.4e-12, 11: 956.7e-12}, 4, 10) == 4
 
 
-@pytest.mark.parametrize("answer", range(16))
-def test_search_finds_the_bisection_band_in_three_rounds(answer):
-    found, rounds = search(answer)
-    assert found == answer == one_at_a_time(answer)
-    assert len(rounds) <= 3
-    assert all(1 <= len(probes) <= 2 for probes in rounds)
+@pytest.mark.parametrize("answer", [0, 3, 4, 9, 10, 15])
+def test_estimate_interpolates_and_extrapolates(answer):
+    periods = periods_of(answer)
+    for probes in ([4, 10], [10, 4], [1, 2], [13, 14]):
+        assert loop.band_estimate({b: periods[b] for b in probes}, 0, 15) == answer
 
 
-def test_first_round_splits_sixteen_bands_in_three():
-    assert loop.search_probes(0, 15) == [6, 11]
-    assert loop.search_probes(4, 5) == [5]
-    assert loop.search_probes(0, 2) == [1, 2]
+def test_estimate_clipped_to_the_open_bands():
+    periods = periods_of(12)
+    assert loop.band_estimate({b: periods[b] for b in (4, 10)}, 0, 9) == 9
+
+
+def test_estimate_needs_two_falling_periods():
+    with pytest.raises(ValueError):
+        loop.band_estimate({4: 1.3e-9}, 0, 15)
+    with pytest.raises(ValueError):
+        loop.band_estimate({4: 1.2e-9, 10: 1.3e-9}, 0, 15)
+
+
+def test_next_probes_open_only():
+    assert loop.search_next(4, 9, 4) == [5]
+    assert loop.search_next(4, 9, 6) == [6, 7]
+    assert loop.search_next(10, 15, 15) == [15]
+    with pytest.raises(ValueError):
+        loop.search_next(4, 9, 10)
+    with pytest.raises(ValueError):
+        loop.search_next(5, 5, 5)
 
 
 def test_narrow_keeps_band_between_probes():
-    assert loop.search_narrow(0, 15, {6: True, 11: False}) == (6, 10)
-    assert loop.search_narrow(0, 15, {11: False, 6: True}) == (6, 10)
-    assert loop.search_narrow(0, 15, {6: False, 11: False}) == (0, 5)
-    assert loop.search_narrow(0, 15, {6: True, 11: True}) == (11, 15)
+    assert loop.search_narrow(0, 15, {4: True, 10: False}) == (4, 9)
+    assert loop.search_narrow(0, 15, {10: False, 4: True}) == (4, 9)
+    assert loop.search_narrow(0, 15, {4: False, 10: False}) == (0, 3)
+    assert loop.search_narrow(0, 15, {4: True, 10: True}) == (10, 15)
 
 
 def test_band_order_broken_fails():
     with pytest.raises(ValueError):
-        loop.search_narrow(0, 15, {6: False, 11: True})
+        loop.search_narrow(0, 15, {4: False, 10: True})
 
 
 @pytest.mark.parametrize("probes", [{}, {0: True}, {16: False}])
@@ -56,18 +63,14 @@ def test_probe_outside_or_none_fails(probes):
         loop.search_narrow(0, 15, probes)
 
 
-def test_nothing_left_to_probe_fails():
-    with pytest.raises(ValueError):
-        loop.search_probes(5, 5)
-
-
-def fake_band(monkeypatch, answer):
-    """Band c at fine 56 slower than PERIOD up to answer; ends logged."""
+def fake_band(monkeypatch, answer, periods=None):
+    """Band periods at fine 56 crossing PERIOD above answer; probes and ends logged."""
     calls = []
+    periods = periods or periods_of(answer)
 
     def band_period(corner, folder, coarse, fine):
         calls.append(("probe", coarse))
-        return loop.PERIOD * (1.01 if coarse <= answer else 0.99)
+        return periods[coarse]
 
     def band_ends(corner, folder, coarse):
         calls.append(("ends", coarse))
@@ -78,23 +81,43 @@ def fake_band(monkeypatch, answer):
     return calls
 
 
-@pytest.mark.parametrize("answer, ends", [(5, [5]), (4, [5, 4]), (3, [3]), (2, [3, 2])])
-def test_band_ends_run_beside_the_last_probe(monkeypatch, answer, ends):
+def find(monkeypatch, answer, periods=None):
     from concurrent.futures import ThreadPoolExecutor
-    calls = fake_band(monkeypatch, answer)
+    calls = fake_band(monkeypatch, answer, periods)
     with ThreadPoolExecutor(max_workers=2) as pool:
         band = loop.lock_band(None, None, pool)
+    return band, calls
+
+
+@pytest.mark.parametrize("answer, probes", [(4, [4, 10, 5]), (10, [4, 10, 11]),
+                                            (0, [4, 10, 1]), (15, [4, 10, 15]),
+                                            (7, [4, 10, 7, 8])])
+def test_band_found_with_ends_beside_one_probe(monkeypatch, answer, probes):
+    band, calls = find(monkeypatch, answer)
     assert band["coarse"] == answer
     assert band["latency"] == pytest.approx(870e-12 + answer * 1e-12)
     assert band["fast"] == pytest.approx(loop.PERIOD * (0.95 - 0.001 * answer))
-    assert [c for kind, c in calls if kind == "ends"] == ends
+    assert sorted(c for kind, c in calls if kind == "probe") == sorted(probes)
+    assert [c for kind, c in calls if kind == "ends"] == [answer]
     assert band["estimate"] == round(63 * (loop.PERIOD - band["fast"])
                                      / (band["slow"] - band["fast"]))
 
 
+@pytest.mark.parametrize("answer", range(16))
+def test_band_found_when_the_estimate_misleads(monkeypatch, answer):
+    # inverse period bent so that the straight estimate lands off the answer
+    periods = {b: loop.PERIOD * ((1.3 - 0.002 * b) if b <= answer else 0.99 - 0.001 * b)
+               for b in range(16)}
+    band, calls = find(monkeypatch, answer, periods)
+    assert band["coarse"] == answer
+    probed = {c for kind, c in calls if kind == "probe"}
+    assert answer in probed | {0} and answer + 1 in probed | {16}
+    assert ("ends", answer) in calls
+
+
 def test_band_not_spanning_the_period_fails(monkeypatch):
     from concurrent.futures import ThreadPoolExecutor
-    fake_band(monkeypatch, 5)
+    fake_band(monkeypatch, 4)
     monkeypatch.setattr(loop, "band_ends", lambda *_: (loop.PERIOD * 1.01, loop.PERIOD * 1.05, 0))
     with ThreadPoolExecutor(max_workers=2) as pool, pytest.raises(loop.spice.SpiceError):
         loop.lock_band(None, None, pool)
