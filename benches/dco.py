@@ -32,6 +32,7 @@ GUESS_MARGIN = 1.03         # slot length over the longest expected period
 LATENCY_ROOM = 2.5e-9       # restart latency allowed for
 TOP_GUESS    = 1.0e-9       # slow end of band 15 at 1.2 V
 STEP_ROOM    = 1.12         # next band's slow end over this band's
+SETTLE_OFF   = 3e-9         # after coarse bit 0 turns off
 DIVIDE_P     = (0, 0, 1, 0) # p[3:0] = 4, N = 20
 PLOT_CODES   = (0, 16, 32, 48, 63)
 RANGE_CODES  = (15, 0)      # bands of the reduced range deck
@@ -61,6 +62,21 @@ NEXT_STAGES = {
 }
 
 FINE_PINS = [f"f{b}" for b in range(6)] + ["dith"]
+COARSE_PINS = [f"c{b}" for b in range(4)]
+
+# Bands run in decks of one restart each. The second band of a pair is
+# entered by turning coarse bit 0 off with the ring running, the least kick
+# of any coarse change: 2 ps, settled in 2 cycles (design note "Period kick
+# after a coarse code change"). A change that turns a bit on settles for
+# 16 ns or more, about what a restart costs, so no deck holds one. A deck's
+# step is STEPS a period of its slower band, which the faster band reads
+# about 0.12 ps longer for each ps that its own step would be finer. Bands 3
+# to 0, whose steps lie 1.7 to 2.9 ps apart, and which set fmin and the least
+# overlap, keep their own decks, and so do bands 15 and 14, as band 15's
+# slow end is not measured before its deck (steps and the period's change
+# from the CI run started 2026-12-23 07:08 UTC and DCO bench runs at typ and
+# fast_wcs started 2026-12-23 11:14 UTC, schematic).
+BAND_DECKS = ((15,), (14,), (13, 12), (11, 10), (9, 8), (7, 6), (5, 4), (3,), (2,), (1,), (0,))
 
 
 # ---- deck -------------------------------------------------------------------
@@ -124,12 +140,23 @@ def stand_ins():
     return sorted(set(STAND_IN) - blocks_present(spice.netlist_lines()))
 
 
-def slot_times(guess, slots, first_skip):
-    """Start of each slot and the end of the run; guess is the longest period."""
-    first = REF_RISE + LATENCY_ROOM + (first_skip + COUNT + 1) * guess
-    length = (NEXT_SKIP + COUNT + 1.5) * guess
-    starts = [REF_RISE] + [first + k * length for k in range(slots - 1)]
-    return starts, first + (slots - 1) * length
+def slot_times(guess, slots, first_skip, settles=None, periods=None):
+    """Start of each slot and the end of the run; guess is the longest period.
+
+    settles, when given, holds for each slot the time let pass after its
+    start before NEXT_SKIP, after a coarse change; the first slot's is 0.
+    periods, when given, holds the longest period expected in each slot,
+    which then sets that slot's length in place of guess."""
+    settles = list(settles or [0.0] * slots)
+    periods = list(periods or [guess] * slots)
+    if len(settles) != slots or len(periods) != slots:
+        raise ValueError(f"{len(settles)} settles and {len(periods)} periods for {slots} slots")
+    time_s = REF_RISE + LATENCY_ROOM + (first_skip + COUNT + 1) * periods[0]
+    starts = [REF_RISE]
+    for settle, period in zip(settles[1:], periods[1:]):
+        starts.append(time_s)
+        time_s += settle + (NEXT_SKIP + COUNT + 1.5) * period
+    return starts, time_s
 
 
 def pwl(levels, starts):
@@ -139,17 +166,44 @@ def pwl(levels, starts):
     return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
 
 
-def build_deck(corner, name, coarse, slots, guess, first_skip, steps=None):
+def coarse_codes(coarse, count):
+    """Coarse code of each slot: one code for all, or one a slot."""
+    codes = [coarse] * count if isinstance(coarse, (int, np.integer)) else list(coarse)
+    if len(codes) != count:
+        raise ValueError(f"{len(codes)} coarse codes for {count} slots")
+    if any(not 0 <= c <= 15 for c in codes):
+        raise ValueError(f"coarse code outside 0 to 15: {codes}")
+    return codes
+
+
+def coarse_settles(codes):
+    """Time let pass at each slot after its coarse change; only bit 0
+    turning off is settled with the ring running (BAND_DECKS)."""
+    settles = [0.0]
+    for before, after in zip(codes[:-1], codes[1:]):
+        if before == after:
+            settles.append(0.0)
+        elif before == after | 1 and after % 2 == 0:
+            settles.append(SETTLE_OFF)
+        else:
+            raise ValueError(f"coarse {before} to {after} is not bit 0 turning off")
+    return settles
+
+
+def build_deck(corner, name, coarse, slots, guess, first_skip, steps=None, periods=None):
     """One restart at a coarse code, then one slot for each (fine, dith).
 
+    coarse is one code, or one a slot, where a change turns bit 0 off.
     steps, when given, sets the time step to that share of a period at
     F_TARGET, the step of the run that uses the periods; otherwise the
-    step is guess / STEPS."""
+    step is guess / STEPS. periods, when given, sets each slot's length
+    (slot_times)."""
     vdd = corner["vdd"]
     tmax = guess / STEPS if steps is None else 1 / (F_TARGET * steps)
-    starts, tstop = slot_times(guess, len(slots), first_skip)
+    codes = coarse_codes(coarse, len(slots))
+    starts, tstop = slot_times(guess, len(slots), first_skip, coarse_settles(codes), periods)
 
-    static = {f"c{b}": (coarse >> b) & 1 for b in range(4)}
+    static = {f"c{b}": (codes[0] >> b) & 1 for b in range(4)} if len(set(codes)) == 1 else {}
     static.update({f"p{b}": DIVIDE_P[b] for b in range(4)})
     static.update({f"frac{b}": 0 for b in range(4)})
     static["pd"] = 0
@@ -159,6 +213,11 @@ def build_deck(corner, name, coarse, slots, guess, first_skip, steps=None):
                          f"R{pin:<8} {pin}_src {pin:<8} {CODE_SOURCE_OHMS:g}"]
 
     stepped = []
+    if len(set(codes)) > 1:
+        for bit, pin in enumerate(COARSE_PINS):
+            levels = [((c >> bit) & 1) * vdd for c in codes]
+            stepped += [f"V{pin:<8} {pin}_src {'0':<4} PWL({pwl(levels, starts)})",
+                        f"R{pin:<8} {pin}_src {pin:<8} {CODE_SOURCE_OHMS:g}"]
     for pin in FINE_PINS:
         if pin == "dith":
             levels = [dith * vdd for _, dith in slots]
@@ -189,8 +248,10 @@ class ShortSlot(spice.SpiceError):
 
 
 
-def measure_slots(path, vdd, starts, tstop, first_skip):
-    """Period and dco power of each slot, and the restart latency."""
+def measure_slots(path, vdd, starts, tstop, first_skip, settles=None):
+    """Period and dco power of each slot, and the restart latency.
+
+    A slot's rises are counted from its start plus its settle, if any."""
     data = waves.read_wrdata(path)
     t = data["time"]
     osc = edges.crossings(t, data["v(osc)"], vdd / 2, rising=True)
@@ -210,8 +271,9 @@ def measure_slots(path, vdd, starts, tstop, first_skip):
 
     results = []
     ends = list(starts[1:]) + [tstop]
+    settles = list(settles or [0.0] * len(starts))
     for index, (start, end) in enumerate(zip(starts, ends)):
-        inside = cycles[(cycles > start) & (cycles < end)]
+        inside = cycles[(cycles > start + settles[index]) & (cycles < end)]
         skip = first_skip if index == 0 else NEXT_SKIP
         span = inside[skip:skip + COUNT + 1]
         if span.size < COUNT + 1:
@@ -235,17 +297,22 @@ def divider_delay(path, vdd):
     return float(np.median(edges.lags(osc, div)))
 
 
-def simulate(corner, folder, name, coarse, slots, guess, first_skip=FIRST_SKIP, steps=None):
+def simulate(corner, folder, name, coarse, slots, guess, first_skip=FIRST_SKIP, steps=None,
+             periods=None):
     """Restart at one coarse code and step through (fine, dith) slots.
 
-    guess is the longest period expected in the run, in seconds, and steps
-    the time steps a period at F_TARGET (build_deck). Returns the slot
-    figures and the restart latency."""
+    coarse may also be one code a slot (build_deck). guess is the longest
+    period expected in the run, in seconds, and steps the time steps a
+    period at F_TARGET (build_deck). periods, when given, are the longest
+    periods expected slot by slot, which set the slots' lengths, while guess
+    still sets the step. Returns the slot figures and the restart latency."""
+    lengths = None if periods is None else [p * GUESS_MARGIN for p in periods]
     deck, starts, tstop = build_deck(corner, name, coarse, slots, guess * GUESS_MARGIN,
-                                     first_skip, steps)
+                                     first_skip, steps, lengths)
     spice.run(deck, folder, name, timeout=3600)
+    settles = coarse_settles(coarse_codes(coarse, len(slots)))
     return measure_slots(pathlib.Path(folder) / f"{name}.txt", corner["vdd"], starts, tstop,
-                         first_skip)
+                         first_skip, settles)
 
 
 # ---- searches ---------------------------------------------------------------
@@ -256,23 +323,73 @@ def band_run(corner, folder, coarse, guess, extra=()):
     return dict(zip(fines, slots))
 
 
-def band_ends(corner, folder, codes=range(15, -1, -1), extra=None):
-    """Dict (coarse, fine) -> figures for both ends of the given bands.
+def deck_slots(bands, extra):
+    """Coarse and fine code of each slot of a band deck. The first band
+    reads fine 0 then 63, the next one 63 then 0, so that only the coarse
+    code changes between them; extra codes follow their band's ends."""
+    codes = []
+    for index, coarse in enumerate(bands):
+        ends = (0, 63) if index % 2 == 0 else (63, 0)
+        fines = list(ends) + [f for f in extra.get(coarse, ()) if f not in (0, 63)]
+        codes += [(coarse, f) for f in fines]
+    return codes
 
-    The bands run from the top down, and each slow end is guessed from the
-    band above it. A run whose slot holds too few osc rises runs once more
-    with a longer guess."""
+
+def slow_end_guess(period, above, coarse):
+    """Slow end of band coarse from that of band above: the band's period
+    goes about as 17 / (17 + coarse) (model bench, period_guess)."""
+    return period * (17 + above) / (17 + coarse)
+
+
+def slot_periods(codes, slow_end, above, ratio):
+    """Longest period expected in each slot of a band deck, from the band
+    above: its slow end and its fast end over its slow end. The ends of a
+    band follow slow_end_guess and that ratio; any other code takes the
+    band's slow end."""
+    periods = []
+    for coarse, fine in codes:
+        slow = slow_end_guess(slow_end, above, coarse)
+        periods.append(slow * ratio if fine == 0 else slow)
+    return periods
+
+
+def deck_run(corner, folder, bands, guess, extra, periods=None):
+    """Dict (coarse, fine) -> figures of one band deck; periods(codes),
+    when given, sets the slots' lengths (simulate)."""
+    codes = deck_slots(bands, extra)
+    name = "bands" + "_".join(map(str, bands)) if len(bands) > 1 else f"band{bands[0]}"
+    slots, _ = simulate(corner, folder, name, [c for c, _ in codes], [(f, 0) for _, f in codes],
+                        guess, periods=None if periods is None else periods(codes))
+    return dict(zip(codes, slots))
+
+
+def band_ends(corner, folder, extra=None):
+    """Dict (coarse, fine) -> figures for both ends of every band.
+
+    The decks of BAND_DECKS run from the top down. Each deck's guess, which
+    sets its step, is STEP_ROOM over the slow end of the band above its
+    slower band, the measured one when that band ran in the deck before, as
+    when every band had its own deck. Below the first deck each slot is as
+    long as the period that the band above foretells (slot_periods). A run
+    whose slot holds too few ring rises runs once more with a longer guess
+    setting every slot."""
     folder = pathlib.Path(folder)
+    extra = extra or {}
     measured = {}
-    guess = TOP_GUESS * 1.2 / corner["vdd"]
-    for coarse in codes:
-        more = (extra or {}).get(coarse, ())
+    slow_end, above, ratio = TOP_GUESS * 1.2 / corner["vdd"], 15, None
+    for bands in BAND_DECKS:
+        slowest = min(bands)
+        guess = (slow_end_guess(slow_end, above, slowest + 1) if slowest + 1 < above
+                 else slow_end) * STEP_ROOM
+        foretold = (None if ratio is None else
+                    lambda codes, e=slow_end, a=above, r=ratio: slot_periods(codes, e, a, r))
         try:
-            band = band_run(corner, folder, coarse, guess * STEP_ROOM, more)
+            deck = deck_run(corner, folder, bands, guess, extra, foretold)
         except ShortSlot:
-            band = band_run(corner, folder, coarse, guess * STEP_ROOM ** 2, more)
-        measured.update({(coarse, f): r for f, r in band.items()})
-        guess = band[63]["period"]
+            deck = deck_run(corner, folder, bands, guess * STEP_ROOM, extra)
+        measured.update(deck)
+        slow_end, above = deck[(slowest, 63)]["period"], slowest
+        ratio = deck[(slowest, 0)]["period"] / slow_end
     return measured
 
 

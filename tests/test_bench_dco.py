@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_bench_dco.py    supply pushing and static pins of the DCO bench
 # ----------------------------------------------------------------------------
+import numpy as np
 import pytest
 
 from benches import dco
@@ -55,3 +56,109 @@ def test_holds_inside_and_outside():
 def test_holds_needs_every_band():
     with pytest.raises(ValueError):
         dco.holds(band_rows(1240)[2:], 800e6)
+
+
+# ---- band decks -------------------------------------------------------------
+def test_band_decks_hold_every_band_once():
+    bands = [c for deck in dco.BAND_DECKS for c in deck]
+    assert sorted(bands) == list(range(16))
+    # top down, so each deck's guess follows from the deck before
+    assert bands == sorted(bands, reverse=True)
+
+
+def test_deck_slots_change_only_the_coarse_code_between_bands():
+    codes = dco.deck_slots((9, 8), {8: (32,)})
+    assert codes == [(9, 0), (9, 63), (8, 63), (8, 0), (8, 32)]
+
+
+def test_coarse_settles_only_bit_0_turning_off():
+    assert dco.coarse_settles([9, 9, 8, 8, 8]) == [0, 0, dco.SETTLE_OFF, 0, 0]
+    # bit 0 turning on, and a change of bit 1, each kick for 16 ns or more
+    for codes in ([8, 9], [14, 13], [15, 13]):
+        with pytest.raises(ValueError):
+            dco.coarse_settles(codes)
+
+
+def test_coarse_codes_one_for_all_or_one_a_slot():
+    assert dco.coarse_codes(5, 3) == [5, 5, 5]
+    assert dco.coarse_codes((3, 3, 2), 3) == [3, 3, 2]
+    with pytest.raises(ValueError):
+        dco.coarse_codes((3, 2), 3)
+    with pytest.raises(ValueError):
+        dco.coarse_codes(16, 2)
+
+
+def test_slot_times_add_the_settle_to_its_slot():
+    guess = 1e-9
+    plain, end = dco.slot_times(guess, 3, dco.FIRST_SKIP)
+    settled, settled_end = dco.slot_times(guess, 3, dco.FIRST_SKIP, [0, 3e-9, 0])
+    length = (dco.NEXT_SKIP + dco.COUNT + 1.5) * guess
+    assert plain[2] - plain[1] == pytest.approx(length)
+    assert settled[1] == pytest.approx(plain[1])
+    assert settled[2] - settled[1] == pytest.approx(length + 3e-9)
+    assert settled_end - end == pytest.approx(3e-9)
+
+
+def test_slow_end_guess_falls_with_the_band():
+    # band 12 from band 14 at 878 ps: 878 * 31 / 29
+    assert dco.slow_end_guess(878e-12, 14, 12) == pytest.approx(938.55e-12, rel=1e-4)
+    assert dco.slow_end_guess(878e-12, 14, 15) < 878e-12
+
+
+def square_wave(path, periods, changes, vdd=1.2):
+    """wrdata file of a ring whose period steps at the change times."""
+    rises, t = [], 1.1e-9
+    while t < 40e-9:
+        rises.append(t)
+        t += periods[sum(t >= c for c in changes)]
+    time = np.sort(np.concatenate([np.array(rises) - 1e-12, np.array(rises) + 1e-12,
+                                   np.array(rises) + 0.3e-9, np.array(rises) + 0.302e-9,
+                                   [0.0, 0.9e-9, 0.95e-9, 1.05e-9, 40e-9]]))
+    level = np.zeros_like(time)
+    for r in rises:
+        level[(time > r) & (time < r + 0.301e-9)] = vdd
+    ref = np.where(time > 1.0e-9, vdd, 0.0)
+    run = np.where(time > 0.92e-9, vdd, 0.0)
+    lines = ["time v(osc) v(xdco.ring2) v(ref_clk) v(run) v(div_clk) i(vdco)"]
+    lines += [f"{a:.6e} {b:.4f} {b:.4f} {c:.4f} {d:.4f} 0 -1e-3"
+              for a, b, c, d in zip(time, level, ref, run)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_measure_slots_counts_after_the_settle(tmp_path):
+    # 1.0 ns until 20 ns, then a kick of 1.3 ns cycles that has gone by 23 ns
+    path = tmp_path / "deck.txt"
+    square_wave(path, (1.0e-9, 1.3e-9, 1.1e-9), (20e-9, 23e-9))
+    starts, tstop = [1e-9, 20e-9], 38e-9
+    settled, _ = dco.measure_slots(path, 1.2, starts, tstop, 2, [0.0, 3e-9])
+    assert settled[0]["period"] == pytest.approx(1.0e-9, rel=1e-6)
+    assert settled[1]["period"] == pytest.approx(1.1e-9, rel=1e-6)
+    # without the settle the kick is read
+    kicked, _ = dco.measure_slots(path, 1.2, starts, tstop, 2)
+    assert kicked[1]["period"] > 1.15e-9
+
+
+def test_measure_slots_short_slot_after_the_settle_fails(tmp_path):
+    path = tmp_path / "deck.txt"
+    square_wave(path, (1.0e-9, 1.3e-9, 1.1e-9), (20e-9, 23e-9))
+    with pytest.raises(dco.ShortSlot):
+        dco.measure_slots(path, 1.2, [1e-9, 20e-9], 27e-9, 2, [0.0, 5e-9])
+
+
+def test_slot_periods_from_the_band_above():
+    # band 14 at 878 ps slow and 0.92 of it fast foretells bands 13 and 12
+    codes = [(13, 0), (13, 63), (12, 63), (12, 0), (12, 32)]
+    periods = dco.slot_periods(codes, 878e-12, 14, 0.92)
+    slow13, slow12 = 878e-12 * 31 / 30, 878e-12 * 31 / 29
+    assert periods == pytest.approx([0.92 * slow13, slow13, slow12, 0.92 * slow12, slow12])
+
+
+def test_slot_times_take_each_slot_period():
+    guess = 1e-9
+    starts, end = dco.slot_times(guess, 3, dco.FIRST_SKIP, periods=[0.9e-9, 1.0e-9, 1.2e-9])
+    first = dco.REF_RISE + dco.LATENCY_ROOM + (dco.FIRST_SKIP + dco.COUNT + 1) * 0.9e-9
+    assert starts[1] == pytest.approx(first)
+    assert starts[2] - starts[1] == pytest.approx((dco.NEXT_SKIP + dco.COUNT + 1.5) * 1.0e-9)
+    assert end - starts[2] == pytest.approx((dco.NEXT_SKIP + dco.COUNT + 1.5) * 1.2e-9)
+    with pytest.raises(ValueError):
+        dco.slot_times(guess, 3, dco.FIRST_SKIP, periods=[1e-9, 1e-9])
