@@ -75,7 +75,9 @@ COARSE_PINS = [f"c{b}" for b in range(4)]
 # overlap, keep their own decks, and so do bands 15 and 14, as band 15's
 # slow end is not measured before its deck (steps and the period's change
 # from the CI run started 2026-12-23 07:08 UTC and DCO bench runs at typ and
-# fast_wcs started 2026-12-23 11:14 UTC, schematic).
+# fast_wcs started 2026-12-23 11:14 UTC, schematic). With these decks every
+# band end lay within 0.26 ps of the CI run's tables at typ and fast_wcs
+# (runs started 2026-12-23 12:36 UTC, schematic).
 BAND_DECKS = ((15,), (14,), (13, 12), (11, 10), (9, 8), (7, 6), (5, 4), (3,), (2,), (1,), (0,))
 
 
