@@ -36,6 +36,8 @@ REF_EDGE   = 100e-12        # reference source edge ahead of the kit buffer
 RUN_AT     = 0.3e-9         # run rises before the first reference rise
 CYCLES     = 2              # reference cycles; the replica is read at the last
 TAIL       = 13e-9          # after the last reference rise, past the power window
+SHORT_TAIL = 4.5e-9         # other points: ref_late, then osc rise N + 2
+POWER_AT   = (20, 32)       # N and fine of the point that reads the power
 CAL_TAIL   = 20e-9          # length of a band run after the release, 9 periods of 2.3 ns
 SETTLED    = 8              # osc periods averaged at the end
 CAL_COARSE = 8              # coarse code of the band runs
@@ -157,12 +159,22 @@ def calibrate(corner, folder, coarse, fine):
     return restart.settled_period(rises["osc"], release, SETTLED)
 
 
+def run_length(divide, fine):
+    """Restart run length. The point at POWER_AT runs past the power window;
+    the others end SHORT_TAIL after the last reference rise, past its
+    ref_late rise and osc rise N + 2 after the release (about 29.6 ns at
+    N = 16, coarse 0, fine 62, typ)."""
+    tail = TAIL if (divide, fine) == POWER_AT else SHORT_TAIL
+    return REF_AT + (CYCLES - 1) * T_REF + tail
+
+
 def point(corner, folder, coarse, fine, divide):
     """One restart: the replica's delay, latency, divider delay, period,
-    residual and the replica's mean power over one reference cycle."""
+    residual and, at POWER_AT only, the replica's mean power over one
+    reference cycle (None elsewhere)."""
     vdd = corner["vdd"]
     data, rises = simulate(corner, folder, f"restart_{divide}_{coarse}_{fine}", coarse, fine,
-                           divide, REF_AT + (CYCLES - 1) * T_REF + TAIL)
+                           divide, run_length(divide, fine))
 
     lag, release = latency.restart_latency(rises["run"], rises["ref_clk"], rises["osc"])
     delay = restart.replica_delay(rises["ref_clk"], rises["ref_late"], LIMIT)
@@ -175,10 +187,17 @@ def point(corner, folder, coarse, fine, divide):
     # one reference cycle from before the first fall: the reset of the first
     # cycle and the firing of the second, the replica's steady cycle
     start = REF_AT + T_REF / 2 - REF_EDGE
-    supply = power.mean_power(data["time"], data["i(vrep)"], vdd, start, start + T_REF)
+    supply = None
+    if (divide, fine) == POWER_AT:
+        supply = power.mean_power(data["time"], data["i(vrep)"], vdd, start, start + T_REF)
     return {"coarse": coarse, "fine": fine, "divide": divide, "period": period,
             "latency": lag, "divider_delay": divided - launch, "replica_delay": delay,
             "residual": residual, "power": supply}
+
+
+def power_column(supply):
+    """Table entry of a point's power in mW, a dash where not read."""
+    return f"{'-':>10}" if supply is None else f"{supply * 1e3:10.4f}"
 
 
 def main():
@@ -196,7 +215,7 @@ def main():
         points = list(pool.map(lambda code: point(corner, folder, *code), codes))
 
     worst = points[restart.worst_residual([found["residual"] for found in points])]
-    middle = next(found for found in points if found["divide"] == 20 and found["fine"] == 32)
+    middle = next(found for found in points if (found["divide"], found["fine"]) == POWER_AT)
     # spread of the restart path less the replica over the points, the
     # residual without the ring's own window error
     path = [found["latency"] + found["divider_delay"] - found["replica_delay"] for found in points]
@@ -213,7 +232,7 @@ def main():
         print(f"#  {found['divide']:2d}  {found['coarse']:6d}  {found['fine']:4d}  "
               f"{found['period'] * 1e12:9.1f}  {found['latency'] * 1e12:10.1f}  "
               f"{found['divider_delay'] * 1e12:10.1f}  {found['replica_delay'] * 1e12:10.1f}  "
-              f"{found['residual'] * 1e12:11.1f}  {found['power'] * 1e3:10.4f}")
+              f"{found['residual'] * 1e12:11.1f}  {power_column(found['power'])}")
     print(f"restart_residual_ps = {worst['residual'] * 1e12:.1f}")
     print(f"worst_divide = {worst['divide']}")
     print(f"worst_fine = {worst['fine']}")

@@ -74,5 +74,26 @@ def test_code_sources_set_divide_and_codes():
 # ----------------------------------------------------------------------------
 def test_power_window_inside_the_restart_run():
     start = replica.REF_AT + replica.T_REF / 2 - replica.REF_EDGE
-    stop = replica.REF_AT + (replica.CYCLES - 1) * replica.T_REF + replica.TAIL
-    assert start + replica.T_REF < stop
+    assert start + replica.T_REF < replica.run_length(*replica.POWER_AT)
+
+
+def test_run_length_known_answer():
+    # 1 ns + 25 ns + 13 ns at N = 20, fine 32; 1 + 25 + 4.5 ns elsewhere
+    assert replica.run_length(20, 32) == pytest.approx(39e-9)
+    assert replica.run_length(16, 1) == pytest.approx(30.5e-9)
+    assert replica.run_length(20, 1) == pytest.approx(30.5e-9)
+    assert replica.run_length(24, 32) == pytest.approx(30.5e-9)
+
+
+def test_short_run_holds_the_late_edges():
+    # a ref_late rise at the delay limit, and osc rise N + 2 at N = 16 with
+    # a latency of 1.06 ns and a period of 1621.5 ps (typ, coarse 0, fine 62)
+    stop = replica.run_length(16, 62)
+    assert replica.REF_AT + replica.T_REF + replica.LIMIT < stop
+    assert replica.REF_AT + 1.06e-9 + 17 * 1621.5 * PS < stop
+
+
+def test_power_column():
+    assert replica.power_column(None).strip() == "-"
+    assert replica.power_column(33.4e-6).strip() == "0.0334"
+    assert len(replica.power_column(None)) == len(replica.power_column(33.4e-6))
