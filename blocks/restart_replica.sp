@@ -18,6 +18,13 @@
 * output devices and diodes (rbn and rbp of dco_bias), so that the copy's
 * kicks stay off the DCO's lines and it needs no bias of its own (design
 * review, finding M8).
+* The DCO's lines carry the enables of three full stages, of which one
+* switches at a time; these carry half a stage, whose drains kick them at
+* each firing. Near threshold (ff, -40 C, wcs passives) that sped the
+* copy's ring1 and ring2 by 57 ps at coarse 3, and the kick reached
+* the DCO's lines through the bias core. A capacitor on each line holds it.
+XCbn      bias_n     vss        cap_cmim  w=20u  l=20u            $ 0.6 pF, holds bias_n
+XCbp      bias_p     vdd        cap_cmim  w=20u  l=20u            $ 0.6 pF, holds bias_p
 
 * ----------------------------------------------------------------------------
 * Re-arm
