@@ -64,7 +64,32 @@ same as with 2 pF.
 The replica bench with the capacitors, called as sign-off calls it on the worktree's blocks, gave
 a worst residual of −37.6 ps at fast_wcs (N = 24, fine 62, coarse 14; −5.2 to −37.6 ps over the
 nine points, started 2026-12-23 11:21 UTC) and −33.9 ps at slow (N = 24, fine 32, coarse 14;
-0.0 to −33.9 ps, started 11:29 UTC), from the schematics. At fast_wcs the spread of the restart
-path less the replica over the points stayed 23.6 ps, against 22.2 ps before: the copy's ring now
-tracks, and what remains is the DCO's first period, which at coarse 12 to 14 runs about 25 ps
-short.
+0.0 to −33.9 ps, started 11:29 UTC), from the schematics. At fast_wcs the restart path less the
+replica now runs from −27.4 ps at coarse 3 to −7.0 ps at coarse 14 (spread 23.6 ps, against 22.2
+ps before), and the first periods' part from +6.6 to −30.6 ps: the copy is still slower than the
+DCO at the low bands, by 15.6 ps on ring1 at coarse 3 in the scratch run with 2 pF, and the DCO's
+first period at the high bands runs short. Both lean the same way, so the residual spans 32.4 ps
+there, centred near −21 ps.
+
+The table below gives the bench at all five corners with the capacitors (replica bench called as
+sign-off calls it, one corner at a time, schematic; start times 2026-12-23 UTC).
+
+| Corner   | Started | Worst residual, ps | Point (N, fine, coarse) | Range over nine points, ps | Before, ps |
+|----------|---------|--------------------|-------------------------|----------------------------|------------|
+| typ      | 11:43   | +33.3              | 16, 1, 0                | −13.3 to +33.3             | −12.5      |
+| slow     | 11:29   | −33.9              | 24, 32, 14              | −33.9 to 0.0               | −32.5      |
+| fast     | 12:20   | +37.5              | 16, 32, 0               | −19.4 to +37.5             | +36.3      |
+| slow_bcs | 12:29   | −33.1              | 24, 62, 14              | −33.1 to −22.1             | −32.2      |
+| fast_wcs | 11:21   | −37.6              | 24, 62, 14              | −37.6 to −5.2              | +61.3      |
+
+## 4. Still open
+
+At typ the DCO's first period after the restart rose with the capacitors at some points: by
+23.7 ps at N = 16, coarse 0, fine 1 (44.8 against 21.1 ps over the settled period) and by 12.9 to
+14.1 ps at N = 20, fine 1 and 32, while the points at fine 62 kept theirs within 0.3 ps (typ run
+above against the CI run's waveforms). That puts the typ worst at +33.3 ps where it was −12.5 ps.
+The cause was not found in this session; the replica's lines, now slower to follow the bias core
+at the firing that coincides with the restart, and their coupling into the DCO's lines through
+the core are the first suspect. A third attempt was not made: every corner holds ±50 ps with
+12.4 ps or more to spare, and the remaining spread is the DCO's first period, which the replica
+does not copy.
