@@ -33,61 +33,60 @@ review case C3), in place of ref_clk, which the diagram leaves out.
 
 Every figure below is from the schematics, the hand-written netlists with estimated wire loads,
 or from the real-number model on parameters measured on them. No layout has been extracted. All
-come from one CI run, `.ci/run` on a clean clone with an empty HOME at commit a3e861c, started on
-2026-12-23 at 07:08 UTC (called the CI run below). The limits hold five corners: typ, slow (ss,
+come from one CI run, `.ci/run` on a clean clone with an empty HOME at commit e1c28b6, started on
+2026-12-23 at 13:09 UTC (called the CI run below). The limits hold five corners: typ, slow (ss,
 1.14 V, 105 °C, wcs passives), fast (ff, 1.26 V, −40 °C, bcs passives), and slow_bcs and fast_wcs,
 which cross the passives against the transistors. The loop bench's rows hold at the first three.
 
 | Row (specification) | Limit | typ | slow | fast | slow_bcs | fast_wcs | Bench, source |
 |---|---|---|---|---|---|---|---|
-| range_low, lowest frequency | ≤ 640 MHz | 614.97 | 483.63 | 607.76 | 497.44 | 476.96 | DCO bench, schematic |
+| range_low, lowest frequency | ≤ 640 MHz | 614.97 | 483.59 | 607.74 | 497.50 | 477.01 | DCO bench, schematic |
 | range_high, highest frequency | ≥ 960 MHz | 1265.16 | 992.05 | 1290.00 | 1020.57 | 1038.46 | DCO bench, schematic |
-| band_overlap, least overlap | ≥ 20 % | 33.54 | 28.11 | 29.79 | 27.96 | 24.37 | DCO bench, schematic |
+| band_overlap, least overlap | ≥ 20 % | 33.45 | 28.08 | 29.82 | 27.97 | 24.37 | DCO bench, schematic |
 | lock_typical and lock | ≤ 40 cycles | 20 | 20 | 34 | | | loop bench, settling run |
 | lock_fast_late (project row, case C1) | ≤ 40 cycles | 28 | 27 | 21 | | | loop bench, second settling run |
-| cc_jitter, peak to peak | ≤ 8 ps | 5.950 | 5.569 | 5.018 | | | loop bench, transistor run, last 16 cycles, schematic |
-| power, analog at 800 MHz | ≤ 14 mW | 4.062 | (3.627) | (4.399) | | | loop bench, transistor run; the row holds at typ only |
-| model_agreement | ≤ 20 % | 13.83 | 1.54 | 4.71 | | | loop bench step run, schematic and model |
+| cc_jitter, peak to peak | ≤ 8 ps | 5.823 | 5.600 | 5.331 | | | loop bench, transistor run, last 16 cycles, schematic |
+| power, analog at 800 MHz | ≤ 14 mW | 4.059 | (3.627) | (4.403) | | | loop bench, transistor run; the row holds at typ only |
+| model_agreement | ≤ 20 % | 13.95 | 1.55 | 4.68 | | | loop bench step run, schematic and model |
 | cold_start | ≤ 20 µs | 10.528 | 10.600 | 10.578 | 10.437 | 10.513 | model bench, model |
-| relock | ≤ 8 cycles | 4.5 | 4.5 | 4.5 | 4.5 | 5.5 | model bench, model |
-| bandwidth | ≤ 4 MHz | 3.281 | 2.978 | 3.214 | 3.291 | 2.915 | model bench, model |
-| ref_spur (stretch) | ≤ −35 dBc | −85.49 | −83.49 | −67.65 | −74.67 | −101.44 | model bench, model |
+| relock | ≤ 8 cycles | 4.5 | 4.5 | 4.5 | 4.5 | 4.5 | model bench, model |
+| bandwidth | ≤ 4 MHz | 3.214 | 2.978 | 3.200 | 2.962 | 2.915 | model bench, model |
+| ref_spur (stretch) | ≤ −35 dBc | −76.14 | −83.49 | −67.77 | −90.56 | −101.44 | model bench, model |
 | model_assertions (project row) | 0 | 0 | 0 | 0 | 0 | 0 | model bench, model |
 | duty_corners | 46 to 54 % | 48.48 | 48.72 | 50.21 | 48.49 | 51.56 | duty bench, schematic |
 | duty_mismatch, 20 fixed-seed samples | 46 to 54 % | 46.82 to 50.31 | | | | | duty bench, at typ |
 | logic_bench, logic_reset | 0 | 0 and 0 | | | | | logic bench |
 | standby_current (project row, L8) | ≤ 20 µA | 2.61 | 2.43 | 5.72 | 2.40 | 5.78 | standby bench, schematic |
-| bias_wake (project row, V3) | ≤ 12.5 ns | 5.41 | 6.49 | 4.72 | 6.21 | 5.25 | standby bench, schematic |
-| bias_ripple (project row, M10) | ≤ 1 % | 0.079 | 0.047 | 0.155 | 0.039 | 0.186 | standby bench, schematic |
-| wake_residual (project row, M9) | ±50 ps | −8.1 | −21.0 | 13.4 | −22.8 | 30.9 | standby bench, schematic |
-| restart_residual (project row, C3, M3), worst of 9 | ±50 ps | −12.5 | −32.5 | 36.3 | −32.2 | 61.3 (pending) | replica bench, schematic |
+| bias_wake (project row, V3) | ≤ 12.5 ns | 5.46 | 6.59 | 4.77 | 6.31 | 5.30 | standby bench, schematic |
+| bias_ripple (project row, M10) | ≤ 1 % | 0.023 | 0.014 | 0.047 | 0.012 | 0.053 | standby bench, schematic |
+| wake_residual (project row, M9) | ±50 ps | −15.4 | −23.9 | −11.6 | −24.6 | −16.0 | wake bench, schematic |
+| restart_residual (project row, C3, M3), worst of 9 | ±50 ps | 33.3 | −33.9 | 37.5 | −33.1 | −37.6 | replica bench, schematic |
 | step_halving (project row, L3) | ≤ 0.2 ps | 0.083 | 0.071 | 0.086 | | | loop bench |
 | locked_divided_count (L4) | 0 windows | 0 | 0 | 0 | | | loop bench, transistor run |
 | locked_correction_sign (L4) | 0 | 0 | 0 | 0 | | | loop bench, transistor run |
-| locked_correction_judged (L4, pending) | ≥ 4 of 14 | 4 | 3 | 1 | | | loop bench, transistor run |
-| locked_mean_error (L3) | ≤ 25 ps | 7.95 | 8.96 | 3.16 | | | loop bench, transistor run |
+| locked_correction_judged (L4, pending) | ≥ 4 of 14 | 2 | 3 | 4 | | | loop bench, transistor run |
+| locked_mean_error (L3) | ≤ 25 ps | 3.69 | 8.97 | 6.71 | | | loop bench, transistor run |
 | dither_settle, fine_settle | ≤ 210 ps | 140.47, 145.45 | 195.77, 198.97 | 103.50, 105.28 | 195.76, 198.98 | 103.74, 105.52 | dither gate bench, schematic |
 | fine_skew | ≤ 10 ps | 3.83 | 4.07 | 4.13 | 4.08 | 4.11 | dither gate bench, schematic |
 | fine_glitch | ≤ 1 LSB | 0.026 | 0.049 | 0.020 | 0.042 | 0.013 | fine-code carry bench, schematic |
 | replay_dither, replay_period | ≤ 0.9375, ≤ 0.5 LSB | 0.9375, 0.366 | 0.9375, 0.379 | 0.9375, 0.198 | 0.9375, 0.373 | 0.9375, 0.180 | code replay bench, schematic |
 
 The crossings of the specification's ranges are project rows of the DCO and standby benches, all
-met in the CI run. At ss, 1.14 V, −40 °C the range spans 562.39 to 1154.75 MHz with 26.45 % of
-overlap, and at ff, 1.14 V, 105 °C 609.70 to 1271.59 MHz with 33.01 %. The DCO's supply pushing,
+met in the CI run. At ss, 1.14 V, −40 °C the range spans 562.39 to 1154.75 MHz with 26.37 % of
+overlap, and at ff, 1.14 V, 105 °C 609.73 to 1271.59 MHz with 32.91 %. The DCO's supply pushing,
 its range under 20 mismatch samples and its figures at every corner are in the Fretick DCO
 datasheet, and the loop's power by block at typ (4.059 mW in all, the restart replica 0.194 mW
-with its bias lines) in Power by block, from `make power` started 2026-12-23 07:09 UTC.
+with its bias lines) in Power by block, from `make power` started 2026-12-23 07:09 UTC, before the
+replica's bias line capacitors.
 
-Random jitter, the flow's rows and the layout are not built, the transistor run judges only 4, 3
-and 1 of its 14 decisions (row locked_correction_judged), and the restart residual reaches 61.3 ps
-at fast_wcs (row restart_residual). These stand in `signoff/pending`
-with their figures and causes, beside the misses found outside the rows (the receiver on small
-fast edges, the bias's wake at ss, 1.14 V, −40 °C).
+Random jitter, the flow's rows and the layout are not built, and the transistor run judges only 2,
+3 and 4 of its 14 decisions (row locked_correction_judged). These stand in `signoff/pending` with
+their figures and causes, beside the misses found outside the rows (the receiver on small fast
+edges, the bias's wake at ss, 1.14 V, −40 °C).
 
-The CI run took about 104 minutes on 8 cores, against the aim of 60: its spec stage took 4737 s,
-with a `make power` run beside it, and its faults stage 1313 s, where all three faults were caught.
-Its verdict was SIGNOFF FAIL on one row not yet listed as pending (restart_residual at fast_wcs),
-which the pending list now holds. The item ci_time in `signoff/pending` holds the time.
+The CI run took 73 minutes on 8 cores, against the aim of 60: its spec stage took 3836 s and its
+faults stage 517 s, where all three faults were caught, and it ended SIGNOFF OPEN. The item ci_time
+in `signoff/pending` holds the time.
 
 The plots are small PNGs in `doc/plots/`: `dco_tuning.png` (tuning curves at typ, from a run of
 `make dco` on 2026-12-22 at 01:24, before the present leg bias) and `lock_transient.png` (phase

@@ -8,9 +8,10 @@ what those lines leave out, one section an item, under the item's key.
 
 ## 1. locked_correction_judged
 
-The transistor run judged 4 of its 14 decisions at typ, 3 at slow and 1 at fast (loop bench
-transistor run, CI run started 2026-12-23 07:08 UTC, schematic), against at least 4. In the CI
-run of 2026-12-22 23:30 UTC, before the present leg bias and replica, it judged 2, 1 and 3. The narrow
+The transistor run judged 2 of its 14 decisions at typ, 3 at slow and 4 at fast (loop bench
+transistor run, CI run started 2026-12-23 13:09 UTC, schematic), against at least 4. The CI run
+started 07:08 UTC, before the replica's bias line capacitors, gave 4, 3 and 1, and that of
+2026-12-22 23:30 UTC, before the present leg bias and replica, 2, 1 and 3. The narrow
 gear's corrections are mostly within the dither's quantisation, so the change of the clk_out
 period that a decision makes is smaller than the spread that the dither adds to it. The judging is
 to read the window change with the dither pulses counted out, so that a smaller floor is
@@ -99,12 +100,24 @@ UTC, schematic), so the row left the pending list. The next CI run confirms it.
 
 ## 10. ci_time
 
-The CI run started 2026-12-23 07:08 UTC at commit a3e861c took about 104 minutes on 8 cores: unit
-tests, a spec stage of 4737 s with a `make power` run beside it, and a faults stage of 1313 s, in
-which the model bench reran at all five corners two at a time. The replica bench took 647 to 883 s
-a corner with two ngspice runs at once, the loop bench 2174 to 2365 s, and the model bench 409 to
-677 s. The project rows of the longest benches now come first in the configuration, which was not
-timed by a CI run.
+The CI run started 2026-12-23 13:09 UTC at commit e1c28b6 took 73 minutes on 8 cores, against 60:
+unit tests, a spec stage of 3836 s and a faults stage of 517 s. The run before it (07:08 UTC,
+a3e861c) took about 104 minutes, with a spec stage of 4737 s and a faults stage of 1313 s.
+
+Four changes made the difference. The model bench runs up to four decks at once, with its survey
+in two decks, so that a corner takes about 160 to 190 s of wall where it took 280 to 440 s; the
+faults stage reruns it at five corners two at a time. The standby bench is split into the standby
+deck (about 125 s) and the wake deck (about 215 s), and the standby fault reruns only the first.
+The loop bench's band search starts from an estimate of the band, which saves two probe decks and
+one ends deck a corner (codes read 293 s after the start at typ, against 383 s, on an idle
+machine). The replica bench ends its restart points other than the middle one 4.5 ns after the
+second reference rise, and the DCO bench reads its band ends in 11 decks in place of 16.
+
+What is left is processor time. In the spec stage the loop bench took 1743 to 1858 s a corner, the
+DCO bench 1384 to 1560 s (at nice 5 beside the loop), the replica bench 1011 to 1116 s, the code
+replay 474 to 583 s and the fine-code carry 408 to 607 s. The loop bench finished at about 13:41
+UTC, 31 minutes into the stage; the other benches then filled the eight cores for another 33
+minutes. The standby and wake benches come last in the row order and started at 14:00 UTC.
 
 ## 11. model_figure_spread
 
