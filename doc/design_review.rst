@@ -349,8 +349,9 @@ evidence and are not covered yet.
      - The replica's fine bank copy follows the fine code; the model bench is to measure the
        restart error near both fine ends and the middle.
      - Replica bench row restart_residual, the worst of fine 1, 32 and 62 at N = 16, 20 and
-       24: -12.5, -32.5, 36.3 and -32.2 ps at typ, slow, fast and slow_bcs, and 61.3 ps at
-       fast_wcs, missed and pending (CI run started 2026-12-23 07:08 UTC, schematic). The
+       24: 33.3, -33.9, 37.5, -33.1 and -37.6 ps at typ, slow, fast, slow_bcs and fast_wcs,
+       met with the replica's bias line capacitors (CI run started 2026-12-23 13:09 UTC,
+       schematic). The
        model's restart error by fine code is not built yet (pending item restart_replica).
    * - M4
      - The model agreement compares 10 cycles after a step inside the restart windows, and a
