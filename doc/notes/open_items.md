@@ -117,7 +117,11 @@ What is left is processor time. In the spec stage the loop bench took 1743 to 18
 DCO bench 1384 to 1560 s (at nice 5 beside the loop), the replica bench 1011 to 1116 s, the code
 replay 474 to 583 s and the fine-code carry 408 to 607 s. The loop bench finished at about 13:41
 UTC, 31 minutes into the stage; the other benches then filled the eight cores for another 33
-minutes. The standby and wake benches come last in the row order and started at 14:00 UTC.
+minutes. The standby and wake benches came last in the row order and started at 14:00 UTC. After
+that run the project rows were put in the order of the benches' lengths in it (replica, the DCO's
+crossings, code replay, fine-code carry, wake, then the shorter ones); rows, benches and faults are
+unchanged, which was checked by loading both files, and the new order has not been timed by a CI
+run.
 
 ## 11. model_figure_spread
 
