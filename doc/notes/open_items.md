@@ -131,3 +131,15 @@ bandwidth 3.281 and 3.214 MHz and ref_spur -85.49 and -76.14 dBc (model runs wit
 parameters, 2026-12-23 11:18 UTC, model). The model's bandwidth therefore repeats to about 2 % and
 its spur to about 10 dB for inputs that no measurement can tell apart. cold_start, relock and the
 model assertions did not move.
+
+## 12. replica_wake_first_firing
+
+After a wake the replica's first ref_late rise comes 1567.67 ps after the restart rise at
+fast_wcs, against 802.74 ps of restart latency and about 900 ps when settled. At typ it comes after
+1150.31 ps, and at fast after 925.07 ps (wake bench, CI run started 2026-12-23 13:09 UTC,
+schematic). In a standby run on the CI deck before the replica's bias line capacitors it came after
+944.1 ps at fast_wcs. The capacitors hold the replica's lines against its own kicks, and so also
+slow them when the bias wakes. The detector compares the first divided rise with the next firing,
+whose residual the wake_residual row holds (-16.0 ps at fast_wcs), so no decision reads the slow
+first firing; a wake sooner after pd falls would.
+
