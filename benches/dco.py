@@ -43,6 +43,7 @@ CODE_SOURCE_OHMS = 1000     # static pins, about a kit buf_2 output
 # Periods are read on the ring, ahead of the output stage, whose delay moves
 # by a picosecond or two with the state of the divider input it drives.
 RING_NODE    = "xdco.ring2"
+REARM        = 0.25         # ring rises counted after a fall below this share of vdd
 
 # Kit gates that stand in for a next stage not yet in blocks/, by input load
 STAND_IN = {
@@ -257,7 +258,10 @@ def measure_slots(path, vdd, starts, tstop, first_skip, settles=None):
     data = waves.read_wrdata(path)
     t = data["time"]
     osc = edges.crossings(t, data["v(osc)"], vdd / 2, rising=True)
-    ring = edges.crossings(t, data[f"v({RING_NODE})"], vdd / 2, rising=True)
+    # A code change on a ring rise can kick ring2 back through vdd/2, and its
+    # second crossing is no cycle (design note on the model bench's kicked
+    # ring edge).
+    ring = edges.rises(t, data[f"v({RING_NODE})"], vdd / 2, REARM * vdd)
     ref = edges.crossings(t, data["v(ref_clk)"], vdd / 2, rising=True)
     run = edges.crossings(t, data["v(run)"], vdd / 2, rising=True)
     if run.size == 0:

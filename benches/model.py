@@ -63,7 +63,7 @@ TARGETS      = ((800e6, 4), (960e6, 8), (640e6, 0))    # frequency and p, N = 20
 LOCAL_REACH  = (2, 1, 1)    # local codes either side of the lock code, by target
 RING_NODE    = dco_bench.RING_NODE
 RUNS_AT_ONCE = 4            # ngspice runs of the bench at once
-REARM        = 0.25         # ring rises counted after a fall below this share of vdd
+REARM        = dco_bench.REARM
 
 # Kit inverters that stand in for next stages on osc, each of about the
 # gate width of the block's own osc inputs. The ring is read on ring2, ahead

@@ -162,3 +162,26 @@ def test_slot_times_take_each_slot_period():
     assert end - starts[2] == pytest.approx((dco.NEXT_SKIP + dco.COUNT + 1.5) * 1.2e-9)
     with pytest.raises(ValueError):
         dco.slot_times(guess, 3, dco.FIRST_SKIP, periods=[1e-9, 1e-9])
+
+
+def test_measure_slots_skips_a_kicked_rise(tmp_path):
+    # a dip to 0.5 V and back 50 ps after each ring rise, as a code change on
+    # a rise makes, is no cycle: the ring never falls below a quarter of vdd
+    path = tmp_path / "deck.txt"
+    square_wave(path, (1.0e-9,), ())
+    lines = path.read_text().splitlines()
+    rows = np.array([list(map(float, line.split())) for line in lines[1:]])
+    up = np.flatnonzero((rows[1:, 2] > 0.6) & (rows[:-1, 2] < 0.6)) + 1
+    dips = []
+    for index in up:
+        for delay, level in ((0.03e-9, 1.2), (0.05e-9, 0.5), (0.07e-9, 1.2)):
+            row = rows[index].copy()
+            row[0] += delay
+            row[1] = row[2] = level
+            dips.append(row)
+    table = np.vstack([rows, dips])
+    table = table[np.argsort(table[:, 0], kind="stable")]
+    path.write_text(lines[0] + "\n" + "\n".join(" ".join(f"{v:.6e}" for v in row)
+                                                 for row in table) + "\n")
+    slots, _ = dco.measure_slots(path, 1.2, [1e-9, 20e-9], 38e-9, 2)
+    assert [s["period"] for s in slots] == pytest.approx([1.0e-9, 1.0e-9], rel=1e-6)
