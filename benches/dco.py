@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
 # dco.py    DCO tuning table with its next stages
 # ----------------------------------------------------------------------------
-"""DCO period table, range, overlap, fine step and restart at one corner."""
+"""DCO period table, range, overlap, fine step and restart at one corner;
+with --bands, the band ends and the range figures only."""
 
 import os
 import pathlib
@@ -37,6 +38,7 @@ DIVIDE_P     = (0, 0, 1, 0) # p[3:0] = 4, N = 20
 PLOT_CODES   = (0, 16, 32, 48, 63)
 RANGE_CODES  = (15, 0)      # bands of the reduced range deck
 RANGE_SLOW   = 2.2          # band 0's slow end over band 15's, with room
+BANDS_ONLY   = "--bands"    # argument: band ends and range figures only
 PUSH_STEP    = 0.03         # supply step of the pushing runs, 30 mV each way
 CODE_SOURCE_OHMS = 1000     # static pins, about a kit buf_2 output
 
@@ -525,6 +527,11 @@ def main():
     print(f"fmax_mhz = {table.fmax_hz(rows) * 1e-6:.2f}")
     print(f"overlap_min_pct = {table.overlap_min_pct(rows):.2f}")
     print(f"f_fixed_mhz = {1e-6 / measured[FIXED_CODE]['period']:.2f}")
+    if BANDS_ONLY in sys.argv[1:]:
+        write_table(folder, rows)
+        print("note: band ends only; the fine sweep, dither, restart, power and pushing runs "
+              "were left out")
+        return
     if not holds(rows, F_TARGET):
         write_table(folder, rows)
         print(f"note: {F_TARGET * 1e-6:.0f} MHz lies in no band, so no figure at that "

@@ -10,7 +10,8 @@ band that serves its N at its fine code, and the replica's supply power, all
 from the schematics.
 
 Two short runs at coarse 8 give the period at both ends of the fine range,
-and a third at coarse 2 the bands' spacing. The band of each point is then
+and a third at coarse 2 the bands' spacing, at a coarser step, since they
+only pick bands. The band of each point is then
 estimated with the period going as 1 / (base + coarse) and linear in the
 fine code."""
 
@@ -31,6 +32,7 @@ T_REF      = 25e-9          # 40 MHz reference
 DIVIDES    = (16, 20, 24)   # 640, 800 and 960 MHz
 FINES      = (1, 32, 62)    # both ends and the middle of the fine range
 STEP       = 6.25e-12       # 200 steps of 1.25 ns, the transistor loop run's step
+CAL_STEP   = 20e-12         # band runs: 50 steps of the fastest band period read, 1 ns
 REF_AT     = 1.0e-9         # first reference rise, releases the ring
 REF_EDGE   = 100e-12        # reference source edge ahead of the kit buffer
 RUN_AT     = 0.3e-9         # run rises before the first reference rise
@@ -82,14 +84,16 @@ Xrep      ref_clk c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 pd rbn rbp ref_late vdd_rep 0 re
 Xpd       ref_late div_clk late vdda 0 bbpd
 Cwlate    late      0  5f                 $ wire estimate
 
-* Where Newton, gmin and source stepping find no operating point, a 200 ns
-* transient in 1 ns steps finds it, as in the standby bench. Without it the
-* band run at coarse 2, fine 62 failed at typ.
+* A restart point starts from the 200 ns transient in 1 ns steps that stands
+* for the operating point, as in the standby bench: without it the band run
+* at coarse 2, fine 62 failed at typ, and its floating nodes set the first
+* periods after the restart. A band run reads only the settled period, and
+* tries Newton, gmin and source stepping first.
 .control
 set wr_vecnames
 set wr_singlescale
 set numdgt=12
-optran 1 1 1 1n 200n 0
+optran {skip} {skip} {skip} 1n 200n 0
 tran {step:.4e} {tstop:.4e} 0 {step:.4e}
 wrdata {name}.txt v(ref_clk) v(ref_late) v(run) v(osc) v(div_clk) i(vrep)
 .endc
@@ -134,14 +138,16 @@ def band(low, high, base, fine, divide):
     return int(np.clip(round(estimate), 0, 15))
 
 
-def simulate(corner, folder, name, coarse, fine, divide, tstop):
+def simulate(corner, folder, name, coarse, fine, divide, tstop, step=STEP, restart=True):
+    """One run; a restart point (restart) starts from the transient that
+    stands for the operating point, a band run from Newton where it finds one."""
     vdd = corner["vdd"]
     deck = DECK.format(
         corner=corner["name"], header=spice.header_lines(), cells=spice.netlist_lines(),
         stdcells=spice.stdcell_netlist(), vdd=vdd, codes=code_sources(vdd, coarse, fine, divide),
         run_at=RUN_AT, run_end=RUN_AT + REF_EDGE, ref_start=REF_AT - REF_EDGE / 2,
-        edge=REF_EDGE, ref_high=T_REF / 2 - REF_EDGE, t_ref=T_REF, step=STEP,
-        tstop=tstop, name=name)
+        edge=REF_EDGE, ref_high=T_REF / 2 - REF_EDGE, t_ref=T_REF, step=step,
+        tstop=tstop, name=name, skip=1 if restart else 0)
     spice.run(deck, folder, name)
     data = waves.read_wrdata(pathlib.Path(folder) / f"{name}.txt")
     keep = np.append(np.diff(data["time"]) > 0, True)
@@ -152,9 +158,12 @@ def simulate(corner, folder, name, coarse, fine, divide, tstop):
 
 
 def calibrate(corner, folder, coarse, fine):
-    """Settled period at this code, from a short run."""
+    """Settled period at this code, from a short run at CAL_STEP. It only
+    picks the points' bands, so the longer period that a coarser step reads
+    (design review, finding L3), about 0.2 %, moves no band but one whose
+    estimate lies within about 0.04 of a half."""
     _, rises = simulate(corner, folder, f"band_{coarse}_{fine}", coarse, fine, 20,
-                        REF_AT + CAL_TAIL)
+                        REF_AT + CAL_TAIL, CAL_STEP, restart=False)
     _, release = latency.restart_latency(rises["run"], rises["ref_clk"], rises["osc"])
     return restart.settled_period(rises["osc"], release, SETTLED)
 
@@ -222,7 +231,7 @@ def main():
     tracking = max(path) - min(path)
 
     print("# figures below from this bench's ngspice runs on the schematics, "
-          f"step {STEP * 1e12:.2f} ps")
+          f"step {STEP * 1e12:.2f} ps, band runs {CAL_STEP * 1e12:.2f} ps")
     print(f"# band runs at coarse {CAL_COARSE}: period {low * 1e12:.1f} ps at fine {ends[0]}, "
           f"{high * 1e12:.1f} ps at fine {ends[1]}; at coarse {LOW_COARSE}, fine {ends[1]}: "
           f"{spacing * 1e12:.1f} ps, so period as 1 / ({base:.2f} + coarse)")

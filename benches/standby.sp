@@ -44,11 +44,11 @@ Xp2       p2        vddd      vddd      0         sg13g2_buf_2
 Xp3       p3        0         vddd      0         sg13g2_buf_2
 Xload     load      0         vddd      0         sg13g2_buf_2
 
-* Standby, then wake at the fall of 164.5 ns
+* Standby, then wake at the fall of 64.5 ns
 * run stays low, so that the ring's restart kick stays out of the bias
 * settling that is measured. The first decision after a wake, with run
 * rising, is the wake bench's.
-vpd       pd_src    0         pwl(0 {vdd} 164.6n {vdd} 164.65n 0)
+vpd       pd_src    0         pwl(0 {vdd} 64.6n {vdd} 64.65n 0)
 Xpd_buf   pd        pd_src    vddd      0         sg13g2_buf_2
 vrun      run_src   0         pwl(0 0 1 0)
 Xrun      run       run_src   vddd      0         sg13g2_buf_2
@@ -87,31 +87,32 @@ vmid      mid_probe 0         {vdd/2}
 * ----------------------------------------------------------------------------
 * Measurement
 * ----------------------------------------------------------------------------
-* Standby current is the mean over four reference cycles. The wake time runs
+* Standby current is the mean over two reference cycles. The wake time runs
 * from the fall of pd at the DCO to the last sample at which any probe lies
 * more than 1 % from its settled value, the mean of the last 200 ns. The
 * ripple is the largest peak-to-peak of the four probes over those 200 ns,
 * with the ring stopped: a start-up that never lets go makes the bias ring
 * there (design review, finding M10), which a short stretch can miss.
 * A step of 20 ps stopped at a reference edge with a time step too small.
-* Where Newton, gmin and source stepping find no operating point, as with a
-* bias that fights itself in standby, a 200 ns transient in 1 ns steps finds
-* it; the default of 10 us in 100 ns steps failed there.
+* The operating point is a 200 ns transient in 1 ns steps from zero, as at
+* power-up; the default of 10 us in 100 ns steps failed. Newton finds another
+* state, with 22.7 uA of standby current at typ (Open items in detail,
+* section 13).
 .control
 option method=trap
 optran 1 1 1 1n 200n 0
-tran 50p 500n 0 50p
+tran 50p 400n 0 50p
 let mid = 0.5 * v(vdda)[0]
-meas tran standby_a avg i(vana) from=50n to=150n
+meas tran standby_a avg i(vana) from=10n to=60n
 meas tran pd_fall when v(pd)=$&mid fall=1
-meas tran final_n avg i(vprobe_n) from=300n to=500n
-meas tran swing_n pp i(vprobe_n) from=300n to=500n
-meas tran final_p avg i(vprobe_p) from=300n to=500n
-meas tran swing_p pp i(vprobe_p) from=300n to=500n
-meas tran final_n2 avg i(vprobe_n2) from=300n to=500n
-meas tran swing_n2 pp i(vprobe_n2) from=300n to=500n
-meas tran final_p2 avg i(vprobe_p2) from=300n to=500n
-meas tran swing_p2 pp i(vprobe_p2) from=300n to=500n
+meas tran final_n avg i(vprobe_n) from=200n to=400n
+meas tran swing_n pp i(vprobe_n) from=200n to=400n
+meas tran final_p avg i(vprobe_p) from=200n to=400n
+meas tran swing_p pp i(vprobe_p) from=200n to=400n
+meas tran final_n2 avg i(vprobe_n2) from=200n to=400n
+meas tran swing_n2 pp i(vprobe_n2) from=200n to=400n
+meas tran final_p2 avg i(vprobe_p2) from=200n to=400n
+meas tran swing_p2 pp i(vprobe_p2) from=200n to=400n
 let standby_current_ua = -1e6 * standby_a
 let settled_n_ua = 1e6 * final_n
 let settled_p_ua = 1e6 * final_p

@@ -93,9 +93,10 @@ vmid      mid_probe 0         {vdd/2}
 * wake itself makes the second rise the restart's and the residual about a
 * window late.
 * The step is that of the replica bench. Rises 22 to 30 after the restart
-* give the settled period, just after the first divided rise. Where Newton,
-* gmin and source stepping find no operating point, as with a bias that
-* fights itself in standby, a 200 ns transient in 1 ns steps finds it.
+* give the settled period, just after the first divided rise. The operating
+* point is a 200 ns transient in 1 ns steps from zero, as in the standby
+* bench; Newton's state gave a residual of -3.3 ps at typ against -15.4 ps
+* (Open items in detail, section 13).
 .control
 option method=trap
 optran 1 1 1 1n 200n 0

@@ -123,6 +123,29 @@ crossings, code replay, fine-code carry, wake, then the shorter ones); rows, ben
 unchanged, which was checked by loading both files, and the new order has not been timed by a CI
 run.
 
+Processor time by bench at typ, from `signoff sim` of a copy of signoff/fretick.toml without its
+`at` rows, one bench at typ each, eight benches started together at 16:52 UTC and the loop bench at
+16:58 UTC on 2026-12-23 (schematic; times under that load): loop 3,645 s (its transistor run about
+1,400 s, step run about 900 s, the two settling runs about 310 s, codes about 560 s), replica
+1,151 s, DCO 658 s (fine sweep 316 s, 11 band decks 336 s), code replay 579 s, fine-code carry
+459 s, model 400 s, wake 263 s, dither gate 186 s, standby 157 s and duty about 26 s a sample.
+With the loop at three corners and the rest at five, the crossings and the 20 duty samples, that
+is about 32,500 s, near the 30,700 s that eight cores give in the spec stage's 3836 s.
+
+Four changes followed:
+- The code replay, fine-code carry and dither gate rows run at slow and fast only, each with the
+  reason and the figures of the five-corner CI run that show those two corners the worst.
+- The crossings' range rows read a DCO bench that measures the band ends only (`dco_bands`), the
+  decks whose figures they judge; at ss, 1.14 V, -40 C it gave the CI run's 562.39 MHz,
+  1154.75 MHz and 26.37 % (`signoff sim signoff/fretick.toml dco_bands --corner slow`, 18:18 UTC,
+  schematic; the other crossing was not run).
+- The replica bench's three band runs, which only pick the points' bands, run at 20 ps steps from
+  Newton's operating point; at typ they picked the same nine bands and gave the same residuals
+  (replica bench at typ, 18:03 UTC, schematic).
+- The standby deck waits 64.6 ns before the wake, not 164.6 ns, and averages the standby current
+  over two reference cycles: 2.613 against 2.611 uA at typ, bias_wake and the ripple unchanged
+  (standby bench at typ, 18:21 UTC, schematic).
+
 ## 11. model_figure_spread
 
 Two model bench runs at typ whose dither step differed by 0.0003 LSB (1.00574 against 1.00603,
@@ -142,4 +165,31 @@ schematic). In a standby run on the CI deck before the replica's bias line capac
 slow them when the bias wakes. The detector compares the first divided rise with the next firing,
 whose residual the wake_residual row holds (-16.0 ps at fast_wcs), so no decision reads the slow
 first firing; a wake sooner after pd falls would.
+
+## 13. operating_point_state
+
+The standby, wake and replica benches take their operating point from a 200 ns transient in 1 ns
+steps from zero (`optran 1 1 1`), which never tries Newton. With Newton, gmin and source stepping
+tried first (`optran 0 0 0`), runs at typ found other states (`signoff sim` of the standby, wake
+and replica benches at typ, 2026-12-23 17:20 to 17:50 UTC, schematic):
+
+| Figure | Transient from zero | Newton |
+|---|---|---|
+| standby_current | 2.611 uA | 22.749 uA |
+| bias_wake | 5.456 ns | 5.458 ns |
+| wake_residual | -15.4 ps | -3.3 ps |
+| restart_residual, N = 16, fine 1 | 33.3 ps | 12.0 ps |
+| restart_residual, worst of nine | 33.3 ps | -14.0 ps |
+
+The states differ in the dither gate's synchronisers, the detector's flops, the replica's hold and
+the DCO's coarse switch nodes (xdco.up1_bit0 to 3 at 1.02 V against 1.13 V), which no device holds
+while the ring is stopped. The transient's state moves with the shunts as well: without the 1 Tohm
+shunt, or with 0.1 or 0.01 Tohm, more than 100 nodes moved by over 50 mV in the replica's deck at
+N = 16, fine 1 (operating point alone, 17:55 to 18:10 UTC). So the restart and wake residuals
+carry up to about 20 ps from the stopped ring's floating nodes, and the standby deck holds a
+second state at 22.7 uA over its 150 ns of standby. Which state the chip keeps after a stop of
+microseconds is not known; the rows are judged on the transient's. That transient costs about
+13,500 Newton iterations in its first nanosecond with the 1 Tohm shunts, 35 to 80 s of each
+replica point. Next: a defined level on the coarse switch nodes while the ring is stopped, and a
+standby bench that enters standby from a running loop.
 

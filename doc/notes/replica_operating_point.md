@@ -33,3 +33,10 @@ The keeper did not make the bench deck's operating point certain. After it, the 
 2, fine 62 failed at typ in the same way (same command, started 05:43 UTC, schematic), with ngspice
 naming the run pin's buffer as the node in trouble. The replica bench now falls back on a 200 ns
 transient in 1 ns steps where Newton, gmin and source stepping fail, as the standby bench does.
+
+## 4. Correction
+
+The deck's `optran 1 1 1 1n 200n 0` skips Newton, gmin and source stepping, so the transient is
+the operating point of every run of the bench, not a fallback. Newton's own state gives other
+residuals (Open items in detail, section 13). Since 2026-12-23 the bench's band runs, which read
+only settled periods, try Newton first.
