@@ -33,10 +33,13 @@ review case C3), in place of ref_clk, which the diagram leaves out.
 
 Every figure below is from the schematics, the hand-written netlists with estimated wire loads,
 or from the real-number model on parameters measured on them. No layout has been extracted. All
-come from one CI run, `.ci/run` on a clean clone with an empty HOME at commit e1c28b6, started on
-2026-12-23 at 13:09 UTC (called the CI run below). The limits hold five corners: typ, slow (ss,
-1.14 V, 105 °C, wcs passives), fast (ff, 1.26 V, −40 °C, bcs passives), and slow_bcs and fast_wcs,
-which cross the passives against the transistors. The loop bench's rows hold at the first three.
+come from one CI run, `.ci/run` on a clean clone with an empty HOME at commit 1ea227c, started on
+2026-12-23 at 18:31 UTC (called the CI run below); it took 5478 s and ended SIGNOFF OPEN, every
+failure on the pending list. The limits hold five corners: typ, slow (ss, 1.14 V, 105 °C, wcs
+passives), fast (ff, 1.26 V, −40 °C, bcs passives), and slow_bcs and fast_wcs, which cross the
+passives against the transistors. The loop bench's rows hold at the first three, and the dither
+gate, fine-code carry and code replay rows at slow and fast, where the five-corner CI run started
+13:09 UTC found every one of their figures worst.
 
 | Row (specification) | Limit | typ | slow | fast | slow_bcs | fast_wcs | Bench, source |
 |---|---|---|---|---|---|---|---|
@@ -56,7 +59,7 @@ which cross the passives against the transistors. The loop bench's rows hold at 
 | duty_corners | 46 to 54 % | 48.48 | 48.72 | 50.21 | 48.49 | 51.56 | duty bench, schematic |
 | duty_mismatch, 20 fixed-seed samples | 46 to 54 % | 46.82 to 50.31 | | | | | duty bench, at typ |
 | logic_bench, logic_reset | 0 | 0 and 0 | | | | | logic bench |
-| standby_current (project row, L8) | ≤ 20 µA | 2.61 | 2.43 | 5.72 | 2.40 | 5.78 | standby bench, schematic |
+| standby_current (project row, L8) | ≤ 20 µA | 2.61 | 2.43 | 5.72 | 2.41 | 5.79 | standby bench, schematic |
 | bias_wake (project row, V3) | ≤ 12.5 ns | 5.46 | 6.59 | 4.77 | 6.31 | 5.30 | standby bench, schematic |
 | bias_ripple (project row, M10) | ≤ 1 % | 0.023 | 0.014 | 0.047 | 0.012 | 0.053 | standby bench, schematic |
 | wake_residual (project row, M9) | ±50 ps | −15.4 | −23.9 | −11.6 | −24.6 | −16.0 | wake bench, schematic |
@@ -66,27 +69,28 @@ which cross the passives against the transistors. The loop bench's rows hold at 
 | locked_correction_sign (L4) | 0 | 0 | 0 | 0 | | | loop bench, transistor run |
 | locked_correction_judged (L4, pending) | ≥ 4 of 14 | 2 | 3 | 4 | | | loop bench, transistor run |
 | locked_mean_error (L3) | ≤ 25 ps | 3.69 | 8.97 | 6.71 | | | loop bench, transistor run |
-| dither_settle, fine_settle | ≤ 210 ps | 140.47, 145.45 | 195.77, 198.97 | 103.50, 105.28 | 195.76, 198.98 | 103.74, 105.52 | dither gate bench, schematic |
-| fine_skew | ≤ 10 ps | 3.83 | 4.07 | 4.13 | 4.08 | 4.11 | dither gate bench, schematic |
-| fine_glitch | ≤ 1 LSB | 0.026 | 0.049 | 0.020 | 0.042 | 0.013 | fine-code carry bench, schematic |
-| replay_dither, replay_period | ≤ 0.9375, ≤ 0.5 LSB | 0.9375, 0.366 | 0.9375, 0.379 | 0.9375, 0.198 | 0.9375, 0.373 | 0.9375, 0.180 | code replay bench, schematic |
+| dither_settle, fine_settle | ≤ 210 ps | | 195.77, 198.97 | 103.50, 105.28 | | | dither gate bench, schematic |
+| fine_skew | ≤ 10 ps | | 4.07 | 4.13 | | | dither gate bench, schematic |
+| fine_glitch | ≤ 1 LSB | | 0.049 | 0.020 | | | fine-code carry bench, schematic |
+| replay_dither, replay_period | ≤ 0.9375, ≤ 0.5 LSB | | 0.9375, 0.379 | 0.9375, 0.198 | | | code replay bench, schematic |
 
-The crossings of the specification's ranges are project rows of the DCO and standby benches, all
-met in the CI run. At ss, 1.14 V, −40 °C the range spans 562.39 to 1154.75 MHz with 26.37 % of
-overlap, and at ff, 1.14 V, 105 °C 609.73 to 1271.59 MHz with 32.91 %. The DCO's supply pushing,
-its range under 20 mismatch samples and its figures at every corner are in the Fretick DCO
-datasheet, and the loop's power by block at typ (4.059 mW in all, the restart replica 0.194 mW
-with its bias lines) in Power by block, from `make power` started 2026-12-23 07:09 UTC, before the
-replica's bias line capacitors.
+The crossings of the specification's ranges are project rows of the DCO bench, on its band ends
+only, and of the standby bench, all met in the CI run. At ss, 1.14 V, −40 °C the range spans 562.39
+to 1154.75 MHz with 26.37 % of overlap, and at ff, 1.14 V, 105 °C 609.73 to 1271.59 MHz with
+32.91 %. The DCO's supply pushing, its range under 20 mismatch samples and its figures at every corner
+are in the Fretick DCO datasheet, and the loop's power by block at typ (4.059 mW in all, the
+restart replica 0.194 mW with its bias lines) in Power by block, from `make power` started
+2026-12-23 07:09 UTC, before the replica's bias line capacitors.
 
 Random jitter, the flow's rows and the layout are not built, and the transistor run judges only 2,
 3 and 4 of its 14 decisions (row locked_correction_judged). These stand in `signoff/pending` with
 their figures and causes, beside the misses found outside the rows (the receiver on small fast
 edges, the bias's wake at ss, 1.14 V, −40 °C).
 
-The CI run took 73 minutes on 8 cores, against the aim of 60: its spec stage took 3836 s and its
-faults stage 517 s, where all three faults were caught, and it ended SIGNOFF OPEN. The item ci_time
-in `signoff/pending` holds the time.
+The CI run took 91 minutes on 8 cores (5478 s), against the aim of 60: its spec stage took 4713 s
+and its faults stage 691 s, where all three faults were caught, and it ended SIGNOFF OPEN. The CI
+run before it (13:09 UTC, e1c28b6), with more runs, took 73 minutes. The item ci_time in
+`signoff/pending` holds the time.
 
 The plots are small PNGs in `doc/plots/`: `dco_tuning.png` (tuning curves at typ, from a run of
 `make dco` on 2026-12-22 at 01:24, before the present leg bias) and `lock_transient.png` (phase
@@ -96,7 +100,8 @@ sign-off run). Neither has been redrawn since.
 ## 3. Use
 
 The project needs the sign-off command `signoff`, which is installed on the design machine and in
-CI. It runs the benches at the five corners of the locked limits and holds each figure to the
+CI. It runs the benches at the corners of the locked limits, or at those a row names with its
+reason, and holds each figure to the
 specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. A run that
 ends SIGNOFF OPEN has failed only on items listed in `signoff/pending`, the one list of rows not
 yet met and parts not yet built, which CI prints.

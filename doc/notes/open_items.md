@@ -146,6 +146,20 @@ Four changes followed:
   over two reference cycles: 2.613 against 2.611 uA at typ, bias_wake and the ripple unchanged
   (standby bench at typ, 18:21 UTC, schematic).
 
+The CI run started 18:31 UTC at commit 1ea227c, with those changes, took 5478 s: a spec stage of
+4713 s and a faults stage of 691 s. The loop bench took 2596 to 2767 s a corner, against 1743 to
+1858 s in the 13:09 run, and its codes took 881 to 911 s of processor time, against 521 s in the
+profile run at typ above. Eleven to fourteen ngspice runs shared the eight cores throughout: the
+DCO bench's five corners beside the three loop corners for 33 to 38 minutes, then the model's five
+corners at four decks each, then the replica's five at two each. Copies of one DCO band deck (band
+15 at typ) run at once on the idle machine after it (20:05 UTC) took 18.5 s of processor time
+alone, 21.7 s each as 8 copies (21.3 runs a minute), 26.2 s as 14 (17.6 a minute) and 24.5 s as
+16 (19.3 a minute). More runs than cores thus cost about 10 to 17 % of the machine's work, which
+does not explain all of the longer spec stage; the machine's speed during the 13:09 run was not
+measured. Since that run the command benches beside the loop take a core slot for each ngspice
+run, so that no more runs than cores run at once and the loop's never wait; this has not been
+timed by a CI run.
+
 ## 11. model_figure_spread
 
 Two model bench runs at typ whose dither step differed by 0.0003 LSB (1.00574 against 1.00603,
