@@ -158,7 +158,8 @@ alone, 21.7 s each as 8 copies (21.3 runs a minute), 26.2 s as 14 (17.6 a minute
 does not explain all of the longer spec stage; the machine's speed during the 13:09 run was not
 measured. Since that run the command benches beside the loop take a core slot for each ngspice
 run, so that no more runs than cores run at once and the loop's never wait; this has not been
-timed by a CI run.
+timed by a CI run. The fine-code carry bench at fast ran through the slots alone and gave the CI
+run's 0.020 LSB (`signoff sim` at fast, 20:41 UTC, schematic).
 
 ## 11. model_figure_spread
 
