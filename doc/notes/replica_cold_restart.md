@@ -25,6 +25,6 @@ error was −22.5 to +8.3 ps (scratch runs at typ with N = 16, 20 and 24, at slo
 ## 3. Fix
 
 None yet. The window error belongs to the ring at coarse 15 and the slow, cold bias, and it goes
-with the missing range at this crossing (rows range_high_slow_cold and band_overlap_slow_cold,
-item dco_flat_bias). The residual at the crossing is to be read again once the DCO reaches
+with the missing range at this crossing (rows range_high_slow_cold and
+band_overlap_slow_cold). The residual at the crossing is to be read again once the DCO reaches
 800 MHz there.
