@@ -114,6 +114,10 @@ module fretick_logic (
     // the rise within a realign pulse restarts the divider alone. The
     // decision taken there compares nothing, so the fall after it is
     // skipped, and the loop acts from the decision one window later.
+    // Decisions taken while run is low are discarded too, such as the one
+    // between a wake's fall of pd and the rise of run, because the stopped
+    // ring gives the detector no divided edge. The loop thus acts first on
+    // the decision at the restarted ring's first divided edge.
     logic released;
     logic active;
 

@@ -182,6 +182,7 @@ module fretick_sequencer (
     logic       relock_gate;
     logic [3:0] resume;
     logic       searching;
+    logic       run_due;
 
     assign control_on    = control_write && write_run;
     assign mode_now      = control_write ? write_mode : mode;
@@ -234,8 +235,10 @@ module fretick_sequencer (
             search_pending <= 1'b0;
             trim_pending   <= 1'b0;
             relock_gate    <= 1'b0;
+            run_due        <= 1'b0;
         end else begin
             load_code   <= 1'b0;
+            run_due     <= 1'b0;
             clear_lock  <= 1'b0;
             range_error <= 1'b0;
             realign     <= 1'b0;
@@ -277,9 +280,11 @@ module fretick_sequencer (
                     run    <= 1'b0;
                     pd     <= 1'b1;
                 end else if (mode_now == MODE_FREEZE) begin
-                    state  <= STATE_FREEZE;
-                    resume <= STATE_OPEN;
-                    run    <= 1'b1;
+                    state   <= STATE_FREEZE;
+                    resume  <= STATE_OPEN;
+                    run     <= !pd;
+                    run_due <= pd;
+                    pd      <= 1'b0;
                 end
             end else if (event_standby) begin
                 // The held codes take the learned offset, so that the ring
@@ -303,11 +308,12 @@ module fretick_sequencer (
                 if (searching)
                     search_pending <= 1'b1;
             end else if (event_wake) begin
-                // pd falls and run rises at this same fall
+                // pd falls here and run rises at the next fall, so that the
+                // bias settles for a whole reference cycle before the ring
+                // restarts. The held codes keep the offset until then.
                 pd        <= 1'b0;
                 state     <= resume;
-                offset_on <= 1'b0;
-                run       <= (resume != STATE_OFF);
+                run_due   <= (resume != STATE_OFF);
                 if (resume == STATE_CLOSED) begin
                     closed      <= 1'b1;
                     relock      <= 1'b1;
@@ -326,14 +332,22 @@ module fretick_sequencer (
                     mask_loss  <= 1'b1;
                 end
             end else if (event_manual) begin
-                // Loop run by hand from the preset codes
-                run    <= 1'b1;
-                pd     <= 1'b0;
-                closed <= write_close;
-                relock <= 1'b0;
-                state  <= write_close ? STATE_CLOSED : STATE_OPEN;
+                // Loop run by hand from the preset codes, one fall after pd
+                // falls where it was high
+                run     <= !pd;
+                run_due <= pd;
+                pd      <= 1'b0;
+                closed  <= write_close;
+                relock  <= 1'b0;
+                state   <= write_close ? STATE_CLOSED : STATE_OPEN;
                 if (write_close && state != STATE_CLOSED)
                     clear_lock <= 1'b1;
+            end
+
+            // ---- ring started one fall after pd fell ------------------------
+            else if (run_due) begin
+                run       <= 1'b1;
+                offset_on <= 1'b0;
             end
 
             // ---- band search ------------------------------------------------
@@ -420,6 +434,7 @@ module fretick_sequencer (
                 search_pending <= 1'b0;
                 trim_pending   <= 1'b1;
                 clear_lock     <= 1'b1;
+                run_due        <= 1'b0;
                 step           <= 4'd0;
                 timer          <= 8'd1;
                 all_fast       <= 1'b1;

@@ -527,13 +527,20 @@ def test_standby_and_wake_relock(loop_vvp):
     assert standby[-1]["trim"] < 0
     assert all(r["fine"] * 16 + r["frac"] == r["integral"] + r["trim"] for r in standby[1:])
 
-    # pd released and run raised at the same fall, relock gear, learned offset
+    # pd released at the wake's fall and run raised at the next, relock gear,
+    # learned offset on the codes until the fall after the restart
     wake = first(rows, lambda r: r["fall"] == 540)
-    assert (wake["run"], wake["pd"], wake["state"]) == (1, 0, STATE_CLOSED)
+    rise = first(rows, lambda r: r["fall"] == 541)
+    assert (wake["run"], wake["pd"], wake["state"]) == (0, 0, STATE_CLOSED)
+    assert (rise["run"], rise["pd"], rise["state"]) == (1, 0, STATE_CLOSED)
+    assert rise["fine"] * 16 + rise["frac"] == rise["integral"] + rise["trim"]
     gears = [r["gear"] for r in rows if 541 <= r["fall"] <= 545]
     assert gears[0] == GEAR_RELOCK
     restart = first(rows, lambda r: r["phase"] != 99999.0, after=540)
-    assert abs(restart["phase"]) <= 10
+    assert restart["fall"] == 543 and abs(restart["phase"]) <= 10
+    # no decision before that first divided edge moves the codes
+    held = [r for r in rows if 542 <= r["fall"] < 543]
+    assert all(r["fine"] * 16 + r["frac"] == r["integral"] == wake["integral"] for r in held)
     relock_gear_end = first(rows, lambda r: r["gear"] != GEAR_RELOCK, after=541)
     # the relock gear hands over to the intermediate gear, whose Kp holds its overshoot
     assert relock_gear_end["gear"] == GEAR_INTERMEDIATE
@@ -697,9 +704,9 @@ def trace_line(fall, state, lock, phase):
 
 
 def test_relock_cycle_known_answers():
-    # first comparison 1.5 cycles after the wake: a mean inside from the fourth on
-    assert run_relock.relock_cycle([40, 30, 20, 10, 0, 0, 0, 0]) == 5
-    assert run_relock.relock_cycle([-40, -30, -20, -10, 0, 0, 0, 0]) == 5
+    # first comparison 2.5 cycles after the wake, after a fall with no edge
+    assert run_relock.relock_cycle([99999.0, 40, 30, 20, 10, 0, 0, 0, 0]) == 6
+    assert run_relock.relock_cycle([99999.0, -40, -30, -20, -10, 0, 0, 0, 0]) == 6
     # a mean that leaves the band again moves the answer later
     assert run_relock.relock_cycle([0, 0, 0, 0, 200, 0, 0, 0, 0, 0, 0, 0]) == 10
     assert run_relock.relock_cycle([100] * 10) is None

@@ -96,7 +96,9 @@ def phases(text):
 
 def relock_cycle(values):
     """Reference cycles from the wake write to the first 4-cycle mean from which
-    all stay within the tolerance; the first comparison is 1.5 cycles after it."""
+    all stay within the tolerance. The values begin at the second fall after the
+    wake, and the first comparison comes 2.5 cycles after the wake, because run
+    rises one fall after pd falls."""
     settled = None
     for k in range(3, len(values)):
         if abs(sum(values[k - 3:k + 1]) / 4) > TOLERANCE:
