@@ -6,8 +6,9 @@
 
 The loop runs on the synthetic table and parameters of model/synthetic.py,
 with a restart error of 5 ps that stands for the replica of the restart and
-divider path in the detector's reference. Each case checks what the logic
-must do and prints one line; the last line is the number of failed checks."""
+divider path in the detector's reference, and a bias that wakes in one
+reference cycle. Each case checks what the logic must do and prints one line;
+the last line is the number of failed checks."""
 
 import argparse
 import pathlib
@@ -28,6 +29,7 @@ LOCK       = 0x0C
 STATUS     = 0x08
 ERR_CFG    = 0x0008
 ERR_RANGE  = 0x0010
+ACTIVE     = 0x0200
 STATES     = {"off": 0, "open": 1, "search": 2, "trim": 3, "closed": 4, "freeze": 5,
               "standby": 6, "error": 7}
 
@@ -41,8 +43,11 @@ FREEZES      = (1, 100, 10000)
 LIMIT_CYCLES = 300
 
 # ---- synthetic loop ---------------------------------------------------------
-# The synthetic restart latency and divider delay, less a replica 5 ps short
-RESTART_ERROR = {"replica_delay_ps": 1021.0}
+# The synthetic restart latency and divider delay, less a replica 5 ps short,
+# and a bias wake of one reference cycle. The model's DCO fails a restart that
+# follows the fall of pd by less, as a restart at the fall of pd does.
+SYNTHETIC    = {"replica_delay_ps": 1021.0, "bias_wake_ns": 25.0}
+SEARCH_CODES = (8, 56 * 16)     # first window of a search
 
 
 def state(record):
@@ -56,6 +61,42 @@ def reads(records, address):
             if mark.startswith(key)]
 
 
+def restart_order(records, request, codes):
+    """Failures of a restart after pd falls, from the request at records[request].
+
+    pd must fall at one fall and run rise at a later one, and no decision
+    taken before the restarted ring's first divided edge may act: active
+    stays low up to the fall before the one that takes that edge's
+    decision, and the codes hold at codes, (coarse, integral), from the
+    fall after run rises to that fall."""
+    if not records[request - 1].pd:
+        return ["pd was low before the request, so the case tests no wake"]
+    low = next((index for index in range(request, len(records))
+                if not records[index].pd), None)
+    rise = next((index for index in range(request, len(records))
+                 if records[index].run), None)
+    if low is None or rise is None:
+        return ["pd never fell or run never rose after the request"]
+    failures = []
+    if rise <= low or any(record.pd for record in records[low:rise + 1]):
+        failures.append(f"run rose at fall {rise - request} of the request, pd fell at "
+                        f"fall {low - request}, not at an earlier fall")
+    first = next((index for index in range(rise + 2, len(records))
+                  if records[index].error is not None), None)
+    if first is None:
+        return failures + ["no divided edge after the restart"]
+    acting = [index - request for index in range(request - 1, first - 1)
+              if records[index].status & ACTIVE]
+    if acting:
+        failures.append(f"the loop acted at falls {[n + 1 for n in acting]} of the request, "
+                        f"before the first divided edge's decision at fall {first - request}")
+    moved = {(record.coarse, 16 * record.fine + record.frac)
+             for record in records[rise + 1:first]}
+    if moved != {codes}:
+        failures.append(f"codes {sorted(moved)} before the first divided edge, not {codes}")
+    return failures
+
+
 # ----------------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------------
@@ -65,7 +106,7 @@ class Bench:
     def __init__(self, folder):
         self.folder = pathlib.Path(folder)
         self.table_path, self.params_path = synthetic.write(self.folder / "files",
-                                                           **RESTART_ERROR)
+                                                           **SYNTHETIC)
         self.table = run_model.read_table(self.table_path)
         self.params = run_model.read_params(self.params_path)
         self.model = run_model.Model(self.table_path, self.params_path, self.folder)
@@ -142,7 +183,53 @@ class Bench:
         elif (records[restart].coarse, records[restart].fine) != (8, 56):
             failures.append(f"new search began at coarse {records[restart].coarse}, fine "
                             f"{records[restart].fine}, not at its first window")
+        if mode == "standby":
+            failures += restart_order(records, back, SEARCH_CODES)
         failures += self.locked_at(records, back)
+        return failures
+
+    # ---- start from standby ---------------------------------------------------
+    def start_from_standby(self):
+        records, failures = self.run("logic_start_from_standby", [
+            f"write {CONTROL:02x} {RUN | START:04x} start", f"wait_lock {RUN_CYCLES}",
+            "wait 64", f"write {CONTROL:02x} {RUN | STANDBY:04x} standby", "wait 16",
+            f"write {CONTROL:02x} {RUN | START:04x} again", f"wait {RUN_CYCLES}"])
+        again = run_model.marked(records, "again")
+        if state(records[again - 1]) != STATES["standby"]:
+            failures.append(f"the start came in state {state(records[again - 1])}")
+        failures += restart_order(records, again, SEARCH_CODES)
+        failures += self.locked_at(records, again, COLD_LIMIT)
+        return failures
+
+    # ---- start in freeze mode from standby ------------------------------------
+    def freeze_start_from_standby(self):
+        records, failures = self.run("logic_freeze_start_from_standby", [
+            f"write {CONTROL:02x} {RUN | START:04x} start", f"wait_lock {RUN_CYCLES}",
+            "wait 64", f"write {CONTROL:02x} {RUN | STANDBY:04x} standby",
+            f"read {CODES:02x}", "wait 16",
+            f"write {CONTROL:02x} {RUN | START | FREEZE:04x} freeze", "wait 20",
+            f"write {CONTROL:02x} {RUN:04x} back", f"wait {RUN_CYCLES}"])
+        freeze = run_model.marked(records, "freeze")
+        back = run_model.marked(records, "back")
+        if any(state(record) != STATES["freeze"] for record in records[freeze:back]):
+            failures.append("state left freeze before the return")
+        value = reads(records, CODES)[0]
+        failures += restart_order(records, freeze, (value >> 10 & 0xF, value & 0x3FF))
+        if not any(state(record) == STATES["search"] for record in records[back:]):
+            failures.append("no search after the return")
+        failures += self.locked_at(records, back, COLD_LIMIT)
+        return failures
+
+    # ---- loop closed by hand from standby -------------------------------------
+    def close_from_standby(self):
+        coarse, integral = run_model.code_for(self.table, self.params, T_REF / 20)
+        records, failures = self.run("logic_close_from_standby", [
+            f"write {CONTROL:02x} {STANDBY:04x} off", "wait 16",
+            f"write {CODES:02x} {(coarse << 10) | integral:04x}",
+            f"write {CONTROL:02x} {RUN | CLOSE:04x} close", f"wait {AFTER_CYCLES}"])
+        close = run_model.marked(records, "close")
+        failures += restart_order(records, close, (coarse, integral))
+        failures += self.locked_at(records, close)
         return failures
 
     # ---- freeze when locked ---------------------------------------------------
@@ -172,10 +259,17 @@ class Bench:
         records, failures = self.run(f"logic_standby_{drift:+.1f}", [
             f"write {CONTROL:02x} {RUN | START:04x} start", f"wait_lock {RUN_CYCLES}",
             "wait 64", f"write {CONTROL:02x} {RUN | STANDBY:04x} standby", f"drift {drift}",
-            "wait 16", f"write {CONTROL:02x} {RUN:04x} wake", f"wait {AFTER_CYCLES}"])
+            f"read {CODES:02x}", "wait 16", f"write {CONTROL:02x} {RUN:04x} wake",
+            f"wait {AFTER_CYCLES}"])
         wake = run_model.marked(records, "wake")
         if any(state(record) in (STATES["search"], STATES["trim"]) for record in records[wake:]):
             failures.append("a search or trim after the wake")
+        # held codes, with the learned offset, up to the fall that raises run
+        held = {(record.coarse, record.fine, record.frac) for record in records[wake - 8:wake + 2]}
+        if len(held) != 1:
+            failures.append(f"codes {sorted(held)} around the wake, not the held ones")
+        value = reads(records, CODES)[0]
+        failures += restart_order(records, wake, (value >> 10 & 0xF, value & 0x3FF))
         # relock within the specification's 8 cycles of the wake write
         failures += self.locked_at(records, wake, 8)
         return failures
@@ -268,6 +362,9 @@ class Bench:
                      lambda cycles=cycles: self.freeze(cycles)) for cycles in FREEZES)
         yield from ((f"standby when locked, drift {drift:+.1f} fine step",
                      lambda drift=drift: self.standby(drift)) for drift in (0.5, -0.5))
+        yield "start from standby", self.start_from_standby
+        yield "start in freeze mode from standby", self.freeze_start_from_standby
+        yield "loop closed by hand from standby", self.close_from_standby
         yield "change of N when locked", self.divider_change
         yield from ((f"integral at its {side} limit", lambda side=side: self.limit(side))
                     for side in ("low", "high"))

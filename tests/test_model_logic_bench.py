@@ -32,3 +32,42 @@ def test_refused_writes_case(bench):
 @needs_icarus
 def test_range_case(bench):
     assert bench.out_of_range("fast") == []
+
+
+# ---- order of a restart after pd falls ---------------------------------------
+def wake_records(run_fall=3, active_fall=4, held=(31, 5)):
+    """A wake at record 2: pd falls there, run rises at run_fall, the loop is
+    active from active_fall, the first divided edge at record 5."""
+    records = []
+    for index in range(8):
+        pd = index < 2
+        run = index >= run_fall
+        active = 0x0200 if index >= active_fall else 0
+        fine, frac = (31, 13) if index <= run_fall else held if index < 5 else (31, 4)
+        error = "-" if index < 5 else "1000"
+        status = (6 << 12 if pd else 4 << 12) | active
+        records.append(Record(f"{index} 0 0 {error} 0 0 {int(run)} {int(pd)} 7 {fine} {frac} "
+                              f"4 {status:04x}"))
+    return records
+
+
+def test_restart_order_known_answer():
+    assert logic_bench.restart_order(wake_records(), 2, (7, 501)) == []
+
+
+def test_restart_order_run_at_the_fall_of_pd_fails():
+    failures = logic_bench.restart_order(wake_records(run_fall=2), 2, (7, 501))
+    assert len(failures) == 1 and "run rose at fall 0" in failures[0]
+
+
+def test_restart_order_decision_before_the_first_edge_fails():
+    failures = logic_bench.restart_order(wake_records(active_fall=3), 2, (7, 501))
+    assert len(failures) == 1 and "acted at falls [2]" in failures[0]
+
+
+def test_restart_order_codes_moved_or_pd_low_fails():
+    assert logic_bench.restart_order(wake_records(held=(31, 6)), 2, (7, 501))
+    assert logic_bench.restart_order(wake_records(), 2, (7, 502))
+    assert "tests no wake" in logic_bench.restart_order(wake_records(), 3, (7, 501))[0]
+    records = wake_records()[:5]
+    assert logic_bench.restart_order(records, 2, (7, 501)) == ["no divided edge after the restart"]
