@@ -115,7 +115,10 @@ While active is low, P is zero and out follows I, or I plus the restart offset w
 applies it. active is high when the loop is closed, the ring runs and has run for one window, and
 no realign pulse is on. The rise of ref_clk after run goes high releases the ring from a held
 divider, so the decision taken there compares nothing and the fall after it is skipped. The loop
-acts from the decision of the next rise, one window after the release.
+acts from the decision of the next rise, one window after the release. Decisions taken while run is
+low are discarded as well, such as the one between the fall of pd at a wake and the rise of run,
+because the stopped ring gives the detector no divided edge. The loop thus acts first on the
+decision at the restarted ring's first divided edge.
 
 ## 5. Gears
 
@@ -231,12 +234,20 @@ does.
 | standby | stopped, pd = 1 | open | I plus the restart offset, held |
 
 Standby sets pd and clears run at the fall of the write. A wake (mode written back to run) clears
-pd and sets run at the same fall, so the ring restarts at the next rise on the held codes with the
-learned offset, and the loop closes in the relock gear. Relock is counted from that wake write.
+pd at the fall of the write and sets run at the next fall. The ring restarts on the held codes with
+the learned offset at the rise after that, one and a half reference cycles after the wake write,
+once the bias has settled, and the loop closes in the relock gear. Relock is counted from that wake
+write. A start written in standby, a search started again after a standby aborted it, a start in
+freeze mode from standby, and a loop run or closed by hand after run was written low in standby
+mode keep the same order.
 Over N of 16, 20 and 24, lock codes at fine 15, 35 and 55, drift of 0, ±360 and ±720 ppm (half a
 fine step is about 650 ppm) and restart mismatch of 0 and ±40 ps, the 4-cycle mean phase error
-stayed within ±25 ps from at most 5 cycles after the wake write (`python3 model/tune/run_relock.py`,
-2026-12-22 22:59 UTC, sequence bench, model).
+stayed within ±25 ps from at most 6 cycles after the wake write (`python3 model/tune/run_relock.py`,
+2026-12-24 02:13 UTC, sequence bench, model), one cycle more than with run raised at the fall of
+pd (2026-12-22 22:59 UTC). The model bench counts relock from the wake write too, and gave 5.5
+cycles at typ and at fast_wcs (`signoff sim signoff/fretick.toml model`, 2026-12-24 02:03 and
+02:07 UTC, model on the schematic's figures), against 4.5 with run raised at the fall of pd
+(model bench, 2026-12-23 12:35 and 12:41 UTC).
 
 A return from freeze leaves the ring running and realigns only the divider. The logic raises
 realign for one reference cycle, from the fall of the write to the next fall. The divider holds its
@@ -270,4 +281,5 @@ the writes below are made at successive falls.
 | 3 | CONTROL | 0x0003 (run and close) |
 
 The ring is released at the rise after the CONTROL write, and the first decision that acts is
-taken one window later.
+taken one window later. Where run was written low in standby mode, pd is still high, so the
+CONTROL write clears pd and run rises one fall later, as at a wake.
