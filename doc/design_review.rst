@@ -249,7 +249,7 @@ each finding, its fix and what covers it.
    * - L8
      - The bias had no power-down and drew 1.3 mA in standby.
      - defeats standby
-     - pd port that turns the bias off, released with run on the same fall.
+     - pd port that turns the bias off, released one fall ahead of run (finding N2).
      - pd port and the standby bench. With the leg bias that tracks the ring's speed, row
        standby_current met, 2.62 to 5.66 µA, and row bias_wake met, 4.99 to 12.18 ns, the fast
        corner 0.3 ns inside its limit (standby bench, `signoff sim`, 2026-12-22 22:27 to
@@ -291,9 +291,10 @@ each finding, its fix and what covers it.
      - breaks relock
      - pd and run on the same fall, bias settled in under half a cycle, relock counted from the
        wake request.
-     - pd and run change on the same fall (logic tests). Row bias_wake met, 5.6 to 9.8 ns
-       (standby bench, schematic, 2026-12-22 15:35 to 15:37 UTC). Row relock met (model bench,
-       as for L7).
+     - Superseded by finding N2: run now rises one fall after pd, and relock from the wake
+       request reads 5.5 cycles at typ and fast_wcs (model bench, 2026-12-24 02:03 and 02:07
+       UTC, model), within the row's 8 because the restart trim and relock gear leave room. Row
+       bias_wake met, 5.6 to 9.8 ns (standby bench, schematic, 2026-12-22 15:35 to 15:37 UTC).
    * - V4
      - A return from freeze realigns only the divider and leaves up to 625 ps of error, the
        relock gear leaves too early, loss of lock fires and auto_recal searches again.
