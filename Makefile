@@ -10,7 +10,7 @@ export TMPDIR ?= /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test unit lint tune loop dco dco-mismatch duty power signoff clean
+.PHONY: all setup test unit lint tune loop dco dco-box dco-mismatch duty power signoff clean
 
 all: test
 
@@ -41,8 +41,15 @@ loop: setup
 dco: setup
 	DCO_PLOT=doc/plots/dco_tuning.png signoff sim signoff/fretick.toml dco --corner typ
 
+# Reduced DCO bench at the 16 conditions of the box into doc/dco_box.md, and
+# under mismatch at one corner into doc/dco_mismatch_CORNER.md
+CORNER ?= typ
+
+dco-box: setup
+	$(PYTHON) benches/dco_range.py box
+
 dco-mismatch: setup
-	signoff sim benches/dco_range_mismatch.toml dco --corner typ -j 3
+	$(PYTHON) benches/dco_range.py mismatch $(CORNER)
 
 duty: setup
 	signoff sim signoff/fretick.toml duty --corner typ

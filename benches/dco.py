@@ -36,8 +36,9 @@ STEP_ROOM    = 1.12         # next band's slow end over this band's
 SETTLE_OFF   = 3e-9         # after coarse bit 0 turns off
 DIVIDE_P     = (0, 0, 1, 0) # p[3:0] = 4, N = 20
 PLOT_CODES   = (0, 16, 32, 48, 63)
-RANGE_CODES  = (15, 0)      # bands of the reduced range deck
-RANGE_SLOW   = 2.2          # band 0's slow end over band 15's, with room
+RANGE_DECKS  = ((15,), (2,), (1,), (0,))   # reduced range decks, top down
+LOW_PAIRS    = (0, 1)       # bands whose overlap with the next one up is read
+RETRIES      = 3            # runs of a deck whose slot was short, resized each time
 BANDS_ONLY   = "--bands"    # argument: band ends and range figures only
 PUSH_STEP    = 0.03         # supply step of the pushing runs, 30 mV each way
 CODE_SOURCE_OHMS = 1000     # static pins, about a kit buf_2 output
@@ -249,7 +250,12 @@ def build_deck(corner, name, coarse, slots, guess, first_skip, steps=None, perio
 
 # ---- one run ----------------------------------------------------------------
 class ShortSlot(spice.SpiceError):
-    """A slot ended before it held the osc rises that it needs."""
+    """A slot ended before it held the ring rises that it needs. period is
+    the median period of the rises it did hold, None with fewer than two."""
+
+    def __init__(self, message, period=None):
+        super().__init__(message)
+        self.period = period
 
 
 
@@ -285,8 +291,10 @@ def measure_slots(path, vdd, starts, tstop, first_skip, settles=None):
         skip = first_skip if index == 0 else NEXT_SKIP
         span = inside[skip:skip + COUNT + 1]
         if span.size < COUNT + 1:
+            held = cycles[(cycles > start) & (cycles < end)]
+            period = float(np.median(np.diff(held))) if held.size >= 2 else None
             raise ShortSlot(f"{path.name}: slot {index} holds {inside.size} ring rises, "
-                                   f"{skip + COUNT + 1} needed")
+                            f"{skip + COUNT + 1} needed", period)
         results.append({
             "period": (span[-1] - span[0]) / COUNT,
             "power": power.mean_power(t, data["i(vdco)"], vdd, span[0], span[-1]),
@@ -324,13 +332,6 @@ def simulate(corner, folder, name, coarse, slots, guess, first_skip=FIRST_SKIP, 
 
 
 # ---- searches ---------------------------------------------------------------
-def band_run(corner, folder, coarse, guess, extra=()):
-    """Both ends of one band and any extra fine codes: dict fine -> figures."""
-    fines = [0, 63] + [f for f in extra if f not in (0, 63)]
-    slots, _ = simulate(corner, folder, f"band{coarse}", coarse, [(f, 0) for f in fines], guess)
-    return dict(zip(fines, slots))
-
-
 def deck_slots(bands, extra):
     """Coarse and fine code of each slot of a band deck. The first band
     reads fine 0 then 63, the next one 63 then 0, so that only the coarse
@@ -371,30 +372,54 @@ def deck_run(corner, folder, bands, guess, extra, periods=None):
     return dict(zip(codes, slots))
 
 
-def band_ends(corner, folder, extra=None):
-    """Dict (coarse, fine) -> figures for both ends of every band.
+def resized_guess(guess, short):
+    """Guess for the next run of a deck whose slot was short: STEP_ROOM
+    twice over the period its rises showed, which covers the band's fine
+    span, or twice the guess where the slot held fewer than two rises;
+    never shorter than STEP_ROOM over the guess."""
+    if short.period is None:
+        return 2 * guess
+    return max(guess, short.period * STEP_ROOM) * STEP_ROOM
 
-    The decks of BAND_DECKS run from the top down. Each deck's guess, which
-    sets its step, is STEP_ROOM over the slow end of the band above its
-    slower band, the measured one when that band ran in the deck before, as
-    when every band had its own deck. Below the first deck each slot is as
-    long as the period that the band above foretells (slot_periods). A run
-    whose slot holds too few ring rises runs once more with a longer guess
-    setting every slot."""
+
+def sized_run(corner, folder, bands, guess, extra, foretold):
+    """deck_run, run again with every slot resized from what the short run
+    measured (resized_guess), RETRIES runs in all; a ring too slow for every
+    one of them fails with its last slot's count."""
+    periods = foretold
+    for _ in range(RETRIES):
+        try:
+            return deck_run(corner, folder, bands, guess, extra, periods)
+        except ShortSlot as short:
+            last = short
+            guess, periods = resized_guess(guess, short), None
+    raise spice.SpiceError(f"bands {bands}: a slot stayed short over {RETRIES} runs sized from "
+                           f"the rises measured ({last}); the ring is stopped or far slower than "
+                           f"{guess * 1e12:.0f} ps")
+
+
+def band_ends(corner, folder, extra=None, decks=BAND_DECKS):
+    """Dict (coarse, fine) -> figures for both ends of each band of decks.
+
+    The decks run from the top down. Each deck's guess, which sets its step,
+    is STEP_ROOM over the slow end of the band above its slower band, the
+    measured one when that band ran in the deck before, as when every band
+    had its own deck; a band further down is foretold by slow_end_guess.
+    Below the first deck each slot is as long as the period that the band
+    above foretells (slot_periods). A run whose slot holds too few ring
+    rises runs again with every slot sized from the rises it held
+    (sized_run)."""
     folder = pathlib.Path(folder)
     extra = extra or {}
     measured = {}
     slow_end, above, ratio = TOP_GUESS * 1.2 / corner["vdd"], 15, None
-    for bands in BAND_DECKS:
+    for bands in decks:
         slowest = min(bands)
         guess = (slow_end_guess(slow_end, above, slowest + 1) if slowest + 1 < above
                  else slow_end) * STEP_ROOM
         foretold = (None if ratio is None else
                     lambda codes, e=slow_end, a=above, r=ratio: slot_periods(codes, e, a, r))
-        try:
-            deck = deck_run(corner, folder, bands, guess, extra, foretold)
-        except ShortSlot:
-            deck = deck_run(corner, folder, bands, guess * STEP_ROOM, extra)
+        deck = sized_run(corner, folder, bands, guess, extra, foretold)
         measured.update(deck)
         slow_end, above = deck[(slowest, 63)]["period"], slowest
         ratio = deck[(slowest, 0)]["period"] / slow_end
@@ -402,11 +427,15 @@ def band_ends(corner, folder, extra=None):
 
 
 def range_figures(corner, folder):
-    """Lowest and highest frequency from bands 15 and 0 alone: the reduced
-    deck of the mismatch run."""
-    band15 = band_run(corner, folder, 15, TOP_GUESS * 1.2 / corner["vdd"] * STEP_ROOM)
-    band0 = band_run(corner, folder, 0, band15[63]["period"] * RANGE_SLOW)
-    return {"fmin_mhz": 1e-6 / band0[63]["period"], "fmax_mhz": 1e-6 / band15[0]["period"]}
+    """Lowest and highest frequency and the least overlap at the bottom of
+    the range from bands 15, 2, 1 and 0 alone: the reduced bench of the
+    condition box and the mismatch runs. Each band has its own deck, run as
+    band_ends runs it, so its ends match those of the whole bench."""
+    measured = band_ends(corner, folder, decks=RANGE_DECKS)
+    rows = [(c, f, r["period"]) for (c, f), r in measured.items()]
+    return {"fmin_mhz": table.fmin_measured_hz(rows) * 1e-6,
+            "fmax_mhz": table.fmax_measured_hz(rows) * 1e-6,
+            "overlap_low_pct": table.least_overlap_pct(rows, LOW_PAIRS)}
 
 
 def holds(rows, frequency):
@@ -507,7 +536,8 @@ def main():
 
     # reduced deck: only the bands that set the range
     if os.environ.get("DCO_RANGE_ONLY"):
-        print(f"note: bands {', '.join(map(str, RANGE_CODES))} only, seed {corner['seed'] or 'none'}")
+        bands = [b for deck in RANGE_DECKS for b in deck]
+        print(f"note: bands {', '.join(map(str, bands))} only, seed {corner['seed'] or 'none'}")
         for name, value in range_figures(corner, folder).items():
             print(f"{name} = {value:.2f}")
         return

@@ -51,14 +51,40 @@ def _period(band, code, fine):
 # ----------------------------------------------------------------------------
 # Range and overlap
 # ----------------------------------------------------------------------------
+def measured_edges(rows):
+    """Dict coarse -> (f_low_hz at fine 63, f_high_hz at fine 0), each band
+    that the rows hold."""
+    return {code: (1 / _period(band, code, FINE_SLOW), 1 / _period(band, code, 0))
+            for code, band in _bands(rows).items()}
+
+
 def band_edges(rows):
-    """Dict coarse -> (f_low_hz at fine 63, f_high_hz at fine 0), every band."""
-    bands = _bands(rows)
-    missing = sorted(set(range(COARSE_CODES)) - set(bands))
+    """measured_edges of a table that must hold every band."""
+    edges = measured_edges(rows)
+    missing = sorted(set(range(COARSE_CODES)) - set(edges))
     if missing:
         raise ValueError(f"coarse bands missing: {missing}")
-    return {code: (1 / _period(band, code, FINE_SLOW), 1 / _period(band, code, 0))
-            for code, band in bands.items()}
+    return edges
+
+
+def fmin_measured_hz(rows):
+    """Lowest frequency over the bands measured, at fine 63."""
+    return min(low for low, high in measured_edges(rows).values())
+
+
+def fmax_measured_hz(rows):
+    """Highest frequency over the bands measured, at fine 0."""
+    return max(high for low, high in measured_edges(rows).values())
+
+
+def least_overlap_pct(rows, lower_bands):
+    """Least overlap of each of lower_bands with the next band up, both of
+    which the rows must hold."""
+    edges = measured_edges(rows)
+    missing = sorted({c for code in lower_bands for c in (code, code + 1)} - set(edges))
+    if not lower_bands or missing:
+        raise ValueError(f"overlap of bands {list(lower_bands)} needs bands missing: {missing}")
+    return min(pair_overlap_pct(edges[code], edges[code + 1]) for code in lower_bands)
 
 
 def fmin_hz(rows):

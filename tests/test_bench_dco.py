@@ -185,3 +185,70 @@ def test_measure_slots_skips_a_kicked_rise(tmp_path):
                                                  for row in table) + "\n")
     slots, _ = dco.measure_slots(path, 1.2, [1e-9, 20e-9], 38e-9, 2)
     assert [s["period"] for s in slots] == pytest.approx([1.0e-9, 1.0e-9], rel=1e-6)
+
+
+def test_short_slot_carries_the_period_it_held(tmp_path):
+    # a 1.3 ns ring in a slot sized for fewer of its rises
+    path = tmp_path / "deck.txt"
+    square_wave(path, (1.3e-9,), ())
+    with pytest.raises(dco.ShortSlot) as short:
+        dco.measure_slots(path, 1.2, [1e-9, 20e-9], 23e-9, 2)
+    assert short.value.period == pytest.approx(1.3e-9, rel=1e-3)
+
+
+def test_resized_guess_from_the_period_measured():
+    short = dco.ShortSlot("short", 1.3e-9)
+    assert dco.resized_guess(1.15e-9, short) == pytest.approx(1.3e-9 * 1.12 * 1.12)
+    # a short slot of a period within the guess still grows the guess
+    assert dco.resized_guess(1.5e-9, short) == pytest.approx(1.5e-9 * 1.12)
+    assert dco.resized_guess(1.0e-9, dco.ShortSlot("stopped")) == pytest.approx(2.0e-9)
+
+
+def fake_deck_runs(monkeypatch, periods_of_ring, shown=0.95):
+    """deck_run stand-in whose slots are short while the guess is below the
+    ring's period, showing shown times that period, or none when shown is
+    None; returns the guesses it was given."""
+    guesses = []
+
+    def deck_run(corner, folder, bands, guess, extra, periods=None):
+        guesses.append(guess)
+        ring = periods_of_ring[bands[0]]
+        if guess < ring:
+            raise dco.ShortSlot(f"band {bands[0]} short", None if shown is None else ring * shown)
+        return {(bands[0], 0): {"period": ring * 0.9}, (bands[0], 63): {"period": ring}}
+
+    monkeypatch.setattr(dco, "deck_run", deck_run)
+    return guesses
+
+
+def test_sized_run_resizes_from_the_short_run(monkeypatch):
+    guesses = fake_deck_runs(monkeypatch, {15: 1.3e-9})
+    deck = dco.sized_run({}, "x", (15,), 1.0e-9, {}, None)
+    assert deck[(15, 63)]["period"] == pytest.approx(1.3e-9)
+    assert guesses == pytest.approx([1.0e-9, 1.3e-9 * 0.95 * 1.12 * 1.12])
+
+
+def test_sized_run_fails_with_a_reason_after_its_runs(monkeypatch):
+    # a stopped ring shows no period, and each run doubles the guess
+    guesses = fake_deck_runs(monkeypatch, {0: 1e-6}, shown=None)
+    with pytest.raises(dco.spice.SpiceError, match="stayed short over 3 runs"):
+        dco.sized_run({}, "x", (0,), 1.0e-9, {}, None)
+    assert guesses == pytest.approx([1e-9, 2e-9, 4e-9])
+
+
+def test_range_figures_read_the_bottom_overlap(monkeypatch):
+    # bands 15, 2, 1 and 0 at 1/1000, 1/700, 1/675 and 1/650 ns slow ends,
+    # each band's fast end 0.9 of its slow end
+    slow = {15: 1e-6 / 1000, 2: 1e-6 / 700, 1: 1e-6 / 675, 0: 1e-6 / 650}
+    fake_deck_runs(monkeypatch, {b: 0.0 for b in slow})
+
+    def deck_run(corner, folder, bands, guess, extra, periods=None):
+        return {(bands[0], 0): {"period": slow[bands[0]] * 0.9},
+                (bands[0], 63): {"period": slow[bands[0]]}}
+
+    monkeypatch.setattr(dco, "deck_run", deck_run)
+    figures = dco.range_figures({"vdd": 1.2}, "x")
+    assert figures["fmin_mhz"] == pytest.approx(650)
+    assert figures["fmax_mhz"] == pytest.approx(1000 / 0.9)
+    # band 0 spans 650 to 722.2 MHz and band 1 675 to 750: 47.2 / 75 = 63 %
+    assert figures["overlap_low_pct"] == pytest.approx((650 / 0.9 - 675) / (750 - 675) * 100)

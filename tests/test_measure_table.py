@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from measure import (band_edges, fine_dnl_lsb, fine_step_s, fmax_hz, fmin_hz, integral_code,
-                     overlap_min_pct, pair_overlap_pct)
+                     overlap_min_pct, pair_overlap_pct, table)
 
 MHZ = 1e6
 PS  = 1e-12
@@ -58,6 +58,39 @@ def test_overlap_worst_pair_in_either_order(low_pair, high_pair):
     # low_pair percent of band 4's 60 MHz; likewise bands 12 and 13
     rows = plain_bands({3: (675, 700 + 0.6 * low_pair), 12: (900, 925 + 0.6 * high_pair)})
     assert overlap_min_pct(rows) == pytest.approx(min(low_pair, high_pair))
+
+
+def reduced_bands(changes=None):
+    """Bands 15, 2, 1 and 0 of plain_bands alone, as the reduced bench reads them."""
+    return [row for row in plain_bands(changes) if row[0] in (0, 1, 2, 15)]
+
+
+def test_reduced_range():
+    rows = reduced_bands({0: (590, 655), 15: (980, 1040)})
+    assert table.fmin_measured_hz(rows) == pytest.approx(590 * MHZ)
+    assert table.fmax_measured_hz(rows) == pytest.approx(1040 * MHZ)
+    assert sorted(table.measured_edges(rows)) == [0, 1, 2, 15]
+    with pytest.raises(ValueError):
+        band_edges(rows)
+
+
+@pytest.mark.parametrize("first, second", [(20, 30), (30, 20)])
+def test_least_overlap_worst_low_pair_in_either_order(first, second):
+    # bands 60 MHz wide, band 1 meeting band 0 by first percent and band 2
+    # meeting band 1 by second percent; bands 14 and 15 are left out
+    low1 = 660 - 0.6 * first
+    low2 = low1 + 60 - 0.6 * second
+    rows = reduced_bands({1: (low1, low1 + 60), 2: (low2, low2 + 60)})
+    assert table.least_overlap_pct(rows, (0, 1)) == pytest.approx(min(first, second))
+    assert table.least_overlap_pct(rows, (1,)) == pytest.approx(second)
+
+
+def test_least_overlap_needs_both_bands_of_a_pair():
+    rows = [row for row in reduced_bands() if row[0] != 1]
+    with pytest.raises(ValueError, match="missing"):
+        table.least_overlap_pct(rows, (0, 1))
+    with pytest.raises(ValueError):
+        table.least_overlap_pct(reduced_bands(), ())
 
 
 def test_overlap_of_wider_band():
