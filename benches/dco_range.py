@@ -6,6 +6,7 @@ the 16 conditions of the box (`box`), or at one corner with its fixed-seed
 mismatch samples (`mismatch CORNER`), and writes the table into doc/."""
 
 import datetime
+import json
 import os
 import pathlib
 import subprocess
@@ -21,7 +22,7 @@ from benches import spice                                   # noqa: E402
 ROOT       = pathlib.Path(__file__).resolve().parent.parent
 CONFIG     = "benches/dco_range_mismatch.toml"
 BENCH      = "dco"
-WORKERS    = 3              # ngspice runs at once, one thread each
+WORKERS    = int(os.environ.get("DCO_RANGE_WORKERS", "3"))   # ngspice runs at once, one thread each
 FIGURES    = ("fmin_mhz", "fmax_mhz", "overlap_low_pct")
 
 # ---- limits of the box ------------------------------------------------------
@@ -87,6 +88,14 @@ def worst(results, name):
         return None
     pick = max if name == "fmin_mhz" else min
     return pick(measured, key=lambda r: r["figures"][name])
+
+
+def spread(results, name):
+    """Largest over smallest value of a figure over the results measured."""
+    values = [r["figures"][name] for r in results if r.get("figures")]
+    if not values or min(values) <= 0:
+        raise ValueError(f"no positive {name} to take a spread of")
+    return max(values) / min(values)
 
 
 def sample_stats(values):
@@ -157,13 +166,15 @@ and none from a model or an extracted layout.
 
 ## 1. Run
 
-The run started on {date} at {start} UTC, on commit {commit}, and took {wall:.0f} s with at most
-{workers} runs at once and {cpu:.0f} s of processor time. Each condition is one `signoff sim
-{config} {bench} --corner CORNER --at vdd=V --at temp=T --samples 0`, the reduced DCO bench, which
-reads both ends of bands 15, 2, 1 and 0 in one deck a band. The corner sets the process and the
-passives (ss with wcs passives is slow, ss with bcs slow_bcs, ff with bcs fast, ff with wcs
-fast_wcs). The band overlap is the least of bands 0 and 1 and of bands 1 and 2, which bound the
-bottom of the range.
+The run started on {date} at {start} UTC, on commit {commit}, and took {wall:.0f} s with at
+most {workers} runs at once and {cpu:.0f} s of processor time. Each condition is one run of the
+reduced DCO bench, which reads both ends of bands 15, 2, 1 and 0 in one deck a band, as below.
+
+    signoff sim {config} {bench} --corner CORNER --at vdd=V --at temp=T --samples 0
+
+The corner sets the process and the passives (ss with wcs passives is slow, ss with bcs slow_bcs,
+ff with bcs fast, ff with wcs fast_wcs). The band overlap is the least of bands 0 and 1 and of
+bands 1 and 2, which bound the bottom of the range.
 
 ## 2. Figures
 
@@ -198,13 +209,15 @@ def box_page(start, wall, version, results):
         text += (f"{len(failed)} of {len(results)} conditions gave no figures, so the box is "
                  f"not judged on them.\n\n")
     text += (f"{len(missed)} of {len(results)} measured conditions miss a limit of the box. "
-             f"The table gives the worst condition for each figure.\n\n"
-             "| Figure | Worst | Condition |\n|---|---|---|\n")
+             f"The table gives the worst condition for each figure, and for fmin and fmax the "
+             f"spread, the largest over the smallest value over the conditions measured.\n\n"
+             "| Figure | Worst | Condition | Spread |\n|---|---|---|---|\n")
     for name in FIGURES:
         r = worst(results, name)
         if r is not None:
+            ratio = f"{spread(results, name):.3f}" if name != "overlap_low_pct" else ""
             text += (f"| {name} | {r['figures'][name]:.2f} | {r['process']}, {r['passives']} "
-                     f"passives, {r['vdd']:.2f} V, {r['temp']} °C ({r['corner']}) |\n")
+                     f"passives, {r['vdd']:.2f} V, {r['temp']} °C ({r['corner']}) | {ratio} |\n")
     return text
 
 
@@ -275,11 +288,21 @@ def box(out_root, page):
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(lambda c: box_run(c, out_root), conditions()))
     wall = (datetime.datetime.now(datetime.timezone.utc) - start).total_seconds()
+    (out_root / "results.json").write_text(json.dumps(
+        {"start": start.isoformat(), "wall": wall, "version": version, "results": results}))
     page.write_text(box_page(start, wall, version, results))
     for r in results:
         shown = r.get("figures") or {"error": r.get("error")}
         print(f"{r['label']}: {shown}, {r['cpu_s']:.0f} s")
     return 1 if any(not r.get("figures") for r in results) else 0
+
+
+def box_again(out_root, page):
+    """The box page again from the results a box run saved, with no run."""
+    saved = json.loads((out_root / "results.json").read_text())
+    page.write_text(box_page(datetime.datetime.fromisoformat(saved["start"]), saved["wall"],
+                             saved["version"], saved["results"]))
+    return 0
 
 
 def mismatch(corner, out_root, page):
@@ -309,9 +332,11 @@ def main(argv):
     build = ROOT / "build"
     if argv[:1] == ["box"] and len(argv) == 1:
         return box(build / "dco_box", ROOT / "doc" / "dco_box.md")
+    if argv == ["box", "--page"]:
+        return box_again(build / "dco_box", ROOT / "doc" / "dco_box.md")
     if argv[:1] == ["mismatch"] and len(argv) == 2:
         return mismatch(argv[1], build / "dco_mismatch", ROOT / "doc" / f"dco_mismatch_{argv[1]}.md")
-    print("usage: dco_range.py box | mismatch CORNER", file=sys.stderr)
+    print("usage: dco_range.py box [--page] | mismatch CORNER", file=sys.stderr)
     return 2
 
 

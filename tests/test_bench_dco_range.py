@@ -96,6 +96,17 @@ def test_box_page_lists_misses_and_unmeasured():
     assert "| 480.00 | 1040.00 | 24.00 | none | 95 |" in page
     assert "1 of 3 conditions gave no figures" in page
     assert "| fmin_mhz | 681.92 |" in page and "| fmax_mhz | 1040.00 |" in page
+    # spreads 681.92 / 480 and 1408.52 / 1040
+    assert "| 1.421 |" in page and "| 1.354 |" in page
+
+
+def test_spread_known_answer_and_empty():
+    results = [{"figures": figures(600, 1000, 30)}, {"figures": figures(690, 1400, 25)},
+               {"error": "x"}]
+    assert dco_range.spread(results, "fmax_mhz") == pytest.approx(1.4)
+    assert dco_range.spread(results[::-1], "fmin_mhz") == pytest.approx(1.15)
+    with pytest.raises(ValueError):
+        dco_range.spread(results[2:], "fmin_mhz")
 
 
 def test_mismatch_page_counts_samples_missed():
