@@ -111,8 +111,12 @@ def sample_stats(values):
 def command_logs(out):
     """Every command.log of the bench under one run's --out folder, by the
     name of its run folder."""
+    def order(path):
+        name, _, number = path.parent.name.rpartition("_sample_")
+        return (name, int(number)) if name and number.isdigit() else (path.parent.name, 0)
+
     return {path.parent.name: path
-            for path in sorted(pathlib.Path(out).glob(f"spec/{BENCH}/*/command.log"))}
+            for path in sorted(pathlib.Path(out).glob(f"spec/{BENCH}/*/command.log"), key=order)}
 
 
 def run_signoff(arguments, out):

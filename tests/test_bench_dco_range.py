@@ -78,10 +78,11 @@ def test_sample_stats_known_answer():
 
 
 def test_command_logs_by_run_folder(tmp_path):
-    for folder in ("fast_wcs", "fast_wcs_sample_1"):
+    for folder in ("fast_wcs_sample_10", "fast_wcs", "fast_wcs_sample_2", "fast_wcs_sample_1"):
         (tmp_path / "spec/dco" / folder).mkdir(parents=True)
         (tmp_path / "spec/dco" / folder / "command.log").write_text("")
-    assert list(dco_range.command_logs(tmp_path)) == ["fast_wcs", "fast_wcs_sample_1"]
+    assert list(dco_range.command_logs(tmp_path)) == [
+        "fast_wcs", "fast_wcs_sample_1", "fast_wcs_sample_2", "fast_wcs_sample_10"]
 
 
 def test_box_page_lists_misses_and_unmeasured():

@@ -52,12 +52,19 @@ section 1, with the coarse band that holds 800 MHz.
 
 ## 3. Range under mismatch
 
-`make dco-mismatch` runs `signoff sim benches/dco_range_mismatch.toml dco --corner typ -j 3`, the
-DCO bench's reduced deck (DCO_RANGE_ONLY set), which measures bands 15 and 0 alone: band 0 at fine
-63 gives the lowest frequency and band 15 at fine 0 the highest. It runs once without mismatch and
-once for each of 20 fixed-seed samples of the kit's mismatch models. The run recorded here started
-on 2026-12-23 at 06:28 UTC at commit f5210f5, with -j 2. The overlap was not run under
-mismatch. The table gives the figures.
+`make dco-mismatch CORNER=C` (typ unless CORNER is given) runs `signoff sim
+benches/dco_range_mismatch.toml dco --corner C -j 3` through benches/dco_range.py and writes the
+samples' table into doc/dco_mismatch_C.md. The DCO bench's reduced deck (DCO_RANGE_ONLY set) now
+measures bands 15, 2, 1 and 0: band 0 at fine 63 gives the lowest frequency, band 15 at fine 0 the
+highest, and bands 0 to 2 the least overlap at the bottom of the range (overlap_low_pct). A deck
+whose slot is too short for a slow sample runs again with its slots sized from the rises it held,
+three runs in all, and then fails with the reason. It runs once without mismatch and once for each
+of 20 fixed-seed samples of the kit's mismatch models. `make dco-box` runs the same deck at the 16
+conditions of the box into doc/dco_box.md.
+
+The run recorded here started on 2026-12-23 at 06:28 UTC at commit f5210f5, with -j 2, on the
+former reduced deck of bands 15 and 0 alone. The overlap was not run under mismatch. The table
+gives the figures.
 
 | Figure | without mismatch | samples | least | greatest | mean | sigma |
 |---|---|---|---|---|---|---|
