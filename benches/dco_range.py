@@ -334,10 +334,13 @@ def mismatch(corner, out_root, page):
 
 def main(argv):
     build = ROOT / "build"
+    # a trial circuit's box goes elsewhere than the recorded page
+    runs = pathlib.Path(os.environ.get("DCO_BOX_RUNS", build / "dco_box"))
+    box_page_path = pathlib.Path(os.environ.get("DCO_BOX_PAGE", ROOT / "doc" / "dco_box.md"))
     if argv[:1] == ["box"] and len(argv) == 1:
-        return box(build / "dco_box", ROOT / "doc" / "dco_box.md")
+        return box(runs, box_page_path)
     if argv == ["box", "--page"]:
-        return box_again(build / "dco_box", ROOT / "doc" / "dco_box.md")
+        return box_again(runs, box_page_path)
     if argv[:1] == ["mismatch"] and len(argv) == 2:
         return mismatch(argv[1], build / "dco_mismatch", ROOT / "doc" / f"dco_mismatch_{argv[1]}.md")
     print("usage: dco_range.py box [--page] | mismatch CORNER", file=sys.stderr)
