@@ -42,14 +42,16 @@ dco: setup
 	DCO_PLOT=doc/plots/dco_tuning.png signoff sim signoff/fretick.toml dco --corner typ
 
 # Reduced DCO bench at the 16 conditions of the box into doc/dco_box.md, and
-# under mismatch at one corner into doc/dco_mismatch_CORNER.md
+# under mismatch at one corner, with AT's settings if given ('vdd=1.14
+# temp=-40'), into doc/dco_mismatch_CORNER.md
 CORNER ?= typ
+AT     ?=
 
 dco-box: setup
 	$(PYTHON) benches/dco_range.py box
 
 dco-mismatch: setup
-	$(PYTHON) benches/dco_range.py mismatch $(CORNER)
+	$(PYTHON) benches/dco_range.py mismatch $(CORNER) $(AT)
 
 duty: setup
 	signoff sim signoff/fretick.toml duty --corner typ

@@ -120,3 +120,14 @@ def test_mismatch_page_counts_samples_missed():
     assert "| fmin_mhz | 610.00 | 2 | 600.00 | 630.00 | 615.00 | 21.21 | 3.45 | 1 |" in page
     assert "| fmax_mhz | 1000.00 | 2 | 759.00 | 1246.00 |" in page
     assert "| fast_wcs_sample_3 | not measured: no line for fmin_mhz |" in page
+
+
+def test_mismatch_page_names_its_settings():
+    samples = {"fast_vdd_1.14_sample_1": figures(600, 1246, 30),
+               "fast_vdd_1.14_sample_2": figures(630, 1200, 22)}
+    page = dco_range.mismatch_page("fast", START, 600, "abc1234", 1800.0,
+                                   figures(610, 1000, 25), samples, {}, ("vdd=1.14",))
+    assert dco_range.label("fast", ("vdd=1.14", "temp=-40")) == "fast_vdd1.14_temp-40"
+    assert "dco_mismatch_fast_vdd1.14.md" in page
+    assert "make dco-mismatch CORNER=fast AT='vdd=1.14'" in page
+    assert "--corner fast --at vdd=1.14" in page
