@@ -75,3 +75,12 @@ Every sample holds the specification's range, the worst fmin by 3.4 MHz (sample 
 3.6 % a sigma, nearly equals the 4.1 % by which fmin clears its limit without mismatch, so the
 range is not held at three sigma (design note "Leg bias that lost the range with slow resistors",
 section 5).
+
+## 4. Range over the condition box
+
+`make dco-box` runs the reduced deck at the 16 conditions of the specification's ranges and writes
+the page DCO range over the condition box (doc/dco_box.md). Its run on the present bias started on
+2026-12-24 at 02:03 UTC at commit 9d73766. Four conditions miss the plan's fmin at most 620 MHz or
+fmax at least 1000 MHz, the worst fmin being 682.10 MHz at ff, bcs passives, 1.14 V, −40 °C and the
+worst fmax 992.05 MHz at ss, wcs passives, 1.14 V, 105 °C, and fmin and fmax spread by 1.430 and
+1.420 over the box (design note "Leg bias whose spread missed the range over the box").
