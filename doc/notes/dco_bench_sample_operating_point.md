@@ -1,0 +1,25 @@
+<!-- ---------------------------------------------------------------------------
+dco_bench_sample_operating_point.md    mismatch sample whose band deck found no operating point
+---------------------------------------------------------------------------- -->
+# Mismatch sample whose band deck found no operating point
+
+## 1. Failure
+
+In `make dco-mismatch CORNER=fast AT='vdd=1.14 temp=-40'` (schematic, started 2026-12-24 at 03:12
+UTC, commit 4bc16f6) sample 20 gave no figures. Its band 15 and band 2 decks ran, and its band 1
+deck stopped before the transient began. ngspice's gmin and source stepping both failed, and the
+transient operating point ended with "timestep too small, trouble with node c0". The bench failed
+with that log named, and the page lists the sample as not measured, so the run's 19 other samples
+stand and the run does not pass.
+
+## 2. Cause
+
+Not found. The deck differs from band 2's in its coarse code, with c0 high through its 1 kΩ
+source resistor, and in its step and slot lengths, and the same sample's decks for bands 2 and 15
+found their operating points.
+
+## 3. Fix
+
+None yet. The deck of the failed run is kept under build/ of the worktree. The next step is to
+rerun it alone, first as it is and then with a start from a ramped supply, and to find which
+node's state the solver cannot settle.
