@@ -1,7 +1,7 @@
 <!-- ---------------------------------------------------------------------------
-dco_bench_sample_operating_point.md    mismatch sample whose band deck found no operating point
+dco_bench_sample_operating_point.md    mismatch samples whose band deck found no operating point
 ---------------------------------------------------------------------------- -->
-# Mismatch sample whose band deck found no operating point
+# Mismatch samples whose band deck found no operating point
 
 ## 1. Failure
 
@@ -12,11 +12,17 @@ transient operating point ended with "timestep too small, trouble with node c0".
 with that log named, and the page lists the sample as not measured, so the run's 19 other samples
 stand and the run does not pass.
 
+In `make dco-mismatch CORNER=slow` (schematic, started 2026-12-24 at 03:26 UTC, commit b240c05)
+sample 8 failed the same way in its band 15 deck, the first of its run, with "trouble with node p0",
+a static divider pin. The runs at typ and fast_wcs (started 02:58 and 02:17 UTC) measured every
+sample.
+
 ## 2. Cause
 
-Not found. The deck differs from band 2's in its coarse code, with c0 high through its 1 kΩ
-source resistor, and in its step and slot lengths, and the same sample's decks for bands 2 and 15
-found their operating points.
+Not found. At ff the band 1 deck differs from band 2's in its coarse code, with c0 high through
+its 1 kΩ source resistor, and in its step and slot lengths, and the same sample's decks for bands 2
+and 15 found their operating points. Both nodes named are pins driven through 1 kΩ from a source,
+so the node that ngspice names need not be the one that does not settle.
 
 ## 3. Fix
 
