@@ -22,10 +22,11 @@ sample.
 Not found. At ff the band 1 deck differs from band 2's in its coarse code, with c0 high through
 its 1 kΩ source resistor, and in its step and slot lengths, and the same sample's decks for bands 2
 and 15 found their operating points. Both nodes named are pins driven through 1 kΩ from a source,
-so the node that ngspice names need not be the one that does not settle.
+so the node that ngspice names need not be the one that does not settle. The band 15 deck of
+slow sample 8, rerun alone, failed again (2026-12-24 03:41 UTC), and so it did with more iterations
+and steps for the operating point (itl1 1000, itl6 200, gminsteps 100, 03:42 UTC).
 
 ## 3. Fix
 
-None yet. The deck of the failed run is kept under build/ of the worktree. The next step is to
-rerun it alone, first as it is and then with a start from a ramped supply, and to find which
-node's state the solver cannot settle.
+None yet. The decks of the failed runs are kept under build/ of the worktree. The next step is a
+start from a ramped supply, and a search for the node whose state the solver cannot settle.
