@@ -105,6 +105,12 @@ XM51  flop_q_b   late_clk   flop_x3    vss   sg13_lv_nmos  w=0.5u   l=0.13u    $
 XM52  flop_x3    flop_n2    vss        vss   sg13_lv_nmos  w=0.5u   l=0.13u    $ output stage
 XM53  late       flop_q_b   vss        vss   sg13_lv_nmos  w=0.5u   l=0.13u    $ output to the logic
 XM54  late       flop_q_b   vdd        vdd   sg13_lv_pmos  w=1u     l=0.13u    $ balanced with XM53
+* flop_q_b keeps its level by charge alone while late_clk is low. With
+* ref_clk low at Newton's operating point it sat at 0.86 V at fast, and the
+* output inverter drew current through both devices. A weak keeper from
+* late holds it at a rail.
+XM55  flop_q_b   late       vdd        vdd   sg13_lv_pmos  w=0.15u  l=1u       $ weak keeper, loses to the output stage
+XM56  flop_q_b   late       vss        vss   sg13_lv_nmos  w=0.15u  l=1u       $ weak keeper, loses to the output stage
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -203,6 +203,40 @@ XMcut     ring1      go         ring1_pull vss   sg13_lv_nmos  w=12u     l=0.13u
 XMstop    ring1      go         vdd        vdd   sg13_lv_pmos  w=0.6u    l=0.13u         $ holds ring1 high, no fight
 
 * ----------------------------------------------------------------------------
+* Stopped state
+* ----------------------------------------------------------------------------
+* While the ring is stopped, the leg nodes between an input that is off and
+* an enable that is off are driven by nothing, and in standby, with every
+* leg off, so are ring2, ring3 and ring1_pull. Newton's operating point put
+* them elsewhere than a transient from zero did, and the standby current at
+* typ read 22.7 against 2.6 uA. Each gets a level here that it has in the
+* running ring: p stack nodes at vdd, n stack nodes at vss. The other stack
+* nodes follow a held ring node through an input that is on. All are off
+* while the ring runs and add one small drain to each node.
+XMst1     stop       run        vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ run inverter, gate loads only
+XMst2     stop       run        vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ run inverter
+XMhr2     ring2      pd         vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ ring2 low in standby, twice the replica's
+XMhr3     ring3      go         vdd        vdd   sg13_lv_pmos  w=0.15u   l=0.13u         $ ring3 high while stopped
+XMhrp     ring1_pull pd         vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ ring1_pull low in standby, twice the replica's
+* Stage 1 and 2 p stack nodes, go low while stopped, as in the replica
+XMh1b     up1_base   go         vdd        vdd   sg13_lv_pmos  w=0.15u   l=0.13u         $ stack node at vdd
+XMh1b0    up1_bit0   go         vdd        vdd   sg13_lv_pmos  w=0.15u   l=0.13u         $ stack node at vdd
+XMh1b1    up1_bit1   go         vdd        vdd   sg13_lv_pmos  w=0.15u   l=0.13u         $ stack node at vdd
+XMh1b2    up1_bit2   go         vdd        vdd   sg13_lv_pmos  w=0.15u   l=0.13u         $ stack node at vdd
+XMh1b3    up1_bit3   go         vdd        vdd   sg13_lv_pmos  w=0.15u   l=0.13u         $ stack node at vdd
+XMh2b     up2_base   go         vdd        vdd   sg13_lv_pmos  w=0.15u   l=0.13u         $ stack node at vdd
+XMh2b0    up2_bit0   go         vdd        vdd   sg13_lv_pmos  w=0.15u   l=0.13u         $ stack node at vdd
+XMh2b1    up2_bit1   go         vdd        vdd   sg13_lv_pmos  w=0.15u   l=0.13u         $ stack node at vdd
+XMh2b2    up2_bit2   go         vdd        vdd   sg13_lv_pmos  w=0.15u   l=0.13u         $ stack node at vdd
+XMh2b3    up2_bit3   go         vdd        vdd   sg13_lv_pmos  w=0.15u   l=0.13u         $ stack node at vdd
+* Stage 3 n stack nodes, whose inputs ring2 turns off
+XMh3b     down3_base stop       vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ stack node at vss
+XMh3b0    down3_bit0 stop       vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ stack node at vss
+XMh3b1    down3_bit1 stop       vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ stack node at vss
+XMh3b2    down3_bit2 stop       vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ stack node at vss
+XMh3b3    down3_bit3 stop       vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ stack node at vss
+
+* ----------------------------------------------------------------------------
 * Output
 * ----------------------------------------------------------------------------
 * Two stages, so that ring2 sees a constant load. The divider input changes

@@ -67,6 +67,16 @@ XM5   acc2            stop            vss  vss sg13_lv_nmos w=0.3u  l=0.13u  $ n
 XM6   acc3_bar        run             vdd  vdd sg13_lv_pmos w=0.4u  l=0.13u  $ node floats while stopped
 XM7   dith_bar        run             vdd  vdd sg13_lv_pmos w=0.4u  l=0.13u  $ node floats while stopped
 XM8   held_carry2_bar run             vdd  vdd sg13_lv_pmos w=0.4u  l=0.13u  $ node floats while stopped
+* While stopped, waiting holds sync_clock high, so the synchronisers
+* evaluate and keep their first and second stages by charge alone. Each
+* first stage is grounded and each second stage lifted, which no device of
+* the flop opposes whatever load is, so all three outputs sit low.
+XM9   sync1_first     stop            vss  vss sg13_lv_nmos w=0.15u l=0.13u  $ node floats while stopped
+XM10  sync2_first     stop            vss  vss sg13_lv_nmos w=0.15u l=0.13u  $ node floats while stopped
+XM11  sync3_first     stop            vss  vss sg13_lv_nmos w=0.15u l=0.13u  $ node floats while stopped
+XM12  sync1_second    run             vdd  vdd sg13_lv_pmos w=0.15u l=0.13u  $ node floats while stopped
+XM145 sync2_second    run             vdd  vdd sg13_lv_pmos w=0.15u l=0.13u  $ node floats while stopped
+XM146 sync3_second    run             vdd  vdd sg13_lv_pmos w=0.15u l=0.13u  $ node floats while stopped
 
 * ----------------------------------------------------------------------------
 * Code clock

@@ -96,6 +96,7 @@ XM3   state1      stop        vss   vss sg13_lv_nmos w=0.5u l=0.13u  $ node floa
 XM4   mod1        stop        vss   vss sg13_lv_nmos w=0.3u l=0.13u  $ node floats while stopped
 XM5   retime      stop        vss   vss sg13_lv_nmos w=0.3u l=0.13u  $ div_clk held high
 XM6   state2      count         vdd   vdd sg13_lv_pmos w=0.5u l=0.13u  $ node floats while stopped
+XM115 mod2        stop        vss   vss sg13_lv_nmos w=0.15u l=0.13u $ node floats while stopped
 
 * cells 3 and 4, precharged and first-stage nodes
 XM7   state3_eval stop        vss   vss sg13_lv_nmos w=0.3u l=0.13u  $ state3 held high

@@ -91,6 +91,16 @@ XMzn3     enable_n3  cbar3      vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u
 XMci3p    cbar3      c3         vdd        vdd   sg13_lv_pmos  w=0.3u    l=0.13u         $ code inverter
 XMci3n    cbar3      c3         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ code inverter
 
+* The p lines of the bits that are on pass bias_p through an n device
+* alone, so in standby, with bias_p lifted to vdd, they rose only to about
+* 0.83 V and crept up by leakage, and the enable devices at their gates
+* drew about 2 uA more than at Newton's operating point at typ. pd lifts
+* them to vdd, as the DCO's p passes do.
+XMzs0     enable_p0  pd_b       vdd        vdd   sg13_lv_pmos  w=0.15u   l=0.13u         $ line at vdd in standby
+XMzs1     enable_p1  pd_b       vdd        vdd   sg13_lv_pmos  w=0.15u   l=0.13u         $ line at vdd in standby
+XMzs2     enable_p2  pd_b       vdd        vdd   sg13_lv_pmos  w=0.15u   l=0.13u         $ line at vdd in standby
+XMzs3     enable_p3  pd_b       vdd        vdd   sg13_lv_pmos  w=0.15u   l=0.13u         $ line at vdd in standby
+
 * ----------------------------------------------------------------------------
 * Ring copy, half of one stage
 * ----------------------------------------------------------------------------
@@ -133,7 +143,15 @@ XMl2p     vdd        ring2      vdd        vdd   sg13_lv_pmos  w=8.4u    l=0.26u
 XMl2n     vss        ring2      vss        vss   sg13_lv_nmos  w=4.2u    l=0.26u  ng=2   $ stage 3 n gates
 XMl2d     ring2      vss        vss        vss   sg13_lv_nmos  w=2.25u   l=0.26u         $ stage 2 n bit drains
 XMx2      vss        ring2      vss        vss   sg13_lv_nmos  w=2.8u    l=1u            $ half fixed load
-XMpd      ring2      pd         vss        vss   sg13_lv_nmos  w=0.3u    l=0.13u         $ holds ring2 low in standby
+XMpd      ring2      pd         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ holds ring2 low in standby, half the dco's
+XMpp      ring1_pull pd         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u         $ holds ring1_pull low in standby, half the dco's
+* The p stack nodes of stage 2 are held at vdd while go is low, by the
+* DCO's own holds, which are already the kit's smallest device.
+XMh2b     up2_base   go         vdd        vdd   sg13_lv_pmos  w=0.15u   l=0.13u         $ as XMh2b of the dco
+XMh2b0    up2_bit0   go         vdd        vdd   sg13_lv_pmos  w=0.15u   l=0.13u         $ as XMh2b0
+XMh2b1    up2_bit1   go         vdd        vdd   sg13_lv_pmos  w=0.15u   l=0.13u         $ as XMh2b1
+XMh2b2    up2_bit2   go         vdd        vdd   sg13_lv_pmos  w=0.15u   l=0.13u         $ as XMh2b2
+XMh2b3    up2_bit3   go         vdd        vdd   sg13_lv_pmos  w=0.15u   l=0.13u         $ as XMh2b3
 
 * ----------------------------------------------------------------------------
 * Fine bank copy, half of the DCO's
