@@ -84,16 +84,15 @@ Xrep      ref_clk c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 pd rbn rbp ref_late vdd_rep 0 re
 Xpd       ref_late div_clk late vdda 0 bbpd
 Cwlate    late      0  5f                 $ wire estimate
 
-* A restart point starts from the 200 ns transient in 1 ns steps that stands
-* for the operating point, as in the standby bench: without it the band run
-* at coarse 2, fine 62 failed at typ, and its floating nodes set the first
-* periods after the restart. A band run reads only the settled period, and
-* tries Newton, gmin and source stepping first.
+* Every run starts from Newton's operating point, with the ring stopped.
+* Every node of the stopped ring, its switch stacks, the dither gate's
+* synchronisers and the replica's copy is held, so there is one state; the
+* 200 ns transient from zero that stood for it before cost 35 to 80 s a
+* point and left a state of its own (Open items in detail, section 13).
 .control
 set wr_vecnames
 set wr_singlescale
 set numdgt=12
-optran {skip} {skip} {skip} 1n 200n 0
 tran {step:.4e} {tstop:.4e} 0 {step:.4e}
 wrdata {name}.txt v(ref_clk) v(ref_late) v(run) v(osc) v(div_clk) i(vrep)
 .endc
@@ -138,16 +137,15 @@ def band(low, high, base, fine, divide):
     return int(np.clip(round(estimate), 0, 15))
 
 
-def simulate(corner, folder, name, coarse, fine, divide, tstop, step=STEP, restart=True):
-    """One run; a restart point (restart) starts from the transient that
-    stands for the operating point, a band run from Newton where it finds one."""
+def simulate(corner, folder, name, coarse, fine, divide, tstop, step=STEP):
+    """One run from Newton's operating point with the ring stopped."""
     vdd = corner["vdd"]
     deck = DECK.format(
         corner=corner["name"], header=spice.header_lines(), cells=spice.netlist_lines(),
         stdcells=spice.stdcell_netlist(), vdd=vdd, codes=code_sources(vdd, coarse, fine, divide),
         run_at=RUN_AT, run_end=RUN_AT + REF_EDGE, ref_start=REF_AT - REF_EDGE / 2,
         edge=REF_EDGE, ref_high=T_REF / 2 - REF_EDGE, t_ref=T_REF, step=step,
-        tstop=tstop, name=name, skip=1 if restart else 0)
+        tstop=tstop, name=name)
     spice.run(deck, folder, name)
     data = waves.read_wrdata(pathlib.Path(folder) / f"{name}.txt")
     keep = np.append(np.diff(data["time"]) > 0, True)
@@ -163,7 +161,7 @@ def calibrate(corner, folder, coarse, fine):
     (design review, finding L3), about 0.2 %, moves no band but one whose
     estimate lies within about 0.04 of a half."""
     _, rises = simulate(corner, folder, f"band_{coarse}_{fine}", coarse, fine, 20,
-                        REF_AT + CAL_TAIL, CAL_STEP, restart=False)
+                        REF_AT + CAL_TAIL, CAL_STEP)
     _, release = latency.restart_latency(rises["run"], rises["ref_clk"], rises["osc"])
     return restart.settled_period(rises["osc"], release, SETTLED)
 

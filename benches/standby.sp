@@ -44,13 +44,17 @@ Xp2       p2        vddd      vddd      0         sg13g2_buf_2
 Xp3       p3        0         vddd      0         sg13g2_buf_2
 Xload     load      0         vddd      0         sg13g2_buf_2
 
-* Standby, then wake at the fall of 64.5 ns
-* run stays low, so that the ring's restart kick stays out of the bias
-* settling that is measured. The first decision after a wake, with run
-* rising, is the wake bench's.
-vpd       pd_src    0         pwl(0 {vdd} 64.6n {vdd} 64.65n 0)
+* The chip's order: standby at the operating point, wake (pd falls after the
+* fall of 14.5 ns, run after the next fall), the ring running for half a
+* reference cycle from the restart at 52 ns, then standby again (run falls
+* and pd rises after the fall of 64.5 ns). The standby current is read once
+* the stopped state has settled, and the bias wakes again after the fall of
+* 189.5 ns with run low, so that the ring's restart kick stays out of the
+* bias settling that is measured. The first decision after a wake is the
+* wake bench's.
+vpd       pd_src    0         pwl(0 {vdd} 15.4n {vdd} 15.45n 0 65.4n 0 65.45n {vdd} 190.4n {vdd} 190.45n 0)
 Xpd_buf   pd        pd_src    vddd      0         sg13g2_buf_2
-vrun      run_src   0         pwl(0 0 1 0)
+vrun      run_src   0         pwl(0 0 40.4n 0 40.45n {vdd} 65.4n {vdd} 65.45n 0)
 Xrun      run       run_src   vddd      0         sg13g2_buf_2
 
 * ----------------------------------------------------------------------------
@@ -87,33 +91,40 @@ vmid      mid_probe 0         {vdd/2}
 * ----------------------------------------------------------------------------
 * Measurement
 * ----------------------------------------------------------------------------
-* Standby current is the mean over two reference cycles. The wake time runs
-* from the fall of pd at the DCO to the last sample at which any probe lies
-* more than 1 % from its settled value, the mean of the last 200 ns. The
-* ripple is the largest peak-to-peak of the four probes over those 200 ns,
-* with the ring stopped: a start-up that never lets go makes the bias ring
-* there (design review, finding M10), which a short stretch can miss.
+* Standby current is the mean over two reference cycles from 75 ns after
+* the ring stopped, when every held node has settled. Its static part, the
+* mean over the 10 ns before a rise with ref_clk low (a single sample
+* carries the trap's ringing of about 5 uA), must agree within 0.2 uA with
+* the current at the operating point, which is Newton's in standby at time
+* zero, because every node of the stopped ring then has one level whatever
+* state it stopped in (row standby_state). The wake time runs from the second fall of pd at the
+* DCO to the last sample at which any probe lies more than 1 % from its
+* settled value, the mean of the last 200 ns. The ripple is the largest
+* peak-to-peak of the four probes over those 200 ns, with the ring stopped:
+* a start-up that never lets go makes the bias ring there (design review,
+* finding M10), which a short stretch can miss.
 * A step of 20 ps stopped at a reference edge with a time step too small.
-* The operating point is a 200 ns transient in 1 ns steps from zero, as at
-* power-up; the default of 10 us in 100 ns steps failed. Newton finds another
-* state, with 22.7 uA of standby current at typ (Open items in detail,
-* section 13).
 .control
 option method=trap
-optran 1 1 1 1n 200n 0
-tran 50p 400n 0 50p
+tran 50p 525.4n 0 50p
 let mid = 0.5 * v(vdda)[0]
-meas tran standby_a avg i(vana) from=10n to=60n
-meas tran pd_fall when v(pd)=$&mid fall=1
-meas tran final_n avg i(vprobe_n) from=200n to=400n
-meas tran swing_n pp i(vprobe_n) from=200n to=400n
-meas tran final_p avg i(vprobe_p) from=200n to=400n
-meas tran swing_p pp i(vprobe_p) from=200n to=400n
-meas tran final_n2 avg i(vprobe_n2) from=200n to=400n
-meas tran swing_n2 pp i(vprobe_n2) from=200n to=400n
-meas tran final_p2 avg i(vprobe_p2) from=200n to=400n
-meas tran swing_p2 pp i(vprobe_p2) from=200n to=400n
+meas tran standby_a avg i(vana) from=140n to=190n
+meas tran static_a avg i(vana) from=166n to=176n
+let newton_a = i(vana)[0]
+meas tran pd_fall when v(pd)=$&mid fall=2
+meas tran final_n avg i(vprobe_n) from=325.4n to=525.4n
+meas tran swing_n pp i(vprobe_n) from=325.4n to=525.4n
+meas tran final_p avg i(vprobe_p) from=325.4n to=525.4n
+meas tran swing_p pp i(vprobe_p) from=325.4n to=525.4n
+meas tran final_n2 avg i(vprobe_n2) from=325.4n to=525.4n
+meas tran swing_n2 pp i(vprobe_n2) from=325.4n to=525.4n
+meas tran final_p2 avg i(vprobe_p2) from=325.4n to=525.4n
+meas tran swing_p2 pp i(vprobe_p2) from=325.4n to=525.4n
+meas tran osc_rises_running trig v(osc) val=$&mid rise=1 targ v(osc) val=$&mid rise=8
 let standby_current_ua = -1e6 * standby_a
+let standby_newton_ua = -1e6 * newton_a
+let standby_static_ua = -1e6 * static_a
+let standby_state_ua = standby_static_ua - standby_newton_ua
 let settled_n_ua = 1e6 * final_n
 let settled_p_ua = 1e6 * final_p
 let settled_n2_ua = 1e6 * final_n2
@@ -151,13 +162,20 @@ end
 if ripple_p2 > leg_ripple_pct
   let leg_ripple_pct = ripple_p2
 end
+let ring_period_ps = 1e12 * osc_rises_running / 7
 echo "standby_current_ua = $&standby_current_ua"
+echo "standby_newton_ua = $&standby_newton_ua"
+echo "standby_static_ua = $&standby_static_ua"
+echo "standby_state_ua = $&standby_state_ua"
 echo "bias_wake_ns = $&bias_wake_ns"
 echo "leg_ripple_pct = $&leg_ripple_pct"
 echo "settled_n_ua = $&settled_n_ua"
 echo "settled_p_ua = $&settled_p_ua"
 echo "settled_n2_ua = $&settled_n2_ua"
 echo "settled_p2_ua = $&settled_p2_ua"
+echo "ring_period_ps = $&ring_period_ps"
+echo "note: processor time of this run"
+rusage time
 .endc
 
 .end

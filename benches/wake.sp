@@ -42,12 +42,14 @@ Xp2       p2        vddd      vddd      0         sg13g2_buf_2
 Xp3       p3        0         vddd      0         sg13g2_buf_2
 Xload     load      0         vddd      0         sg13g2_buf_2
 
-* Two reference rises in standby, then the wake as the logic does it: pd
-* falls and run rises after the fall of 39.5 ns has passed the receiver, and
-* the ring restarts at the next rise. A run that rose while ref_clk was still
-* high at the DCO let XMr2 pull the DCO's hold node down to 0.89 V, and the
-* restart came 130 ps early.
-vpd       pd_src    0         pwl(0 {vdd} 40.4n {vdd} 40.45n 0)
+* Standby at the operating point, then the wake as the logic does it: pd
+* falls after the fall of 14.5 ns has passed the receiver, run after the
+* next fall, and the ring restarts at the rise of 52 ns, one and a half
+* reference cycles after the wake request. That is the earliest order the
+* logic allows, so the bias and the replica's lines have the least time. A
+* run that rose while ref_clk was still high at the DCO let XMr2 pull the
+* DCO's hold node down to 0.89 V, and the restart came 130 ps early.
+vpd       pd_src    0         pwl(0 {vdd} 15.4n {vdd} 15.45n 0)
 Xpd_buf   pd        pd_src    vddd      0         sg13g2_buf_2
 vrun      run_src   0         pwl(0 0 40.4n 0 40.45n {vdd})
 Xrun      run       run_src   vddd      0         sg13g2_buf_2
@@ -86,39 +88,48 @@ vmid      mid_probe 0         {vdd/2}
 * First decision after a wake
 * ----------------------------------------------------------------------------
 * The detector compares the first divided rise after the restart with the
-* second ref_late rise after pd falls, the first being the restart rise's
-* own. The ring runs at the bench's fixed codes, not at N times the
-* reference, so N = 20 periods at its settled period stand in for the
-* window, as in the replica bench. A ref_late rise that comes out of the
-* wake itself makes the second rise the restart's and the residual about a
-* window late.
+* ref_late rise of the reference rise one window after the restart, the
+* first ref_late rise later than half a window after it. The ring runs at
+* the bench's fixed codes, not at N times the reference, so N = 20 periods
+* at its settled period stand in for the window, as in the replica bench.
+* The replica fires once before the restart, at the rise of 27 ns, and its
+* first firing after pd falls is read apart.
 * The step is that of the replica bench. Rises 22 to 30 after the restart
 * give the settled period, just after the first divided rise. The operating
-* point is a 200 ns transient in 1 ns steps from zero, as in the standby
-* bench; Newton's state gave a residual of -3.3 ps at typ against -15.4 ps
-* (Open items in detail, section 13).
+* point is Newton's, in standby, which every held node of the stopped ring
+* makes one state (Newton's and a 200 ns transient from zero gave -3.3 and
+* -15.4 ps at typ before those holds, Open items in detail, section 13).
 .control
 option method=trap
-optran 1 1 1 1n 200n 0
 tran 6.25p 110n 0 6.25p
 let mid = 0.5 * v(vdda)[0]
 meas tran wake_pd when v(pd)=$&mid fall=1
 meas tran wake_run when v(run)=$&mid rise=1
+meas tran wake_first_rise when v(ref_clk)=$&mid rise=1 td=$&wake_pd
 meas tran wake_restart when v(ref_clk)=$&mid rise=1 td=$&wake_run
+let wake_window_half = wake_restart + 12.5e-9
 meas tran wake_late1 when v(ref_late)=$&mid rise=1 td=$&wake_pd
-meas tran wake_late2 when v(ref_late)=$&mid rise=2 td=$&wake_pd
+meas tran wake_late_restart when v(ref_late)=$&mid rise=1 td=$&wake_restart
+meas tran wake_late_match when v(ref_late)=$&mid rise=1 td=$&wake_window_half
 meas tran wake_divided when v(div_clk)=$&mid rise=1 td=$&wake_restart
 meas tran wake_osc when v(osc)=$&mid rise=1
 meas tran wake_settled trig v(osc) val=$&mid rise=22 targ v(osc) val=$&mid rise=30
+if wake_late1 < wake_first_rise
+  echo "Error: ref_late rose before the first reference rise after the wake"
+end
 let wake_period = wake_settled / 8
-let wake_residual_ps = 1e12 * (wake_divided - wake_late2 - (20 * wake_period - 25e-9))
-let wake_first_late_ps = 1e12 * (wake_late1 - wake_restart)
+let wake_residual_ps = 1e12 * (wake_divided - wake_late_match - (20 * wake_period - 25e-9))
+let wake_first_late_ps = 1e12 * (wake_late1 - wake_first_rise)
+let wake_restart_late_ps = 1e12 * (wake_late_restart - wake_restart)
 let wake_period_ps = 1e12 * wake_period
 let wake_latency_ps = 1e12 * (wake_osc - wake_restart)
 echo "wake_residual_ps = $&wake_residual_ps"
 echo "wake_first_late_ps = $&wake_first_late_ps"
+echo "wake_restart_late_ps = $&wake_restart_late_ps"
 echo "wake_period_ps = $&wake_period_ps"
 echo "wake_latency_ps = $&wake_latency_ps"
+echo "note: processor time of this run"
+rusage time
 .endc
 
 .end

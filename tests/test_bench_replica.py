@@ -97,3 +97,23 @@ def test_power_column():
     assert replica.power_column(None).strip() == "-"
     assert replica.power_column(33.4e-6).strip() == "0.0334"
     assert len(replica.power_column(None)) == len(replica.power_column(33.4e-6))
+
+
+# ----------------------------------------------------------------------------
+# Operating point
+# ----------------------------------------------------------------------------
+def control_lines(deck):
+    return deck[deck.index(".control"):deck.index(".endc")].splitlines()[1:]
+
+
+def test_runs_start_from_newton():
+    # the stopped ring is held, so its operating point is Newton's, with no
+    # transient from zero standing in for it
+    analyses = [line.split()[0] for line in control_lines(replica.DECK)
+                if line.split() and line.split()[0] in ("op", "tran", "optran")]
+    assert analyses == ["tran"]
+
+
+def test_control_lines_find_a_planted_transient():
+    deck = replica.DECK.replace(".control\n", ".control\noptran 1 1 1 1n 200n 0\n")
+    assert "optran" in [line.split()[0] for line in control_lines(deck) if line.split()]
