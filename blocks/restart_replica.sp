@@ -93,9 +93,8 @@ XMci3n    cbar3      c3         vss        vss   sg13_lv_nmos  w=0.15u   l=0.13u
 
 * The p lines of the bits that are on pass bias_p through an n device
 * alone, so in standby, with bias_p lifted to vdd, they rose only to about
-* 0.83 V and crept up by leakage, and the enable devices at their gates
-* drew about 2 uA more than at Newton's operating point at typ. pd lifts
-* them to vdd, as the DCO's p passes do.
+* 0.83 V and crept up by leakage, where Newton's operating point put them
+* at vdd. pd lifts them to vdd, as the DCO's p passes do.
 XMzs0     enable_p0  pd_b       vdd        vdd   sg13_lv_pmos  w=0.15u   l=0.13u         $ line at vdd in standby
 XMzs1     enable_p1  pd_b       vdd        vdd   sg13_lv_pmos  w=0.15u   l=0.13u         $ line at vdd in standby
 XMzs2     enable_p2  pd_b       vdd        vdd   sg13_lv_pmos  w=0.15u   l=0.13u         $ line at vdd in standby

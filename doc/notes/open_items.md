@@ -181,9 +181,9 @@ slow them when the bias wakes. The detector compares the first divided rise with
 whose residual the wake_residual row holds (-16.0 ps at fast_wcs), so no decision reads the slow
 first firing; a wake sooner after pd falls would.
 
-## 13. operating_point_state
+## 13. operating_point_state (closed by the held stopped state)
 
-The standby, wake and replica benches take their operating point from a 200 ns transient in 1 ns
+The standby, wake and replica benches took their operating point from a 200 ns transient in 1 ns
 steps from zero (`optran 1 1 1`), which never tries Newton. With Newton, gmin and source stepping
 tried first (`optran 0 0 0`), runs at typ found other states (`signoff sim` of the standby, wake
 and replica benches at typ, 2026-12-23 17:20 to 17:50 UTC, schematic):
@@ -196,15 +196,15 @@ and replica benches at typ, 2026-12-23 17:20 to 17:50 UTC, schematic):
 | restart_residual, N = 16, fine 1 | 33.3 ps | 12.0 ps |
 | restart_residual, worst of nine | 33.3 ps | -14.0 ps |
 
-The states differ in the dither gate's synchronisers, the detector's flops, the replica's hold and
-the DCO's coarse switch nodes (xdco.up1_bit0 to 3 at 1.02 V against 1.13 V), which no device holds
-while the ring is stopped. The transient's state moves with the shunts as well: without the 1 Tohm
-shunt, or with 0.1 or 0.01 Tohm, more than 100 nodes moved by over 50 mV in the replica's deck at
-N = 16, fine 1 (operating point alone, 17:55 to 18:10 UTC). So the restart and wake residuals
-carry up to about 20 ps from the stopped ring's floating nodes, and the standby deck holds a
-second state at 22.7 uA over its 150 ns of standby. Which state the chip keeps after a stop of
-microseconds is not known; the rows are judged on the transient's. That transient costs about
-13,500 Newton iterations in its first nanosecond with the 1 Tohm shunts, 35 to 80 s of each
-replica point. Next: a defined level on the coarse switch nodes while the ring is stopped, and a
-standby bench that enters standby from a running loop.
-
+This section named the dither gate's synchronisers, the detector's flops, the replica's hold and
+the DCO's coarse switch nodes. The nodes that differed were more and partly others: the stopped
+ring's leg nodes and, in standby, ring2, ring3 and ring1_pull of the DCO, the replica's stage 2 leg
+nodes, ring1_pull and p enable lines (an n pass alone left them at about 0.83 V in standby), the
+synchronisers' first and second stages (their clock is held high while stopped, so their outputs
+were driven and the stages behind them floated), the divider's mod2 and the detector's retiming
+output flop_q_b, which floats while ref_clk is low and sat at 0.86 V at Newton's operating point
+at fast. The replica's hold node was already held (design note on the replica's operating point).
+Every one of those nodes is now held while stopped and in standby, the three benches start from
+Newton's operating point with no transient from zero, and the standby bench enters standby from a
+running ring and holds the static standby current to within 0.2 uA of Newton's as row
+standby_state (design note on the stopped state, with the figures at all five corners).

@@ -40,3 +40,5 @@ The deck's `optran 1 1 1 1n 200n 0` skips Newton, gmin and source stepping, so t
 the operating point of every run of the bench, not a fallback. Newton's own state gives other
 residuals (Open items in detail, section 13). Since 2026-12-23 the bench's band runs, which read
 only settled periods, try Newton first.
+Since the stopped state was held (design note on the stopped state), every run of the bench starts
+from Newton's operating point and the transient is gone.
