@@ -92,7 +92,7 @@ Newton's standby current, by less than at fast.
 | wake_residual, ps | before | −15.4 | −23.9 | −11.6 | −24.6 | −16.0 |
 | wake_residual, ps | after | −13.8 | −22.5 | −13.8 | −23.1 | −21.9 |
 | restart_residual, worst of 9, ps | before | 33.3 | −33.9 | 37.5 | −33.1 | −37.6 |
-| restart_residual, worst of 9, ps | after | −16.9 | −29.9 | −18.7 | −29.2 | not run |
+| restart_residual, worst of 9, ps | after | −16.9 | −29.9 | −18.7 | −29.2 | −35.8 |
 
 The runs started at these times (UTC, 2026-12-24):
 
@@ -109,7 +109,7 @@ not timed) was:
 |---|---|---|---|---|---|
 | standby | 186.353 | 249.99 | 253.43 | 234.59 | 234.21 |
 | wake | 283.507 | 303.38 | 347.21 | 372.31 | 373.97 |
-| replica | 1178.22 | 1193.44 | 1170.67 | 1235.49 | ? |
+| replica | 1178.22 | 1193.44 | 1170.67 | 1235.49 | 1299.01 |
 
 At Newton's operating point in standby the analog current was 1.85 uA at fast before the detector's
 keeper (standby bench at fast, started 02:23 UTC) and 0.065 uA after it (started 02:42 UTC). At slow
