@@ -232,3 +232,5 @@ if __name__ == "__main__":
     except (spice.SpiceError, ValueError, KeyError, IndexError, OSError) as exc:
         print(f"code_replay bench failed: {exc}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        spice.print_processor_time("code_replay")

@@ -185,3 +185,5 @@ if __name__ == "__main__":
     except (spice.SpiceError, ValueError, KeyError, IndexError, OSError) as exc:
         print(f"fine_retime bench failed: {exc}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        spice.print_processor_time("fine_retime")

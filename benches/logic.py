@@ -13,6 +13,10 @@ import subprocess
 import sys
 import tempfile
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from benches import spice                                   # noqa: E402
+
 ROOT  = pathlib.Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches/logic_reset.sv"
 TOP   = "logic_reset"
@@ -107,3 +111,5 @@ if __name__ == "__main__":
     except (LogicError, subprocess.TimeoutExpired) as exc:
         print(f"logic bench failed: {exc}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        spice.print_processor_time("logic")

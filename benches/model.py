@@ -29,9 +29,9 @@ The local tables therefore hold five codes at 800 MHz and three at 960 and
 corner.
 """
 
+import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -62,7 +62,7 @@ CODE_OHMS    = 1000         # code pins, about a kit buf_2 output
 TARGETS      = ((800e6, 4), (960e6, 8), (640e6, 0))    # frequency and p, N = 20 first
 LOCAL_REACH  = (2, 1, 1)    # local codes either side of the lock code, by target
 RING_NODE    = dco_bench.RING_NODE
-RUNS_AT_ONCE = 4            # ngspice runs of the bench at once
+RUNS_AT_ONCE = int(os.environ.get("MODEL_RUNS", "4"))  # ngspice runs at once, fewer on a shared machine
 REARM        = dco_bench.REARM
 
 # Kit inverters that stand in for next stages on osc, each of about the
@@ -101,7 +101,7 @@ def run_spice(deck, folder, name):
     """One ngspice run, its wall time printed as a note.
 
     Runs overlap (measure_blocks), so the processor time of one run cannot
-    be told from the bench's, which model_cpu_s gives for all of them."""
+    be told from the bench's, which its closing note gives for all of them."""
     wall = time.time()
     log = spice.run(deck, folder, name, timeout=3600)
     print(f"# run {name}: {time.time() - wall:.0f} s wall", flush=True)
@@ -816,13 +816,6 @@ def run_model(table, params, folder):
 
 
 # ---- main -------------------------------------------------------------------
-def cpu_seconds():
-    """Processor time of this bench and of every ngspice run it waited for."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
-
-
 def measure_blocks(corner, folder):
     """Every measurement of the bench at the corner, printed in a fixed order.
 
@@ -923,7 +916,6 @@ def main():
             print(f"{name} = {value:g}")
     finally:
         print(f"model_wall_s = {time.time() - wall:.0f}")
-        print(f"model_cpu_s = {cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":
@@ -932,3 +924,5 @@ if __name__ == "__main__":
     except (spice.SpiceError, ValueError, KeyError, OSError) as exc:
         print(f"model bench failed: {exc}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        spice.print_processor_time("model")

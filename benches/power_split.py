@@ -328,3 +328,5 @@ if __name__ == "__main__":
     except (spice.SpiceError, ValueError, OSError) as exc:
         print(f"power split failed: {exc}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        spice.print_processor_time("power")

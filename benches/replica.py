@@ -259,3 +259,5 @@ if __name__ == "__main__":
     except (spice.SpiceError, ValueError, OSError) as exc:
         print(f"replica bench failed: {exc}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        spice.print_processor_time("replica")

@@ -3,14 +3,12 @@
 # ----------------------------------------------------------------------------
 """Corner, header and netlist from signoff's environment, and one ngspice run."""
 
-import contextlib
-import fcntl
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import threading
-import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -88,89 +86,30 @@ BACKGROUND_NICE = 5
 
 
 def yield_to_loop():
-    """Run this bench and its ngspice runs below the loop bench's priority,
-    each run in a core slot that the loop bench's runs leave free."""
-    global _background
+    """Run this bench and its ngspice runs below the loop bench's priority."""
     os.nice(BACKGROUND_NICE)
-    _background = True
 
 
-# ---- core slots -------------------------------------------------------------
-# Signoff starts eight benches at once, and several start more than one
-# ngspice run each, so that 11 to 14 runs shared the 8 cores in the CI run
-# started 2026-12-23 18:31 UTC, and the same decks took more processor time
-# (Open items in detail, section 10). A background bench's run therefore waits
-# for a slot among the cores that the loop bench's runs leave free; the loop's
-# own runs never wait. Slots are lock files, which every bench on the machine
-# shares and the kernel frees when a run's holder exits.
-SLOT_DIR  = pathlib.Path(os.environ.get("FRETICK_SLOT_DIR", "/tmp/fretick-ngspice-slots"))
-SLOT_POLL = 0.5             # seconds between looks for a free slot
-_background = False
+# ---- processor time ---------------------------------------------------------
+def processor_seconds():
+    """Processor time of this process and of every child it has waited for,
+    its ngspice runs among them."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
 
 
-def cores():
-    """Cores this process may run on."""
-    return len(os.sched_getaffinity(0))
+def processor_note(bench, seconds=None):
+    """A note line of the bench's processor time, which no row can read."""
+    seconds = processor_seconds() if seconds is None else seconds
+    if not seconds >= 0:
+        raise ValueError(f"processor time {seconds!r} s")
+    return f"note: {bench} bench processor time {seconds:.0f} s, its ngspice runs included"
 
 
-def _take(path):
-    """Descriptor holding the lock file path, or None where another holds it."""
-    handle = os.open(path, os.O_CREAT | os.O_RDWR, 0o666)
-    try:
-        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-    except BlockingIOError:
-        os.close(handle)
-        return None
-    return handle
-
-
-def held(prefix, count):
-    """How many of the slots prefix0 .. prefix<count-1> are held."""
-    busy = 0
-    for index in range(count):
-        handle = _take(SLOT_DIR / f"{prefix}{index}")
-        if handle is None:
-            busy += 1
-        else:
-            os.close(handle)
-    return busy
-
-
-def free_slots(total, loop_runs):
-    """Background slots beside loop_runs loop runs on total cores, at least
-    one, so that no bench waits for ever. Example: 8 cores and 6 loop runs
-    give 2."""
-    if total < 1 or loop_runs < 0:
-        raise ValueError(f"{total} cores and {loop_runs} loop runs")
-    return max(total - loop_runs, 1)
-
-
-@contextlib.contextmanager
-def core_slot(background=None):
-    """Hold a core slot for one ngspice run: a loop slot at once, or the
-    first free background slot, waiting while there is none."""
-    background = _background if background is None else background
-    SLOT_DIR.mkdir(parents=True, exist_ok=True)
-    total = cores()
-    handle = None
-    if not background:
-        for index in range(total):
-            handle = _take(SLOT_DIR / f"loop{index}")
-            if handle is not None:
-                break
-    else:
-        while handle is None:
-            for index in range(free_slots(total, held("loop", total))):
-                handle = _take(SLOT_DIR / f"run{index}")
-                if handle is not None:
-                    break
-            else:
-                time.sleep(SLOT_POLL)
-    try:
-        yield
-    finally:
-        if handle is not None:
-            os.close(handle)
+def print_processor_time(bench):
+    """Print the processor note; each command bench's main calls it at its end."""
+    print(processor_note(bench), flush=True)
 
 
 def run(deck_text, folder, name, timeout=3600):
@@ -184,9 +123,8 @@ def run(deck_text, folder, name, timeout=3600):
     deck.write_text(deck_text)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
-        with core_slot():
-            proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                                  capture_output=True, text=True, timeout=timeout)
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                              capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as exc:
         raise SpiceError(f"{name}: ngspice timed out after {timeout} s") from exc
     log = proc.stdout + proc.stderr

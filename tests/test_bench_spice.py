@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_bench_spice.py    ngspice run helpers
 # ----------------------------------------------------------------------------
+import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -35,59 +37,25 @@ def test_spiceinit_without_the_kit_models_fails(kit):
         spice.write_spiceinit(kit)
 
 
-# ---- core slots ---------------------------------------------------------------
-@pytest.fixture
-def slots(monkeypatch, tmp_path):
-    monkeypatch.setattr(spice, "SLOT_DIR", tmp_path / "slots")
-    monkeypatch.setattr(spice, "SLOT_POLL", 0.01)
-    monkeypatch.setattr(spice, "cores", lambda: 3)
-    (tmp_path / "slots").mkdir()
-    return tmp_path / "slots"
+# ---- processor time -----------------------------------------------------------
+def test_processor_note_is_no_figure():
+    # 1234.4 s prints whole, on a note line that no 'name = number' reader takes
+    line = spice.processor_note("dco", 1234.4)
+    assert line == "note: dco bench processor time 1234 s, its ngspice runs included"
+    assert spice.values(line) == {}
+    assert "=" not in line
 
 
-def test_free_slots_known_answers():
-    assert spice.free_slots(8, 6) == 2
-    assert spice.free_slots(8, 0) == 8
-    assert spice.free_slots(8, 8) == 1
-    with pytest.raises(ValueError):
-        spice.free_slots(0, 0)
-    with pytest.raises(ValueError):
-        spice.free_slots(8, -1)
+def test_processor_note_refuses_a_garbled_time():
+    for seconds in (-1.0, float("nan")):
+        with pytest.raises(ValueError):
+            spice.processor_note("dco", seconds)
 
 
-def test_held_counts_locks_of_other_holders(slots):
-    first = spice._take(slots / "loop0")
-    second = spice._take(slots / "loop2")
-    assert spice.held("loop", 3) == 2
-    assert spice._take(slots / "loop0") is None
-    spice.os.close(first)
-    assert spice.held("loop", 3) == 1
-    spice.os.close(second)
-    assert spice.held("loop", 3) == 0
-
-
-def test_background_run_takes_only_the_cores_the_loop_leaves(slots):
-    loop = [spice._take(slots / f"loop{k}") for k in range(2)]
-    with spice.core_slot(background=True):
-        assert spice.held("run", 3) == 1
-        # one core left by two loop runs on three: a second background run waits
-        def second():
-            with spice.core_slot(background=True):
-                return spice.held("run", 3)
-        with ThreadPoolExecutor(max_workers=1) as pool:
-            waiting = pool.submit(second)
-            spice.time.sleep(0.2)
-            assert not waiting.done()
-            for handle in loop:
-                spice.os.close(handle)
-            assert waiting.result(timeout=5) == 2
-    assert spice.held("run", 3) == 0
-
-
-def test_loop_runs_never_wait(slots):
-    held = [spice._take(slots / f"run{k}") for k in range(3)]
-    with spice.core_slot(background=False):
-        assert spice.held("loop", 3) == 1
-    assert spice.held("loop", 3) == 0
-    for handle in held:
-        spice.os.close(handle)
+def test_processor_seconds_counts_a_waited_child():
+    # a child that spins for about 0.3 s of processor time adds it
+    before = spice.processor_seconds()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.3\n"
+                    "while time.process_time() < end: pass"], check=True)
+    added = spice.processor_seconds() - before
+    assert 0.28 < added < 0.45

@@ -138,8 +138,8 @@ run.
 The model bench ran its six ngspice runs one after the other. None of the detector, wake and code
 latency decks takes another run's result, so the detector deck now runs beside the survey and the
 wake and code latency decks beside the restart run, two runs at once. Its per-run notes give wall
-time only, since overlapping runs leave no processor time for one run, and model_cpu_s still
-gives the whole bench's.
+time only, since overlapping runs leave no processor time for one run. The bench's closing note
+gives the processor time of the whole bench (it was the figure model_cpu_s until it became a note).
 
 The table gives the model bench at typ before and after, two runs of
 `signoff sim signoff/fretick.toml model --corner typ` on the schematic, started 2026-12-22
