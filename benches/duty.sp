@@ -85,6 +85,9 @@ if abs(check_pct - 40) > 0.01
 end
 echo "duty_pct = $&duty_pct"
 echo "frequency_mhz = $&frequency_mhz"
+* processor time of the deck's analyses, a note that no row reads
+echo "note: processor time of the transient below, ngspice rusage"
+rusage time
 .endc
 
 .end

@@ -284,6 +284,9 @@ echo "code_latency_min = $&latency_min"
 echo "code_latency_max = $&latency_max"
 echo "power_mw = $&power_mw"
 echo "frequency_mhz = $&frequency_mhz"
+* processor time of the deck's analyses, a note that no row reads
+echo "note: processor time of the transient below, ngspice rusage"
+rusage time
 .endc
 
 .end
