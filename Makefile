@@ -39,7 +39,7 @@ loop: setup
 	    build/signoff/fretick.sim.loop/spec/loop/typ
 
 dco: setup
-	DCO_PLOT=doc/plots/dco_tuning.png signoff sim signoff/fretick.toml dco --corner typ
+	DCO_TABLE=1 DCO_PLOT=doc/plots/dco_tuning.png signoff sim signoff/fretick.toml dco --corner typ
 
 dco-mismatch: setup
 	signoff sim benches/dco_range_mismatch.toml dco --corner typ -j 3

@@ -1,8 +1,10 @@
 # ----------------------------------------------------------------------------
 # dco.py    DCO tuning table with its next stages
 # ----------------------------------------------------------------------------
-"""DCO period table, range, overlap, fine step and restart at one corner;
-with --bands, the band ends and the range figures only."""
+"""DCO range, overlap and supply pushing at one corner, from the band ends
+and two pushing runs. With DCO_TABLE set (`make dco`) the tuning table's fine
+sweep, dither, restart and power runs follow; with --bands, the band ends and
+the range figures only."""
 
 import os
 import pathlib
@@ -39,6 +41,7 @@ PLOT_CODES   = (0, 16, 32, 48, 63)
 RANGE_CODES  = (15, 0)      # bands of the reduced range deck
 RANGE_SLOW   = 2.2          # band 0's slow end over band 15's, with room
 BANDS_ONLY   = "--bands"    # argument: band ends and range figures only
+TABLE_RUNS   = "DCO_TABLE"  # set: the tuning table's runs, which no row reads
 PUSH_STEP    = 0.03         # supply step of the pushing runs, 30 mV each way
 CODE_SOURCE_OHMS = 1000     # static pins, about a kit buf_2 output
 
@@ -458,6 +461,16 @@ def lock_code(corner, folder, period):
 
 
 # ---- figures ----------------------------------------------------------------
+def ends_code(fast, slow, period):
+    """Fine code nearest period and its period, taken linear in the fine code
+    between the band's ends, fine 0 at fast and 63 at slow. Example: ends
+    of 1200 and 1326 ps put 1250 ps at fine 25."""
+    if not 0 < fast < slow:
+        raise ValueError(f"band ends {fast} and {slow} s are not a fast and a slow end")
+    fine = int(np.clip(np.round(63 * (period - fast) / (slow - fast)), 0, 63))
+    return fine, fast + (slow - fast) * fine / 63
+
+
 def _pushing_inputs(lowered, raised, step):
     if step <= 0 or lowered <= 0 or raised <= 0:
         raise ValueError(f"pushing needs positive periods and step, not {lowered}, {raised}, {step}")
@@ -497,11 +510,24 @@ def plot(path, rows, corner):
     figure.savefig(path)
 
 
+def pushing(corner, folder, coarse, fine, period):
+    """Periods of one code with every supply PUSH_STEP lower and higher, each
+    after its own restart; period is the one expected at the corner's supply."""
+    pushed = []
+    for sign, name in ((-1, "pushing_low"), (1, "pushing_high")):
+        moved = dict(corner, vdd=corner["vdd"] + sign * PUSH_STEP)
+        (slot,), _ = simulate(moved, folder, name, coarse, [(fine, 0)], period * 1.05,
+                              SWEEP_SKIP)
+        pushed.append(slot["period"])
+    return pushed
+
+
 def main():
     spice.yield_to_loop()
     corner = spice.corner()
     folder = spice.run_dir()
     plotting = os.environ.get("DCO_PLOT")
+    tabling = bool(os.environ.get(TABLE_RUNS) or plotting)
     for name in stand_ins():
         print(f"note: {name} is not in blocks/, a kit gate stands in for its osc load")
 
@@ -512,8 +538,8 @@ def main():
             print(f"{name} = {value:.2f}")
         return
 
-    # both ends of every band, and the fixed code
-    extra = {FIXED_CODE[0]: (FIXED_CODE[1],)}
+    # both ends of every band, and for the table the fixed code
+    extra = {FIXED_CODE[0]: (FIXED_CODE[1],)} if tabling else {}
     if plotting:
         extra = {c: PLOT_CODES + extra.get(c, ()) for c in range(16)}
     measured = band_ends(corner, folder, extra=extra)
@@ -526,7 +552,8 @@ def main():
     print(f"fmin_mhz = {table.fmin_hz(rows) * 1e-6:.2f}")
     print(f"fmax_mhz = {table.fmax_hz(rows) * 1e-6:.2f}")
     print(f"overlap_min_pct = {table.overlap_min_pct(rows):.2f}")
-    print(f"f_fixed_mhz = {1e-6 / measured[FIXED_CODE]['period']:.2f}")
+    if tabling:
+        print(f"f_fixed_mhz = {1e-6 / measured[FIXED_CODE]['period']:.2f}")
     if BANDS_ONLY in sys.argv[1:]:
         write_table(folder, rows)
         print("note: band ends only; the fine sweep, dither, restart, power and pushing runs "
@@ -538,8 +565,26 @@ def main():
               f"frequency is printed")
         return
 
-    # every fine code of the band holding 800 MHz in one run
+    # supply pushing at the code nearest 800 MHz, which the band's ends give
+    # closely enough for a change per millivolt
     coarse = target_band(rows, 1 / F_TARGET)
+    push_fine, push_period = ends_code(measured[(coarse, 0)]["period"],
+                                       measured[(coarse, 63)]["period"], 1 / F_TARGET)
+    lowered, raised = pushing(corner, folder, coarse, push_fine, push_period)
+    print(f"coarse_800 = {coarse}")
+    print(f"note: pushing runs at coarse {coarse}, fine {push_fine}, the code nearest "
+          f"{F_TARGET * 1e-6:.0f} MHz taken linear in the fine code between the band's ends")
+    print(f"# pushing runs: period {lowered * 1e12:.2f} ps at {-PUSH_STEP * 1e3:.0f} mV, "
+          f"{raised * 1e12:.2f} ps at +{PUSH_STEP * 1e3:.0f} mV")
+    print(f"pushing_ps_per_mv = {pushing_ps_per_mv(lowered, raised, PUSH_STEP):.3f}")
+    print(f"pushing_mhz_per_10mv = {pushing_hz_per_10mv(lowered, raised, PUSH_STEP) * 1e-6:.2f}")
+    if not tabling:
+        write_table(folder, rows)
+        print(f"note: band ends and pushing only; the fine sweep, dither, restart and power runs "
+              f"of the tuning table run with {TABLE_RUNS} set (make dco)")
+        return
+
+    # every fine code of the band holding 800 MHz in one run
     slots, _ = simulate(corner, folder, "fine", coarse, [(f, 0) for f in range(64)],
                         measured[(coarse, 63)]["period"], SWEEP_SKIP)
     band = np.array([s["period"] for s in slots])
@@ -552,31 +597,18 @@ def main():
                                           [(nearest, 0), (nearest, 1)], band[nearest],
                                           SWEEP_SKIP)
     below, above = max(nearest - 1, 0), min(nearest + 1, 63)
-
-    # supply pushing: the same code and restart, every supply 30 mV lower and higher
-    pushed = []
-    for sign, name in ((-1, "pushing_low"), (1, "pushing_high")):
-        moved = dict(corner, vdd=corner["vdd"] + sign * PUSH_STEP)
-        (slot,), _ = simulate(moved, folder, name, coarse, [(nearest, 0)], band[nearest] * 1.05,
-                              SWEEP_SKIP)
-        pushed.append(slot["period"])
-    pushing_ps = pushing_ps_per_mv(pushed[0], pushed[1], PUSH_STEP)
-    pushing_hz = pushing_hz_per_10mv(pushed[0], pushed[1], PUSH_STEP)
     local_lsb = (band[above] - band[below]) / (above - below)
 
     write_table(folder, rows)
     if plotting:
         plot(plotting, rows, corner)
 
-    print(f"coarse_800 = {coarse}")
     print(f"fine_800 = {nearest}")
     print(f"fine_step_ps = {table.fine_step_s(rows, F_TARGET) * 1e12:.3f}")
     print(f"fine_dnl_lsb = {table.fine_dnl_lsb(rows, coarse):.3f}")
     print(f"dither_step_lsb = {(dithered['period'] - plain['period']) / local_lsb:.3f}")
     print(f"restart_latency_ps = {latency * 1e12:.1f}")
     print(f"power_mw = {plain['power'] * 1e3:.3f}")
-    print(f"pushing_ps_per_mv = {pushing_ps:.3f}")
-    print(f"pushing_mhz_per_10mv = {pushing_hz * 1e-6:.2f}")
 
 
 if __name__ == "__main__":
@@ -585,3 +617,5 @@ if __name__ == "__main__":
     except (spice.SpiceError, ValueError, KeyError, OSError) as exc:
         print(f"dco bench failed: {exc}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        spice.print_processor_time("dco")

@@ -185,3 +185,100 @@ def test_measure_slots_skips_a_kicked_rise(tmp_path):
                                                  for row in table) + "\n")
     slots, _ = dco.measure_slots(path, 1.2, [1e-9, 20e-9], 38e-9, 2)
     assert [s["period"] for s in slots] == pytest.approx([1.0e-9, 1.0e-9], rel=1e-6)
+
+
+# ---- code nearest 800 MHz from the band's ends --------------------------------
+def test_ends_code_known_answers():
+    # ends 1200 and 1326 ps put 1250 ps 50 / 126 of the way, fine 25
+    fine, period = dco.ends_code(1200e-12, 1326e-12, 1250e-12)
+    assert fine == 25
+    assert period == pytest.approx(1250e-12, rel=1e-9)
+    # a wider band puts it lower: 63 * 58.5 / 95.3 = 38.7, fine 39
+    assert dco.ends_code(1191.5e-12, 1286.8e-12, 1250e-12)[0] == 39
+
+
+def test_ends_code_clips_to_the_band():
+    assert dco.ends_code(1200e-12, 1326e-12, 1100e-12) == (0, pytest.approx(1200e-12))
+    assert dco.ends_code(1200e-12, 1326e-12, 1400e-12) == (63, pytest.approx(1326e-12))
+
+
+@pytest.mark.parametrize("ends", [(1326e-12, 1200e-12), (0.0, 1326e-12), (1250e-12, 1250e-12)])
+def test_ends_code_refuses_swapped_or_garbled_ends(ends):
+    with pytest.raises(ValueError):
+        dco.ends_code(*ends, 1250e-12)
+
+
+# ---- runs of sign-off and of the tuning table ---------------------------------
+@pytest.fixture
+def fake_runs(monkeypatch, tmp_path):
+    """The DCO bench with its ngspice runs replaced: band ends from band_rows
+    and a ring 0.5 ps per mV slower as the supply falls. Returns the names and
+    codes of the runs made."""
+    corner = {"name": "typ", "process": "tt", "vdd": 1.2, "temp": 27.0, "seed": ""}
+    made = []
+    monkeypatch.setattr(dco.spice, "yield_to_loop", lambda: None)
+    monkeypatch.setattr(dco.spice, "corner", lambda: dict(corner))
+    monkeypatch.setattr(dco.spice, "run_dir", lambda: tmp_path)
+    monkeypatch.setattr(dco.spice, "header_lines", lambda: "* typ corner\n")
+    monkeypatch.setattr(dco, "stand_ins", lambda: [])
+    monkeypatch.delenv("DCO_RANGE_ONLY", raising=False)
+    monkeypatch.delenv("DCO_PLOT", raising=False)
+    monkeypatch.delenv(dco.TABLE_RUNS, raising=False)
+    monkeypatch.setattr(dco.sys, "argv", ["dco.py"])
+
+    def band_ends(corner, folder, extra=None):
+        made.append(("band_ends", dict(extra or {})))
+        found = {(c, f): {"period": p, "power": 1e-3} for c, f, p in band_rows(1240)}
+        for coarse, fines in (extra or {}).items():
+            fast, slow = found[(coarse, 0)]["period"], found[(coarse, 63)]["period"]
+            found.update({(coarse, f): {"period": fast + (slow - fast) * f / 63, "power": 1e-3}
+                          for f in fines})
+        return found
+
+    def simulate(corner, folder, name, coarse, slots, guess, first_skip=dco.FIRST_SKIP,
+                 steps=None, periods=None):
+        made.append((name, coarse, [f for f, _ in slots]))
+        fast, slow = 1 / 839.3e6, 1.08 / 839.3e6
+        shift = -0.5e-12 * (corner["vdd"] - 1.2) * 1e3
+        return ([{"period": fast + (slow - fast) * f / 63 + shift + dith * 1.6e-12,
+                  "power": 3e-3} for f, dith in slots], 0.9e-9)
+
+    monkeypatch.setattr(dco, "band_ends", band_ends)
+    monkeypatch.setattr(dco, "simulate", simulate)
+    return made
+
+
+def test_sign_off_runs_band_ends_and_the_pushing_pair_only(fake_runs, capsys):
+    dco.main()
+    out = capsys.readouterr().out
+    assert fake_runs[0] == ("band_ends", {})
+    # band 7 spans 777 to 839 MHz; its ends put 800 MHz at fine 39
+    assert fake_runs[1:] == [("pushing_low", 7, [39]), ("pushing_high", 7, [39])]
+    figures = dco.spice.values(out)
+    for name in ("fmin_mhz", "fmax_mhz", "overlap_min_pct", "pushing_ps_per_mv"):
+        assert name in figures
+    # the ring 0.5 ps per mV slower as the supply falls
+    assert figures["pushing_ps_per_mv"] == pytest.approx(-0.5, abs=1e-3)
+    for name in ("fine_step_ps", "dither_step_lsb", "restart_latency_ps", "power_mw",
+                 "f_fixed_mhz"):
+        assert name not in figures
+
+
+def test_tuning_table_adds_its_runs(fake_runs, capsys, monkeypatch):
+    monkeypatch.setenv(dco.TABLE_RUNS, "1")
+    dco.main()
+    figures = dco.spice.values(capsys.readouterr().out)
+    assert fake_runs[0] == ("band_ends", {dco.FIXED_CODE[0]: (dco.FIXED_CODE[1],)})
+    assert [run[0] for run in fake_runs[1:]] == ["pushing_low", "pushing_high", "fine",
+                                                  "dither"]
+    for name in ("f_fixed_mhz", "fine_step_ps", "dither_step_lsb", "restart_latency_ps",
+                 "power_mw", "pushing_ps_per_mv"):
+        assert name in figures
+    assert figures["dither_step_lsb"] == pytest.approx(1.6 / (0.08e12 / 839.3e6 / 63), rel=1e-3)
+
+
+def test_bands_only_runs_no_pushing(fake_runs, capsys, monkeypatch):
+    monkeypatch.setattr(dco.sys, "argv", ["dco.py", dco.BANDS_ONLY])
+    dco.main()
+    assert [run[0] for run in fake_runs] == ["band_ends"]
+    assert "pushing_ps_per_mv" not in dco.spice.values(capsys.readouterr().out)

@@ -10,8 +10,10 @@ the DCO loaded by the divider, the dither gate and the clock driver. No layout h
 
 ## 1. Range
 
-The DCO bench measures both ends of every band and, in the band that holds 800 MHz, every fine
-code. The table gives its figures at the five sign-off corners and at the two crossings of the
+In sign-off the DCO bench measures both ends of every band, which give the range and overlap
+rows, and runs the two supply pushing runs of section 2. With DCO_TABLE set (`make dco`) it also
+measures every fine code of the band that holds 800 MHz, the dither step, the restart latency and
+the power, which no sign-off row reads. The table gives its figures at the five sign-off corners and at the two crossings of the
 specification's ranges, each from `signoff sim` of a copy of signoff/fretick.toml without its `at`
 rows, `dco --corner CORNER`, and for the crossings `--corner slow --at temp=-40 --at vdd=1.14` and
 `--corner fast --at temp=105 --at vdd=1.14`. The runs started on 2026-12-23 at the times given
@@ -42,7 +44,9 @@ The bench runs the code nearest 800 MHz once more with every supply 30 mV lower 
 higher, and prints the period change per millivolt (pushing_ps_per_mv, positive where the ring
 slows with supply) and the frequency change for 10 mV. The ring slows with the supply at fast and
 fast_wcs and speeds up at the other conditions. The table gives the figures of the runs of
-section 1, with the coarse band that holds 800 MHz.
+section 1, with the coarse band that holds 800 MHz. Those runs took the code from the fine sweep.
+The bench now takes it from the band's two ends, linear in the fine code, so that sign-off needs
+no fine sweep.
 
 | Figure | typ | slow | fast | slow_bcs | fast_wcs | ss, 1.14 V, −40 °C | ff, 1.14 V, 105 °C |
 |---|---|---|---|---|---|---|---|
