@@ -14,7 +14,9 @@ cycles started in lock. The step run starts from the same codes, logic and
 start run, takes a reference phase step, and the model runs from the same
 codes, gears and phase for step_error_pct. Every period that sets a code or
 fits the behavioural blocks or the model is read at the transistor run's
-step. Every printed figure names its run by its prefix or a comment.
+step. The band search's probes run at a coarser step, and again at the run's
+step wherever the coarser one could change the band they pick.
+Every printed figure names its run by its prefix or a comment.
 """
 
 import os
@@ -54,6 +56,8 @@ SETTLE_RELEASE  = 2             # settling run: run rises at the second fall
 STEPS           = 200           # time steps a DCO cycle, as for jitter
 FINE_SEARCH     = 56            # fine code of the coarse search (design review R3)
 FIRST_PROBES    = (4, 10)       # CI lock bands, typ and slow
+SEARCH_STEPS    = 50            # time steps a DCO cycle of a band search probe
+SEARCH_MARGIN   = 0.01          # probes this near PERIOD are read again at STEPS
 LOCAL_CODES     = 3             # fine codes measured either side of the lock code
 SHORT_GUESS     = 1.5 * PERIOD  # longest period of a search run near the lock band
 LONG_GUESS      = 2.6e-9        # the same for band 0 at 1.2 V
@@ -61,6 +65,11 @@ LONG_GUESS      = 2.6e-9        # the same for band 0 at 1.2 V
 # The first probes are the lock bands of the CI run started 2026-12-23
 # 07:08 UTC (4 at typ and fast, 10 at slow), so that at those corners one
 # of them is among the two probes that fix the answer.
+# A probe only tells whether its band is slower than PERIOD at fine 56 and
+# puts no period in any table, so it runs at 50 steps a cycle, about a
+# quarter of the work. A period reads about 0.17 % long there, so a probe
+# within 1 % of PERIOD is read again at the run's step, and the search finds
+# the band that a search at that step finds.
 
 # ngspice runs at once, one thread each. LOOP_TRANSISTOR=0 leaves the
 # transistor run out of a partial run, which then fails.
@@ -104,13 +113,14 @@ OUTPUTS = (["run", "pd", "load"] + [f"p{b}" for b in (3, 2, 1, 0)]
 # ---- codes at this corner ---------------------------------------------------
 # Every run here reads periods at the transistor run's step (STEPS a PERIOD),
 # because a coarser step reads a ring's period about 2 ps longer (review L3).
-def simulate(corner, folder, name, coarse, slots, *arguments):
-    """dco_bench.simulate at the run's step, from a short guess of the longest
-    period, and again from a long one when a slot held too few rises."""
+def simulate(corner, folder, name, coarse, slots, *arguments, steps=STEPS):
+    """dco_bench.simulate at the run's step or at steps, from a short guess of
+    the longest period, and again from a long one when a slot held too few
+    rises."""
     for guess in (SHORT_GUESS, LONG_GUESS * 1.2 / corner["vdd"]):
         try:
             return dco_bench.simulate(corner, folder, name, coarse, slots, guess, *arguments,
-                                      steps=STEPS)
+                                      steps=steps)
         except dco_bench.ShortSlot:
             if guess != SHORT_GUESS:
                 raise
@@ -118,8 +128,15 @@ def simulate(corner, folder, name, coarse, slots, *arguments):
 
 
 def band_period(corner, folder, coarse, fine):
-    slots, _ = simulate(corner, folder, f"search_{coarse}_{fine}", coarse, [(fine, 0)])
-    return slots[0]["period"]
+    """Period of a band search probe, read at SEARCH_STEPS, and read again at
+    the run's step where it lies within SEARCH_MARGIN of PERIOD."""
+    slots, _ = simulate(corner, folder, f"search_{coarse}_{fine}_{SEARCH_STEPS}", coarse,
+                        [(fine, 0)], steps=SEARCH_STEPS)
+    period = slots[0]["period"]
+    if abs(period - PERIOD) < SEARCH_MARGIN * PERIOD:
+        slots, _ = simulate(corner, folder, f"search_{coarse}_{fine}", coarse, [(fine, 0)])
+        period = slots[0]["period"]
+    return period
 
 
 def band_estimate(periods, low, high):
@@ -723,7 +740,9 @@ def main():
         if TRANSISTOR_RUN:
             step = pool.submit(step_run, corner, folder / "step", codes, shared, checks, latency)
 
-        print(f"# codes: DCO bench decks at {STEPS} steps a period of {PERIOD * 1e12:.0f} ps")
+        print(f"# codes: DCO bench decks at {STEPS} steps a period of {PERIOD * 1e12:.0f} ps, "
+              f"band search probes at {SEARCH_STEPS} and within {SEARCH_MARGIN:.0%} of it "
+              f"again at {STEPS}")
         print(f"coarse_code = {codes['coarse']}")
         print(f"lock_icode = {codes['icode']}")
         print(f"fine_step_ps = {codes['step'] * 1e12:.3f}")
@@ -763,3 +782,5 @@ if __name__ == "__main__":
     except (spice.SpiceError, phase.LockError, run_model.ModelError, ValueError, OSError) as exc:
         print(f"loop bench failed: {exc}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        spice.print_processor_time("loop")

@@ -121,3 +121,39 @@ def test_band_not_spanning_the_period_fails(monkeypatch):
     monkeypatch.setattr(loop, "band_ends", lambda *_: (loop.PERIOD * 1.01, loop.PERIOD * 1.05, 0))
     with ThreadPoolExecutor(max_workers=2) as pool, pytest.raises(loop.spice.SpiceError):
         loop.lock_band(None, None, pool)
+
+
+# ---- probes at the search step ------------------------------------------------
+def fake_probe_runs(monkeypatch, coarse_period, fine_period):
+    """loop.simulate giving one period at SEARCH_STEPS and another at STEPS;
+    the steps of each run logged."""
+    runs = []
+
+    def simulate(corner, folder, name, coarse, slots, *arguments, steps=loop.STEPS):
+        runs.append(steps)
+        period = coarse_period if steps == loop.SEARCH_STEPS else fine_period
+        return [{"period": period}], 0.0
+
+    monkeypatch.setattr(loop, "simulate", simulate)
+    return runs
+
+
+def test_probe_far_from_the_period_runs_once_at_the_search_step(monkeypatch):
+    for share in (1.3, 0.97):
+        runs = fake_probe_runs(monkeypatch, share * loop.PERIOD, 2 * loop.PERIOD)
+        assert loop.band_period(None, None, 4, 56) == pytest.approx(share * loop.PERIOD)
+        assert runs == [loop.SEARCH_STEPS]
+
+
+@pytest.mark.parametrize("coarse, fine", [(1.005, 0.999), (0.995, 1.001)])
+def test_probe_near_the_period_is_read_again_at_the_run_step(monkeypatch, coarse, fine):
+    # the run's step decides, on either side of PERIOD
+    runs = fake_probe_runs(monkeypatch, coarse * loop.PERIOD, fine * loop.PERIOD)
+    assert loop.band_period(None, None, 4, 56) == pytest.approx(fine * loop.PERIOD)
+    assert runs == [loop.SEARCH_STEPS, loop.STEPS]
+
+
+def test_search_step_coarser_than_the_run_step():
+    assert loop.SEARCH_STEPS * 4 == loop.STEPS
+    # 0.17 % long at 50 steps, well inside the margin read again
+    assert 0.0017 < loop.SEARCH_MARGIN / 4
