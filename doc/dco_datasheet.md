@@ -46,7 +46,9 @@ slows with supply) and the frequency change for 10 mV. The ring slows with the s
 fast_wcs and speeds up at the other conditions. The table gives the figures of the runs of
 section 1, with the coarse band that holds 800 MHz. Those runs took the code from the fine sweep.
 The bench now takes it from the band's two ends, linear in the fine code, so that sign-off needs
-no fine sweep.
+no fine sweep. At typ both ways gave fine 43 in band 4 and the same pushing figures, -0.497 ps per
+mV and 3.15 MHz per 10 mV (DCO bench at typ before and after the change, both started 2026-12-24
+03:13 UTC, schematic); the other corners were not rerun.
 
 | Figure | typ | slow | fast | slow_bcs | fast_wcs | ss, 1.14 V, −40 °C | ff, 1.14 V, 105 °C |
 |---|---|---|---|---|---|---|---|

@@ -161,6 +161,60 @@ run, so that no more runs than cores run at once and the loop's never wait; this
 timed by a CI run. The fine-code carry bench at fast ran through the slots alone and gave the CI
 run's 0.020 LSB (`signoff sim` at fast, 20:41 UTC, schematic).
 
+The core slots were then removed again, since no CI run showed what they save; the benches beside
+the loop keep their lower priority, and their time-outs are back to those before the slots. Every
+command bench now ends with a note line of its processor time, its ngspice runs included, and the
+duty and dither gate decks print the processor time of their transient. In sign-off the DCO bench
+runs its band ends and the two pushing runs only, at the code nearest 800 MHz taken linear in the
+fine code between the band's ends; the fine sweep, dither, restart and power runs follow with
+DCO_TABLE set (`make dco`). The loop bench's band search probes run at 50 steps a cycle, and again
+at 200 where a probe lies within 1 % of the period, so that the band is the one a search at 200
+steps picks. The model bench was searched for decks that set no figure: the survey's 16 bands and
+the local codes at 640, 800 and 960 MHz feed the model's cold starts and relocks at N = 16, 20 and
+24, and the restart, detector, wake and code latency decks each set a model parameter, so none was
+left out.
+
+The table gives processor time by bench at typ from `signoff sim` runs on 2026-12-24 (schematic),
+the loop bench with signoff/fretick.toml and the others with a copy of it without its `at` rows,
+at most two ngspice runs at once from this work, while other work held the machine's load average
+between about 4 and 7.5 on 8 cores. The before and after runs of the DCO bench ran side by side;
+the before run of the loop bench ran at a lower load than its after run, whose unchanged decks took
+24 % longer (the transistor run's 261,289 iterations took 1504 s of wall against 1951 s).
+
+| Bench at typ | Run started (UTC) | Before (s) | After (s) |
+|---|---|---|---|
+| loop | 01:59 and 02:32 | 3,441 | 4,188 |
+| dco | 03:13, side by side | 876 | 449 |
+| dco_bands, its 11 band decks in the dco run after | 03:13 | 375 | 375 |
+| model, decks unchanged, one run | 03:40 | 541 | 541 |
+| replica, decks unchanged, one run | 03:53 | 1,513 | 1,513 |
+| standby, one run | 03:30 | 174 | 174 |
+| wake, one run | 03:27 | 373 | 373 |
+| code_replay, one run | 03:45 | 929 | 929 |
+| fine_retime, one run | 03:20 | 588 | 588 |
+| dither_gate, one run | 03:34 | 343 | 343 |
+| duty, one plain run | 03:34 | 42 | 42 |
+
+Both loop runs printed the same figures (coarse 4, integral code 699, lock in 20 and 28 cycles,
+cc_jitter_pp_ps 5.823, power_mw 4.059, step_error_pct 13.95, step_halving_ps 0.083 and
+locked_judged_signs 2). Both DCO runs gave fmin 614.97 MHz, fmax 1265.16 MHz, overlap 33.45 % and
+pushing -0.497 ps per mV, the fine sweep's nearest code and the band ends' estimate both fine 43.
+The search probes took 73 s against 144 s (three probes each), about 85 s less at the before run's
+load, and the loop bench's codes were read 310 s after its start against 291 s at the lower load.
+
+By the plan's arithmetic (the loop at three corners, the DCO at five and its band ends at the two
+crossings, standby at five and two crossings, code replay, fine-code carry and dither gate at
+two, duty in 25 runs and the rest at five), with the replica's 1,513 s, the spec stage
+comes to about 33,576 s before and 33,682 s after at these loads, or 31,186 s with the loop
+bench's after run taken at the before run's load (3,441 s less the search's 85 s, 3,356 s). The
+DCO bench's change saves about 2,100 s over five corners and the search's about 260 s over three;
+that is far from the 18,000 s that the plan asks. At this load every bench took more than the
+profile above (the dither gate 343 s against 186 s, the code replay 929 s against 579 s), so the
+totals are higher than a CI run's would be. The loop bench's transistor run, step run, settling
+runs and start runs (2,924 s of the before run's deck wall time) are what remains of its time,
+and a step run at 50 steps a cycle, which the plan counts on, is left to the later redesign of
+the step comparison.
+
 ## 11. model_figure_spread
 
 Two model bench runs at typ whose dither step differed by 0.0003 LSB (1.00574 against 1.00603,
