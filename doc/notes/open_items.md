@@ -210,7 +210,7 @@ bench's after run taken at the before run's load (3,441 s less the search's 85 s
 DCO bench's change saves about 2,100 s over five corners and the search's about 260 s over three;
 that is far from the 18,000 s that the plan asks. At this load every bench took more than the
 profile above (the dither gate 343 s against 186 s, the code replay 929 s against 579 s), so the
-totals are higher than a CI run's would be. The loop bench's transistor run, step run, settling
+totals are not a CI run's. The loop bench's transistor run, step run, settling
 runs and start runs (2,924 s of the before run's deck wall time) are what remains of its time,
 and a step run at 50 steps a cycle, which the plan counts on, is left to the later redesign of
 the step comparison.
