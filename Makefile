@@ -39,7 +39,7 @@ loop: setup
 	    build/signoff/fretick.sim.loop/spec/loop/typ
 
 dco: setup
-	DCO_PLOT=doc/plots/dco_tuning.png signoff sim signoff/fretick.toml dco --corner typ
+	DCO_TABLE=1 DCO_PLOT=doc/plots/dco_tuning.png signoff sim signoff/fretick.toml dco --corner typ
 
 # Reduced DCO bench at the 16 conditions of the box into doc/dco_box.md, and
 # under mismatch at one corner, with AT's settings if given ('vdd=1.14
