@@ -3,6 +3,10 @@ Fretick first decision after a wake
 * wake.sp    first detector decision after a wake
 * ----------------------------------------------------------------------------
 
+* Newton finds no operating point at ss, 1.14 V, -40 C without a path from
+* every node to ground; 1 Tohm leaks about 1 pA, far below any current here.
+.option rshunt=1e12
+
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------

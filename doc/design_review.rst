@@ -417,3 +417,106 @@ evidence and are not covered yet.
      - Receiver bench at the five corners and six crossings (Crossings of the corners, section
        3.1): 2 ns edges at most 825 ps rail to rail and 1296 ps at 0.6 V pp, met; 0.6 V pp on
        100 ps edges up to 437 ps, missed (pending item ref_rx_fast_small_edges).
+
+5. Review of the bias, replica and passive corners
+==================================================
+
+The landings of the DCO bias, the restart replica and the passive corners were reviewed by reading
+the DCO, its bias, the replica, the dither gate's stopped state, the standby and wake decks and the
+open items, by a clean clone's CI run, and by the DCO's reduced range bench at conditions of the
+specification's ranges beyond the five corners. The table gives each finding, its fix and what
+covers it. Findings N4 and N5 belong to the drawn DCO and N8 and N9 to the loop evidence.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 12 24 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The stopped ring, its leg stacks, the dither gate's synchronisers and the flops hold nodes
+       that nothing drives while the ring is stopped. At typ standby_current read 2.61 µA from a
+       transient from zero and 22.7 µA from Newton's operating point, and the restart residual
+       moved by up to 20 ps between the two.
+     - breaks standby current in the field, moves relock
+     - Every stopped node held at one level by small devices that are off while the ring runs,
+       in the DCO and in the replica's copy alike; the standby, wake and replica benches start
+       from Newton's operating point, and standby is entered from a running ring.
+     - Standby bench from Newton's operating point and entered from a running ring at the five
+       corners: standby_current 2.45 to 2.61 µA, and the new project row standby_state, the
+       static current after a running ring less Newton's, 0.034 to 0.104 µA against 0.2 µA;
+       restart_residual -16.9 to -35.8 ps and wake_residual -13.8 to -23.1 ps (standby, wake
+       and replica benches, 2026-12-24 02:13 to 03:51 UTC, schematic; design note on the
+       stopped state).
+   * - N2
+     - pd and run were released on the same reference fall, so the ring restarted about 11.7 ns
+       after pd reached the DCO, where the bias needs 15.02 ns at ss, 1.14 V, -40 °C.
+     - wrong restart phase at a crossing
+     - run rises no earlier than the fall after the one that clears pd, on every path that
+       raises run after pd, and decisions before the restart's first divided edge are discarded.
+     - Logic bench check restart_order over the wake, a start from standby, a search started
+       again after an aborted one, a start in freeze mode and a loop closed by hand from standby,
+       and its planted fault logic_wake_same_fall (6 failures, 2026-12-24 02:13 UTC). Relock
+       from the wake request 5.5 cycles at typ and fast_wcs (model bench, 02:03 and 02:07 UTC,
+       model).The wake bench raises run one fall after pd, with
+       the new project row wake_residual_slow_cold at ss, 1.14 V, -40 °C.
+   * - N3
+     - fmin read 681.92 MHz at ff, bcs passives, 1.14 V, -40 °C against at most 640, because the
+       ring slows as the supply rises at ff and cold. Across the condition box fmin spreads by
+       about 1.4 against the 2.05 that one band set spans.
+     - breaks the range row
+     - fmin at most 620 MHz and fmax at least 1000 MHz at all 16 conditions of the box, through
+       a bias with a smaller spread and about 1 ps per mV of pushing, or a range trim.
+     - `make dco-box` recorded in Fretick DCO range over the condition box (2026-12-24 02:03
+       UTC, schematic): 4 of 16 conditions miss, fmin up to 682.10 MHz. Three recorded
+       attempts on the bias have not closed it (pending items dco_condition_box and
+       dco_pushing). The rows at the box's worst conditions wait for a bias that meets them.
+   * - N4
+     - fmax at slow is 3.3 % above 960 MHz, about the whole wire estimate, and the fixed loads
+       are MOS capacitors that act only above about 0.4 V.
+     - the extracted DCO misses range or fine step
+     - Range margin of N3 before drawing, and the extracted ring re-centred from its measured
+       node capacitances.
+     - Not covered yet (the drawn DCO, pending item dco_layout).
+   * - N5
+     - The replica's ring copy carries half of each DCO node's schematic load, within 12.4 ps of
+       the restart residual's limit at fast_wcs, and the drawn ring2 will differ.
+     - breaks restart residual once the DCO is drawn
+     - Every node on the replica's path takes its DCO twin's extracted load; the replica also
+       gets the DCO's stopped-state devices (N1).
+     - The stopped-state devices are in the replica's copy (N1). The extracted loads are not
+       covered yet (the drawn DCO).
+   * - N6
+     - A clean clone's CI took 73 to 91 minutes against the aim of 30, with the layout, the flow
+       and the random-jitter estimate still to come; the spec stage's processor time was about
+       32,500 s.
+     - the next landings may not fit CI
+     - Processor time about 18,000 s and the loop bench within 40 minutes, without dropping a
+       row or a corner; each bench prints its processor time.
+     - The core-slot scheduler is removed, every bench prints its processor time, the DCO bench
+       runs in sign-off only the band ends and the pushing pair that its rows read, and the loop
+       bench's band search probes at 50 steps a cycle. From runs at typ on a loaded machine the
+       spec stage still comes to about 31,200 to 33,700 s (Open items in detail, section 10).
+       Not met (pending item ci_time); the loop's step run at 50 steps and the shorter
+       transistor run belong to the loop evidence.
+   * - N7
+     - Under 20 fixed-seed mismatch samples at fast_wcs fmax spanned 759 to 1246 MHz (sigma
+       13.4 %), because each bias line is a small difference of large currents, and two samples
+       could not be measured.
+     - breaks the range under mismatch at a sign-off corner
+     - A bias whose line is no small difference of large currents; a bench that measures any
+       ring that runs.
+     - The reduced bench resizes a short slot from the rises it held, and all 20 samples at
+       fast_wcs were measured: fmax sigma 16.61 %, 9 below 1000 MHz (make dco-mismatch,
+       2026-12-24 02:17 UTC, schematic); typ 3.55 %, slow 1.12 %, ff, bcs, 1.14 V, -40 °C 5.11 %.
+       Not met (pending items dco_bias_mismatch and dco_mismatch_operating_point).
+   * - N8
+     - The transistor run started one fine step off in the tracking gear drifts 36 ps a cycle,
+       loses lock and needs 56 to 59 minutes a corner.
+     - the run cannot fit CI
+     - Start at the lock fine code with the fraction 1 to 2 LSB off and about 20 ps of phase
+       error, at most 20 cycles.
+     - Not covered yet (loop evidence).
