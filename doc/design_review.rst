@@ -498,9 +498,10 @@ covers it. Findings N4 and N5 belong to the drawn DCO and N8 and N9 to the loop 
        row or a corner; each bench prints its processor time.
      - The core-slot scheduler is removed, every bench prints its processor time, the DCO bench
        runs in sign-off only the band ends and the pushing pair that its rows read, and the loop
-       bench's band search probes at 50 steps a cycle. From runs at typ on a loaded machine the
-       spec stage still comes to about 31,200 to 33,700 s (Open items in detail, section 10).
-       Not met (pending item ci_time); the loop's step run at 50 steps and the shorter
+       bench's band search probes at 50 steps a cycle. The CI run started 2026-12-24 04:20 UTC at
+       d1d3fa4 took 95 minutes, with 35,882 s of processor time in its spec stage and the loop
+       bench at 2809 to 2964 s of wall a corner (Fretick, section 2). Not met (pending item
+       ci_time); the loop's step run at 50 steps and the shorter
        transistor run belong to the loop evidence.
    * - N7
      - Under 20 fixed-seed mismatch samples at fast_wcs fmax spanned 759 to 1246 MHz (sigma

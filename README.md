@@ -33,64 +33,91 @@ review case C3), in place of ref_clk, which the diagram leaves out.
 
 Every figure below is from the schematics, the hand-written netlists with estimated wire loads,
 or from the real-number model on parameters measured on them. No layout has been extracted. All
-come from one CI run, `.ci/run` on a clean clone with an empty HOME at commit 1ea227c, started on
-2026-12-23 at 18:31 UTC (called the CI run below); it took 5478 s and ended SIGNOFF OPEN, every
-failure on the pending list. The limits hold five corners: typ, slow (ss, 1.14 V, 105 °C, wcs
-passives), fast (ff, 1.26 V, −40 °C, bcs passives), and slow_bcs and fast_wcs, which cross the
-passives against the transistors. The loop bench's rows hold at the first three, and the dither
-gate, fine-code carry and code replay rows at slow and fast, where the five-corner CI run started
-13:09 UTC found every one of their figures worst.
+come from one CI run, `.ci/run` on a clean clone with an empty HOME at commit d1d3fa4, started on
+2026-12-24 at 04:20 UTC (called the CI run below); it took 5686 s (95 minutes) and ended SIGNOFF
+OPEN, every failure on the pending list. The limits hold five corners: typ, slow (ss, 1.14 V,
+105 °C, wcs passives), fast (ff, 1.26 V, −40 °C, bcs passives), and slow_bcs and fast_wcs, which
+cross the passives against the transistors. The loop bench's rows hold at the first three, and the
+dither gate, fine-code carry and code replay rows at slow and fast, where the five-corner CI run
+started 2026-12-23 13:09 UTC found every one of their figures worst.
 
 | Row (specification) | Limit | typ | slow | fast | slow_bcs | fast_wcs | Bench, source |
 |---|---|---|---|---|---|---|---|
-| range_low, lowest frequency | ≤ 640 MHz | 614.97 | 483.59 | 607.74 | 497.50 | 477.01 | DCO bench, schematic |
-| range_high, highest frequency | ≥ 960 MHz | 1265.16 | 992.05 | 1290.00 | 1020.57 | 1038.46 | DCO bench, schematic |
-| band_overlap, least overlap | ≥ 20 % | 33.45 | 28.08 | 29.82 | 27.97 | 24.37 | DCO bench, schematic |
-| lock_typical and lock | ≤ 40 cycles | 20 | 20 | 34 | | | loop bench, settling run |
-| lock_fast_late (project row, case C1) | ≤ 40 cycles | 28 | 27 | 21 | | | loop bench, second settling run |
-| cc_jitter, peak to peak | ≤ 8 ps | 5.823 | 5.600 | 5.331 | | | loop bench, transistor run, last 16 cycles, schematic |
-| power, analog at 800 MHz | ≤ 14 mW | 4.059 | (3.627) | (4.403) | | | loop bench, transistor run; the row holds at typ only |
-| model_agreement | ≤ 20 % | 13.95 | 1.55 | 4.68 | | | loop bench step run, schematic and model |
-| cold_start | ≤ 20 µs | 10.528 | 10.600 | 10.578 | 10.437 | 10.513 | model bench, model |
-| relock | ≤ 8 cycles | 4.5 | 4.5 | 4.5 | 4.5 | 4.5 | model bench, model |
-| bandwidth | ≤ 4 MHz | 3.214 | 2.978 | 3.200 | 2.962 | 2.915 | model bench, model |
-| ref_spur (stretch) | ≤ −35 dBc | −76.14 | −83.49 | −67.77 | −90.56 | −101.44 | model bench, model |
+| range_low, lowest frequency | ≤ 640 MHz | 614.70 | 483.31 | 607.67 | 497.16 | 476.96 | DCO bench, schematic |
+| range_high, highest frequency | ≥ 960 MHz | 1263.93 | 990.89 | 1288.96 | 1019.37 | 1037.70 | DCO bench, schematic |
+| band_overlap, least overlap | ≥ 20 % | 33.34 | 28.00 | 29.78 | 27.94 | 24.47 | DCO bench, schematic |
+| lock_typical and lock | ≤ 40 cycles | 19 | 20 | 19 | | | loop bench, settling run |
+| lock_fast_late (project row, case C1) | ≤ 40 cycles | 22 | 29 | 29 | | | loop bench, second settling run |
+| cc_jitter, peak to peak | ≤ 8 ps | 5.782 | 5.617 | 5.352 | | | loop bench, transistor run, last 16 cycles, schematic |
+| power, analog at 800 MHz | ≤ 14 mW | 4.074 | (3.612) | (4.427) | | | loop bench, transistor run; the row holds at typ only |
+| model_agreement | ≤ 20 % | 18.98 | 3.18 | 3.67 | | | loop bench step run, schematic and model |
+| cold_start | ≤ 20 µs | 10.535 | 10.612 | 10.583 | 10.446 | 10.517 | model bench, model |
+| relock, from the wake request | ≤ 8 cycles | 5.5 | 5.5 | 5.5 | 5.5 | 6.5 | model bench, model |
+| bandwidth | ≤ 4 MHz | 3.196 | 2.961 | 3.129 | 2.837 | 3.059 | model bench, model |
+| ref_spur (stretch) | ≤ −35 dBc | −89.48 | −93.14 | −80.17 | −83.98 | −75.68 | model bench, model |
 | model_assertions (project row) | 0 | 0 | 0 | 0 | 0 | 0 | model bench, model |
-| duty_corners | 46 to 54 % | 48.48 | 48.72 | 50.21 | 48.49 | 51.56 | duty bench, schematic |
-| duty_mismatch, 20 fixed-seed samples | 46 to 54 % | 46.82 to 50.31 | | | | | duty bench, at typ |
+| duty_corners | 46 to 54 % | 48.48 | 48.72 | 50.19 | 48.49 | 51.55 | duty bench, schematic |
+| duty_mismatch, 20 fixed-seed samples | 46 to 54 % | 47.34 to 50.18 | | | | | duty bench, at typ |
 | logic_bench, logic_reset | 0 | 0 and 0 | | | | | logic bench |
-| standby_current (project row, L8) | ≤ 20 µA | 2.61 | 2.43 | 5.72 | 2.41 | 5.79 | standby bench, schematic |
-| bias_wake (project row, V3) | ≤ 12.5 ns | 5.46 | 6.59 | 4.77 | 6.31 | 5.30 | standby bench, schematic |
-| bias_ripple (project row, M10) | ≤ 1 % | 0.023 | 0.014 | 0.047 | 0.012 | 0.053 | standby bench, schematic |
-| wake_residual (project row, M9) | ±50 ps | −15.4 | −23.9 | −11.6 | −24.6 | −16.0 | wake bench, schematic |
-| restart_residual (project row, C3, M3), worst of 9 | ±50 ps | 33.3 | −33.9 | 37.5 | −33.1 | −37.6 | replica bench, schematic |
-| step_halving (project row, L3) | ≤ 0.2 ps | 0.083 | 0.071 | 0.086 | | | loop bench |
+| standby_current (project row, L8, N1) | ≤ 20 µA | 2.49 | 2.46 | 2.55 | 2.45 | 2.61 | standby bench, entered from a running ring, schematic |
+| standby_state (project row, N1) | ± 0.2 µA | 0.090 | 0.100 | 0.076 | 0.104 | 0.072 | standby bench, schematic |
+| bias_wake (project row, V3) | ≤ 12.5 ns | 5.42 | 6.59 | 4.65 | 6.29 | 5.15 | standby bench, schematic |
+| bias_ripple (project row, M10) | ≤ 1 % | 0.024 | 0.013 | 0.046 | 0.012 | 0.053 | standby bench, schematic |
+| wake_residual (project row, M9, N2) | ±50 ps | −13.8 | −22.5 | −13.8 | −23.1 | −21.9 | wake bench, schematic |
+| restart_residual (project row, C3, M3), worst of 9 | ±50 ps | −16.9 | −29.9 | −18.7 | −29.2 | −35.8 | replica bench, schematic |
+| step_halving (project row, L3) | ≤ 0.2 ps | 0.091 | 0.071 | 0.088 | | | loop bench |
 | locked_divided_count (L4) | 0 windows | 0 | 0 | 0 | | | loop bench, transistor run |
 | locked_correction_sign (L4) | 0 | 0 | 0 | 0 | | | loop bench, transistor run |
-| locked_correction_judged (L4, pending) | ≥ 4 of 14 | 2 | 3 | 4 | | | loop bench, transistor run |
-| locked_mean_error (L3) | ≤ 25 ps | 3.69 | 8.97 | 6.71 | | | loop bench, transistor run |
-| dither_settle, fine_settle | ≤ 210 ps | | 195.77, 198.97 | 103.50, 105.28 | | | dither gate bench, schematic |
-| fine_skew | ≤ 10 ps | | 4.07 | 4.13 | | | dither gate bench, schematic |
-| fine_glitch | ≤ 1 LSB | | 0.049 | 0.020 | | | fine-code carry bench, schematic |
-| replay_dither, replay_period | ≤ 0.9375, ≤ 0.5 LSB | | 0.9375, 0.379 | 0.9375, 0.198 | | | code replay bench, schematic |
+| locked_correction_judged (L4, pending) | ≥ 4 of 14 | 3 | 3 | 3 | | | loop bench, transistor run |
+| locked_mean_error (L3) | ≤ 25 ps | 8.37 | 5.42 | 8.12 | | | loop bench, transistor run |
+| dither_settle, fine_settle | ≤ 210 ps | | 195.73, 198.92 | 103.41, 105.27 | | | dither gate bench, schematic |
+| fine_skew | ≤ 10 ps | | 4.06 | 4.13 | | | dither gate bench, schematic |
+| fine_glitch | ≤ 1 LSB | | 0.050 | 0.018 | | | fine-code carry bench, schematic |
+| replay_dither, replay_period | ≤ 0.9375, ≤ 0.5 LSB | | 0.9375, 0.379 | 0.9375, 0.186 | | | code replay bench, schematic |
 
-The crossings of the specification's ranges are project rows of the DCO bench, on its band ends
-only, and of the standby bench, all met in the CI run. At ss, 1.14 V, −40 °C the range spans 562.39
-to 1154.75 MHz with 26.37 % of overlap, and at ff, 1.14 V, 105 °C 609.73 to 1271.59 MHz with
-32.91 %. The DCO's supply pushing, its range under 20 mismatch samples and its figures at every corner
-are in the Fretick DCO datasheet, and the loop's power by block at typ (4.059 mW in all, the
-restart replica 0.194 mW with its bias lines) in Power by block, from `make power` started
-2026-12-23 07:09 UTC, before the replica's bias line capacitors.
+The crossings of the specification's ranges are project rows of the DCO's band ends bench, the
+standby bench and the wake bench, all met in the CI run. At ss, 1.14 V, −40 °C the range spans
+562.06 to 1153.53 MHz with 26.40 % of overlap, the leg ripple is 0.019 % and wake_residual
+−13.5 ps, and at ff, 1.14 V, 105 °C the range spans 609.50 to 1270.40 MHz with 32.91 % and the
+ripple is 0.020 %. The DCO's supply pushing at the code nearest 800 MHz is −0.499, −1.486, 2.311,
+−1.624 and 3.232 ps per mV at typ, slow, fast, slow_bcs and fast_wcs.
 
-Random jitter, the flow's rows and the layout are not built, and the transistor run judges only 2,
-3 and 4 of its 14 decisions (row locked_correction_judged). These stand in `signoff/pending` with
-their figures and causes, beside the misses found outside the rows (the receiver on small fast
-edges, the bias's wake at ss, 1.14 V, −40 °C).
+The DCO's range over all 16 conditions of process, supply, temperature and passives that the
+specification allows is in DCO range over the condition box (`make dco-box`, started
+2026-12-24 02:03 UTC, schematic). There the range misses 640 MHz at three conditions, fmin reaching
+682.10 MHz at ff, bcs, 1.14 V, −40 °C, and three attempts on the bias have not closed it. The range
+under 20 fixed-seed mismatch samples at typ, fast_wcs, slow and the worst fmin condition is in
+four pages, DCO range under mismatch at each (`make dco-mismatch`, started 02:17 to 03:26 UTC, schematic): at fast_wcs
+fmax spreads with a sigma of 16.61 % and 9 samples fall below 1000 MHz. Both stand in
+`signoff/pending`, and no row judges them until a bias meets them.
 
-The CI run took 91 minutes on 8 cores (5478 s), against the aim of 60: its spec stage took 4713 s
-and its faults stage 691 s, where all three faults were caught, and it ended SIGNOFF OPEN. The CI
-run before it (13:09 UTC, e1c28b6), with more runs, took 73 minutes. The item ci_time in
-`signoff/pending` holds the time.
+Random jitter, the flow's rows and the layout are not built, and the transistor run judges only 3
+of its 14 decisions at each corner (row locked_correction_judged). These stand in
+`signoff/pending` with their figures and causes, beside the misses found outside the rows (the
+receiver on small fast edges, the bias's wake at ss, 1.14 V, −40 °C, where bias_wake reads
+14.91 ns).
+
+The CI run took 95 minutes on 8 cores: unit tests, a spec stage of 4670 s and a faults
+stage of 962 s, where all four faults were caught. The table gives each bench's processor time
+in the spec stage, read from the notes that each bench prints in its log (the decks' ngspice
+analysis time), beside the budget of the Fretick architecture, section 7. Up to 18 ngspice runs
+shared the 8 cores for much of the stage, which lengthens every run's processor time.
+
+| Bench | Runs | Processor time (s) | Budget (s) |
+|---|---|---|---|
+| loop | 3 | 13,786 | 9,000 |
+| replica | 5 | 6,261 | 2,500 |
+| dco and dco_bands | 5 and 2 | 3,186 | 2,000 |
+| model | 5 | 3,112 | 1,500 |
+| standby and wake | 7 and 6 | 4,338 | 1,000 |
+| code replay, fine-code carry, dither gate | 2, 2 and 2 | 3,941 | 1,000 |
+| duty | 25 | 1,244 | 650 |
+| logic | 1 | 15 | |
+| total | | 35,882 | 18,250 |
+
+The spec stage's time is far over its budget (item ci_time in `signoff/pending`). The loop bench
+took 2809 to 2964 s of wall a corner against 40 minutes, and the replica bench took about as long
+from Newton's operating point as from the transient it replaced.
 
 The plots are small PNGs in `doc/plots/`: `dco_tuning.png` (tuning curves at typ, from a run of
 `make dco` on 2026-12-22 at 01:24, before the present leg bias) and `lock_transient.png` (phase
@@ -114,8 +141,9 @@ with the packages of `requirements.txt`.
 | `make loop` | The transistor loop at the typical corner, with its figures and the lock transient plot |
 | `make test` | The unit tests, then `signoff run` on every configuration in `signoff/` (what CI runs) |
 
-Further targets are `make dco` (tuning table at typ and its plot), `make dco-mismatch` (the
-DCO's range over 20 mismatch samples at typ), `make power` (power by block at typ, which writes
+Further targets are `make dco` (tuning table at typ and its plot), `make dco-box` (the DCO's
+range at the 16 conditions of the box), `make dco-mismatch` (the DCO's range over 20 mismatch
+samples, at typ or at `CORNER=` and `AT=`), `make power` (power by block at typ, which writes
 Power by block), `make duty` and `make lint`.
 The tools used are ngspice 45 with XSPICE and Icarus co-simulation, Icarus Verilog 13,
 Verilator 5, and the IHP SG13G2 kit under `$PDK_ROOT`.
@@ -133,5 +161,5 @@ The repository is laid out by kind of source.
 | `measure/` | Measurement functions used by the benches |
 | `model/` | Real-number model around the RTL, its runner and logic bench, and the gear tuning |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review, register map, crossings of the corners, design notes, plots |
+| `doc/` | Design review, register map, crossings of the corners, DCO datasheet, the DCO over the condition box and under mismatch, design notes, plots |
 | `tests/` | Unit tests, with their inputs in `tests/cases/` |

@@ -215,6 +215,17 @@ runs and start runs (2,924 s of the before run's deck wall time) are what remain
 and a step run at 50 steps a cycle, which the plan counts on, is left to the later redesign of
 the step comparison.
 
+The CI run started 2026-12-24 04:20 UTC at commit d1d3fa4, with those changes, the stopped
+state and the wake order, took 5686 s: unit tests, a spec stage of 4670 s and a faults stage of
+962 s. By the processor-time notes in its logs the spec stage took 35,882 s: loop 13,786 s over
+three corners, replica 6,261, standby and wake 4,338, code replay, fine-code carry and dither
+gate 3,941, DCO and its band ends 3,186, model 3,112, duty 1,244. Without the core slots up to
+18 ngspice runs shared the 8 cores while the loop bench ran, each loop corner's transistor run
+got about 85 % of a core, and the loop bench took 2809 to 2964 s of wall a corner. Ways on, not
+yet tried: fewer model decks at once beside the loop (MODEL_RUNS), the loop's step run at 50
+steps and a transistor run of at most 20 cycles (the loop evidence), and finding where the
+replica bench's time goes now that its transient from zero is gone.
+
 ## 11. model_figure_spread
 
 Two model bench runs at typ whose dither step differed by 0.0003 LSB (1.00574 against 1.00603,
