@@ -470,8 +470,8 @@ covers it. Findings N4 and N5 belong to the drawn DCO and N8 and N9 to the loop 
      - breaks the range row
      - fmin at most 620 MHz and fmax at least 1000 MHz at all 16 conditions of the box, through
        a bias with a smaller spread and about 1 ps per mV of pushing, or a range trim.
-     - `make dco-box` recorded in Fretick DCO range over the condition box (2026-12-24 02:03
-       UTC, schematic): 4 of 16 conditions miss, fmin up to 682.10 MHz. Three recorded
+     - `make dco-box` recorded in DCO range over the condition box (2026-12-24 05:57 UTC,
+       schematic): 4 of 16 conditions miss, fmin up to 681.87 MHz. Three recorded
        attempts on the bias have not closed it (pending items dco_condition_box and
        dco_pushing). The rows at the box's worst conditions wait for a bias that meets them.
    * - N4

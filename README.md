@@ -84,8 +84,8 @@ ripple is 0.020 %. The DCO's supply pushing at the code nearest 800 MHz is −0.
 
 The DCO's range over all 16 conditions of process, supply, temperature and passives that the
 specification allows is in DCO range over the condition box (`make dco-box`, started
-2026-12-24 02:03 UTC, schematic). There the range misses 640 MHz at three conditions, fmin reaching
-682.10 MHz at ff, bcs, 1.14 V, −40 °C, and three attempts on the bias have not closed it. The range
+2026-12-24 05:57 UTC on the present circuits, schematic). There the range misses 640 MHz at three
+conditions, fmin reaching 681.87 MHz at ff, bcs, 1.14 V, −40 °C, and three attempts on the bias have not closed it. The range
 under 20 fixed-seed mismatch samples at typ, fast_wcs, slow and the worst fmin condition is in
 four pages, DCO range under mismatch at each (`make dco-mismatch`, started 02:17 to 03:26 UTC, schematic): at fast_wcs
 fmax spreads with a sigma of 16.61 % and 9 samples fall below 1000 MHz. Both stand in

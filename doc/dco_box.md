@@ -9,8 +9,8 @@ and none from a model or an extracted layout.
 
 ## 1. Run
 
-The run started on 2026-12-24 at 02:03 UTC, on commit 9d73766, and took 495 s with at
-most 3 runs at once and 1214 s of processor time. Each condition is one run of the
+The run started on 2026-12-24 at 05:57 UTC, on commit 542c98b, and took 729 s with at
+most 3 runs at once and 1984 s of processor time. Each condition is one run of the
 reduced DCO bench, which reads both ends of bands 15, 2, 1 and 0 in one deck a band, as below.
 
     signoff sim benches/dco_range_mismatch.toml dco --corner CORNER --at vdd=V --at temp=T --samples 0
@@ -27,22 +27,22 @@ at least 1000 MHz and overlap at least 20 %.
 
 | Process | Passives | Supply (V) | Temperature (°C) | Corner | fmin_mhz | fmax_mhz | overlap_low_pct | Missed | Processor time (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss | wcs | 1.14 | -40 | slow | 562.39 | 1154.75 | 26.35 | none | 77 |
-| ss | wcs | 1.14 | 105 | slow | 483.58 | 992.05 | 28.06 | fmax < 1000 | 75 |
-| ss | wcs | 1.26 | -40 | slow | 598.50 | 1231.57 | 29.75 | none | 77 |
-| ss | wcs | 1.26 | 105 | slow | 539.69 | 1110.97 | 30.82 | none | 77 |
-| ss | bcs | 1.14 | -40 | slow_bcs | 588.50 | 1209.16 | 25.76 | none | 73 |
-| ss | bcs | 1.14 | 105 | slow_bcs | 497.50 | 1020.57 | 28.05 | none | 72 |
-| ss | bcs | 1.26 | -40 | slow_bcs | 661.43 | 1359.17 | 30.35 | fmin > 620 | 74 |
-| ss | bcs | 1.26 | 105 | slow_bcs | 566.32 | 1165.48 | 30.76 | none | 75 |
-| ff | bcs | 1.14 | -40 | fast | 682.10 | 1408.52 | 34.67 | fmin > 620 | 78 |
-| ff | bcs | 1.14 | 105 | fast | 609.80 | 1271.59 | 33.01 | none | 72 |
-| ff | bcs | 1.26 | -40 | fast | 607.72 | 1290.00 | 29.77 | none | 79 |
-| ff | bcs | 1.26 | 105 | fast | 641.13 | 1348.33 | 33.82 | fmin > 620 | 74 |
-| ff | wcs | 1.14 | -40 | fast_wcs | 596.17 | 1241.40 | 31.98 | none | 77 |
-| ff | wcs | 1.14 | 105 | fast_wcs | 573.75 | 1199.56 | 32.82 | none | 75 |
-| ff | wcs | 1.26 | -40 | fast_wcs | 477.01 | 1038.46 | 24.37 | none | 82 |
-| ff | wcs | 1.26 | 105 | fast_wcs | 569.61 | 1208.85 | 32.49 | none | 77 |
+| ss | wcs | 1.14 | -40 | slow | 562.06 | 1153.53 | 26.44 | none | 105 |
+| ss | wcs | 1.14 | 105 | slow | 483.31 | 990.89 | 28.00 | fmax < 1000 | 116 |
+| ss | wcs | 1.26 | -40 | slow | 598.21 | 1230.18 | 29.69 | none | 115 |
+| ss | wcs | 1.26 | 105 | slow | 539.51 | 1109.74 | 30.74 | none | 106 |
+| ss | bcs | 1.14 | -40 | slow_bcs | 588.10 | 1207.77 | 25.87 | none | 107 |
+| ss | bcs | 1.14 | 105 | slow_bcs | 497.16 | 1019.37 | 28.04 | none | 103 |
+| ss | bcs | 1.26 | -40 | slow_bcs | 661.08 | 1357.83 | 30.35 | fmin > 620 | 152 |
+| ss | bcs | 1.26 | 105 | slow_bcs | 566.02 | 1164.15 | 30.73 | none | 130 |
+| ff | bcs | 1.14 | -40 | fast | 681.87 | 1407.18 | 34.69 | fmin > 620 | 142 |
+| ff | bcs | 1.14 | 105 | fast | 609.50 | 1270.40 | 32.95 | none | 129 |
+| ff | bcs | 1.26 | -40 | fast | 607.68 | 1288.96 | 29.61 | none | 125 |
+| ff | bcs | 1.26 | 105 | fast | 640.97 | 1346.89 | 33.85 | fmin > 620 | 127 |
+| ff | wcs | 1.14 | -40 | fast_wcs | 595.98 | 1240.18 | 32.03 | none | 129 |
+| ff | wcs | 1.14 | 105 | fast_wcs | 573.52 | 1198.33 | 32.79 | none | 140 |
+| ff | wcs | 1.26 | -40 | fast_wcs | 476.94 | 1037.70 | 24.47 | none | 131 |
+| ff | wcs | 1.26 | 105 | fast_wcs | 569.39 | 1207.75 | 32.46 | none | 126 |
 
 ## 3. Worst conditions
 
@@ -50,6 +50,6 @@ at least 1000 MHz and overlap at least 20 %.
 
 | Figure | Worst | Condition | Spread |
 |---|---|---|---|
-| fmin_mhz | 682.10 | ff, bcs passives, 1.14 V, -40 °C (fast) | 1.430 |
-| fmax_mhz | 992.05 | ss, wcs passives, 1.14 V, 105 °C (slow) | 1.420 |
-| overlap_low_pct | 24.37 | ff, wcs passives, 1.26 V, -40 °C (fast_wcs) |  |
+| fmin_mhz | 681.87 | ff, bcs passives, 1.14 V, -40 °C (fast) | 1.430 |
+| fmax_mhz | 990.89 | ss, wcs passives, 1.14 V, 105 °C (slow) | 1.420 |
+| overlap_low_pct | 24.47 | ff, wcs passives, 1.26 V, -40 °C (fast_wcs) |  |
