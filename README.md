@@ -5,7 +5,8 @@ README.md    Fretick all-digital clock PLL
 
 Fretick is an all-digital integer-N clock PLL for the DRAM PHY of a battery-powered SoC, in IHP
 SG13G2 with sg13_lv devices and sg13g2_stdcell logic. It multiplies a 40 MHz reference by N = 16 to
-24, giving 640 to 960 MHz (800 MHz at N = 20), at 1.2 V ± 5 % from −40 to 105 °C. A three-stage
+24, giving 640 to 960 MHz (800 MHz at N = 20), at 1.2 V ± 5 % from −40 to 105 °C, except N = 16 at
+the three conditions of section 2 where the lowest band stays above 640 MHz. A three-stage
 ring DCO is dithered between two adjacent fine codes by a dither cell of one fine step, switched by
 a first-order sigma-delta dither gate that the DCO clocks, so the fraction of a fine step that the
 loop asks for is spread evenly over the N cycles of each reference window. A bang-bang detector
