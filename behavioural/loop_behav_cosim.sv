@@ -13,7 +13,8 @@ module fretick_behav_cosim #(
     parameter        TABLE            = "",
     parameter real   DITHER_LSB       = 1.0,
     parameter real   LATENCY_PS       = 200.0,
-    parameter real   DIVIDER_DELAY_PS = 150.0
+    parameter real   DIVIDER_DELAY_PS = 150.0,
+    parameter int    DIVIDER_STOPPED  = 1
 ) (
     input  wire [1:0] din,
     output wire [1:0] dout
@@ -81,7 +82,8 @@ module fretick_behav_cosim #(
     );
 
     model_divider #(
-        .DELAY_PS (DIVIDER_DELAY_PS)
+        .DELAY_PS (DIVIDER_DELAY_PS),
+        .STOPPED  (DIVIDER_STOPPED)
     ) divider (
         .osc      (osc),
         .p        (p),

@@ -16,7 +16,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import spice                                   # noqa: E402
-from measure import edges, power, table, waves              # noqa: E402
+from measure import edges, latency, power, table, waves     # noqa: E402
 
 # ---- bench settings ---------------------------------------------------------
 F_TARGET     = 800e6        # loop frequency, N = 20
@@ -314,6 +314,19 @@ def divider_delay(path, vdd):
     if div.size < 2:
         raise spice.SpiceError(f"{pathlib.Path(path).name}: {div.size} div_clk rises, 2 needed")
     return float(np.median(edges.lags(osc, div)))
+
+
+def divider_stopped(path, vdd):
+    """div_clk's level, 0 or 1, from the operating point up to the rise of run."""
+    data = waves.read_wrdata(path)
+    t = data["time"]
+    run = edges.crossings(t, data["v(run)"], vdd / 2, rising=True)
+    if run.size == 0:
+        raise spice.SpiceError(f"{pathlib.Path(path).name}: run never rose")
+    try:
+        return latency.stopped_level(t, data["v(div_clk)"], run[0], vdd)
+    except ValueError as exc:
+        raise spice.SpiceError(f"{pathlib.Path(path).name}: {exc}") from None
 
 
 def simulate(corner, folder, name, coarse, slots, guess, first_skip=FIRST_SKIP, steps=None,

@@ -245,7 +245,8 @@ def lock_code(corner, folder, band):
 
     Returns a dict: the coarse code, the integral code of PERIOD, the rows
     (coarse, fine, period_s), the fine step, the dither step as a share of
-    it, the restart latency and the divider's delay from osc to div_clk."""
+    it, the restart latency, the divider's delay from osc to div_clk and
+    its level while run is low."""
     coarse, fast, slow, estimate = band["coarse"], band["fast"], band["slow"], band["estimate"]
     fines = [f for f in range(estimate - LOCAL_CODES, estimate + LOCAL_CODES + 3) if 0 <= f <= 63]
     # the dither slot follows the plain slot of the same code, so that the
@@ -256,6 +257,8 @@ def lock_code(corner, folder, band):
     local, _ = dco_bench.simulate(corner, folder, f"local_{coarse}", coarse, slots, slow,
                                   dco_bench.SWEEP_SKIP, steps=STEPS)
     delay = dco_bench.divider_delay(pathlib.Path(folder) / f"local_{coarse}.txt", corner["vdd"])
+    stopped = dco_bench.divider_stopped(pathlib.Path(folder) / f"local_{coarse}.txt",
+                                        corner["vdd"])
     dithered = local.pop(middle + 1)["period"]
     periods = np.array([s["period"] for s in local])
 
@@ -269,7 +272,7 @@ def lock_code(corner, folder, band):
     rows = [(coarse, 0, fast), (coarse, 63, slow)]
     rows += [(coarse, f, p) for f, p in zip(fines, periods)]
     return {"coarse": coarse, "icode": icode, "rows": sorted(set(rows)), "step": step,
-            "dither": dither, "latency": band["latency"], "delay": delay}
+            "dither": dither, "latency": band["latency"], "delay": delay, "stopped": stopped}
 
 
 def step_halving(corner, folder, coarse, fine, guess):
@@ -558,6 +561,7 @@ def step_params(codes, figures, replica, latency):
         "restart_latency_ps":   codes["latency"] * 1e12,
         "bias_wake_ns":         0.0,
         "divider_delay_ps":     codes["delay"] * 1e12,
+        "divider_stopped_level": codes["stopped"],
         "code_latency_cycles":  int(latency),
         "detector_offset_ps":   figures["offset"] * 1e12,
         "detector_aperture_ps": figures["aperture"] * 1e12,
@@ -664,7 +668,7 @@ def print_step(step):
 
 # ---- settling run -----------------------------------------------------------
 def settling_run(corner, folder, coarse, icode, rows, dither, latency, divider_delay,
-                 offset=CODE_OFFSET):
+                 stopped, offset=CODE_OFFSET):
     """Behavioural DCO and divider fitted at this corner, 56 cycles from the start error.
 
     offset is the start code less the lock code, in integral LSB."""
@@ -673,7 +677,7 @@ def settling_run(corner, folder, coarse, icode, rows, dither, latency, divider_d
     table_path = folder / "period_table.csv"
     loop_behav.write_table(table_path, [(c, f, p * 1e12) for c, f, p in rows])
     vvp = loop_behav.compile_cosim(folder, coarse, icode + offset, table_path, dither,
-                                   latency * 1e12, divider_delay * 1e12)
+                                   latency * 1e12, divider_delay * 1e12, stopped)
     header, cells = spice.header_lines(), spice.netlist_lines()
 
     setup = setup_rises(SETTLE_RELEASE)
@@ -709,7 +713,7 @@ def print_lock(name, errors, run):
 def settling_pair(corner, folder, codes):
     """Settling runs from codes two fine steps slow and two fine steps fast."""
     arguments = (codes["coarse"], codes["icode"], codes["rows"], codes["dither"],
-                 codes["latency"], codes["delay"])
+                 codes["latency"], codes["delay"], codes["stopped"])
     slow_start = settling_run(corner, folder / "settling", *arguments)
     fast_start = settling_run(corner, folder / "worst", *arguments, WORST_OFFSET)
     return slow_start, fast_start
@@ -749,6 +753,7 @@ def main():
         print(f"dither_step_lsb = {codes['dither']:.3f}")
         print(f"restart_latency_ps = {codes['latency'] * 1e12:.1f}")
         print(f"divider_delay_ps = {codes['delay'] * 1e12:.1f}")
+        print(f"divider_stopped_level = {codes['stopped']}")
         print(f"# codes: fine {band['estimate']} at {STEPS} and at {2 * STEPS} steps a period")
         print(f"step_halving_ps = {checks.result()[0] * 1e12:.3f}")
         print(f"# codes: read {codes_wall:.0f} s wall from the bench's start; processor time "

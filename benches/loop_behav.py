@@ -35,6 +35,7 @@ BRIDGE_EDGE  = 100e-12      # div_clk edge out of the bridge, before its buffer
 DITHER_LSB       = 1.0
 LATENCY_PS       = 200.0
 DIVIDER_DELAY_PS = 150.0
+DIVIDER_STOPPED  = 1        # div_clk high while run is low, as the transistor divider holds it
 
 # Synthetic table, the same as the behavioural DCO's default
 SYNTHETIC_T0_PS  = 1777.0
@@ -136,7 +137,8 @@ def lock_code(table, period_ps, dither_lsb):
 
 
 # ---- logic ------------------------------------------------------------------
-def compile_cosim(folder, coarse, icode, table, dither_lsb, latency_ps, divider_delay_ps):
+def compile_cosim(folder, coarse, icode, table, dither_lsb, latency_ps, divider_delay_ps,
+                  divider_stopped):
     sources = [spice.ROOT / path for path in SOURCES]
     for path in sources:
         if not path.is_file():
@@ -144,7 +146,7 @@ def compile_cosim(folder, coarse, icode, table, dither_lsb, latency_ps, divider_
     vvp = folder / "loop_behav.vvp"
     settings = {"COARSE": coarse, "ICODE": icode, "NDIV": NDIV, "TABLE": f'"{table}"',
                 "DITHER_LSB": dither_lsb, "LATENCY_PS": latency_ps,
-                "DIVIDER_DELAY_PS": divider_delay_ps}
+                "DIVIDER_DELAY_PS": divider_delay_ps, "DIVIDER_STOPPED": int(divider_stopped)}
     command = ["iverilog", "-g2012", "-o", str(vvp), "-s", COSIM_TOP]
     command += [f"-P{COSIM_TOP}.{name}={value}" for name, value in settings.items()]
     command += [str(path) for path in sources]
@@ -282,6 +284,8 @@ def main():
     parser.add_argument("--dither-lsb", type=float, default=DITHER_LSB)
     parser.add_argument("--latency-ps", type=float, default=LATENCY_PS)
     parser.add_argument("--divider-delay-ps", type=float, default=DIVIDER_DELAY_PS)
+    parser.add_argument("--divider-stopped", type=int, choices=(0, 1), default=DIVIDER_STOPPED,
+                        help="div_clk's level while run is low")
     parser.add_argument("--corner", choices=sorted(HAND_CORNERS), default="typ",
                         help="corner written by hand when signoff sets none")
     parser.add_argument("--folder", help="run folder when signoff sets none")
@@ -317,7 +321,7 @@ def main():
     print(f"preset_icode = {preset}")
     print(f"lock_period_ps = {lock_period:.3f}")
     vvp = compile_cosim(folder, coarse, preset, table_path, args.dither_lsb, args.latency_ps,
-                        args.divider_delay_ps)
+                        args.divider_delay_ps, args.divider_stopped)
 
     # open-loop start: release edge and first divided edge
     first = 2 * REF_EDGE

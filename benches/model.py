@@ -258,22 +258,25 @@ def read_run(path, vdd, slots, starts, ends):
             drifts.append(abs(inside[SKIP + 1] - 2 * inside[SKIP] + inside[SKIP - 1]))
     divided = (edges.crossings(t, data["v(div_clk)"], vdd / 2, rising=True)
                if "v(div_clk)" in data else None)
+    stopped = (latency.stopped_level(t, data["v(div_clk)"], run[0], vdd)
+               if "v(div_clk)" in data else None)
     late = (edges.crossings(t, data["v(ref_late)"], vdd / 2, rising=True)
             if "v(ref_late)" in data else None)
-    return periods, restart, osc, divided, drifts, ref, late
+    return periods, restart, osc, divided, drifts, ref, late, stopped
 
 
 def simulate(corner, folder, name, slots, loads=(), extra=(), tstop=0.0):
     """One DCO run: a dict of the slots' periods, the restart latency, the
-    osc, div_clk, ref_clk and ref_late rises, the slots' times and the change
-    of the period over the last settling cycle of each slot that settles."""
+    osc, div_clk, ref_clk and ref_late rises, the slots' times, the change
+    of the period over the last settling cycle of each slot that settles
+    and div_clk's level before run rises (None without the divider)."""
     deck, starts, ends = dco_deck(corner, name, slots, loads, extra, tstop)
     run_spice(deck, folder, name)
-    periods, restart, osc, divided, drifts, ref, late = read_run(
+    periods, restart, osc, divided, drifts, ref, late, stopped = read_run(
         pathlib.Path(folder) / f"{name}.txt", corner["vdd"], slots, starts, ends)
     return {"periods": periods, "restart": restart, "osc": osc, "divided": divided,
             "ref": ref, "late": late, "starts": starts, "ends": ends,
-            "drift": max(drifts, default=0.0)}
+            "drift": max(drifts, default=0.0), "stopped": stopped}
 
 
 # ---- survey: both ends and the band search code of every band ---------------
@@ -446,6 +449,8 @@ def local(corner, folder, slots, plan):
 # run goes on past the second reference rise, whose ref_late rise gives the
 # replica's delay (its first starts from the operating point). The residual
 # is the first divided rise less ref_late at a ring of the period read.
+# div_clk's level from the operating point up to the rise of run is the
+# level at which the divider holds it while run is low.
 RESTART_HOLD = 18e-9        # settling before the period read, past the first div_clk rise
 RESTART_P    = 0            # N = 16
 RESTART_TAIL = 2.5e-9       # past the second reference rise
@@ -468,7 +473,7 @@ def restart(corner, folder, coarse, fine, guess):
                                                 16 + RESTART_P, run["periods"][0], replica)
     return {"latency": run["restart"], "period": run["periods"][0],
             "divider_delay": latency.edge_delay(run["osc"], run["divided"]),
-            "replica_delay": replica, "residual": residual}
+            "divider_stopped": run["stopped"], "replica_delay": replica, "residual": residual}
 
 
 # ---- detector and receiver ---------------------------------------------------
@@ -864,6 +869,7 @@ def measure_blocks(corner, folder):
         blocks = restart_run.result()
         print(f"restart_latency_ps = {blocks['latency'] * 1e12:.1f}")
         print(f"divider_delay_ps = {blocks['divider_delay'] * 1e12:.2f}")
+        print(f"divider_stopped_level = {blocks['divider_stopped']}")
         print(f"replica_delay_ps = {blocks['replica_delay'] * 1e12:.1f}")
         print(f"restart_residual_ps = {blocks['residual'] * 1e12:.1f}")
         print(f"stand_in_error_ps = {(found['lock_period'] - blocks['period']) * 1e12:.3f}")
@@ -878,6 +884,7 @@ def measure_blocks(corner, folder):
             "dither_lsb":           found["dither_lsb"],
             "restart_latency_ps":   blocks["latency"] * 1e12,
             "divider_delay_ps":     blocks["divider_delay"] * 1e12,
+            "divider_stopped_level": blocks["divider_stopped"],
             "detector_offset_ps":   figures["offset"] * 1e12,
             "detector_aperture_ps": figures["aperture"] * 1e12,
             "receiver_delay_ps":    figures["receiver_delay"] * 1e12,

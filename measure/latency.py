@@ -29,6 +29,25 @@ def restart_latency(run_rises, ref_rises, osc_rises):
     return first_after(osc_rises, release, "osc rise after the release") - release, release
 
 
+def stopped_level(t, v, run_rise, vdd, margin=0.1):
+    """Level of a node while run is low, 0 or 1, from every sample before run rises.
+
+    Every sample must lie within margin * vdd of one rail, the same one.
+    Example: div_clk at 1.19 V of 1.2 V before run rises at 0.3 ns gives 1."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if not vdd > 0:
+        raise ValueError(f"supply {vdd} V is not positive")
+    before = v[t < run_rise]
+    if before.size == 0:
+        raise ValueError(f"no sample before run rose at {run_rise:.4e} s")
+    if np.all(before > (1 - margin) * vdd):
+        return 1
+    if np.all(before < margin * vdd):
+        return 0
+    raise ValueError(f"level {before.min():.3f} to {before.max():.3f} V before run rose, "
+                     f"not within {margin:.0%} of one rail of {vdd} V")
+
+
 def edge_delay(launch, arrive, t_from=None, t_to=None):
     """Median time from the latest launch edge to each arrival in [t_from, t_to].
 

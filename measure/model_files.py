@@ -20,6 +20,7 @@ PARAMS = (
     "restart_latency_ps",
     "bias_wake_ns",
     "divider_delay_ps",
+    "divider_stopped_level",
     "code_latency_cycles",
     "detector_offset_ps",
     "detector_aperture_ps",

@@ -143,10 +143,11 @@ class Bench:
             failures.append(f"p is {end.p} at the end")
         return failures
 
-    def out_of_range(self, side):
-        # 10 % beyond band 15 at fine 0, or band 0 at fine 63
-        period = (self.table[15, 0] / 1.1 if side == "fast" else self.table[0, 63] * 1.1)
-        records, failures = self.run(f"logic_range_{side}", [
+    def out_of_range(self, side, beyond):
+        # beyond band 15 at fine 0, or band 0 at fine 63, by a share of the period
+        period = (self.table[15, 0] / (1 + beyond) if side == "fast"
+                  else self.table[0, 63] * (1 + beyond))
+        records, failures = self.run(f"logic_range_{side}_{beyond * 1000:.0f}", [
             f"write {CONTROL:02x} {RUN | START:04x} start", f"wait {RUN_CYCLES}"],
             20 * period)
         end = records[-1]
@@ -352,8 +353,11 @@ class Bench:
 
     def cases(self):
         yield from ((f"cold start N = {n}", lambda n=n: self.cold(n)) for n in (16, 20, 24))
-        yield from ((f"target {side} of the bands", lambda side=side: self.out_of_range(side))
-                    for side in ("fast", "slow"))
+        # 10 % and 1 % beyond the band ends: a search that miscounts by one
+        # divided edge in its 128-cycle window reads 0.8 % off
+        yield from ((f"target {beyond:.1%} {side} of the bands",
+                     lambda side=side, beyond=beyond: self.out_of_range(side, beyond))
+                    for beyond in (0.10, 0.01) for side in ("fast", "slow"))
         for mode in ("standby", "freeze"):
             yield from ((f"{mode} in the {phase} phase",
                          lambda mode=mode, phase=phase: self.interrupted(mode, phase))

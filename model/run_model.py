@@ -35,7 +35,7 @@ NOMINAL_N  = 20
 POSITIONS  = ("search", "fine2", "fine61")   # relock lock codes: the search's, both fine ends
 DRIFTS     = (0.5, -0.5)    # DCO drift in standby, local fine steps
 PARAMETER_KEYS = ("dither_lsb", "restart_latency_ps", "bias_wake_ns", "divider_delay_ps",
-                  "code_latency_cycles", "detector_offset_ps", "detector_aperture_ps",
+                  "divider_stopped_level", "code_latency_cycles", "detector_offset_ps", "detector_aperture_ps",
                   "receiver_delay_ps", "replica_delay_ps")
 
 # ---- counts of reference cycles ---------------------------------------------

@@ -7,8 +7,10 @@
 The table is T(c, f) = T0 / (1 + 0.07 c) * (1 + 0.0015 f), about 800 MHz at
 coarse 7, fine 32, the synthetic default of the behavioural DCO. The
 replica's delay is the restart latency and the divider's delay, so that a
-restart at the lock code leaves no error before the trim. The files
-serve the model's tests and the logic bench, which has no corner."""
+restart at the lock code leaves no error before the trim. div_clk is held
+high while run is low, as the transistor divider holds it at every corner
+(model bench, divider_stopped_level). The files serve the model's tests and
+the logic bench, which has no corner."""
 
 import argparse
 import pathlib
@@ -23,6 +25,7 @@ PARAMS = {
     "restart_latency_ps":   876.0,
     "bias_wake_ns":         5.0,
     "divider_delay_ps":     150.0,
+    "divider_stopped_level": 1,
     "code_latency_cycles":  3,
     "detector_offset_ps":   2.0,
     "detector_aperture_ps": 0.5,

@@ -35,6 +35,7 @@ module bench;
     parameter int DITH_AT = -1;
     parameter int RESTART = 0;
     parameter int REALIGN = 0;
+    parameter int STOPPED = 1;
     parameter     TABLE   = "";
 
     logic       ref_clk = 1'b0;
@@ -54,9 +55,8 @@ module bench;
                                   .run(run), .f(), .dith(gated));
     behavioural_dco #(.TABLE(TABLE)) dco (.coarse(coarse), .fine(fine), .dith(dith),
                                           .run(run), .ref_clk(ref_clk), .osc(osc));
-    model_divider #(.DELAY_PS(150.0)) divider (.osc(osc), .p(p), .run(run),
-                                              .realign(realign), .ref_late(ref_clk),
-                                              .div_clk(div_clk));
+    model_divider #(.DELAY_PS(150.0), .STOPPED(STOPPED)) divider (
+        .osc(osc), .p(p), .run(run), .realign(realign), .ref_late(ref_clk), .div_clk(div_clk));
 
     always #12500000 ref_clk = !ref_clk;
 
@@ -66,8 +66,9 @@ module bench;
         forced <= #50000 (rises == DITH_AT);
         rises = rises + 1;
     end
-    always @(posedge div_clk) $display("div_rise %0d", $time);
+    always @(posedge div_clk) if ($time > 0) $display("div_rise %0d", $time);
     always @(negedge div_clk) if ($time > 0) $display("div_fall %0d", $time);
+    initial #1 $display("div_start %0d", div_clk);
 
     initial begin
         #30000000 run = 1'b1;
@@ -101,7 +102,7 @@ def simulate(folder, **parameters):
     proc = subprocess.run(["vvp", "-n", str(vvp)], cwd=folder, capture_output=True, text=True)
     if proc.returncode != 0:
         raise RuntimeError(proc.stdout + proc.stderr)
-    found = {"osc": [], "div_rise": [], "div_fall": []}
+    found = {"osc": [], "div_rise": [], "div_fall": [], "div_start": []}
     for line in proc.stdout.splitlines():
         fields = line.split()
         if len(fields) == 2 and fields[0] in found:
@@ -247,13 +248,50 @@ def test_divider_counts_n(tmp_path, p):
     np.testing.assert_allclose(high / np.diff(rise), 0.5, atol=1e-6)
 
 
-def test_divider_restarts_from_its_held_count(tmp_path):
-    edges = simulate(tmp_path, RESTART=1, P=4)
-    osc, rise = edges["osc"], edges["div_rise"]
+@pytest.mark.parametrize("stopped", [1, 0])
+def test_divider_restarts_from_its_held_count(tmp_path, stopped):
+    edges = simulate(tmp_path, RESTART=1, P=4, STOPPED=stopped)
+    osc, rise, fall = edges["osc"], edges["div_rise"], edges["div_fall"]
     start = osc[osc > 150e-9][0]
     first = rise[rise > 150e-9][0]
     assert first == pytest.approx(start + 20 * synthetic(7, 32) + DELAY, abs=4 * FS)
-    assert not np.any((rise > 120e-9 + DELAY) & (rise < start))
+    # one delay after run falls at 120 ns, div_clk is at the stopped level
+    stop = 120e-9 + DELAY + 2 * FS
+    last_rise, last_fall = rise[rise < stop].max(), fall[fall < stop].max()
+    assert (last_rise > last_fall) == bool(stopped)
+    assert not np.any((rise > 120e-9 + DELAY + 2 * FS) & (rise < start))
+    # held high, it falls once N / 2 cycles after the restart, before the first rise
+    falls = fall[(fall > 120e-9 + DELAY + 2 * FS) & (fall < first)]
+    if stopped:
+        assert falls == pytest.approx([start + 10 * synthetic(7, 32) + DELAY], abs=4 * FS)
+    else:
+        assert falls.size == 0
+
+
+@pytest.mark.parametrize("stopped", [1, 0])
+def test_divider_holds_its_stopped_level_from_time_zero(tmp_path, stopped):
+    edges = simulate(tmp_path, P=4, STOPPED=stopped)
+    assert edges["div_start"].tolist() == [stopped * FS]
+    rise, fall = edges["div_rise"], edges["div_fall"]
+    # the first divided rise is N cycles after the release either way; the
+    # fall before it comes only from the level high
+    before = fall[fall < rise[0]]
+    assert before.size == stopped
+
+
+@pytest.mark.parametrize("overrides", ['.DELAY_PS(150.0)', '.DELAY_PS(150.0), .STOPPED(2)',
+                                       '.PARAMS("p.txt")'])
+def test_divider_stopped_level_given_and_0_or_1(tmp_path, overrides):
+    # the settling run gives the level with the delay; the parameter file
+    # must hold it beside the delay
+    (tmp_path / "p.txt").write_text("divider_delay_ps = 150\n")
+    bench = tmp_path / "only.sv"
+    bench.write_text(DELAY_BENCH.replace("#(DIVIDER_OVERRIDES) ", f"#({overrides}) "))
+    vvp = tmp_path / "only.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "only", str(bench),
+                    *map(str, SOURCES)], check=True, capture_output=True, text=True)
+    proc = subprocess.run(["vvp", "-n", str(vvp)], cwd=tmp_path, capture_output=True, text=True)
+    assert proc.returncode != 0 or "FATAL" in proc.stdout + proc.stderr
 
 
 def test_divider_realign_restarts_at_an_osc_fall(tmp_path):

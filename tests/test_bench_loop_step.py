@@ -35,7 +35,8 @@ def test_step_settings():
     assert dict(loop.GEAR_WRITES) == {0x03: 0x0041, 0x04: 0x0121, 0x05: 0x0041, 0x06: 0x0141}
 
 
-CODES = {"coarse": 5, "icode": 847, "dither": 0.994, "latency": 869.1e-12, "delay": 225.5e-12}
+CODES = {"coarse": 5, "icode": 847, "dither": 0.994, "latency": 869.1e-12, "delay": 225.5e-12,
+         "stopped": 1}
 FIGURES = {"offset": -1.5e-12, "aperture": 0.4e-12, "receiver_delay": 180e-12}
 
 

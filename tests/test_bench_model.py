@@ -128,7 +128,9 @@ def square(t, rises, period_of):
     return v
 
 
-def write_run(path, ring_rises, release=1e-9, stop=None):
+def write_run(path, ring_rises, release=1e-9, stop=None, stopped=None):
+    """A run file; with stopped (0 or 1), a div_clk at that level until
+    1 ns after run rises and then low, rising at 5 and 8 ns."""
     stop = stop or ring_rises[-1] + 2e-9
     t = np.arange(0, stop, 1e-12)
     periods = np.diff(ring_rises, append=ring_rises[-1] + 1e-9)
@@ -137,9 +139,26 @@ def write_run(path, ring_rises, release=1e-9, stop=None):
     run = np.where(t > 0.3e-9, 1.2, 0.0)
     osc = square(t, np.asarray(ring_rises) + 50e-12,
                  lambda r: periods[np.searchsorted(ring_rises, r - 50e-12)])
-    columns = np.column_stack([t, osc, ring, ref, run])
+    columns = [t, osc, ring, ref, run]
     header = "time v(osc) v(xdco.ring2) v(ref_clk) v(run)"
-    np.savetxt(path, columns, header=header, comments="", fmt="%.6e")
+    if stopped is not None:
+        divided = square(t, [5e-9, 8e-9], lambda r: 3e-9)
+        divided[t < 1.3e-9] = 1.2 * stopped
+        columns.append(divided)
+        header += " v(div_clk)"
+    np.savetxt(path, np.column_stack(columns), header=header, comments="", fmt="%.6e")
+
+
+@pytest.mark.parametrize("level", [1, 0])
+def test_read_run_reads_the_divider_level_before_run(tmp_path, level):
+    # the level up to run's rise at 0.3 ns, whatever div_clk does after it
+    slots = [{"guess": 1.1e-9, "settle": 5e-9}]
+    starts, ends = model.slot_plan(slots)
+    rises = 1.8e-9 + np.arange(int((ends[-1] - 1.8e-9) / 1e-9) + 2) * 1e-9
+    write_run(tmp_path / "run.txt", rises, stopped=level)
+    read = model.read_run(tmp_path / "run.txt", 1.2, slots, starts, ends)
+    assert read[-1] == level
+    assert read[3].tolist() == pytest.approx([5e-9, 8e-9], abs=2e-12)
 
 
 def test_read_run_reads_after_settling_and_skip(tmp_path):
@@ -153,8 +172,8 @@ def test_read_run_reads_after_settling_and_skip(tmp_path):
                                   else 900e-12))
     rises = np.array(rises)
     write_run(tmp_path / "run.txt", rises)
-    periods, latency, osc, divided, drifts, _, late = model.read_run(tmp_path / "run.txt", 1.2,
-                                                                     slots, starts, ends)
+    periods, latency, osc, divided, drifts, _, late, stopped = model.read_run(
+        tmp_path / "run.txt", 1.2, slots, starts, ends)
     assert latency == pytest.approx(0.85e-9, abs=2e-12)
     assert periods[0] == pytest.approx(900e-12, abs=2e-12)
     # the first rise after the settling time is left out, the next period read
@@ -165,6 +184,7 @@ def test_read_run_reads_after_settling_and_skip(tmp_path):
     assert drifts[1] == pytest.approx((rises[first + 1] - rises[first]) - expected, abs=2.5e-12)
     assert divided is None
     assert late is None
+    assert stopped is None
 
 
 def test_read_run_skips_a_kick_back_through_mid_supply(tmp_path, monkeypatch):
@@ -374,8 +394,8 @@ def fake_runs(monkeypatch, detector_error=None, drifts=(0.02 * PS, 0.05 * PS)):
 
     found = {"drift": 0.01 * PS, "dither_lsb": 0.9, "fine_step": 1.6 * PS,
              "lock_period": 1250 * PS}
-    blocks = {"latency": 870 * PS, "divider_delay": 225 * PS, "replica_delay": 900 * PS,
-              "residual": 20 * PS, "period": 1250 * PS}
+    blocks = {"latency": 870 * PS, "divider_delay": 225 * PS, "divider_stopped": 1,
+              "replica_delay": 900 * PS, "residual": 20 * PS, "period": 1250 * PS}
     figures = {"offset": -1 * PS, "aperture": 0.3 * PS, "hysteresis": 0.2 * PS,
                "receiver_delay": 180 * PS}
     monkeypatch.setattr(model, "survey", survey)
@@ -405,7 +425,8 @@ def test_survey_halves_beside_detector_then_four_beside(monkeypatch, tmp_path, c
     assert names == ["survey_settle_drift_ps", "local_settle_drift_ps", "lock_band_n20",
                      "lock_fine_n20", "lock_band_n24", "lock_fine_n24", "lock_band_n16",
                      "lock_fine_n16", "lock_icode_n20", "fine_step_800_ps", "dither_step_lsb",
-                     "restart_latency_ps", "divider_delay_ps", "replica_delay_ps",
+                     "restart_latency_ps", "divider_delay_ps", "divider_stopped_level",
+                     "replica_delay_ps",
                      "restart_residual_ps", "stand_in_error_ps", "detector_offset_ps",
                      "detector_aperture_ps", "detector_hysteresis_ps", "receiver_delay_ps",
                      "bias_wake_ns", "code_latency_cycles"]

@@ -4,7 +4,8 @@
 import numpy as np
 import pytest
 
-from measure.latency import code_latency_cycles, edge_delay, restart_latency, settling_time
+from measure.latency import (code_latency_cycles, edge_delay, restart_latency, settling_time,
+                             stopped_level)
 
 NS = 1e-9
 PS = 1e-12
@@ -126,3 +127,37 @@ def test_wake_garbled_input_fails():
         settling_time(t, np.zeros_like(t), 10 * NS)
     with pytest.raises(ValueError):
         settling_time(t, wake(5 * NS)[1], 300 * NS)
+
+
+# ----------------------------------------------------------------------------
+# Level while stopped
+# ----------------------------------------------------------------------------
+STOP_T = np.array([0.0, 0.1, 0.2, 0.29, 0.35, 0.5]) * NS
+
+
+@pytest.mark.parametrize("high, low, level", [(1.19, 0.01, 1), (0.01, 1.19, 0)])
+def test_stopped_level_reads_only_before_run(high, low, level):
+    # the samples after run rises at 0.3 ns are the other rail and are left out
+    v = np.array([high, high, high, high, low, low])
+    assert stopped_level(STOP_T, v, 0.3 * NS, 1.2) == level
+
+
+def test_stopped_level_is_not_a_factor_of_two_off():
+    # half the supply is neither rail
+    with pytest.raises(ValueError):
+        stopped_level(STOP_T, np.full(6, 0.6), 0.3 * NS, 1.2)
+    # a level right for a 0.6 V supply is not high at 1.2 V
+    with pytest.raises(ValueError):
+        stopped_level(STOP_T, np.full(6, 0.59), 0.3 * NS, 1.2)
+
+
+def test_stopped_level_that_moves_fails():
+    v = np.array([1.19, 0.01, 1.19, 1.19, 1.19, 1.19])
+    with pytest.raises(ValueError):
+        stopped_level(STOP_T, v, 0.3 * NS, 1.2)
+
+
+@pytest.mark.parametrize("run_rise, vdd", [(0.0, 1.2), (0.3 * NS, 0.0)])
+def test_stopped_level_without_samples_or_supply_fails(run_rise, vdd):
+    with pytest.raises(ValueError):
+        stopped_level(STOP_T, np.full(6, 1.19), run_rise, vdd)

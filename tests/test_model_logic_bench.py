@@ -31,7 +31,7 @@ def test_refused_writes_case(bench):
 
 @needs_icarus
 def test_range_case(bench):
-    assert bench.out_of_range("fast") == []
+    assert bench.out_of_range("fast", 0.10) == []
 
 
 # ---- order of a restart after pd falls ---------------------------------------

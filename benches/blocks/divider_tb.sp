@@ -96,6 +96,8 @@ Xd vdd_d vdd 0 realign_case period={period_a}
 * ----------------------------------------------------------------------------
 * restart_cycles counts the osc rises up to and including the one that
 * launches the first div_clk rise. ratio is the div_clk period in osc periods.
+* stopped_level is div_clk over vdd at 5 ns, while run is low (it rises at 7.5 ns),
+* the level that the band search's count of falls must allow for.
 .control
 set num_threads=1
 option method=trap
@@ -115,6 +117,10 @@ foreach case xa xb xc
   let t_rise2 = -1
   let t_rise3 = -1
   let t_fall3 = -1
+  let t_stopped = 5e-9
+  meas tran stopped_v find v({$case}.div_clk) at=$&t_stopped
+  let stopped_level = stopped_v / v(vdd)[0]
+  print stopped_level
   meas tran t_osc when v({$case}.osc)=$mid rise=1
   meas tran t_rise1 when v({$case}.div_clk)=$mid rise=1
   meas tran t_rise2 when v({$case}.div_clk)=$mid rise=2

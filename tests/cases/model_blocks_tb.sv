@@ -67,7 +67,8 @@ module model_blocks_tb;
             dith_count = dith_count + 1;
     end
 
-    always @(posedge div_clk) begin
+    // the divider's stopped level at time zero is no divided rise
+    always @(posedge div_clk) if ($realtime > 0) begin
         if (div_count < 16)
             div_rises[div_count] = $realtime;
         div_count = div_count + 1;
