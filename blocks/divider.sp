@@ -16,6 +16,8 @@
 * ----------------------------------------------------------------------------
 * stop holds the load state (state 0110, mod 0x01, div_clk high), from
 * which clock rise N launches the first div_clk rise, and every N-th rise after.
+* div_clk falls once before that first rise, about N / 2 rises in, and the
+* band search counts that fall (Fretick registers, section 6).
 * Cells 1 and 2 then have their clocks low and floating outputs, which are
 * forced directly. Cells 3 and 4 have their clocks high, so their precharged
 * nodes are forced instead, and the first-stage node below each one that must

@@ -521,3 +521,9 @@ covers it. Findings N4 and N5 belong to the drawn DCO and N8 and N9 to the loop 
      - Start at the lock fine code with the fraction 1 to 2 LSB off and about 20 ps of phase
        error, at most 20 cycles.
      - Not covered yet (loop evidence).
+   * - N10
+     - div_clk held high while stopped made each search window count one fall too many; cold
+       starts never locked.
+     - breaks cold start
+     - The search allows the restart's fall; the model's divider takes the measured level.
+     - Logic bench; model bench cold_start.

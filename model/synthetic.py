@@ -8,9 +8,9 @@ The table is T(c, f) = T0 / (1 + 0.07 c) * (1 + 0.0015 f), about 800 MHz at
 coarse 7, fine 32, the synthetic default of the behavioural DCO. The
 replica's delay is the restart latency and the divider's delay, so that a
 restart at the lock code leaves no error before the trim. div_clk is held
-high while run is low, as the transistor divider holds it at every corner
-(model bench, divider_stopped_level). The files serve the model's tests and
-the logic bench, which has no corner."""
+high while run is low, as the transistor divider holds it at the five
+corners (divider block bench, stopped_level, 2026-12-24, schematic). The
+files serve the model's tests and the logic bench, which has no corner."""
 
 import argparse
 import pathlib

@@ -16,10 +16,11 @@ module fretick_div_counter (
     // ------------------------------------------------------------------------
     // The band search counts falls, so that a fall read at a fall of ref_clk
     // tells on which side of the reference rise before it the divided rise
-    // came, within the divider's duty error. div_clk must be low while
-    // run = 0. In lock a divided fall meets the fall of ref_clk at which the
-    // count is sampled, so the lock detector counts rises, which lie half a
-    // reference period away.
+    // came, within the divider's duty error. The divider holds div_clk high
+    // while run = 0, and the search allows for the one fall that ends that
+    // level after a restart. In lock a divided fall meets the fall of
+    // ref_clk at which the count is sampled, so the lock detector counts
+    // rises, which lie half a reference period away.
     logic [7:0] counts [2];
 
     assign count      = counts[0];

@@ -62,6 +62,7 @@ module fretick_sequencer (
     localparam logic [3:0] STEP_LAST_FINE     = 4'd7;
     localparam logic [3:0] STEP_CHECK         = 4'd8;
     localparam logic [2:0] TRIAL_LAST         = 3'd7;
+    localparam logic [7:0] RESTART_FALLS      = 8'd1;
 
     // ------------------------------------------------------------------------
     // Search windows
@@ -97,8 +98,12 @@ module fretick_sequencer (
     // errs by the divider's duty error alone (2.5 ns at 40 %, 0.6 % of a
     // 16-cycle window). A count of rises read with the detector's decision
     // instead misread a trial about half a period fast as slow.
+    // The divider holds div_clk high while run is low, so each restart
+    // gives RESTART_FALLS falls, N / 2 osc cycles in, before its first
+    // divided rise, and a trial is fast when the count holds the window's
+    // falls beside them.
     assign divided = divided_count - count_start;
-    assign fast    = (divided >= window);
+    assign fast    = (divided >= window + RESTART_FALLS);
     assign decide  = (timer == window + 8'd4);
 
     // ------------------------------------------------------------------------

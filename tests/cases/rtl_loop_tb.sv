@@ -35,7 +35,7 @@ module rtl_loop_tb;
     logic        ref_clk      = 1'b0;
     logic        rst_n        = 1'b1;
     logic        late         = 1'b1;
-    logic        div_clk      = 1'b0;
+    logic        div_clk      = 1'b1;
     logic        write_enable = 1'b0;
     logic [4:0]  address      = 5'h00;
     logic [15:0] write_data   = 16'h0000;
@@ -106,8 +106,10 @@ module rtl_loop_tb;
         void'($value$plusargs("pattern=%s", pattern));
         if (!$value$plusargs("divided_ps=%f", divided_period))
             divided_period = T_REF / 1.0e3;
-        if (pattern.len() > 0)
+        if (pattern.len() > 0) begin
+            div_clk = 1'b0;
             forever #(divided_period * 1.0e3 / 2.0) div_clk = !div_clk;
+        end
     end
 
     // ------------------------------------------------------------------------
@@ -129,14 +131,18 @@ module rtl_loop_tb;
                 ring(ring_id, $realtime + latency);
             join_none
         end
-        if (realign)
+        if (realign) begin
             count = -1;
+            if (pattern.len() == 0)
+                div_clk = 1'b1;
+        end
     end
 
+    // div_clk held high while run is low, as the transistor divider holds it
     always @(negedge run) begin
         running = 1'b0;
         if (pattern.len() == 0)
-            div_clk = 1'b0;
+            div_clk = 1'b1;
     end
 
     task automatic ring(input int id, input real first);
@@ -148,7 +154,7 @@ module rtl_loop_tb;
             if (!running || id != ring_id)
                 break;
 
-            // divider, held at zero while run is low
+            // divider, its count held at zero while run is low
             count = count + 1;
             if (pattern.len() > 0)
                 ;

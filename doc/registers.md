@@ -157,11 +157,12 @@ drift. The reset values of the gears, tuned in the real-number model (Gear tunin
 A write of CONTROL with run and start set begins the search. Each step stops the ring for one
 fall with the step's trial codes, raises run at the next fall, and counts the falls of div_clk from
 the restart at the following rise up to the fall after the window's last rise. The count is read
-two falls after that, because the synchroniser lags by two falls. A count of at least the window
-is fast, because the fall of the window's last divided rise is in it only if that rise came about
-half a divided period before the instant. The decision errs by the divider's duty error alone, so
-div_clk must be low while run is low and its duty within 40 to 60 %. A step takes its window plus
-4 reference cycles. The table lists the steps.
+two falls after that, because the synchroniser lags by two falls. The divider holds div_clk high
+while run is low, so the restart gives one fall, about N / 2 osc cycles in, before the first
+divided rise. A count of at least the window plus that fall is fast, because the fall of the
+window's last divided rise is in it only if that rise came about half a divided period before the
+instant. The decision errs by the divider's duty error alone, so div_clk's duty must lie within
+40 to 60 %. A step takes its window plus 4 reference cycles. The table lists the steps.
 
 | Step | Codes tried | Window (cycles) | A fast trial |
 |---|---|---|---|
@@ -180,8 +181,8 @@ after one more stop and restart.
 A search takes 336 reference cycles without step 8. Over N of 16, 20 and 24, lock codes at fine
 15, 35 and 55 and restart mismatch of 0 and ±40 ps, the lock output rose at most 464 reference
 cycles (11.6 µs) after the start write, trim included (`python3 model/tune/run_relock.py`,
-2026-12-22 22:59 UTC, sequence bench tests/cases/rtl_loop_tb.sv with a linear DCO of 9 % fine range,
-model).
+2026-12-24 16:37 UTC, sequence bench tests/cases/rtl_loop_tb.sv with a linear DCO of 9 % fine range
+and div_clk held high while run is low, model).
 
 ## 7. Restart trim
 
