@@ -36,7 +36,9 @@ Every figure below is from the schematics, the hand-written netlists with estima
 or from the real-number model on parameters measured on them. No layout has been extracted. All
 come from one CI run, `.ci/run` on a clean clone with an empty HOME at commit d1d3fa4, started on
 2026-12-24 at 04:20 UTC (called the CI run below); it took 5686 s (95 minutes) and ended SIGNOFF
-OPEN, every failure on the pending list. The limits hold five corners: typ, slow (ss, 1.14 V,
+OPEN, every failure on the pending list. The rows cold_start and relock come instead from the CI
+run at commit a32b0b3, started 2026-12-24 at 16:41 UTC after the band search's repair (4927 s,
+SIGNOFF OPEN, every failure on the pending list). The limits hold five corners: typ, slow (ss, 1.14 V,
 105 °C, wcs passives), fast (ff, 1.26 V, −40 °C, bcs passives), and slow_bcs and fast_wcs, which
 cross the passives against the transistors. The loop bench's rows hold at the first three, and the
 dither gate, fine-code carry and code replay rows at slow and fast, where the five-corner CI run
@@ -52,8 +54,8 @@ started 2026-12-23 13:09 UTC found every one of their figures worst.
 | cc_jitter, peak to peak | ≤ 8 ps | 5.782 | 5.617 | 5.352 | | | loop bench, transistor run, last 16 cycles, schematic |
 | power, analog at 800 MHz | ≤ 14 mW | 4.074 | (3.612) | (4.427) | | | loop bench, transistor run; the row holds at typ only |
 | model_agreement | ≤ 20 % | 18.98 | 3.18 | 3.67 | | | loop bench step run, schematic and model |
-| cold_start | ≤ 20 µs | 10.535 | 10.612 | 10.583 | 10.446 | 10.517 | model bench, model |
-| relock, from the wake request | ≤ 8 cycles | 5.5 | 5.5 | 5.5 | 5.5 | 6.5 | model bench, model |
+| cold_start | ≤ 20 µs | 10.535 | 10.612 | 10.583 | 10.446 | 10.517 | model bench, model, CI run started 2026-12-24 16:41 UTC at a32b0b3, after the band search's repair |
+| relock, from the wake request | ≤ 8 cycles | 5.5 | 5.5 | 5.5 | 5.5 | 6.5 | model bench, model, CI run started 2026-12-24 16:41 UTC at a32b0b3, after the band search's repair |
 | bandwidth | ≤ 4 MHz | 3.196 | 2.961 | 3.129 | 2.837 | 3.059 | model bench, model |
 | ref_spur (stretch) | ≤ −35 dBc | −89.48 | −93.14 | −80.17 | −83.98 | −75.68 | model bench, model |
 | model_assertions (project row) | 0 | 0 | 0 | 0 | 0 | 0 | model bench, model |
