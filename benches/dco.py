@@ -305,28 +305,25 @@ def measure_slots(path, vdd, starts, tstop, first_skip, settles=None):
     return results, started[0] - release
 
 
-def divider_delay(path, vdd):
-    """Median time from the osc rise that launches a div_clk rise to that rise."""
+def divider_figures(path, vdd):
+    """Median time from the osc rise that launches a div_clk rise to that
+    rise, and div_clk's level, 0 or 1, from the operating point up to the
+    rise of run, from one read of the run's waves."""
+    name = pathlib.Path(path).name
     data = waves.read_wrdata(path)
     t = data["time"]
     osc = edges.crossings(t, data["v(osc)"], vdd / 2, rising=True)
     div = edges.crossings(t, data["v(div_clk)"], vdd / 2, rising=True)
-    if div.size < 2:
-        raise spice.SpiceError(f"{pathlib.Path(path).name}: {div.size} div_clk rises, 2 needed")
-    return float(np.median(edges.lags(osc, div)))
-
-
-def divider_stopped(path, vdd):
-    """div_clk's level, 0 or 1, from the operating point up to the rise of run."""
-    data = waves.read_wrdata(path)
-    t = data["time"]
     run = edges.crossings(t, data["v(run)"], vdd / 2, rising=True)
+    if div.size < 2:
+        raise spice.SpiceError(f"{name}: {div.size} div_clk rises, 2 needed")
     if run.size == 0:
-        raise spice.SpiceError(f"{pathlib.Path(path).name}: run never rose")
+        raise spice.SpiceError(f"{name}: run never rose")
     try:
-        return latency.stopped_level(t, data["v(div_clk)"], run[0], vdd)
+        stopped = latency.stopped_level(t, data["v(div_clk)"], run[0], vdd)
     except ValueError as exc:
-        raise spice.SpiceError(f"{pathlib.Path(path).name}: {exc}") from None
+        raise spice.SpiceError(f"{name}: {exc}") from None
+    return float(np.median(edges.lags(osc, div))), stopped
 
 
 def simulate(corner, folder, name, coarse, slots, guess, first_skip=FIRST_SKIP, steps=None,

@@ -256,9 +256,8 @@ def lock_code(corner, folder, band):
              + [(f, 0) for f in fines[middle + 1:]])
     local, _ = dco_bench.simulate(corner, folder, f"local_{coarse}", coarse, slots, slow,
                                   dco_bench.SWEEP_SKIP, steps=STEPS)
-    delay = dco_bench.divider_delay(pathlib.Path(folder) / f"local_{coarse}.txt", corner["vdd"])
-    stopped = dco_bench.divider_stopped(pathlib.Path(folder) / f"local_{coarse}.txt",
-                                        corner["vdd"])
+    delay, stopped = dco_bench.divider_figures(pathlib.Path(folder) / f"local_{coarse}.txt",
+                                               corner["vdd"])
     dithered = local.pop(middle + 1)["period"]
     periods = np.array([s["period"] for s in local])
 

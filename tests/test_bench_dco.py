@@ -349,3 +349,29 @@ def test_bands_only_runs_no_pushing(fake_runs, capsys, monkeypatch):
     dco.main()
     assert [run[0] for run in fake_runs] == ["band_ends"]
     assert "pushing_ps_per_mv" not in dco.spice.values(capsys.readouterr().out)
+
+
+# ---- divider figures --------------------------------------------------------
+def divider_wave(path, stopped=1, run_rise=0.3e-9):
+    """osc rising every 1 ns from 1 ns, div_clk at the stopped level until
+    2.5 ns and then rising 0.25 ns after osc rises 5 and 9 (6 and 10 ns)."""
+    t = np.arange(0, 12e-9, 1e-12)
+    osc = np.where((t >= 1e-9) & (((t - 1e-9) % 1e-9) < 0.5e-9), 1.2, 0.0)
+    div = np.where(((t >= 6.25e-9) & (t < 8e-9)) | (t >= 10.25e-9), 1.2, 0.0)
+    div[t < 2.5e-9] = 1.2 * stopped
+    run = np.where(t > run_rise, 1.2, 0.0)
+    np.savetxt(path, np.column_stack([t, osc, div, run]), comments="", fmt="%.6e",
+               header="time v(osc) v(div_clk) v(run)")
+    return path
+
+
+@pytest.mark.parametrize("stopped", [1, 0])
+def test_divider_figures_delay_and_level(tmp_path, stopped):
+    delay, level = dco.divider_figures(divider_wave(tmp_path / "w.txt", stopped), 1.2)
+    assert delay == pytest.approx(0.25e-9, abs=2e-12)
+    assert level == stopped
+
+
+def test_divider_figures_without_run_fails(tmp_path):
+    with pytest.raises(dco.spice.SpiceError):
+        dco.divider_figures(divider_wave(tmp_path / "w.txt", run_rise=1.0), 1.2)
