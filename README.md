@@ -100,26 +100,27 @@ of its 14 decisions at each corner (row locked_correction_judged). These stand i
 receiver on small fast edges, the bias's wake at ss, 1.14 V, −40 °C, where bias_wake reads
 14.91 ns).
 
-The CI run took 95 minutes on 8 cores: unit tests, a spec stage of 4670 s and a faults
-stage of 962 s, where all four faults were caught. The table gives each bench's processor time
-in the spec stage, read from the notes that each bench prints in its log (the decks' ngspice
-analysis time), beside the budget of the Fretick architecture, section 7. Up to 18 ngspice runs
-shared the 8 cores for much of the stage, which lengthens every run's processor time.
+The CI run at a32b0b3, started 2026-12-24 16:41 UTC, took 4927 s (82 minutes) on 8 cores: unit
+tests, a spec stage of 4120 s and a faults stage of 749 s, where all four faults were caught. The
+table gives each bench's processor time in that run's spec stage, read from the notes that each
+bench prints in its log (the decks' ngspice analysis time), beside the budget of the Fretick
+architecture, section 7, and the CI run at d1d3fa4 before it. Many ngspice runs share the 8 cores
+for much of the stage, which lengthens every run's processor time. No bench's time grew.
 
-| Bench | Runs | Processor time (s) | Budget (s) |
-|---|---|---|---|
-| loop | 3 | 13,786 | 9,000 |
-| replica | 5 | 6,261 | 2,500 |
-| dco and dco_bands | 5 and 2 | 3,186 | 2,000 |
-| model | 5 | 3,112 | 1,500 |
-| standby and wake | 7 and 6 | 4,338 | 1,000 |
-| code replay, fine-code carry, dither gate | 2, 2 and 2 | 3,941 | 1,000 |
-| duty | 25 | 1,244 | 650 |
-| logic | 1 | 15 | |
-| total | | 35,882 | 18,250 |
+| Bench | Runs | Processor time (s) | At d1d3fa4 (s) | Budget (s) |
+|---|---|---|---|---|
+| loop | 3 | 11,979 | 13,786 | 9,000 |
+| replica | 5 | 6,004 | 6,261 | 2,500 |
+| dco and dco_bands | 5 and 2 | 2,801 | 3,186 | 2,000 |
+| model | 5 | 3,026 | 3,112 | 1,500 |
+| standby and wake | 7 and 6 | 3,715 | 4,338 | 1,000 |
+| code replay, fine-code carry, dither gate | 2, 2 and 2 | 3,494 | 3,941 | 1,000 |
+| duty | 25 | 1,041 | 1,244 | 650 |
+| logic | 1 | 13 | 15 | |
+| total | | 32,073 | 35,882 | 18,250 |
 
 The spec stage's time is far over its budget (item ci_time in `signoff/pending`). The loop bench
-took 2809 to 2964 s of wall a corner against 40 minutes, and the replica bench took about as long
+took 2474 to 2589 s of wall a corner against 40 minutes, and the replica bench took about as long
 from Newton's operating point as from the transient it replaced.
 
 The plots are small PNGs in `doc/plots/`: `dco_tuning.png` (tuning curves at typ, from a run of
